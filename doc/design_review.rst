@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed by working concrete cases through it with short ngspice runs on the kit's netlists. Each finding below gives its failing case, its severity, the fix (or the reason for none) and the test or run that covers it. A part that a later step builds is named as such. Findings R2-1 to R2-3 come from a second reading of the plan and the specification, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - lpflow_clkinvkapwr_8 A to Y from 0.9 V to 0.8 V at 25 C: the delay ratio runs from 1.28 to 2.76 across the table, so one ratio per arc leaves 37% on cell_fall and 45% on cell_rise.
+     - serious
+     - Each grid point is to be scaled on its own, ln T linear in ln G(V) between anchors. Built in a later step.
+     - The unseen-points check at tt_125C_0v80, a later step.
+   * - DR-2
+     - ``alterparam`` followed by ``reset`` ran at 27 C with the deck's supply and printed no error.
+     - serious
+     - Every change between runs is an ``alter``, and ``option temp`` comes before each analysis. A run fails unless ngspice reports the requested temperature, the supply nodes read back the corner supply and the load capacitor holds its value.
+     - Session tests ``ReportsTemperatureAndSupplySetBetweenRuns``, ``TemperatureMismatchFailsTheRun`` and ``SupplyMismatchFailsTheRun``.
+   * - DR-3
+     - tt and ss sweeps rendered the same deck, and tt_025C_0v90 and tt_125C_0v90 hashed alike.
+     - serious
+     - The cache key is the SHA-256 of the rendered deck, the model section, every ``alter`` and ``option`` line in order, the analysis, the ngspice version and the kit's commits. Entries are written under a temporary name and renamed.
+     - ``CacheKey.ChangesWithEachPartOfTheRunState`` (process, temperature, supply, slew, load, window, edge, gmin, versions) and ``Cache.InterruptedWriteLeavesNoEntry``.
+   * - DR-4
+     - At the default gmin the floor of lpflow_clkinvkapwr_8 with A high is 10.94 pA against 0.143 pA at gmin = 1e-18, and it grows with supply.
+     - serious
+     - Leakage and capacitance runs use gmin = 1e-15, and each leakage state is run again at 1e-18 and must agree within 1% or 0.1 pA times the supply. Every pg pin's V times I is summed. signoff's ``[spice] options`` sets the same gmin.
+     - The leakage job of every CI run, and ``SecondSimulation.LeakageAgainstTransientAverage``.
+   * - DR-5
+     - The hvt pfet's local slope factor runs from 1.34 at 1 pA to 3.16 at 1 uA, so one EKV law misses by 2 to 4 times.
+     - serious
+     - Two regions in the device model. Built in a later step.
+     - The device-fit check, a later step.
+   * - DR-6
+     - Three full corners of six cells came to 5,650 transients, and a 1 ps step over a 430 ns window costs 20 to 50 s a run.
+     - serious
+     - Windows come from pilot runs, the step limit is the window over 1000 points, and CI runs a fixed sample of cells.
+     - The stage times that ``.ci/run`` prints.
+   * - DR-7
+     - Three runs of 40,000 points grew a session by 31 MB.
+     - serious at fine steps
+     - Only the needed vectors are saved, and ``destroy all`` follows each run.
+     - ``Session.MemoryStaysFlatOverOneHundredRuns``.
+   * - DR-8
+     - The plain netlist of lpflow_inputiso1p_1 misses the 25% kit median at ss_n40C_1v28.
+     - serious
+     - None in the characteriser, which is never tuned toward the kit's tables. The cell is left out of that corner's library and listed with its measured median (28.8%). lpflow_clkinvkapwr_8 measures 20.2%.
+     - signoff's reference check in CI and the pending row of the cell.
+   * - DR-9
+     - A plain operating point of lpflow_inputisolatch_1 settles at Q = !D.
+     - minor
+     - The stored state is to be set by a preceding transient and checked. Built with the latch in a later step.
+     - A test of every latch ``when`` state, a later step.
+   * - DR-10
+     - With one job per cell and corner, the latch held 47% of a corner's runs.
+     - minor
+     - A job is one (cell, corner, arc), and leakage is a job of its own.
+     - The CI log's progress lines, one per job.
+   * - DR-11
+     - Anchors 0.2 V apart predict 0.80 V with a worst error of 7.6%.
+     - serious
+     - Anchors 0.1 V apart near threshold. Built in a later step.
+     - The unseen-points check at tt_125C_0v80, a later step.
+   * - R2-1
+     - The slew axis is copied from a 1.8 V library, so near-threshold transitions run past its last slew and OpenSTA extrapolates. The CI run showed it at ss_n40C_1v28 itself: lpflow_inputiso1p_1 reaches 6.4 ns into 96 fF against a last slew of 5 ns.
+     - serious
+     - Every shipped index is kept, and slews are appended at the axis's own last ratio until the last one reaches the corner's greatest output transition. The timed-path check is to run at every released corner with light and heavy loads, a later step.
+     - ``Windows.AppendedSlewsReachTheGreatestTransition`` and the CI run, which appends 14.09 ns.
+   * - R2-2
+     - A swapped setup edge would pass, because constraints are only compared roughly by signoff and the held-out runs share the bisection code.
+     - serious
+     - A separately written latch deck is to show the latch storing just inside each written constraint and failing just outside it. Built with the latch in a later step.
+     - The pending row of lpflow_inputisolatch_1.
+   * - R2-3
+     - A scaled cell that misses its held-out runs would stay in the library, because verification runs after writing.
+     - serious
+     - Scaled libraries are to be written to a staging folder, checked there and published without the cells the pending list leaves out, an unlisted miss failing the run. Direct libraries already leave out the cells that the pending list names, and signoff fails on an unlisted miss.
+     - The pending row of tt_125C_0v80, and for direct corners the CI run.
+
+Two further findings came from the first CI runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Measuring both edges in one transient let the second edge start from the first edge's history. lpflow_inputiso1p_1 SLEEP to X fall at 10 ps and 16.7 fF measured 1255 ps against 1272 ps from the operating point, because the node between the series pfets was left near a threshold voltage.
+     - serious
+     - Each run holds one edge and starts from the DC operating point.
+     - signoff's arcs check at grid points in CI.
+   * - R3-2
+     - The shipped grid of lpflow_clkinvkapwr_8 misses between points: fall_transition at 1.2 ns and 40.8 fF read 219 ps from the table against 230.6 ps from ngspice.
+     - serious
+     - Points are inserted where the lookup at a cell's centre misses half of the unseen-points bound, along the axis whose edge midpoints miss, in at most three rounds.
+     - signoff's arcs check between points in CI, and the worst centre that each arc job logs.

@@ -1,0 +1,87 @@
+Characterisation method
+=======================
+
+spare-corner characterises each cell of a plan at each direct corner with ngspice, driven through libngspice. The work is split into jobs, one per (cell, corner, arc) and one for a cell's leakage, and a pool of worker processes runs them. Each worker holds one ngspice session with ``OMP_NUM_THREADS=1`` and ``set num_threads=1``, works in its own run folder (build/runs/wN) and loads ``libs.tech/combined/sky130.lib.spice`` once for the job's process.
+
+Benches
+-------
+
+The decks in decks/ are plain ngspice with a title line and ``{name}`` fields. Each instantiates the kit's netlist of the cell and gives every pg pin its own source, so that its current can be summed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Sources
+     - Used for
+   * - decks/arc.sp
+     - pg pins, a piecewise-linear source on the switching input, DC sources on the side inputs, ``cload`` on the output
+     - delay, slew, internal power and input capacitance
+   * - decks/leakage.sp
+     - pg pins and DC sources on every input
+     - leakage per ``when`` state
+
+Power pins (primary_power, backup_power and nwell, so KAPWR too) sit at the corner supply, and ground pins at 0 V. Between runs, the session changes the temperature with ``option temp``, the sources and the load with ``alter`` only, and it never uses ``alterparam``. A run fails on any error line from ngspice, when ngspice reports another temperature than the corner's, when a supply node or an input does not read back its level, or when the load capacitor does not hold its value. Only the vectors a measurement needs are saved, and ``destroy all`` follows every run.
+
+Timing and power
+----------------
+
+The thresholds, the slew derate and the driver waveform come from the shipped library of the same process, nearest in supply and then in temperature. Each run holds one input edge, shaped by the driver waveform, and starts from the DC operating point. Both input edges are run at every table point under every side state that sensitises the arc, and each table entry holds the slowest side state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+   * - delay
+     - input threshold crossing to output threshold crossing, interpolated between time points
+   * - transition
+     - lower to upper slew threshold of the output, divided by ``slew_derate_from_library``
+   * - internal power
+     - energy from every pg pin over the window, less half the load's C·V² (the header's ``switching_power_split_model``) and less the settled leakage over the window
+   * - input capacitance
+     - charge into the pin during the input's swing over the supply, at the middle slew of the shipped axis and the lightest load, the greatest over side states and arcs; ``capacitance`` is the mean of rise and fall
+
+The window of a point comes from pilot runs of the same slew and edge at the lightest and the heaviest load. A pilot doubles its window until the output settles within 2% of its rail, starting from four ramp durations or the settling time of the next quicker slew. A point's window is the smallest power-of-two multiple of the slew that holds 1.5 times its settling time, interpolated in load between the two pilots, and the step limit is the window over 1000 points. A point fails unless the output ends within 1% of its rail.
+
+Index grids
+-----------
+
+Each arc starts from the shipped index grid of its cell. Two rules add points, and both keep every shipped index.
+
+* When an output transition of any cell at the corner passes the last slew of an axis, slews are appended at the axis's own last ratio until the last one reaches it, at most three.
+* Where the bilinear lookup at the centre of a table cell misses the simulated delay or transition by more than half the unseen-points bound of spec/accuracy.toml (so 2.5% or 1 ps), the cell is split along the axis whose edge midpoints miss by more than half of that, or along both when neither does. An arc may take three such rounds, and fails if it still misses.
+
+Leakage
+-------
+
+Leakage is the sum of V·I over every pg pin at a DC operating point with the inputs at each ``when`` state, at gmin = 1e-15. The outputs must sit at the function's level. Each state is run again at gmin = 1e-18, and the two must agree within 1% or 0.1 pA times the supply. ``cell_leakage_power`` is the mean of the states.
+
+Cache
+-----
+
+The measured figures of each run are stored in build/cache under the SHA-256 of the run's whole state as text: the rendered deck, the model section, every ``alter`` and ``option`` line in order, the analysis line, the ngspice version and the kit's cell library and device commits. An entry is written under a temporary name and renamed. A run whose key is stored is not simulated again, and a garbled entry fails the job with the file named.
+
+Results of the CI plan
+----------------------
+
+These figures come from ``scripts/run.sh`` on plans/ci.toml and ``signoff run signoff/spare_corner.toml`` of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell at ss_n40C_1v28
+     - Arc
+     - Grid
+     - Kit median (signoff)
+     - In the library
+   * - lpflow_clkinvkapwr_8
+     - A to Y
+     - 17 × 14
+     - 20.2%
+     - yes
+   * - lpflow_inputiso1p_1
+     - A to X, SLEEP to X
+     - 9 × 7 each
+     - 28.8%
+     - no, over the specification's 25%

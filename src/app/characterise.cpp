@@ -1,0 +1,1014 @@
+// Direct characterisation
+
+#include "app/characterise.h"
+
+#include <unistd.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <set>
+#include <sstream>
+#include <tuple>
+
+#include "app/accuracy.h"
+#include "app/cell_file.h"
+#include "jobs/pool.h"
+#include "liberty/function.h"
+#include "liberty/reader.h"
+#include "measure/table.h"
+#include "spice/deck.h"
+
+namespace fs = std::filesystem;
+
+namespace spare {
+
+namespace {
+
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+std::string sourceOf(const std::string& node) { return "v" + node; }
+
+std::string readText(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void writeText(const std::string& path, const std::string& text) {
+    fs::create_directories(fs::path(path).parent_path());
+    std::string temporary = path + ".tmp." + std::to_string(getpid());
+    {
+        std::ofstream out(temporary);
+        out << text;
+        out.close();
+        if (!out) throw std::runtime_error("cannot write " + temporary);
+    }
+    fs::rename(temporary, path);
+}
+
+nlohmann::json readJson(const std::string& path) {
+    try {
+        return nlohmann::json::parse(readText(path));
+    } catch (const nlohmann::json::exception& error) {
+        throw std::runtime_error(path + ": " + error.what());
+    }
+}
+
+std::string describe(const std::map<std::string, bool>& levels) {
+    std::string text = whenString(levels);
+    return text.empty() ? "no side input" : text;
+}
+
+// Settling of one half window: time from its start until the output last left the band around rail
+struct Settling {
+    bool settled = false;
+    double time = 0;
+};
+
+Settling settleTime(const Trace& output, double rail, double band, double from, double to) {
+    Settling result;
+    double last = from;
+    bool any = false;
+    for (size_t i = 0; i < output.time.size(); ++i) {
+        double time = output.time[i];
+        if (time < from || time > to) continue;
+        any = true;
+        if (std::fabs(output.value[i] - rail) > band) last = time;
+    }
+    if (!any) throw MeasureError("no sample in the half window");
+    double end = valueAt(output, to);
+    result.settled = std::fabs(end - rail) <= band;
+    result.time = last - from;
+    return result;
+}
+
+void checkStart(const Trace& output, double expected, double band, double at, const std::string& what) {
+    double value = valueAt(output, at);
+    if (std::fabs(value - expected) > band) {
+        char text[200];
+        std::snprintf(text, sizeof text, "%s: output is %.4g V before the edge, not near %.4g V", what.c_str(), value,
+                      expected);
+        throw MeasureError(text);
+    }
+}
+
+Matrix sized(size_t rows, size_t columns) { return Matrix(rows, std::vector<double>(columns, 0.0)); }
+
+}  // namespace
+
+// Job files carry the header's thresholds and driver waveform
+
+void to_json(nlohmann::json& out, const Thresholds& value) {
+    out = {{"input_rise", value.input_rise},         {"input_fall", value.input_fall},
+           {"output_rise", value.output_rise},       {"output_fall", value.output_fall},
+           {"slew_lower_rise", value.slew_lower_rise}, {"slew_upper_rise", value.slew_upper_rise},
+           {"slew_lower_fall", value.slew_lower_fall}, {"slew_upper_fall", value.slew_upper_fall},
+           {"slew_derate", value.slew_derate}};
+}
+
+void from_json(const nlohmann::json& in, Thresholds& value) {
+    in.at("input_rise").get_to(value.input_rise);
+    in.at("input_fall").get_to(value.input_fall);
+    in.at("output_rise").get_to(value.output_rise);
+    in.at("output_fall").get_to(value.output_fall);
+    in.at("slew_lower_rise").get_to(value.slew_lower_rise);
+    in.at("slew_upper_rise").get_to(value.slew_upper_rise);
+    in.at("slew_lower_fall").get_to(value.slew_lower_fall);
+    in.at("slew_upper_fall").get_to(value.slew_upper_fall);
+    in.at("slew_derate").get_to(value.slew_derate);
+}
+
+void to_json(nlohmann::json& out, const DriverWaveform& value) {
+    out = {{"slews", value.slews}, {"voltages", value.voltages}, {"times", value.times}};
+}
+
+void from_json(const nlohmann::json& in, DriverWaveform& value) {
+    in.at("slews").get_to(value.slews);
+    in.at("voltages").get_to(value.voltages);
+    in.at("times").get_to(value.times);
+}
+
+// Bench common to every run of a cell
+
+double CellBench::pgVoltage(const std::string& pgPin) const { return cell.isPower(pgPin) ? corner.voltage : 0.0; }
+
+std::string CellBench::supplyLines() const {
+    std::string lines;
+    for (const auto& pg : cell.pg_pins)
+        lines += sourceOf(pg.name) + " " + pg.name + " 0 dc " + number(pgVoltage(pg.name)) + "\n";
+    if (!lines.empty()) lines.pop_back();
+    return lines;
+}
+
+std::vector<std::string> CellBench::stateCommands(double gmin) const {
+    std::vector<std::string> commands = {"option temp=" + number(corner.temperature), "option gmin=" + number(gmin)};
+    for (const auto& pg : cell.pg_pins)
+        commands.push_back("alter @" + sourceOf(pg.name) + "[dc] = " + number(pgVoltage(pg.name)));
+    return commands;
+}
+
+std::vector<std::string> CellBench::supplySaves() const {
+    std::vector<std::string> saves;
+    for (const auto& pg : cell.pg_pins) {
+        saves.push_back("v(" + pg.name + ")");
+        saves.push_back("i(" + sourceOf(pg.name) + ")");
+    }
+    return saves;
+}
+
+std::vector<Expect> CellBench::supplyExpects() const {
+    std::vector<Expect> expects;
+    for (const auto& pg : cell.pg_pins) expects.push_back({"v(" + pg.name + ")", pgVoltage(pg.name)});
+    return expects;
+}
+
+Trace CellBench::supplyPower(const Waveforms& waves) const {
+    Trace power;
+    power.time = waves.vectors.count("time") ? waves.vector("time") : std::vector<double>{0.0};
+    power.value.assign(power.time.size(), 0.0);
+    for (const auto& pg : cell.pg_pins) {
+        double volts = pgVoltage(pg.name);
+        const auto& current = waves.vector("i(" + sourceOf(pg.name) + ")");
+        if (current.size() != power.time.size()) throw MeasureError("supply current of " + pg.name + " is cut short");
+        // A source's branch current flows into its positive node, out of the cell
+        for (size_t i = 0; i < current.size(); ++i) power.value[i] -= volts * current[i];
+    }
+    return power;
+}
+
+std::map<std::string, std::string> CellBench::deckFields() const {
+    std::string connections;
+    for (const auto& port : ports) connections += (connections.empty() ? "" : " ") + port;
+    return {{"cell", cell.name},           {"models", kit.models},       {"process", corner.process},
+            {"netlist", kit.netlist},      {"supplies", supplyLines()}, {"ports", connections}};
+}
+
+// Arc bench
+
+ArcBench makeArcBench(const CellBench& bench, const Arc& arc, const DriverWaveform& waveform,
+                      const Thresholds& thresholds, const std::string& deckTemplate) {
+    ArcBench result{bench, arc, waveform, thresholds, {}};
+    auto fields = bench.deckFields();
+    fields["related_pin"] = arc.related_pin;
+    fields["pin"] = arc.pin;
+    fields["load"] = "0";
+    std::string inputs;
+    for (const auto& input : bench.cell.inputs()) {
+        if (input == arc.related_pin) inputs += sourceOf(input) + " " + input + " 0 pwl(0 0 1 0)\n";
+        else inputs += sourceOf(input) + " " + input + " 0 dc 0\n";
+    }
+    inputs.pop_back();
+    fields["inputs"] = inputs;
+    result.deck = DeckTemplate::load(deckTemplate).render(fields);
+    return result;
+}
+
+double ArcBench::edgeAt(const ArcPoint& point) const { return point.window / 32; }
+
+std::vector<std::string> ArcBench::commands(const ArcPoint& point) const {
+    std::vector<std::string> lines = bench.stateCommands(bench.settings.gmin);
+    for (const auto& [input, high] : point.side)
+        lines.push_back("alter @" + sourceOf(input) + "[dc] = " + number(bench.level(high)));
+    auto points = edge(waveform, point.slew, bench.corner.voltage, point.rising, edgeAt(point));
+    for (auto& [time, volts] : points) time *= 1e-9;
+    lines.push_back("alter @" + sourceOf(arc.related_pin) + "[pwl] = " + pwlVector(points));
+    lines.push_back("alter @cload[capacitance] = " + number(point.load * 1e-12));
+    return lines;
+}
+
+std::string ArcBench::analysis(const ArcPoint& point) const {
+    double step = point.window / point.points * 1e-9;
+
+    // Run a little past the window so that its end lies inside the trace
+    double stop = (2 * edgeAt(point) + point.window) * 1e-9;
+    return "tran " + number(step) + " " + number(stop) + " 0 " + number(step);
+}
+
+std::vector<std::string> ArcBench::saves() const {
+    std::vector<std::string> saves = {"v(" + arc.related_pin + ")", "v(" + arc.pin + ")",
+                                      "i(" + sourceOf(arc.related_pin) + ")"};
+    for (const auto& input : bench.cell.inputs()) {
+        if (input != arc.related_pin) saves.push_back("v(" + input + ")");
+    }
+    for (const auto& save : bench.supplySaves()) saves.push_back(save);
+    return saves;
+}
+
+std::vector<Expect> ArcBench::expects(const ArcPoint& point) const {
+    std::vector<Expect> expects = bench.supplyExpects();
+    expects.push_back({"v(" + arc.related_pin + ")", bench.level(!point.rising)});
+    for (const auto& [input, high] : point.side) expects.push_back({"v(" + input + ")", bench.level(high)});
+    expects.push_back({"@cload[capacitance]", point.load * 1e-12});
+    return expects;
+}
+
+RunState ArcBench::state(const ArcPoint& point, const std::string& ngspice) const {
+    RunState state;
+    state.deck = deck;
+    state.process = bench.corner.process;
+    state.commands = commands(point);
+    state.analysis = analysis(point);
+    state.ngspice = ngspice;
+    state.kit = bench.kit.version;
+    return state;
+}
+
+namespace {
+
+// The output's rails before and after the edge
+bool outputRises(const ArcPoint& point) { return point.positive == point.rising; }
+
+}  // namespace
+
+nlohmann::json ArcBench::settling(const ArcPoint& point, const Waveforms& waves) const {
+    double vdd = bench.corner.voltage;
+    double band = bench.settings.settleBand * vdd;
+    Trace output = waves.trace("v(" + arc.pin + ")");
+    double from = edgeAt(point) * 1e-9;
+    double to = from + point.window * 1e-9;
+    checkStart(output, bench.level(!outputRises(point)), band, from, "pilot");
+    Settling settle = settleTime(output, bench.level(outputRises(point)), band, from, to);
+    return {{"settled", settle.settled}, {"time", settle.time}};
+}
+
+nlohmann::json ArcBench::measure(const ArcPoint& point, const Waveforms& waves) const {
+    double vdd = bench.corner.voltage;
+    Trace input = waves.trace("v(" + arc.related_pin + ")");
+    Trace output = waves.trace("v(" + arc.pin + ")");
+    Trace inputCurrent = waves.trace("i(" + sourceOf(arc.related_pin) + ")");
+    Trace power = bench.supplyPower(waves);
+    double window = point.window * 1e-9;
+    double from = edgeAt(point) * 1e-9;
+    double to = from + window;
+    double ramp = waveform.duration(point.slew) * 1e-9;
+
+    Edge inputEdge = point.rising ? Edge::Rise : Edge::Fall;
+    Edge outputEdge = outputRises(point) ? Edge::Rise : Edge::Fall;
+    double band = bench.settings.settledBand * vdd;
+    checkStart(output, bench.level(!outputRises(point)), band, from, "edge");
+    EdgeTiming timing = measureEdge(input, output, inputEdge, outputEdge, vdd, thresholds, from, to);
+    if (!settled(output, bench.level(outputRises(point)), band, from, to)) {
+        char text[200];
+        std::snprintf(text, sizeof text, "output %s did not settle within the %.4g ns window", arc.pin.c_str(),
+                      point.window);
+        throw MeasureError(text);
+    }
+
+    // Input charge over the swing, supply energy over the window
+    return {{"window", window},
+            {"input_edge", edgeName(inputEdge)},
+            {"output_edge", edgeName(outputEdge)},
+            {"delay", timing.delay},
+            {"transition", timing.transition},
+            {"energy", integrate(power, from, to)},
+            {"leakage_start", valueAt(power, from)},
+            {"leakage", valueAt(power, to)},
+            {"charge", -integrate(inputCurrent, from, from + ramp)}};
+}
+
+EdgeEntry edgeEntry(const nlohmann::json& figures, double load, double voltage) {
+    double window = figures.at("window").get<double>();
+    EdgeEntry entry;
+    entry.delay = figures.at("delay").get<double>() * 1e9;
+    entry.transition = figures.at("transition").get<double>() * 1e9;
+
+    // Split the load's C V^2 between the two edges, as switching_power_split_model does
+    double loadShare = 0.5 * load * 1e-12 * voltage * voltage;
+    double leakage = figures.at("leakage").get<double>() * window;
+    entry.energy = (figures.at("energy").get<double>() - loadShare - leakage) * 1e12;
+    entry.capacitance = std::fabs(figures.at("charge").get<double>()) / voltage * 1e12;
+    return entry;
+}
+
+double powerOfTwoWindow(double slew, double atLeast) {
+    if (!(slew > 0) || !std::isfinite(atLeast)) throw MeasureError("window of a non-positive slew");
+    double window = slew;
+    for (int doubling = 0; doubling < 64; ++doubling) {
+        if (window >= atLeast) return window;
+        window *= 2;
+    }
+    throw MeasureError("window past 2^64 slews");
+}
+
+double pointWindow(double slew, double load, double lightLoad, double lightSettle, double heavyLoad,
+                   double heavySettle, double margin) {
+    double settle = heavyLoad > lightLoad
+                        ? lightSettle + (heavySettle - lightSettle) * (load - lightLoad) / (heavyLoad - lightLoad)
+                        : std::max(lightSettle, heavySettle);
+    settle = std::max(settle, std::min(lightSettle, heavySettle));
+    return powerOfTwoWindow(slew, margin * settle);
+}
+
+std::vector<double> appendedSlews(const std::vector<double>& axis, double greatestTransition, int limit) {
+    if (axis.size() < 2) throw MeasureError("a slew axis needs two points to be extended");
+    double ratio = axis.back() / axis[axis.size() - 2];
+    if (!(ratio > 1)) throw MeasureError("slew axis does not increase");
+    std::vector<double> added;
+    double slew = axis.back();
+    while (slew < greatestTransition) {
+        if (static_cast<int>(added.size()) == limit) {
+            char text[160];
+            std::snprintf(text, sizeof text, "output transitions reach %.4g ns, past %d slews appended to %.4g ns",
+                          greatestTransition, limit, axis.back());
+            throw MeasureError(text);
+        }
+        slew *= ratio;
+        added.push_back(std::round(slew * 1e7) / 1e7);
+    }
+    return added;
+}
+
+// Worker side
+
+namespace {
+
+struct JobContext {
+    CellBench bench;
+    std::string name;
+    Cache cache;
+    Session* session = nullptr;
+    std::string deck;
+    bool loaded = false;
+    int runs = 0;
+    int cached = 0;
+    std::ostream* progress = nullptr;
+};
+
+CellBench openBench(const nlohmann::json& job) {
+    CellBench bench;
+    bench.kit = Kit::open(job.at("kit").get<std::string>(), job.at("library").get<std::string>());
+    bench.cell = readCellFile(job.at("cell_file").get<std::string>());
+    bench.corner = parseCorner(job.at("corner").get<std::string>());
+    bench.kit.requireProcess(bench.corner.process);
+    bench.ports = bench.kit.ports(bench.cell.name);
+    checkPorts(bench.cell, bench.ports);
+    return bench;
+}
+
+// Figures of a run from the cache, or from ngspice and then into the cache
+template <typename Measure>
+nlohmann::json simulate(JobContext& context, const RunState& state, const std::vector<std::string>& saves,
+                        double temperature, const std::vector<Expect>& expects, Measure measure) {
+    std::string key = state.key();
+    if (auto hit = context.cache.lookup(key)) {
+        ++context.cached;
+        return *hit;
+    }
+    if (!context.loaded) {
+        context.session->load(context.deck);
+        context.loaded = true;
+    }
+    Waveforms waves = context.session->run(state.commands, saves, state.analysis, temperature, expects);
+    nlohmann::json figures = measure(waves);
+    context.cache.store(key, figures);
+    ++context.runs;
+    return figures;
+}
+
+// Every run of one arc: pilots per slew and edge, then points, each from the cache when it is there
+class ArcRunner {
+public:
+    ArcRunner(JobContext& context, const ArcBench& arc, std::vector<SideState> states, std::string ngspice,
+              double lightLoad, double heavyLoad)
+        : context_(context), arc_(arc), states_(std::move(states)), ngspice_(std::move(ngspice)),
+          lightLoad_(lightLoad), heavyLoad_(heavyLoad) {}
+
+    size_t states() const { return states_.size(); }
+    const SideState& state(size_t index) const { return states_[index]; }
+
+    // Figures of one point; the window comes from the pilots of its slew
+    const nlohmann::json& point(size_t state, bool rising, double slew, double load) {
+        auto key = std::make_tuple(state, rising, slew, load);
+        auto found = points_.find(key);
+        if (found != points_.end()) return found->second;
+
+        ArcPoint point = base(state, rising, slew, load);
+        auto settle = pilots(state, rising, slew);
+        point.window = pointWindow(slew, load, lightLoad_, settle.first, heavyLoad_, settle.second,
+                                   arc_.bench.settings.windowMargin);
+        point.points = arc_.bench.settings.points;
+        try {
+            auto figures = simulate(context_, arc_.state(point, ngspice_), arc_.saves(), arc_.bench.corner.temperature,
+                                    arc_.expects(point), [&](const Waveforms& waves) { return arc_.measure(point, waves); });
+            return points_.emplace(key, figures).first->second;
+        } catch (const MeasureError& error) {
+            char text[200];
+            std::snprintf(text, sizeof text, " (%s, input %s, slew %.4g ns, load %.4g pF, window %.4g ns)",
+                          describe(states_[state].levels).c_str(), rising ? "rise" : "fall", slew, load, point.window);
+            throw MeasureError(error.what() + std::string(text));
+        }
+    }
+
+private:
+    JobContext& context_;
+    const ArcBench& arc_;
+    std::vector<SideState> states_;
+    std::string ngspice_;
+    double lightLoad_, heavyLoad_;
+    std::map<std::tuple<size_t, bool, double, double>, nlohmann::json> points_;
+    std::map<std::tuple<size_t, bool, double>, std::pair<double, double>> pilots_;
+
+    ArcPoint base(size_t state, bool rising, double slew, double load) const {
+        ArcPoint point;
+        point.side = states_[state].levels;
+        point.positive = states_[state].positive;
+        point.rising = rising;
+        point.slew = slew;
+        point.load = load;
+        return point;
+    }
+
+    // Settling times at the lightest and heaviest load, each window doubled until the output settles
+    std::pair<double, double> pilots(size_t state, bool rising, double slew) {
+        auto key = std::make_tuple(state, rising, slew);
+        auto found = pilots_.find(key);
+        if (found != pilots_.end()) return found->second;
+        const BenchSettings& settings = arc_.bench.settings;
+        double settle[2] = {0, 0};
+        for (int end = 0; end < 2; ++end) {
+            ArcPoint pilot = base(state, rising, slew, end ? heavyLoad_ : lightLoad_);
+            pilot.points = settings.pilotPoints;
+
+            // Start from the settling time of the nearest quicker slew piloted so far, to save doublings
+            double hint = 0;
+            for (const auto& [other, times] : pilots_) {
+                if (std::get<0>(other) == state && std::get<1>(other) == rising && std::get<2>(other) < slew)
+                    hint = end ? times.second : times.first;
+            }
+            pilot.window = powerOfTwoWindow(slew, std::max(4 * arc_.waveform.duration(slew), hint));
+            bool done = false;
+            for (int attempt = 0; attempt <= settings.pilotDoublings && !done; ++attempt) {
+                auto figures = simulate(context_, arc_.state(pilot, ngspice_), arc_.saves(),
+                                        arc_.bench.corner.temperature, arc_.expects(pilot),
+                                        [&](const Waveforms& waves) { return arc_.settling(pilot, waves); });
+                done = figures.at("settled").get<bool>();
+                if (done) settle[end] = figures.at("time").get<double>() * 1e9;
+                else pilot.window *= 2;
+            }
+            if (!done) {
+                char text[200];
+                std::snprintf(text, sizeof text, "pilot at %.4g ns and %.4g pF did not settle within %d doublings",
+                              slew, pilot.load, settings.pilotDoublings);
+                throw MeasureError(text);
+            }
+        }
+        return pilots_[key] = {settle[0], settle[1]};
+    }
+};
+
+// Miss of a lookup against the simulated value, as a multiple of the bound
+struct Miss {
+    double ratio = 0;
+    std::string text;
+
+    void take(double lookup, double simulated, const Bound& bound, const std::string& what) {
+        double value = std::fabs(lookup - simulated) * 1e9 / bound.allowed(simulated * 1e9);
+        if (value <= ratio) return;
+        ratio = value;
+        char line[240];
+        std::snprintf(line, sizeof line, "%s: lookup %.5g ns, ngspice %.5g ns", what.c_str(), lookup * 1e9,
+                      simulated * 1e9);
+        text = line;
+    }
+};
+
+// Worst miss over side states, edges, delay and transition of a lookup at (slew, load) that
+// averages the given grid points, which lie around it
+Miss lookupMiss(ArcRunner& runner, double slew, double load, const std::vector<std::pair<double, double>>& around,
+                const Bound& bound) {
+    Miss miss;
+    for (size_t state = 0; state < runner.states(); ++state) {
+        for (bool rising : {true, false}) {
+            const auto& simulated = runner.point(state, rising, slew, load);
+            for (const char* figure : {"delay", "transition"}) {
+                double lookup = 0;
+                for (const auto& [gridSlew, gridLoad] : around)
+                    lookup += runner.point(state, rising, gridSlew, gridLoad).at(figure).get<double>() / around.size();
+                char what[160];
+                std::snprintf(what, sizeof what, "%s of input %s at %.4g ns, %.4g pF", figure, rising ? "rise" : "fall",
+                              slew, load);
+                miss.take(lookup, simulated.at(figure).get<double>(), bound, what);
+            }
+        }
+    }
+    return miss;
+}
+
+nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
+    const CellBench& bench = context.bench;
+    std::string related = job.at("related_pin"), pin = job.at("pin");
+    auto found = std::find_if(bench.cell.arcs.begin(), bench.cell.arcs.end(),
+                              [&](const Arc& arc) { return arc.related_pin == related && arc.pin == pin; });
+    if (found == bench.cell.arcs.end())
+        throw std::runtime_error(bench.cell.source + " has no arc " + related + " to " + pin);
+
+    Thresholds thresholds = job.at("thresholds").get<Thresholds>();
+    DriverWaveform waveform = job.at("waveform").get<DriverWaveform>();
+    ArcBench arc = makeArcBench(bench, *found, waveform, thresholds, job.at("deck").get<std::string>());
+    context.deck = arc.deck;
+
+    std::vector<double> slews = job.at("index_1"), loads = job.at("index_2");
+    double capacitanceSlew = job.value("capacitance_slew", 0.0);
+    Bound target{job.at("interpolation").at("relative").get<double>(), job.at("interpolation").at("absolute").get<double>()};
+    int rounds = job.at("interpolation").at("rounds").get<int>();
+    Function function = Function::parse(bench.cell.pin(pin).function);
+    ArcRunner runner(context, arc, sensitisingStates(function, related, bench.cell.inputs()), context.session->version(),
+                     loads.front(), loads.back());
+
+    // Add index points where the lookup between points misses the target. A cell whose centre misses
+    // is split along the axis whose edge midpoints miss; a miss on neither splits both.
+    std::vector<double> addedSlews, addedLoads;
+    Miss worst;
+    for (int round = 0;; ++round) {
+        std::set<size_t> rows, columns;
+        worst = Miss();
+        for (size_t row = 0; row + 1 < slews.size(); ++row) {
+            for (size_t column = 0; column + 1 < loads.size(); ++column) {
+                double slew = 0.5 * (slews[row] + slews[row + 1]), load = 0.5 * (loads[column] + loads[column + 1]);
+                double lowSlew = slews[row], highSlew = slews[row + 1], lowLoad = loads[column], highLoad = loads[column + 1];
+                Miss centre = lookupMiss(runner, slew, load,
+                                         {{lowSlew, lowLoad}, {highSlew, lowLoad}, {lowSlew, highLoad}, {highSlew, highLoad}},
+                                         target);
+                if (centre.ratio > worst.ratio) worst = centre;
+                if (centre.ratio <= 1) continue;
+                double alongSlew = std::max(lookupMiss(runner, slew, lowLoad, {{lowSlew, lowLoad}, {highSlew, lowLoad}}, target).ratio,
+                                            lookupMiss(runner, slew, highLoad, {{lowSlew, highLoad}, {highSlew, highLoad}}, target).ratio);
+                double alongLoad = std::max(lookupMiss(runner, lowSlew, load, {{lowSlew, lowLoad}, {lowSlew, highLoad}}, target).ratio,
+                                            lookupMiss(runner, highSlew, load, {{highSlew, lowLoad}, {highSlew, highLoad}}, target).ratio);
+                bool neither = alongSlew <= 0.5 && alongLoad <= 0.5;
+                if (alongSlew > 0.5 || neither) rows.insert(row);
+                if (alongLoad > 0.5 || neither) columns.insert(column);
+            }
+        }
+        *context.progress << context.name << ": round " << round << ", " << slews.size() << "x" << loads.size()
+                          << " grid, worst centre at " << worst.ratio << " of the target (" << worst.text << "), "
+                          << context.runs << " simulated, " << context.cached << " cached" << std::endl;
+        if (rows.empty() && columns.empty()) break;
+        if (round == rounds)
+            throw MeasureError("lookup between points still misses after " + std::to_string(rounds) +
+                               " rounds of added points: " + worst.text);
+        std::vector<double> newSlews, newLoads;
+        for (size_t row : rows) newSlews.push_back(0.5 * (slews[row] + slews[row + 1]));
+        for (size_t column : columns) newLoads.push_back(0.5 * (loads[column] + loads[column + 1]));
+        addedSlews.insert(addedSlews.end(), newSlews.begin(), newSlews.end());
+        addedLoads.insert(addedLoads.end(), newLoads.begin(), newLoads.end());
+        slews.insert(slews.end(), newSlews.begin(), newSlews.end());
+        loads.insert(loads.end(), newLoads.begin(), newLoads.end());
+        std::sort(slews.begin(), slews.end());
+        std::sort(loads.begin(), loads.end());
+    }
+
+    // Tables of each side state, the output edge deciding rise or fall
+    nlohmann::json states = nlohmann::json::array();
+    for (size_t state = 0; state < runner.states(); ++state) {
+        Matrix cellRise = sized(slews.size(), loads.size()), cellFall = cellRise, riseTransition = cellRise,
+               fallTransition = cellRise, risePower = cellRise, fallPower = cellRise;
+        nlohmann::json result = {{"when", runner.state(state).when()}};
+        for (size_t row = 0; row < slews.size(); ++row) {
+            for (size_t column = 0; column < loads.size(); ++column) {
+                for (bool rising : {true, false}) {
+                    const auto& figures = runner.point(state, rising, slews[row], loads[column]);
+                    EdgeEntry entry = edgeEntry(figures, loads[column], bench.corner.voltage);
+                    bool rise = figures.at("output_edge").get<std::string>() == "rise";
+                    (rise ? cellRise : cellFall)[row][column] = entry.delay;
+                    (rise ? riseTransition : fallTransition)[row][column] = entry.transition;
+                    (rise ? risePower : fallPower)[row][column] = entry.energy;
+                    if (column == 0 && capacitanceSlew > 0 && std::fabs(slews[row] - capacitanceSlew) < 1e-12)
+                        result[rising ? "rise_capacitance" : "fall_capacitance"] = entry.capacitance;
+                }
+            }
+        }
+        result["cell_rise"] = cellRise;
+        result["cell_fall"] = cellFall;
+        result["rise_transition"] = riseTransition;
+        result["fall_transition"] = fallTransition;
+        result["rise_power"] = risePower;
+        result["fall_power"] = fallPower;
+        states.push_back(result);
+    }
+    return {{"related_pin", related},
+            {"pin", pin},
+            {"index_1", slews},
+            {"index_2", loads},
+            {"states", states},
+            {"interpolation", {{"added_slews", addedSlews}, {"added_loads", addedLoads}, {"worst", worst.text},
+                               {"worst_of_target", worst.ratio}}}};
+}
+
+nlohmann::json runLeakageJob(const nlohmann::json& job, JobContext& context) {
+    const CellBench& bench = context.bench;
+    const CellDescription& cell = bench.cell;
+    auto fields = bench.deckFields();
+    std::string inputs;
+    for (const auto& input : cell.inputs()) inputs += sourceOf(input) + " " + input + " 0 dc 0\n";
+    inputs.pop_back();
+    fields["inputs"] = inputs;
+    context.deck = DeckTemplate::load(job.at("deck").get<std::string>()).render(fields);
+    std::string ngspice = context.session->version();
+    const BenchSettings& settings = bench.settings;
+
+    nlohmann::json states = nlohmann::json::array();
+    for (const auto& when : cell.leakage_when) {
+        Function condition = Function::parse(when);
+        std::map<std::string, bool> levels;
+        for (const auto& candidate : allStates(cell.inputs())) {
+            if (condition.eval(candidate)) levels = candidate;
+        }
+
+        // One operating point at each gmin
+        double power[2] = {0, 0};
+        for (int pass = 0; pass < 2; ++pass) {
+            double gmin = pass == 0 ? settings.gmin : settings.gminCheck;
+            RunState state;
+            state.deck = context.deck;
+            state.process = bench.corner.process;
+            state.commands = bench.stateCommands(gmin);
+            for (const auto& [input, high] : levels)
+                state.commands.push_back("alter @" + sourceOf(input) + "[dc] = " + number(bench.level(high)));
+            state.analysis = "op";
+            state.ngspice = ngspice;
+            state.kit = bench.kit.version;
+
+            std::vector<std::string> saves = bench.supplySaves();
+            std::vector<Expect> expects = bench.supplyExpects();
+            for (const auto& [input, high] : levels) {
+                saves.push_back("v(" + input + ")");
+                expects.push_back({"v(" + input + ")", bench.level(high)});
+            }
+            for (const auto& pin : cell.pins) {
+                if (pin.direction == "output") saves.push_back("v(" + pin.name + ")");
+            }
+            auto figures = simulate(context, state, saves, bench.corner.temperature, expects, [&](const Waveforms& waves) {
+                nlohmann::json figures;
+                Trace supply = bench.supplyPower(waves);
+                figures["power"] = supply.value.front();
+                for (const auto& pin : cell.pins) {
+                    if (pin.direction == "output") figures["outputs"][pin.name] = waves.vector("v(" + pin.name + ")").front();
+                }
+                return figures;
+            });
+
+            // The outputs must sit at the function's level
+            for (const auto& pin : cell.pins) {
+                if (pin.direction != "output") continue;
+                double expected = bench.level(Function::parse(pin.function).eval(levels));
+                double value = figures.at("outputs").at(pin.name).get<double>();
+                if (std::fabs(value - expected) > 0.1 * bench.corner.voltage) {
+                    char text[200];
+                    std::snprintf(text, sizeof text, "leakage state %s: output %s is %.4g V, not %.4g V", when.c_str(),
+                                  pin.name.c_str(), value, expected);
+                    throw MeasureError(text);
+                }
+            }
+            power[pass] = figures.at("power").get<double>();
+        }
+        if (!(power[0] > 0) || !(power[1] > 0)) {
+            char text[200];
+            std::snprintf(text, sizeof text, "leakage state %s draws %.4g W at gmin %g and %.4g W at %g", when.c_str(),
+                          power[0], settings.gmin, power[1], settings.gminCheck);
+            throw MeasureError(text);
+        }
+        double difference = std::fabs(power[0] - power[1]);
+        if (difference > std::max(settings.leakageTolerance * power[1], settings.leakageFloor * bench.corner.voltage)) {
+            char text[240];
+            std::snprintf(text, sizeof text,
+                          "leakage state %s depends on gmin: %.6g nW at %g against %.6g nW at %g", when.c_str(),
+                          power[0] * 1e9, settings.gmin, power[1] * 1e9, settings.gminCheck);
+            throw MeasureError(text);
+        }
+        states.push_back({{"when", when}, {"power", power[0] * 1e9}, {"power_check", power[1] * 1e9}});
+        *context.progress << context.name << " leakage " << when << ": " << power[0] * 1e9 << " nW" << std::endl;
+    }
+    return {{"leakage", states}};
+}
+
+}  // namespace
+
+nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress) {
+    Session session;
+    JobContext context{openBench(job), job.at("name").get<std::string>(), Cache(job.at("cache").get<std::string>()), nullptr, {}, false, 0, 0, nullptr};
+    context.session = &session;
+    context.progress = &progress;
+    nlohmann::json result;
+    std::string kind = job.at("kind");
+    try {
+        if (kind == "arc") result = runArcJob(job, context);
+        else if (kind == "leakage") result = runLeakageJob(job, context);
+        else throw std::runtime_error("unknown job kind " + kind);
+    } catch (...) {
+        // Keep the deck and every ngspice line beside the failed job
+        if (job.contains("folder")) {
+            std::string folder = job.at("folder").get<std::string>();
+            if (!context.deck.empty()) writeText(folder + "/" + context.name + ".sp", context.deck);
+            std::string log;
+            for (const auto& line : session.log()) log += line + "\n";
+            writeText(folder + "/" + context.name + ".ngspice.log", log);
+        }
+        throw;
+    }
+    result["runs"] = context.runs;
+    result["cached"] = context.cached;
+    return result;
+}
+
+int workerMain(const std::string& jobFile, const std::string& folder) {
+    nlohmann::json job;
+    try {
+        job = readJson(jobFile);
+        job["folder"] = fs::absolute(folder).string();
+        fs::create_directories(folder);
+
+        // Work in the run folder: ngspice writes model reports into the current folder
+        fs::current_path(folder);
+        nlohmann::json result = runJob(job, std::cout);
+        writeText(job.at("output").get<std::string>(), result.dump(1));
+        std::cout << "done: " << job.at("output").get<std::string>() << std::endl;
+        return 0;
+    } catch (const std::exception& error) {
+        std::string name = job.is_object() && job.contains("name") ? job["name"].get<std::string>() : jobFile;
+        std::cerr << "job " << name << " failed: " << error.what() << "\n  job file: " << jobFile
+                  << "\n  run folder: " << folder << "\n  deck: " << folder << "/" << name << ".sp" << std::endl;
+        return 1;
+    }
+}
+
+}  // namespace spare
+
+// Corner orchestration
+
+namespace spare {
+
+std::string nearestShippedLiberty(const Kit& kit, const Corner& corner) {
+    std::string best;
+    double bestVoltage = 0, bestTemperature = 0;
+    for (const auto& name : kit.shippedCorners()) {
+        Corner shipped;
+        try {
+            shipped = parseCorner(name);
+        } catch (const PlanError&) {
+            continue;
+        }
+        if (shipped.process != corner.process) continue;
+        double voltage = std::fabs(shipped.voltage - corner.voltage);
+        double temperature = std::fabs(shipped.temperature - corner.temperature);
+        if (best.empty() || voltage < bestVoltage - 1e-9 ||
+            (std::fabs(voltage - bestVoltage) <= 1e-9 && temperature < bestTemperature)) {
+            best = name;
+            bestVoltage = voltage;
+            bestTemperature = temperature;
+        }
+    }
+    if (best.empty()) throw KitError("the kit ships no Liberty file of process " + corner.process);
+    return kit.shippedLiberty(best);
+}
+
+namespace {
+
+struct ArcJob {
+    const CellDescription* cell = nullptr;
+    const Arc* arc = nullptr;
+    std::vector<double> slews;  // shipped axis and any appended slews
+    nlohmann::json output;
+};
+
+std::string safe(std::string text) {
+    for (char& c : text) {
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_' && c != '-' && c != '.') c = '_';
+    }
+    return text;
+}
+
+double greatestTransition(const std::vector<ArcJob>& arcs) {
+    double greatest = 0;
+    for (const auto& job : arcs) {
+        for (const auto& state : job.output.at("states")) {
+            for (const char* table : {"rise_transition", "fall_transition"})
+                greatest = std::max(greatest, spare::greatest(state.at(table).get<Matrix>()));
+        }
+    }
+    return greatest;
+}
+
+}  // namespace
+
+std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, const Corner& corner,
+                                           const std::vector<CellDescription>& cells,
+                                           const CharacteriseOptions& options, std::ostream& progress) {
+    std::string shippedPath = nearestShippedLiberty(kit, corner);
+    std::vector<std::string> names;
+    for (const auto& cell : cells) names.push_back(cell.name);
+    ShippedLibrary shipped = ShippedLibrary::read(shippedPath, names);
+    nlohmann::json thresholds = shipped.thresholds();
+    nlohmann::json waveform = shipped.driverWaveform();
+    progress << corner.name << ": grids, thresholds and driver waveform from " << shippedPath << std::endl;
+
+    // Lookups between points are held to half the unseen-points bound, to leave room for another simulator setup
+    std::string build = fs::absolute(options.build).string();
+    std::string root = fs::absolute(options.root).string();
+    AccuracyBounds bounds = readAccuracy(root + "/spec/accuracy.toml");
+    nlohmann::json interpolation = {{"relative", 0.5 * bounds.unseenPoints.relative},
+                                    {"absolute", 0.5 * bounds.unseenPoints.absolute},
+                                    {"rounds", 3}};
+
+    auto baseJob = [&](const CellDescription& cell, const std::string& kind, const std::string& name) {
+        std::string stem = build + "/jobs/" + corner.name + "/" + cell.name + "/" + safe(name);
+        return nlohmann::json{{"kind", kind},
+                              {"name", corner.name + " " + cell.name + " " + name},
+                              {"kit", plan.kit},
+                              {"library", plan.library},
+                              {"cell_file", fs::absolute(cell.source).string()},
+                              {"corner", corner.name},
+                              {"cache", build + "/cache"},
+                              {"output", stem + ".json"},
+                              {"job_file", stem + ".job.json"}};
+    };
+    auto arcJob = [&](const ArcJob& arc, const Grid& grid) {
+        auto spec = baseJob(*arc.cell, "arc", arc.arc->related_pin + "-" + arc.arc->pin);
+        spec["related_pin"] = arc.arc->related_pin;
+        spec["pin"] = arc.arc->pin;
+        spec["index_1"] = arc.slews;
+        spec["index_2"] = grid.index_2;
+        spec["capacitance_slew"] = grid.index_1[(grid.index_1.size() - 1) / 2];
+        spec["thresholds"] = thresholds;
+        spec["waveform"] = waveform;
+        spec["interpolation"] = interpolation;
+        spec["deck"] = root + "/decks/arc.sp";
+        return spec;
+    };
+    auto submit = [&](const std::vector<nlohmann::json>& specs) {
+        std::vector<Job> jobs;
+        for (const auto& spec : specs) {
+            writeText(spec.at("job_file").get<std::string>(), spec.dump(1));
+            jobs.push_back({spec.at("name").get<std::string>(),
+                            {options.program, "worker", spec.at("job_file").get<std::string>(), "--folder", "{folder}"}});
+        }
+        auto results = runPool(jobs, options.jobs, build + "/runs", progress);
+        std::string failed;
+        for (const auto& result : results) {
+            if (result.status != 0) failed += "\n  " + result.name + " (log " + result.log + ")";
+        }
+        if (!failed.empty())
+            throw std::runtime_error(corner.name + ": jobs failed; finished runs stay cached:" + failed);
+        std::vector<nlohmann::json> outputs;
+        int simulated = 0, cached = 0;
+        for (const auto& spec : specs) {
+            outputs.push_back(readJson(spec.at("output").get<std::string>()));
+            simulated += outputs.back().at("runs").get<int>();
+            cached += outputs.back().at("cached").get<int>();
+        }
+        progress << corner.name << ": " << specs.size() << " jobs, " << simulated << " ngspice runs, " << cached
+                 << " taken from the cache" << std::endl;
+        return outputs;
+    };
+
+    // The shipped grids and the leakage states
+    std::vector<ArcJob> arcs;
+    std::map<std::string, Grid> grids;
+    std::vector<nlohmann::json> specs;
+    for (const auto& cell : cells) {
+        for (const auto& arc : cell.arcs) {
+            Grid grid = shipped.timingGrid(cell.name, arc.pin, arc.related_pin);
+            arcs.push_back({&cell, &arc, grid.index_1, {}});
+            grids[cell.name + " " + arc.related_pin + " " + arc.pin] = grid;
+            specs.push_back(arcJob(arcs.back(), grid));
+        }
+        auto spec = baseJob(cell, "leakage", "leakage");
+        spec["deck"] = root + "/decks/leakage.sp";
+        specs.push_back(spec);
+    }
+    auto outputs = submit(specs);
+    std::map<std::string, nlohmann::json> leakage;
+    size_t next = 0, arcIndex = 0;
+    for (const auto& cell : cells) {
+        for (size_t i = 0; i < cell.arcs.size(); ++i) arcs[arcIndex++].output = outputs[next++];
+        leakage[cell.name] = outputs[next++];
+    }
+
+    // Rerun arcs with slews past the shipped axis until every output transition lies inside it
+    for (int round = 1;; ++round) {
+        double greatest = greatestTransition(arcs);
+        std::vector<nlohmann::json> more;
+        std::vector<size_t> owners;
+        for (size_t i = 0; i < arcs.size(); ++i) {
+            auto added = appendedSlews(arcs[i].slews, greatest, 3);
+            if (added.empty()) continue;
+            arcs[i].slews.insert(arcs[i].slews.end(), added.begin(), added.end());
+            more.push_back(arcJob(arcs[i], grids.at(arcs[i].cell->name + " " + arcs[i].arc->related_pin + " " +
+                                                    arcs[i].arc->pin)));
+            owners.push_back(i);
+        }
+        if (more.empty()) break;
+        if (round > 3) throw std::runtime_error(corner.name + ": slew axis still short after 3 rounds");
+        progress << corner.name << ": output transitions reach " << greatest << " ns, past the slew axis; "
+                 << "appending slews" << std::endl;
+        auto rerun = submit(more);
+        for (size_t k = 0; k < more.size(); ++k) arcs[owners[k]].output = rerun[k];
+    }
+
+    // Tables: the slowest side state entry by entry
+    std::vector<CellTables> tables;
+    for (const auto& cell : cells) {
+        CellTables result;
+        result.cell = cell.name;
+        result.corner = corner.name;
+        result.process = corner.process;
+        result.voltage = corner.voltage;
+        result.temperature = corner.temperature;
+        std::map<std::string, PinFigures> pins;
+        for (const auto& job : arcs) {
+            if (job.cell != &cell) continue;
+            const nlohmann::json& output = job.output;
+            ArcTables arc;
+            arc.related_pin = job.arc->related_pin;
+            arc.pin = job.arc->pin;
+            arc.timing_sense = job.arc->timing_sense;
+            arc.timing_type = job.arc->timing_type;
+            arc.index_1 = output.at("index_1").get<std::vector<double>>();
+            arc.index_2 = output.at("index_2").get<std::vector<double>>();
+            auto slowestOf = [&](const std::string& table) {
+                std::vector<Matrix> perState;
+                for (const auto& state : output.at("states")) perState.push_back(state.at(table).get<Matrix>());
+                return slowest(perState);
+            };
+            arc.cell_rise = slowestOf("cell_rise");
+            arc.cell_fall = slowestOf("cell_fall");
+            arc.rise_transition = slowestOf("rise_transition");
+            arc.fall_transition = slowestOf("fall_transition");
+            arc.rise_power = slowestOf("rise_power");
+            arc.fall_power = slowestOf("fall_power");
+            result.arcs.push_back(arc);
+
+            // Input capacitance: the greatest over the pin's arcs and side states
+            PinFigures& pin = pins[arc.related_pin];
+            pin.name = arc.related_pin;
+            for (const auto& state : output.at("states")) {
+                if (!state.contains("rise_capacitance") || !state.contains("fall_capacitance"))
+                    throw std::runtime_error(cell.name + " " + arc.related_pin + ": no capacitance was measured");
+                pin.rise_capacitance = std::max(pin.rise_capacitance, state.at("rise_capacitance").get<double>());
+                pin.fall_capacitance = std::max(pin.fall_capacitance, state.at("fall_capacitance").get<double>());
+            }
+        }
+        for (const auto& input : cell.inputs()) {
+            if (!pins.count(input)) throw std::runtime_error(cell.name + " " + input + ": no arc measures its capacitance");
+            result.pins.push_back(pins.at(input));
+        }
+        for (const auto& state : leakage.at(cell.name).at("leakage"))
+            result.leakage.push_back({state.at("when").get<std::string>(), state.at("power").get<double>()});
+        writeCellTables(build + "/tables/" + corner.name + "/" + cell.name + ".json", result);
+        tables.push_back(result);
+    }
+    return tables;
+}
+
+}  // namespace spare

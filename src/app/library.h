@@ -1,0 +1,21 @@
+// Liberty stage
+#pragma once
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "app/pending.h"
+#include "app/plan.h"
+#include "liberty/cell.h"
+#include "spice/kit.h"
+
+namespace spare {
+
+// Write build/lib/CORNER/spare_corner_CORNER.lib from the corner's tables, leaving out every cell
+// that the pending list leaves out; returns the path, or an empty string when no cell remains
+std::string writeCornerLibrary(const Kit& kit, const Corner& corner, const std::vector<CellDescription>& cells,
+                               const std::vector<PendingRow>& pending, const std::string& build,
+                               std::ostream& progress);
+
+}  // namespace spare

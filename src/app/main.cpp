@@ -1,0 +1,183 @@
+// spare-corner command line
+
+#include <unistd.h>
+
+#include <chrono>
+#include <cstring>
+#include <filesystem>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "app/cell_file.h"
+#include "app/characterise.h"
+#include "app/library.h"
+#include "app/pending.h"
+#include "app/plan.h"
+#include "jobs/pool.h"
+#include "spice/kit.h"
+
+namespace fs = std::filesystem;
+using namespace spare;
+
+namespace {
+
+const char* usage = R"(usage: spare-corner COMMAND [options]
+
+  run PLAN           characterise every corner of the plan and write its libraries
+  characterise PLAN  run the ngspice jobs and write build/tables/CORNER/CELL.json
+  liberty PLAN       write build/lib/CORNER/spare_corner_CORNER.lib from the tables
+  pending            print the list of unmet figures; fails when it holds an accuracy gate
+  worker JOB --folder DIR
+                     run one job file (the pool starts these)
+
+options:
+  --jobs N           worker processes (default: the number of cores)
+  --build DIR        build folder (default: build)
+  --pending FILE     list of unmet figures (default: signoff/pending)
+)";
+
+struct Options {
+    std::string command;
+    std::string target;
+    std::string folder;
+    std::string build = "build";
+    std::string pending = "signoff/pending";
+    int jobs = defaultWorkers();
+};
+
+Options parse(int argc, char** argv) {
+    Options options;
+    std::vector<std::string> words(argv + 1, argv + argc);
+    for (size_t i = 0; i < words.size(); ++i) {
+        auto value = [&]() -> std::string {
+            if (i + 1 >= words.size()) throw std::runtime_error(words[i] + " needs a value");
+            return words[++i];
+        };
+        if (words[i] == "--jobs") {
+            std::string text = value();
+            size_t used = 0;
+            int jobs = 0;
+            try {
+                jobs = std::stoi(text, &used);
+            } catch (const std::exception&) {
+                used = 0;
+            }
+            if (used != text.size() || jobs < 1) throw std::runtime_error("--jobs needs a positive integer, not " + text);
+            options.jobs = jobs;
+        } else if (words[i] == "--build") {
+            options.build = value();
+        } else if (words[i] == "--pending") {
+            options.pending = value();
+        } else if (words[i] == "--folder") {
+            options.folder = value();
+        } else if (words[i].rfind("--", 0) == 0) {
+            throw std::runtime_error("unknown option " + words[i]);
+        } else if (options.command.empty()) {
+            options.command = words[i];
+        } else if (options.target.empty()) {
+            options.target = words[i];
+        } else {
+            throw std::runtime_error("unexpected argument " + words[i]);
+        }
+    }
+    return options;
+}
+
+std::string self() {
+    std::error_code error;
+    fs::path path = fs::read_symlink("/proc/self/exe", error);
+    if (error) throw std::runtime_error("cannot find this program's path");
+    return path.string();
+}
+
+double since(std::chrono::steady_clock::time_point start) {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
+
+struct Loaded {
+    Plan plan;
+    Kit kit;
+    std::vector<CellDescription> cells;
+};
+
+Loaded load(const std::string& planPath) {
+    Loaded loaded;
+    loaded.plan = readPlan(planPath);
+    loaded.kit = Kit::open(loaded.plan.kit, loaded.plan.library);
+    for (const auto& corner : loaded.plan.corners) {
+        loaded.kit.requireProcess(corner.process);
+        if (corner.extrapolated())
+            std::cout << corner.name << ": " << corner.temperature
+                      << " C is outside -40 to 125 C, an extrapolation of the device models" << std::endl;
+    }
+    for (const auto& name : loaded.plan.cells) {
+        std::string path = "cells/" + name + ".toml";
+        if (!fs::exists(path)) throw std::runtime_error(planPath + ": cell " + name + " has no file " + path);
+        CellDescription cell = readCellFile(path);
+        if (cell.name != name) throw std::runtime_error(path + ": names cell " + cell.name + ", not " + name);
+        checkPorts(cell, loaded.kit.ports(cell.name));
+        loaded.cells.push_back(cell);
+    }
+    return loaded;
+}
+
+void characterise(const Loaded& loaded, const Options& options) {
+    CharacteriseOptions settings{".", options.build, self(), options.jobs};
+    for (const auto& corner : loaded.plan.corners) {
+        auto start = std::chrono::steady_clock::now();
+        characteriseCorner(loaded.plan, loaded.kit, corner, loaded.cells, settings, std::cout);
+        std::cout << corner.name << ": characterised in " << since(start) << " s with " << options.jobs << " workers"
+                  << std::endl;
+    }
+}
+
+void liberty(const Loaded& loaded, const Options& options) {
+    auto pending = readPending(options.pending);
+    for (const auto& corner : loaded.plan.corners)
+        writeCornerLibrary(loaded.kit, corner, loaded.cells, pending, options.build, std::cout);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        Options options = parse(argc, argv);
+        if (options.command == "worker") {
+            if (options.target.empty() || options.folder.empty()) throw std::runtime_error("worker needs JOB --folder DIR");
+            return workerMain(options.target, options.folder);
+        }
+        if (options.command == "pending") {
+            auto rows = readPending(options.pending);
+            for (const auto& row : rows) std::cout << row.key << "  " << row.reason << std::endl;
+            auto gates = accuracyGates(rows);
+            for (const PendingRow* row : gates)
+                std::cerr << options.pending << ":" << row->line << ": accuracy gate " << row->key
+                          << " may not stand on the list" << std::endl;
+            std::cout << rows.size() << " rows" << std::endl;
+            return gates.empty() ? 0 : 1;
+        }
+        if (options.command.empty() || options.command == "help" || options.command == "--help") {
+            std::cout << usage;
+            return options.command.empty() ? 2 : 0;
+        }
+        if (options.target.empty()) throw std::runtime_error(options.command + " needs a plan");
+        Loaded loaded = load(options.target);
+        auto start = std::chrono::steady_clock::now();
+        if (options.command == "run") {
+            characterise(loaded, options);
+            liberty(loaded, options);
+        } else if (options.command == "characterise") {
+            characterise(loaded, options);
+        } else if (options.command == "liberty") {
+            liberty(loaded, options);
+        } else {
+            throw std::runtime_error("unknown command " + options.command + "\n" + usage);
+        }
+        std::cout << "spare-corner " << options.command << ": done in " << since(start) << " s" << std::endl;
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "spare-corner: " << error.what() << std::endl;
+        return 1;
+    }
+}

@@ -1,0 +1,99 @@
+// Run plans and corners
+
+#include "app/plan.h"
+
+#include <regex>
+#include <set>
+
+#include <toml++/toml.hpp>
+
+namespace spare {
+
+namespace {
+
+std::string where(const std::string& path, const toml::source_region& region) {
+    return path + ":" + std::to_string(region.begin.line) + ": ";
+}
+
+void onlyKeys(const std::string& path, const toml::table& table, const std::set<std::string>& keys) {
+    for (const auto& [key, node] : table) {
+        if (!keys.count(std::string(key.str())))
+            throw PlanError(where(path, node.source()) + "unknown key '" + std::string(key.str()) + "'");
+    }
+}
+
+std::string text(const std::string& path, const toml::table& table, const std::string& key) {
+    const toml::node* node = table.get(key);
+    if (!node) throw PlanError(where(path, table.source()) + "missing key '" + key + "'");
+    auto value = node->value<std::string>();
+    if (!value || value->empty()) throw PlanError(where(path, node->source()) + "'" + key + "' must be a string");
+    return *value;
+}
+
+}  // namespace
+
+Corner parseCorner(const std::string& name) {
+    static const std::regex form(R"(^([a-z]{2})_(n?)([0-9]{2,3})C_([0-9])v([0-9]{2})$)");
+    std::smatch match;
+    if (!std::regex_match(name, match, form))
+        throw PlanError("corner '" + name + "' is not of the form PROCESS_TEMPC_VvMV (such as tt_025C_0v80)");
+    Corner corner;
+    corner.name = name;
+    corner.process = match[1];
+    corner.temperature = std::stoi(match[3]) * (match[2].length() ? -1 : 1);
+    corner.voltage = std::stoi(match[4]) + std::stoi(match[5]) / 100.0;
+    return corner;
+}
+
+Plan readPlan(const std::string& path) {
+    toml::table root;
+    try {
+        root = toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        const auto& begin = error.source().begin;
+        throw PlanError(path + ":" + std::to_string(begin.line) + ":" + std::to_string(begin.column) + ": " +
+                        std::string(error.description()));
+    }
+
+    Plan plan;
+    plan.path = path;
+    onlyKeys(path, root, {"kit", "library", "cells", "corner"});
+    plan.kit = text(path, root, "kit");
+    plan.library = text(path, root, "library");
+
+    // Cells
+    const toml::array* cells = root.get_as<toml::array>("cells");
+    if (!cells || cells->empty()) throw PlanError(where(path, root.source()) + "'cells' must list at least one cell");
+    for (const auto& node : *cells) {
+        auto name = node.value<std::string>();
+        if (!name) throw PlanError(where(path, node.source()) + "a cell must be a string");
+        plan.cells.push_back(*name);
+    }
+
+    // Corners
+    const toml::array* corners = root.get_as<toml::array>("corner");
+    if (!corners || corners->empty()) throw PlanError(where(path, root.source()) + "the plan has no [[corner]]");
+    std::set<std::string> seen;
+    for (const auto& node : *corners) {
+        const toml::table* table = node.as_table();
+        if (!table) throw PlanError(where(path, node.source()) + "[[corner]] must be a table");
+        onlyKeys(path, *table, {"name", "role"});
+        Corner corner;
+        try {
+            corner = parseCorner(text(path, *table, "name"));
+        } catch (const PlanError& error) {
+            if (std::string(error.what()).rfind(path, 0) == 0) throw;
+            throw PlanError(where(path, table->source()) + error.what());
+        }
+        corner.role = text(path, *table, "role");
+        if (corner.role != "direct")
+            throw PlanError(where(path, table->source()) + "role '" + corner.role +
+                            "' is not built yet; the only role is direct");
+        if (!seen.insert(corner.name).second)
+            throw PlanError(where(path, table->source()) + "corner " + corner.name + " is listed twice");
+        plan.corners.push_back(corner);
+    }
+    return plan;
+}
+
+}  // namespace spare

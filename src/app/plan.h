@@ -1,0 +1,40 @@
+// Run plans and corners
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace spare {
+
+class PlanError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct Corner {
+    std::string name;  // ss_n40C_1v28
+    std::string process;
+    double temperature = 0;  // C
+    double voltage = 0;      // V
+    std::string role;        // direct, anchor, scaled, holdout
+
+    // Extraction range of the device models
+    bool extrapolated() const { return temperature < -40 || temperature > 125; }
+};
+
+// Parse a corner name of the kit's form PROCESS_TEMPC_VvMV, such as tt_025C_0v80 or ss_n40C_1v28
+Corner parseCorner(const std::string& name);
+
+struct Plan {
+    std::string path;
+    std::string kit;
+    std::string library;
+    std::vector<std::string> cells;
+    std::vector<Corner> corners;
+};
+
+// Errors name the file and line
+Plan readPlan(const std::string& path);
+
+}  // namespace spare

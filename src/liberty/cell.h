@@ -1,0 +1,56 @@
+// Cell description
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace spare {
+
+struct PgPin {
+    std::string name;
+    std::string type;  // primary_power, backup_power, primary_ground, nwell, pwell
+};
+
+struct Pin {
+    std::string name;
+    std::string direction;  // input or output
+    std::string function;   // outputs only
+    std::string related_power_pin;
+    std::string related_ground_pin;
+    bool isolation_cell_data_pin = false;
+    bool isolation_cell_enable_pin = false;
+};
+
+// A device that drives one stage of an arc
+struct Stage {
+    std::string name;    // internal net or output it drives
+    std::string nfet;    // flavour, e.g. sky130_fd_pr__nfet_01v8
+    double nfet_w = 0;   // um
+    std::string pfet;
+    double pfet_w = 0;
+};
+
+struct Arc {
+    std::string related_pin;
+    std::string pin;
+    std::string timing_sense;  // positive_unate, negative_unate, non_unate
+    std::string timing_type;   // combinational
+    std::vector<Stage> stages;
+};
+
+struct CellDescription {
+    std::string name;
+    std::string source;  // the file it came from
+    bool always_on = false;
+    bool is_isolation_cell = false;
+    std::vector<PgPin> pg_pins;
+    std::vector<Pin> pins;
+    std::vector<Arc> arcs;
+    std::vector<std::string> leakage_when;  // when strings
+
+    const Pin& pin(const std::string& name) const;  // throws when absent
+    std::vector<std::string> inputs() const;        // input pins in file order
+    bool isPower(const std::string& pgPin) const;   // power and nwell pins sit at the supply
+};
+
+}  // namespace spare

@@ -1,0 +1,207 @@
+// Characterised tables file
+#include "liberty/tables.h"
+
+#include <unistd.h>
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+namespace spare {
+
+namespace fs = std::filesystem;
+
+void to_json(nlohmann::json& out, const ArcTables& arc) {
+    out = nlohmann::json{{"related_pin", arc.related_pin},
+                         {"pin", arc.pin},
+                         {"timing_sense", arc.timing_sense},
+                         {"timing_type", arc.timing_type},
+                         {"index_1", arc.index_1},
+                         {"index_2", arc.index_2},
+                         {"cell_rise", arc.cell_rise},
+                         {"cell_fall", arc.cell_fall},
+                         {"rise_transition", arc.rise_transition},
+                         {"fall_transition", arc.fall_transition},
+                         {"rise_power", arc.rise_power},
+                         {"fall_power", arc.fall_power}};
+}
+
+void from_json(const nlohmann::json& in, ArcTables& arc) {
+    in.at("related_pin").get_to(arc.related_pin);
+    in.at("pin").get_to(arc.pin);
+    in.at("timing_sense").get_to(arc.timing_sense);
+    in.at("timing_type").get_to(arc.timing_type);
+    in.at("index_1").get_to(arc.index_1);
+    in.at("index_2").get_to(arc.index_2);
+    in.at("cell_rise").get_to(arc.cell_rise);
+    in.at("cell_fall").get_to(arc.cell_fall);
+    in.at("rise_transition").get_to(arc.rise_transition);
+    in.at("fall_transition").get_to(arc.fall_transition);
+    in.at("rise_power").get_to(arc.rise_power);
+    in.at("fall_power").get_to(arc.fall_power);
+}
+
+void to_json(nlohmann::json& out, const PinFigures& pin) {
+    out = nlohmann::json{{"name", pin.name},
+                         {"rise_capacitance", pin.rise_capacitance},
+                         {"fall_capacitance", pin.fall_capacitance}};
+}
+
+void from_json(const nlohmann::json& in, PinFigures& pin) {
+    in.at("name").get_to(pin.name);
+    in.at("rise_capacitance").get_to(pin.rise_capacitance);
+    in.at("fall_capacitance").get_to(pin.fall_capacitance);
+}
+
+void to_json(nlohmann::json& out, const LeakageState& state) {
+    out = nlohmann::json{{"when", state.when}, {"power", state.power}};
+}
+
+void from_json(const nlohmann::json& in, LeakageState& state) {
+    in.at("when").get_to(state.when);
+    in.at("power").get_to(state.power);
+}
+
+void to_json(nlohmann::json& out, const CellTables& cell) {
+    out = nlohmann::json{{"cell", cell.cell},
+                         {"corner", cell.corner},
+                         {"process", cell.process},
+                         {"voltage", cell.voltage},
+                         {"temperature", cell.temperature},
+                         {"pins", cell.pins},
+                         {"arcs", cell.arcs},
+                         {"leakage", cell.leakage}};
+}
+
+void from_json(const nlohmann::json& in, CellTables& cell) {
+    in.at("cell").get_to(cell.cell);
+    in.at("corner").get_to(cell.corner);
+    in.at("process").get_to(cell.process);
+    in.at("voltage").get_to(cell.voltage);
+    in.at("temperature").get_to(cell.temperature);
+    in.at("pins").get_to(cell.pins);
+    in.at("arcs").get_to(cell.arcs);
+    in.at("leakage").get_to(cell.leakage);
+}
+
+namespace {
+
+void finite(double value, const std::string& what, const std::string& figure) {
+    if (!std::isfinite(value)) throw TablesError(what + ": " + figure + " is not a finite number");
+}
+
+void checkIndex(const std::vector<double>& index, const std::string& what, const std::string& name) {
+    if (index.empty()) throw TablesError(what + ": " + name + " is empty");
+    for (std::size_t i = 0; i < index.size(); ++i) {
+        finite(index[i], what, name + "[" + std::to_string(i) + "]");
+        if (i > 0 && index[i] <= index[i - 1])
+            throw TablesError(what + ": " + name + " is not increasing at entry " + std::to_string(i));
+    }
+}
+
+void checkMatrix(const Matrix& table, const ArcTables& arc, const std::string& what, const std::string& name) {
+    const std::string label = "arc " + arc.related_pin + "->" + arc.pin + " " + name;
+    if (table.size() != arc.index_1.size())
+        throw TablesError(what + ": " + label + " has " + std::to_string(table.size()) + " rows for " +
+                          std::to_string(arc.index_1.size()) + " index_1 values");
+    for (std::size_t row = 0; row < table.size(); ++row) {
+        if (table[row].size() != arc.index_2.size())
+            throw TablesError(what + ": " + label + " row " + std::to_string(row) + " has " +
+                              std::to_string(table[row].size()) + " entries for " +
+                              std::to_string(arc.index_2.size()) + " index_2 values");
+        for (std::size_t column = 0; column < table[row].size(); ++column)
+            finite(table[row][column], what,
+                   label + "[" + std::to_string(row) + "][" + std::to_string(column) + "]");
+    }
+}
+
+std::size_t lineOf(const std::string& text, std::size_t byte) {
+    std::size_t end = std::min(byte > 0 ? byte - 1 : 0, text.size());
+    return 1 + static_cast<std::size_t>(std::count(text.begin(), text.begin() + end, '\n'));
+}
+
+}  // namespace
+
+void checkCellTables(const CellTables& cell, const std::string& what) {
+    finite(cell.voltage, what, "voltage");
+    finite(cell.temperature, what, "temperature");
+    for (const auto& pin : cell.pins) {
+        finite(pin.rise_capacitance, what, "pin " + pin.name + " rise_capacitance");
+        finite(pin.fall_capacitance, what, "pin " + pin.name + " fall_capacitance");
+    }
+    for (const auto& state : cell.leakage) finite(state.power, what, "leakage power when " + state.when);
+    for (const auto& arc : cell.arcs) {
+        const std::string label = "arc " + arc.related_pin + "->" + arc.pin + " ";
+        checkIndex(arc.index_1, what, label + "index_1");
+        checkIndex(arc.index_2, what, label + "index_2");
+        checkMatrix(arc.cell_rise, arc, what, "cell_rise");
+        checkMatrix(arc.cell_fall, arc, what, "cell_fall");
+        checkMatrix(arc.rise_transition, arc, what, "rise_transition");
+        checkMatrix(arc.fall_transition, arc, what, "fall_transition");
+        checkMatrix(arc.rise_power, arc, what, "rise_power");
+        checkMatrix(arc.fall_power, arc, what, "fall_power");
+    }
+}
+
+CellTables readCellTables(const std::string& path) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw TablesError(path + ": cannot open tables file: " + std::strerror(errno));
+    std::ostringstream buffer;
+    buffer << in.rdbuf();
+    if (in.bad()) throw TablesError(path + ": read error");
+    const std::string text = buffer.str();
+
+    nlohmann::json document;
+    try {
+        document = nlohmann::json::parse(text);
+    } catch (const nlohmann::json::parse_error& error) {
+        throw TablesError(path + ":" + std::to_string(lineOf(text, error.byte)) + ": " + error.what());
+    }
+
+    CellTables cell;
+    try {
+        document.get_to(cell);
+    } catch (const nlohmann::json::exception& error) {
+        throw TablesError(path + ": " + error.what());
+    }
+    checkCellTables(cell, path);
+    return cell;
+}
+
+void writeCellTables(const std::string& path, const CellTables& cell) {
+    checkCellTables(cell, path);
+    const std::string text = nlohmann::json(cell).dump(1) + "\n";
+
+    const fs::path target(path);
+    if (target.has_parent_path()) {
+        std::error_code error;
+        fs::create_directories(target.parent_path(), error);
+        if (error) throw TablesError(path + ": cannot create folder: " + error.message());
+    }
+
+    // Write beside the target and rename, so a reader never sees half a file
+    const std::string temporary = path + ".tmp." + std::to_string(::getpid());
+    {
+        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+        if (!out) throw TablesError(temporary + ": cannot create: " + std::strerror(errno));
+        out << text;
+        out.close();
+        if (!out) {
+            std::remove(temporary.c_str());
+            throw TablesError(temporary + ": write failed");
+        }
+    }
+    std::error_code error;
+    fs::rename(temporary, target, error);
+    if (error) {
+        std::remove(temporary.c_str());
+        throw TablesError(path + ": cannot rename " + temporary + " into place: " + error.message());
+    }
+}
+
+}  // namespace spare

@@ -1,0 +1,40 @@
+// Liberty writer
+#pragma once
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "liberty/cell.h"
+#include "liberty/reader.h"
+#include "liberty/tables.h"
+
+namespace spare {
+
+struct LibraryCorner {
+    std::string name;        // ss_n40C_1v28
+    std::string process;     // ss
+    double voltage = 0;      // V
+    double temperature = 0;  // C
+    bool extrapolated = false;  // temperature outside the extraction range of the device models
+};
+
+struct LibraryCell {
+    CellDescription description;
+    CellTables tables;
+    double area = 0;  // um2, from the kit's LEF
+};
+
+struct LibraryContents {
+    std::string name;  // spare_corner_ss_n40C_1v28
+    LibraryCorner corner;
+    std::vector<LibraryCell> cells;
+    std::vector<std::string> notes;  // lines for the header comment
+};
+
+// The header's units, thresholds, derate, templates, driver waveform and voltage names come from
+// the shipped library; operating conditions, nominal values and voltages from the corner; every
+// figure of the cells from their tables
+void writeLiberty(std::ostream& out, const ShippedLibrary& shipped, const LibraryContents& contents);
+
+}  // namespace spare

@@ -1,0 +1,165 @@
+// Run cache
+#include "spice/cache.h"
+
+#include <atomic>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <system_error>
+
+#include <openssl/evp.h>
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+
+namespace spare {
+
+namespace {
+
+// Write one labelled section whose length fences it from the next
+void section(std::ostringstream& out, const std::string& label, const std::string& body) {
+    out << label << ' ' << body.size() << '\n' << body << '\n';
+}
+
+bool validKey(const std::string& key) {
+    if (key.empty()) return false;
+    for (char c : key) {
+        bool ok = (c >= '0' && c <= '9') || (c >= 'a' && c <= 'z') || (c >= 'A' && c <= 'Z') ||
+                  c == '_' || c == '-';
+        if (!ok) return false;
+    }
+    return true;
+}
+
+void requireKey(const std::string& key) {
+    if (!validKey(key))
+        throw CacheError("cache key '" + key + "' is not a plain name (letters, digits, _ and -)");
+}
+
+std::string temporaryPath(const std::string& path) {
+    static std::atomic<unsigned long> counter{0};
+    return path + ".tmp." + std::to_string(::getpid()) + "." + std::to_string(counter++);
+}
+
+void removeQuietly(const std::string& path) {
+    std::error_code ignored;
+    fs::remove(path, ignored);
+}
+
+}  // namespace
+
+std::string sha256Hex(const std::string& text) {
+    unsigned char digest[EVP_MAX_MD_SIZE];
+    unsigned int length = 0;
+    if (EVP_Digest(text.data(), text.size(), digest, &length, EVP_sha256(), nullptr) != 1)
+        throw CacheError("SHA-256 digest failed in OpenSSL");
+
+    static const char hex[] = "0123456789abcdef";
+    std::string result;
+    result.reserve(2 * length);
+    for (unsigned int i = 0; i < length; ++i) {
+        result += hex[digest[i] >> 4];
+        result += hex[digest[i] & 0x0f];
+    }
+    return result;
+}
+
+std::string RunState::text() const {
+    std::ostringstream out;
+    section(out, "deck", deck);
+    section(out, "process", process);
+    out << "commands " << commands.size() << '\n';
+    for (const auto& line : commands) section(out, "command", line);
+    section(out, "analysis", analysis);
+    section(out, "ngspice", ngspice);
+    section(out, "kit", kit);
+    return out.str();
+}
+
+std::string RunState::key() const { return sha256Hex(text()); }
+
+Cache::Cache(std::string folder) : folder_(std::move(folder)) {
+    if (folder_.empty()) throw CacheError("cache folder name is empty");
+}
+
+std::string Cache::pathOf(const std::string& key) const {
+    requireKey(key);
+    return (fs::path(folder_) / (key + ".json")).string();
+}
+
+std::optional<nlohmann::json> Cache::lookup(const std::string& key) const {
+    const std::string path = pathOf(key);
+
+    // Treat an absent entry as a miss
+    std::error_code error;
+    auto status = fs::status(path, error);
+    if (status.type() == fs::file_type::not_found) return std::nullopt;
+    if (error) throw CacheError(path + ": cannot read cache entry: " + error.message());
+    if (status.type() != fs::file_type::regular)
+        throw CacheError(path + ": cache entry is not a regular file");
+
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw CacheError(path + ": cannot open cache entry");
+
+    // Parse and check the entry
+    nlohmann::json entry;
+    try {
+        entry = nlohmann::json::parse(in);
+    } catch (const nlohmann::json::exception& failure) {
+        throw CacheError(path + ": garbled cache entry: " + failure.what());
+    }
+    if (!entry.is_object()) throw CacheError(path + ": cache entry is not a JSON object");
+    auto keyField = entry.find("key");
+    if (keyField == entry.end() || !keyField->is_string())
+        throw CacheError(path + ": cache entry has no key field");
+    if (keyField->get<std::string>() != key)
+        throw CacheError(path + ": cache entry holds key " + keyField->get<std::string>() +
+                         ", not the key of its file name");
+    auto figures = entry.find("figures");
+    if (figures == entry.end()) throw CacheError(path + ": cache entry has no figures field");
+    return *figures;
+}
+
+void Cache::store(const std::string& key, const nlohmann::json& figures) const {
+    storeWith(key, [&](std::ostream& out) { out << figures.dump(1); });
+}
+
+void Cache::storeWith(const std::string& key,
+                      const std::function<void(std::ostream&)>& writer) const {
+    const std::string path = pathOf(key);
+
+    std::error_code error;
+    fs::create_directories(folder_, error);
+    if (error) throw CacheError(folder_ + ": cannot create cache folder: " + error.message());
+
+    // Write the entry under a temporary name
+    const std::string temporary = temporaryPath(path);
+    try {
+        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+        if (!out) throw CacheError(temporary + ": cannot create temporary cache file");
+        nlohmann::json keyText = key;
+        out << "{\"key\": " << keyText.dump() << ", \"figures\": ";
+        writer(out);
+        out << "}\n";
+        out.flush();
+        out.close();
+        if (out.fail()) throw CacheError(temporary + ": write to temporary cache file failed");
+
+        // Read the body back so that a writer emitting broken JSON cannot leave a garbled entry
+        std::ifstream check(temporary, std::ios::binary);
+        if (!nlohmann::json::accept(check))
+            throw CacheError(temporary + ": cache writer produced invalid JSON");
+    } catch (...) {
+        removeQuietly(temporary);
+        throw;
+    }
+
+    // Publish it
+    fs::rename(temporary, path, error);
+    if (error) {
+        removeQuietly(temporary);
+        throw CacheError(path + ": cannot rename " + temporary + ": " + error.message());
+    }
+}
+
+}  // namespace spare

@@ -1,0 +1,57 @@
+// Run cache
+#pragma once
+
+#include <functional>
+#include <optional>
+#include <ostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+namespace spare {
+
+class CacheError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+std::string sha256Hex(const std::string& text);
+
+// The whole state of one run, written out as text; its SHA-256 is the cache key
+struct RunState {
+    std::string deck;                   // rendered deck
+    std::string process;                // model section loaded
+    std::vector<std::string> commands;  // every alter and option line, in order
+    std::string analysis;               // the analysis line
+    std::string ngspice;                // simulator version
+    std::string kit;                    // kit version string
+
+    std::string text() const;
+    std::string key() const;
+};
+
+// build/cache/HASH.json: the measured figures of one run under its key
+class Cache {
+public:
+    explicit Cache(std::string folder);
+
+    const std::string& folder() const { return folder_; }
+    std::string pathOf(const std::string& key) const;
+
+    // The stored figures, or nothing; a garbled entry throws CacheError naming the file
+    std::optional<nlohmann::json> lookup(const std::string& key) const;
+
+    // Written under a temporary name and renamed, so that an interrupted write leaves no entry
+    void store(const std::string& key, const nlohmann::json& figures) const;
+
+    // The same with the body written by writer; if writer throws, nothing is stored and the
+    // temporary file is removed before the exception goes on
+    void storeWith(const std::string& key, const std::function<void(std::ostream&)>& writer) const;
+
+private:
+    std::string folder_;
+};
+
+}  // namespace spare

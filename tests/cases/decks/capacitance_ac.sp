@@ -1,0 +1,14 @@
+* second simulation: small-signal input capacitance of {cell} over the input's swing
+.lib "{models}" {process}
+.include "{netlist}"
+.option gmin={gmin}
+.temp {temperature}
+
+{supplies}
+{instances}
+
+.control
+ac lin 1 1meg 1meg
+{prints}
+.endc
+.end

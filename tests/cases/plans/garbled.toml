@@ -1,0 +1,7 @@
+# A plan whose corner table is cut short
+kit = "sky130A"
+library = "sky130_fd_sc_hd"
+cells = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
+
+[[corner]
+name = "ss_n40C_1v28"

@@ -1,0 +1,201 @@
+// Bench, window and table assembly tests
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "app/cell_file.h"
+#include "app/characterise.h"
+#include "liberty/function.h"
+
+using namespace spare;
+
+namespace {
+
+const std::string root = SPARE_SOURCE_DIR;
+
+CellBench benchAt(const std::string& corner) {
+    CellBench bench;
+    bench.kit = Kit::open("sky130A");
+    bench.cell = readCellFile(root + "/cells/sky130_fd_sc_hd__lpflow_inputiso1p_1.toml");
+    bench.corner = parseCorner(corner);
+    bench.ports = bench.kit.ports(bench.cell.name);
+    return bench;
+}
+
+ArcBench arcBenchAt(const std::string& corner) {
+    CellBench bench = benchAt(corner);
+    return makeArcBench(bench, bench.cell.arcs.front(), straightRamp(0.2, 0.8), Thresholds{},
+                        root + "/decks/arc.sp");
+}
+
+ArcPoint basePoint() {
+    ArcPoint point;
+    point.side = {{"SLEEP", false}};
+    point.slew = 0.0793701;
+    point.load = 0.0028859;
+    point.window = 1.28;
+    point.points = 2000;
+    return point;
+}
+
+}  // namespace
+
+TEST(CacheKey, ChangesWithEachPartOfTheRunState) {
+    ArcBench base = arcBenchAt("ss_n40C_1v28");
+    std::string key = base.state(basePoint(), "ngspice-45").key();
+    EXPECT_EQ(key, arcBenchAt("ss_n40C_1v28").state(basePoint(), "ngspice-45").key());
+
+    // Process, temperature and supply
+    EXPECT_NE(key, arcBenchAt("tt_n40C_1v28").state(basePoint(), "ngspice-45").key());
+    EXPECT_NE(key, arcBenchAt("ss_125C_1v28").state(basePoint(), "ngspice-45").key());
+    EXPECT_NE(key, arcBenchAt("ss_n40C_1v20").state(basePoint(), "ngspice-45").key());
+
+    // Slew, load and window
+    ArcPoint slower = basePoint();
+    slower.slew = 0.223607;
+    EXPECT_NE(key, base.state(slower, "ngspice-45").key());
+    ArcPoint heavier = basePoint();
+    heavier.load = 0.0069333;
+    EXPECT_NE(key, base.state(heavier, "ngspice-45").key());
+    ArcPoint longer = basePoint();
+    longer.window = 2.56;
+    EXPECT_NE(key, base.state(longer, "ngspice-45").key());
+
+    // Input edge
+    ArcPoint falling = basePoint();
+    falling.rising = false;
+    EXPECT_NE(key, base.state(falling, "ngspice-45").key());
+
+    // Options: gmin
+    ArcBench coarse = base;
+    coarse.bench.settings.gmin = 1e-12;
+    EXPECT_NE(key, coarse.state(basePoint(), "ngspice-45").key());
+
+    // Simulator and kit versions
+    EXPECT_NE(key, base.state(basePoint(), "ngspice-44").key());
+    ArcBench otherKit = base;
+    otherKit.bench.kit.version += " changed";
+    EXPECT_NE(key, otherKit.state(basePoint(), "ngspice-45").key());
+}
+
+TEST(CacheKey, StateHoldsEveryAlteredValue) {
+    ArcBench bench = arcBenchAt("ss_n40C_1v28");
+    auto commands = bench.commands(basePoint());
+    auto has = [&](const std::string& text) {
+        for (const auto& line : commands) {
+            if (line.find(text) != std::string::npos) return true;
+        }
+        return false;
+    };
+    EXPECT_TRUE(has("option temp=-40"));
+    EXPECT_TRUE(has("option gmin=1e-15"));
+    EXPECT_TRUE(has("alter @vVPWR[dc] = 1.28"));
+    EXPECT_TRUE(has("alter @vVPB[dc] = 1.28"));
+    EXPECT_TRUE(has("alter @vVGND[dc] = 0"));
+    EXPECT_TRUE(has("alter @vSLEEP[dc] = 0"));
+    EXPECT_TRUE(has("alter @vA[pwl]"));
+    EXPECT_TRUE(has("alter @cload[capacitance] = 2.8859e-15"));
+    EXPECT_EQ(bench.analysis(basePoint()), "tran 6.4e-13 1.36e-09 0 6.4e-13");
+}
+
+TEST(Windows, PowerOfTwoOfTheSlew) {
+    EXPECT_DOUBLE_EQ(powerOfTwoWindow(0.01, 0.01), 0.01);
+    EXPECT_DOUBLE_EQ(powerOfTwoWindow(0.01, 0.0100001), 0.02);
+    EXPECT_DOUBLE_EQ(powerOfTwoWindow(0.01, 0.64), 0.64);
+    EXPECT_DOUBLE_EQ(powerOfTwoWindow(0.01, 0.6400001), 1.28);
+    EXPECT_THROW(powerOfTwoWindow(0, 1), MeasureError);
+    EXPECT_THROW(powerOfTwoWindow(-0.01, 1), MeasureError);
+}
+
+TEST(Windows, InterpolatedBetweenPilots) {
+    // Settling 0.1 ns at 0.001 pF and 1.1 ns at 0.101 pF; at 0.051 pF it is 0.6 ns, times 1.5 is 0.9 ns
+    EXPECT_DOUBLE_EQ(pointWindow(0.01, 0.051, 0.001, 0.1, 0.101, 1.1, 1.5), 1.28);
+    EXPECT_DOUBLE_EQ(pointWindow(0.01, 0.001, 0.001, 0.1, 0.101, 1.1, 1.5), 0.16);
+    EXPECT_DOUBLE_EQ(pointWindow(0.01, 0.101, 0.001, 0.1, 0.101, 1.1, 1.5), 2.56);
+
+    // Pilots in either order of settling never give less than the quicker one
+    EXPECT_DOUBLE_EQ(pointWindow(0.01, 0.101, 0.001, 1.1, 0.101, 0.1, 1.5), 0.16);
+    EXPECT_DOUBLE_EQ(pointWindow(0.01, 0.001, 0.001, 1.1, 0.101, 0.1, 1.5), 2.56);
+}
+
+TEST(Windows, AppendedSlewsReachTheGreatestTransition) {
+    std::vector<double> axis = {0.01, 0.1, 1.0};
+    EXPECT_TRUE(appendedSlews(axis, 1.0, 3).empty());
+    EXPECT_TRUE(appendedSlews(axis, 0.5, 3).empty());
+
+    // Just past the last slew, one more at the axis's own ratio
+    auto one = appendedSlews(axis, 1.0000001, 3);
+    ASSERT_EQ(one.size(), 1u);
+    EXPECT_DOUBLE_EQ(one[0], 10.0);
+    auto two = appendedSlews(axis, 10.5, 3);
+    ASSERT_EQ(two.size(), 2u);
+    EXPECT_DOUBLE_EQ(two[1], 100.0);
+
+    // Past the limit, the corner fails rather than stop short
+    EXPECT_NO_THROW(appendedSlews(axis, 1000.0, 3));
+    EXPECT_THROW(appendedSlews(axis, 1000.1, 3), MeasureError);
+    EXPECT_THROW(appendedSlews({1.0}, 2.0, 3), MeasureError);
+    EXPECT_THROW(appendedSlews({1.0, 0.5}, 2.0, 3), MeasureError);
+}
+
+TEST(Figures, InternalEnergyAndCapacitanceAgainstHandValues) {
+    // 0.1 pJ from the supplies over a 2 ns window, 10 fF load at 1.2 V, 1 nW of leakage,
+    // 3 fC into the input: internal energy 0.1 - 0.5 * 0.01 * 1.44 - 1e-9 * 2e-9 * 1e12 = 0.092798 pJ,
+    // capacitance 3 fC / 1.2 V = 2.5 fF
+    nlohmann::json figures = {{"window", 2e-9},       {"delay", 1e-10},   {"transition", 2e-10},
+                              {"energy", 1e-13},      {"leakage", 1e-9},  {"charge", 3e-15},
+                              {"input_edge", "rise"}, {"output_edge", "fall"}};
+    EdgeEntry entry = edgeEntry(figures, 0.01, 1.2);
+    EXPECT_NEAR(entry.delay, 0.1, 1e-12);
+    EXPECT_NEAR(entry.transition, 0.2, 1e-12);
+    EXPECT_NEAR(entry.energy, 0.092798, 1e-12);
+    EXPECT_NEAR(entry.capacitance, 0.0025, 1e-12);
+
+    // A falling input draws charge out of the pin; the capacitance is its size
+    figures["charge"] = -3e-15;
+    EXPECT_NEAR(edgeEntry(figures, 0.01, 1.2).capacitance, 0.0025, 1e-12);
+    figures.erase("energy");
+    EXPECT_THROW(edgeEntry(figures, 0.01, 1.2), nlohmann::json::exception);
+}
+
+TEST(Bench, SuppliesFollowThePgTypes) {
+    CellBench bench = benchAt("ss_n40C_1v28");
+    EXPECT_DOUBLE_EQ(bench.pgVoltage("VPWR"), 1.28);
+    EXPECT_DOUBLE_EQ(bench.pgVoltage("VPB"), 1.28);
+    EXPECT_DOUBLE_EQ(bench.pgVoltage("VGND"), 0);
+    EXPECT_DOUBLE_EQ(bench.pgVoltage("VNB"), 0);
+    EXPECT_EQ(bench.supplyLines(), "vVGND VGND 0 dc 0\nvVNB VNB 0 dc 0\nvVPB VPB 0 dc 1.28\nvVPWR VPWR 0 dc 1.28");
+
+    // The power drawn counts every pg pin; a source's current is positive into its + node
+    Waveforms waves;
+    waves.vectors = {{"time", {0, 1}},         {"vvpwr#branch", {-1e-12, -2e-12}}, {"vvpb#branch", {-1e-12, 0}},
+                     {"vvgnd#branch", {2e-12, 2e-12}}, {"vvnb#branch", {0, 0}}};
+    Trace power = bench.supplyPower(waves);
+    EXPECT_NEAR(power.value[0], 1.28 * 2e-12, 1e-24);
+    EXPECT_NEAR(power.value[1], 1.28 * 2e-12, 1e-24);
+}
+
+TEST(Bench, KapwrCellDrivesBothPowerPins) {
+    CellBench bench = benchAt("ss_n40C_1v28");
+    bench.cell = readCellFile(root + "/cells/sky130_fd_sc_hd__lpflow_clkinvkapwr_8.toml");
+    bench.corner = parseCorner("tt_125C_0v80");
+    EXPECT_DOUBLE_EQ(bench.pgVoltage("KAPWR"), 0.8);
+    EXPECT_DOUBLE_EQ(bench.pgVoltage("VPWR"), 0.8);
+}
+
+TEST(ShippedLiberty, NearestInSupplyThenTemperature) {
+    Kit kit = Kit::open("sky130A");
+    auto nearest = [&](const std::string& corner) {
+        std::string path = nearestShippedLiberty(kit, parseCorner(corner));
+        return path.substr(path.rfind("__") + 2);
+    };
+    EXPECT_EQ(nearest("ss_n40C_1v28"), "ss_n40C_1v28.lib");
+    EXPECT_EQ(nearest("ss_n40C_0v90"), "ss_n40C_1v28.lib");
+    EXPECT_EQ(nearest("tt_125C_0v80"), "tt_100C_1v80.lib");
+    EXPECT_EQ(nearest("tt_025C_0v80"), "tt_025C_1v80.lib");
+    EXPECT_EQ(nearest("ss_100C_1v50"), "ss_n40C_1v44.lib");
+    EXPECT_EQ(nearest("ss_090C_1v60"), "ss_100C_1v60.lib");
+    EXPECT_EQ(nearest("ss_n20C_1v60"), "ss_n40C_1v60.lib");
+    EXPECT_THROW(nearest("sf_025C_1v80"), KitError);
+}

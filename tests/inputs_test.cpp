@@ -1,0 +1,159 @@
+// Plan, cell file and pending list tests
+
+#include <gtest/gtest.h>
+
+#include "app/cell_file.h"
+#include "app/pending.h"
+#include "app/plan.h"
+#include "spice/kit.h"
+
+using namespace spare;
+
+namespace {
+
+const std::string root = SPARE_SOURCE_DIR;
+
+template <typename Error, typename Call>
+std::string failure(Call call) {
+    try {
+        call();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+}  // namespace
+
+TEST(Plan, ReadsTheCiPlan) {
+    Plan plan = readPlan(root + "/plans/ci.toml");
+    EXPECT_EQ(plan.kit, "sky130A");
+    ASSERT_EQ(plan.corners.size(), 1u);
+    EXPECT_EQ(plan.corners[0].process, "ss");
+    EXPECT_DOUBLE_EQ(plan.corners[0].temperature, -40);
+    EXPECT_DOUBLE_EQ(plan.corners[0].voltage, 1.28);
+    EXPECT_EQ(plan.corners[0].role, "direct");
+}
+
+TEST(Plan, GarbledPlanNamesFileAndLine) {
+    std::string path = root + "/tests/cases/plans/garbled.toml";
+    std::string message = failure<PlanError>([&] { readPlan(path); });
+    EXPECT_NE(message.find(path + ":6"), std::string::npos) << message;
+}
+
+TEST(Plan, BadCornerNameNamesFileAndLine) {
+    std::string path = root + "/tests/cases/plans/bad_corner.toml";
+    std::string message = failure<PlanError>([&] { readPlan(path); });
+    EXPECT_NE(message.find(path + ":6"), std::string::npos) << message;
+    EXPECT_NE(message.find("ss_minus40_1v28"), std::string::npos) << message;
+}
+
+TEST(Plan, MissingPlanFails) {
+    EXPECT_THROW(readPlan(root + "/tests/cases/plans/absent.toml"), PlanError);
+}
+
+TEST(Plan, NokitIsRefusedWithTheInstalledKits) {
+    Plan plan = readPlan(root + "/tests/cases/plans/nokit.toml");
+    std::string message = failure<KitError>([&] { Kit::open(plan.kit, plan.library); });
+    EXPECT_NE(message.find("nokit"), std::string::npos) << message;
+    EXPECT_NE(message.find("sky130A"), std::string::npos) << message;
+}
+
+TEST(Corner, NamesOfTheKitsForm) {
+    Corner hot = parseCorner("tt_125C_0v80");
+    EXPECT_EQ(hot.process, "tt");
+    EXPECT_DOUBLE_EQ(hot.temperature, 125);
+    EXPECT_DOUBLE_EQ(hot.voltage, 0.8);
+    EXPECT_FALSE(hot.extrapolated());
+    EXPECT_DOUBLE_EQ(parseCorner("tt_025C_1v80").temperature, 25);
+    EXPECT_FALSE(parseCorner("ss_n40C_1v28").extrapolated());
+
+    // Just past either end of the extraction range
+    EXPECT_TRUE(parseCorner("ss_n41C_1v28").extrapolated());
+    EXPECT_TRUE(parseCorner("tt_126C_0v80").extrapolated());
+    for (const char* bad : {"tt_125_0v80", "tt_125C_080", "TT_125C_0v80", "tt_125C_0v8", "", "tt_125C_0v80_x"})
+        EXPECT_THROW(parseCorner(bad), PlanError) << bad;
+}
+
+TEST(CellFile, ReadsBothCells) {
+    CellDescription inverter = readCellFile(root + "/cells/sky130_fd_sc_hd__lpflow_clkinvkapwr_8.toml");
+    EXPECT_TRUE(inverter.always_on);
+    EXPECT_EQ(inverter.arcs.size(), 1u);
+    EXPECT_EQ(inverter.pin("A").related_power_pin, "KAPWR");
+    CellDescription isolation = readCellFile(root + "/cells/sky130_fd_sc_hd__lpflow_inputiso1p_1.toml");
+    EXPECT_TRUE(isolation.is_isolation_cell);
+    EXPECT_EQ(isolation.arcs.size(), 2u);
+    EXPECT_EQ(isolation.leakage_when.size(), 4u);
+
+    // Pins match the kit's netlist
+    Kit kit = Kit::open("sky130A");
+    EXPECT_NO_THROW(checkPorts(inverter, kit.ports(inverter.name)));
+    EXPECT_NO_THROW(checkPorts(isolation, kit.ports(isolation.name)));
+    EXPECT_THROW(checkPorts(inverter, kit.ports(isolation.name)), CellFileError);
+}
+
+TEST(CellFile, GarbledFileNamesFileAndLine) {
+    std::string path = root + "/tests/cases/cells/garbled.toml";
+    std::string message = failure<CellFileError>([&] { readCellFile(path); });
+    EXPECT_NE(message.find(path + ":2"), std::string::npos) << message;
+}
+
+TEST(CellFile, SenseMustFollowTheFunction) {
+    std::string path = root + "/tests/cases/cells/wrong_sense.toml";
+    std::string message = failure<CellFileError>([&] { readCellFile(path); });
+    EXPECT_NE(message.find(path + ":26"), std::string::npos) << message;
+    EXPECT_NE(message.find("negative_unate"), std::string::npos) << message;
+}
+
+TEST(CellFile, LeakageStateMustFixEveryInput) {
+    std::string path = root + "/tests/cases/cells/open_state.toml";
+    std::string message = failure<CellFileError>([&] { readCellFile(path); });
+    EXPECT_NE(message.find("A|!A"), std::string::npos) << message;
+}
+
+TEST(CellFile, MissingFileFails) {
+    EXPECT_THROW(readCellFile(root + "/cells/absent.toml"), CellFileError);
+}
+
+TEST(Pending, RowsAndLeftOutCells) {
+    auto rows = readPending(root + "/tests/cases/pending_rows");
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].reason, "kit median 30% over 25%");
+    EXPECT_NE(leftOut(rows, "sky130_fd_sc_hd__lpflow_inputiso1p_1", "ss_n40C_1v28"), nullptr);
+    EXPECT_EQ(leftOut(rows, "sky130_fd_sc_hd__lpflow_inputiso1p_1", "tt_125C_0v80"), nullptr);
+    EXPECT_EQ(leftOut(rows, "sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "ss_n40C_1v28"), nullptr);
+    EXPECT_NE(leftOut(rows, "sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "tt_125C_0v80"), nullptr);
+}
+
+TEST(Pending, RowWithoutReasonNamesFileAndLine) {
+    std::string path = root + "/tests/cases/pending_garbled";
+    std::string message = failure<std::runtime_error>([&] { readPending(path); });
+    EXPECT_NE(message.find(path + ":3"), std::string::npos) << message;
+    EXPECT_THROW(readPending(root + "/tests/cases/absent"), std::runtime_error);
+}
+
+TEST(Pending, AccuracyGatesMayNotStand) {
+    auto rows = readPending(root + "/tests/cases/pending_rows");
+    EXPECT_TRUE(accuracyGates(rows).empty());
+
+    // One gate of each kind, and neighbours that are not gates
+    std::vector<PendingRow> listed = {
+        {"spare_corner:reference:ss_n40C_1v28/plain", "median over 25%", 1},
+        {"spare_corner:arcs:sky130_fd_sc_hd__lpflow_clkinvkapwr_8/ss_n40C_1v28/delay/A-Y/fall", "5.1%", 2},
+        {"unseen_points:tt_125C_0v80:cell_rise", "6%", 3},
+        {"timed_paths:chain", "11%", 4},
+        {"leakage:tt_125C_0v80", "12%", 5},
+        {"eop:alpha_0.1", "12%", 6},
+        {"device_fit:nfet_01v8_0.42", "11%", 7},
+        {"build:timed_paths", "not built yet", 8},
+        {"spare_corner:liberty:sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_n40C_1v28/present", "median 28%", 9},
+        {"spare_corner:logic:sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_125C_0v80/run", "not built yet", 10},
+        {"spare_corner:arcs:*/tt_125C_0v80/run", "not built yet", 11},
+        {"spare_corner:reference:run", "not built yet", 12},
+        {"spare_corner:arcs:*/tt_125C_0v80/runs", "a measured item named like a run", 13},
+    };
+    auto gates = accuracyGates(listed);
+    ASSERT_EQ(gates.size(), 8u);
+    for (size_t i = 0; i < 7; ++i) EXPECT_EQ(gates[i]->line, static_cast<int>(i + 1));
+    EXPECT_EQ(gates[7]->line, 13);
+}

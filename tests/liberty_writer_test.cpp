@@ -1,0 +1,487 @@
+// Liberty writer and cell description tests
+#include <unistd.h>
+
+#include <filesystem>
+#include <fstream>
+#include <iterator>
+#include <map>
+#include <sstream>
+#include <string>
+#include <utility>
+
+#include <gtest/gtest.h>
+
+#include "liberty/writer.h"
+
+namespace spare {
+namespace {
+
+namespace fs = std::filesystem;
+
+const std::string kSmall = std::string(SPARE_SOURCE_DIR) + "/tests/cases/liberty/small.lib";
+
+// Distinct entries, none of them short in decimal
+Matrix table(double base, std::size_t rows, std::size_t columns) {
+    Matrix values(rows, std::vector<double>(columns));
+    for (std::size_t row = 0; row < rows; ++row)
+        for (std::size_t column = 0; column < columns; ++column)
+            values[row][column] = base + 0.1234567 * static_cast<double>(row) + 0.00987654321 * static_cast<double>(column) + 1.0 / 3e4;
+    return values;
+}
+
+ArcTables arcTables(const std::string& related, std::vector<double> index1, std::vector<double> index2,
+                    double base) {
+    ArcTables arc;
+    arc.related_pin = related;
+    arc.pin = "X";
+    arc.timing_sense = "positive_unate";
+    arc.timing_type = "combinational";
+    arc.index_1 = std::move(index1);
+    arc.index_2 = std::move(index2);
+    std::size_t rows = arc.index_1.size(), columns = arc.index_2.size();
+    arc.cell_rise = table(base + 1, rows, columns);
+    arc.cell_fall = table(base + 20, rows, columns);
+    arc.rise_transition = table(base + 0.01, rows, columns);
+    arc.fall_transition = table(base + 0.02, rows, columns);
+    arc.rise_power = table(base + 0.003, rows, columns);
+    arc.fall_power = table(base - 0.004, rows, columns);
+    return arc;
+}
+
+LibraryCell sampleCell() {
+    LibraryCell entry;
+    CellDescription& cell = entry.description;
+    cell.name = "made_up_isoand_1";
+    cell.source = "made_up_isoand_1.toml";
+    cell.always_on = true;
+    cell.is_isolation_cell = true;
+    cell.pg_pins = {{"VGND", "primary_ground"}, {"VNB", "pwell"}, {"VPB", "nwell"}, {"VPWR", "primary_power"}};
+    cell.pins = {{"A", "input", "", "VPWR", "VGND", true, false},
+                 {"SLEEP_B", "input", "", "VPWR", "VGND", false, true},
+                 {"X", "output", "(A&SLEEP_B)", "VPWR", "VGND", false, false}};
+    cell.arcs = {{"A", "X", "positive_unate", "combinational", {}}, {"SLEEP_B", "X", "positive_unate", "combinational", {}}};
+    cell.leakage_when = {"!A&!SLEEP_B", "!A&SLEEP_B", "A&!SLEEP_B", "A&SLEEP_B"};
+
+    CellTables& tables = entry.tables;
+    tables.cell = cell.name;
+    tables.corner = "tt_025C_0v90";
+    tables.process = "tt";
+    tables.voltage = 0.9;
+    tables.temperature = 25;
+    tables.pins = {{"A", 0.0012150000000000001, 0.0011450000000000002}, {"SLEEP_B", 0.0021, 0.0023}};
+    tables.leakage = {{"!A&!SLEEP_B", 7.93924e-5}, {"!A&SLEEP_B", 1.13063e-5}, {"A&!SLEEP_B", 1.00745e-5},
+                      {"A&SLEEP_B", 8.2383e-6}};
+    tables.arcs = {arcTables("A", {0.02, 0.2, 1.2}, {0.0005, 0.03}, 0.1),
+                   arcTables("SLEEP_B", {0.01, 0.1, 1.5}, {0.001, 0.025}, 0.2)};
+    entry.area = 6.256;
+    return entry;
+}
+
+LibraryContents sampleContents() {
+    LibraryContents contents;
+    contents.name = "spare_corner_tt_025C_0v90";
+    contents.corner = {"tt_025C_0v90", "tt", 0.9, 25, false};
+    contents.cells = {sampleCell()};
+    contents.notes = {"made_up_nor2_1 is left out: no arc converged"};
+    return contents;
+}
+
+std::string written(const LibraryContents& contents) {
+    ShippedLibrary shipped = ShippedLibrary::read(kSmall, {});
+    std::ostringstream out;
+    writeLiberty(out, shipped, contents);
+    return out.str();
+}
+
+const LibertyGroup& only(const LibertyGroup& parent, const std::string& type, const std::string& arg) {
+    const LibertyGroup* found = parent.child(type, arg);
+    if (!found) throw std::runtime_error("no " + type + " " + arg + " under " + parent.type);
+    return *found;
+}
+
+const LibertyGroup& withRelatedPin(const LibertyGroup& pin, const std::string& type, const std::string& related) {
+    for (const LibertyGroup* group : pin.children(type))
+        if (group->attribute("related_pin") && *group->attribute("related_pin") == related) return *group;
+    throw std::runtime_error("no " + type + " related to " + related);
+}
+
+double numberOf(const LibertyGroup& group, const std::string& attribute) {
+    const std::string* text = group.attribute(attribute);
+    if (!text) throw std::runtime_error("no attribute " + attribute + " in " + group.type);
+    std::vector<double> values = numberList(*text);
+    if (values.size() != 1) throw std::runtime_error(attribute + " is not one number");
+    return values.front();
+}
+
+void expectTable(const LibertyGroup& parent, const std::string& name, const std::string& pattern,
+                 const ArcTables& arc, const Matrix& values) {
+    SCOPED_TRACE(arc.related_pin + " " + name);
+    auto tables = parent.children(name);
+    ASSERT_EQ(tables.size(), 1u);
+    const LibertyGroup& written = *tables.front();
+    EXPECT_EQ(written.args, std::vector<std::string>{pattern});
+    EXPECT_EQ(numberList(written.complexAttribute("index_1")->at(0)), arc.index_1);
+    EXPECT_EQ(numberList(written.complexAttribute("index_2")->at(0)), arc.index_2);
+    const auto* rows = written.complexAttribute("values");
+    ASSERT_NE(rows, nullptr);
+    ASSERT_EQ(rows->size(), values.size());
+    for (std::size_t row = 0; row < values.size(); ++row) EXPECT_EQ(numberList(rows->at(row)), values[row]);
+}
+
+// Output pin as written for the contents
+LibertyGroup writtenOutput(const LibraryContents& contents) {
+    LibertyGroup library = parseLibertyText(written(contents), "written.lib");
+    return only(only(library, "cell", "made_up_isoand_1"), "pin", "X");
+}
+
+template <typename Call>
+std::string errorOf(Call call) {
+    try {
+        call();
+    } catch (const LibertyError& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no LibertyError was thrown";
+    return {};
+}
+
+TEST(LibertyWriter, TablesRoundTripExactly) {
+    LibraryContents contents = sampleContents();
+    LibertyGroup library = parseLibertyText(written(contents), "written.lib");
+    const LibertyGroup& output = only(only(library, "cell", "made_up_isoand_1"), "pin", "X");
+    for (const ArcTables& arc : contents.cells[0].tables.arcs) {
+        const LibertyGroup& timing = withRelatedPin(output, "timing", arc.related_pin);
+        EXPECT_EQ(*timing.attribute("timing_sense"), "positive_unate");
+        EXPECT_EQ(*timing.attribute("timing_type"), "combinational");
+        expectTable(timing, "cell_rise", "del_1_3_2", arc, arc.cell_rise);
+        expectTable(timing, "cell_fall", "del_1_3_2", arc, arc.cell_fall);
+        expectTable(timing, "rise_transition", "del_1_3_2", arc, arc.rise_transition);
+        expectTable(timing, "fall_transition", "del_1_3_2", arc, arc.fall_transition);
+        const LibertyGroup& power = withRelatedPin(output, "internal_power", arc.related_pin);
+        expectTable(power, "rise_power", "power_outputs_1", arc, arc.rise_power);
+        expectTable(power, "fall_power", "power_outputs_1", arc, arc.fall_power);
+    }
+    EXPECT_EQ(output.children("timing").size(), 2u);
+    EXPECT_EQ(output.children("internal_power").size(), 2u);
+}
+
+TEST(LibertyWriter, CellFigures) {
+    LibraryContents contents = sampleContents();
+    const CellTables& tables = contents.cells[0].tables;
+    LibertyGroup library = parseLibertyText(written(contents), "written.lib");
+    const LibertyGroup& cell = only(library, "cell", "made_up_isoand_1");
+
+    EXPECT_EQ(numberOf(cell, "area"), 6.256);
+    double sum = 0;
+    for (const auto& state : tables.leakage) sum += state.power;
+    EXPECT_DOUBLE_EQ(numberOf(cell, "cell_leakage_power"), sum / 4);
+    auto leakage = cell.children("leakage_power");
+    ASSERT_EQ(leakage.size(), 4u);
+    for (std::size_t i = 0; i < leakage.size(); ++i) {
+        EXPECT_EQ(*leakage[i]->attribute("when"), tables.leakage[i].when);
+        EXPECT_EQ(numberOf(*leakage[i], "value"), tables.leakage[i].power);
+    }
+    EXPECT_EQ(*cell.attribute("always_on"), "true");
+    EXPECT_EQ(*cell.attribute("is_isolation_cell"), "true");
+
+    // Supply pins in description order
+    auto pg = cell.children("pg_pin");
+    ASSERT_EQ(pg.size(), 4u);
+    EXPECT_EQ(pg[0]->args[0], "VGND");
+    EXPECT_EQ(*pg[0]->attribute("pg_type"), "primary_ground");
+    EXPECT_EQ(*pg[0]->attribute("related_bias_pin"), "VNB");
+    EXPECT_EQ(*pg[1]->attribute("physical_connection"), "device_layer");
+    EXPECT_EQ(*pg[3]->attribute("voltage_name"), "VPWR");
+    EXPECT_EQ(*pg[3]->attribute("related_bias_pin"), "VPB");
+
+    // Inputs: capacitance is the mean, max_transition the end of the pin's slew axis
+    const LibertyGroup& a = only(cell, "pin", "A");
+    EXPECT_EQ(*a.attribute("direction"), "input");
+    EXPECT_EQ(numberOf(a, "capacitance"), (0.0012150000000000001 + 0.0011450000000000002) / 2);
+    EXPECT_EQ(numberOf(a, "rise_capacitance"), 0.0012150000000000001);
+    EXPECT_EQ(numberOf(a, "fall_capacitance"), 0.0011450000000000002);
+    EXPECT_EQ(numberOf(a, "max_transition"), 1.2);
+    EXPECT_EQ(*a.attribute("isolation_cell_data_pin"), "true");
+    EXPECT_EQ(a.attribute("isolation_cell_enable_pin"), nullptr);
+    EXPECT_EQ(*a.attribute("related_power_pin"), "VPWR");
+    EXPECT_EQ(*a.attribute("related_ground_pin"), "VGND");
+    const LibertyGroup& sleep = only(cell, "pin", "SLEEP_B");
+    EXPECT_EQ(numberOf(sleep, "capacitance"), (0.0021 + 0.0023) / 2);
+    EXPECT_EQ(numberOf(sleep, "max_transition"), 1.5);
+    EXPECT_EQ(*sleep.attribute("isolation_cell_enable_pin"), "true");
+
+    const LibertyGroup& output = only(cell, "pin", "X");
+    EXPECT_EQ(*output.attribute("direction"), "output");
+    EXPECT_EQ(*output.attribute("function"), "(A&SLEEP_B)");
+    EXPECT_EQ(*output.attribute("power_down_function"), "(!VPWR+VGND)");
+    EXPECT_EQ(output.attribute("capacitance"), nullptr);
+}
+
+TEST(LibertyWriter, MaxCapacitanceIsLeastLastLoad) {
+    // The arc with the shorter load axis sets the limit, in either order
+    for (bool swapped : {false, true}) {
+        SCOPED_TRACE(swapped ? "swapped" : "as listed");
+        LibraryContents contents = sampleContents();
+        auto& arcs = contents.cells[0].tables.arcs;
+        if (swapped) std::swap(arcs[0], arcs[1]);
+        EXPECT_EQ(numberOf(writtenOutput(contents), "max_capacitance"), 0.025);
+
+        arcs[0].index_2.back() = 0.04;
+        arcs[1].index_2.back() = 0.035;
+        EXPECT_EQ(numberOf(writtenOutput(contents), "max_capacitance"), 0.035);
+    }
+}
+
+TEST(LibertyWriter, MaxTransitionIsGreatestTransition) {
+    // Greatest entry in a rise table of one arc or a fall table of the other, arcs in either order
+    for (bool riseHolds : {true, false}) {
+        for (bool swapped : {false, true}) {
+            SCOPED_TRACE(std::string(riseHolds ? "rise" : "fall") + (swapped ? " swapped" : ""));
+            LibraryContents contents = sampleContents();
+            auto& arcs = contents.cells[0].tables.arcs;
+            arcs[0].rise_transition[2][1] = riseHolds ? 7.5 : 6.5;
+            arcs[1].fall_transition[1][0] = riseHolds ? 6.5 : 7.5;
+            if (swapped) std::swap(arcs[0], arcs[1]);
+            EXPECT_EQ(numberOf(writtenOutput(contents), "max_transition"), 7.5);
+        }
+    }
+}
+
+TEST(LibertyWriter, InputMaxTransitionIsLeastLastSlew) {
+    // A second output whose arc from A has a shorter slew axis
+    for (bool swapped : {false, true}) {
+        SCOPED_TRACE(swapped ? "swapped" : "as listed");
+        LibraryContents contents = sampleContents();
+        LibraryCell& entry = contents.cells[0];
+        entry.description.pins.push_back({"Y", "output", "(A)", "VPWR", "VGND", false, false});
+        entry.description.arcs.push_back({"A", "Y", "positive_unate", "combinational", {}});
+        ArcTables second = arcTables("A", {0.02, 0.2, 0.9}, {0.0005, 0.03}, 0.3);
+        second.pin = "Y";
+        entry.tables.arcs.push_back(second);
+        if (swapped) std::swap(entry.tables.arcs[0], entry.tables.arcs[2]);
+        LibertyGroup library = parseLibertyText(written(contents), "written.lib");
+        EXPECT_EQ(numberOf(only(only(library, "cell", "made_up_isoand_1"), "pin", "A"), "max_transition"), 0.9);
+    }
+}
+
+TEST(LibertyWriter, HeaderFollowsCornerAndShippedLibrary) {
+    LibraryContents contents = sampleContents();
+    const std::string text = written(contents);
+    LibertyGroup library = parseLibertyText(text, "written.lib");
+    EXPECT_EQ(library.args, std::vector<std::string>{"spare_corner_tt_025C_0v90"});
+    EXPECT_EQ(*library.complexAttribute("technology"), std::vector<std::string>{"cmos"});
+    EXPECT_EQ(*library.attribute("delay_model"), "table_lookup");
+    EXPECT_EQ(*library.attribute("time_unit"), "1ns");
+    EXPECT_EQ(*library.attribute("pulling_resistance_unit"), "1kohm");
+    EXPECT_EQ(*library.complexAttribute("capacitive_load_unit"), (std::vector<std::string>{"1.0000000000", "pf"}));
+    EXPECT_EQ(numberOf(library, "input_threshold_pct_fall"), 45);
+    EXPECT_EQ(numberOf(library, "output_threshold_pct_rise"), 55);
+    EXPECT_EQ(numberOf(library, "slew_upper_threshold_pct_fall"), 90);
+    EXPECT_EQ(numberOf(library, "slew_derate_from_library"), 0.6);
+    EXPECT_EQ(numberOf(library, "default_max_transition"), 1.5);
+    EXPECT_EQ(library.attribute("default_output_pin_cap"), nullptr);
+    EXPECT_EQ(numberOf(library, "nom_voltage"), 0.9);
+    EXPECT_EQ(numberOf(library, "nom_temperature"), 25);
+    EXPECT_EQ(numberOf(library, "nom_process"), 1);
+
+    const LibertyGroup& conditions = only(library, "operating_conditions", "tt_025C_0v90");
+    EXPECT_EQ(numberOf(conditions, "voltage"), 0.9);
+    EXPECT_EQ(numberOf(conditions, "temperature"), 25);
+    EXPECT_EQ(*conditions.attribute("tree_type"), "balanced_tree");
+    EXPECT_EQ(*library.attribute("default_operating_conditions"), "tt_025C_0v90");
+
+    // Supplies at the corner voltage, grounds at zero
+    std::map<std::string, std::string> voltages;
+    for (const auto& [name, values] : library.complex)
+        if (name == "voltage_map") voltages[values.at(0)] = values.at(1);
+    EXPECT_EQ(voltages, (std::map<std::string, std::string>{{"VGND", "0"}, {"VNB", "0"}, {"VPB", "0.9"}, {"VPWR", "0.9"}}));
+
+    // Templates and driver waveform as shipped, and nothing of the wire load
+    EXPECT_EQ(library.children("lu_table_template").size(), 3u);
+    EXPECT_EQ(library.children("power_lut_template").size(), 2u);
+    EXPECT_EQ(*only(library, "lu_table_template", "del_1_3_2").complexAttribute("index_2"),
+              std::vector<std::string>{"0.0010000000, 0.0200000000"});
+    const LibertyGroup& waveform = only(library, "normalized_driver_waveform", "driver_waveform_template");
+    EXPECT_EQ(waveform.complexAttribute("values")->back(), "0.0000000000, 1.2500000000,  2.500000000");
+    EXPECT_EQ(*waveform.attribute("driver_waveform_name"), "ramp");
+    EXPECT_EQ(*library.attribute("driver_model"), "ramp");
+    EXPECT_TRUE(library.children("wire_load").empty());
+    EXPECT_EQ(library.attribute("default_wire_load"), nullptr);
+    EXPECT_EQ(library.complexAttribute("library_features"), nullptr);
+    int defines = 0;
+    for (const auto& [name, values] : library.complex)
+        if (name == "define") {
+            ++defines;
+            EXPECT_EQ(values, (std::vector<std::string>{"driver_model", "library", "string"}));
+        }
+    EXPECT_EQ(defines, 1);
+
+    // Provenance comment
+    EXPECT_EQ(text.rfind("/*\n * Generated by spare-corner", 0), 0u);
+    EXPECT_NE(text.find(kSmall), std::string::npos);
+    EXPECT_NE(text.find(" * made_up_nor2_1 is left out: no arc converged\n"), std::string::npos);
+    EXPECT_EQ(text.find("extrapolation"), std::string::npos);
+}
+
+TEST(LibertyWriter, ExtrapolatedCornerSaysSo) {
+    LibraryContents contents = sampleContents();
+    contents.corner = {"tt_150C_0v90", "tt", 0.9, 150, true};
+    for (auto& cell : contents.cells) cell.tables.corner = "tt_150C_0v90";
+    const std::string text = written(contents);
+    auto comment = text.substr(0, text.find("*/"));
+    EXPECT_NE(comment.find("150 C) is outside -40 to 125 C"), std::string::npos) << comment;
+    EXPECT_NE(comment.find("extrapolation of the device models"), std::string::npos) << comment;
+    LibertyGroup library = parseLibertyText(text, "written.lib");
+    EXPECT_EQ(numberOf(library, "nom_temperature"), 150);
+}
+
+TEST(LibertyWriter, MissingFiguresThrow) {
+    LibraryContents contents = sampleContents();
+    contents.cells[0].tables.pins.pop_back();
+    std::string message = errorOf([&] { written(contents); });
+    EXPECT_NE(message.find("SLEEP_B"), std::string::npos) << message;
+
+    contents = sampleContents();
+    contents.cells[0].tables.leakage.clear();
+    EXPECT_NE(errorOf([&] { written(contents); }).find("leakage"), std::string::npos);
+
+    contents = sampleContents();
+    contents.cells[0].tables.leakage.pop_back();
+    message = errorOf([&] { written(contents); });
+    EXPECT_NE(message.find("A&SLEEP_B"), std::string::npos) << message;
+
+    contents = sampleContents();
+    contents.cells[0].area = 0;
+    EXPECT_NE(errorOf([&] { written(contents); }).find("area"), std::string::npos);
+
+    contents = sampleContents();
+    contents.cells[0].tables.pins[0].rise_capacitance = 0;
+    EXPECT_NE(errorOf([&] { written(contents); }).find("capacitance"), std::string::npos);
+}
+
+TEST(LibertyWriter, ArcChecksThrow) {
+    // An output with no arc
+    LibraryContents contents = sampleContents();
+    contents.cells[0].description.arcs.clear();
+    contents.cells[0].tables.arcs.clear();
+    std::string message = errorOf([&] { written(contents); });
+    EXPECT_NE(message.find("made_up_isoand_1"), std::string::npos) << message;
+
+    // An arc the description has and the tables lack
+    contents = sampleContents();
+    contents.cells[0].tables.arcs.pop_back();
+    message = errorOf([&] { written(contents); });
+    EXPECT_NE(message.find("SLEEP_B->X"), std::string::npos) << message;
+
+    // A table one entry short, and one row long
+    contents = sampleContents();
+    contents.cells[0].tables.arcs[1].fall_power[2].pop_back();
+    message = errorOf([&] { written(contents); });
+    EXPECT_NE(message.find("fall_power"), std::string::npos) << message;
+    contents = sampleContents();
+    contents.cells[0].tables.arcs[0].cell_rise.push_back({1, 2});
+    EXPECT_NE(errorOf([&] { written(contents); }).find("cell_rise"), std::string::npos);
+
+    // Senses Liberty lacks
+    contents = sampleContents();
+    contents.cells[0].tables.arcs[0].timing_sense = "unate";
+    contents.cells[0].description.arcs[0].timing_sense = "unate";
+    message = errorOf([&] { written(contents); });
+    EXPECT_NE(message.find("timing_sense"), std::string::npos) << message;
+
+    // Tables for another cell and for another corner
+    contents = sampleContents();
+    contents.cells[0].tables.cell = "made_up_nor2_1";
+    EXPECT_NE(errorOf([&] { written(contents); }).find("made_up_nor2_1"), std::string::npos);
+    contents = sampleContents();
+    contents.cells[0].tables.corner = "ss_n40C_1v28";
+    EXPECT_NE(errorOf([&] { written(contents); }).find("ss_n40C_1v28"), std::string::npos);
+}
+
+TEST(LibertyWriter, TemplateChosenByShape) {
+    // Two slews fit del_1_2_2, four fit no delay template
+    LibraryContents contents = sampleContents();
+    contents.cells[0].tables.arcs[1] = arcTables("SLEEP_B", {0.01, 0.1}, {0.001, 0.025}, 0.2);
+    LibertyGroup output = writtenOutput(contents);
+    const LibertyGroup& timing = withRelatedPin(output, "timing", "SLEEP_B");
+    EXPECT_EQ(timing.children("cell_fall").front()->args, std::vector<std::string>{"del_1_2_2"});
+    EXPECT_EQ(withRelatedPin(output, "timing", "A").children("cell_fall").front()->args,
+              std::vector<std::string>{"del_1_3_2"});
+    EXPECT_EQ(withRelatedPin(output, "internal_power", "SLEEP_B").children("rise_power").front()->args,
+              std::vector<std::string>{"power_outputs_2"});
+
+    // A shape the kit lacks gets the library's own template, defined once in the header
+    contents.cells[0].tables.arcs[1] = arcTables("SLEEP_B", {0.01, 0.1, 0.5, 1.5}, {0.001, 0.025}, 0.2);
+    output = writtenOutput(contents);
+    EXPECT_EQ(withRelatedPin(output, "timing", "SLEEP_B").children("cell_fall").front()->args,
+              std::vector<std::string>{"spare_delay_4x2"});
+    EXPECT_EQ(withRelatedPin(output, "internal_power", "SLEEP_B").children("rise_power").front()->args,
+              std::vector<std::string>{"spare_power_4x2"});
+    LibertyGroup library = parseLibertyText(written(contents), "written.lib");
+    const LibertyGroup* own = library.child("lu_table_template", "spare_delay_4x2");
+    ASSERT_NE(own, nullptr);
+    EXPECT_EQ(*own->attribute("variable_1"), "input_net_transition");
+    EXPECT_EQ(*own->attribute("variable_2"), "total_output_net_capacitance");
+    EXPECT_EQ(numberList(own->complexAttribute("index_1")->front()).size(), 4u);
+    EXPECT_EQ(numberList(own->complexAttribute("index_2")->front()).size(), 2u);
+    ASSERT_NE(library.child("power_lut_template", "spare_power_4x2"), nullptr);
+    LibertyGroup plain = parseLibertyText(written(sampleContents()), "plain.lib");
+    EXPECT_EQ(library.children("lu_table_template").size(), plain.children("lu_table_template").size() + 1);
+    EXPECT_EQ(library.children("power_lut_template").size(), plain.children("power_lut_template").size() + 1);
+}
+
+TEST(LibertyWriter, GarbledHeaderInputsThrow) {
+    LibraryContents contents = sampleContents();
+    contents.notes.push_back("closes */ the comment");
+    EXPECT_THROW(written(contents), LibertyError);
+
+    contents = sampleContents();
+    contents.cells[0].description.pins[2].function = "\"A";
+    EXPECT_THROW(written(contents), LibertyError);
+
+    // Shipped header without a unit
+    fs::path folder = fs::temp_directory_path() / ("liberty_writer_" + std::to_string(::getpid()));
+    fs::create_directories(folder);
+    std::ifstream in(kSmall);
+    std::string text((std::istreambuf_iterator<char>(in)), {});
+    text.erase(text.find("    current_unit : \"1mA\";\n"), 26);
+    const std::string path = (folder / "no_current_unit.lib").string();
+    std::ofstream(path) << text;
+    ShippedLibrary shipped = ShippedLibrary::read(path, {});
+    std::ostringstream out;
+    std::string message = errorOf([&] { writeLiberty(out, shipped, sampleContents()); });
+    EXPECT_NE(message.find("current_unit"), std::string::npos) << message;
+    EXPECT_NE(message.find(path), std::string::npos) << message;
+    EXPECT_TRUE(out.str().empty());
+    fs::remove_all(folder);
+}
+
+TEST(CellDescription, PinsAndSupplies) {
+    CellDescription cell = sampleCell().description;
+    cell.pg_pins.push_back({"KAPWR", "backup_power"});
+    EXPECT_EQ(cell.pin("SLEEP_B").direction, "input");
+    EXPECT_EQ(cell.inputs(), (std::vector<std::string>{"A", "SLEEP_B"}));
+    std::swap(cell.pins[0], cell.pins[1]);
+    EXPECT_EQ(cell.inputs(), (std::vector<std::string>{"SLEEP_B", "A"}));
+
+    EXPECT_TRUE(cell.isPower("VPWR"));
+    EXPECT_TRUE(cell.isPower("KAPWR"));
+    EXPECT_TRUE(cell.isPower("VPB"));
+    EXPECT_FALSE(cell.isPower("VGND"));
+    EXPECT_FALSE(cell.isPower("VNB"));
+}
+
+TEST(CellDescription, UnknownNamesThrow) {
+    CellDescription cell = sampleCell().description;
+    std::string message = errorOf([&] { cell.pin("Q"); });
+    EXPECT_NE(message.find("made_up_isoand_1"), std::string::npos) << message;
+    EXPECT_NE(message.find("Q"), std::string::npos) << message;
+    message = errorOf([&] { cell.isPower("VDDX"); });
+    EXPECT_NE(message.find("VDDX"), std::string::npos) << message;
+    cell.pg_pins.push_back({"VDDX", "internal_power"});
+    message = errorOf([&] { cell.isPower("VDDX"); });
+    EXPECT_NE(message.find("internal_power"), std::string::npos) << message;
+}
+
+}  // namespace
+}  // namespace spare

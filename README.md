@@ -1,0 +1,52 @@
+# spare-corner
+
+spare-corner re-characterises the sky130_fd_sc_hd low-power (lpflow) cells at supplies and temperatures that the kit does not ship. It runs ngspice through libngspice on the kit's own transistor netlists and device models, measures delay, slew, power, leakage and input capacitance, and writes Liberty that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only the index grids, thresholds, units and driver waveform are read from the shipped library of the same process, and no table is copied.
+
+This first step builds the direct path. The CI plan characterises sky130_fd_sc_hd__lpflow_clkinvkapwr_8 and sky130_fd_sc_hd__lpflow_inputiso1p_1 at ss_n40C_1v28, the lowest shipped corner. The model-scaled corners of "Design Considerations for Logic Operating in the IC=1 Regime" (section II) follow in later steps, and signoff/pending lists every part that is not built yet.
+
+## Getting started
+
+Two commands do all of the set-up on a fresh machine of this kind. Each installs the Debian packages it needs, builds with CMake and then runs.
+
+| command | what it does |
+|---|---|
+| `scripts/run.sh` | builds and runs the main job on the default plan, plans/ci.toml |
+| `scripts/test.sh` | builds and runs the GoogleTest suite (the command that `.ci/run` calls) |
+
+`scripts/run.sh PLAN --jobs N` runs another plan with N worker processes (default: the number of cores). The build goes to build/release, and everything the job writes goes under build/.
+
+The project needs these tools where the machine has them:
+
+| tool | used for |
+|---|---|
+| ngspice 45 and libngspice (/usr/local) | every simulation, one session per worker process |
+| sky130A in $PDK_ROOT (default /opt/pdk) | device models (libs.tech/combined), cell netlists, LEF areas and the shipped Liberty headers |
+| `signoff` | the project's sign-off; read `signoff help` |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty |
+
+The Debian packages are cmake, g++, pkg-config, libeigen3-dev, nlohmann-json3-dev, libtomlplusplus-dev (for plan and cell files), libssl-dev (SHA-256 of the cache keys) and libgtest-dev. Every package that the specification names is served.
+
+## What the main job writes
+
+| path | contents |
+|---|---|
+| build/tables/CORNER/CELL.json | characterised tables of one cell at one corner |
+| build/lib/CORNER/spare_corner_CORNER.lib | the corner's library |
+| build/cache/HASH.json | measured figures of each ngspice run, under the SHA-256 of the run's whole state |
+| build/jobs/CORNER/CELL/ | job files and their results |
+| build/runs/wN/ | each worker's run folder, with its log, and the deck and ngspice output of a failed job |
+
+A run whose key is in the cache is not simulated again, so a second `scripts/run.sh` takes seconds. A failed run is never cached, and its job fails with the deck, the ngspice message and the run folder named. samples/ss_n40C_1v28/ holds a copy of the CI library, which signoff holds equal to the one just built.
+
+## Sign-off
+
+`signoff run signoff/spare_corner.toml` signs off the libraries. It reads them in OpenSTA and Yosys, simulates the arcs again on and between grid points, and compares the median error against the kit's tables at ss_n40C_1v28. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of unmet figures and of parts not built yet.
+
+A cell whose model misses at a corner is left out of that corner's library while a row `spare_corner:liberty:CELL/CORNER/present` names it, with its measured figure. `build/release/spare-corner pending` prints the list and fails if an accuracy gate stands on it.
+
+## Further reading
+
+| document | contents |
+|---|---|
+| doc/method.rst | benches, measurements, windows, grids and the cache |
+| doc/design_review.rst | the design review's findings, their fixes and the tests and runs that cover them |
