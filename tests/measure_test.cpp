@@ -263,5 +263,37 @@ TEST(MeasureTable, GreatestInEitherOrder) {
     EXPECT_THROW(greatest({{1, std::numeric_limits<double>::infinity()}}), MeasureError);
 }
 
+// A 3x3 table whose entries all differ: t = 1 + 2 x1 + 3 x2 + 5 x1 x2 + x1^2 on the grid points
+TEST(MeasureTable, BilinearOffTheGridInBothAxes) {
+    std::vector<double> index1 = {0.0, 1.0, 3.0}, index2 = {0.0, 2.0, 4.0};
+    Matrix table(3, std::vector<double>(3));
+    for (size_t i = 0; i < 3; ++i)
+        for (size_t j = 0; j < 3; ++j) {
+            double x1 = index1[i], x2 = index2[j];
+            table[i][j] = 1 + 2 * x1 + 3 * x2 + 5 * x1 * x2 + x1 * x1;
+        }
+
+    // On the grid: the entries themselves
+    EXPECT_DOUBLE_EQ(bilinear(index1, index2, table, 1.0, 2.0), table[1][1]);
+    EXPECT_DOUBLE_EQ(bilinear(index1, index2, table, 3.0, 4.0), table[2][2]);
+
+    // First interval, off the grid in both axes: corners 1, 7 (x1 = 0) and 4, 20 (x1 = 1) over x2 0..2;
+    // at (0.25, 0.5): low = 1 + 0.25*(7-1) = 2.5, high = 4 + 0.25*(20-4) = 8, value = 2.5 + 0.25*5.5 = 3.875
+    EXPECT_NEAR(bilinear(index1, index2, table, 0.25, 0.5), 3.875, 1e-12);
+
+    // Last interval in both axes: corners (1,2) 20, (1,4) 36, (3,2) 52, (3,4) 88; at (2.5, 3.5):
+    // low = 20 + 0.75*16 = 32, high = 52 + 0.75*36 = 79, value = 32 + 0.75*47 = 67.25
+    EXPECT_NEAR(bilinear(index1, index2, table, 2.5, 3.5), 67.25, 1e-12);
+
+    // Off the grid in one axis only, last interval of the other
+    EXPECT_NEAR(bilinear(index1, index2, table, 3.0, 3.0), 0.5 * (52 + 88), 1e-12);
+
+    // Outside the grid and misfit tables fail
+    EXPECT_THROW(bilinear(index1, index2, table, 3.0000001, 2.0), MeasureError);
+    EXPECT_THROW(bilinear(index1, index2, table, 1.0, -1e-9), MeasureError);
+    EXPECT_THROW(bilinear({0.0, 1.0}, index2, table, 0.5, 1.0), MeasureError);
+    EXPECT_THROW(bilinear({0.0, 0.0, 3.0}, index2, table, 0.5, 1.0), MeasureError);
+}
+
 }  // namespace
 }  // namespace spare

@@ -136,6 +136,7 @@ TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
     job["capacitance_slew"] = 5.0;
     job["thresholds"] = Thresholds{};
     job["waveform"] = straightRamp(0.2, 0.8);
+    job["interpolation"] = {{"relative", 0.025}, {"absolute", 0.001}, {"rounds", 3}};
     job["deck"] = root + "/decks/arc.sp";
     auto result = runWorker(folder, job);
     const auto& state = result.at("states").at(0);

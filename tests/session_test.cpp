@@ -91,10 +91,10 @@ TEST(Session, KeepsOnlyTheSavedVectors) {
 TEST(Session, MemoryStaysFlatOverOneHundredRuns) {
     Session& spice = session();
 
-    // Each run keeps about 20000 points of three vectors, about 0.5 MB, until destroyed
-    auto run = [&] { return spice.run(corner(25, 0.9), {"v(in)", "v(out)"}, "tran 0.1p 2n 0 0.1p", 25, {}); };
+    // Each run keeps about 10000 points of three vectors, about 0.25 MB, until destroyed
+    auto run = [&] { return spice.run(corner(25, 0.9), {"v(in)", "v(out)"}, "tran 0.2p 2n 0 0.2p", 25, {}); };
     size_t points = run().vector("time").size();
-    ASSERT_GT(points, 15000u);
+    ASSERT_GT(points, 8000u);
     double perRun = points * 3 * sizeof(double) / 1024.0;
     for (int i = 0; i < 10; ++i) run();
     long before = Session::residentKilobytes();

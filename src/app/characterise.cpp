@@ -29,6 +29,14 @@ namespace spare {
 
 namespace {
 
+// A name fit for a file
+std::string safe(std::string text) {
+    for (char& c : text) {
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_' && c != '-' && c != '.') c = '_';
+    }
+    return text;
+}
+
 std::string number(double value) {
     char text[32];
     std::snprintf(text, sizeof text, "%.9g", value);
@@ -523,18 +531,22 @@ struct Miss {
     }
 };
 
-// Worst miss over side states, edges, delay and transition of a lookup at (slew, load) that
-// averages the given grid points, which lie around it
-Miss lookupMiss(ArcRunner& runner, double slew, double load, const std::vector<std::pair<double, double>>& around,
-                const Bound& bound) {
+// Worst miss over side states, edges, delay and transition of the bilinear lookup at (slew, load)
+// inside the grid cell of the given corners
+Miss lookupMiss(ArcRunner& runner, double slew, double load, double lowSlew, double highSlew, double lowLoad,
+                double highLoad, const Bound& bound) {
     Miss miss;
     for (size_t state = 0; state < runner.states(); ++state) {
         for (bool rising : {true, false}) {
             const auto& simulated = runner.point(state, rising, slew, load);
             for (const char* figure : {"delay", "transition"}) {
-                double lookup = 0;
-                for (const auto& [gridSlew, gridLoad] : around)
-                    lookup += runner.point(state, rising, gridSlew, gridLoad).at(figure).get<double>() / around.size();
+                Matrix corners(2, std::vector<double>(2));
+                for (int i = 0; i < 2; ++i)
+                    for (int j = 0; j < 2; ++j)
+                        corners[i][j] = runner.point(state, rising, i ? highSlew : lowSlew, j ? highLoad : lowLoad)
+                                            .at(figure)
+                                            .get<double>();
+                double lookup = bilinear({lowSlew, highSlew}, {lowLoad, highLoad}, corners, slew, load);
                 char what[160];
                 std::snprintf(what, sizeof what, "%s of input %s at %.4g ns, %.4g pF", figure, rising ? "rise" : "fall",
                               slew, load);
@@ -577,15 +589,15 @@ nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
             for (size_t column = 0; column + 1 < loads.size(); ++column) {
                 double slew = 0.5 * (slews[row] + slews[row + 1]), load = 0.5 * (loads[column] + loads[column + 1]);
                 double lowSlew = slews[row], highSlew = slews[row + 1], lowLoad = loads[column], highLoad = loads[column + 1];
-                Miss centre = lookupMiss(runner, slew, load,
-                                         {{lowSlew, lowLoad}, {highSlew, lowLoad}, {lowSlew, highLoad}, {highSlew, highLoad}},
-                                         target);
+                Miss centre = lookupMiss(runner, slew, load, lowSlew, highSlew, lowLoad, highLoad, target);
                 if (centre.ratio > worst.ratio) worst = centre;
                 if (centre.ratio <= 1) continue;
-                double alongSlew = std::max(lookupMiss(runner, slew, lowLoad, {{lowSlew, lowLoad}, {highSlew, lowLoad}}, target).ratio,
-                                            lookupMiss(runner, slew, highLoad, {{lowSlew, highLoad}, {highSlew, highLoad}}, target).ratio);
-                double alongLoad = std::max(lookupMiss(runner, lowSlew, load, {{lowSlew, lowLoad}, {lowSlew, highLoad}}, target).ratio,
-                                            lookupMiss(runner, highSlew, load, {{highSlew, lowLoad}, {highSlew, highLoad}}, target).ratio);
+                double alongSlew =
+                    std::max(lookupMiss(runner, slew, lowLoad, lowSlew, highSlew, lowLoad, highLoad, target).ratio,
+                             lookupMiss(runner, slew, highLoad, lowSlew, highSlew, lowLoad, highLoad, target).ratio);
+                double alongLoad =
+                    std::max(lookupMiss(runner, lowSlew, load, lowSlew, highSlew, lowLoad, highLoad, target).ratio,
+                             lookupMiss(runner, highSlew, load, lowSlew, highSlew, lowLoad, highLoad, target).ratio);
                 bool neither = alongSlew <= 0.5 && alongLoad <= 0.5;
                 if (alongSlew > 0.5 || neither) rows.insert(row);
                 if (alongLoad > 0.5 || neither) columns.insert(column);
@@ -736,7 +748,9 @@ nlohmann::json runLeakageJob(const nlohmann::json& job, JobContext& context) {
 }  // namespace
 
 nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress) {
-    Session session;
+    std::string folder = job.value("folder", "");
+    std::string name = job.at("name").get<std::string>();
+    Session session(folder.empty() ? "" : folder + "/" + safe(name) + ".ngspice.log");
     JobContext context{openBench(job), job.at("name").get<std::string>(), Cache(job.at("cache").get<std::string>()), nullptr, {}, false, 0, 0, nullptr};
     context.session = &session;
     context.progress = &progress;
@@ -747,14 +761,8 @@ nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress) {
         else if (kind == "leakage") result = runLeakageJob(job, context);
         else throw std::runtime_error("unknown job kind " + kind);
     } catch (...) {
-        // Keep the deck and every ngspice line beside the failed job
-        if (job.contains("folder")) {
-            std::string folder = job.at("folder").get<std::string>();
-            if (!context.deck.empty()) writeText(folder + "/" + context.name + ".sp", context.deck);
-            std::string log;
-            for (const auto& line : session.log()) log += line + "\n";
-            writeText(folder + "/" + context.name + ".ngspice.log", log);
-        }
+        // Keep the deck beside the failed job's ngspice log
+        if (!folder.empty() && !context.deck.empty()) writeText(folder + "/" + safe(name) + ".sp", context.deck);
         throw;
     }
     result["runs"] = context.runs;
@@ -777,8 +785,10 @@ int workerMain(const std::string& jobFile, const std::string& folder) {
         return 0;
     } catch (const std::exception& error) {
         std::string name = job.is_object() && job.contains("name") ? job["name"].get<std::string>() : jobFile;
+        std::string where = job.is_object() && job.contains("folder") ? job["folder"].get<std::string>() : folder;
         std::cerr << "job " << name << " failed: " << error.what() << "\n  job file: " << jobFile
-                  << "\n  run folder: " << folder << "\n  deck: " << folder << "/" << name << ".sp" << std::endl;
+                  << "\n  run folder: " << where << "\n  deck: " << where << "/" << safe(name) << ".sp"
+                  << "\n  ngspice output: " << where << "/" << safe(name) << ".ngspice.log" << std::endl;
         return 1;
     }
 }
@@ -821,13 +831,6 @@ struct ArcJob {
     std::vector<double> slews;  // shipped axis and any appended slews
     nlohmann::json output;
 };
-
-std::string safe(std::string text) {
-    for (char& c : text) {
-        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_' && c != '-' && c != '.') c = '_';
-    }
-    return text;
-}
 
 double greatestTransition(const std::vector<ArcJob>& arcs) {
     double greatest = 0;

@@ -47,11 +47,14 @@ std::string writeCornerLibrary(const Kit& kit, const Corner& corner, const std::
 
     fs::create_directories(fs::path(path).parent_path());
     std::string temporary = path + ".tmp." + std::to_string(getpid());
-    {
+    try {
         std::ofstream out(temporary);
         writeLiberty(out, shipped, contents);
         out.close();
         if (!out) throw std::runtime_error("cannot write " + temporary);
+    } catch (...) {
+        fs::remove(temporary);
+        throw;
     }
     fs::rename(temporary, path);
     progress << corner.name << ": wrote " << path << " with " << contents.cells.size() << " cells" << std::endl;

@@ -54,4 +54,37 @@ double greatest(const Matrix& table) {
     return result;
 }
 
+double bilinear(const std::vector<double>& index_1, const std::vector<double>& index_2, const Matrix& table,
+                double x1, double x2) {
+    checkTable(table, "table");
+    if (table.size() != index_1.size() || table.front().size() != index_2.size())
+        throw MeasureError("table of " + std::to_string(table.size()) + "x" + std::to_string(table.front().size()) +
+                           " does not fit indices of " + std::to_string(index_1.size()) + " and " +
+                           std::to_string(index_2.size()));
+
+    // Interval and share along one axis
+    auto locate = [](const std::vector<double>& index, double x, const char* name) {
+        for (size_t i = 1; i < index.size(); ++i) {
+            if (!(index[i] > index[i - 1])) throw MeasureError(std::string(name) + " does not increase");
+        }
+        if (index.size() == 1) {
+            if (x != index.front()) throw MeasureError(std::string(name) + " has one point, and the lookup is off it");
+            return std::make_pair(size_t{0}, 0.0);
+        }
+        if (!(x >= index.front() && x <= index.back()))
+            throw MeasureError(std::string(name) + ": lookup outside the grid");
+        size_t low = 0;
+        while (low + 2 < index.size() && x > index[low + 1]) ++low;
+        return std::make_pair(low, (x - index[low]) / (index[low + 1] - index[low]));
+    };
+    auto [row, along1] = locate(index_1, x1, "index_1");
+    auto [column, along2] = locate(index_2, x2, "index_2");
+    auto at = [&](size_t i, size_t j) {
+        return table[std::min(i, table.size() - 1)][std::min(j, table.front().size() - 1)];
+    };
+    double low = at(row, column) + along2 * (at(row, column + 1) - at(row, column));
+    double high = at(row + 1, column) + along2 * (at(row + 1, column + 1) - at(row + 1, column));
+    return low + along1 * (high - low);
+}
+
 }  // namespace spare

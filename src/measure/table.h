@@ -17,4 +17,9 @@ Matrix slowest(const std::vector<Matrix>& states);
 // The greatest entry of a table; throws on an empty one
 double greatest(const Matrix& table);
 
+// Bilinear lookup at (x1, x2) inside the grid, as a table_lookup reader does; throws MeasureError
+// outside the grid, on an index that does not increase, or on a table that does not fit its indices
+double bilinear(const std::vector<double>& index_1, const std::vector<double>& index_2, const Matrix& table,
+                double x1, double x2);
+
 }  // namespace spare

@@ -21,6 +21,7 @@ namespace {
 // Callback state of the one session in this process
 struct Stream {
     std::vector<std::string>* all = nullptr;
+    std::ofstream* file = nullptr;
     std::vector<std::string> lines;
     std::vector<std::string> names;
     std::map<std::string, std::vector<double>> vectors;
@@ -39,7 +40,13 @@ int onOutput(char* text, int, void*) {
     if (!active || !text) return 0;
     std::string line(text);
     active->lines.push_back(line);
-    if (active->all) active->all->push_back(line);
+    if (active->file) *active->file << line << '\n';
+
+    // Keep a bounded tail in memory: a session may run thousands of analyses
+    if (active->all) {
+        active->all->push_back(line);
+        if (active->all->size() > 1000) active->all->erase(active->all->begin(), active->all->begin() + 500);
+    }
     return 0;
 }
 
@@ -129,10 +136,15 @@ Trace Waveforms::trace(const std::string& name) const {
     return trace;
 }
 
-Session::Session() {
+Session::Session(const std::string& logPath) {
     if (initialised) throw SpiceError("a process holds one ngspice session");
+    if (!logPath.empty()) {
+        file_ = std::make_unique<std::ofstream>(logPath);
+        if (!*file_) throw SpiceError("cannot write " + logPath);
+    }
     stream = Stream();
     stream.all = &log_;
+    stream.file = file_.get();
     active = &stream;
     if (ngSpice_Init(onOutput, onStatus, onExit, onData, onInitData, onBackground, nullptr) != 0)
         throw SpiceError("ngSpice_Init failed");
@@ -140,6 +152,7 @@ Session::Session() {
 
     // Evaluate devices on one thread: workers share the cores
     command("set num_threads=1");
+    version();
 }
 
 Session::~Session() {
@@ -151,6 +164,7 @@ Session::~Session() {
 
 void Session::command(const std::string& line) {
     log_.push_back("> " + line);
+    if (file_) *file_ << "> " << line << '\n';
     size_t before = stream.lines.size();
     int status = ngSpice_Command(const_cast<char*>(line.c_str()));
     if (stream.exited)
@@ -270,10 +284,11 @@ double Session::parameter(const std::string& expression) {
 }
 
 std::string Session::version() {
+    if (!version_.empty()) return version_;
     static const std::regex banner(R"(\*\*\s*(ngspice-[0-9A-Za-z.+-]+))");
     for (const auto& line : log_) {
         std::smatch match;
-        if (std::regex_search(line, match, banner)) return match[1];
+        if (std::regex_search(line, match, banner)) return version_ = match[1];
     }
     throw SpiceError("ngspice printed no version banner");
 }

@@ -1,7 +1,9 @@
 // libngspice session
 #pragma once
 
+#include <fstream>
 #include <map>
+#include <memory>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -35,7 +37,8 @@ struct Waveforms {
 // One libngspice instance; libngspice keeps global state, so a process holds one session
 class Session {
 public:
-    Session();
+    // Every output line and command goes to logPath when one is given
+    explicit Session(const std::string& logPath = "");
     ~Session();
     Session(const Session&) = delete;
     Session& operator=(const Session&) = delete;
@@ -53,12 +56,14 @@ public:
     double parameter(const std::string& expression);
 
     std::string version();  // "ngspice-45"
-    const std::vector<std::string>& log() const { return log_; }  // every line since start
+    const std::vector<std::string>& log() const { return log_; }  // the latest lines, at most 500
 
     static long residentKilobytes();
 
 private:
     std::vector<std::string> log_;
+    std::string version_;
+    std::unique_ptr<std::ofstream> file_;
     void command(const std::string& line);
 };
 
