@@ -65,7 +65,7 @@ The measured figures of each run are stored in build/cache under the SHA-256 of 
 Results of the CI plan
 ----------------------
 
-These figures come from ``scripts/run.sh`` on plans/ci.toml and ``signoff run signoff/spare_corner.toml`` of 2026-12-20.
+These figures come from ``scripts/run.sh`` on plans/ci.toml and ``signoff run signoff/spare_corner.toml`` of 2026-12-20. The CI run took 1533 ngspice runs for the shipped axes and 396 more for the appended slew of 14.09 ns. signoff's reference check names the cell furthest from the kit and its median, so a left-out cell is measured on a library that holds it: write one with ``build/release/spare-corner liberty plans/ci.toml --pending /dev/null`` and run signoff again.
 
 .. list-table::
    :header-rows: 1

@@ -120,6 +120,26 @@ TEST(SecondSimulation, LeakageAgainstTransientAverage) {
     std::printf("leakage with A high: %.6g nW measured, %.6g nW transient average\n", measured, average);
     EXPECT_GT(measured, 0.01);
     EXPECT_NEAR(measured, average, 0.05 * average);
+
+    // A cached entry that lost a figure fails the job, naming its file, and no other entry is lost
+    std::vector<fs::path> entries;
+    for (const auto& entry : fs::directory_iterator(folder + "/cache")) entries.push_back(entry.path());
+    ASSERT_EQ(entries.size(), 4u);  // two states at two gmin values
+    nlohmann::json stored;
+    std::ifstream(entries.front()) >> stored;
+    stored["figures"].erase("power");
+    std::ofstream(entries.front()) << stored.dump();
+    std::string message;
+    try {
+        runWorker(folder, job);
+    } catch (const std::exception& error) {
+        message = error.what();
+    }
+    EXPECT_NE(message.find(entries.front().string()), std::string::npos) << message;
+    EXPECT_NE(message.find("power"), std::string::npos) << message;
+    size_t left = 0;
+    for (const auto& entry : fs::directory_iterator(folder + "/cache")) left += entry.path().extension() == ".json";
+    EXPECT_EQ(left, 4u);
     fs::remove_all(folder);
 }
 

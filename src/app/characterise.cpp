@@ -404,12 +404,26 @@ CellBench openBench(const nlohmann::json& job) {
     return bench;
 }
 
-// Figures of a run from the cache, or from ngspice and then into the cache
+const std::vector<std::string> pointFigures = {"window", "input_edge", "output_edge", "delay", "transition",
+                                               "energy", "leakage_start", "leakage", "charge"};
+const std::vector<std::string> pilotFigures = {"settled", "time"};
+const std::vector<std::string> leakageFigures = {"power", "outputs"};
+
+// Figures of a run from the cache, or from ngspice and then into the cache. A cached entry that
+// lacks a figure, or holds a number that is not finite, fails with its file named.
 template <typename Measure>
 nlohmann::json simulate(JobContext& context, const RunState& state, const std::vector<std::string>& saves,
-                        double temperature, const std::vector<Expect>& expects, Measure measure) {
+                        double temperature, const std::vector<Expect>& expects, const std::vector<std::string>& figures,
+                        Measure measure) {
     std::string key = state.key();
     if (auto hit = context.cache.lookup(key)) {
+        for (const auto& name : figures) {
+            bool present = hit->is_object() && hit->contains(name);
+            bool bad = present && (*hit)[name].is_number() && !std::isfinite((*hit)[name].get<double>());
+            if (!present || bad)
+                throw CacheError(context.cache.pathOf(key) + ": cached figure " + name +
+                                 (present ? " is not finite" : " is missing"));
+        }
         ++context.cached;
         return *hit;
     }
@@ -418,10 +432,10 @@ nlohmann::json simulate(JobContext& context, const RunState& state, const std::v
         context.loaded = true;
     }
     Waveforms waves = context.session->run(state.commands, saves, state.analysis, temperature, expects);
-    nlohmann::json figures = measure(waves);
-    context.cache.store(key, figures);
+    nlohmann::json measured = measure(waves);
+    context.cache.store(key, measured);
     ++context.runs;
-    return figures;
+    return measured;
 }
 
 // Every run of one arc: pilots per slew and edge, then points, each from the cache when it is there
@@ -448,7 +462,8 @@ public:
         point.points = arc_.bench.settings.points;
         try {
             auto figures = simulate(context_, arc_.state(point, ngspice_), arc_.saves(), arc_.bench.corner.temperature,
-                                    arc_.expects(point), [&](const Waveforms& waves) { return arc_.measure(point, waves); });
+                                    arc_.expects(point), pointFigures,
+                                    [&](const Waveforms& waves) { return arc_.measure(point, waves); });
             return points_.emplace(key, figures).first->second;
         } catch (const MeasureError& error) {
             char text[200];
@@ -498,7 +513,7 @@ private:
             bool done = false;
             for (int attempt = 0; attempt <= settings.pilotDoublings && !done; ++attempt) {
                 auto figures = simulate(context_, arc_.state(pilot, ngspice_), arc_.saves(),
-                                        arc_.bench.corner.temperature, arc_.expects(pilot),
+                                        arc_.bench.corner.temperature, arc_.expects(pilot), pilotFigures,
                                         [&](const Waveforms& waves) { return arc_.settling(pilot, waves); });
                 done = figures.at("settled").get<bool>();
                 if (done) settle[end] = figures.at("time").get<double>() * 1e9;
@@ -701,7 +716,8 @@ nlohmann::json runLeakageJob(const nlohmann::json& job, JobContext& context) {
             for (const auto& pin : cell.pins) {
                 if (pin.direction == "output") saves.push_back("v(" + pin.name + ")");
             }
-            auto figures = simulate(context, state, saves, bench.corner.temperature, expects, [&](const Waveforms& waves) {
+            auto figures = simulate(context, state, saves, bench.corner.temperature, expects, leakageFigures,
+                                    [&](const Waveforms& waves) {
                 nlohmann::json figures;
                 Trace supply = bench.supplyPower(waves);
                 figures["power"] = supply.value.front();

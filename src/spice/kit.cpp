@@ -2,6 +2,7 @@
 #include "spice/kit.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cctype>
 #include <charconv>
 #include <cstdlib>
@@ -254,7 +255,8 @@ double Kit::area(const std::string& cell) const {
             if (tokens.size() != 5 || tokens[2] != "BY" || tokens[4] != ";" || !parseNumber(tokens[1], width) ||
                 !parseNumber(tokens[3], height) || width <= 0 || height <= 0)
                 throw KitError(lef + ":" + std::to_string(number) + ": unreadable SIZE of " + cell + ": '" + line + "'");
-            return width * height;
+            // Round to the LEF grid squared, so that 5.98 by 2.72 reads 16.2656
+            return std::round(width * height * 1e6) / 1e6;
         }
     }
     if (in.bad()) throw KitError(lef + ": read failed");
