@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by working concrete cases through it with short ngspice runs on the kit's netlists. Each finding below gives its failing case, its severity, the fix (or the reason for none) and the test or run that covers it. A part that a later step builds is named as such. Findings R2-1 to R2-3 come from a second reading of the plan and the specification, without simulation.
+These findings come from the design review of the plan, which worked concrete cases through it with short ngspice runs on the kit's netlists. Each finding below gives its failing case, its severity, the fix (or the reason for none) and the test or run that covers it. A part that a later step builds is named as such. Findings R2-1 to R2-3 come from a second reading of the plan and the specification, without simulation.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The plan was reviewed by working concrete cases through it with short ngspice ru
    * - DR-8
      - The plain netlist of lpflow_inputiso1p_1 misses the 25% kit median at ss_n40C_1v28.
      - serious
-     - None in the characteriser, which is never tuned toward the kit's tables. The cell is left out of that corner's library and listed with its measured median (28.8%). lpflow_clkinvkapwr_8 measures 20.2%.
+     - None in the characteriser, which reads no table of the kit's, only its grids, thresholds and driver waveform. The cell is left out of that corner's library and listed with its measured median (28.8%). lpflow_clkinvkapwr_8 measures 20.2%.
      - signoff's reference check in CI and the pending row of the cell.
    * - DR-9
      - A plain operating point of lpflow_inputisolatch_1 settles at Q = !D.
