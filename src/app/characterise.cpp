@@ -320,7 +320,6 @@ nlohmann::json ArcBench::measure(const ArcPoint& point, const Waveforms& waves) 
             {"delay", timing.delay},
             {"transition", timing.transition},
             {"energy", integrate(power, from, to)},
-            {"leakage_start", valueAt(power, from)},
             {"leakage", valueAt(power, to)},
             {"charge", -integrate(inputCurrent, from, from + ramp)}};
 }
@@ -405,7 +404,7 @@ CellBench openBench(const nlohmann::json& job) {
 }
 
 const std::vector<std::string> pointFigures = {"window", "input_edge", "output_edge", "delay", "transition",
-                                               "energy", "leakage_start", "leakage", "charge"};
+                                               "energy", "leakage", "charge"};
 const std::vector<std::string> pilotFigures = {"settled", "time"};
 const std::vector<std::string> leakageFigures = {"power", "outputs"};
 
@@ -767,7 +766,7 @@ nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress) {
     std::string folder = job.value("folder", "");
     std::string name = job.at("name").get<std::string>();
     Session session(folder.empty() ? "" : folder + "/" + safe(name) + ".ngspice.log");
-    JobContext context{openBench(job), job.at("name").get<std::string>(), Cache(job.at("cache").get<std::string>()), nullptr, {}, false, 0, 0, nullptr};
+    JobContext context{openBench(job), name, Cache(job.at("cache").get<std::string>()), nullptr, {}, false, 0, 0, nullptr};
     context.session = &session;
     context.progress = &progress;
     nlohmann::json result;

@@ -36,17 +36,18 @@ std::string lower(std::string text) {
     return text;
 }
 
+// Keep a bounded tail in memory: a session may run thousands of analyses
+void remember(std::vector<std::string>& lines, const std::string& line) {
+    lines.push_back(line);
+    if (lines.size() > 1000) lines.erase(lines.begin(), lines.begin() + 500);
+}
+
 int onOutput(char* text, int, void*) {
     if (!active || !text) return 0;
     std::string line(text);
     active->lines.push_back(line);
     if (active->file) *active->file << line << '\n';
-
-    // Keep a bounded tail in memory: a session may run thousands of analyses
-    if (active->all) {
-        active->all->push_back(line);
-        if (active->all->size() > 1000) active->all->erase(active->all->begin(), active->all->begin() + 500);
-    }
+    if (active->all) remember(*active->all, line);
     return 0;
 }
 
@@ -163,7 +164,7 @@ Session::~Session() {
 }
 
 void Session::command(const std::string& line) {
-    log_.push_back("> " + line);
+    remember(log_, "> " + line);
     if (file_) *file_ << "> " << line << '\n';
     size_t before = stream.lines.size();
     int status = ngSpice_Command(const_cast<char*>(line.c_str()));

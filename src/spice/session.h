@@ -56,7 +56,7 @@ public:
     double parameter(const std::string& expression);
 
     std::string version();  // "ngspice-45"
-    const std::vector<std::string>& log() const { return log_; }  // the latest lines, at most 500
+    const std::vector<std::string>& log() const { return log_; }  // the latest lines, at most 1000
 
     static long residentKilobytes();
 
