@@ -30,13 +30,13 @@ These findings come from the design review of the plan, which worked concrete ca
    * - DR-4
      - At the default gmin the floor of lpflow_clkinvkapwr_8 with A high is 10.94 pA against 0.143 pA at gmin = 1e-18, and it grows with supply.
      - serious
-     - Leakage and capacitance runs use gmin = 1e-15, and each leakage state is run again at 1e-18 and must agree within 1% or 0.1 pA times the supply. Every pg pin's V times I is summed. signoff's ``[spice] options`` sets the same gmin.
-     - The leakage job of every CI run, and ``SecondSimulation.LeakageAgainstTransientAverage``.
+     - Leakage, capacitance and device runs use gmin = 1e-15. Each leakage state is run again at 1e-18 and must agree within 1% or 0.1 pA times the supply, and each device run within 1% or 0.01 pA at every point. Every pg pin's V times I is summed. The device model's floor is a conductance times V_DS. signoff's ``[spice] options`` sets the same gmin.
+     - The leakage job and the device stage of every CI run, and ``SecondSimulation.LeakageAgainstTransientAverage``.
    * - DR-5
      - The hvt pfet's local slope factor runs from 1.34 at 1 pA to 3.16 at 1 uA, so one EKV law misses by 2 to 4 times.
      - serious
-     - Two regions in the device model. Built in a later step.
-     - The device-fit check, a later step.
+     - Two regions in the device model. One n per device from the steepest weak-inversion slope serves the leakage law, and V_T, I_s and n_on are fitted per temperature over the V_GS window of the anchor supplies.
+     - The device-fit check of every CI run, printed per device, process and temperature in reports/devices.md.
    * - DR-6
      - Three full corners of six cells came to 5,650 transients, and a 1 ps step over a 430 ns window costs 20 to 50 s a run.
      - serious
@@ -104,3 +104,35 @@ Two further findings came from the first CI runs.
      - serious
      - Points are inserted where the lookup at a cell's centre misses half of the unseen-points bound, along the axis whose edge midpoints miss, in at most three rounds.
      - signoff's arcs check between points in CI, and the worst centre that each arc job logs.
+
+Probes of the device sweeps, run while the device stage was built, gave four more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - DIBL at V_GS = 0 is not linear in V_DS. For nfet_01v8 at W = 0.42 um, tt, 125 C, σ between neighbouring V_DS values falls from 0.083 (0.2 to 0.5 V) to 0.046 (1.0 to 1.3 V). In a probe, a σ taken from sweeps at 0.2 and 0.8 V put the model's leakage 7% off at 0.5 V and 20% off at 1.3 V.
+     - serious
+     - The two sweeps sit at V_DS = 0.6 and 1.0 V, around the supplies the scaled corners use, and the leakage law is checked at 0.7, 0.8 and 0.9 V, which no sweep uses.
+     - The leakage-law check of every CI run.
+   * - R4-2
+     - An EKV fit over V_GS = 0.70 to 0.90 V cannot tell V_T from I_s where the window lies in weak inversion. The hvt pfet at W = 0.42 um, tt, -40 C came out with V_T = 3.19 V and I_s = 4.9e12 A at a fit error of 0.9%, because in weak inversion only I_s·exp(-V_T/(n_on·U_T)) is fixed by the data.
+     - serious
+     - A fit is decided only where IC at the window's top reaches 1. An undecided fit gives no IC at its temperature, and stands on the list of unmet figures with its IC.
+     - The device-fit check, and the rows ``device:ekv:...`` of signoff/pending.
+   * - R4-3
+     - The kit's models give a kink in ln I_D near one V_GS per temperature (0.27 V at 25 C), where a point-to-point slope gives n = 1.37 between neighbours of 1.41, so the steepest slope lands on the kink.
+     - moderate
+     - The local slope is a least-squares line over 60 mV of V_GS.
+     - ``DeviceFit`` tests and the n column of reports/devices.md.
+   * - R4-4
+     - The weak-inversion law with one n, over the points whose local slope factor stays within 5% of the steepest, misses by up to 9.9% (ss nfet_01v8 at W = 0.42 um, 125 C), because n drifts inside so wide a window.
+     - moderate
+     - The weak-inversion window holds the points within 3% of the steepest slope factor, which gives at most 6.1% over the CI plan's devices. The bound stays 10%.
+     - The device-fit check of every CI run.

@@ -57,6 +57,42 @@ Leakage
 
 Leakage is the sum of V·I over every pg pin at a DC operating point with the inputs at each ``when`` state, at gmin = 1e-15. The outputs must sit at the function's level. Each state is run again at gmin = 1e-18, and the two must agree within 1% or 0.1 pA times the supply. ``cell_leakage_power`` is the mean of the states.
 
+Device model
+------------
+
+The device stage extracts the parameters of "Design Considerations for Logic Operating in the IC=1 Regime", section II, for every flavour and width that the cells of the plan's ``[devices]`` table use. In the CI plan these are the six lpflow cells, which hold sky130_fd_pr__nfet_01v8 (W 0.42 and 0.65 um), sky130_fd_pr__pfet_01v8_hvt (W 0.42, 0.55, 0.64 and 1.0 um) and sky130_fd_pr__special_nfet_01v8 (W 0.36 um), all at L = 0.15 um, sized as the kit's netlists size them. decks/device_dc.sp holds every device of a process behind its own drain probe. The pfets see the mirror image of the nfets' drives below ground, so one sweep of the gate source serves them all. Each process runs in one worker with one session, and each run is made at gmin = 1e-15 and again at 1e-18. The two must agree at every point within 1% or 0.01 pA.
+
+Each device is swept in I_D against V_GS from 0 to 1.0 V in 5 mV steps, at V_DS = 0.6 and 1.0 V and at -40, 25 and 125 °C. U_T is k·T/q at the run's temperature. The parameters come from these sweeps as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60 26
+
+   * - Parameter
+     - Extraction
+     - Used for
+   * - n
+     - The least local slope factor 1/(U_T · d ln I_D/dV_GS) of the 1.0 V sweep at each temperature, with the slope regressed over 60 mV of V_GS, averaged over the temperatures. One value per device.
+     - the weak-inversion law
+   * - σ
+     - The V_GS shift between the two sweeps at the current of the steepest point, over the 0.4 V step of V_DS.
+     - leakage and IC
+   * - V_T, I_s, n_on
+     - Least squares in ln I_D of the EKV interpolation I_s·ln²(1 + exp((V_GS − V_T + σ·V_DS)/(2·n_on·U_T))) on the 1.0 V sweep over V_GS = 0.70 to 0.90 V, which holds the tt_125C anchors (0.75 and 0.85 V) with 0.05 V on each side. Levenberg-Marquardt from several starting thresholds.
+     - IC and delay
+   * - V_T,wi
+     - Least squares in ln I_D of I_s·exp((V_GS + σ·V_DS − V_T,wi)/(n·U_T)) over both sweeps, where the local slope factor stays within 3% of the steepest.
+     - leakage
+   * - G_floor
+     - The V_GS = 0 current of both sweeps that the weak-inversion law does not carry, as a conductance through the origin. It can be negative where the law runs slightly high.
+     - leakage
+
+An EKV fit decides V_T and I_s apart only where its window reaches moderate inversion. Where IC at the window's top stays under 1, the fit is marked undecided and gives no IC at that temperature. Its leakage law still holds, because the weak-inversion law depends on I_s·exp(−V_T,wi/(n·U_T)) alone. Between and beyond the extraction temperatures the parameters are interpolated linearly in temperature, I_s and that prefactor in ln, and a temperature outside -40 to 125 °C is reported as an extrapolation of the models.
+
+From these the model gives IC(V) at V_GS = V_DS = V (equation (4) solved for IC), g(V) = V/(IC·I_s) (equation (1)), I_leak(V) = I_s·exp((σ·V − V_T,wi)/(n·U_T)) + G_floor·V (equation (6)) and EOP (equation (5)).
+
+Two checks take their bounds from spec/accuracy.toml. The device-fit check holds the EKV fit over its window and the weak-inversion law over its window to 10% in I_D. A device whose fit misses, or whose EKV fit is undecided, is not used at that temperature and stands on signoff/pending under ``device:ekv:PROCESS/NAME/TEMP`` or ``device:weak:...`` with its figure. The leakage-law check compares the model's leakage at V_GS = 0 with direct operating points at V_DS = 0.7, 0.8 and 0.9 V, which no sweep uses, to 10% or 1 pA, whichever is larger, at every process and temperature. It is an accuracy gate, so a miss fails the run and can never be listed. At 25 °C and below the channel leakage of a device is under 1 pA, so the 1 pA term bounds the check there.
+
 Cache
 -----
 

@@ -1,7 +1,10 @@
-// Plan, cell file and pending list tests
+// Plan, cell file, pending list and accuracy bound tests
+
+#include <cstdio>
 
 #include <gtest/gtest.h>
 
+#include "app/accuracy.h"
 #include "app/cell_file.h"
 #include "app/pending.h"
 #include "app/plan.h"
@@ -57,6 +60,66 @@ TEST(Plan, NokitIsRefusedWithTheInstalledKits) {
     std::string message = failure<KitError>([&] { Kit::open(plan.kit, plan.library); });
     EXPECT_NE(message.find("nokit"), std::string::npos) << message;
     EXPECT_NE(message.find("sky130A"), std::string::npos) << message;
+}
+
+TEST(Plan, ReadsEveryDeviceField) {
+    Plan plan = readPlan(root + "/tests/cases/plans/devices_good.toml");
+    const DeviceSettings& devices = plan.devices;
+    ASSERT_TRUE(devices.present);
+    EXPECT_EQ(devices.line, 10);
+    EXPECT_EQ(devices.cells, (std::vector<std::string>{"sky130_fd_sc_hd__lpflow_inputiso1p_1",
+                                                       "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"}));
+    EXPECT_EQ(devices.processes, (std::vector<std::string>{"tt", "ss"}));
+    EXPECT_EQ(devices.temperatures, (std::vector<double>{-40, 25, 125}));
+    EXPECT_DOUBLE_EQ(devices.drainLow, 0.6);
+    EXPECT_DOUBLE_EQ(devices.drainHigh, 1.0);
+    EXPECT_EQ(devices.leakageDrain, (std::vector<double>{0.7, 0.8, 0.9}));
+    EXPECT_DOUBLE_EQ(devices.windowLow, 0.70);
+    EXPECT_DOUBLE_EQ(devices.windowHigh, 0.90);
+
+    // Check a plan without the table
+    EXPECT_FALSE(readPlan(root + "/tests/cases/plans/nokit.toml").devices.present);
+}
+
+TEST(Plan, BadDeviceTablesNameFileAndLine) {
+    struct Case {
+        const char* file;
+        int line;
+        const char* words;
+    };
+    for (const Case& bad : {Case{"devices_swept_leakage.toml", 15, "a sweep uses"},
+                            Case{"devices_one_drain.toml", 14, "'drain'"},
+                            Case{"devices_descending.toml", 13, "ascend"},
+                            Case{"devices_unknown_key.toml", 15, "unknown key 'gmin'"}}) {
+        std::string path = root + "/tests/cases/plans/" + bad.file;
+        std::string message = failure<PlanError>([&] { readPlan(path); });
+        std::printf("%s\n", message.c_str());
+        EXPECT_NE(message.find(path + ":" + std::to_string(bad.line) + ":"), std::string::npos) << message;
+        EXPECT_NE(message.find(bad.words), std::string::npos) << message;
+    }
+}
+
+TEST(Accuracy, ReadsTheLockedBounds) {
+    AccuracyBounds bounds = readAccuracy(root + "/spec/accuracy.toml");
+    EXPECT_DOUBLE_EQ(bounds.leakage.relative, 0.10);
+    EXPECT_DOUBLE_EQ(bounds.leakage.absolute, 1e-12);
+    EXPECT_DOUBLE_EQ(bounds.deviceFit.relative, 0.10);
+    EXPECT_DOUBLE_EQ(bounds.deviceFit.absolute, 0);
+}
+
+TEST(Accuracy, MissingSectionNamesTheFile) {
+    std::string path = root + "/tests/cases/accuracy/no_leakage.toml";
+    std::string message = failure<std::runtime_error>([&] { readAccuracy(path); });
+    std::printf("%s\n", message.c_str());
+    EXPECT_NE(message.find(path), std::string::npos) << message;
+    EXPECT_NE(message.find("[leakage]"), std::string::npos) << message;
+}
+
+TEST(Accuracy, NegativeBoundNamesTheLine) {
+    std::string path = root + "/tests/cases/accuracy/negative.toml";
+    std::string message = failure<std::runtime_error>([&] { readAccuracy(path); });
+    std::printf("%s\n", message.c_str());
+    EXPECT_NE(message.find(path + ":30:"), std::string::npos) << message;
 }
 
 TEST(Corner, NamesOfTheKitsForm) {

@@ -1,5 +1,6 @@
 // Process kit tests
 #include <algorithm>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -10,6 +11,7 @@
 #include <nlohmann/json.hpp>
 #include <unistd.h>
 
+#include "devices/stage.h"
 #include "spice/kit.h"
 
 namespace fs = std::filesystem;
@@ -141,6 +143,67 @@ TEST(Kit, PortsFromNetlist) {
     std::string message = failure([&] { kit.ports("sky130_fd_sc_hd__nokit_1"); });
     EXPECT_TRUE(contains(message, "sky130_fd_sc_hd__nokit_1")) << message;
     EXPECT_TRUE(contains(message, kit.netlist)) << message;
+}
+
+TEST(Kit, DevicesFromNetlist) {
+    Kit kit = Kit::open("sky130A");
+    auto devices = kit.devices("sky130_fd_sc_hd__lpflow_clkinvkapwr_8");
+    ASSERT_EQ(devices.size(), 20u);
+    int pfets = 0, nfets = 0;
+    for (const auto& device : devices) {
+        EXPECT_DOUBLE_EQ(device.length, 0.15) << device.flavour;
+        if (device.flavour == "sky130_fd_pr__pfet_01v8_hvt") {
+            ++pfets;
+            EXPECT_DOUBLE_EQ(device.width, 1.0);
+        } else {
+            ++nfets;
+            EXPECT_EQ(device.flavour, "sky130_fd_pr__nfet_01v8");
+            EXPECT_DOUBLE_EQ(device.width, 0.42);
+        }
+    }
+    std::printf("clkinvkapwr_8: %d pfets, %d nfets\n", pfets, nfets);
+    EXPECT_EQ(devices[0].flavour, "sky130_fd_pr__pfet_01v8_hvt");
+    EXPECT_EQ(devices[1].flavour, "sky130_fd_pr__nfet_01v8");
+
+    std::string message = failure([&] { kit.devices("sky130_fd_sc_hd__nokit_1"); });
+    EXPECT_TRUE(contains(message, "sky130_fd_sc_hd__nokit_1")) << message;
+    EXPECT_TRUE(contains(message, kit.netlist)) << message;
+}
+
+TEST(Kit, SpiceNumbers) {
+    EXPECT_DOUBLE_EQ(spiceNumber("420000u"), 0.42);
+    EXPECT_DOUBLE_EQ(spiceNumber("1e+06u"), 1.0);
+    EXPECT_DOUBLE_EQ(spiceNumber("0.15"), 0.15);
+    EXPECT_DOUBLE_EQ(spiceNumber("2meg"), 2e6);
+    EXPECT_DOUBLE_EQ(spiceNumber("3f"), 3e-15);
+    for (const char* bad : {"1x", "abc"}) {
+        std::string message = failure([&] { spiceNumber(bad); });
+        EXPECT_TRUE(contains(message, std::string("'") + bad + "'")) << message;
+    }
+}
+
+TEST(Kit, DistinctDevicesOfTwoCells) {
+    Kit kit = Kit::open("sky130A");
+    auto devices = distinctDevices(kit, {"sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"});
+    std::vector<std::pair<std::string, double>> expected = {{"sky130_fd_pr__nfet_01v8", 0.42},
+                                                            {"sky130_fd_pr__nfet_01v8", 0.65},
+                                                            {"sky130_fd_pr__pfet_01v8_hvt", 0.42},
+                                                            {"sky130_fd_pr__pfet_01v8_hvt", 1.0}};
+    ASSERT_EQ(devices.size(), expected.size());
+    for (size_t i = 0; i < devices.size(); ++i) {
+        std::printf("%s w=%g l=%g\n", devices[i].flavour.c_str(), devices[i].width, devices[i].length);
+        EXPECT_EQ(devices[i].flavour, expected[i].first) << i;
+        EXPECT_DOUBLE_EQ(devices[i].width, expected[i].second) << i;
+        EXPECT_DOUBLE_EQ(devices[i].length, 0.15) << i;
+    }
+
+    // Swap the cells for the same list
+    auto swapped = distinctDevices(kit, {"sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "sky130_fd_sc_hd__lpflow_inputiso1p_1"});
+    ASSERT_EQ(swapped.size(), devices.size());
+    for (size_t i = 0; i < devices.size(); ++i) {
+        EXPECT_EQ(swapped[i].flavour, devices[i].flavour) << i;
+        EXPECT_DOUBLE_EQ(swapped[i].width, devices[i].width) << i;
+    }
 }
 
 TEST(Kit, ShippedLiberty) {

@@ -16,6 +16,8 @@ struct Bound {
 
 struct AccuracyBounds {
     Bound unseenPoints;  // ns
+    Bound leakage;       // A
+    Bound deviceFit;     // relative only
 };
 
 // spec/accuracy.toml; errors name the file and line

@@ -17,6 +17,8 @@
 
 #include "app/accuracy.h"
 #include "app/cell_file.h"
+#include "devices/stage.h"
+#include "jobs/files.h"
 #include "jobs/pool.h"
 #include "liberty/function.h"
 #include "liberty/reader.h"
@@ -29,14 +31,6 @@ namespace spare {
 
 namespace {
 
-// A name fit for a file
-std::string safe(std::string text) {
-    for (char& c : text) {
-        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_' && c != '-' && c != '.') c = '_';
-    }
-    return text;
-}
-
 std::string number(double value) {
     char text[32];
     std::snprintf(text, sizeof text, "%.9g", value);
@@ -44,34 +38,6 @@ std::string number(double value) {
 }
 
 std::string sourceOf(const std::string& node) { return "v" + node; }
-
-std::string readText(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read " + path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-void writeText(const std::string& path, const std::string& text) {
-    fs::create_directories(fs::path(path).parent_path());
-    std::string temporary = path + ".tmp." + std::to_string(getpid());
-    {
-        std::ofstream out(temporary);
-        out << text;
-        out.close();
-        if (!out) throw std::runtime_error("cannot write " + temporary);
-    }
-    fs::rename(temporary, path);
-}
-
-nlohmann::json readJson(const std::string& path) {
-    try {
-        return nlohmann::json::parse(readText(path));
-    } catch (const nlohmann::json::exception& error) {
-        throw std::runtime_error(path + ": " + error.what());
-    }
-}
 
 std::string describe(const std::map<std::string, bool>& levels) {
     std::string text = whenString(levels);
@@ -408,33 +374,23 @@ const std::vector<std::string> pointFigures = {"window", "input_edge", "output_e
 const std::vector<std::string> pilotFigures = {"settled", "time"};
 const std::vector<std::string> leakageFigures = {"power", "outputs"};
 
-// Figures of a run from the cache, or from ngspice and then into the cache. A cached entry that
-// lacks a figure, or holds a number that is not finite, fails with its file named.
+// Figures of a run from the cache, or from ngspice and then into the cache; the deck is loaded at
+// the first run that needs ngspice
 template <typename Measure>
 nlohmann::json simulate(JobContext& context, const RunState& state, const std::vector<std::string>& saves,
                         double temperature, const std::vector<Expect>& expects, const std::vector<std::string>& figures,
                         Measure measure) {
-    std::string key = state.key();
-    if (auto hit = context.cache.lookup(key)) {
-        for (const auto& name : figures) {
-            bool present = hit->is_object() && hit->contains(name);
-            bool bad = present && (*hit)[name].is_number() && !std::isfinite((*hit)[name].get<double>());
-            if (!present || bad)
-                throw CacheError(context.cache.pathOf(key) + ": cached figure " + name +
-                                 (present ? " is not finite" : " is missing"));
+    RunCount count{context.runs, context.cached};
+    nlohmann::json result = cachedFigures(context.cache, state, figures, [&] {
+        if (!context.loaded) {
+            context.session->load(context.deck);
+            context.loaded = true;
         }
-        ++context.cached;
-        return *hit;
-    }
-    if (!context.loaded) {
-        context.session->load(context.deck);
-        context.loaded = true;
-    }
-    Waveforms waves = context.session->run(state.commands, saves, state.analysis, temperature, expects);
-    nlohmann::json measured = measure(waves);
-    context.cache.store(key, measured);
-    ++context.runs;
-    return measured;
+        return measure(context.session->run(state.commands, saves, state.analysis, temperature, expects));
+    }, count);
+    context.runs = count.runs;
+    context.cached = count.cached;
+    return result;
 }
 
 // Every run of one arc: pilots per slew and edge, then points, each from the cache when it is there
@@ -763,6 +719,7 @@ nlohmann::json runLeakageJob(const nlohmann::json& job, JobContext& context) {
 }  // namespace
 
 nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress) {
+    if (job.at("kind") == "devices") return runDeviceJob(job, progress);
     std::string folder = job.value("folder", "");
     std::string name = job.at("name").get<std::string>();
     Session session(folder.empty() ? "" : folder + "/" + safe(name) + ".ngspice.log");

@@ -14,6 +14,7 @@
 #include "app/library.h"
 #include "app/pending.h"
 #include "app/plan.h"
+#include "devices/stage.h"
 #include "jobs/pool.h"
 #include "spice/kit.h"
 
@@ -24,7 +25,9 @@ namespace {
 
 const char* usage = R"(usage: spare-corner COMMAND [options]
 
-  run PLAN           characterise every corner of the plan and write its libraries
+  run PLAN           extract the devices, characterise every corner of the plan and write its libraries
+  devices PLAN       run the DC sweeps, fit every device of the plan's [devices] table and check the fits
+                     and the leakage law; writes build/devices/PROCESS/NAME.json and build/reports/devices.md
   characterise PLAN  run the ngspice jobs and write build/tables/CORNER/CELL.json
   liberty PLAN       write build/lib/CORNER/spare_corner_CORNER.lib from the tables
   pending            print the list of unmet figures; fails when it holds an accuracy gate
@@ -132,6 +135,14 @@ void characterise(const Loaded& loaded, const Options& options) {
     }
 }
 
+bool devices(const Loaded& loaded, const Options& options) {
+    DeviceStageOptions settings{".", options.build, self(), options.pending, options.jobs};
+    auto start = std::chrono::steady_clock::now();
+    bool passed = runDeviceStage(loaded.plan, loaded.kit, settings, std::cout);
+    std::cout << "devices: " << (passed ? "checks pass" : "CHECKS FAIL") << ", " << since(start) << " s" << std::endl;
+    return passed;
+}
+
 void liberty(const Loaded& loaded, const Options& options) {
     auto pending = readPending(options.pending);
     for (const auto& corner : loaded.plan.corners)
@@ -164,9 +175,14 @@ int main(int argc, char** argv) {
         if (options.target.empty()) throw std::runtime_error(options.command + " needs a plan");
         Loaded loaded = load(options.target);
         auto start = std::chrono::steady_clock::now();
+        int status = 0;
         if (options.command == "run") {
+            // A failed device check still lets the corners run, so that no finished result is lost
+            if (loaded.plan.devices.present && !devices(loaded, options)) status = 1;
             characterise(loaded, options);
             liberty(loaded, options);
+        } else if (options.command == "devices") {
+            if (!devices(loaded, options)) status = 1;
         } else if (options.command == "characterise") {
             characterise(loaded, options);
         } else if (options.command == "liberty") {
@@ -174,8 +190,9 @@ int main(int argc, char** argv) {
         } else {
             throw std::runtime_error("unknown command " + options.command + "\n" + usage);
         }
-        std::cout << "spare-corner " << options.command << ": done in " << since(start) << " s" << std::endl;
-        return 0;
+        std::cout << "spare-corner " << options.command << ": " << (status == 0 ? "done" : "FAILED") << " in "
+                  << since(start) << " s" << std::endl;
+        return status;
     } catch (const std::exception& error) {
         std::cerr << "spare-corner: " << error.what() << std::endl;
         return 1;

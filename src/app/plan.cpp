@@ -2,6 +2,7 @@
 
 #include "app/plan.h"
 
+#include <cmath>
 #include <regex>
 #include <set>
 
@@ -28,6 +29,74 @@ std::string text(const std::string& path, const toml::table& table, const std::s
     auto value = node->value<std::string>();
     if (!value || value->empty()) throw PlanError(where(path, node->source()) + "'" + key + "' must be a string");
     return *value;
+}
+
+std::vector<double> numbers(const std::string& path, const toml::table& table, const std::string& key) {
+    const toml::node* node = table.get(key);
+    if (!node) throw PlanError(where(path, table.source()) + "missing key '" + key + "'");
+    const toml::array* array = node->as_array();
+    if (!array || array->empty()) throw PlanError(where(path, node->source()) + "'" + key + "' must list numbers");
+    std::vector<double> result;
+    for (const auto& item : *array) {
+        auto value = item.value<double>();
+        if (!value || !std::isfinite(*value)) throw PlanError(where(path, item.source()) + "'" + key + "' must list numbers");
+        result.push_back(*value);
+    }
+    return result;
+}
+
+std::vector<std::string> strings(const std::string& path, const toml::table& table, const std::string& key) {
+    const toml::node* node = table.get(key);
+    if (!node) throw PlanError(where(path, table.source()) + "missing key '" + key + "'");
+    const toml::array* array = node->as_array();
+    if (!array || array->empty()) throw PlanError(where(path, node->source()) + "'" + key + "' must list names");
+    std::vector<std::string> result;
+    for (const auto& item : *array) {
+        auto value = item.value<std::string>();
+        if (!value || value->empty()) throw PlanError(where(path, item.source()) + "'" + key + "' must list names");
+        result.push_back(*value);
+    }
+    return result;
+}
+
+DeviceSettings readDevices(const std::string& path, const toml::table& table) {
+    onlyKeys(path, table, {"cells", "processes", "temperatures", "drain", "leakage_drain", "window"});
+    DeviceSettings devices;
+    devices.present = true;
+    devices.line = table.source().begin.line;
+    devices.cells = strings(path, table, "cells");
+    devices.processes = strings(path, table, "processes");
+    devices.temperatures = numbers(path, table, "temperatures");
+    auto at = [&](const std::string& key) { return where(path, table.get(key)->source()); };
+
+    // Temperatures ascend; the interpolation needs two at least
+    if (devices.temperatures.size() < 2) throw PlanError(at("temperatures") + "'temperatures' needs two at least");
+    for (size_t i = 1; i < devices.temperatures.size(); ++i) {
+        if (!(devices.temperatures[i] > devices.temperatures[i - 1]))
+            throw PlanError(at("temperatures") + "'temperatures' must ascend");
+    }
+
+    // Two sweeps, low then high
+    auto drain = numbers(path, table, "drain");
+    if (drain.size() != 2 || !(drain[0] > 0) || !(drain[1] > drain[0]))
+        throw PlanError(at("drain") + "'drain' must give the low and the high V_DS, both positive");
+    devices.drainLow = drain[0];
+    devices.drainHigh = drain[1];
+
+    // Leakage runs at V_DS values no sweep used
+    devices.leakageDrain = numbers(path, table, "leakage_drain");
+    for (double vds : devices.leakageDrain) {
+        if (!(vds > 0)) throw PlanError(at("leakage_drain") + "'leakage_drain' values must be positive");
+        if (std::fabs(vds - devices.drainLow) < 1e-9 || std::fabs(vds - devices.drainHigh) < 1e-9)
+            throw PlanError(at("leakage_drain") + "'leakage_drain' holds a V_DS that a sweep uses");
+    }
+
+    auto window = numbers(path, table, "window");
+    if (window.size() != 2 || !(window[0] > 0) || !(window[1] > window[0]))
+        throw PlanError(at("window") + "'window' must give the low and the high V_GS of the EKV fit");
+    devices.windowLow = window[0];
+    devices.windowHigh = window[1];
+    return devices;
 }
 
 }  // namespace
@@ -57,7 +126,7 @@ Plan readPlan(const std::string& path) {
 
     Plan plan;
     plan.path = path;
-    onlyKeys(path, root, {"kit", "library", "cells", "corner"});
+    onlyKeys(path, root, {"kit", "library", "cells", "corner", "devices"});
     plan.kit = text(path, root, "kit");
     plan.library = text(path, root, "library");
 
@@ -93,6 +162,9 @@ Plan readPlan(const std::string& path) {
             throw PlanError(where(path, table->source()) + "corner " + corner.name + " is listed twice");
         plan.corners.push_back(corner);
     }
+
+    if (const toml::table* devices = root.get_as<toml::table>("devices")) plan.devices = readDevices(path, *devices);
+    else if (root.contains("devices")) throw PlanError(where(path, root.get("devices")->source()) + "[devices] must be a table");
     return plan;
 }
 

@@ -26,12 +26,25 @@ struct Corner {
 // Parse a corner name of the kit's form PROCESS_TEMPC_VvMV, such as tt_025C_0v80 or ss_n40C_1v28
 Corner parseCorner(const std::string& name);
 
+// The device stage: which devices, where, and the voltages of its DC runs
+struct DeviceSettings {
+    bool present = false;
+    std::vector<std::string> cells;       // devices of these cells' netlists
+    std::vector<std::string> processes;
+    std::vector<double> temperatures;     // C, ascending
+    double drainLow = 0, drainHigh = 0;   // V_DS of the two sweeps, V
+    std::vector<double> leakageDrain;     // V_DS of the leakage law's direct runs, never swept
+    double windowLow = 0, windowHigh = 0; // V_GS window of the EKV fit, V
+    int line = 0;                         // of the [devices] table
+};
+
 struct Plan {
     std::string path;
     std::string kit;
     std::string library;
     std::vector<std::string> cells;
     std::vector<Corner> corners;
+    DeviceSettings devices;
 };
 
 // Errors name the file and line

@@ -2,6 +2,7 @@
 #include "spice/cache.h"
 
 #include <atomic>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -160,6 +161,52 @@ void Cache::storeWith(const std::string& key,
         removeQuietly(temporary);
         throw CacheError(path + ": cannot rename " + temporary + ": " + error.message());
     }
+}
+
+namespace {
+
+// Empty when every number inside is finite, else the first bad place
+std::string firstNonFinite(const nlohmann::json& value, const std::string& where) {
+    if (value.is_number()) return std::isfinite(value.get<double>()) ? "" : where;
+    if (value.is_array()) {
+        for (size_t i = 0; i < value.size(); ++i) {
+            std::string bad = firstNonFinite(value[i], where + "[" + std::to_string(i) + "]");
+            if (!bad.empty()) return bad;
+        }
+    }
+    if (value.is_object()) {
+        for (const auto& [key, item] : value.items()) {
+            std::string bad = firstNonFinite(item, where + "." + key);
+            if (!bad.empty()) return bad;
+        }
+    }
+    return "";
+}
+
+void checkFigures(const nlohmann::json& figures, const std::vector<std::string>& required, const std::string& where) {
+    for (const auto& name : required) {
+        if (!figures.is_object() || !figures.contains(name))
+            throw CacheError(where + ": figure " + name + " is missing");
+        std::string bad = firstNonFinite(figures[name], name);
+        if (!bad.empty()) throw CacheError(where + ": figure " + bad + " is not finite");
+    }
+}
+
+}  // namespace
+
+nlohmann::json cachedFigures(const Cache& cache, const RunState& state, const std::vector<std::string>& required,
+                             const std::function<nlohmann::json()>& simulate, RunCount& count) {
+    std::string key = state.key();
+    if (auto hit = cache.lookup(key)) {
+        checkFigures(*hit, required, cache.pathOf(key) + ": cached");
+        ++count.cached;
+        return *hit;
+    }
+    nlohmann::json measured = simulate();
+    checkFigures(measured, required, "measured");
+    cache.store(key, measured);
+    ++count.runs;
+    return measured;
 }
 
 }  // namespace spare

@@ -54,4 +54,15 @@ private:
     std::string folder_;
 };
 
+struct RunCount {
+    int runs = 0;    // simulated
+    int cached = 0;  // taken from the cache
+};
+
+// Figures of a run from the cache, or from simulate() and then into the cache. A cached entry that
+// lacks a required figure, or holds a number that is not finite anywhere inside one, throws
+// CacheError with its file named; simulate()'s figures are checked the same way before they are stored.
+nlohmann::json cachedFigures(const Cache& cache, const RunState& state, const std::vector<std::string>& required,
+                             const std::function<nlohmann::json()>& simulate, RunCount& count);
+
 }  // namespace spare

@@ -307,4 +307,81 @@ std::vector<std::string> Kit::ports(const std::string& cell) const {
     return result;
 }
 
+double spiceNumber(const std::string& text) {
+    static const std::vector<std::pair<std::string, double>> scales = {
+        {"meg", 1e6}, {"mil", 25.4e-6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3},
+        {"u", 1e-6},  {"n", 1e-9},      {"p", 1e-12}, {"f", 1e-15}};
+    size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        throw KitError("'" + text + "' is not a number");
+    }
+    std::string suffix = lower(text.substr(used));
+    if (suffix.empty()) return value;
+    for (const auto& [name, scale] : scales) {
+        if (suffix.rfind(name, 0) == 0) return value * scale;
+    }
+    throw KitError("'" + text + "' has an unknown scale suffix");
+}
+
+std::vector<KitDevice> Kit::devices(const std::string& cell) const {
+    auto in = openText(netlist, "cell netlist");
+    std::vector<KitDevice> result;
+    std::vector<std::vector<std::string>> statements;
+    std::vector<int> numbers;
+    bool inside = false;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        auto tokens = words(withoutInlineComment(line));
+        if (!inside) {
+            if (tokens.size() >= 2 && lower(tokens[0]) == ".subckt" && tokens[1] == cell) inside = true;
+            continue;
+        }
+        if (tokens.empty() || tokens[0][0] == '*') continue;
+        if (lower(tokens[0]) == ".ends") break;
+
+        // Join continuation lines to their statement
+        if (tokens[0][0] == '+') {
+            if (statements.empty()) continue;
+            tokens[0].erase(0, 1);
+            if (tokens[0].empty()) tokens.erase(tokens.begin());
+            statements.back().insert(statements.back().end(), tokens.begin(), tokens.end());
+            continue;
+        }
+        statements.push_back(tokens);
+        numbers.push_back(number);
+    }
+    if (in.bad()) throw KitError(netlist + ": read failed");
+    if (!inside) throw KitError("cell " + cell + " has no .subckt in " + netlist);
+
+    // Take each X line whose model is a kit device: name, four nodes, model, parameters
+    for (size_t i = 0; i < statements.size(); ++i) {
+        const auto& tokens = statements[i];
+        if (lower(tokens[0].substr(0, 1)) != "x" || tokens.size() < 6) continue;
+        if (tokens[5].rfind("sky130_fd_pr__", 0) != 0) continue;
+        KitDevice device;
+        device.flavour = tokens[5];
+        for (size_t k = 6; k < tokens.size(); ++k) {
+            size_t equals = tokens[k].find('=');
+            if (equals == std::string::npos) continue;
+            std::string key = lower(tokens[k].substr(0, equals));
+            try {
+                if (key == "w") device.width = spiceNumber(tokens[k].substr(equals + 1));
+                if (key == "l") device.length = spiceNumber(tokens[k].substr(equals + 1));
+            } catch (const KitError& error) {
+                throw KitError(netlist + ":" + std::to_string(numbers[i]) + ": " + error.what());
+            }
+        }
+        if (!(device.width > 0) || !(device.length > 0))
+            throw KitError(netlist + ":" + std::to_string(numbers[i]) + ": " + tokens[0] + " has no w and l");
+        result.push_back(device);
+    }
+    if (result.empty()) throw KitError("cell " + cell + " has no kit device in " + netlist);
+    return result;
+}
+
 }  // namespace spare

@@ -12,6 +12,16 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// One transistor of a cell netlist, with its sizes in the netlist's unit (um)
+struct KitDevice {
+    std::string flavour;  // sky130_fd_pr__nfet_01v8
+    double width = 0;
+    double length = 0;
+};
+
+// A SPICE number with an optional scale suffix (420000u, 1e+06u, 0.15)
+double spiceNumber(const std::string& text);
+
 struct Kit {
     std::string name;       // sky130A
     std::string root;       // $PDK_ROOT/sky130A
@@ -36,6 +46,7 @@ struct Kit {
     std::vector<std::string> shippedCorners() const;             // corners with a Liberty file
     double area(const std::string& cell) const;                  // SIZE from the LEF, um2
     std::vector<std::string> ports(const std::string& cell) const;  // .subckt port order
+    std::vector<KitDevice> devices(const std::string& cell) const;  // X lines of the .subckt, in order
 };
 
 }  // namespace spare

@@ -1,0 +1,53 @@
+// Job and result files
+
+#include "jobs/files.h"
+
+#include <unistd.h>
+
+#include <cctype>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace fs = std::filesystem;
+
+namespace spare {
+
+std::string safe(std::string text) {
+    for (char& c : text) {
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_' && c != '-' && c != '.') c = '_';
+    }
+    return text;
+}
+
+std::string readText(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void writeText(const std::string& path, const std::string& text) {
+    fs::path parent = fs::path(path).parent_path();
+    if (!parent.empty()) fs::create_directories(parent);
+    std::string temporary = path + ".tmp." + std::to_string(getpid());
+    {
+        std::ofstream out(temporary);
+        out << text;
+        out.close();
+        if (!out) throw std::runtime_error("cannot write " + temporary);
+    }
+    fs::rename(temporary, path);
+}
+
+nlohmann::json readJson(const std::string& path) {
+    try {
+        return nlohmann::json::parse(readText(path));
+    } catch (const nlohmann::json::exception& error) {
+        throw std::runtime_error(path + ": " + error.what());
+    }
+}
+
+}  // namespace spare

@@ -2,7 +2,7 @@
 
 spare-corner re-characterises the sky130_fd_sc_hd low-power (lpflow) cells at supplies and temperatures that the kit does not ship. It runs ngspice through libngspice on the kit's own transistor netlists and device models, measures delay, slew, power, leakage and input capacitance, and writes Liberty that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only the index grids, thresholds, units and driver waveform are read from the shipped library of the same process, and no table is copied.
 
-This first step builds the direct path. The CI plan characterises sky130_fd_sc_hd__lpflow_clkinvkapwr_8 and sky130_fd_sc_hd__lpflow_inputiso1p_1 at ss_n40C_1v28, the lowest shipped corner. The model-scaled corners of "Design Considerations for Logic Operating in the IC=1 Regime" (section II) follow in later steps, and signoff/pending lists every part that is not built yet.
+The direct path and the device model are built. The CI plan characterises sky130_fd_sc_hd__lpflow_clkinvkapwr_8 and sky130_fd_sc_hd__lpflow_inputiso1p_1 at ss_n40C_1v28, the lowest shipped corner. Before that it extracts the parameters of "Design Considerations for Logic Operating in the IC=1 Regime" (section II) for every device flavour and width of the six lpflow cells, at tt and ss and at -40, 25 and 125 °C, and checks the fits and the leakage law. The model-scaled corners follow in later steps, and signoff/pending lists every part that is not built yet.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ Two commands do all of the set-up on a fresh machine of this kind. Each installs
 | `scripts/run.sh` | builds and runs the main job on the default plan, plans/ci.toml |
 | `scripts/test.sh` | builds and runs the GoogleTest suite (the command that `.ci/run` calls) |
 
-`scripts/run.sh PLAN --jobs N` runs another plan with N worker processes (default: the number of cores). The build goes to build/release, and everything the job writes goes under build/.
+`scripts/run.sh PLAN --jobs N` runs another plan with N worker processes (default: the number of cores). The build goes to build/release, and everything the job writes goes under build/. `build/release/spare-corner devices PLAN` runs the device stage alone, and `build/release/spare-corner help` lists every command.
 
 The project needs these tools where the machine has them:
 
@@ -30,6 +30,9 @@ The Debian packages are cmake, g++, pkg-config, libeigen3-dev, nlohmann-json3-de
 
 | path | contents |
 |---|---|
+| build/devices/PROCESS/NAME.json | device parameters over the extraction temperatures (NAME such as nfet_01v8_0p42) |
+| build/devices/PROCESS/NAME.sweeps.csv, NAME.leakage.csv | the DC runs the fit used, and the direct leakage runs it is checked against |
+| build/reports/devices.md | the device table, copied to reports/devices.md |
 | build/tables/CORNER/CELL.json | characterised tables of one cell at one corner |
 | build/lib/CORNER/spare_corner_CORNER.lib | the corner's library |
 | build/cache/HASH.json | measured figures of each ngspice run, under the SHA-256 of the run's whole state |
@@ -42,11 +45,14 @@ A run whose key is in the cache is not simulated again, so a second `scripts/run
 
 `signoff run signoff/spare_corner.toml` signs off the libraries. It reads them in OpenSTA and Yosys, simulates the arcs again on and between grid points, and compares the median error against the kit's tables at ss_n40C_1v28. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of unmet figures and of parts not built yet.
 
-A cell whose model misses at a corner is left out of that corner's library while a row `spare_corner:liberty:CELL/CORNER/present` names it, with its measured figure. `build/release/spare-corner pending` prints the list and fails if an accuracy gate stands on it.
+A cell whose model misses at a corner is left out of that corner's library while a row `spare_corner:liberty:CELL/CORNER/present` names it, with its measured figure. A device fit that misses, or an EKV fit that cannot tell V_T and I_s apart, is not used while a row `device:ekv:PROCESS/NAME/TEMP` (or `device:weak:...`) names it. The leakage law is an accuracy gate and can never be listed. `build/release/spare-corner pending` prints the list and fails if an accuracy gate stands on it.
+
+signoff's fault runs plant the two faults of the specification, a thermal voltage frozen at 25 °C and a negated σ, as patches under tests/faults/. Each copy rebuilds the program into build/fault and reruns the device stage from the cached DC runs, and must fail on values.
 
 ## Further reading
 
 | document | contents |
 |---|---|
-| doc/method.rst | benches, measurements, windows, grids and the cache |
+| doc/method.rst | benches, measurements, windows, grids, the device model and the cache |
+| reports/devices.md | device parameters, fit errors and leakage errors of the CI plan |
 | doc/design_review.rst | the design review's findings, their fixes and the tests and runs that cover them |
