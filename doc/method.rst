@@ -121,3 +121,31 @@ These figures come from ``scripts/run.sh`` on plans/ci.toml and ``signoff run si
      - 9 × 7 each
      - 28.8%
      - no, over the specification's 25%
+
+The device stage of the same CI plan ran 60 DC runs (2 processes, 3 temperatures, two sweeps and three leakage points at two gmin values) in one worker per process. reports/devices.md holds every parameter. Its worst figures over the 7 devices and both processes are these, against the bound of 10% for the fits and 10% or 1 pA for the leakage law.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - EKV fit (decided)
+     - Weak-inversion law
+     - Leakage law
+     - Undecided EKV fits
+   * - -40 °C
+     - 3.2%
+     - 5.8%
+     - 16.5%, 0.0018 pA (the 1 pA term holds)
+     - 8, every hvt pfet at tt and ss
+   * - 25 °C
+     - 0.7%
+     - 5.8%
+     - 16.3%, 0.0018 pA (the 1 pA term holds)
+     - 8, every hvt pfet at tt and ss
+   * - 125 °C
+     - 0.6%
+     - 6.1%
+     - 1.1%, 0.14 pA
+     - none
+
+The planted faults were caught on values in signoff's fault runs. With U_T frozen at 25 °C the weak-inversion law missed at 34 device temperatures by 12.9% to 279%. With σ negated it missed at 42 by 23% to 82%, and the leakage law missed at 8 points at 125 °C by 10.0% to 34.3%.

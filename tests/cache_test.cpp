@@ -9,22 +9,12 @@
 #include <unistd.h>
 
 #include "spice/cache.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace spare;
 
 namespace {
-
-struct TempFolder {
-    fs::path path;
-    TempFolder() {
-        static int count = 0;
-        path = fs::temp_directory_path() /
-               ("spare-cache-" + std::to_string(::getpid()) + "-" + std::to_string(count++));
-        fs::remove_all(path);
-    }
-    ~TempFolder() { fs::remove_all(path); }
-};
 
 std::vector<std::string> filesIn(const fs::path& folder) {
     std::vector<std::string> names;
@@ -123,7 +113,7 @@ TEST(Cache, EqualStatesGiveEqualKeys) {
 }
 
 TEST(Cache, StoreThenLookup) {
-    TempFolder temp;
+    TempFolder temp{"spare-cache"};
     Cache cache((temp.path / "cache").string());
     const std::string key = baseState().key();
 
@@ -144,7 +134,7 @@ TEST(Cache, StoreThenLookup) {
 }
 
 TEST(Cache, InterruptedWriteLeavesNoEntry) {
-    TempFolder temp;
+    TempFolder temp{"spare-cache"};
     Cache cache(temp.path.string());
     const std::string key = baseState().key();
 
@@ -159,7 +149,7 @@ TEST(Cache, InterruptedWriteLeavesNoEntry) {
 }
 
 TEST(Cache, BrokenBodyIsNotStored) {
-    TempFolder temp;
+    TempFolder temp{"spare-cache"};
     Cache cache(temp.path.string());
     const std::string key = baseState().key();
 
@@ -174,7 +164,7 @@ TEST(Cache, BrokenBodyIsNotStored) {
 }
 
 TEST(Cache, StaleTemporaryIsNotAnEntry) {
-    TempFolder temp;
+    TempFolder temp{"spare-cache"};
     fs::create_directories(temp.path);
     Cache cache(temp.path.string());
     const std::string key = baseState().key();
@@ -187,7 +177,7 @@ TEST(Cache, StaleTemporaryIsNotAnEntry) {
 }
 
 TEST(Cache, GarbledEntryThrowsNamingFile) {
-    TempFolder temp;
+    TempFolder temp{"spare-cache"};
     fs::create_directories(temp.path);
     Cache cache(temp.path.string());
     const std::string key = baseState().key();
@@ -203,7 +193,7 @@ TEST(Cache, GarbledEntryThrowsNamingFile) {
 }
 
 TEST(Cache, EntryUnderAnotherKeyThrows) {
-    TempFolder temp;
+    TempFolder temp{"spare-cache"};
     Cache cache(temp.path.string());
     const std::string key = baseState().key();
     const std::string other = sha256Hex("other");
@@ -216,7 +206,7 @@ TEST(Cache, EntryUnderAnotherKeyThrows) {
 }
 
 TEST(Cache, KeyWithPathCharactersFails) {
-    TempFolder temp;
+    TempFolder temp{"spare-cache"};
     Cache cache(temp.path.string());
     EXPECT_THROW(cache.pathOf("../escape"), CacheError);
     EXPECT_THROW(cache.store("", {{"delay", 1}}), CacheError);

@@ -10,23 +10,12 @@
 #include <unistd.h>
 
 #include "devices/fit.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace spare;
 
 namespace {
-
-struct TempFolder {
-    fs::path path;
-    TempFolder() {
-        static int count = 0;
-        path = fs::temp_directory_path() /
-               ("spare-fit-" + std::to_string(::getpid()) + "-" + std::to_string(count++));
-        fs::remove_all(path);
-        fs::create_directories(path);
-    }
-    ~TempFolder() { fs::remove_all(path); }
-};
 
 void writeFile(const fs::path& path, const std::string& text) {
     std::ofstream out(path, std::ios::binary);
@@ -409,7 +398,7 @@ TEST(DeviceFit, CheckSweepRejectsBadPoints) {
 }
 
 TEST(DeviceFit, SweepFileRoundTrip) {
-    TempFolder temp;
+    TempFolder temp{"spare-fit", true};
     std::string path = (temp.path / "sweeps.csv").string();
     std::vector<TemperatureSweeps> sweeps;
     for (const auto& truth : threeTemperatures()) sweeps.push_back(twoRegionSweeps(truth));
@@ -433,7 +422,7 @@ TEST(DeviceFit, SweepFileRoundTrip) {
 }
 
 TEST(DeviceFit, LeakageFileRoundTrip) {
-    TempFolder temp;
+    TempFolder temp{"spare-fit", true};
     std::string path = (temp.path / "leakage.csv").string();
     std::vector<LeakagePoint> points = {{125, 0.7, 3.45e-12}, {125, 0.8, 3.86e-12}, {-40, 0.9, 1.15e-14}};
     writeLeakageFile(path, "tt nfet_01v8_0p42", points);
@@ -447,7 +436,7 @@ TEST(DeviceFit, LeakageFileRoundTrip) {
 }
 
 TEST(DeviceFit, SweepFileOrdersVdsAndTemperature) {
-    TempFolder temp;
+    TempFolder temp{"spare-fit", true};
     fs::path path = temp.path / "sweeps.csv";
     std::string text = "# tt nfet_01v8_0p42\ntemperature_c,vds_v,vgs_v,id_a\n";
     for (const char* block : {"125,1.0", "125,0.6", "25,0.6", "25,1.0"})
@@ -463,7 +452,7 @@ TEST(DeviceFit, SweepFileOrdersVdsAndTemperature) {
 }
 
 TEST(DeviceFit, SweepFileRejectsBadInput) {
-    TempFolder temp;
+    TempFolder temp{"spare-fit", true};
     fs::path path = temp.path / "sweeps.csv";
     std::string header = "# comment\ntemperature_c,vds_v,vgs_v,id_a\n";
     std::string body;
@@ -498,7 +487,7 @@ TEST(DeviceFit, SweepFileRejectsBadInput) {
 }
 
 TEST(DeviceFit, SweepFileRejectsShortSweep) {
-    TempFolder temp;
+    TempFolder temp{"spare-fit", true};
     fs::path path = temp.path / "sweeps.csv";
     writeFile(path, "temperature_c,vds_v,vgs_v,id_a\n25,0.6,0,1e-9\n25,0.6,0.1,2e-9\n25,1.0,0,1e-9\n"
                     "25,1.0,0.1,2e-9\n25,1.0,0.2,4e-9\n");
@@ -507,7 +496,7 @@ TEST(DeviceFit, SweepFileRejectsShortSweep) {
 }
 
 TEST(DeviceFit, LeakageFileRejectsBadInput) {
-    TempFolder temp;
+    TempFolder temp{"spare-fit", true};
     fs::path path = temp.path / "leakage.csv";
     std::vector<std::pair<std::string, std::string>> cases = {
         {"leakage.csv:1: column vds_v is missing", "temperature_c,v,id_a\n125,0.7,1e-12\n"},

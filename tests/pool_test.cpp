@@ -11,21 +11,12 @@
 #include <unistd.h>
 
 #include "jobs/pool.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace spare;
 
 namespace {
-
-struct TempFolder {
-    fs::path path;
-    TempFolder() {
-        static int count = 0;
-        path = fs::temp_directory_path() / ("spare-pool-" + std::to_string(::getpid()) + "-" + std::to_string(count++));
-        fs::remove_all(path);
-    }
-    ~TempFolder() { fs::remove_all(path); }
-};
 
 Job shellJob(const std::string& name, const std::string& script, const std::vector<std::string>& arguments = {}) {
     Job job{name, {"/bin/sh", "-c", script, "sh"}};
@@ -69,7 +60,7 @@ TEST(Pool, OverlapCounterSeesEitherOrder) {
 }
 
 TEST(Pool, NeverRunsMoreThanWorkers) {
-    TempFolder temp;
+    TempFolder temp{"spare-pool"};
     fs::create_directories(temp.path / "times");
     std::vector<Job> jobs;
     for (int i = 0; i < 4; ++i) {
@@ -108,7 +99,7 @@ TEST(Pool, NeverRunsMoreThanWorkers) {
 }
 
 TEST(Pool, StartsJobsInListOrder) {
-    TempFolder temp;
+    TempFolder temp{"spare-pool"};
     fs::create_directories(temp.path);
     std::string order = (temp.path / "order").string();
     std::vector<Job> jobs;
@@ -122,7 +113,7 @@ TEST(Pool, StartsJobsInListOrder) {
 }
 
 TEST(Pool, ResultsFollowListOrder) {
-    TempFolder temp;
+    TempFolder temp{"spare-pool"};
     std::vector<Job> jobs = {shellJob("slow", "sleep 0.15"), shellJob("quick", "true")};
     std::ostringstream progress;
     auto results = runPool(jobs, 2, temp.path.string(), progress);
@@ -135,7 +126,7 @@ TEST(Pool, ResultsFollowListOrder) {
 }
 
 TEST(Pool, FailedJobDoesNotStopOthers) {
-    TempFolder temp;
+    TempFolder temp{"spare-pool"};
     std::vector<Job> jobs = {shellJob("first", "echo one"), shellJob("broken", "echo trouble; exit 3"),
                              shellJob("last", "echo three")};
     std::ostringstream progress;
@@ -154,7 +145,7 @@ TEST(Pool, FailedJobDoesNotStopOthers) {
 }
 
 TEST(Pool, SignalGivesStatusAbove128) {
-    TempFolder temp;
+    TempFolder temp{"spare-pool"};
     std::ostringstream progress;
     auto results = runPool({shellJob("killed", "kill -9 $$")}, 1, temp.path.string(), progress);
     EXPECT_EQ(results[0].status, 137);
@@ -162,7 +153,7 @@ TEST(Pool, SignalGivesStatusAbove128) {
 }
 
 TEST(Pool, ExecFailureIs127) {
-    TempFolder temp;
+    TempFolder temp{"spare-pool"};
     std::ostringstream progress;
     std::vector<Job> jobs = {{"missing", {"/nonexistent/spare-no-such-program", "x"}}, shellJob("fine", "true")};
     auto results = runPool(jobs, 2, temp.path.string(), progress);
@@ -174,7 +165,7 @@ TEST(Pool, ExecFailureIs127) {
 }
 
 TEST(Pool, ChildSeesOneOpenMpThread) {
-    TempFolder temp;
+    TempFolder temp{"spare-pool"};
     std::optional<std::string> saved;
     if (const char* old = std::getenv("OMP_NUM_THREADS")) saved = old;
     ::setenv("OMP_NUM_THREADS", "4", 1);
@@ -190,7 +181,7 @@ TEST(Pool, ChildSeesOneOpenMpThread) {
 }
 
 TEST(Pool, FolderReplacedAndOutputLogged) {
-    TempFolder temp;
+    TempFolder temp{"spare-pool"};
     const std::string root = (temp.path / "runs").string();
     std::ostringstream progress;
     Job job = shellJob("ss_n40C_1v28 inv_1 A->Y", "echo \"out $1\"; echo err >&2; touch \"$1/marker\"",
@@ -208,7 +199,7 @@ TEST(Pool, FolderReplacedAndOutputLogged) {
 }
 
 TEST(Pool, SameLogNameKeepsBothLogs) {
-    TempFolder temp;
+    TempFolder temp{"spare-pool"};
     std::ostringstream progress;
     auto results = runPool({shellJob("a b", "echo first"), shellJob("a/b", "echo second")}, 1,
                            temp.path.string(), progress);
@@ -218,7 +209,7 @@ TEST(Pool, SameLogNameKeepsBothLogs) {
 }
 
 TEST(Pool, WorkerCountLimits) {
-    TempFolder temp;
+    TempFolder temp{"spare-pool"};
     std::ostringstream progress;
     std::vector<Job> jobs = {shellJob("one", "true")};
     EXPECT_THROW(runPool(jobs, 0, temp.path.string(), progress), PoolError);
@@ -229,7 +220,7 @@ TEST(Pool, WorkerCountLimits) {
 }
 
 TEST(Pool, LongNameIsShortened) {
-    TempFolder temp;
+    TempFolder temp{"spare-pool"};
     std::ostringstream progress;
     auto results = runPool({shellJob(std::string(300, 'n'), "echo long")}, 1, temp.path.string(), progress);
     EXPECT_EQ(fs::path(results[0].log).filename().string(), std::string(200, 'n') + ".log");
@@ -237,7 +228,7 @@ TEST(Pool, LongNameIsShortened) {
 }
 
 TEST(Pool, SetupFailureStopsRunningJobs) {
-    TempFolder temp;
+    TempFolder temp{"spare-pool"};
     fs::create_directories(temp.path);
     std::ofstream(temp.path / "w1") << "a file where the second run folder belongs\n";
     std::vector<Job> jobs = {shellJob("long", "sleep 5"), shellJob("blocked", "true")};

@@ -31,12 +31,6 @@ namespace spare {
 
 namespace {
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
 std::string sourceOf(const std::string& node) { return "v" + node; }
 
 std::string describe(const std::map<std::string, bool>& levels) {
@@ -120,15 +114,15 @@ double CellBench::pgVoltage(const std::string& pgPin) const { return cell.isPowe
 std::string CellBench::supplyLines() const {
     std::string lines;
     for (const auto& pg : cell.pg_pins)
-        lines += sourceOf(pg.name) + " " + pg.name + " 0 dc " + number(pgVoltage(pg.name)) + "\n";
+        lines += sourceOf(pg.name) + " " + pg.name + " 0 dc " + deckNumber(pgVoltage(pg.name)) + "\n";
     if (!lines.empty()) lines.pop_back();
     return lines;
 }
 
 std::vector<std::string> CellBench::stateCommands(double gmin) const {
-    std::vector<std::string> commands = {"option temp=" + number(corner.temperature), "option gmin=" + number(gmin)};
+    std::vector<std::string> commands = {"option temp=" + deckNumber(corner.temperature), "option gmin=" + deckNumber(gmin)};
     for (const auto& pg : cell.pg_pins)
-        commands.push_back("alter @" + sourceOf(pg.name) + "[dc] = " + number(pgVoltage(pg.name)));
+        commands.push_back("alter @" + sourceOf(pg.name) + "[dc] = " + deckNumber(pgVoltage(pg.name)));
     return commands;
 }
 
@@ -193,11 +187,11 @@ double ArcBench::edgeAt(const ArcPoint& point) const { return point.window / 32;
 std::vector<std::string> ArcBench::commands(const ArcPoint& point) const {
     std::vector<std::string> lines = bench.stateCommands(bench.settings.gmin);
     for (const auto& [input, high] : point.side)
-        lines.push_back("alter @" + sourceOf(input) + "[dc] = " + number(bench.level(high)));
+        lines.push_back("alter @" + sourceOf(input) + "[dc] = " + deckNumber(bench.level(high)));
     auto points = edge(waveform, point.slew, bench.corner.voltage, point.rising, edgeAt(point));
     for (auto& [time, volts] : points) time *= 1e-9;
     lines.push_back("alter @" + sourceOf(arc.related_pin) + "[pwl] = " + pwlVector(points));
-    lines.push_back("alter @cload[capacitance] = " + number(point.load * 1e-12));
+    lines.push_back("alter @cload[capacitance] = " + deckNumber(point.load * 1e-12));
     return lines;
 }
 
@@ -206,7 +200,7 @@ std::string ArcBench::analysis(const ArcPoint& point) const {
 
     // Run a little past the window so that its end lies inside the trace
     double stop = (2 * edgeAt(point) + point.window) * 1e-9;
-    return "tran " + number(step) + " " + number(stop) + " 0 " + number(step);
+    return "tran " + deckNumber(step) + " " + deckNumber(stop) + " 0 " + deckNumber(step);
 }
 
 std::vector<std::string> ArcBench::saves() const {
@@ -657,7 +651,7 @@ nlohmann::json runLeakageJob(const nlohmann::json& job, JobContext& context) {
             state.process = bench.corner.process;
             state.commands = bench.stateCommands(gmin);
             for (const auto& [input, high] : levels)
-                state.commands.push_back("alter @" + sourceOf(input) + "[dc] = " + number(bench.level(high)));
+                state.commands.push_back("alter @" + sourceOf(input) + "[dc] = " + deckNumber(bench.level(high)));
             state.analysis = "op";
             state.ngspice = ngspice;
             state.kit = bench.kit.version;

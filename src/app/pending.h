@@ -20,7 +20,8 @@ std::vector<PendingRow> readPending(const std::string& path);
 // Rows that list an accuracy gate, which must never stand on the list: signoff's arcs and reference
 // checks, and the project's own gates (unseen points, timed paths, leakage, EOP, device fit). A part
 // of the specification not built yet stands under build:PART instead, and a signoff item that could
-// not run (ITEM run or ending in /run) for a corner not built yet is no measured miss.
+// not run (ITEM run or ending in /run) for a corner not built yet is no measured miss. A device left
+// out of use (device:ekv:... or device:weak:...) is listed like a cell left out of a library.
 std::vector<const PendingRow*> accuracyGates(const std::vector<PendingRow>& rows);
 
 // The row that leaves a cell out of a corner's library (key NAME:liberty:CELL/CORNER/present), or null

@@ -6,15 +6,11 @@
 #include <cstdio>
 #include <cstdlib>
 
+#include "spice/deck.h"
+
 namespace spare {
 
 namespace {
-
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
 
 bool increasing(const std::vector<double>& values) {
     for (size_t i = 0; i < values.size(); ++i) {
@@ -50,7 +46,7 @@ void checkTable(const DriverWaveform& waveform) {
 
 std::vector<std::pair<double, double>> DriverWaveform::shape(double slew) const {
     checkTable(*this);
-    if (!std::isfinite(slew) || slew <= 0) throw MeasureError("input slew " + number(slew) + " must be positive");
+    if (!std::isfinite(slew) || slew <= 0) throw MeasureError("input slew " + deckNumber(slew) + " must be positive");
 
     // Pick the bracketing rows, or the end pair outside the table
     size_t last = slews.size() - 1;
@@ -70,8 +66,8 @@ std::vector<std::pair<double, double>> DriverWaveform::shape(double slew) const 
     for (size_t i = 0; i < voltages.size(); ++i) {
         double offset = offsets[i] - offsets.front();
         if (i > 0 && !(offset > points.back().first))
-            throw MeasureError("driver waveform at slew " + number(slew) + " does not advance at voltage " +
-                               number(voltages[i]));
+            throw MeasureError("driver waveform at slew " + deckNumber(slew) + " does not advance at voltage " +
+                               deckNumber(voltages[i]));
         points.emplace_back(offset, voltages[i]);
     }
     return points;
@@ -81,7 +77,7 @@ double DriverWaveform::duration(double slew) const { return shape(slew).back().f
 
 DriverWaveform straightRamp(double lower, double upper) {
     if (!std::isfinite(lower) || !std::isfinite(upper) || lower < 0 || upper > 1 || !(lower < upper))
-        throw MeasureError("slew thresholds " + number(lower) + " and " + number(upper) +
+        throw MeasureError("slew thresholds " + deckNumber(lower) + " and " + deckNumber(upper) +
                            " must satisfy 0 <= lower < upper <= 1");
     DriverWaveform waveform;
     waveform.slews = {1, 2};
@@ -92,8 +88,8 @@ DriverWaveform straightRamp(double lower, double upper) {
 
 std::vector<std::pair<double, double>> edge(const DriverWaveform& waveform, double slew, double vdd, bool rising,
                                             double at) {
-    if (!std::isfinite(vdd) || vdd <= 0) throw MeasureError("supply " + number(vdd) + " V must be positive");
-    if (!std::isfinite(at) || at <= 0) throw MeasureError("edge at " + number(at) + " must be finite and after 0");
+    if (!std::isfinite(vdd) || vdd <= 0) throw MeasureError("supply " + deckNumber(vdd) + " V must be positive");
+    if (!std::isfinite(at) || at <= 0) throw MeasureError("edge at " + deckNumber(at) + " must be finite and after 0");
 
     // Hold the starting level, then follow the ramp
     auto level = [&](double share) { return rising ? vdd * share : vdd * (1 - share); };
@@ -103,7 +99,7 @@ std::vector<std::pair<double, double>> edge(const DriverWaveform& waveform, doub
     // Offsets far below the edge time can vanish in the sum
     for (size_t i = 1; i < points.size(); ++i) {
         if (!(points[i].first > points[i - 1].first))
-            throw MeasureError("edge times do not increase at " + number(points[i].first));
+            throw MeasureError("edge times do not increase at " + deckNumber(points[i].first));
     }
     return points;
 }
@@ -118,13 +114,13 @@ std::string pwlVector(const std::vector<std::pair<double, double>>& points) {
             throw MeasureError("piecewise-linear point " + std::to_string(i) + " is not a finite number");
 
         // Check the times as written: close points can round to the same text
-        std::string written = number(time);
+        std::string written = deckNumber(time);
         double parsed = std::strtod(written.c_str(), nullptr);
         if (i > 0 && !(parsed > previous))
             throw MeasureError("piecewise-linear times do not increase at point " + std::to_string(i) + " (" +
                                written + ")");
         previous = parsed;
-        text += " " + written + " " + number(volts);
+        text += " " + written + " " + deckNumber(volts);
     }
     return text + " ]";
 }

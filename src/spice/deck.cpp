@@ -1,6 +1,7 @@
 // SPICE deck templates
 #include "spice/deck.h"
 
+#include <cstdio>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -101,6 +102,12 @@ std::string DeckTemplate::render(const std::map<std::string, std::string>& field
         if (!used.count(field))
             throw DeckError(name_ + ": value given for {" + field + "}, but the deck has no such field");
     return out;
+}
+
+std::string deckNumber(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
 }
 
 }  // namespace spare

@@ -12,6 +12,9 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// A number as decks, alter lines and messages print it, to 9 significant digits
+std::string deckNumber(double value);
+
 // A plain ngspice deck with a title line and {name} fields
 class DeckTemplate {
 public:
