@@ -15,8 +15,8 @@ These findings come from the design review of the plan, which worked concrete ca
    * - DR-1
      - lpflow_clkinvkapwr_8 A to Y from 0.9 V to 0.8 V at 25 C: the delay ratio runs from 1.28 to 2.76 across the table, so one ratio per arc leaves 37% on cell_fall and 45% on cell_rise.
      - serious
-     - Each grid point is to be scaled on its own, ln T linear in ln G(V) between anchors. Built in a later step.
-     - The unseen-points check at tt_125C_0v80, a later step.
+     - Each grid point is scaled on its own, ln T linear in ln G(V) between anchors, where G is the compact form at the point's slew and load.
+     - The unseen-points check at tt_125C_0v80 in CI.
    * - DR-2
      - ``alterparam`` followed by ``reset`` ran at 27 C with the deck's supply and printed no error.
      - serious
@@ -65,8 +65,8 @@ These findings come from the design review of the plan, which worked concrete ca
    * - DR-11
      - Anchors 0.2 V apart predict 0.80 V with a worst error of 7.6%.
      - serious
-     - Anchors 0.1 V apart near threshold. Built in a later step.
-     - The unseen-points check at tt_125C_0v80, a later step.
+     - Anchors 0.1 V apart near threshold (tt_125C_0v75 and tt_125C_0v85 in CI).
+     - The unseen-points check at tt_125C_0v80 in CI.
    * - R2-1
      - The slew axis is copied from a 1.8 V library, so near-threshold transitions run past its last slew and OpenSTA extrapolates. The CI run showed it at ss_n40C_1v28 itself: lpflow_inputiso1p_1 reaches 6.4 ns into 96 fF against a last slew of 5 ns.
      - serious
@@ -136,3 +136,35 @@ Probes of the device sweeps, run while the device stage was built, gave four mor
      - moderate
      - The weak-inversion window holds the points within 3% of the steepest slope factor, which gives at most 6.1% over the CI plan's devices. The bound stays 10%.
      - The device-fit check of every CI run.
+
+The scaled corner brought four more findings, from its first runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - Anchors characterised one by one get different grids: the appended slews follow each anchor's own greatest transition, and refinement adds different points at each.
+     - serious
+     - The anchors of one process and temperature share one grid. Slews are appended for the lowest anchor, and each refinement round joins the points that any anchor proposes to every anchor's grid.
+     - ``spare-corner scale``, which refuses anchors whose grids differ, and the grid sizes of the CI run.
+   * - R5-1
+     - The limit of three appended slews stops the 0.75 V anchor at 125 °C, whose transitions reach 31.2 ns against a shipped axis ending at 1.5 ns with a ratio of 2.3.
+     - serious
+     - The limit is 16 appended slews.
+     - The CI run, which appends four.
+   * - R5-2
+     - At the slowest input ramps and the lightest load the delay is a small part of the ramp, and ln T bends over 0.75 to 0.85 V. lpflow_clkinvkapwr_8 A to Y cell_rise at 36.35 ns and 1.2 fF measures 3.87, 2.91 and 1.48 ns at 0.75, 0.80 and 0.85 V. ln G(V) of the compact form puts 0.80 V at 0.6 of the way in ln T where the runs put it at 0.3, so the scaled entry is 14.76% low.
+     - serious
+     - None yet. Both CI cells are left out of tt_125C_0v80 and listed with their measured errors. The switching threshold computed from the devices' DC currents lies at 0.55 to 0.58 of V_DD, which would make the rising output's slow-ramp delay negative, while the runs show it positive. The output's lag behind the ramp dominates there, so removing the ramp's share needs a model of that lag first. A third anchor with the quadratic is the other candidate.
+     - The unseen-points check at tt_125C_0v80 and the cells' rows in signoff/pending.
+   * - R5-3
+     - With b non-negative the compact form cannot follow a delay that falls as the input slows, as lpflow_clkinvkapwr_8's cell_rise does at 0.85 V and slow ramps, so its fit misses the anchor tables by 44.7% in the median.
+     - moderate
+     - None needed for the scaled tables, which use only the form's dependence on V at each point and are anchored to the runs at both supplies. The error is reported in the explanation and not gated.
+     - reports/explain_tt_125C.md.

@@ -49,13 +49,28 @@ Index grids
 
 Each arc starts from the shipped index grid of its cell. Two rules add points, and both keep every shipped index.
 
-* When an output transition of any cell at the corner passes the last slew of an axis, slews are appended at the axis's own last ratio until the last one reaches it, at most three.
+* When an output transition of any cell at the corner passes the last slew of an axis, slews are appended at the axis's own last ratio until the last one reaches it. At most 16 slews are appended, which at the ratio of 2.3 of the shipped axes reaches about 0.9 ms from 1.5 ns. Past that count the run fails with the greatest transition named. The count has not yet been held against a 0.6 V corner at -40 °C.
 * Where the bilinear lookup at the centre of a table cell misses the simulated delay or transition by more than half the unseen-points bound of spec/accuracy.toml (so 2.5% or 1 ps), the cell is split along the axis whose edge midpoints miss by more than half of that, or along both when neither does. An arc may take three such rounds, and fails if it still misses.
 
 Leakage
 -------
 
 Leakage is the sum of V·I over every pg pin at a DC operating point with the inputs at each ``when`` state, at gmin = 1e-15. The outputs must sit at the function's level. Each state is run again at gmin = 1e-18, and the two must agree within 1% or 0.1 pA times the supply. ``cell_leakage_power`` is the mean of the states.
+
+Anchors and scaled corners
+--------------------------
+
+A plan names direct corners, anchor corners and scaled corners. Anchors are direct corners too, and the anchors of one process and temperature share one grid, because each entry of a scaled table needs a partner at every anchor. The slews are appended for the lowest anchor, which is the slowest. Refinement is then decided on every anchor at once. Each anchor's arc job proposes the points its own lookups need, and the union joins every anchor's grid, in at most three rounds. A scaled corner lies between the anchor below and the anchor above its supply, and its tables use their grid.
+
+``spare-corner fit`` fits the compact form of "Design Considerations for Logic Operating in the IC=1 Regime", section II, equation (1), to each timing table of each arc:
+
+    T = b·slew + Σ k_fit·(C_stage + C_load share)·g_stage(V)
+
+The stages come from the cell file. Each stage inverts, so the last stage drives the table's output edge and each stage before it drives the other edge, the pfet for a rising output and the nfet for a falling one. g(V) = V/(IC·I_s) comes from the device model at the corner's temperature. Only the last stage carries the load. The coefficients are non-negative least squares in the relative error over five points of each anchor's table (the four corners and the centre). Their error over the whole anchor tables is reported in build/model/PROCESS_TEMP.json and in the explanation, and is not gated.
+
+``spare-corner scale`` scales each timing entry on its own. Between the anchors, ln T is linear in ln G(V), where G is the compact form at that entry's slew and load. The leakage of each state is linear in ln P against ln of V·I_leak(V) of the output stage's off device. Internal energy and input capacitance, which the compact form does not cover, are linear in V. A cell whose stage devices have an IC at the scaled supply outside the range their EKV fits declare is not written, and the run fails unless signoff/pending leaves the cell out of that corner. The scale stage runs no simulator.
+
+``spare-corner verify`` runs only after every library is written. On every arc of every cell it simulates eight points of the scaled grid at both input edges: the first, middle and last grid point, the centres of the first and the middle grid cell, and the centres of the cells in the last interval of the slew axis, of the load axis and of both. The bilinear lookup of the scaled table at each point is compared with the direct run in build/verify/CORNER.csv, and the worst point of each class (cell_rise, cell_fall, rise_transition, fall_transition) is held to 5% or 2 ps. A cell that misses must be left out of that corner by signoff/pending, or the run fails and the scaled library is removed. Each scaled leakage state is held to a direct operating point within 10% or 1 pA. ``scripts/error_histograms.py build/verify/CORNER.csv`` draws one histogram per class, and ``spare-corner explain`` reports, per arc and supply, the IC of each stage's device, the shares of the input ramp, the cell and the load at the table's centre, and the limiting device.
 
 Device model
 ------------
@@ -149,3 +164,31 @@ The device stage of the same CI plan ran 60 DC runs (2 processes, 3 temperatures
      - none
 
 The planted faults were caught on values in signoff's fault runs. With U_T frozen at 25 °C the weak-inversion law missed at 34 device temperatures by 12.9% to 279%. With σ negated it missed at 42 by 23% to 82%, and the leakage law missed at 8 points at 125 °C by 10.0% to 34.3%.
+
+The scaled corner tt_125C_0v80 of the CI run was made from the anchors tt_125C_0v75 and tt_125C_0v85, which share one grid per arc: lpflow_clkinvkapwr_8 A to Y 25 × 17, lpflow_inputiso1p_1 A to X 16 × 10 and SLEEP to X 14 × 9. The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up to 42.35 ns. Each anchor's tables rest on 4,120 distinct ngspice runs, and the scaled corner on none. reports/verify_tt_125C_0v80.md gives the check against 211 direct runs made after the library was written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Points
+     - Worst error
+     - Median error
+   * - cell_rise
+     - 24
+     - 14.76%
+     - 0.72%
+   * - cell_fall
+     - 24
+     - 6.44%
+     - 0.46%
+   * - rise_transition
+     - 24
+     - 5.51%
+     - 0.20%
+   * - fall_transition
+     - 24
+     - 6.56%
+     - 0.63%
+
+Every point over 5% lies in the last interval of the slew axis (36.35 ns) at the lightest load, where the delay is a small part of the input ramp and ln T bends over 0.75 to 0.85 V in a way that ln G(V) of the compact form does not follow. Both cells therefore stand in signoff/pending as left out of tt_125C_0v80 with their measured errors, and no scaled library is written. Scaled leakage agrees with the direct operating points within 0.08% in every state.

@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 # Install missing Debian packages
-packages=(cmake g++ make pkg-config libeigen3-dev nlohmann-json3-dev libtomlplusplus-dev libssl-dev libgtest-dev)
+packages=(cmake g++ make pkg-config libeigen3-dev nlohmann-json3-dev libtomlplusplus-dev libssl-dev libgtest-dev python3-matplotlib)
 missing=()
 for package in "${packages[@]}"; do
     dpkg -s "$package" > /dev/null 2>&1 || missing+=("$package")

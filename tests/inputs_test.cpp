@@ -31,11 +31,17 @@ std::string failure(Call call) {
 TEST(Plan, ReadsTheCiPlan) {
     Plan plan = readPlan(root + "/plans/ci.toml");
     EXPECT_EQ(plan.kit, "sky130A");
-    ASSERT_EQ(plan.corners.size(), 1u);
+    ASSERT_EQ(plan.corners.size(), 4u);
     EXPECT_EQ(plan.corners[0].process, "ss");
     EXPECT_DOUBLE_EQ(plan.corners[0].temperature, -40);
     EXPECT_DOUBLE_EQ(plan.corners[0].voltage, 1.28);
     EXPECT_EQ(plan.corners[0].role, "direct");
+
+    // The scaled corner between its two anchors, checked by direct runs
+    const Corner& scaled = plan.corner("tt_125C_0v80");
+    EXPECT_EQ(scaled.role, "scaled");
+    EXPECT_TRUE(scaled.verify);
+    EXPECT_EQ(scaled.anchors, (std::vector<std::string>{"tt_125C_0v75", "tt_125C_0v85"}));
 }
 
 TEST(Plan, GarbledPlanNamesFileAndLine) {
@@ -91,6 +97,51 @@ TEST(Plan, BadDeviceTablesNameFileAndLine) {
                             Case{"devices_one_drain.toml", 14, "'drain'"},
                             Case{"devices_descending.toml", 13, "ascend"},
                             Case{"devices_unknown_key.toml", 15, "unknown key 'gmin'"}}) {
+        std::string path = root + "/tests/cases/plans/" + bad.file;
+        std::string message = failure<PlanError>([&] { readPlan(path); });
+        std::printf("%s\n", message.c_str());
+        EXPECT_NE(message.find(path + ":" + std::to_string(bad.line) + ":"), std::string::npos) << message;
+        EXPECT_NE(message.find(bad.words), std::string::npos) << message;
+    }
+}
+
+TEST(PlanRoles, ScaledCornerTakesTheAnchorsAroundIt) {
+    Plan plan = readPlan(root + "/tests/cases/plans/roles_good.toml");
+    ASSERT_EQ(plan.corners.size(), 4u);
+    EXPECT_EQ(plan.corners[1].role, "anchor");
+    EXPECT_FALSE(plan.corners[1].verify);
+    EXPECT_TRUE(plan.corners[1].anchors.empty());
+    const Corner& scaled = plan.corner("tt_125C_0v80");
+    EXPECT_EQ(scaled.role, "scaled");
+    EXPECT_TRUE(scaled.verify);
+    EXPECT_EQ(scaled.anchors, (std::vector<std::string>{"tt_125C_0v75", "tt_125C_0v85"}));
+    EXPECT_FALSE(plan.corner("ss_n40C_1v28").verify);
+}
+
+TEST(PlanRoles, NearestAnchorsOfTheSameProcessAndTemperature) {
+    Plan plan = readPlan(root + "/tests/cases/plans/roles_nearest.toml");
+
+    // Nearest below listed first and nearest above listed last, then the other way round
+    const Corner& lower = plan.corner("tt_125C_0v80");
+    EXPECT_EQ(lower.anchors, (std::vector<std::string>{"tt_125C_0v75", "tt_125C_0v85"}));
+    EXPECT_FALSE(lower.verify);
+    const Corner& upper = plan.corner("tt_125C_0v90");
+    EXPECT_EQ(upper.anchors, (std::vector<std::string>{"tt_125C_0v85", "tt_125C_0v95"}));
+}
+
+TEST(PlanRoles, BadRolesNameFileAndLine) {
+    struct Case {
+        const char* file;
+        int line;
+        const char* words;
+    };
+    for (const Case& bad : {Case{"roles_no_anchor_above.toml", 14, "below and above"},
+                            Case{"roles_verify_anchor.toml", 9, "only a scaled corner"},
+                            Case{"roles_verify_text.toml", 17, "'verify' must be true or false"},
+                            Case{"roles_window_low.toml", 14, "outside the device window"},
+                            Case{"roles_window_high.toml", 14, "outside the device window"},
+                            Case{"roles_unknown.toml", 10, "role 'interpolated'"},
+                            Case{"roles_no_devices.toml", 14, "needs the [devices] table"}}) {
         std::string path = root + "/tests/cases/plans/" + bad.file;
         std::string message = failure<PlanError>([&] { readPlan(path); });
         std::printf("%s\n", message.c_str());

@@ -33,6 +33,13 @@ namespace {
 
 std::string sourceOf(const std::string& node) { return "v" + node; }
 
+// An index value as six significant digits, so that the point simulated is the one printed
+double roundIndex(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return std::strtod(text, nullptr);
+}
+
 std::string describe(const std::map<std::string, bool>& levels) {
     std::string text = whenString(levels);
     return text.empty() ? "no side input" : text;
@@ -349,6 +356,7 @@ struct JobContext {
     bool loaded = false;
     int runs = 0;
     int cached = 0;
+    std::set<std::string> keys;  // every run the job's figures rest on
     std::ostream* progress = nullptr;
 };
 
@@ -374,6 +382,7 @@ template <typename Measure>
 nlohmann::json simulate(JobContext& context, const RunState& state, const std::vector<std::string>& saves,
                         double temperature, const std::vector<Expect>& expects, const std::vector<std::string>& figures,
                         Measure measure) {
+    context.keys.insert(state.key());
     RunCount count{context.runs, context.cached};
     nlohmann::json result = cachedFigures(context.cache, state, figures, [&] {
         if (!context.loaded) {
@@ -543,8 +552,10 @@ nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
                      loads.front(), loads.back());
 
     // Add index points where the lookup between points misses the target. A cell whose centre misses
-    // is split along the axis whose edge midpoints miss; a miss on neither splits both.
-    std::vector<double> addedSlews, addedLoads;
+    // is split along the axis whose edge midpoints miss; a miss on neither splits both. A job of an
+    // anchor set only proposes the points, because the set's grids are refined together.
+    bool propose = job.value("propose", false);
+    std::vector<double> addedSlews, addedLoads, proposedSlews, proposedLoads;
     Miss worst;
     for (int round = 0;; ++round) {
         std::set<size_t> rows, columns;
@@ -570,6 +581,11 @@ nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
         *context.progress << context.name << ": round " << round << ", " << slews.size() << "x" << loads.size()
                           << " grid, worst centre at " << worst.ratio << " of the target (" << worst.text << "), "
                           << context.runs << " simulated, " << context.cached << " cached" << std::endl;
+        if (propose) {
+            for (size_t row : rows) proposedSlews.push_back(roundIndex(0.5 * (slews[row] + slews[row + 1])));
+            for (size_t column : columns) proposedLoads.push_back(roundIndex(0.5 * (loads[column] + loads[column + 1])));
+            break;
+        }
         if (rows.empty() && columns.empty()) break;
         if (round == rounds)
             throw MeasureError("lookup between points still misses after " + std::to_string(rounds) +
@@ -619,7 +635,52 @@ nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
             {"index_2", loads},
             {"states", states},
             {"interpolation", {{"added_slews", addedSlews}, {"added_loads", addedLoads}, {"worst", worst.text},
-                               {"worst_of_target", worst.ratio}}}};
+                               {"worst_of_target", worst.ratio}, {"proposed_slews", proposedSlews},
+                               {"proposed_loads", proposedLoads}}}};
+}
+
+// Direct runs at a list of points of one arc: the slowest side state of each table at each point
+nlohmann::json runPointsJob(const nlohmann::json& job, JobContext& context) {
+    const CellBench& bench = context.bench;
+    std::string related = job.at("related_pin"), pin = job.at("pin");
+    auto found = std::find_if(bench.cell.arcs.begin(), bench.cell.arcs.end(),
+                              [&](const Arc& arc) { return arc.related_pin == related && arc.pin == pin; });
+    if (found == bench.cell.arcs.end())
+        throw std::runtime_error(bench.cell.source + " has no arc " + related + " to " + pin);
+    ArcBench arc = makeArcBench(bench, *found, job.at("waveform").get<DriverWaveform>(),
+                                job.at("thresholds").get<Thresholds>(), job.at("deck").get<std::string>());
+    context.deck = arc.deck;
+
+    // Pilots at the grid's lightest and heaviest loads, as for the tables
+    std::vector<double> loads = job.at("index_2");
+    Function function = Function::parse(bench.cell.pin(pin).function);
+    ArcRunner runner(context, arc, sensitisingStates(function, related, bench.cell.inputs()), context.session->version(),
+                     loads.front(), loads.back());
+
+    nlohmann::json points = nlohmann::json::array();
+    for (const auto& place : job.at("points")) {
+        double slew = place.at("slew").get<double>(), load = place.at("load").get<double>();
+        std::map<std::string, double> tables = {
+            {"cell_rise", 0}, {"cell_fall", 0}, {"rise_transition", 0}, {"fall_transition", 0}};
+        for (size_t state = 0; state < runner.states(); ++state) {
+            for (bool rising : {true, false}) {
+                const auto& figures = runner.point(state, rising, slew, load);
+                EdgeEntry entry = edgeEntry(figures, load, bench.corner.voltage);
+                bool rise = figures.at("output_edge").get<std::string>() == "rise";
+                double& delay = tables[rise ? "cell_rise" : "cell_fall"];
+                double& transition = tables[rise ? "rise_transition" : "fall_transition"];
+                delay = std::max(delay, entry.delay);
+                transition = std::max(transition, entry.transition);
+            }
+        }
+        nlohmann::json point = place;
+        for (const auto& [table, value] : tables) {
+            if (!(value > 0)) throw MeasureError(related + "-" + pin + ": no " + table + " was measured");
+            point[table] = value;
+        }
+        points.push_back(point);
+    }
+    return {{"related_pin", related}, {"pin", pin}, {"points", points}};
 }
 
 nlohmann::json runLeakageJob(const nlohmann::json& job, JobContext& context) {
@@ -717,7 +778,7 @@ nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress) {
     std::string folder = job.value("folder", "");
     std::string name = job.at("name").get<std::string>();
     Session session(folder.empty() ? "" : folder + "/" + safe(name) + ".ngspice.log");
-    JobContext context{openBench(job), name, Cache(job.at("cache").get<std::string>()), nullptr, {}, false, 0, 0, nullptr};
+    JobContext context{openBench(job), name, Cache(job.at("cache").get<std::string>()), nullptr, {}, false, 0, 0, {}, nullptr};
     context.session = &session;
     context.progress = &progress;
     nlohmann::json result;
@@ -725,6 +786,7 @@ nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress) {
     try {
         if (kind == "arc") result = runArcJob(job, context);
         else if (kind == "leakage") result = runLeakageJob(job, context);
+        else if (kind == "points") result = runPointsJob(job, context);
         else throw std::runtime_error("unknown job kind " + kind);
     } catch (...) {
         // Keep the deck beside the failed job's ngspice log
@@ -732,6 +794,7 @@ nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress) {
         throw;
     }
     result["runs"] = context.runs;
+    result["keys"] = context.keys;
     result["cached"] = context.cached;
     return result;
 }
@@ -795,6 +858,7 @@ struct ArcJob {
     const CellDescription* cell = nullptr;
     const Arc* arc = nullptr;
     std::vector<double> slews;  // shipped axis and any appended slews
+    std::vector<double> loads;  // shipped axis, and any loads an anchor set added
     nlohmann::json output;
 };
 
@@ -809,123 +873,108 @@ double greatestTransition(const std::vector<ArcJob>& arcs) {
     return greatest;
 }
 
-}  // namespace
+// Job files of one process and temperature, and the pool that runs them
+class Jobs {
+public:
+    Jobs(const Plan& plan, const ShippedLibrary& shipped, const CharacteriseOptions& options, std::ostream& progress)
+        : plan_(plan), options_(options), progress_(progress) {
+        build_ = fs::absolute(options.build).string();
+        root_ = fs::absolute(options.root).string();
+        thresholds_ = shipped.thresholds();
+        waveform_ = shipped.driverWaveform();
 
-std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, const Corner& corner,
-                                           const std::vector<CellDescription>& cells,
-                                           const CharacteriseOptions& options, std::ostream& progress) {
-    std::string shippedPath = nearestShippedLiberty(kit, corner);
-    std::vector<std::string> names;
-    for (const auto& cell : cells) names.push_back(cell.name);
-    ShippedLibrary shipped = ShippedLibrary::read(shippedPath, names);
-    nlohmann::json thresholds = shipped.thresholds();
-    nlohmann::json waveform = shipped.driverWaveform();
-    progress << corner.name << ": grids, thresholds and driver waveform from " << shippedPath << std::endl;
+        // Lookups between points are held to half the unseen-points bound, to leave room for another simulator setup
+        AccuracyBounds bounds = readAccuracy(root_ + "/spec/accuracy.toml");
+        interpolation_ = {{"relative", 0.5 * bounds.unseenPoints.relative},
+                          {"absolute", 0.5 * bounds.unseenPoints.absolute},
+                          {"rounds", 3}};
+    }
 
-    // Lookups between points are held to half the unseen-points bound, to leave room for another simulator setup
-    std::string build = fs::absolute(options.build).string();
-    std::string root = fs::absolute(options.root).string();
-    AccuracyBounds bounds = readAccuracy(root + "/spec/accuracy.toml");
-    nlohmann::json interpolation = {{"relative", 0.5 * bounds.unseenPoints.relative},
-                                    {"absolute", 0.5 * bounds.unseenPoints.absolute},
-                                    {"rounds", 3}};
+    const std::string& build() const { return build_; }
 
-    auto baseJob = [&](const CellDescription& cell, const std::string& kind, const std::string& name) {
-        std::string stem = build + "/jobs/" + corner.name + "/" + cell.name + "/" + safe(name);
-        return nlohmann::json{{"kind", kind},
-                              {"name", corner.name + " " + cell.name + " " + name},
-                              {"kit", plan.kit},
-                              {"library", plan.library},
-                              {"cell_file", fs::absolute(cell.source).string()},
-                              {"corner", corner.name},
-                              {"cache", build + "/cache"},
-                              {"output", stem + ".json"},
-                              {"job_file", stem + ".job.json"}};
-    };
-    auto arcJob = [&](const ArcJob& arc, const Grid& grid) {
-        auto spec = baseJob(*arc.cell, "arc", arc.arc->related_pin + "-" + arc.arc->pin);
+    nlohmann::json base(const Corner& corner, const CellDescription& cell, const std::string& kind,
+                        const std::string& name) const {
+        std::string stem = build_ + "/jobs/" + corner.name + "/" + cell.name + "/" + safe(name);
+        return {{"kind", kind},
+                {"name", corner.name + " " + cell.name + " " + name},
+                {"kit", plan_.kit},
+                {"library", plan_.library},
+                {"cell_file", fs::absolute(cell.source).string()},
+                {"corner", corner.name},
+                {"cache", build_ + "/cache"},
+                {"output", stem + ".json"},
+                {"job_file", stem + ".job.json"}};
+    }
+
+    nlohmann::json leakage(const Corner& corner, const CellDescription& cell) const {
+        auto spec = base(corner, cell, "leakage", "leakage");
+        spec["deck"] = root_ + "/decks/leakage.sp";
+        return spec;
+    }
+
+    nlohmann::json arc(const Corner& corner, const ArcJob& arc, const Grid& grid, bool propose) const {
+        auto spec = base(corner, *arc.cell, "arc", arc.arc->related_pin + "-" + arc.arc->pin);
         spec["related_pin"] = arc.arc->related_pin;
         spec["pin"] = arc.arc->pin;
         spec["index_1"] = arc.slews;
-        spec["index_2"] = grid.index_2;
+        spec["index_2"] = arc.loads.empty() ? grid.index_2 : arc.loads;
         spec["capacitance_slew"] = grid.index_1[(grid.index_1.size() - 1) / 2];
-        spec["thresholds"] = thresholds;
-        spec["waveform"] = waveform;
-        spec["interpolation"] = interpolation;
-        spec["deck"] = root + "/decks/arc.sp";
+        spec["thresholds"] = thresholds_;
+        spec["waveform"] = waveform_;
+        spec["interpolation"] = interpolation_;
+        spec["deck"] = root_ + "/decks/arc.sp";
+        if (propose) spec["propose"] = true;
         return spec;
-    };
-    auto submit = [&](const std::vector<nlohmann::json>& specs) {
+    }
+
+    // Runs the jobs; a failed one fails the whole, and every finished run stays cached
+    std::vector<nlohmann::json> submit(const std::string& label, const std::vector<nlohmann::json>& specs) {
         std::vector<Job> jobs;
         for (const auto& spec : specs) {
             writeText(spec.at("job_file").get<std::string>(), spec.dump(1));
             jobs.push_back({spec.at("name").get<std::string>(),
-                            {options.program, "worker", spec.at("job_file").get<std::string>(), "--folder", "{folder}"}});
+                            {options_.program, "worker", spec.at("job_file").get<std::string>(), "--folder", "{folder}"}});
         }
-        auto results = runPool(jobs, options.jobs, build + "/runs", progress);
+        auto results = runPool(jobs, options_.jobs, build_ + "/runs", progress_);
         std::string failed;
         for (const auto& result : results) {
             if (result.status != 0) failed += "\n  " + result.name + " (log " + result.log + ")";
         }
-        if (!failed.empty())
-            throw std::runtime_error(corner.name + ": jobs failed; finished runs stay cached:" + failed);
+        if (!failed.empty()) throw std::runtime_error(label + ": jobs failed; finished runs stay cached:" + failed);
         std::vector<nlohmann::json> outputs;
         int simulated = 0, cached = 0;
         for (const auto& spec : specs) {
             outputs.push_back(readJson(spec.at("output").get<std::string>()));
             simulated += outputs.back().at("runs").get<int>();
             cached += outputs.back().at("cached").get<int>();
+            for (const auto& key : outputs.back().at("keys"))
+                runs_[spec.at("corner").get<std::string>()].insert(key.get<std::string>());
         }
-        progress << corner.name << ": " << specs.size() << " jobs, " << simulated << " ngspice runs, " << cached
-                 << " taken from the cache" << std::endl;
+        progress_ << label << ": " << specs.size() << " jobs, " << simulated << " ngspice runs, " << cached
+                  << " taken from the cache" << std::endl;
         return outputs;
-    };
-
-    // The shipped grids and the leakage states
-    std::vector<ArcJob> arcs;
-    std::map<std::string, Grid> grids;
-    std::vector<nlohmann::json> specs;
-    for (const auto& cell : cells) {
-        for (const auto& arc : cell.arcs) {
-            Grid grid = shipped.timingGrid(cell.name, arc.pin, arc.related_pin);
-            arcs.push_back({&cell, &arc, grid.index_1, {}});
-            grids[cell.name + " " + arc.related_pin + " " + arc.pin] = grid;
-            specs.push_back(arcJob(arcs.back(), grid));
-        }
-        auto spec = baseJob(cell, "leakage", "leakage");
-        spec["deck"] = root + "/decks/leakage.sp";
-        specs.push_back(spec);
-    }
-    auto outputs = submit(specs);
-    std::map<std::string, nlohmann::json> leakage;
-    size_t next = 0, arcIndex = 0;
-    for (const auto& cell : cells) {
-        for (size_t i = 0; i < cell.arcs.size(); ++i) arcs[arcIndex++].output = outputs[next++];
-        leakage[cell.name] = outputs[next++];
     }
 
-    // Rerun arcs with slews past the shipped axis until every output transition lies inside it
-    for (int round = 1;; ++round) {
-        double greatest = greatestTransition(arcs);
-        std::vector<nlohmann::json> more;
-        std::vector<size_t> owners;
-        for (size_t i = 0; i < arcs.size(); ++i) {
-            auto added = appendedSlews(arcs[i].slews, greatest, 3);
-            if (added.empty()) continue;
-            arcs[i].slews.insert(arcs[i].slews.end(), added.begin(), added.end());
-            more.push_back(arcJob(arcs[i], grids.at(arcs[i].cell->name + " " + arcs[i].arc->related_pin + " " +
-                                                    arcs[i].arc->pin)));
-            owners.push_back(i);
-        }
-        if (more.empty()) break;
-        if (round > 3) throw std::runtime_error(corner.name + ": slew axis still short after 3 rounds");
-        progress << corner.name << ": output transitions reach " << greatest << " ns, past the slew axis; "
-                 << "appending slews" << std::endl;
-        auto rerun = submit(more);
-        for (size_t k = 0; k < more.size(); ++k) arcs[owners[k]].output = rerun[k];
+    // Distinct runs each corner's figures rest on, simulated now or earlier
+    int runs(const std::string& corner) const {
+        return runs_.count(corner) ? static_cast<int>(runs_.at(corner).size()) : 0;
     }
 
-    // Tables: the slowest side state entry by entry
+private:
+    const Plan& plan_;
+    const CharacteriseOptions& options_;
+    std::ostream& progress_;
+    std::string build_, root_;
+    nlohmann::json thresholds_, waveform_, interpolation_;
+    std::map<std::string, std::set<std::string>> runs_;
+};
+
+std::string arcKey(const ArcJob& arc) { return arc.cell->name + " " + arc.arc->related_pin + " " + arc.arc->pin; }
+
+// Tables of every cell at a corner, the slowest side state entry by entry, written to build/tables
+std::vector<CellTables> writeTables(const Corner& corner, const std::vector<CellDescription>& cells,
+                                    const std::vector<ArcJob>& arcs, const std::map<std::string, nlohmann::json>& leakage,
+                                    const std::string& build, int runs) {
     std::vector<CellTables> tables;
     for (const auto& cell : cells) {
         CellTables result;
@@ -977,6 +1026,213 @@ std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, con
         writeCellTables(build + "/tables/" + corner.name + "/" + cell.name + ".json", result);
         tables.push_back(result);
     }
+    writeText(build + "/tables/" + corner.name + "/runs.json", nlohmann::json{{"distinct_runs", runs}}.dump(1));
+    return tables;
+}
+
+ShippedLibrary shippedFor(const Kit& kit, const Corner& corner, const std::vector<CellDescription>& cells,
+                          std::ostream& progress) {
+    std::string shippedPath = nearestShippedLiberty(kit, corner);
+    std::vector<std::string> names;
+    for (const auto& cell : cells) names.push_back(cell.name);
+    progress << corner.name << ": grids, thresholds and driver waveform from " << shippedPath << std::endl;
+    return ShippedLibrary::read(shippedPath, names);
+}
+
+}  // namespace
+
+std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, const Corner& corner,
+                                           const std::vector<CellDescription>& cells,
+                                           const CharacteriseOptions& options, std::ostream& progress) {
+    ShippedLibrary shipped = shippedFor(kit, corner, cells, progress);
+    Jobs jobs(plan, shipped, options, progress);
+
+    // The shipped grids and the leakage states
+    std::vector<ArcJob> arcs;
+    std::map<std::string, Grid> grids;
+    std::vector<nlohmann::json> specs;
+    for (const auto& cell : cells) {
+        for (const auto& arc : cell.arcs) {
+            Grid grid = shipped.timingGrid(cell.name, arc.pin, arc.related_pin);
+            arcs.push_back({&cell, &arc, grid.index_1, {}, {}});
+            grids[arcKey(arcs.back())] = grid;
+            specs.push_back(jobs.arc(corner, arcs.back(), grid, false));
+        }
+        specs.push_back(jobs.leakage(corner, cell));
+    }
+    auto outputs = jobs.submit(corner.name, specs);
+    std::map<std::string, nlohmann::json> leakage;
+    size_t next = 0, arcIndex = 0;
+    for (const auto& cell : cells) {
+        for (size_t i = 0; i < cell.arcs.size(); ++i) arcs[arcIndex++].output = outputs[next++];
+        leakage[cell.name] = outputs[next++];
+    }
+
+    // Rerun arcs with slews past the shipped axis until every output transition lies inside it
+    for (int round = 1;; ++round) {
+        double greatest = greatestTransition(arcs);
+        std::vector<nlohmann::json> more;
+        std::vector<size_t> owners;
+        for (size_t i = 0; i < arcs.size(); ++i) {
+            auto added = appendedSlews(arcs[i].slews, greatest, BenchSettings().appendedSlews);
+            if (added.empty()) continue;
+            arcs[i].slews.insert(arcs[i].slews.end(), added.begin(), added.end());
+            more.push_back(jobs.arc(corner, arcs[i], grids.at(arcKey(arcs[i])), false));
+            owners.push_back(i);
+        }
+        if (more.empty()) break;
+        if (round > 3) throw std::runtime_error(corner.name + ": slew axis still short after 3 rounds");
+        progress << corner.name << ": output transitions reach " << greatest << " ns, past the slew axis; "
+                 << "appending slews" << std::endl;
+        auto rerun = jobs.submit(corner.name, more);
+        for (size_t k = 0; k < more.size(); ++k) arcs[owners[k]].output = rerun[k];
+    }
+    return writeTables(corner, cells, arcs, leakage, jobs.build(), jobs.runs(corner.name));
+}
+
+DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& corner,
+                             const std::vector<CellDescription>& cells, const std::vector<PointRequest>& requests,
+                             const CharacteriseOptions& options, std::ostream& progress) {
+    ShippedLibrary shipped = shippedFor(kit, corner, cells, progress);
+    Jobs jobs(plan, shipped, options, progress);
+    std::vector<nlohmann::json> specs;
+    for (const auto& request : requests) {
+        ArcJob arc{request.cell, request.arc, {}, request.loads, {}};
+        Grid grid = shipped.timingGrid(request.cell->name, request.arc->pin, request.arc->related_pin);
+        auto spec = jobs.arc(corner, arc, grid, false);
+        spec["kind"] = "points";
+        spec["name"] = corner.name + " " + request.cell->name + " " + request.arc->related_pin + "-" + request.arc->pin +
+                       " points";
+        std::string stem = spec.at("output").get<std::string>();
+        stem = stem.substr(0, stem.size() - 5) + "-points";
+        spec["output"] = stem + ".json";
+        spec["job_file"] = stem + ".job.json";
+        spec.erase("index_1");
+        for (const auto& [slew, load] : request.points) spec["points"].push_back({{"slew", slew}, {"load", load}});
+        specs.push_back(spec);
+    }
+    for (const auto& cell : cells) specs.push_back(jobs.leakage(corner, cell));
+    auto outputs = jobs.submit(corner.name, specs);
+
+    DirectPoints result;
+    for (size_t i = 0; i < requests.size(); ++i) result.arcs.push_back(outputs[i]);
+    for (size_t k = 0; k < cells.size(); ++k) result.leakage[cells[k].name] = outputs[requests.size() + k];
+    result.runs = jobs.runs(corner.name);
+    return result;
+}
+
+std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const Kit& kit,
+                                                         const std::vector<Corner>& anchors,
+                                                         const std::vector<CellDescription>& cells,
+                                                         const CharacteriseOptions& options, std::ostream& progress) {
+    if (anchors.empty()) throw std::runtime_error("an anchor set needs one corner at least");
+    const Corner& lowest = *std::min_element(anchors.begin(), anchors.end(),
+                                             [](const Corner& a, const Corner& b) { return a.voltage < b.voltage; });
+    std::string label = lowest.process + " " + deckNumber(lowest.temperature) + " C anchors";
+    for (const auto& anchor : anchors) {
+        if (anchor.process != lowest.process || std::fabs(anchor.temperature - lowest.temperature) > 1e-9)
+            throw std::runtime_error(label + ": " + anchor.name + " is of another process or temperature");
+        if (nearestShippedLiberty(kit, anchor) != nearestShippedLiberty(kit, lowest))
+            throw std::runtime_error(label + ": " + anchor.name + " and " + lowest.name + " take their grids from "
+                                     "different shipped libraries");
+    }
+    ShippedLibrary shipped = shippedFor(kit, lowest, cells, progress);
+    Jobs jobs(plan, shipped, options, progress);
+
+    // Shipped grids at the lowest anchor, and the leakage states of every anchor
+    std::vector<ArcJob> arcs;
+    std::map<std::string, Grid> grids;
+    std::vector<nlohmann::json> specs;
+    for (const auto& cell : cells) {
+        for (const auto& arc : cell.arcs) {
+            Grid grid = shipped.timingGrid(cell.name, arc.pin, arc.related_pin);
+            arcs.push_back({&cell, &arc, grid.index_1, grid.index_2, {}});
+            grids[arcKey(arcs.back())] = grid;
+            specs.push_back(jobs.arc(lowest, arcs.back(), grid, true));
+        }
+    }
+    size_t arcCount = specs.size();
+    for (const auto& anchor : anchors) {
+        for (const auto& cell : cells) specs.push_back(jobs.leakage(anchor, cell));
+    }
+    auto outputs = jobs.submit(label, specs);
+    for (size_t i = 0; i < arcCount; ++i) arcs[i].output = outputs[i];
+    std::map<std::string, std::map<std::string, nlohmann::json>> leakage;
+    size_t next = arcCount;
+    for (const auto& anchor : anchors) {
+        for (const auto& cell : cells) leakage[anchor.name][cell.name] = outputs[next++];
+    }
+
+    // Append slews for the lowest anchor, which is the slowest, until its transitions lie inside the axis
+    int limit = BenchSettings().appendedSlews;
+    for (int round = 1;; ++round) {
+        double greatest = greatestTransition(arcs);
+        std::vector<nlohmann::json> more;
+        std::vector<size_t> owners;
+        for (size_t i = 0; i < arcs.size(); ++i) {
+            auto added = appendedSlews(arcs[i].slews, greatest, limit);
+            if (added.empty()) continue;
+            for (double& slew : added) slew = roundIndex(slew);
+            arcs[i].slews.insert(arcs[i].slews.end(), added.begin(), added.end());
+            more.push_back(jobs.arc(lowest, arcs[i], grids.at(arcKey(arcs[i])), true));
+            owners.push_back(i);
+        }
+        if (more.empty()) break;
+        if (round > 3) throw std::runtime_error(label + ": slew axis still short after 3 rounds");
+        progress << label << ": output transitions at " << lowest.name << " reach " << greatest
+                 << " ns, past the slew axis; appending slews" << std::endl;
+        auto rerun = jobs.submit(label, more);
+        for (size_t k = 0; k < more.size(); ++k) arcs[owners[k]].output = rerun[k];
+    }
+
+    // Refine every anchor's grid together: the points any anchor proposes join every anchor's grid
+    std::vector<std::vector<ArcJob>> perAnchor(anchors.size(), arcs);
+    int rounds = 3;
+    for (int round = 0;; ++round) {
+        specs.clear();
+        for (size_t a = 0; a < anchors.size(); ++a) {
+            for (size_t i = 0; i < arcs.size(); ++i) {
+                perAnchor[a][i].slews = arcs[i].slews;
+                perAnchor[a][i].loads = arcs[i].loads;
+                specs.push_back(jobs.arc(anchors[a], perAnchor[a][i], grids.at(arcKey(arcs[i])), true));
+            }
+        }
+        outputs = jobs.submit(label, specs);
+        bool added = false;
+        for (size_t i = 0; i < arcs.size(); ++i) {
+            std::set<double> slews(arcs[i].slews.begin(), arcs[i].slews.end());
+            std::set<double> loads(arcs[i].loads.begin(), arcs[i].loads.end());
+            for (size_t a = 0; a < anchors.size(); ++a) {
+                const nlohmann::json& output = outputs[a * arcs.size() + i];
+                perAnchor[a][i].output = output;
+                for (double slew : output.at("interpolation").at("proposed_slews").get<std::vector<double>>())
+                    added |= slews.insert(slew).second;
+                for (double load : output.at("interpolation").at("proposed_loads").get<std::vector<double>>())
+                    added |= loads.insert(load).second;
+            }
+            arcs[i].slews.assign(slews.begin(), slews.end());
+            arcs[i].loads.assign(loads.begin(), loads.end());
+        }
+        progress << label << ": refinement round " << round << (added ? ", points added" : ", every lookup holds")
+                 << std::endl;
+        if (!added) break;
+        if (round == rounds) {
+            std::string worst;
+            for (const auto& output : outputs) {
+                const auto& interpolation = output.at("interpolation");
+                if (!interpolation.at("proposed_slews").empty() || !interpolation.at("proposed_loads").empty())
+                    worst += "\n  " + output.at("related_pin").get<std::string>() + "-" +
+                             output.at("pin").get<std::string>() + ": " + interpolation.at("worst").get<std::string>();
+            }
+            throw std::runtime_error(label + ": lookup between points still misses after " + std::to_string(rounds) +
+                                     " rounds of added points:" + worst);
+        }
+    }
+
+    std::vector<std::vector<CellTables>> tables;
+    for (size_t a = 0; a < anchors.size(); ++a)
+        tables.push_back(writeTables(anchors[a], cells, perAnchor[a], leakage.at(anchors[a].name), jobs.build(),
+                                     jobs.runs(anchors[a].name)));
     return tables;
 }
 

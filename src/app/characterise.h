@@ -36,6 +36,7 @@ struct BenchSettings {
     double windowMargin = 1.5;       // measured window over the interpolated settling time
     double leakageTolerance = 0.01;  // gmin check, relative
     double leakageFloor = 1e-13;     // gmin check, absolute, A drawn from the supply
+    int appendedSlews = 16;          // slews appended past the shipped axis at most
 };
 
 // One cell at one corner, the common part of every bench
@@ -123,6 +124,29 @@ struct CharacteriseOptions {
 std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, const Corner& corner,
                                            const std::vector<CellDescription>& cells,
                                            const CharacteriseOptions& options, std::ostream& progress);
+
+// Every anchor of one process and temperature on one grid: slews appended for the lowest anchor, and
+// refinement points taken as the union over the anchors; writes build/tables/CORNER/CELL.json of each
+std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const Kit& kit,
+                                                         const std::vector<Corner>& anchors,
+                                                         const std::vector<CellDescription>& cells,
+                                                         const CharacteriseOptions& options, std::ostream& progress);
+
+// Direct runs at a fixed list of points of each arc at a corner, after its tables exist elsewhere
+struct PointRequest {
+    const CellDescription* cell = nullptr;
+    const Arc* arc = nullptr;
+    std::vector<double> loads;                     // the table's load axis, for the pilots
+    std::vector<std::pair<double, double>> points;  // slew ns, load pF
+};
+struct DirectPoints {
+    std::vector<nlohmann::json> arcs;              // per request: points with cell_rise ... fall_transition, ns
+    std::map<std::string, nlohmann::json> leakage; // per cell: its leakage job's output
+    int runs = 0;                                  // simulated or cached
+};
+DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& corner,
+                             const std::vector<CellDescription>& cells, const std::vector<PointRequest>& requests,
+                             const CharacteriseOptions& options, std::ostream& progress);
 
 // Slews appended to an axis so that its last one reaches the greatest output transition,
 // at the axis's own last ratio, at most limit of them

@@ -6,6 +6,7 @@
 #include <cstring>
 #include <filesystem>
 #include <iostream>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -14,6 +15,7 @@
 #include "app/library.h"
 #include "app/pending.h"
 #include "app/plan.h"
+#include "app/scaling.h"
 #include "devices/stage.h"
 #include "jobs/pool.h"
 #include "spice/kit.h"
@@ -29,7 +31,12 @@ const char* usage = R"(usage: spare-corner COMMAND [options]
   devices PLAN       run the DC sweeps, fit every device of the plan's [devices] table and check the fits
                      and the leakage law; writes build/devices/PROCESS/NAME.json and build/reports/devices.md
   characterise PLAN  run the ngspice jobs and write build/tables/CORNER/CELL.json
+  fit PLAN           fit the compact form per arc and table from five points of each anchor's tables
+  scale PLAN         scale every table entry of each scaled corner between its anchors
+  explain PLAN       report the IC, the shares of delay and the limiting device per arc and supply
   liberty PLAN       write build/lib/CORNER/spare_corner_CORNER.lib from the tables
+  verify PLAN        run ngspice at each verified scaled corner at a fixed list of points and check the
+                     scaled tables and leakage against it
   pending            print the list of unmet figures; fails when it holds an accuracy gate
   worker JOB --folder DIR
                      run one job file (the pool starts these)
@@ -128,11 +135,62 @@ Loaded load(const std::string& planPath) {
 void characterise(const Loaded& loaded, const Options& options) {
     CharacteriseOptions settings{".", options.build, self(), options.jobs};
     for (const auto& corner : loaded.plan.corners) {
+        if (corner.role != "direct") continue;
         auto start = std::chrono::steady_clock::now();
         characteriseCorner(loaded.plan, loaded.kit, corner, loaded.cells, settings, std::cout);
         std::cout << corner.name << ": characterised in " << since(start) << " s with " << options.jobs << " workers"
                   << std::endl;
     }
+
+    // Anchors of one process and temperature share one grid
+    std::map<std::string, std::vector<Corner>> sets;
+    for (const auto& corner : loaded.plan.corners) {
+        if (corner.role == "anchor") sets[corner.process + " " + std::to_string(corner.temperature)].push_back(corner);
+    }
+    for (const auto& [key, anchors] : sets) {
+        auto start = std::chrono::steady_clock::now();
+        characteriseAnchors(loaded.plan, loaded.kit, anchors, loaded.cells, settings, std::cout);
+        std::cout << key << " C anchors: characterised in " << since(start) << " s with " << options.jobs << " workers"
+                  << std::endl;
+    }
+}
+
+ScalingOptions scaling(const Options& options) {
+    return {fs::absolute(".").string(), options.build, options.pending};
+}
+
+void fit(const Loaded& loaded, const Options& options) {
+    for (const auto& corner : loaded.plan.corners) {
+        if (corner.role == "scaled") fitScaledCorner(loaded.plan, corner, loaded.cells, scaling(options), std::cout);
+    }
+}
+
+bool scale(const Loaded& loaded, const Options& options) {
+    bool passed = true;
+    for (const auto& corner : loaded.plan.corners) {
+        if (corner.role == "scaled") passed &= scaleCorner(loaded.plan, corner, loaded.cells, scaling(options), std::cout);
+    }
+    return passed;
+}
+
+void explain(const Loaded& loaded, const Options& options) {
+    for (const auto& corner : loaded.plan.corners) {
+        if (corner.role == "scaled") explainCorner(loaded.plan, corner, loaded.cells, scaling(options), std::cout);
+    }
+}
+
+bool verify(const Loaded& loaded, const Options& options) {
+    CharacteriseOptions settings{".", options.build, self(), options.jobs};
+    bool passed = true;
+    for (const auto& corner : loaded.plan.corners) {
+        if (corner.role != "scaled" || !corner.verify) continue;
+        auto start = std::chrono::steady_clock::now();
+        bool holds = verifyCorner(loaded.plan, loaded.kit, corner, loaded.cells, settings, scaling(options), std::cout);
+        std::cout << corner.name << ": verified in " << since(start) << " s, " << (holds ? "checks pass" : "CHECKS FAIL")
+                  << std::endl;
+        passed &= holds;
+    }
+    return passed;
 }
 
 bool devices(const Loaded& loaded, const Options& options) {
@@ -180,9 +238,23 @@ int main(int argc, char** argv) {
             // A failed device check still lets the corners run, so that no finished result is lost
             if (loaded.plan.devices.present && !devices(loaded, options)) status = 1;
             characterise(loaded, options);
+            fit(loaded, options);
+            if (!scale(loaded, options)) status = 1;
+            explain(loaded, options);
             liberty(loaded, options);
+
+            // Direct runs at a scaled corner only once every library is written
+            if (!verify(loaded, options)) status = 1;
         } else if (options.command == "devices") {
             if (!devices(loaded, options)) status = 1;
+        } else if (options.command == "fit") {
+            fit(loaded, options);
+        } else if (options.command == "scale") {
+            if (!scale(loaded, options)) status = 1;
+        } else if (options.command == "explain") {
+            explain(loaded, options);
+        } else if (options.command == "verify") {
+            if (!verify(loaded, options)) status = 1;
         } else if (options.command == "characterise") {
             characterise(loaded, options);
         } else if (options.command == "liberty") {

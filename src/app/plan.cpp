@@ -146,7 +146,7 @@ Plan readPlan(const std::string& path) {
     for (const auto& node : *corners) {
         const toml::table* table = node.as_table();
         if (!table) throw PlanError(where(path, node.source()) + "[[corner]] must be a table");
-        onlyKeys(path, *table, {"name", "role"});
+        onlyKeys(path, *table, {"name", "role", "verify"});
         Corner corner;
         try {
             corner = parseCorner(text(path, *table, "name"));
@@ -155,9 +155,15 @@ Plan readPlan(const std::string& path) {
             throw PlanError(where(path, table->source()) + error.what());
         }
         corner.role = text(path, *table, "role");
-        if (corner.role != "direct")
+        if (corner.role != "direct" && corner.role != "anchor" && corner.role != "scaled")
             throw PlanError(where(path, table->source()) + "role '" + corner.role +
-                            "' is not built yet; the only role is direct");
+                            "' is not one of direct, anchor and scaled");
+        if (const toml::node* verify = table->get("verify")) {
+            auto value = verify->value<bool>();
+            if (!value) throw PlanError(where(path, verify->source()) + "'verify' must be true or false");
+            if (corner.role != "scaled") throw PlanError(where(path, verify->source()) + "only a scaled corner is verified");
+            corner.verify = *value;
+        }
         if (!seen.insert(corner.name).second)
             throw PlanError(where(path, table->source()) + "corner " + corner.name + " is listed twice");
         plan.corners.push_back(corner);
@@ -165,7 +171,37 @@ Plan readPlan(const std::string& path) {
 
     if (const toml::table* devices = root.get_as<toml::table>("devices")) plan.devices = readDevices(path, *devices);
     else if (root.contains("devices")) throw PlanError(where(path, root.get("devices")->source()) + "[devices] must be a table");
+
+    // A scaled corner lies between two anchors of its process and temperature, inside the device window
+    for (size_t i = 0; i < plan.corners.size(); ++i) {
+        Corner& corner = plan.corners[i];
+        if (corner.role != "scaled") continue;
+        std::string at = where(path, corners->get(i)->source());
+        const Corner* below = nullptr;
+        const Corner* above = nullptr;
+        for (const auto& anchor : plan.corners) {
+            if (anchor.role != "anchor" || anchor.process != corner.process ||
+                std::fabs(anchor.temperature - corner.temperature) > 1e-9)
+                continue;
+            if (anchor.voltage < corner.voltage - 1e-9 && (!below || anchor.voltage > below->voltage)) below = &anchor;
+            if (anchor.voltage > corner.voltage + 1e-9 && (!above || anchor.voltage < above->voltage)) above = &anchor;
+        }
+        if (!below || !above)
+            throw PlanError(at + "scaled corner " + corner.name + " needs an anchor of its process and temperature " +
+                            "below and above its supply; outside the anchors the model is not written");
+        if (!plan.devices.present) throw PlanError(at + "scaled corner " + corner.name + " needs the [devices] table");
+        if (below->voltage < plan.devices.windowLow - 1e-9 || above->voltage > plan.devices.windowHigh + 1e-9)
+            throw PlanError(at + "the anchors of " + corner.name + " lie outside the device window");
+        corner.anchors = {below->name, above->name};
+    }
     return plan;
+}
+
+const Corner& Plan::corner(const std::string& name) const {
+    for (const auto& corner : corners) {
+        if (corner.name == name) return corner;
+    }
+    throw PlanError(path + ": no corner " + name);
 }
 
 }  // namespace spare

@@ -17,7 +17,9 @@ struct Corner {
     std::string process;
     double temperature = 0;  // C
     double voltage = 0;      // V
-    std::string role;        // direct, anchor, scaled, holdout
+    std::string role;        // direct, anchor or scaled
+    bool verify = false;     // scaled: direct runs at a fixed list of points after its library is written
+    std::vector<std::string> anchors;  // scaled: the anchor corners below and above it
 
     // Extraction range of the device models
     bool extrapolated() const { return temperature < -40 || temperature > 125; }
@@ -45,6 +47,8 @@ struct Plan {
     std::vector<std::string> cells;
     std::vector<Corner> corners;
     DeviceSettings devices;
+
+    const Corner& corner(const std::string& name) const;  // throws PlanError when absent
 };
 
 // Errors name the file and line

@@ -14,6 +14,8 @@
 
 #include <Eigen/Dense>
 
+#include "jobs/files.h"
+
 namespace spare {
 
 namespace {
@@ -136,20 +138,6 @@ Minimum levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd x, size_t
     return result;
 }
 
-// Fields of one CSV line, blanks trimmed
-std::vector<std::string> splitFields(const std::string& line) {
-    std::vector<std::string> fields;
-    std::string field;
-    std::istringstream stream(line);
-    while (std::getline(stream, field, ',')) {
-        size_t first = field.find_first_not_of(" \t");
-        size_t last = field.find_last_not_of(" \t");
-        fields.push_back(first == std::string::npos ? "" : field.substr(first, last - first + 1));
-    }
-    if (!line.empty() && line.back() == ',') fields.push_back("");
-    return fields;
-}
-
 struct CsvRow {
     int line = 0;
     std::vector<double> values;  // in the order of the requested columns
@@ -174,7 +162,7 @@ std::vector<CsvRow> readCsv(const std::string& path, const std::vector<std::stri
         // Locate the columns in the header
         if (!header) {
             if (line[line.find_first_not_of(" \t")] == '#') continue;
-            std::vector<std::string> names = splitFields(line);
+            std::vector<std::string> names = csvFields(line);
             for (const auto& column : columns) {
                 auto found = std::find(names.begin(), names.end(), column);
                 if (found == names.end()) throw FitError(where + ": column " + column + " is missing");
@@ -190,7 +178,7 @@ std::vector<CsvRow> readCsv(const std::string& path, const std::vector<std::stri
         // Parse one data line
         if (line[line.find_first_not_of(" \t")] == '#')
             throw FitError(where + ": comment after the header line");
-        std::vector<std::string> fields = splitFields(line);
+        std::vector<std::string> fields = csvFields(line);
         if (fields.size() != fieldCount)
             throw FitError(where + ": " + std::to_string(fields.size()) + " fields, the header has " +
                            std::to_string(fieldCount));

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include <nlohmann/json.hpp>
 
@@ -17,5 +18,8 @@ void writeText(const std::string& path, const std::string& text);
 
 // Errors name the file
 nlohmann::json readJson(const std::string& path);
+
+// Fields of one CSV line, blanks trimmed; a trailing comma gives an empty last field
+std::vector<std::string> csvFields(const std::string& line);
 
 }  // namespace spare

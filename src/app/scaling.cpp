@@ -1,0 +1,625 @@
+// Fit, scale, explain and verify of the model-scaled corners
+
+#include "app/scaling.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include "app/accuracy.h"
+#include "app/pending.h"
+#include "app/verify.h"
+#include "jobs/files.h"
+#include "liberty/function.h"
+#include "liberty/tables.h"
+#include "measure/table.h"
+
+namespace fs = std::filesystem;
+
+namespace spare {
+
+namespace {
+
+const std::vector<std::string> timingTables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+bool risingTable(const std::string& table) { return table == "cell_rise" || table == "rise_transition"; }
+
+Matrix& tableOf(ArcTables& arc, const std::string& table) {
+    if (table == "cell_rise") return arc.cell_rise;
+    if (table == "cell_fall") return arc.cell_fall;
+    if (table == "rise_transition") return arc.rise_transition;
+    if (table == "fall_transition") return arc.fall_transition;
+    throw std::runtime_error("no table " + table);
+}
+
+const Matrix& tableOf(const ArcTables& arc, const std::string& table) {
+    return tableOf(const_cast<ArcTables&>(arc), table);
+}
+
+const Arc& arcOf(const CellDescription& cell, const ArcTables& tables) {
+    for (const auto& arc : cell.arcs) {
+        if (arc.related_pin == tables.related_pin && arc.pin == tables.pin) return arc;
+    }
+    throw std::runtime_error(cell.source + " has no arc " + tables.related_pin + " to " + tables.pin);
+}
+
+std::string format(const char* pattern, double value) {
+    char text[48];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+std::string percent(double value) { return format("%.2f%%", 100 * value); }
+
+double median(std::vector<double> values) {
+    if (values.empty()) throw std::runtime_error("median of nothing");
+    std::sort(values.begin(), values.end());
+    size_t middle = values.size() / 2;
+    return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
+}
+
+struct AnchorPair {
+    Corner low, high;
+};
+
+AnchorPair anchorsOf(const Plan& plan, const Corner& scaled) {
+    if (scaled.role != "scaled" || scaled.anchors.size() != 2)
+        throw std::runtime_error(scaled.name + " is no scaled corner with two anchors");
+    return {plan.corner(scaled.anchors[0]), plan.corner(scaled.anchors[1])};
+}
+
+CellTables anchorTables(const std::string& build, const Corner& anchor, const CellDescription& cell) {
+    return readCellTables(build + "/tables/" + anchor.name + "/" + cell.name + ".json");
+}
+
+// The same arcs on the same grid at both anchors
+void checkSameGrid(const CellTables& low, const CellTables& high) {
+    if (low.arcs.size() != high.arcs.size())
+        throw std::runtime_error(low.cell + ": the anchors " + low.corner + " and " + high.corner + " hold different arcs");
+    for (size_t i = 0; i < low.arcs.size(); ++i) {
+        const ArcTables& a = low.arcs[i];
+        const ArcTables& b = high.arcs[i];
+        if (a.related_pin != b.related_pin || a.pin != b.pin || a.index_1 != b.index_1 || a.index_2 != b.index_2)
+            throw std::runtime_error(low.cell + " " + a.related_pin + "-" + a.pin + ": the anchors " + low.corner +
+                                     " and " + high.corner + " do not share one grid");
+    }
+}
+
+// The compact fit of one table, as the model file holds it
+struct TableFit {
+    std::string cell, related, pin, table;
+    CompactFit fit;
+    double tableWorst = 0, tableMedian = 0;
+};
+
+nlohmann::json toJson(const TableFit& entry, const std::vector<StageDevice>& devices) {
+    nlohmann::json names = nlohmann::json::array();
+    for (const auto& device : devices) names.push_back(deviceName(device.flavour, device.width));
+    return {{"cell", entry.cell},
+            {"related_pin", entry.related},
+            {"pin", entry.pin},
+            {"table", entry.table},
+            {"devices", names},
+            {"b", entry.fit.b},
+            {"internal_pf", entry.fit.internal},
+            {"output_fixed_pf", entry.fit.outputFixed},
+            {"output_load", entry.fit.outputLoad},
+            {"fit_points_worst", entry.fit.worstError},
+            {"table_worst", entry.tableWorst},
+            {"table_median", entry.tableMedian}};
+}
+
+// The fit of one cell's arc table from the model file
+CompactFit fitFrom(const nlohmann::json& model, const std::string& path, const std::string& cell, const ArcTables& arc,
+                   const std::string& table) {
+    for (const auto& entry : model.at("tables")) {
+        if (entry.at("cell") != cell || entry.at("related_pin") != arc.related_pin || entry.at("pin") != arc.pin ||
+            entry.at("table") != table)
+            continue;
+        CompactFit fit;
+        fit.b = entry.at("b").get<double>();
+        fit.internal = entry.at("internal_pf").get<std::vector<double>>();
+        fit.outputFixed = entry.at("output_fixed_pf").get<double>();
+        fit.outputLoad = entry.at("output_load").get<double>();
+        fit.worstError = entry.at("fit_points_worst").get<double>();
+        return fit;
+    }
+    throw std::runtime_error(path + ": no fit of " + cell + " " + arc.related_pin + "-" + arc.pin + " " + table +
+                             "; run spare-corner fit first");
+}
+
+nlohmann::json readModel(const std::string& path) {
+    nlohmann::json model = readJson(path);
+    if (!model.is_object() || !model.contains("tables") || !model.at("tables").is_array())
+        throw std::runtime_error(path + ": no tables");
+    return model;
+}
+
+// Compact form over a whole table at one supply
+Matrix compactTable(DeviceModels& models, const Arc& arc, const ArcTables& tables, const std::string& table,
+                    const CompactFit& fit, double temperature, double v) {
+    auto g = stageFactors(models, arc, risingTable(table), temperature, v);
+    Matrix result(tables.index_1.size(), std::vector<double>(tables.index_2.size()));
+    for (size_t i = 0; i < tables.index_1.size(); ++i)
+        for (size_t j = 0; j < tables.index_2.size(); ++j)
+            result[i][j] = evaluateCompact(fit, tables.index_1[i], tables.index_2[j], g);
+    return result;
+}
+
+// Linear in V between the anchors, for the figures the compact form does not cover
+double linearInSupply(double low, double high, double vLow, double vHigh, double v) {
+    return low + (high - low) * (v - vLow) / (vHigh - vLow);
+}
+
+// Output level of a cell in a when state
+bool outputHigh(const CellDescription& cell, const std::string& when) {
+    Function condition = Function::parse(when);
+    for (const auto& candidate : allStates(cell.inputs())) {
+        if (!condition.eval(candidate)) continue;
+        for (const auto& pin : cell.pins) {
+            if (pin.direction == "output") return Function::parse(pin.function).eval(candidate);
+        }
+    }
+    throw std::runtime_error(cell.source + ": leakage state " + when + " sets no output");
+}
+
+// V·I_leak of the output stage's off device, the leakage law a state's leakage follows
+double leakageLaw(DeviceModels& models, const CellDescription& cell, const std::string& when, double temperature,
+                  double v) {
+    if (cell.arcs.empty() || cell.arcs.front().stages.empty())
+        throw std::runtime_error(cell.source + ": no stage names the output stage's devices");
+    const Stage& output = cell.arcs.front().stages.back();
+    StageDevice device = outputHigh(cell, when) ? StageDevice{output.nfet, output.nfet_w}
+                                                : StageDevice{output.pfet, output.pfet_w};
+    return v * leakageCurrent(models.get(device).at(temperature), v);
+}
+
+std::string tagOf(const Corner& corner) {
+    char text[32];
+    long whole = std::lround(corner.temperature);
+    if (whole < 0) std::snprintf(text, sizeof text, "n%02ldC", -whole);
+    else std::snprintf(text, sizeof text, "%03ldC", whole);
+    return corner.process + "_" + text;
+}
+
+}  // namespace
+
+std::vector<StageDevice> stageDevices(const Arc& arc, bool risingOutput) {
+    if (arc.stages.empty()) throw std::runtime_error("arc " + arc.related_pin + " to " + arc.pin + " names no stage");
+    bool inverting = arc.stages.size() % 2 == 1;
+    if (arc.timing_sense != "positive_unate" && arc.timing_sense != "negative_unate")
+        throw std::runtime_error("arc " + arc.related_pin + " to " + arc.pin + " is " + arc.timing_sense +
+                                 ", and only a unate arc has a chain of inverting stages");
+    if ((arc.timing_sense == "negative_unate") != inverting)
+        throw std::runtime_error("arc " + arc.related_pin + " to " + arc.pin + " is " + arc.timing_sense + " with " +
+                                 std::to_string(arc.stages.size()) + " inverting stages");
+    std::vector<StageDevice> devices(arc.stages.size());
+    bool rising = risingOutput;
+    for (size_t k = arc.stages.size(); k-- > 0;) {
+        const Stage& stage = arc.stages[k];
+        devices[k] = rising ? StageDevice{stage.pfet, stage.pfet_w} : StageDevice{stage.nfet, stage.nfet_w};
+        if (devices[k].flavour.empty() || !(devices[k].width > 0))
+            throw std::runtime_error("arc " + arc.related_pin + " to " + arc.pin + ": stage " + stage.name +
+                                     " names no " + (rising ? "pfet" : "nfet"));
+        rising = !rising;
+    }
+    return devices;
+}
+
+const DeviceModel& DeviceModels::get(const StageDevice& device) {
+    std::string name = deviceName(device.flavour, device.width);
+    auto found = models_.find(name);
+    if (found != models_.end()) return found->second;
+    std::string path = build_ + "/devices/" + process_ + "/" + name + ".json";
+    if (!fs::exists(path))
+        throw std::runtime_error(path + " is missing: run spare-corner devices first, or the device's fit is not used");
+    return models_[name] = readDeviceModel(path);
+}
+
+std::vector<double> stageFactors(DeviceModels& models, const Arc& arc, bool risingOutput, double temperature,
+                                 double v) {
+    std::vector<double> g;
+    for (const auto& device : stageDevices(arc, risingOutput))
+        g.push_back(delayFactorNsPerPf(models.get(device).at(temperature), v));
+    return g;
+}
+
+std::string modelPath(const std::string& build, const Corner& scaled) {
+    return build + "/model/" + tagOf(scaled) + ".json";
+}
+
+void fitScaledCorner(const Plan& plan, const Corner& scaled, const std::vector<CellDescription>& cells,
+                     const ScalingOptions& options, std::ostream& progress) {
+    AnchorPair anchors = anchorsOf(plan, scaled);
+    DeviceModels models(options.build, scaled.process);
+    nlohmann::json out = {{"process", scaled.process},
+                          {"temperature_c", scaled.temperature},
+                          {"anchors", {{{"name", anchors.low.name}, {"voltage", anchors.low.voltage}},
+                                       {{"name", anchors.high.name}, {"voltage", anchors.high.voltage}}}},
+                          {"tables", nlohmann::json::array()}};
+    for (const auto& cell : cells) {
+        CellTables low = anchorTables(options.build, anchors.low, cell);
+        CellTables high = anchorTables(options.build, anchors.high, cell);
+        checkSameGrid(low, high);
+        for (size_t i = 0; i < low.arcs.size(); ++i) {
+            const Arc& arc = arcOf(cell, low.arcs[i]);
+            const auto& slews = low.arcs[i].index_1;
+            const auto& loads = low.arcs[i].index_2;
+            size_t lastSlew = slews.size() - 1, lastLoad = loads.size() - 1;
+            std::vector<std::pair<size_t, size_t>> five = {
+                {0, 0}, {0, lastLoad}, {lastSlew, 0}, {lastSlew, lastLoad}, {lastSlew / 2, lastLoad / 2}};
+            for (const auto& table : timingTables) {
+                bool rising = risingTable(table);
+
+                // Five points of each anchor's table
+                std::vector<CompactPoint> points;
+                std::vector<std::pair<const CellTables*, const Corner*>> sides = {{&low, &anchors.low},
+                                                                                 {&high, &anchors.high}};
+                for (const auto& [tables, anchor] : sides) {
+                    auto g = stageFactors(models, arc, rising, scaled.temperature, anchor->voltage);
+                    const Matrix& values = tableOf(tables->arcs[i], table);
+                    for (const auto& [row, column] : five)
+                        points.push_back({slews[row], loads[column], g, values[row][column]});
+                }
+                TableFit entry{cell.name, arc.related_pin, arc.pin, table, fitCompact(points), 0, 0};
+
+                // Its error over both anchors' whole tables, reported and not gated
+                std::vector<double> errors;
+                for (const auto& [tables, anchor] : sides) {
+                    Matrix fitted = compactTable(models, arc, tables->arcs[i], table, entry.fit, scaled.temperature,
+                                                 anchor->voltage);
+                    const Matrix& values = tableOf(tables->arcs[i], table);
+                    for (size_t r = 0; r < values.size(); ++r)
+                        for (size_t c = 0; c < values[r].size(); ++c)
+                            errors.push_back(std::fabs(fitted[r][c] / values[r][c] - 1));
+                }
+                entry.tableWorst = *std::max_element(errors.begin(), errors.end());
+                entry.tableMedian = median(errors);
+                out["tables"].push_back(toJson(entry, stageDevices(arc, rising)));
+                progress << scaled.name << " fit: " << cell.name << " " << arc.related_pin << "-" << arc.pin << " "
+                         << table << ": worst " << percent(entry.tableWorst) << ", median "
+                         << percent(entry.tableMedian) << " over both anchor tables" << std::endl;
+            }
+        }
+    }
+    std::string path = modelPath(options.build, scaled);
+    writeText(path, out.dump(1));
+    progress << scaled.name << ": compact fits in " << path << std::endl;
+}
+
+bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellDescription>& cells,
+                 const ScalingOptions& options, std::ostream& progress) {
+    AnchorPair anchors = anchorsOf(plan, scaled);
+    std::string path = modelPath(options.build, scaled);
+    nlohmann::json model = readModel(path);
+    DeviceModels models(options.build, scaled.process);
+    auto pending = readPending(options.pending);
+    double vLow = anchors.low.voltage, vHigh = anchors.high.voltage, v = scaled.voltage;
+    bool passed = true;
+    fs::remove_all(options.build + "/tables/" + scaled.name);
+
+    for (const auto& cell : cells) {
+        CellTables low = anchorTables(options.build, anchors.low, cell);
+        CellTables high = anchorTables(options.build, anchors.high, cell);
+        checkSameGrid(low, high);
+
+        // Every stage device must sit inside its fit's IC range at the scaled supply
+        std::string outside;
+        for (const auto& arc : cell.arcs) {
+            for (bool rising : {true, false}) {
+                for (const auto& device : stageDevices(arc, rising)) {
+                    IcCheck check = checkIcRange(models.get(device), scaled.temperature, v);
+                    if (check.inside) continue;
+                    char text[240];
+                    std::snprintf(text, sizeof text, "%s-%s: %s has IC %.4g at %.2f V, outside its fit's %.4g to %.4g",
+                                  arc.related_pin.c_str(), arc.pin.c_str(),
+                                  deviceName(device.flavour, device.width).c_str(), check.ic, v, check.low, check.high);
+                    outside += std::string(outside.empty() ? "" : "; ") + text;
+                }
+            }
+        }
+        if (!outside.empty()) {
+            bool listed = leftOut(pending, cell.name, scaled.name) != nullptr;
+            progress << scaled.name << ": " << cell.name << " not written, " << outside
+                     << (listed ? " (listed)" : " (not listed: FAIL)") << std::endl;
+            passed &= listed;
+            continue;
+        }
+
+        CellTables result;
+        result.cell = cell.name;
+        result.corner = scaled.name;
+        result.process = scaled.process;
+        result.voltage = v;
+        result.temperature = scaled.temperature;
+
+        // Timing entry by entry, ln T against ln G; internal energy linear in V
+        for (size_t i = 0; i < low.arcs.size(); ++i) {
+            const Arc& arc = arcOf(cell, low.arcs[i]);
+            ArcTables arcTables = low.arcs[i];
+            for (const auto& table : timingTables) {
+                CompactFit fit = fitFrom(model, path, cell.name, low.arcs[i], table);
+                Matrix gLow = compactTable(models, arc, low.arcs[i], table, fit, scaled.temperature, vLow);
+                Matrix gHigh = compactTable(models, arc, low.arcs[i], table, fit, scaled.temperature, vHigh);
+                Matrix gTarget = compactTable(models, arc, low.arcs[i], table, fit, scaled.temperature, v);
+                tableOf(arcTables, table) =
+                    scaleTable(tableOf(low.arcs[i], table), tableOf(high.arcs[i], table), gLow, gHigh, gTarget);
+            }
+            for (size_t r = 0; r < arcTables.index_1.size(); ++r) {
+                for (size_t c = 0; c < arcTables.index_2.size(); ++c) {
+                    arcTables.rise_power[r][c] = linearInSupply(low.arcs[i].rise_power[r][c],
+                                                                high.arcs[i].rise_power[r][c], vLow, vHigh, v);
+                    arcTables.fall_power[r][c] = linearInSupply(low.arcs[i].fall_power[r][c],
+                                                                high.arcs[i].fall_power[r][c], vLow, vHigh, v);
+                }
+            }
+            result.arcs.push_back(arcTables);
+        }
+
+        // Input capacitance linear in V
+        for (size_t p = 0; p < low.pins.size(); ++p) {
+            PinFigures pin = low.pins[p];
+            if (high.pins.size() != low.pins.size() || high.pins[p].name != pin.name)
+                throw std::runtime_error(cell.name + ": the anchors hold different pins");
+            pin.rise_capacitance = linearInSupply(low.pins[p].rise_capacitance, high.pins[p].rise_capacitance, vLow, vHigh, v);
+            pin.fall_capacitance = linearInSupply(low.pins[p].fall_capacitance, high.pins[p].fall_capacitance, vLow, vHigh, v);
+            result.pins.push_back(pin);
+        }
+
+        // Leakage per state, ln P against ln of the output stage's off device's V·I_leak
+        for (size_t k = 0; k < low.leakage.size(); ++k) {
+            if (high.leakage.size() != low.leakage.size() || high.leakage[k].when != low.leakage[k].when)
+                throw std::runtime_error(cell.name + ": the anchors hold different leakage states");
+            const std::string& when = low.leakage[k].when;
+            double power = scaleLogLog(low.leakage[k].power, high.leakage[k].power,
+                                       leakageLaw(models, cell, when, scaled.temperature, vLow),
+                                       leakageLaw(models, cell, when, scaled.temperature, vHigh),
+                                       leakageLaw(models, cell, when, scaled.temperature, v));
+            result.leakage.push_back({when, power});
+        }
+        writeCellTables(options.build + "/tables/" + scaled.name + "/" + cell.name + ".json", result);
+        progress << scaled.name << ": " << cell.name << " scaled from " << anchors.low.name << " and "
+                 << anchors.high.name << ", no simulator run" << std::endl;
+    }
+    return passed;
+}
+
+void explainCorner(const Plan& plan, const Corner& scaled, const std::vector<CellDescription>& cells,
+                   const ScalingOptions& options, std::ostream& progress) {
+    AnchorPair anchors = anchorsOf(plan, scaled);
+    std::string path = modelPath(options.build, scaled);
+    nlohmann::json model = readModel(path);
+    DeviceModels models(options.build, scaled.process);
+    std::vector<double> supplies = {anchors.low.voltage, scaled.voltage, anchors.high.voltage};
+
+    std::ostringstream out;
+    out << "# Why the cells slow down at " << scaled.process << ", " << format("%.0f", scaled.temperature) << " °C\n\n";
+    out << "This file is generated by `spare-corner explain " << plan.path << "` (src/app/scaling.cpp) from the compact "
+        << "fits in build/model/" << fs::path(path).filename().string() << " and the device models; regenerate it with "
+        << "that command and copy build/reports/explain_" << tagOf(scaled) << ".md here. Each delay table is fitted with the compact form of \"Design Considerations for Logic Operating in "
+        << "the IC=1 Regime\", section II, equation (1), T = b·slew + Σ k_fit·(C_stage + C_load share)·g_stage(V), "
+        << "from five points of each anchor's table (" << anchors.low.name << " and " << anchors.high.name
+        << "). The shares and the limiting device are taken at the table's centre point. " << scaled.name
+        << " is the scaled supply.\n\n";
+    out << "| cell | arc | table | supply (V) | IC of the stage devices | ramp | cell | load | limiting device | "
+           "fit error over the anchor tables (worst, median) |\n";
+    out << "|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& cell : cells) {
+        CellTables low = anchorTables(options.build, anchors.low, cell);
+        for (const auto& tables : low.arcs) {
+            const Arc& arc = arcOf(cell, tables);
+            double slew = tables.index_1[(tables.index_1.size() - 1) / 2];
+            double load = tables.index_2[(tables.index_2.size() - 1) / 2];
+            for (const char* table : {"cell_rise", "cell_fall"}) {
+                CompactFit fit = fitFrom(model, path, cell.name, tables, table);
+                auto devices = stageDevices(arc, risingTable(table));
+                double worst = 0, middle = 0;
+                for (const auto& entry : model.at("tables")) {
+                    if (entry.at("cell") == cell.name && entry.at("related_pin") == arc.related_pin &&
+                        entry.at("pin") == arc.pin && entry.at("table") == table) {
+                        worst = entry.at("table_worst").get<double>();
+                        middle = entry.at("table_median").get<double>();
+                    }
+                }
+                for (double v : supplies) {
+                    auto g = stageFactors(models, arc, risingTable(table), scaled.temperature, v);
+                    CompactShares shares = compactShares(fit, slew, load, g);
+                    std::string ics;
+                    for (const auto& device : devices) {
+                        double ic = inversionCoefficient(models.get(device).at(scaled.temperature), v);
+                        ics += std::string(ics.empty() ? "" : ", ") + deviceName(device.flavour, device.width) + " " +
+                               format("%.3g", ic);
+                    }
+                    const StageDevice& limiting = devices.at(shares.limitingStage);
+                    out << "| " << cell.name << " | " << arc.related_pin << " to " << arc.pin << " | " << table << " | "
+                        << format("%.2f", v) << " | " << ics << " | " << percent(shares.ramp) << " | "
+                        << percent(shares.cell) << " | " << percent(shares.load) << " | stage "
+                        << shares.limitingStage + 1 << ", " << deviceName(limiting.flavour, limiting.width) << " | "
+                        << percent(worst) << ", " << percent(middle) << " |\n";
+                }
+            }
+        }
+    }
+    std::string report = options.build + "/reports/explain_" + tagOf(scaled) + ".md";
+    writeText(report, out.str());
+    progress << scaled.name << ": explanation in " << report << std::endl;
+}
+
+std::vector<VerifyPlace> verifyPlaces(const std::vector<double>& slews, const std::vector<double>& loads) {
+    if (slews.size() < 2 || loads.size() < 2) throw std::runtime_error("a table to verify needs two points per axis");
+    auto centre = [](const std::vector<double>& axis, size_t cell) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.6g", 0.5 * (axis[cell] + axis[cell + 1]));
+        return std::strtod(text, nullptr);
+    };
+    size_t lastSlew = slews.size() - 1, lastLoad = loads.size() - 1;
+    size_t midSlew = lastSlew / 2, midLoad = lastLoad / 2;
+    size_t midSlewCell = (slews.size() - 2) / 2, midLoadCell = (loads.size() - 2) / 2;
+    return {{slews[0], loads[0], "grid"},
+            {slews[midSlew], loads[midLoad], "grid"},
+            {slews[lastSlew], loads[lastLoad], "grid"},
+            {centre(slews, 0), centre(loads, 0), "off_grid"},
+            {centre(slews, midSlewCell), centre(loads, midLoadCell), "off_grid"},
+            {centre(slews, lastSlew - 1), centre(loads, 0), "last_interval"},
+            {centre(slews, 0), centre(loads, lastLoad - 1), "last_interval"},
+            {centre(slews, lastSlew - 1), centre(loads, lastLoad - 1), "last_interval"}};
+}
+
+bool verifyCorner(const Plan& plan, const Kit& kit, const Corner& scaled, const std::vector<CellDescription>& cells,
+                  const CharacteriseOptions& characterise, const ScalingOptions& options, std::ostream& progress) {
+    AnchorPair anchors = anchorsOf(plan, scaled);
+    AccuracyBounds bounds = readAccuracy(options.root + "/spec/accuracy.toml");
+    auto pending = readPending(options.pending);
+
+    // The scaled tables and the fixed points of each
+    std::vector<CellTables> tables;
+    std::vector<PointRequest> requests;
+    std::vector<std::vector<VerifyPlace>> places;
+    std::vector<const ArcTables*> requestTables;
+    for (const auto& cell : cells) {
+        std::string path = options.build + "/tables/" + scaled.name + "/" + cell.name + ".json";
+        if (!fs::exists(path)) throw std::runtime_error(path + " is missing: run spare-corner scale first");
+        tables.push_back(readCellTables(path));
+    }
+    for (size_t k = 0; k < cells.size(); ++k) {
+        for (const auto& arcTables : tables[k].arcs) {
+            PointRequest request;
+            request.cell = &cells[k];
+            request.arc = &arcOf(cells[k], arcTables);
+            request.loads = arcTables.index_2;
+            places.push_back(verifyPlaces(arcTables.index_1, arcTables.index_2));
+            for (const auto& place : places.back()) request.points.push_back({place.slew, place.load});
+            requests.push_back(request);
+            requestTables.push_back(&arcTables);
+        }
+    }
+    DirectPoints direct = runDirectPoints(plan, kit, scaled, cells, requests, characterise, progress);
+
+    // Rows of the verify file
+    std::vector<VerifyRow> rows;
+    for (size_t r = 0; r < requests.size(); ++r) {
+        const ArcTables& arcTables = *requestTables[r];
+        const auto& points = direct.arcs[r].at("points");
+        for (size_t p = 0; p < places[r].size(); ++p) {
+            for (const auto& table : timingTables) {
+                VerifyRow row;
+                row.cell = requests[r].cell->name;
+                row.arc = arcTables.related_pin + "-" + arcTables.pin;
+                row.table = table;
+                row.place = places[r][p].place;
+                row.slew = places[r][p].slew;
+                row.load = places[r][p].load;
+                row.scaled = bilinear(arcTables.index_1, arcTables.index_2, tableOf(arcTables, table), row.slew, row.load);
+                row.direct = points.at(p).at(table).get<double>();
+                rows.push_back(row);
+            }
+        }
+    }
+    std::string csv = options.build + "/verify/" + scaled.name + ".csv";
+    fs::create_directories(fs::path(csv).parent_path());
+    writeVerifyCsv(csv, "spare-corner verify " + plan.path + ": " + scaled.name + " scaled from " + anchors.low.name +
+                            " and " + anchors.high.name + " against direct ngspice runs at " + scaled.name, rows);
+
+    // Unseen points: worst per class, and each cell against the list
+    bool passed = true;
+    auto classes = judgeClasses(rows, bounds.unseenPoints);
+    auto cellResults = judgeCells(rows, bounds.unseenPoints);
+    std::vector<std::string> lines;
+    for (const auto& result : cellResults) {
+        const VerifyRow& worst = rows[result.worstRow];
+        char text[320];
+        std::snprintf(text, sizeof text,
+                      "%s: worst %s %s at %.4g ns, %.4g pF: scaled %.5g ns against %.5g ns direct, %.2f%% (%.2f of the "
+                      "bound)",
+                      result.cell.c_str(), worst.arc.c_str(), worst.table.c_str(), worst.slew, worst.load, worst.scaled,
+                      worst.direct, 100 * result.worstError, result.worstShare);
+        bool listed = leftOut(pending, result.cell, scaled.name) != nullptr;
+        std::string verdict = result.holds ? "holds" : listed ? "misses, listed and left out" : "MISSES, not listed";
+        if (!result.holds && !listed) passed = false;
+        lines.push_back(std::string(text) + ": " + verdict);
+        progress << scaled.name << " unseen points: " << lines.back() << std::endl;
+    }
+
+    // Scaled leakage against the direct operating points, as currents
+    struct LeakageLine {
+        std::string cell, when;
+        double scaled = 0, direct = 0;
+        bool holds = true;
+    };
+    std::vector<LeakageLine> leakage;
+    for (size_t k = 0; k < cells.size(); ++k) {
+        const auto& states = direct.leakage.at(cells[k].name).at("leakage");
+        for (const auto& state : tables[k].leakage) {
+            LeakageLine line{cells[k].name, state.when, state.power * 1e-9 / scaled.voltage, 0, true};
+            bool found = false;
+            for (const auto& measured : states) {
+                if (measured.at("when") != state.when) continue;
+                line.direct = measured.at("power").get<double>() * 1e-9 / scaled.voltage;
+                found = true;
+            }
+            if (!found) throw std::runtime_error(cells[k].name + ": no direct leakage run of state " + state.when);
+            line.holds = bounds.leakage.holds(line.scaled, line.direct);
+            passed &= line.holds;
+            progress << scaled.name << " leakage " << cells[k].name << " " << state.when << ": scaled "
+                     << line.scaled * 1e12 << " pA against " << line.direct * 1e12 << " pA direct"
+                     << (line.holds ? "" : ": MISSES") << std::endl;
+            leakage.push_back(line);
+        }
+    }
+
+    // Report
+    int lowRuns = readJson(options.build + "/tables/" + anchors.low.name + "/runs.json").at("distinct_runs");
+    int highRuns = readJson(options.build + "/tables/" + anchors.high.name + "/runs.json").at("distinct_runs");
+    std::ostringstream out;
+    out << "# Scaled corner " << scaled.name << " against direct runs\n\n";
+    out << "This file is generated by `spare-corner verify " << plan.path << "` (src/app/scaling.cpp); regenerate it "
+        << "with that command and copy build/reports/verify_" << scaled.name << ".md here. The histograms come from "
+        << "`scripts/error_histograms.py build/verify/" << scaled.name << ".csv`.\n\n";
+    out << scaled.name << " was scaled entry by entry from the anchors " << anchors.low.name << " and "
+        << anchors.high.name << ", ln T linear in ln G(V) of the compact form, with no simulator run. Its tables rest on "
+        << lowRuns << " distinct ngspice runs at " << anchors.low.name << " and " << highRuns << " at "
+        << anchors.high.name << " (transients and leakage operating points). After its library was written, "
+        << direct.runs << " distinct direct runs at " << scaled.name << " gave the reference: on every arc, three grid points, "
+        << "the centres of the first and the middle grid cell, and three centres in the last interval of the slew "
+        << "axis, the load axis and both, each at both input edges. The bound is "
+        << format("%g", 100 * bounds.unseenPoints.relative) << "% or " << format("%g", bounds.unseenPoints.absolute * 1e3)
+        << " ps, whichever is larger, at the worst point of each class.\n\n";
+    out << "| class | points | worst error | median error | worst point | verdict |\n|---|---|---|---|---|---|\n";
+    for (const auto& result : classes) {
+        const VerifyRow& worst = rows[result.worstRow];
+        out << "| " << result.table << " | " << result.points << " | " << percent(result.worstError) << " | "
+            << percent(result.medianError) << " | " << worst.cell << " " << worst.arc << " at "
+            << format("%.4g", worst.slew) << " ns, " << format("%.4g", worst.load) << " pF, " << worst.place << " | "
+            << (result.holds ? "holds" : "misses") << " |\n";
+    }
+    out << "\n| cell | worst point |\n|---|---|\n";
+    for (const auto& line : lines) {
+        size_t colon = line.find(": ");
+        out << "| " << line.substr(0, colon) << " | " << line.substr(colon + 2) << " |\n";
+    }
+    out << "\nLeakage of each state, scaled in ln P against ln of V·I_leak(V) of the output stage's off device, "
+        << "against a direct operating point at " << scaled.name << ", to " << format("%g", 100 * bounds.leakage.relative)
+        << "% or " << format("%g", bounds.leakage.absolute * 1e12) << " pA:\n\n";
+    out << "| cell | state | scaled (pA) | direct (pA) | error | verdict |\n|---|---|---|---|---|---|\n";
+    for (const auto& line : leakage) {
+        out << "| " << line.cell << " | " << line.when << " | " << format("%.4g", line.scaled * 1e12) << " | "
+            << format("%.4g", line.direct * 1e12) << " | " << percent(std::fabs(line.scaled / line.direct - 1)) << " | "
+            << (line.holds ? "holds" : "misses") << " |\n";
+    }
+    std::string report = options.build + "/reports/verify_" + scaled.name + ".md";
+    writeText(report, out.str());
+    progress << scaled.name << ": verify file " << csv << ", report " << report << std::endl;
+
+    // A library that holds an unlisted miss is not published
+    if (!passed) {
+        fs::remove_all(options.build + "/lib/" + scaled.name);
+        progress << scaled.name << ": library removed, it holds a miss that the pending list does not name" << std::endl;
+    }
+    return passed;
+}
+
+}  // namespace spare

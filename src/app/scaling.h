@@ -1,0 +1,79 @@
+// Fit, scale, explain and verify of the model-scaled corners
+#pragma once
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "app/characterise.h"
+#include "app/plan.h"
+#include "liberty/cell.h"
+#include "model/compact.h"
+#include "model/model.h"
+#include "spice/kit.h"
+
+namespace spare {
+
+// The driving device of each stage of an arc for one output edge, first stage first: the stages invert,
+// so the last stage's output makes the table's edge and each one before it makes the other edge; a
+// rising output is driven by the pfet, a falling one by the nfet. Throws when the stage count does not
+// fit the arc's sense.
+struct StageDevice {
+    std::string flavour;
+    double width = 0;
+};
+std::vector<StageDevice> stageDevices(const Arc& arc, bool risingOutput);
+
+// The device models of a process, read from build/devices/PROCESS/NAME.json
+class DeviceModels {
+public:
+    DeviceModels(std::string build, std::string process) : build_(std::move(build)), process_(std::move(process)) {}
+    const DeviceModel& get(const StageDevice& device);
+
+private:
+    std::string build_, process_;
+    std::map<std::string, DeviceModel> models_;
+};
+
+// g(V) of each stage device of an arc's output edge, ns/pF
+std::vector<double> stageFactors(DeviceModels& models, const Arc& arc, bool risingOutput, double temperature,
+                                 double v);
+
+// The anchor set's model file, build/model/PROCESS_TEMP.json (tt_125C.json)
+std::string modelPath(const std::string& build, const Corner& scaled);
+
+struct ScalingOptions {
+    std::string root;
+    std::string build;
+    std::string pending;
+};
+
+// fit: the compact form per arc and table from five points of each anchor's tables
+void fitScaledCorner(const Plan& plan, const Corner& scaled, const std::vector<CellDescription>& cells,
+                     const ScalingOptions& options, std::ostream& progress);
+
+// scale: every entry scaled on its own between the anchors; writes build/tables/CORNER/CELL.json.
+// False when an arc drives a device outside its fit's IC range and the cell is not listed as left out.
+bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellDescription>& cells,
+                 const ScalingOptions& options, std::ostream& progress);
+
+// explain: IC of each stage's device, the shares of ramp, cell and load and the limiting device, per arc
+// and supply; writes build/reports/explain_PROCESS_TEMP.md
+void explainCorner(const Plan& plan, const Corner& scaled, const std::vector<CellDescription>& cells,
+                   const ScalingOptions& options, std::ostream& progress);
+
+// verify: direct runs at the scaled corner at a fixed list of points of every scaled table, and its
+// leakage states; writes build/verify/CORNER.csv and build/reports/verify_CORNER.md. False when the
+// unseen-points check misses for a cell the pending list does not leave out, or the leakage check misses.
+bool verifyCorner(const Plan& plan, const Kit& kit, const Corner& scaled, const std::vector<CellDescription>& cells,
+                  const CharacteriseOptions& characterise, const ScalingOptions& options, std::ostream& progress);
+
+// The fixed list of points of one table: three on the grid, the centres of its first and middle cells,
+// and the centres of the cells in the last interval of either axis and of both
+struct VerifyPlace {
+    double slew = 0, load = 0;
+    std::string place;  // grid, off_grid, last_interval
+};
+std::vector<VerifyPlace> verifyPlaces(const std::vector<double>& slews, const std::vector<double>& loads);
+
+}  // namespace spare

@@ -1,0 +1,226 @@
+// Held-out verification of scaled tables
+
+#include "app/verify.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include "jobs/files.h"
+
+namespace spare {
+
+namespace {
+
+const std::vector<std::string> tableClasses = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+const std::vector<std::string> places = {"grid", "off_grid", "last_interval"};
+const std::vector<std::string> columns = {"cell",     "arc",     "table",     "place",
+                                          "slew_ns",  "load_pf", "scaled_ns", "direct_ns"};
+
+bool known(const std::vector<std::string>& names, const std::string& name) {
+    return std::find(names.begin(), names.end(), name) != names.end();
+}
+
+std::string formatted(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.10g", value);
+    return text;
+}
+
+std::string rowName(const VerifyRow& row) {
+    return row.cell + " " + row.arc + " " + row.table + " " + row.place + " at " + formatted(row.slew) + " ns, " +
+           formatted(row.load) + " pF";
+}
+
+// Share and error of a row, both finite
+std::pair<double, double> judged(const VerifyRow& row, const Bound& bound) {
+    double share = boundShare(row, bound);
+    double error = relativeError(row);
+    if (!std::isfinite(share) || !std::isfinite(error))
+        throw std::runtime_error(rowName(row) + ": scaled " + formatted(row.scaled) + " ns against direct " +
+                                 formatted(row.direct) + " ns gives no finite error");
+    return {share, error};
+}
+
+double median(std::vector<double> values) {
+    std::sort(values.begin(), values.end());
+    size_t middle = values.size() / 2;
+    if (values.size() % 2 == 1) return values[middle];
+    return (values[middle - 1] + values[middle]) / 2;
+}
+
+}  // namespace
+
+void writeVerifyCsv(const std::string& path, const std::string& comment, const std::vector<VerifyRow>& rows) {
+    std::ostringstream text;
+    std::istringstream lines(comment);
+    for (std::string line; std::getline(lines, line);) text << "# " << line << '\n';
+    for (size_t c = 0; c < columns.size(); ++c) text << (c ? "," : "") << columns[c];
+    text << '\n';
+
+    // Refuse what the reader would refuse
+    for (size_t i = 0; i < rows.size(); ++i) {
+        const VerifyRow& row = rows[i];
+        std::string where = path + ": row " + std::to_string(i + 1);
+        for (const std::string* name : {&row.cell, &row.arc}) {
+            if (name->empty() || name->find_first_of(",\n\r#") != std::string::npos)
+                throw std::runtime_error(where + ": name '" + *name + "' is empty or holds a comma, '#' or line break");
+        }
+        if (!known(tableClasses, row.table)) throw std::runtime_error(where + ": unknown table " + row.table);
+        if (!known(places, row.place)) throw std::runtime_error(where + ": unknown place " + row.place);
+        for (double value : {row.slew, row.load, row.scaled, row.direct}) {
+            if (!std::isfinite(value)) throw std::runtime_error(where + ": " + rowName(row) + " holds a value that is not finite");
+        }
+        text << row.cell << ',' << row.arc << ',' << row.table << ',' << row.place << ',' << formatted(row.slew) << ','
+             << formatted(row.load) << ',' << formatted(row.scaled) << ',' << formatted(row.direct) << '\n';
+    }
+
+    std::string temporary = path + ".tmp";
+    {
+        std::ofstream file(temporary);
+        if (!file) throw std::runtime_error("cannot write " + temporary);
+        file << text.str();
+        if (!file) throw std::runtime_error("cannot write " + temporary);
+    }
+    if (std::rename(temporary.c_str(), path.c_str()) != 0)
+        throw std::runtime_error("cannot rename " + temporary + " to " + path);
+}
+
+std::vector<VerifyRow> readVerifyCsv(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error("cannot read " + path);
+
+    std::vector<VerifyRow> rows;
+    std::vector<size_t> positions;
+    size_t fieldCount = 0;
+    bool header = false;
+    int lineNumber = 0;
+    for (std::string line; std::getline(file, line);) {
+        ++lineNumber;
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        std::string where = path + ":" + std::to_string(lineNumber);
+        size_t start = line.find_first_not_of(" \t");
+        if (start == std::string::npos) continue;
+
+        // Locate the columns in the header
+        if (!header) {
+            if (line[start] == '#') continue;
+            std::vector<std::string> names = csvFields(line);
+            for (const auto& column : columns) {
+                auto found = std::find(names.begin(), names.end(), column);
+                if (found == names.end()) throw std::runtime_error(where + ": column " + column + " is missing");
+                if (std::count(names.begin(), names.end(), column) > 1)
+                    throw std::runtime_error(where + ": column " + column + " appears twice");
+                positions.push_back(found - names.begin());
+            }
+            fieldCount = names.size();
+            header = true;
+            continue;
+        }
+
+        // Parse one row
+        if (line[start] == '#') throw std::runtime_error(where + ": comment after the header line");
+        std::vector<std::string> fields = csvFields(line);
+        if (fields.size() != fieldCount)
+            throw std::runtime_error(where + ": " + std::to_string(fields.size()) + " fields, the header has " +
+                                     std::to_string(fieldCount));
+        auto text = [&](size_t column) {
+            const std::string& value = fields[positions[column]];
+            if (value.empty()) throw std::runtime_error(where + ": " + columns[column] + " is empty");
+            return value;
+        };
+        auto number = [&](size_t column) {
+            const std::string& value = fields[positions[column]];
+            char* stop = nullptr;
+            double result = std::strtod(value.c_str(), &stop);
+            if (value.empty() || *stop != '\0')
+                throw std::runtime_error(where + ": " + columns[column] + " '" + value + "' is not a number");
+            if (!std::isfinite(result)) throw std::runtime_error(where + ": " + columns[column] + " is not finite");
+            return result;
+        };
+        VerifyRow row;
+        row.cell = text(0);
+        row.arc = text(1);
+        row.table = text(2);
+        row.place = text(3);
+        if (!known(tableClasses, row.table)) throw std::runtime_error(where + ": unknown table " + row.table);
+        if (!known(places, row.place)) throw std::runtime_error(where + ": unknown place " + row.place);
+        row.slew = number(4);
+        row.load = number(5);
+        row.scaled = number(6);
+        row.direct = number(7);
+        rows.push_back(row);
+    }
+    if (file.bad()) throw std::runtime_error("cannot read " + path);
+    if (!header) throw std::runtime_error(path + ": no header line");
+    if (rows.empty()) throw std::runtime_error(path + ": no row to verify");
+    return rows;
+}
+
+double relativeError(const VerifyRow& row) { return std::fabs(row.scaled - row.direct) / std::fabs(row.direct); }
+
+double boundShare(const VerifyRow& row, const Bound& bound) {
+    return std::fabs(row.scaled - row.direct) / bound.allowed(row.direct);
+}
+
+std::vector<ClassResult> judgeClasses(const std::vector<VerifyRow>& rows, const Bound& bound) {
+    if (rows.empty()) throw std::runtime_error("no verification row to judge");
+    for (const auto& row : rows) {
+        if (!known(tableClasses, row.table)) throw std::runtime_error(rowName(row) + ": unknown table " + row.table);
+    }
+
+    std::vector<ClassResult> results;
+    for (const auto& table : tableClasses) {
+        ClassResult result;
+        result.table = table;
+        std::vector<double> errors;
+        for (size_t i = 0; i < rows.size(); ++i) {
+            if (rows[i].table != table) continue;
+            auto [share, error] = judged(rows[i], bound);
+            // Keep the first of equal shares
+            if (errors.empty() || share > result.worstShare) {
+                result.worstShare = share;
+                result.worstError = error;
+                result.worstRow = i;
+            }
+            errors.push_back(error);
+        }
+        if (errors.empty()) continue;
+        result.points = errors.size();
+        result.medianError = median(errors);
+        result.holds = result.worstShare <= 1;
+        results.push_back(result);
+    }
+    return results;
+}
+
+std::vector<CellResult> judgeCells(const std::vector<VerifyRow>& rows, const Bound& bound) {
+    if (rows.empty()) throw std::runtime_error("no verification row to judge");
+
+    std::vector<CellResult> results;
+    for (size_t i = 0; i < rows.size(); ++i) {
+        auto [share, error] = judged(rows[i], bound);
+        auto found = std::find_if(results.begin(), results.end(),
+                                  [&](const CellResult& result) { return result.cell == rows[i].cell; });
+        if (found == results.end()) {
+            CellResult result;
+            result.cell = rows[i].cell;
+            result.worstShare = share;
+            result.worstError = error;
+            result.worstRow = i;
+            results.push_back(result);
+        } else if (share > found->worstShare) {
+            found->worstShare = share;
+            found->worstError = error;
+            found->worstRow = i;
+        }
+    }
+    for (auto& result : results) result.holds = result.worstShare <= 1;
+    return results;
+}
+
+}  // namespace spare

@@ -1,0 +1,48 @@
+# Anchors on both sides at two spacings, listed out of order, and nearer ones of another temperature and process
+kit = "sky130A"
+library = "sky130_fd_sc_hd"
+cells = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
+
+[[corner]]
+name = "tt_125C_0v75"
+role = "anchor"
+
+[[corner]]
+name = "tt_125C_0v95"
+role = "anchor"
+
+[[corner]]
+name = "tt_025C_0v78"
+role = "anchor"
+
+[[corner]]
+name = "ss_125C_0v82"
+role = "anchor"
+
+[[corner]]
+name = "tt_125C_0v80"
+role = "scaled"
+
+[[corner]]
+name = "tt_125C_0v70"
+role = "anchor"
+
+[[corner]]
+name = "tt_125C_0v85"
+role = "anchor"
+
+[[corner]]
+name = "tt_125C_0v90"
+role = "scaled"
+
+[[corner]]
+name = "tt_125C_1v00"
+role = "anchor"
+
+[devices]
+cells = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
+processes = ["tt", "ss"]
+temperatures = [25, 125]
+drain = [0.6, 1.0]
+leakage_drain = [0.7, 0.8, 0.9]
+window = [0.70, 0.95]

@@ -2,7 +2,7 @@
 
 spare-corner re-characterises the sky130_fd_sc_hd low-power (lpflow) cells at supplies and temperatures that the kit does not ship. It runs ngspice through libngspice on the kit's own transistor netlists and device models, measures delay, slew, power, leakage and input capacitance, and writes Liberty that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only the index grids, thresholds, units and driver waveform are read from the shipped library of the same process, and no table is copied.
 
-The direct path and the device model are built. The CI plan characterises sky130_fd_sc_hd__lpflow_clkinvkapwr_8 and sky130_fd_sc_hd__lpflow_inputiso1p_1 at ss_n40C_1v28, the lowest shipped corner. Before that it extracts the parameters of "Design Considerations for Logic Operating in the IC=1 Regime" (section II) for every device flavour and width of the six lpflow cells, at tt and ss and at -40, 25 and 125 °C, and checks the fits and the leakage law. The model-scaled corners follow in later steps, and signoff/pending lists every part that is not built yet.
+The CI plan characterises sky130_fd_sc_hd__lpflow_clkinvkapwr_8 and sky130_fd_sc_hd__lpflow_inputiso1p_1 at ss_n40C_1v28, the lowest shipped corner, and at the anchors tt_125C_0v75 and tt_125C_0v85. Before that it extracts the parameters of "Design Considerations for Logic Operating in the IC=1 Regime" (section II) for every device flavour and width of the six lpflow cells, at tt and ss and at -40, 25 and 125 °C, and checks the fits and the leakage law. From the anchors and the device model it scales the tables to tt_125C_0v80, a supply it never simulates before the scaled library is written, and then checks them against direct runs there. signoff/pending lists every figure not met and every part that is not built yet.
 
 ## Getting started
 
@@ -13,7 +13,19 @@ Two commands do all of the set-up on a fresh machine of this kind. Each installs
 | `scripts/run.sh` | builds and runs the main job on the default plan, plans/ci.toml |
 | `scripts/test.sh` | builds and runs the GoogleTest suite (the command that `.ci/run` calls) |
 
-`scripts/run.sh PLAN --jobs N` runs another plan with N worker processes (default: the number of cores). The build goes to build/release, and everything the job writes goes under build/. `build/release/spare-corner devices PLAN` runs the device stage alone, and `build/release/spare-corner help` lists every command.
+`scripts/run.sh PLAN --jobs N` runs another plan with N worker processes (default: the number of cores). The build goes to build/release, and everything the job writes goes under build/. The main job runs these stages in order, and each can be run alone as `build/release/spare-corner STAGE PLAN`:
+
+| stage | what it does |
+|---|---|
+| devices | DC sweeps and fits of every device, the device-fit and leakage-law checks |
+| characterise | direct and anchor corners from ngspice |
+| fit | the compact form per arc and table from the anchor tables |
+| scale | the scaled corners' tables, with no simulator run |
+| explain | IC, shares of delay and the limiting device per arc and supply |
+| liberty | one library per corner |
+| verify | direct runs at each scaled corner after its library is written, and the unseen-points and leakage checks |
+
+`scripts/error_histograms.py build/verify/CORNER.csv` then draws one histogram per arc class.
 
 The project needs these tools where the machine has them:
 
@@ -24,7 +36,7 @@ The project needs these tools where the machine has them:
 | `signoff` | the project's sign-off; read `signoff help` |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty |
 
-The Debian packages are cmake, g++, pkg-config, libeigen3-dev, nlohmann-json3-dev, libtomlplusplus-dev (for plan and cell files), libssl-dev (SHA-256 of the cache keys) and libgtest-dev. Every package that the specification names is served.
+The Debian packages are cmake, g++, pkg-config, libeigen3-dev, nlohmann-json3-dev, libtomlplusplus-dev (for plan and cell files), libssl-dev (SHA-256 of the cache keys), libgtest-dev and python3-matplotlib (for scripts/error_histograms.py). Every package that the specification names is served.
 
 ## What the main job writes
 
@@ -33,7 +45,10 @@ The Debian packages are cmake, g++, pkg-config, libeigen3-dev, nlohmann-json3-de
 | build/devices/PROCESS/NAME.json | device parameters over the extraction temperatures (NAME such as nfet_01v8_0p42) |
 | build/devices/PROCESS/NAME.sweeps.csv, NAME.leakage.csv | the DC runs the fit used, and the direct leakage runs it is checked against |
 | build/reports/devices.md | the device table, copied to reports/devices.md |
-| build/tables/CORNER/CELL.json | characterised tables of one cell at one corner |
+| build/tables/CORNER/CELL.json | characterised or scaled tables of one cell at one corner |
+| build/model/PROCESS_TEMP.json | compact fits of an anchor set |
+| build/verify/CORNER.csv, CORNER_CLASS.png | a scaled corner against direct runs, and the histograms |
+| build/reports/verify_CORNER.md, explain_PROCESS_TEMP.md | copied to reports/ |
 | build/lib/CORNER/spare_corner_CORNER.lib | the corner's library |
 | build/cache/HASH.json | measured figures of each ngspice run, under the SHA-256 of the run's whole state |
 | build/jobs/CORNER/CELL/ | job files and their results |
@@ -55,4 +70,6 @@ signoff's fault runs plant the two faults of the specification, a thermal voltag
 |---|---|
 | doc/method.rst | benches, measurements, windows, grids, the device model and the cache |
 | reports/devices.md | device parameters, fit errors and leakage errors of the CI plan |
+| reports/verify_tt_125C_0v80.md | the scaled corner against direct runs, per arc class |
+| reports/explain_tt_125C.md | why the CI cells slow down between 0.75 and 0.85 V at 125 °C |
 | doc/design_review.rst | the design review's findings, their fixes and the tests and runs that cover them |
