@@ -152,12 +152,37 @@ The scaled corner brought four more findings, from its first runs.
      - Anchors characterised one by one get different grids: the appended slews follow each anchor's own greatest transition, and refinement adds different points at each.
      - serious
      - The anchors of one process and temperature share one grid. Slews are appended for the lowest anchor, and each refinement round joins the points that any anchor proposes to every anchor's grid.
-     - ``spare-corner scale``, which refuses anchors whose grids differ, and the grid sizes of the CI run.
-   * - R5-1
-     - The limit of three appended slews stops the 0.75 V anchor at 125 °C, whose transitions reach 31.2 ns against a shipped axis ending at 1.5 ns with a ratio of 2.3.
+     - ``Windows.AnchorsJoinTheirProposalsIntoOneGrid``, ``spare-corner scale``, which refuses anchors whose grids differ, and the grid sizes of the CI run.
+   * - DR-13
+     - Small jobs pay the 8 s model load hundreds of times.
      - serious
-     - The limit is 16 appended slews.
-     - The CI run, which appends four.
+     - A worker is to keep its session across jobs of one process. Built with the job-control repairs, a later step.
+     - The characterisation benchmark, a later step.
+   * - DR-14
+     - The independent latch check judges storage, while the bisection judges a 10% push-out.
+     - serious
+     - The latch deck is to judge the measurement's own criterion. Built with the latch, a later step.
+     - The independent latch deck, a later step.
+   * - DR-15
+     - A refinement cell is not a closed set of points, because a load inserted for one cell is needed at every slew.
+     - moderate
+     - Refinement is to be decided per arc once all its rows are in. Built with the job-control repairs, a later step. Until then each arc runs in one job per corner, so its points are all in when it decides.
+     - The grid sizes that the CI log prints.
+   * - DR-16
+     - A flat job list cannot hold jobs that exist only after simulation.
+     - moderate
+     - ``--emit-jobs`` is to write one wave at a time. Built in a later step.
+     - The ``--emit-jobs`` step, a later step.
+   * - R5-1
+     - The limit of three appended slews stops the 0.75 V anchor at 125 °C, whose transitions reach 31.2 ns against a shipped axis ending at 1.5 ns with a ratio of 2.3, and a direct tt_025C_0v80 corner, which reaches 172 ns.
+     - serious
+     - The limit is 16 appended slews, sized for a 0.6 V corner at -40 °C (doc/method.rst gives the count and its reason).
+     - ``Windows.AppendedSlewLimitFitsALowSupplyCornerAndFailsPastIt``, the CI run, which appends four, and the case tests/cases/plans/tt_025C_0v80.toml.
+   * - R5-4
+     - Index values carried float noise (0.32519549999999997) and tables printed 17 digits, so the printed index was not exactly the one simulated.
+     - minor
+     - Added and appended index values are rounded to seven significant digits before they are simulated, indices are printed to seven and table entries to six.
+     - ``LibertyWriter.PrintedIndexIsTheSimulatedOne`` and ``LibertyWriter.TablesRoundTripToSixDigitsOnExactIndices``.
    * - R5-2
      - At the slowest input ramps and the lightest load the delay is a small part of the ramp, and ln T bends over 0.75 to 0.85 V. lpflow_clkinvkapwr_8 A to Y cell_rise at 36.35 ns and 1.2 fF measures 3.87, 2.91 and 1.48 ns at 0.75, 0.80 and 0.85 V. ln G(V) of the compact form puts 0.80 V at 0.6 of the way in ln T where the runs put it at 0.3, so the scaled entry is 14.76% low.
      - serious

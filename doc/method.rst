@@ -49,7 +49,7 @@ Index grids
 
 Each arc starts from the shipped index grid of its cell. Two rules add points, and both keep every shipped index.
 
-* When an output transition of any cell at the corner passes the last slew of an axis, slews are appended at the axis's own last ratio until the last one reaches it. At most 16 slews are appended, which at the ratio of 2.3 of the shipped axes reaches about 0.9 ms from 1.5 ns. Past that count the run fails with the greatest transition named. The count has not yet been held against a 0.6 V corner at -40 °C.
+* When an output transition of any cell at the corner passes the last slew of an axis, slews are appended at the axis's own last ratio until the last one reaches it. At most 16 slews are appended, so that a 0.6 V corner at -40 °C fits. One ngspice transient of lpflow_clkinvkapwr_8, with its input falling at the heaviest load of the grid, gave the transition there: 0.31 ms at tt into 1.42 pF, which needs 15 slews from 1.5 ns at the tt_025C_1v80 axis's ratio of 2.31, and 1.31 ms at ss into 0.70 pF, which needs 13 from 5 ns at ss_n40C_1v28's ratio of 2.82. Past that count the run fails with the greatest transition named. Every appended or added index value is rounded to the seven significant digits that the library prints before it is simulated, so each entry is the value at its printed index. Table entries are printed to six significant digits.
 * Where the bilinear lookup at the centre of a table cell misses the simulated delay or transition by more than half the unseen-points bound of spec/accuracy.toml (so 2.5% or 1 ps), the cell is split along the axis whose edge midpoints miss by more than half of that, or along both when neither does. An arc may take three such rounds, and fails if it still misses.
 
 Leakage
@@ -165,7 +165,7 @@ The device stage of the same CI plan ran 60 DC runs (2 processes, 3 temperatures
 
 The planted faults were caught on values in signoff's fault runs. With U_T frozen at 25 °C the weak-inversion law missed at 34 device temperatures by 12.9% to 279%. With σ negated it missed at 42 by 23% to 82%, and the leakage law missed at 8 points at 125 °C by 10.0% to 34.3%.
 
-The scaled corner tt_125C_0v80 of the CI run was made from the anchors tt_125C_0v75 and tt_125C_0v85, which share one grid per arc: lpflow_clkinvkapwr_8 A to Y 25 × 17, lpflow_inputiso1p_1 A to X 16 × 10 and SLEEP to X 14 × 9. The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up to 42.35 ns. Each anchor's tables rest on 4,120 distinct ngspice runs, and the scaled corner on none. reports/verify_tt_125C_0v80.md gives the check against 211 direct runs made after the library was written.
+The scaled corner tt_125C_0v80 of the CI run was made from the anchors tt_125C_0v75 and tt_125C_0v85, which share one grid per arc: lpflow_clkinvkapwr_8 A to Y 25 × 17, lpflow_inputiso1p_1 A to X 16 × 10 and SLEEP to X 14 × 9. The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up to 42.35 ns. The anchors' tables rest on 3,984 and 3,988 distinct ngspice runs, and the scaled corner's on none. reports/verify_tt_125C_0v80.md gives the check against 211 direct runs made after the library was written.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,5 @@ The scaled corner tt_125C_0v80 of the CI run was made from the anchors tt_125C_0
      - 0.63%
 
 Every point over 5% lies in the last interval of the slew axis (36.35 ns) at the lightest load, where the delay is a small part of the input ramp and ln T bends over 0.75 to 0.85 V in a way that ln G(V) of the compact form does not follow. Both cells therefore stand in signoff/pending as left out of tt_125C_0v80 with their measured errors, and no scaled library is written. Scaled leakage agrees with the direct operating points within 0.08% in every state.
+
+The plan tests/cases/plans/tt_025C_0v80.toml holds lpflow_clkinvkapwr_8 at a direct corner below 1 V. ``spare-corner run tests/cases/plans/tt_025C_0v80.toml --jobs 4`` of 2026-12-20 measured a greatest transition of 172.2 ns on the shipped tt_025C_1v80 axis, appended six slews (3.457586, 7.969934, 18.37116, 42.34658, 97.6113 and 224.9997 ns) and refined the grid to 27 × 16 in two rounds. It took 2,408 ngspice runs and 288 s on 4 workers, and OpenSTA and Yosys read the library with no warning.

@@ -139,6 +139,38 @@ TEST(Windows, AppendedSlewsReachTheGreatestTransition) {
     EXPECT_THROW(appendedSlews({1.0, 0.5}, 2.0, 3), MeasureError);
 }
 
+TEST(Windows, AppendedSlewLimitFitsALowSupplyCornerAndFailsPastIt) {
+    // The tt axis ends at 1.5 ns with a ratio of 2.305; 0.31 ms needs 15 slews, within the limit of 16
+    std::vector<double> axis = {0.01, 0.02305058, 0.05313293, 0.1224745, 0.2823108, 0.6507428, 1.5};
+    int limit = BenchSettings().appendedSlews;
+    auto fits = appendedSlews(axis, 3.12e5, limit);
+    EXPECT_EQ(fits.size(), 15u);
+    EXPECT_GE(fits.back(), 3.12e5);
+    for (double slew : fits) EXPECT_EQ(slew, indexValue(slew));
+
+    // A transition one ratio past the last allowed slew fails and names what it reached
+    double last = appendedSlews(axis, 1e9, 1000)[limit - 1];
+    EXPECT_NO_THROW(appendedSlews(axis, last, limit));
+    try {
+        appendedSlews(axis, last * 1.01, limit);
+        ADD_FAILURE() << "no MeasureError";
+    } catch (const MeasureError& error) {
+        std::string text = error.what();
+        EXPECT_NE(text.find("past 16 slews appended"), std::string::npos) << text;
+    }
+}
+
+TEST(Windows, AnchorsJoinTheirProposalsIntoOneGrid) {
+    // Two anchors propose different points, the higher one none at the top; either order gives one union
+    std::vector<double> axis = {0.01, 0.1, 1.0, 10.0};
+    std::vector<double> low = {0.55, 5.5}, high = {0.055, 0.55};
+    auto one = joinProposals(axis, {low, high});
+    auto other = joinProposals(axis, {high, low});
+    EXPECT_EQ(one, other);
+    EXPECT_EQ(one, (std::vector<double>{0.01, 0.055, 0.1, 0.55, 1.0, 5.5, 10.0}));
+    EXPECT_EQ(joinProposals(axis, {{}, {}}), axis);
+}
+
 TEST(Figures, InternalEnergyAndCapacitanceAgainstHandValues) {
     // 0.1 pJ from the supplies over a 2 ns window, 10 fF load at 1.2 V, 1 nW of leakage,
     // 3 fC into the input: internal energy 0.1 - 0.5 * 0.01 * 1.44 - 1e-9 * 2e-9 * 1e12 = 0.092798 pJ,

@@ -1,6 +1,7 @@
 // Liberty writer and cell description tests
 #include <unistd.h>
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <iterator>
@@ -113,6 +114,12 @@ double numberOf(const LibertyGroup& group, const std::string& attribute) {
     return values.front();
 }
 
+// A figure printed to six significant digits reads back within half a unit of its sixth digit
+void expectPrinted(double printed, double value) {
+    EXPECT_LE(std::fabs(printed - value), 5e-6 * std::fabs(value)) << printed << " printed for " << value;
+    EXPECT_NE(printed, 0.0);
+}
+
 void expectTable(const LibertyGroup& parent, const std::string& name, const std::string& pattern,
                  const ArcTables& arc, const Matrix& values) {
     SCOPED_TRACE(arc.related_pin + " " + name);
@@ -125,7 +132,11 @@ void expectTable(const LibertyGroup& parent, const std::string& name, const std:
     const auto* rows = written.complexAttribute("values");
     ASSERT_NE(rows, nullptr);
     ASSERT_EQ(rows->size(), values.size());
-    for (std::size_t row = 0; row < values.size(); ++row) EXPECT_EQ(numberList(rows->at(row)), values[row]);
+    for (std::size_t row = 0; row < values.size(); ++row) {
+        auto printed = numberList(rows->at(row));
+        ASSERT_EQ(printed.size(), values[row].size());
+        for (std::size_t column = 0; column < printed.size(); ++column) expectPrinted(printed[column], values[row][column]);
+    }
 }
 
 // Output pin as written for the contents
@@ -145,7 +156,7 @@ std::string errorOf(Call call) {
     return {};
 }
 
-TEST(LibertyWriter, TablesRoundTripExactly) {
+TEST(LibertyWriter, TablesRoundTripToSixDigitsOnExactIndices) {
     LibraryContents contents = sampleContents();
     LibertyGroup library = parseLibertyText(written(contents), "written.lib");
     const LibertyGroup& output = only(only(library, "cell", "made_up_isoand_1"), "pin", "X");
@@ -174,12 +185,12 @@ TEST(LibertyWriter, CellFigures) {
     EXPECT_EQ(numberOf(cell, "area"), 6.256);
     double sum = 0;
     for (const auto& state : tables.leakage) sum += state.power;
-    EXPECT_DOUBLE_EQ(numberOf(cell, "cell_leakage_power"), sum / 4);
+    expectPrinted(numberOf(cell, "cell_leakage_power"), sum / 4);
     auto leakage = cell.children("leakage_power");
     ASSERT_EQ(leakage.size(), 4u);
     for (std::size_t i = 0; i < leakage.size(); ++i) {
         EXPECT_EQ(*leakage[i]->attribute("when"), tables.leakage[i].when);
-        EXPECT_EQ(numberOf(*leakage[i], "value"), tables.leakage[i].power);
+        expectPrinted(numberOf(*leakage[i], "value"), tables.leakage[i].power);
     }
     EXPECT_EQ(*cell.attribute("always_on"), "true");
     EXPECT_EQ(*cell.attribute("is_isolation_cell"), "true");
@@ -197,16 +208,16 @@ TEST(LibertyWriter, CellFigures) {
     // Inputs: capacitance is the mean, max_transition the end of the pin's slew axis
     const LibertyGroup& a = only(cell, "pin", "A");
     EXPECT_EQ(*a.attribute("direction"), "input");
-    EXPECT_EQ(numberOf(a, "capacitance"), (0.0012150000000000001 + 0.0011450000000000002) / 2);
-    EXPECT_EQ(numberOf(a, "rise_capacitance"), 0.0012150000000000001);
-    EXPECT_EQ(numberOf(a, "fall_capacitance"), 0.0011450000000000002);
+    expectPrinted(numberOf(a, "capacitance"), (0.0012150000000000001 + 0.0011450000000000002) / 2);
+    expectPrinted(numberOf(a, "rise_capacitance"), 0.0012150000000000001);
+    expectPrinted(numberOf(a, "fall_capacitance"), 0.0011450000000000002);
     EXPECT_EQ(numberOf(a, "max_transition"), 1.2);
     EXPECT_EQ(*a.attribute("isolation_cell_data_pin"), "true");
     EXPECT_EQ(a.attribute("isolation_cell_enable_pin"), nullptr);
     EXPECT_EQ(*a.attribute("related_power_pin"), "VPWR");
     EXPECT_EQ(*a.attribute("related_ground_pin"), "VGND");
     const LibertyGroup& sleep = only(cell, "pin", "SLEEP_B");
-    EXPECT_EQ(numberOf(sleep, "capacitance"), (0.0021 + 0.0023) / 2);
+    expectPrinted(numberOf(sleep, "capacitance"), (0.0021 + 0.0023) / 2);
     EXPECT_EQ(numberOf(sleep, "max_transition"), 1.5);
     EXPECT_EQ(*sleep.attribute("isolation_cell_enable_pin"), "true");
 
@@ -278,7 +289,8 @@ TEST(LibertyWriter, HeaderFollowsCornerAndShippedLibrary) {
     EXPECT_EQ(numberOf(library, "output_threshold_pct_rise"), 55);
     EXPECT_EQ(numberOf(library, "slew_upper_threshold_pct_fall"), 90);
     EXPECT_EQ(numberOf(library, "slew_derate_from_library"), 0.6);
-    EXPECT_EQ(numberOf(library, "default_max_transition"), 1.5);
+    // The least last slew of any table, here A's 1.2 ns, not the shipped 1.5 ns
+    EXPECT_EQ(numberOf(library, "default_max_transition"), 1.2);
     EXPECT_EQ(library.attribute("default_output_pin_cap"), nullptr);
     EXPECT_EQ(numberOf(library, "nom_voltage"), 0.9);
     EXPECT_EQ(numberOf(library, "nom_temperature"), 25);
@@ -481,6 +493,24 @@ TEST(CellDescription, UnknownNamesThrow) {
     cell.pg_pins.push_back({"VDDX", "internal_power"});
     message = errorOf([&] { cell.isPower("VDDX"); });
     EXPECT_NE(message.find("internal_power"), std::string::npos) << message;
+}
+
+TEST(LibertyWriter, PrintedIndexIsTheSimulatedOne) {
+    // An index made by halving an interval carries float noise until it is rounded as the writer prints it
+    double raw = 0.5 * (0.2823108 + 0.368130099999999);
+    double simulated = indexValue(raw);
+    EXPECT_NE(raw, simulated);
+
+    LibraryContents contents = sampleContents();
+    ArcTables& arc = contents.cells[0].tables.arcs[0];
+    arc.index_1[1] = simulated;
+    LibertyGroup library = parseLibertyText(written(contents), "written.lib");
+    const LibertyGroup& output = only(only(library, "cell", "made_up_isoand_1"), "pin", "X");
+    const LibertyGroup& timing = withRelatedPin(output, "timing", "A");
+    auto printed = numberList(timing.child("cell_rise", "del_1_3_2")->complexAttribute("index_1")->at(0));
+    ASSERT_EQ(printed.size(), arc.index_1.size());
+    EXPECT_EQ(printed[1], simulated);
+    std::printf("index %.17g printed and read back as %.17g\n", simulated, printed[1]);
 }
 
 }  // namespace

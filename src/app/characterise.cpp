@@ -33,12 +33,7 @@ namespace {
 
 std::string sourceOf(const std::string& node) { return "v" + node; }
 
-// An index value as six significant digits, so that the point simulated is the one printed
-double roundIndex(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return std::strtod(text, nullptr);
-}
+
 
 std::string describe(const std::map<std::string, bool>& levels) {
     std::string text = whenString(levels);
@@ -324,6 +319,12 @@ double pointWindow(double slew, double load, double lightLoad, double lightSettl
     return powerOfTwoWindow(slew, margin * settle);
 }
 
+std::vector<double> joinProposals(const std::vector<double>& axis, const std::vector<std::vector<double>>& proposals) {
+    std::set<double> joined(axis.begin(), axis.end());
+    for (const auto& proposal : proposals) joined.insert(proposal.begin(), proposal.end());
+    return {joined.begin(), joined.end()};
+}
+
 std::vector<double> appendedSlews(const std::vector<double>& axis, double greatestTransition, int limit) {
     if (axis.size() < 2) throw MeasureError("a slew axis needs two points to be extended");
     double ratio = axis.back() / axis[axis.size() - 2];
@@ -337,8 +338,8 @@ std::vector<double> appendedSlews(const std::vector<double>& axis, double greate
                           greatestTransition, limit, axis.back());
             throw MeasureError(text);
         }
-        slew *= ratio;
-        added.push_back(std::round(slew * 1e7) / 1e7);
+        slew = indexValue(slew * ratio);
+        added.push_back(slew);
     }
     return added;
 }
@@ -582,8 +583,8 @@ nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
                           << " grid, worst centre at " << worst.ratio << " of the target (" << worst.text << "), "
                           << context.runs << " simulated, " << context.cached << " cached" << std::endl;
         if (propose) {
-            for (size_t row : rows) proposedSlews.push_back(roundIndex(0.5 * (slews[row] + slews[row + 1])));
-            for (size_t column : columns) proposedLoads.push_back(roundIndex(0.5 * (loads[column] + loads[column + 1])));
+            for (size_t row : rows) proposedSlews.push_back(indexValue(0.5 * (slews[row] + slews[row + 1])));
+            for (size_t column : columns) proposedLoads.push_back(indexValue(0.5 * (loads[column] + loads[column + 1])));
             break;
         }
         if (rows.empty() && columns.empty()) break;
@@ -591,8 +592,8 @@ nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
             throw MeasureError("lookup between points still misses after " + std::to_string(rounds) +
                                " rounds of added points: " + worst.text);
         std::vector<double> newSlews, newLoads;
-        for (size_t row : rows) newSlews.push_back(0.5 * (slews[row] + slews[row + 1]));
-        for (size_t column : columns) newLoads.push_back(0.5 * (loads[column] + loads[column + 1]));
+        for (size_t row : rows) newSlews.push_back(indexValue(0.5 * (slews[row] + slews[row + 1])));
+        for (size_t column : columns) newLoads.push_back(indexValue(0.5 * (loads[column] + loads[column + 1])));
         addedSlews.insert(addedSlews.end(), newSlews.begin(), newSlews.end());
         addedLoads.insert(addedLoads.end(), newLoads.begin(), newLoads.end());
         slews.insert(slews.end(), newSlews.begin(), newSlews.end());
@@ -1172,7 +1173,6 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
         for (size_t i = 0; i < arcs.size(); ++i) {
             auto added = appendedSlews(arcs[i].slews, greatest, limit);
             if (added.empty()) continue;
-            for (double& slew : added) slew = roundIndex(slew);
             arcs[i].slews.insert(arcs[i].slews.end(), added.begin(), added.end());
             more.push_back(jobs.arc(lowest, arcs[i], grids.at(arcKey(arcs[i])), true));
             owners.push_back(i);
@@ -1200,18 +1200,17 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
         outputs = jobs.submit(label, specs);
         bool added = false;
         for (size_t i = 0; i < arcs.size(); ++i) {
-            std::set<double> slews(arcs[i].slews.begin(), arcs[i].slews.end());
-            std::set<double> loads(arcs[i].loads.begin(), arcs[i].loads.end());
+            std::vector<std::vector<double>> slews, loads;
             for (size_t a = 0; a < anchors.size(); ++a) {
                 const nlohmann::json& output = outputs[a * arcs.size() + i];
                 perAnchor[a][i].output = output;
-                for (double slew : output.at("interpolation").at("proposed_slews").get<std::vector<double>>())
-                    added |= slews.insert(slew).second;
-                for (double load : output.at("interpolation").at("proposed_loads").get<std::vector<double>>())
-                    added |= loads.insert(load).second;
+                slews.push_back(output.at("interpolation").at("proposed_slews").get<std::vector<double>>());
+                loads.push_back(output.at("interpolation").at("proposed_loads").get<std::vector<double>>());
             }
-            arcs[i].slews.assign(slews.begin(), slews.end());
-            arcs[i].loads.assign(loads.begin(), loads.end());
+            size_t before = arcs[i].slews.size() + arcs[i].loads.size();
+            arcs[i].slews = joinProposals(arcs[i].slews, slews);
+            arcs[i].loads = joinProposals(arcs[i].loads, loads);
+            added |= arcs[i].slews.size() + arcs[i].loads.size() > before;
         }
         progress << label << ": refinement round " << round << (added ? ", points added" : ", every lookup holds")
                  << std::endl;

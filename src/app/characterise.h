@@ -148,6 +148,10 @@ DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& cor
                              const std::vector<CellDescription>& cells, const std::vector<PointRequest>& requests,
                              const CharacteriseOptions& options, std::ostream& progress);
 
+// An anchor set's axis after a refinement round: the axis and every anchor's proposed points, ascending,
+// each once, so that every anchor and the scaled corner keep one grid
+std::vector<double> joinProposals(const std::vector<double>& axis, const std::vector<std::vector<double>>& proposals);
+
 // Slews appended to an axis so that its last one reaches the greatest output transition,
 // at the axis's own last ratio, at most limit of them
 std::vector<double> appendedSlews(const std::vector<double>& axis, double greatestTransition, int limit);

@@ -3,6 +3,8 @@
 #include "measure/table.h"
 
 #include <cmath>
+#include <cstdio>
+#include <cstdlib>
 
 namespace spare {
 
@@ -85,6 +87,12 @@ double bilinear(const std::vector<double>& index_1, const std::vector<double>& i
     double low = at(row, column) + along2 * (at(row, column + 1) - at(row, column));
     double high = at(row + 1, column) + along2 * (at(row + 1, column + 1) - at(row + 1, column));
     return low + along1 * (high - low);
+}
+
+double indexValue(double value) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.*g", indexDigits, value);
+    return std::strtod(text, nullptr);
 }
 
 }  // namespace spare

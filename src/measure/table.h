@@ -10,6 +10,11 @@ namespace spare {
 
 using Matrix = std::vector<std::vector<double>>;  // [index_1][index_2]
 
+// Significant digits of an index value as a library prints it; every added index is rounded so
+// before it is simulated, so that each entry is the value at its printed index
+constexpr int indexDigits = 7;
+double indexValue(double value);
+
 // Entry by entry, the greatest of the side states' tables; throws MeasureError on no table,
 // unequal shapes or a value that is not finite
 Matrix slowest(const std::vector<Matrix>& states);
