@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-spare-corner characterises each cell of a plan at each direct corner with ngspice, driven through libngspice. The work is split into jobs, one per (cell, corner, arc) and one for a cell's leakage, and a pool of worker processes runs them. Each worker holds one ngspice session with ``OMP_NUM_THREADS=1`` and ``set num_threads=1``, works in its own run folder (build/runs/wN) and loads ``libs.tech/combined/sky130.lib.spice`` once for the job's process.
+spare-corner characterises each cell of a plan at each direct corner with ngspice, driven through libngspice. The work is split into jobs, one per (cell, corner, arc) and one for a cell's leakage, and a pool of worker processes runs them. Each worker holds one ngspice session with ``OMP_NUM_THREADS=1`` and ``set num_threads=1``, works in its own run folder (build/runs/wN) and loads ``libs.tech/combined/sky130.lib.spice`` once for the job's process. SIGINT, SIGTERM or SIGHUP to the run ends every worker and the run, with the status 128 plus the signal, and a worker ends with its parent (PR_SET_PDEATHSIG). Every finished run stays in the cache, whose entries are written whole or not at all, so a rerun resumes where the run stopped.
 
 Benches
 -------

@@ -19,6 +19,7 @@
 #include "devices/stage.h"
 #include "model/model.h"
 #include "spice/kit.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace spare;
@@ -29,19 +30,6 @@ const std::string root = SPARE_SOURCE_DIR;
 const std::string program = SPARE_PROGRAM;
 const std::string planPath = root + "/tests/cases/plans/devices_small.toml";
 const std::string undecidedRow = "device:ekv:tt/pfet_01v8_hvt_1p00/025C";
-
-std::string temporaryFolder() {
-    std::string pattern = (fs::temp_directory_path() / "spare-devices-XXXXXX").string();
-    if (!mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed");
-    return pattern;
-}
-
-std::string readAll(const std::string& path) {
-    std::ifstream in(path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
@@ -104,7 +92,7 @@ const Runs& runs() {
     static bool done = false;
     if (!done) {
         done = true;
-        shared.folder = temporaryFolder();
+        shared.folder = temporaryFolder("spare-devices");
         shared.build = shared.folder + "/build";
         std::string empty = shared.folder + "/pending_empty";
         std::string listed = shared.folder + "/pending_listed";
@@ -225,7 +213,7 @@ TEST(DeviceStage, GarbledCacheEntryFailsTheJob) {
     ASSERT_EQ(shared.second.error, "");
 
     // Copy the cache to a fresh build folder and drop one entry's currents
-    std::string folder = temporaryFolder();
+    std::string folder = temporaryFolder("spare-devices");
     std::string build = folder + "/build";
     fs::create_directories(build);
     fs::copy(shared.build + "/cache", build + "/cache", fs::copy_options::recursive);

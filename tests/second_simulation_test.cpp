@@ -13,6 +13,7 @@
 #include "app/cell_file.h"
 #include "app/characterise.h"
 #include "spice/deck.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace spare;
@@ -21,12 +22,6 @@ namespace {
 
 const std::string root = SPARE_SOURCE_DIR;
 const std::string program = SPARE_PROGRAM;
-
-std::string temporaryFolder() {
-    std::string pattern = (fs::temp_directory_path() / "spare-second-XXXXXX").string();
-    if (!mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed");
-    return pattern;
-}
 
 // Run one job through the product's own worker, as the pool does
 nlohmann::json runWorker(const std::string& folder, nlohmann::json job) {
@@ -91,7 +86,7 @@ nlohmann::json baseJob(const CellBench& bench, const std::string& kind) {
 
 // The inverter's pfets leak with A high; at 125 C that is hundreds of pA, well above abstol
 TEST(SecondSimulation, LeakageAgainstTransientAverage) {
-    std::string folder = temporaryFolder();
+    std::string folder = temporaryFolder("spare-second");
     CellBench bench = benchFor("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "tt_125C_0v80");
     auto job = baseJob(bench, "leakage");
     job["deck"] = root + "/decks/leakage.sp";
@@ -146,7 +141,7 @@ TEST(SecondSimulation, LeakageAgainstTransientAverage) {
 // At a 5 ns ramp the inverter follows its input, so the charge over the swing is the integral of the
 // small-signal capacitance along the DC path
 TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
-    std::string folder = temporaryFolder();
+    std::string folder = temporaryFolder("spare-second");
     CellBench bench = benchFor("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "ss_n40C_1v28");
     auto job = baseJob(bench, "arc");
     job["related_pin"] = "A";

@@ -265,6 +265,9 @@ int main(int argc, char** argv) {
         std::cout << "spare-corner " << options.command << ": " << (status == 0 ? "done" : "FAILED") << " in "
                   << since(start) << " s" << std::endl;
         return status;
+    } catch (const PoolInterrupted& stop) {
+        std::cerr << "spare-corner: " << stop.what() << std::endl;
+        return 128 + stop.signal();
     } catch (const std::exception& error) {
         std::cerr << "spare-corner: " << error.what() << std::endl;
         return 1;

@@ -12,6 +12,7 @@
 
 #include <fcntl.h>
 #include <signal.h>
+#include <sys/prctl.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -22,6 +23,29 @@ namespace spare {
 namespace {
 
 using Clock = std::chrono::steady_clock;
+
+volatile sig_atomic_t stopSignal = 0;
+
+void onStop(int signal) { stopSignal = signal; }
+
+// SIGINT, SIGTERM and SIGHUP only flag the pool while it runs; the previous handlers come back after
+class StopSignals {
+public:
+    StopSignals() {
+        stopSignal = 0;
+        struct sigaction action {};
+        action.sa_handler = onStop;
+        sigemptyset(&action.sa_mask);
+        for (size_t i = 0; i < std::size(signals_); ++i) ::sigaction(signals_[i], &action, &previous_[i]);
+    }
+    ~StopSignals() {
+        for (size_t i = 0; i < std::size(signals_); ++i) ::sigaction(signals_[i], &previous_[i], nullptr);
+    }
+
+private:
+    const int signals_[3] = {SIGINT, SIGTERM, SIGHUP};
+    struct sigaction previous_[3] {};
+};
 
 struct Running {
     std::size_t job;
@@ -95,8 +119,17 @@ public:
     ~Pool() { stopAll(); }
 
     std::vector<JobResult> run() {
+        StopSignals signals;
         std::size_t next = 0;
         while (finished_ < jobs_.size()) {
+            // End every child on a stop signal and give up
+            if (int signal = stopSignal) {
+                stopAll();
+                throw PoolInterrupted(signal, std::string("stopped by ") + ::strsignal(signal) + " with " +
+                                                  std::to_string(jobs_.size() - finished_) +
+                                                  " jobs unfinished; finished runs stay cached");
+            }
+
             // Fill the free slots in job order
             for (std::size_t slot = 0; slot < slots_.size() && next < jobs_.size(); ++slot)
                 if (!slots_[slot]) start(slot, next++);
@@ -152,10 +185,25 @@ private:
             throw PoolError(std::string("cannot open /dev/null: ") + std::strerror(errno));
         }
 
+        // Hold the stop signals over the fork, so that one sent before the child drops the pool's
+        // handler ends the child rather than being caught there
+        sigset_t stops, previous;
+        sigemptyset(&stops);
+        for (int signal : {SIGINT, SIGTERM, SIGHUP}) sigaddset(&stops, signal);
+        ::sigprocmask(SIG_BLOCK, &stops, &previous);
+
         auto began = Clock::now();
+        pid_t parent = ::getpid();
         pid_t pid = ::fork();
         if (pid == 0) {
-            // Only async-signal-safe calls from here on
+            // Only async-signal-safe calls from here on. End with the parent, also if it died before
+            // the request took hold.
+            struct sigaction standard {};
+            standard.sa_handler = SIG_DFL;
+            for (int signal : {SIGINT, SIGTERM, SIGHUP}) ::sigaction(signal, &standard, nullptr);
+            ::sigprocmask(SIG_SETMASK, &previous, nullptr);
+            ::prctl(PR_SET_PDEATHSIG, SIGTERM);
+            if (::getppid() != parent) ::_exit(128 + SIGTERM);
             ::dup2(input, 0);
             ::dup2(log, 1);
             ::dup2(log, 2);
@@ -168,6 +216,7 @@ private:
             ::_exit(127);
         }
         int forkError = errno;
+        ::sigprocmask(SIG_SETMASK, &previous, nullptr);
         ::close(log);
         ::close(input);
         if (pid < 0) throw PoolError("cannot fork for job " + job.name + ": " + std::strerror(forkError));
