@@ -1,4 +1,4 @@
-// Held-out verification tests
+// Tests of the checks of scaled tables against direct runs
 #include <cmath>
 #include <functional>
 #include <limits>

@@ -35,7 +35,7 @@ const char* usage = R"(usage: spare-corner COMMAND [options]
   scale PLAN         scale every table entry of each scaled corner between its anchors
   explain PLAN       report the IC, the shares of delay and the limiting device per arc and supply
   liberty PLAN       write build/lib/CORNER/spare_corner_CORNER.lib from the tables
-  verify PLAN        run ngspice at each verified scaled corner at a fixed list of points and check the
+  verify PLAN        run ngspice at each scaled corner marked verify at a fixed list of points and check the
                      scaled tables and leakage against it
   pending            print the list of unmet figures; fails when it holds an accuracy gate
   worker JOB --folder DIR
@@ -186,7 +186,7 @@ bool verify(const Loaded& loaded, const Options& options) {
         if (corner.role != "scaled" || !corner.verify) continue;
         auto start = std::chrono::steady_clock::now();
         bool holds = verifyCorner(loaded.plan, loaded.kit, corner, loaded.cells, settings, scaling(options), std::cout);
-        std::cout << corner.name << ": verified in " << since(start) << " s, " << (holds ? "checks pass" : "CHECKS FAIL")
+        std::cout << corner.name << ": checked in " << since(start) << " s, " << (holds ? "checks pass" : "CHECKS FAIL")
                   << std::endl;
         passed &= holds;
     }

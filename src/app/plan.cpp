@@ -161,7 +161,7 @@ Plan readPlan(const std::string& path) {
         if (const toml::node* verify = table->get("verify")) {
             auto value = verify->value<bool>();
             if (!value) throw PlanError(where(path, verify->source()) + "'verify' must be true or false");
-            if (corner.role != "scaled") throw PlanError(where(path, verify->source()) + "only a scaled corner is verified");
+            if (corner.role != "scaled") throw PlanError(where(path, verify->source()) + "only a scaled corner takes verify");
             corner.verify = *value;
         }
         if (!seen.insert(corner.name).second)

@@ -1,4 +1,4 @@
-// Held-out verification of scaled tables
+// Checks of scaled tables against direct runs
 #pragma once
 
 #include <string>
