@@ -930,26 +930,13 @@ public:
 
     // Runs the jobs; a failed one fails the whole, and every finished run stays cached
     std::vector<nlohmann::json> submit(const std::string& label, const std::vector<nlohmann::json>& specs) {
-        std::vector<Job> jobs;
-        for (const auto& spec : specs) {
-            writeText(spec.at("job_file").get<std::string>(), spec.dump(1));
-            jobs.push_back({spec.at("name").get<std::string>(),
-                            {options_.program, "worker", spec.at("job_file").get<std::string>(), "--folder", "{folder}"}});
-        }
-        auto results = runPool(jobs, options_.jobs, build_ + "/runs", progress_);
-        std::string failed;
-        for (const auto& result : results) {
-            if (result.status != 0) failed += "\n  " + result.name + " (log " + result.log + ")";
-        }
-        if (!failed.empty()) throw std::runtime_error(label + ": jobs failed; finished runs stay cached:" + failed);
-        std::vector<nlohmann::json> outputs;
+        auto outputs = runJobFiles(specs, options_.program, options_.jobs, build_ + "/runs", label, progress_);
         int simulated = 0, cached = 0;
-        for (const auto& spec : specs) {
-            outputs.push_back(readJson(spec.at("output").get<std::string>()));
-            simulated += outputs.back().at("runs").get<int>();
-            cached += outputs.back().at("cached").get<int>();
-            for (const auto& key : outputs.back().at("keys"))
-                runs_[spec.at("corner").get<std::string>()].insert(key.get<std::string>());
+        for (size_t i = 0; i < specs.size(); ++i) {
+            simulated += outputs[i].at("runs").get<int>();
+            cached += outputs[i].at("cached").get<int>();
+            for (const auto& key : outputs[i].at("keys"))
+                runs_[specs[i].at("corner").get<std::string>()].insert(key.get<std::string>());
         }
         progress_ << label << ": " << specs.size() << " jobs, " << simulated << " ngspice runs, " << cached
                   << " taken from the cache" << std::endl;
@@ -1040,6 +1027,43 @@ ShippedLibrary shippedFor(const Kit& kit, const Corner& corner, const std::vecto
     return ShippedLibrary::read(shippedPath, names);
 }
 
+// Every arc of the cells on its shipped grid; the loads are carried only where an anchor set adds to them
+std::vector<ArcJob> shippedArcs(const ShippedLibrary& shipped, const std::vector<CellDescription>& cells,
+                                bool carryLoads, std::map<std::string, Grid>& grids) {
+    std::vector<ArcJob> arcs;
+    for (const auto& cell : cells) {
+        for (const auto& arc : cell.arcs) {
+            Grid grid = shipped.timingGrid(cell.name, arc.pin, arc.related_pin);
+            arcs.push_back({&cell, &arc, grid.index_1, carryLoads ? grid.index_2 : std::vector<double>{}, {}});
+            grids[arcKey(arcs.back())] = grid;
+        }
+    }
+    return arcs;
+}
+
+// Rerun the arcs at a corner with slews past the shipped axis until every output transition lies inside it
+void appendSlews(Jobs& jobs, const Corner& corner, std::vector<ArcJob>& arcs, const std::map<std::string, Grid>& grids,
+                 bool propose, const std::string& label, std::ostream& progress) {
+    for (int round = 1;; ++round) {
+        double greatest = greatestTransition(arcs);
+        std::vector<nlohmann::json> more;
+        std::vector<size_t> owners;
+        for (size_t i = 0; i < arcs.size(); ++i) {
+            auto added = appendedSlews(arcs[i].slews, greatest, BenchSettings().appendedSlews);
+            if (added.empty()) continue;
+            arcs[i].slews.insert(arcs[i].slews.end(), added.begin(), added.end());
+            more.push_back(jobs.arc(corner, arcs[i], grids.at(arcKey(arcs[i])), propose));
+            owners.push_back(i);
+        }
+        if (more.empty()) return;
+        if (round > 3) throw std::runtime_error(label + ": slew axis still short after 3 rounds");
+        progress << label << ": output transitions at " << corner.name << " reach " << greatest
+                 << " ns, past the slew axis; appending slews" << std::endl;
+        auto rerun = jobs.submit(label, more);
+        for (size_t k = 0; k < more.size(); ++k) arcs[owners[k]].output = rerun[k];
+    }
+}
+
 }  // namespace
 
 std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, const Corner& corner,
@@ -1049,45 +1073,17 @@ std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, con
     Jobs jobs(plan, shipped, options, progress);
 
     // The shipped grids and the leakage states
-    std::vector<ArcJob> arcs;
     std::map<std::string, Grid> grids;
+    std::vector<ArcJob> arcs = shippedArcs(shipped, cells, false, grids);
     std::vector<nlohmann::json> specs;
-    for (const auto& cell : cells) {
-        for (const auto& arc : cell.arcs) {
-            Grid grid = shipped.timingGrid(cell.name, arc.pin, arc.related_pin);
-            arcs.push_back({&cell, &arc, grid.index_1, {}, {}});
-            grids[arcKey(arcs.back())] = grid;
-            specs.push_back(jobs.arc(corner, arcs.back(), grid, false));
-        }
-        specs.push_back(jobs.leakage(corner, cell));
-    }
+    for (const auto& arc : arcs) specs.push_back(jobs.arc(corner, arc, grids.at(arcKey(arc)), false));
+    for (const auto& cell : cells) specs.push_back(jobs.leakage(corner, cell));
     auto outputs = jobs.submit(corner.name, specs);
+    for (size_t i = 0; i < arcs.size(); ++i) arcs[i].output = outputs[i];
     std::map<std::string, nlohmann::json> leakage;
-    size_t next = 0, arcIndex = 0;
-    for (const auto& cell : cells) {
-        for (size_t i = 0; i < cell.arcs.size(); ++i) arcs[arcIndex++].output = outputs[next++];
-        leakage[cell.name] = outputs[next++];
-    }
+    for (size_t k = 0; k < cells.size(); ++k) leakage[cells[k].name] = outputs[arcs.size() + k];
 
-    // Rerun arcs with slews past the shipped axis until every output transition lies inside it
-    for (int round = 1;; ++round) {
-        double greatest = greatestTransition(arcs);
-        std::vector<nlohmann::json> more;
-        std::vector<size_t> owners;
-        for (size_t i = 0; i < arcs.size(); ++i) {
-            auto added = appendedSlews(arcs[i].slews, greatest, BenchSettings().appendedSlews);
-            if (added.empty()) continue;
-            arcs[i].slews.insert(arcs[i].slews.end(), added.begin(), added.end());
-            more.push_back(jobs.arc(corner, arcs[i], grids.at(arcKey(arcs[i])), false));
-            owners.push_back(i);
-        }
-        if (more.empty()) break;
-        if (round > 3) throw std::runtime_error(corner.name + ": slew axis still short after 3 rounds");
-        progress << corner.name << ": output transitions reach " << greatest << " ns, past the slew axis; "
-                 << "appending slews" << std::endl;
-        auto rerun = jobs.submit(corner.name, more);
-        for (size_t k = 0; k < more.size(); ++k) arcs[owners[k]].output = rerun[k];
-    }
+    appendSlews(jobs, corner, arcs, grids, false, corner.name, progress);
     return writeTables(corner, cells, arcs, leakage, jobs.build(), jobs.runs(corner.name));
 }
 
@@ -1141,49 +1137,23 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
     Jobs jobs(plan, shipped, options, progress);
 
     // Shipped grids at the lowest anchor, and the leakage states of every anchor
-    std::vector<ArcJob> arcs;
     std::map<std::string, Grid> grids;
+    std::vector<ArcJob> arcs = shippedArcs(shipped, cells, true, grids);
     std::vector<nlohmann::json> specs;
-    for (const auto& cell : cells) {
-        for (const auto& arc : cell.arcs) {
-            Grid grid = shipped.timingGrid(cell.name, arc.pin, arc.related_pin);
-            arcs.push_back({&cell, &arc, grid.index_1, grid.index_2, {}});
-            grids[arcKey(arcs.back())] = grid;
-            specs.push_back(jobs.arc(lowest, arcs.back(), grid, true));
-        }
-    }
-    size_t arcCount = specs.size();
+    for (const auto& arc : arcs) specs.push_back(jobs.arc(lowest, arc, grids.at(arcKey(arc)), true));
     for (const auto& anchor : anchors) {
         for (const auto& cell : cells) specs.push_back(jobs.leakage(anchor, cell));
     }
     auto outputs = jobs.submit(label, specs);
-    for (size_t i = 0; i < arcCount; ++i) arcs[i].output = outputs[i];
+    for (size_t i = 0; i < arcs.size(); ++i) arcs[i].output = outputs[i];
     std::map<std::string, std::map<std::string, nlohmann::json>> leakage;
-    size_t next = arcCount;
+    size_t next = arcs.size();
     for (const auto& anchor : anchors) {
         for (const auto& cell : cells) leakage[anchor.name][cell.name] = outputs[next++];
     }
 
-    // Append slews for the lowest anchor, which is the slowest, until its transitions lie inside the axis
-    int limit = BenchSettings().appendedSlews;
-    for (int round = 1;; ++round) {
-        double greatest = greatestTransition(arcs);
-        std::vector<nlohmann::json> more;
-        std::vector<size_t> owners;
-        for (size_t i = 0; i < arcs.size(); ++i) {
-            auto added = appendedSlews(arcs[i].slews, greatest, limit);
-            if (added.empty()) continue;
-            arcs[i].slews.insert(arcs[i].slews.end(), added.begin(), added.end());
-            more.push_back(jobs.arc(lowest, arcs[i], grids.at(arcKey(arcs[i])), true));
-            owners.push_back(i);
-        }
-        if (more.empty()) break;
-        if (round > 3) throw std::runtime_error(label + ": slew axis still short after 3 rounds");
-        progress << label << ": output transitions at " << lowest.name << " reach " << greatest
-                 << " ns, past the slew axis; appending slews" << std::endl;
-        auto rerun = jobs.submit(label, more);
-        for (size_t k = 0; k < more.size(); ++k) arcs[owners[k]].output = rerun[k];
-    }
+    // Append slews for the lowest anchor, which is the slowest
+    appendSlews(jobs, lowest, arcs, grids, true, label, progress);
 
     // Refine every anchor's grid together: the points any anchor proposes join every anchor's grid
     std::vector<std::vector<ArcJob>> perAnchor(anchors.size(), arcs);

@@ -13,6 +13,7 @@
 #include "app/accuracy.h"
 #include "app/pending.h"
 #include "app/verify.h"
+#include "devices/checks.h"
 #include "jobs/files.h"
 #include "liberty/function.h"
 #include "liberty/tables.h"
@@ -178,13 +179,7 @@ double leakageLaw(DeviceModels& models, const CellDescription& cell, const std::
     return v * leakageCurrent(models.get(device).at(temperature), v);
 }
 
-std::string tagOf(const Corner& corner) {
-    char text[32];
-    long whole = std::lround(corner.temperature);
-    if (whole < 0) std::snprintf(text, sizeof text, "n%02ldC", -whole);
-    else std::snprintf(text, sizeof text, "%03ldC", whole);
-    return corner.process + "_" + text;
-}
+std::string tagOf(const Corner& corner) { return corner.process + "_" + temperatureTag(corner.temperature); }
 
 }  // namespace
 
@@ -553,6 +548,8 @@ bool verifyCorner(const Plan& plan, const Kit& kit, const Corner& scaled, const 
     std::vector<LeakageLine> leakage;
     for (size_t k = 0; k < cells.size(); ++k) {
         const auto& states = direct.leakage.at(cells[k].name).at("leakage");
+        if (tables[k].leakage.empty())
+            throw std::runtime_error(cells[k].name + ": the scaled tables hold no leakage state to check");
         for (const auto& state : tables[k].leakage) {
             LeakageLine line{cells[k].name, state.when, state.power * 1e-9 / scaled.voltage, 0, true};
             bool found = false;

@@ -321,7 +321,6 @@ bool runDeviceStage(const Plan& plan, const Kit& kit, const DeviceStageOptions& 
     for (const auto& device : devices)
         deviceList.push_back({{"flavour", device.flavour}, {"width", device.width}, {"length", device.length}});
     std::vector<nlohmann::json> specs;
-    std::vector<Job> jobs;
     for (const auto& process : settings.processes) {
         kit.requireProcess(process);
         std::string stem = build + "/jobs/devices/" + process;
@@ -343,21 +342,12 @@ bool runDeviceStage(const Plan& plan, const Kit& kit, const DeviceStageOptions& 
                                {"output_folder", build + "/devices/" + process},
                                {"output", stem + ".json"},
                                {"job_file", stem + ".job.json"}};
-        writeText(stem + ".job.json", spec.dump(1));
         specs.push_back(spec);
-        jobs.push_back({spec.at("name").get<std::string>(),
-                        {options.program, "worker", stem + ".job.json", "--folder", "{folder}"}});
     }
-    auto results = runPool(jobs, options.jobs, build + "/runs", progress);
-    std::string failed;
-    for (const auto& result : results) {
-        if (result.status != 0) failed += "\n  " + result.name + " (log " + result.log + ")";
-    }
-    if (!failed.empty()) throw std::runtime_error("devices: jobs failed; finished runs stay cached:" + failed);
+    auto outputs = runJobFiles(specs, options.program, options.jobs, build + "/runs", "devices", progress);
     int runs = 0, cached = 0;
     std::string ngspice;
-    for (const auto& spec : specs) {
-        auto output = readJson(spec.at("output").get<std::string>());
+    for (const auto& output : outputs) {
         runs += output.at("runs").get<int>();
         cached += output.at("cached").get<int>();
         ngspice = output.at("ngspice").get<std::string>();

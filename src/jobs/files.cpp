@@ -10,6 +10,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "jobs/pool.h"
+
 namespace fs = std::filesystem;
 
 namespace spare {
@@ -61,6 +63,26 @@ std::vector<std::string> csvFields(const std::string& line) {
     }
     if (!line.empty() && line.back() == ',') fields.push_back("");
     return fields;
+}
+
+std::vector<nlohmann::json> runJobFiles(const std::vector<nlohmann::json>& specs, const std::string& program,
+                                        int workers, const std::string& root, const std::string& label,
+                                        std::ostream& progress) {
+    std::vector<Job> jobs;
+    for (const auto& spec : specs) {
+        std::string file = spec.at("job_file").get<std::string>();
+        writeText(file, spec.dump(1));
+        jobs.push_back({spec.at("name").get<std::string>(), {program, "worker", file, "--folder", "{folder}"}});
+    }
+    auto results = runPool(jobs, workers, root, progress);
+    std::string failed;
+    for (const auto& result : results) {
+        if (result.status != 0) failed += "\n  " + result.name + " (log " + result.log + ")";
+    }
+    if (!failed.empty()) throw std::runtime_error(label + ": jobs failed; finished runs stay cached:" + failed);
+    std::vector<nlohmann::json> outputs;
+    for (const auto& spec : specs) outputs.push_back(readJson(spec.at("output").get<std::string>()));
+    return outputs;
 }
 
 }  // namespace spare

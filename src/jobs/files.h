@@ -1,6 +1,7 @@
 // Job and result files
 #pragma once
 
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -18,6 +19,13 @@ void writeText(const std::string& path, const std::string& text);
 
 // Errors name the file
 nlohmann::json readJson(const std::string& path);
+
+// Writes each job spec to its job_file, runs `program worker JOB_FILE --folder DIR` for each in the pool,
+// and returns the specs' outputs in order. A failed job fails the whole, naming every failed job's log,
+// while every finished run stays cached.
+std::vector<nlohmann::json> runJobFiles(const std::vector<nlohmann::json>& specs, const std::string& program,
+                                        int workers, const std::string& root, const std::string& label,
+                                        std::ostream& progress);
 
 // Fields of one CSV line, blanks trimmed; a trailing comma gives an empty last field
 std::vector<std::string> csvFields(const std::string& line);

@@ -9,15 +9,11 @@
 
 #include <Eigen/Dense>
 
+#include "spice/deck.h"
+
 namespace spare {
 
 namespace {
-
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
 
 std::string shape(const Matrix& table) {
     return std::to_string(table.size()) + "x" + std::to_string(table.empty() ? 0 : table.front().size());
@@ -123,12 +119,12 @@ CompactFit fitCompact(const std::vector<CompactPoint>& points) {
         if (point.g.size() != stages)
             throw CompactError(where + " has " + std::to_string(point.g.size()) + " stages, point 1 has " +
                                std::to_string(stages));
-        if (!positive(point.value)) throw CompactError(where + ": value " + number(point.value) + " is not positive");
-        if (!positive(point.slew)) throw CompactError(where + ": slew " + number(point.slew) + " is not positive");
-        if (!positive(point.load)) throw CompactError(where + ": load " + number(point.load) + " is not positive");
+        if (!positive(point.value)) throw CompactError(where + ": value " + deckNumber(point.value) + " is not positive");
+        if (!positive(point.slew)) throw CompactError(where + ": slew " + deckNumber(point.slew) + " is not positive");
+        if (!positive(point.load)) throw CompactError(where + ": load " + deckNumber(point.load) + " is not positive");
         for (size_t k = 0; k < stages; ++k) {
             if (!positive(point.g[k]))
-                throw CompactError(where + ": g of stage " + std::to_string(k + 1) + " is " + number(point.g[k]) +
+                throw CompactError(where + ": g of stage " + std::to_string(k + 1) + " is " + deckNumber(point.g[k]) +
                                    ", not positive");
         }
     }
@@ -189,7 +185,7 @@ double evaluateCompact(const CompactFit& fit, double slew, double load, const st
 
 CompactShares compactShares(const CompactFit& fit, double slew, double load, const std::vector<double>& g) {
     double total = evaluateCompact(fit, slew, load, g);
-    if (!positive(total)) throw CompactError("the compact form is " + number(total) + " here, not positive");
+    if (!positive(total)) throw CompactError("the compact form is " + deckNumber(total) + " here, not positive");
 
     CompactShares shares;
     double cell = fit.outputFixed * g.back();
@@ -209,12 +205,12 @@ CompactShares compactShares(const CompactFit& fit, double slew, double load, con
 
 double scaleLogLog(double valueLow, double valueHigh, double gLow, double gHigh, double gTarget) {
     if (!positive(valueLow) || !positive(valueHigh))
-        throw CompactError("anchor values " + number(valueLow) + " and " + number(valueHigh) + " must be positive");
+        throw CompactError("anchor values " + deckNumber(valueLow) + " and " + deckNumber(valueHigh) + " must be positive");
     if (!positive(gLow) || !positive(gHigh) || !positive(gTarget))
-        throw CompactError("G of " + number(gLow) + ", " + number(gHigh) + " and " + number(gTarget) +
+        throw CompactError("G of " + deckNumber(gLow) + ", " + deckNumber(gHigh) + " and " + deckNumber(gTarget) +
                            " must be positive");
     if (std::fabs(gHigh - gLow) < 1e-9 * std::max(gLow, gHigh))
-        throw CompactError("G does not change between the anchors (" + number(gLow) + " and " + number(gHigh) + ")");
+        throw CompactError("G does not change between the anchors (" + deckNumber(gLow) + " and " + deckNumber(gHigh) + ")");
     double along = std::log(gTarget / gLow) / std::log(gHigh / gLow);
     return valueLow * std::pow(valueHigh / valueLow, along);
 }
@@ -250,9 +246,9 @@ Matrix scaleTable(const Matrix& low, const Matrix& high, const Matrix& gLow, con
 
 IcCheck checkIcRange(const DeviceModel& model, double temperature, double v) {
     if (!(model.windowLow < model.windowHigh))
-        throw ModelError(model.name() + ": the fit window " + number(model.windowLow) + " to " +
-                         number(model.windowHigh) + " V does not ascend");
-    if (!std::isfinite(v)) throw ModelError(model.name() + ": supply " + number(v) + " V is not finite");
+        throw ModelError(model.name() + ": the fit window " + deckNumber(model.windowLow) + " to " +
+                         deckNumber(model.windowHigh) + " V does not ascend");
+    if (!std::isfinite(v)) throw ModelError(model.name() + ": supply " + deckNumber(v) + " V is not finite");
     DeviceParameters device = model.at(temperature);
 
     IcCheck check;
