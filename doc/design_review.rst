@@ -156,8 +156,8 @@ The scaled corner brought four more findings, from its first runs.
    * - DR-13
      - Small jobs pay the 8 s model load hundreds of times.
      - serious
-     - A worker is to keep its session across jobs of one process. Built with the job-control repairs, a later step.
-     - The characterisation benchmark, a later step.
+     - A worker keeps its session and is given the further jobs of its deck, one deck per cell and process, so the models are loaded once per worker and deck. A worker that must take another deck is ended and a new one started, because a further circuit in one libngspice session loads more slowly (15.4 s for the second against 6.0 s for the first).
+     - ``Sessions.ModelsLoadOncePerWorkerAndProcess``, the ``Pool.Session*`` tests, and ``scripts/bench_characterise.sh``, whose figures on the CI plan are given in the Characterisation method, section Job control.
    * - DR-14
      - The independent latch check judges storage, while the bisection judges a 10% push-out.
      - serious
@@ -166,8 +166,8 @@ The scaled corner brought four more findings, from its first runs.
    * - DR-15
      - A refinement cell is not a closed set of points, because a load inserted for one cell is needed at every slew.
      - moderate
-     - Refinement is to be decided per arc once all its rows are in. Built with the job-control repairs, a later step. Until then each arc runs in one job per corner, so its points are all in when it decides.
-     - The grid sizes that the CI log prints.
+     - Refinement is decided per arc once all its rows are in, in steps that each wait for the one before. An inserted load is one job over every slew, and an inserted slew is one row job.
+     - ``Refinement.InsertedLoadLandsAtEverySlew``, ``Refinement.InsertedSlewIsOneRowOverEveryLoad``, ``Refinement.NextRoundWaitsForTheOneBefore`` and ``SharedJobs.TablesEqualThoseOfOneJobPerArc``.
    * - DR-16
      - A flat job list cannot hold jobs that exist only after simulation.
      - moderate

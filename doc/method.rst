@@ -1,7 +1,9 @@
 Characterisation method
 =======================
 
-spare-corner characterises each cell of a plan at each direct corner with ngspice, driven through libngspice. The work is split into jobs, one per (cell, corner, arc) and one for a cell's leakage, and a pool of worker processes runs them. Each worker holds one ngspice session with ``OMP_NUM_THREADS=1`` and ``set num_threads=1``, works in its own run folder (build/runs/wN) and loads ``libs.tech/combined/sky130.lib.spice`` once for the job's process. SIGINT, SIGTERM or SIGHUP to the run ends every worker and the run, with the status 128 plus the signal, and a worker ends with its parent (PR_SET_PDEATHSIG). Every finished run stays in the cache, whose entries are written whole or not at all, so a rerun resumes where the run stopped.
+spare-corner characterises each cell of a plan at each direct corner with ngspice, driven through libngspice. A pool of worker processes runs the work as jobs, each a share of one arc's points at one corner (a slew row, an inserted load over every slew, or the test points of one refinement step) or one cell's leakage states. Each worker holds one ngspice session with ``OMP_NUM_THREADS=1`` and ``set num_threads=1`` and works in its own run folder (build/runs/wN). It loads ``libs.tech/combined/sky130.lib.spice`` with the cell's deck at its first run that needs ngspice and keeps that session for every further job of the same deck, which is one per cell and process, whatever the arc, supply or temperature. A worker that must take another deck is ended and a new one started, because libngspice takes longer for each further circuit of a session. In one libngspice process on this machine (2026-12-20), the tt deck of lpflow_clkinvkapwr_8 loaded in 6.0 s, and then the tt deck of lpflow_inputiso1p_1 in 15.4 s, again in 23.2 s and, after ``remcirc``, in 30.4 s. An idle worker changes its deck only for a deck with more jobs waiting than workers holding it, because a load takes longer than most jobs. A failed job ends its worker, so a session is never reused after an error.
+
+SIGINT, SIGTERM or SIGHUP to the run ends every worker and the run, with the status 128 plus the signal, and a worker ends with its parent (PR_SET_PDEATHSIG). Every finished run stays in the cache, whose entries are written whole or not at all, so a rerun resumes where the run stopped. Each cache entry also holds the run's state (deck, alter and option lines, and the analysis), so that a run can be repeated by hand in ``ngspice -b``.
 
 Benches
 -------
@@ -14,12 +16,9 @@ The decks in decks/ are plain ngspice with a title line and ``{name}`` fields. E
    * - Deck
      - Sources
      - Used for
-   * - decks/arc.sp
-     - pg pins, a piecewise-linear source on the switching input, DC sources on the side inputs, ``cload`` on the output
-     - delay, slew, internal power and input capacitance
-   * - decks/leakage.sp
-     - pg pins and DC sources on every input
-     - leakage per ``when`` state
+   * - decks/cell.sp
+     - pg pins, a source with a DC value and a piecewise-linear vector on every input, ``cload`` on the output, all at 0 until altered
+     - delay, slew, internal power and input capacitance (the switching input's vector holds the edge, the side inputs' vectors hold their level), and leakage per ``when`` state (the DC values)
 
 Power pins (primary_power, backup_power and nwell, so KAPWR too) sit at the corner supply, and ground pins at 0 V. Between runs, the session changes the temperature with ``option temp``, the sources and the load with ``alter`` only, and it never uses ``alterparam``. A run fails on any error line from ngspice, when ngspice reports another temperature than the corner's, when a supply node or an input does not read back its level, or when the load capacitor does not hold its value. Only the vectors a measurement needs are saved, and ``destroy all`` follows every run.
 
@@ -42,7 +41,7 @@ The thresholds, the slew derate and the driver waveform come from the shipped li
    * - input capacitance
      - charge into the pin during the input's swing over the supply, at the middle slew of the shipped axis and the lightest load, the greatest over side states and arcs; ``capacitance`` is the mean of rise and fall
 
-The window of a point comes from pilot runs of the same slew and edge at the lightest and the heaviest load. A pilot doubles its window until the output settles within 2% of its rail, starting from four ramp durations or the settling time of the next quicker slew. A point's window is the smallest power-of-two multiple of the slew that holds 1.5 times its settling time, interpolated in load between the two pilots, and the step limit is the window over 1000 points. A point fails unless the output ends within 1% of its rail.
+The window of a point comes from pilot runs of the same slew and edge at the lightest and the heaviest load. A pilot doubles its window until the output settles within 2% of its rail, starting from four ramp durations, so that a point's window does not depend on the job it runs in. A point's window is the smallest power-of-two multiple of the slew that holds 1.5 times its settling time, interpolated in load between the two pilots, and the step limit is the window over 1000 points. A point fails unless the output ends within 1% of its rail.
 
 Index grids
 -----------
@@ -51,6 +50,8 @@ Each arc starts from the shipped index grid of its cell. Two rules add points, a
 
 * When an output transition of any cell at the corner passes the last slew of an axis, slews are appended at the axis's own last ratio until the last one reaches it. At most 16 slews are appended, so that a 0.6 V corner at -40 °C fits. One ngspice transient of lpflow_clkinvkapwr_8, with its input falling at the heaviest load of the grid, gave the transition there: 0.31 ms at tt into 1.42 pF, which needs 15 slews from 1.5 ns at the tt_025C_1v80 axis's ratio of 2.31, and 1.31 ms at ss into 0.70 pF, which needs 13 from 5 ns at ss_n40C_1v28's ratio of 2.82. Past that count the run fails with the greatest transition named. Every appended or added index value is rounded to the seven significant digits that the library prints before it is simulated, so each entry is the value at its printed index. Table entries are printed to six significant digits.
 * Where the bilinear lookup at the centre of a table cell misses the simulated delay or transition by more than half the unseen-points bound of spec/accuracy.toml (so 2.5% or 1 ps), the cell is split along the axis whose edge midpoints miss by more than half of that, or along both when neither does. An arc may take three such rounds, and fails if it still misses.
+
+The refinement of an arc is decided once every point of its grid is in, and it runs in steps, each of which waits for the one before: the grid's rows, the centre of every cell, the edge midpoints of the cells whose centre misses, and then the decision. An inserted slew is one row job over every load, and an inserted load is one job over every slew, so a table stays a full grid. Every arc of a corner moves through its steps on its own, so the pool stays busy while the longest arc refines. Slews are appended only once the grids of every arc are in, because the greatest transition is taken over the whole corner.
 
 Leakage
 -------
@@ -107,6 +108,46 @@ An EKV fit decides V_T and I_s apart only where its window reaches moderate inve
 From these the model gives IC(V) at V_GS = V_DS = V (equation (4) solved for IC), g(V) = V/(IC·I_s) (equation (1)), I_leak(V) = I_s·exp((σ·V − V_T,wi)/(n·U_T)) + G_floor·V (equation (6)) and EOP (equation (5)).
 
 Two checks take their bounds from spec/accuracy.toml. The device-fit check holds the EKV fit over its window and the weak-inversion law over its window to 10% in I_D. A device whose fit misses, or whose EKV fit is undecided, is not used at that temperature and stands on signoff/pending under ``device:ekv:PROCESS/NAME/TEMP`` or ``device:weak:...`` with its figure. The leakage-law check compares the model's leakage at V_GS = 0 with direct operating points at V_DS = 0.7, 0.8 and 0.9 V, which no sweep uses, to 10% or 1 pA, whichever is larger, at every process and temperature. It is an accuracy gate, so a miss fails the run and can never be listed. At 25 °C and below the channel leakage of a device is under 1 pA, so the 1 pA term bounds the check there.
+
+Job control
+-----------
+
+``scripts/bench_characterise.sh`` runs the CI plan from an empty cache and reads the pool's figures from build/runs/stats.jsonl. Worker use is the jobs' busy core-seconds over the pool's wall time times the workers. Both runs below were made on this machine (8 cores) with ``--jobs 8`` on 2026-12-20, before the change at commit 9868e7b (one job per arc and corner, each a new process, the figures read from its log) and after it with the benchmark.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - One job per arc
+     - Row jobs, kept sessions
+   * - jobs
+     - 43
+     - 611
+   * - model loads
+     - at most 43, one per job process
+     - 46
+   * - distinct ngspice runs
+     - 10,290
+     - 11,539
+   * - busy core-seconds
+     - 1,274.5
+     - 1,273.0
+   * - ss_n40C_1v28, wall
+     - 179.6 s
+     - 73.2 s
+   * - tt 125 °C anchors, wall
+     - 422.6 s
+     - 120.0 s
+   * - whole run, wall
+     - 621.4 s
+     - 209.8 s
+   * - worker use
+     - 25.6% over the whole run
+     - 76.3% over the pool's 208.6 s (60.4% at ss_n40C_1v28, 91.0% at the anchors)
+
+The tables of every corner, and the check file of the scaled corner, are equal bit for bit in the two runs. The 1,249 further runs are pilots. A pilot now starts at four ramp durations in every job, rather than at the settling time of a quicker slew piloted earlier in the same job, so that a point's window does not depend on the job it runs in. At ss_n40C_1v28 the pool is idle while the last rows of the shipped grid and of the appended slews finish, because slews are appended only once every arc's grid is in.
+
+The same benchmark then repeated a fixed sample of the runs, the first table points by cache key, each as its own ``ngspice -b`` deck. A deck took 4.8 s on average (4 decks, 4.4 to 5.2 s), nearly all of it the model load, against 0.110 busy core-seconds per run in the pool, 44 times less.
 
 Cache
 -----

@@ -26,7 +26,7 @@ CellBench benchAt(const std::string& corner) {
 ArcBench arcBenchAt(const std::string& corner) {
     CellBench bench = benchAt(corner);
     return makeArcBench(bench, bench.cell.arcs.front(), straightRamp(0.2, 0.8), Thresholds{},
-                        root + "/decks/arc.sp");
+                        root + "/decks/cell.sp");
 }
 
 ArcPoint basePoint() {
@@ -94,9 +94,27 @@ TEST(CacheKey, StateHoldsEveryAlteredValue) {
     EXPECT_TRUE(has("alter @vVPB[dc] = 1.28"));
     EXPECT_TRUE(has("alter @vVGND[dc] = 0"));
     EXPECT_TRUE(has("alter @vSLEEP[dc] = 0"));
+    EXPECT_TRUE(has("alter @vSLEEP[pwl] = [ 0 0 1 0 ]"));
+    EXPECT_TRUE(has("alter @vA[dc] = 0"));
     EXPECT_TRUE(has("alter @vA[pwl]"));
     EXPECT_TRUE(has("alter @cload[capacitance] = 2.8859e-15"));
     EXPECT_EQ(bench.analysis(basePoint()), "tran 6.4e-13 1.36e-09 0 6.4e-13");
+}
+
+// One deck serves every arc, supply and temperature of a cell at one process, so that a worker loads it once
+TEST(CacheKey, OneDeckForEveryArcAndCornerOfAProcess) {
+    ArcBench base = arcBenchAt("ss_n40C_1v28");
+    EXPECT_EQ(base.deck, arcBenchAt("ss_n40C_1v20").deck);
+    EXPECT_EQ(base.deck, arcBenchAt("ss_100C_1v60").deck);
+    EXPECT_NE(base.deck, arcBenchAt("tt_n40C_1v28").deck);
+    CellBench bench = benchAt("ss_n40C_1v28");
+    ASSERT_EQ(bench.cell.arcs.size(), 2u);
+    ArcBench other = makeArcBench(bench, bench.cell.arcs.back(), straightRamp(0.2, 0.8), Thresholds{},
+                                  root + "/decks/cell.sp");
+    EXPECT_NE(other.arc.related_pin, base.arc.related_pin);
+    EXPECT_EQ(other.deck, base.deck);
+    EXPECT_NE(base.deck.find("vSLEEP SLEEP 0 dc 0 pwl(0 0 1 0)"), std::string::npos) << base.deck;
+    EXPECT_NE(base.deck.find("vA A 0 dc 0 pwl(0 0 1 0)"), std::string::npos) << base.deck;
 }
 
 TEST(Windows, PowerOfTwoOfTheSlew) {
@@ -197,7 +215,7 @@ TEST(Bench, SuppliesFollowThePgTypes) {
     EXPECT_DOUBLE_EQ(bench.pgVoltage("VPB"), 1.28);
     EXPECT_DOUBLE_EQ(bench.pgVoltage("VGND"), 0);
     EXPECT_DOUBLE_EQ(bench.pgVoltage("VNB"), 0);
-    EXPECT_EQ(bench.supplyLines(), "vVGND VGND 0 dc 0\nvVNB VNB 0 dc 0\nvVPB VPB 0 dc 1.28\nvVPWR VPWR 0 dc 1.28");
+    EXPECT_EQ(bench.supplyLines(), "vVGND VGND 0 dc 0\nvVNB VNB 0 dc 0\nvVPB VPB 0 dc 0\nvVPWR VPWR 0 dc 0");
 
     // The power drawn counts every pg pin; a source's current is positive into its + node
     Waveforms waves;

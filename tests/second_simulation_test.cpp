@@ -73,6 +73,17 @@ CellBench benchFor(const std::string& cell, const std::string& corner) {
     return bench;
 }
 
+// The product's decks hold every supply at 0 V until altered, so the second deck writes its own
+std::string poweredSupplies(const CellBench& bench) {
+    std::string lines;
+    for (const auto& pg : bench.cell.pg_pins) {
+        char line[160];
+        std::snprintf(line, sizeof line, "v%s %s 0 dc %.9g\n", pg.name.c_str(), pg.name.c_str(), bench.pgVoltage(pg.name));
+        lines += line;
+    }
+    return lines;
+}
+
 nlohmann::json baseJob(const CellBench& bench, const std::string& kind) {
     return {{"kind", kind},
             {"name", bench.cell.name + " " + bench.corner.name + " " + kind},
@@ -89,7 +100,8 @@ TEST(SecondSimulation, LeakageAgainstTransientAverage) {
     std::string folder = temporaryFolder("spare-second");
     CellBench bench = benchFor("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "tt_125C_0v80");
     auto job = baseJob(bench, "leakage");
-    job["deck"] = root + "/decks/leakage.sp";
+    job["deck"] = root + "/decks/cell.sp";
+    job["pin"] = "Y";
     auto result = runWorker(folder, job);
     double measured = 0;
     for (const auto& state : result.at("leakage")) {
@@ -105,6 +117,7 @@ TEST(SecondSimulation, LeakageAgainstTransientAverage) {
         power += term;
     }
     auto fields = bench.deckFields();
+    fields["supplies"] = poweredSupplies(bench);
     fields["gmin"] = "1e-15";
     fields["temperature"] = "125";
     fields["inputs"] = "vA A 0 dc 0.8";
@@ -146,17 +159,18 @@ TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
     auto job = baseJob(bench, "arc");
     job["related_pin"] = "A";
     job["pin"] = "Y";
-    job["index_1"] = {5.0};
-    job["index_2"] = {0.0005};
-    job["capacitance_slew"] = 5.0;
+    job["places"] = {{{"slew", 5.0}, {"load", 0.0005}}};
+    job["pilot_loads"] = {0.0005, 0.0005};
     job["thresholds"] = Thresholds{};
     job["waveform"] = straightRamp(0.2, 0.8);
-    job["interpolation"] = {{"relative", 0.025}, {"absolute", 0.001}, {"rounds", 3}};
-    job["deck"] = root + "/decks/arc.sp";
+    job["deck"] = root + "/decks/cell.sp";
     auto result = runWorker(folder, job);
-    const auto& state = result.at("states").at(0);
-    double rise = state.at("rise_capacitance").get<double>() * 1e3;
-    double fall = state.at("fall_capacitance").get<double>() * 1e3;
+    double rise = 0, fall = 0;
+    ASSERT_EQ(result.at("points").size(), 2u);
+    for (const auto& point : result.at("points")) {
+        double capacitance = edgeEntry(point.at("figures"), 0.0005, bench.corner.voltage).capacitance * 1e3;
+        (point.at("rising").get<bool>() ? rise : fall) = capacitance;
+    }
 
     // One instance of the cell at each of 17 input levels, each with its own load
     const int steps = 16;
@@ -175,6 +189,7 @@ TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
     }
     auto fields = bench.deckFields();
     fields.erase("ports");
+    fields["supplies"] = poweredSupplies(bench);
     fields["gmin"] = "1e-15";
     fields["temperature"] = "-40";
     fields["instances"] = instances;

@@ -17,6 +17,7 @@
 
 #include "app/accuracy.h"
 #include "app/cell_file.h"
+#include "app/refine.h"
 #include "devices/stage.h"
 #include "jobs/files.h"
 #include "jobs/pool.h"
@@ -24,6 +25,7 @@
 #include "liberty/reader.h"
 #include "measure/table.h"
 #include "spice/deck.h"
+#include "spice/worker_session.h"
 
 namespace fs = std::filesystem;
 
@@ -115,8 +117,7 @@ double CellBench::pgVoltage(const std::string& pgPin) const { return cell.isPowe
 
 std::string CellBench::supplyLines() const {
     std::string lines;
-    for (const auto& pg : cell.pg_pins)
-        lines += sourceOf(pg.name) + " " + pg.name + " 0 dc " + deckNumber(pgVoltage(pg.name)) + "\n";
+    for (const auto& pg : cell.pg_pins) lines += sourceOf(pg.name) + " " + pg.name + " 0 dc 0\n";
     if (!lines.empty()) lines.pop_back();
     return lines;
 }
@@ -126,6 +127,22 @@ std::vector<std::string> CellBench::stateCommands(double gmin) const {
     for (const auto& pg : cell.pg_pins)
         commands.push_back("alter @" + sourceOf(pg.name) + "[dc] = " + deckNumber(pgVoltage(pg.name)));
     return commands;
+}
+
+std::vector<std::string> CellBench::inputCommands(const std::string& input, bool high) const {
+    std::string volts = deckNumber(level(high));
+    return {"alter @" + sourceOf(input) + "[dc] = " + volts,
+            "alter @" + sourceOf(input) + "[pwl] = [ 0 " + volts + " 1 " + volts + " ]"};
+}
+
+std::string CellBench::deck(const std::string& pin, const std::string& deckTemplate) const {
+    auto fields = deckFields();
+    fields["pin"] = pin;
+    std::string inputs;
+    for (const auto& input : cell.inputs()) inputs += sourceOf(input) + " " + input + " 0 dc 0 pwl(0 0 1 0)\n";
+    if (!inputs.empty()) inputs.pop_back();
+    fields["inputs"] = inputs;
+    return DeckTemplate::load(deckTemplate).render(fields);
 }
 
 std::vector<std::string> CellBench::supplySaves() const {
@@ -168,30 +185,20 @@ std::map<std::string, std::string> CellBench::deckFields() const {
 
 ArcBench makeArcBench(const CellBench& bench, const Arc& arc, const DriverWaveform& waveform,
                       const Thresholds& thresholds, const std::string& deckTemplate) {
-    ArcBench result{bench, arc, waveform, thresholds, {}};
-    auto fields = bench.deckFields();
-    fields["related_pin"] = arc.related_pin;
-    fields["pin"] = arc.pin;
-    fields["load"] = "0";
-    std::string inputs;
-    for (const auto& input : bench.cell.inputs()) {
-        if (input == arc.related_pin) inputs += sourceOf(input) + " " + input + " 0 pwl(0 0 1 0)\n";
-        else inputs += sourceOf(input) + " " + input + " 0 dc 0\n";
-    }
-    inputs.pop_back();
-    fields["inputs"] = inputs;
-    result.deck = DeckTemplate::load(deckTemplate).render(fields);
-    return result;
+    return ArcBench{bench, arc, waveform, thresholds, bench.deck(arc.pin, deckTemplate)};
 }
 
 double ArcBench::edgeAt(const ArcPoint& point) const { return point.window / 32; }
 
 std::vector<std::string> ArcBench::commands(const ArcPoint& point) const {
     std::vector<std::string> lines = bench.stateCommands(bench.settings.gmin);
-    for (const auto& [input, high] : point.side)
-        lines.push_back("alter @" + sourceOf(input) + "[dc] = " + deckNumber(bench.level(high)));
+    for (const auto& [input, high] : point.side) {
+        auto held = bench.inputCommands(input, high);
+        lines.insert(lines.end(), held.begin(), held.end());
+    }
     auto points = edge(waveform, point.slew, bench.corner.voltage, point.rising, edgeAt(point));
     for (auto& [time, volts] : points) time *= 1e-9;
+    lines.push_back("alter @" + sourceOf(arc.related_pin) + "[dc] = " + deckNumber(bench.level(!point.rising)));
     lines.push_back("alter @" + sourceOf(arc.related_pin) + "[pwl] = " + pwlVector(points));
     lines.push_back("alter @cload[capacitance] = " + deckNumber(point.load * 1e-12));
     return lines;
@@ -352,9 +359,8 @@ struct JobContext {
     CellBench bench;
     std::string name;
     Cache cache;
-    Session* session = nullptr;
+    WorkerSession* session = nullptr;
     std::string deck;
-    bool loaded = false;
     int runs = 0;
     int cached = 0;
     std::set<std::string> keys;  // every run the job's figures rest on
@@ -386,18 +392,16 @@ nlohmann::json simulate(JobContext& context, const RunState& state, const std::v
     context.keys.insert(state.key());
     RunCount count{context.runs, context.cached};
     nlohmann::json result = cachedFigures(context.cache, state, figures, [&] {
-        if (!context.loaded) {
-            context.session->load(context.deck);
-            context.loaded = true;
-        }
-        return measure(context.session->run(state.commands, saves, state.analysis, temperature, expects));
+        return measure(context.session->with(context.deck).run(state.commands, saves, state.analysis, temperature,
+                                                               expects));
     }, count);
     context.runs = count.runs;
     context.cached = count.cached;
     return result;
 }
 
-// Every run of one arc: pilots per slew and edge, then points, each from the cache when it is there
+// Runs of one arc: pilots per slew and edge, then points, each from the cache when it is there. A
+// pilot depends only on its own slew, so that a point's window is the same in whichever job it runs.
 class ArcRunner {
 public:
     ArcRunner(JobContext& context, const ArcBench& arc, std::vector<SideState> states, std::string ngspice,
@@ -406,24 +410,18 @@ public:
           lightLoad_(lightLoad), heavyLoad_(heavyLoad) {}
 
     size_t states() const { return states_.size(); }
-    const SideState& state(size_t index) const { return states_[index]; }
 
     // Figures of one point; the window comes from the pilots of its slew
-    const nlohmann::json& point(size_t state, bool rising, double slew, double load) {
-        auto key = std::make_tuple(state, rising, slew, load);
-        auto found = points_.find(key);
-        if (found != points_.end()) return found->second;
-
+    nlohmann::json point(size_t state, bool rising, double slew, double load) {
         ArcPoint point = base(state, rising, slew, load);
         auto settle = pilots(state, rising, slew);
         point.window = pointWindow(slew, load, lightLoad_, settle.first, heavyLoad_, settle.second,
                                    arc_.bench.settings.windowMargin);
         point.points = arc_.bench.settings.points;
         try {
-            auto figures = simulate(context_, arc_.state(point, ngspice_), arc_.saves(), arc_.bench.corner.temperature,
-                                    arc_.expects(point), pointFigures,
-                                    [&](const Waveforms& waves) { return arc_.measure(point, waves); });
-            return points_.emplace(key, figures).first->second;
+            return simulate(context_, arc_.state(point, ngspice_), arc_.saves(), arc_.bench.corner.temperature,
+                            arc_.expects(point), pointFigures,
+                            [&](const Waveforms& waves) { return arc_.measure(point, waves); });
         } catch (const MeasureError& error) {
             char text[200];
             std::snprintf(text, sizeof text, " (%s, input %s, slew %.4g ns, load %.4g pF, window %.4g ns)",
@@ -438,7 +436,6 @@ private:
     std::vector<SideState> states_;
     std::string ngspice_;
     double lightLoad_, heavyLoad_;
-    std::map<std::tuple<size_t, bool, double, double>, nlohmann::json> points_;
     std::map<std::tuple<size_t, bool, double>, std::pair<double, double>> pilots_;
 
     ArcPoint base(size_t state, bool rising, double slew, double load) const {
@@ -451,7 +448,8 @@ private:
         return point;
     }
 
-    // Settling times at the lightest and heaviest load, each window doubled until the output settles
+    // Settling times at the lightest and heaviest load, each window doubled from four ramps until the
+    // output settles
     std::pair<double, double> pilots(size_t state, bool rising, double slew) {
         auto key = std::make_tuple(state, rising, slew);
         auto found = pilots_.find(key);
@@ -461,14 +459,7 @@ private:
         for (int end = 0; end < 2; ++end) {
             ArcPoint pilot = base(state, rising, slew, end ? heavyLoad_ : lightLoad_);
             pilot.points = settings.pilotPoints;
-
-            // Start from the settling time of the nearest quicker slew piloted so far, to save doublings
-            double hint = 0;
-            for (const auto& [other, times] : pilots_) {
-                if (std::get<0>(other) == state && std::get<1>(other) == rising && std::get<2>(other) < slew)
-                    hint = end ? times.second : times.first;
-            }
-            pilot.window = powerOfTwoWindow(slew, std::max(4 * arc_.waveform.duration(slew), hint));
+            pilot.window = powerOfTwoWindow(slew, 4 * arc_.waveform.duration(slew));
             bool done = false;
             for (int attempt = 0; attempt <= settings.pilotDoublings && !done; ++attempt) {
                 auto figures = simulate(context_, arc_.state(pilot, ngspice_), arc_.saves(),
@@ -489,210 +480,51 @@ private:
     }
 };
 
-// Miss of a lookup against the simulated value, as a multiple of the bound
-struct Miss {
-    double ratio = 0;
-    std::string text;
-
-    void take(double lookup, double simulated, const Bound& bound, const std::string& what) {
-        double value = std::fabs(lookup - simulated) * 1e9 / bound.allowed(simulated * 1e9);
-        if (value <= ratio) return;
-        ratio = value;
-        char line[240];
-        std::snprintf(line, sizeof line, "%s: lookup %.5g ns, ngspice %.5g ns", what.c_str(), lookup * 1e9,
-                      simulated * 1e9);
-        text = line;
-    }
-};
-
-// Worst miss over side states, edges, delay and transition of the bilinear lookup at (slew, load)
-// inside the grid cell of the given corners
-Miss lookupMiss(ArcRunner& runner, double slew, double load, double lowSlew, double highSlew, double lowLoad,
-                double highLoad, const Bound& bound) {
-    Miss miss;
-    for (size_t state = 0; state < runner.states(); ++state) {
-        for (bool rising : {true, false}) {
-            const auto& simulated = runner.point(state, rising, slew, load);
-            for (const char* figure : {"delay", "transition"}) {
-                Matrix corners(2, std::vector<double>(2));
-                for (int i = 0; i < 2; ++i)
-                    for (int j = 0; j < 2; ++j)
-                        corners[i][j] = runner.point(state, rising, i ? highSlew : lowSlew, j ? highLoad : lowLoad)
-                                            .at(figure)
-                                            .get<double>();
-                double lookup = bilinear({lowSlew, highSlew}, {lowLoad, highLoad}, corners, slew, load);
-                char what[160];
-                std::snprintf(what, sizeof what, "%s of input %s at %.4g ns, %.4g pF", figure, rising ? "rise" : "fall",
-                              slew, load);
-                miss.take(lookup, simulated.at(figure).get<double>(), bound, what);
-            }
-        }
-    }
-    return miss;
+const Arc& findArc(const CellBench& bench, const std::string& related, const std::string& pin) {
+    auto found = std::find_if(bench.cell.arcs.begin(), bench.cell.arcs.end(),
+                              [&](const Arc& arc) { return arc.related_pin == related && arc.pin == pin; });
+    if (found == bench.cell.arcs.end())
+        throw std::runtime_error(bench.cell.source + " has no arc " + related + " to " + pin);
+    return *found;
 }
 
+// Every side state and input edge of an arc at the job's places, pilots at the grid's lightest and
+// heaviest loads
 nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
     const CellBench& bench = context.bench;
     std::string related = job.at("related_pin"), pin = job.at("pin");
-    auto found = std::find_if(bench.cell.arcs.begin(), bench.cell.arcs.end(),
-                              [&](const Arc& arc) { return arc.related_pin == related && arc.pin == pin; });
-    if (found == bench.cell.arcs.end())
-        throw std::runtime_error(bench.cell.source + " has no arc " + related + " to " + pin);
+    const Arc& arc = findArc(bench, related, pin);
+    ArcBench arcBench = makeArcBench(bench, arc, job.at("waveform").get<DriverWaveform>(),
+                                     job.at("thresholds").get<Thresholds>(), job.at("deck").get<std::string>());
+    context.deck = arcBench.deck;
 
-    Thresholds thresholds = job.at("thresholds").get<Thresholds>();
-    DriverWaveform waveform = job.at("waveform").get<DriverWaveform>();
-    ArcBench arc = makeArcBench(bench, *found, waveform, thresholds, job.at("deck").get<std::string>());
-    context.deck = arc.deck;
-
-    std::vector<double> slews = job.at("index_1"), loads = job.at("index_2");
-    double capacitanceSlew = job.value("capacitance_slew", 0.0);
-    Bound target{job.at("interpolation").at("relative").get<double>(), job.at("interpolation").at("absolute").get<double>()};
-    int rounds = job.at("interpolation").at("rounds").get<int>();
+    std::vector<double> pilotLoads = job.at("pilot_loads");
+    if (pilotLoads.size() != 2) throw std::runtime_error("pilot_loads needs the lightest and heaviest load");
     Function function = Function::parse(bench.cell.pin(pin).function);
-    ArcRunner runner(context, arc, sensitisingStates(function, related, bench.cell.inputs()), context.session->version(),
-                     loads.front(), loads.back());
-
-    // Add index points where the lookup between points misses the target. A cell whose centre misses
-    // is split along the axis whose edge midpoints miss; a miss on neither splits both. A job of an
-    // anchor set only proposes the points, because the set's grids are refined together.
-    bool propose = job.value("propose", false);
-    std::vector<double> addedSlews, addedLoads, proposedSlews, proposedLoads;
-    Miss worst;
-    for (int round = 0;; ++round) {
-        std::set<size_t> rows, columns;
-        worst = Miss();
-        for (size_t row = 0; row + 1 < slews.size(); ++row) {
-            for (size_t column = 0; column + 1 < loads.size(); ++column) {
-                double slew = 0.5 * (slews[row] + slews[row + 1]), load = 0.5 * (loads[column] + loads[column + 1]);
-                double lowSlew = slews[row], highSlew = slews[row + 1], lowLoad = loads[column], highLoad = loads[column + 1];
-                Miss centre = lookupMiss(runner, slew, load, lowSlew, highSlew, lowLoad, highLoad, target);
-                if (centre.ratio > worst.ratio) worst = centre;
-                if (centre.ratio <= 1) continue;
-                double alongSlew =
-                    std::max(lookupMiss(runner, slew, lowLoad, lowSlew, highSlew, lowLoad, highLoad, target).ratio,
-                             lookupMiss(runner, slew, highLoad, lowSlew, highSlew, lowLoad, highLoad, target).ratio);
-                double alongLoad =
-                    std::max(lookupMiss(runner, lowSlew, load, lowSlew, highSlew, lowLoad, highLoad, target).ratio,
-                             lookupMiss(runner, highSlew, load, lowSlew, highSlew, lowLoad, highLoad, target).ratio);
-                bool neither = alongSlew <= 0.5 && alongLoad <= 0.5;
-                if (alongSlew > 0.5 || neither) rows.insert(row);
-                if (alongLoad > 0.5 || neither) columns.insert(column);
-            }
-        }
-        *context.progress << context.name << ": round " << round << ", " << slews.size() << "x" << loads.size()
-                          << " grid, worst centre at " << worst.ratio << " of the target (" << worst.text << "), "
-                          << context.runs << " simulated, " << context.cached << " cached" << std::endl;
-        if (propose) {
-            for (size_t row : rows) proposedSlews.push_back(indexValue(0.5 * (slews[row] + slews[row + 1])));
-            for (size_t column : columns) proposedLoads.push_back(indexValue(0.5 * (loads[column] + loads[column + 1])));
-            break;
-        }
-        if (rows.empty() && columns.empty()) break;
-        if (round == rounds)
-            throw MeasureError("lookup between points still misses after " + std::to_string(rounds) +
-                               " rounds of added points: " + worst.text);
-        std::vector<double> newSlews, newLoads;
-        for (size_t row : rows) newSlews.push_back(indexValue(0.5 * (slews[row] + slews[row + 1])));
-        for (size_t column : columns) newLoads.push_back(indexValue(0.5 * (loads[column] + loads[column + 1])));
-        addedSlews.insert(addedSlews.end(), newSlews.begin(), newSlews.end());
-        addedLoads.insert(addedLoads.end(), newLoads.begin(), newLoads.end());
-        slews.insert(slews.end(), newSlews.begin(), newSlews.end());
-        loads.insert(loads.end(), newLoads.begin(), newLoads.end());
-        std::sort(slews.begin(), slews.end());
-        std::sort(loads.begin(), loads.end());
-    }
-
-    // Tables of each side state, the output edge deciding rise or fall
-    nlohmann::json states = nlohmann::json::array();
-    for (size_t state = 0; state < runner.states(); ++state) {
-        Matrix cellRise = sized(slews.size(), loads.size()), cellFall = cellRise, riseTransition = cellRise,
-               fallTransition = cellRise, risePower = cellRise, fallPower = cellRise;
-        nlohmann::json result = {{"when", runner.state(state).when()}};
-        for (size_t row = 0; row < slews.size(); ++row) {
-            for (size_t column = 0; column < loads.size(); ++column) {
-                for (bool rising : {true, false}) {
-                    const auto& figures = runner.point(state, rising, slews[row], loads[column]);
-                    EdgeEntry entry = edgeEntry(figures, loads[column], bench.corner.voltage);
-                    bool rise = figures.at("output_edge").get<std::string>() == "rise";
-                    (rise ? cellRise : cellFall)[row][column] = entry.delay;
-                    (rise ? riseTransition : fallTransition)[row][column] = entry.transition;
-                    (rise ? risePower : fallPower)[row][column] = entry.energy;
-                    if (column == 0 && capacitanceSlew > 0 && std::fabs(slews[row] - capacitanceSlew) < 1e-12)
-                        result[rising ? "rise_capacitance" : "fall_capacitance"] = entry.capacitance;
-                }
-            }
-        }
-        result["cell_rise"] = cellRise;
-        result["cell_fall"] = cellFall;
-        result["rise_transition"] = riseTransition;
-        result["fall_transition"] = fallTransition;
-        result["rise_power"] = risePower;
-        result["fall_power"] = fallPower;
-        states.push_back(result);
-    }
-    return {{"related_pin", related},
-            {"pin", pin},
-            {"index_1", slews},
-            {"index_2", loads},
-            {"states", states},
-            {"interpolation", {{"added_slews", addedSlews}, {"added_loads", addedLoads}, {"worst", worst.text},
-                               {"worst_of_target", worst.ratio}, {"proposed_slews", proposedSlews},
-                               {"proposed_loads", proposedLoads}}}};
-}
-
-// Direct runs at a list of points of one arc: the slowest side state of each table at each point
-nlohmann::json runPointsJob(const nlohmann::json& job, JobContext& context) {
-    const CellBench& bench = context.bench;
-    std::string related = job.at("related_pin"), pin = job.at("pin");
-    auto found = std::find_if(bench.cell.arcs.begin(), bench.cell.arcs.end(),
-                              [&](const Arc& arc) { return arc.related_pin == related && arc.pin == pin; });
-    if (found == bench.cell.arcs.end())
-        throw std::runtime_error(bench.cell.source + " has no arc " + related + " to " + pin);
-    ArcBench arc = makeArcBench(bench, *found, job.at("waveform").get<DriverWaveform>(),
-                                job.at("thresholds").get<Thresholds>(), job.at("deck").get<std::string>());
-    context.deck = arc.deck;
-
-    // Pilots at the grid's lightest and heaviest loads, as for the tables
-    std::vector<double> loads = job.at("index_2");
-    Function function = Function::parse(bench.cell.pin(pin).function);
-    ArcRunner runner(context, arc, sensitisingStates(function, related, bench.cell.inputs()), context.session->version(),
-                     loads.front(), loads.back());
+    ArcRunner runner(context, arcBench, sensitisingStates(function, related, bench.cell.inputs()),
+                     context.session->version(), pilotLoads[0], pilotLoads[1]);
 
     nlohmann::json points = nlohmann::json::array();
-    for (const auto& place : job.at("points")) {
+    for (const auto& place : job.at("places")) {
         double slew = place.at("slew").get<double>(), load = place.at("load").get<double>();
-        std::map<std::string, double> tables = {
-            {"cell_rise", 0}, {"cell_fall", 0}, {"rise_transition", 0}, {"fall_transition", 0}};
         for (size_t state = 0; state < runner.states(); ++state) {
-            for (bool rising : {true, false}) {
-                const auto& figures = runner.point(state, rising, slew, load);
-                EdgeEntry entry = edgeEntry(figures, load, bench.corner.voltage);
-                bool rise = figures.at("output_edge").get<std::string>() == "rise";
-                double& delay = tables[rise ? "cell_rise" : "cell_fall"];
-                double& transition = tables[rise ? "rise_transition" : "fall_transition"];
-                delay = std::max(delay, entry.delay);
-                transition = std::max(transition, entry.transition);
-            }
+            for (bool rising : {true, false})
+                points.push_back({{"slew", slew},
+                                  {"load", load},
+                                  {"state", state},
+                                  {"rising", rising},
+                                  {"figures", runner.point(state, rising, slew, load)}});
         }
-        nlohmann::json point = place;
-        for (const auto& [table, value] : tables) {
-            if (!(value > 0)) throw MeasureError(related + "-" + pin + ": no " + table + " was measured");
-            point[table] = value;
-        }
-        points.push_back(point);
     }
+    *context.progress << context.name << ": " << job.at("places").size() << " points, " << context.runs
+                      << " simulated, " << context.cached << " cached" << std::endl;
     return {{"related_pin", related}, {"pin", pin}, {"points", points}};
 }
 
 nlohmann::json runLeakageJob(const nlohmann::json& job, JobContext& context) {
     const CellBench& bench = context.bench;
     const CellDescription& cell = bench.cell;
-    auto fields = bench.deckFields();
-    std::string inputs;
-    for (const auto& input : cell.inputs()) inputs += sourceOf(input) + " " + input + " 0 dc 0\n";
-    inputs.pop_back();
-    fields["inputs"] = inputs;
-    context.deck = DeckTemplate::load(job.at("deck").get<std::string>()).render(fields);
+    context.deck = bench.deck(job.at("pin").get<std::string>(), job.at("deck").get<std::string>());
     std::string ngspice = context.session->version();
     const BenchSettings& settings = bench.settings;
 
@@ -712,8 +544,10 @@ nlohmann::json runLeakageJob(const nlohmann::json& job, JobContext& context) {
             state.deck = context.deck;
             state.process = bench.corner.process;
             state.commands = bench.stateCommands(gmin);
-            for (const auto& [input, high] : levels)
-                state.commands.push_back("alter @" + sourceOf(input) + "[dc] = " + deckNumber(bench.level(high)));
+            for (const auto& [input, high] : levels) {
+                auto held = bench.inputCommands(input, high);
+                state.commands.insert(state.commands.end(), held.begin(), held.end());
+            }
             state.analysis = "op";
             state.ngspice = ngspice;
             state.kit = bench.kit.version;
@@ -774,53 +608,77 @@ nlohmann::json runLeakageJob(const nlohmann::json& job, JobContext& context) {
 
 }  // namespace
 
-nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress) {
-    if (job.at("kind") == "devices") return runDeviceJob(job, progress);
+nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress, WorkerSession& session) {
+    if (job.at("kind") == "devices") return runDeviceJob(job, progress, session);
     std::string folder = job.value("folder", "");
     std::string name = job.at("name").get<std::string>();
-    Session session(folder.empty() ? "" : folder + "/" + safe(name) + ".ngspice.log");
-    JobContext context{openBench(job), name, Cache(job.at("cache").get<std::string>()), nullptr, {}, false, 0, 0, {}, nullptr};
-    context.session = &session;
-    context.progress = &progress;
+    int loadsBefore = session.loads();
+    JobContext context{openBench(job), name, Cache(job.at("cache").get<std::string>()), &session, {}, 0, 0, {}, &progress};
     nlohmann::json result;
     std::string kind = job.at("kind");
     try {
         if (kind == "arc") result = runArcJob(job, context);
         else if (kind == "leakage") result = runLeakageJob(job, context);
-        else if (kind == "points") result = runPointsJob(job, context);
         else throw std::runtime_error("unknown job kind " + kind);
     } catch (...) {
-        // Keep the deck beside the failed job's ngspice log
+        // Keep the deck beside the worker's ngspice log
         if (!folder.empty() && !context.deck.empty()) writeText(folder + "/" + safe(name) + ".sp", context.deck);
         throw;
     }
     result["runs"] = context.runs;
     result["keys"] = context.keys;
     result["cached"] = context.cached;
+    result["loads"] = session.loads() - loadsBefore;
     return result;
 }
 
-int workerMain(const std::string& jobFile, const std::string& folder) {
+namespace {
+
+// One job file in the run folder; false when it failed, with the reason on stderr
+bool runJobFile(const std::string& jobFile, const std::string& folder, WorkerSession& session) {
     nlohmann::json job;
     try {
         job = readJson(jobFile);
-        job["folder"] = fs::absolute(folder).string();
-        fs::create_directories(folder);
-
-        // Work in the run folder: ngspice writes model reports into the current folder
-        fs::current_path(folder);
-        nlohmann::json result = runJob(job, std::cout);
+        job["folder"] = folder;
+        nlohmann::json result = runJob(job, std::cout, session);
         writeText(job.at("output").get<std::string>(), result.dump(1));
         std::cout << "done: " << job.at("output").get<std::string>() << std::endl;
-        return 0;
+        return true;
     } catch (const std::exception& error) {
         std::string name = job.is_object() && job.contains("name") ? job["name"].get<std::string>() : jobFile;
-        std::string where = job.is_object() && job.contains("folder") ? job["folder"].get<std::string>() : folder;
         std::cerr << "job " << name << " failed: " << error.what() << "\n  job file: " << jobFile
-                  << "\n  run folder: " << where << "\n  deck: " << where << "/" << safe(name) << ".sp"
-                  << "\n  ngspice output: " << where << "/" << safe(name) << ".ngspice.log" << std::endl;
+                  << "\n  run folder: " << folder << "\n  deck: " << folder << "/" << safe(name) << ".sp"
+                  << "\n  ngspice output: " << session.log() << std::endl;
+        return false;
+    }
+}
+
+}  // namespace
+
+int workerMain(const std::string& jobFile, const std::string& folder, bool serve) {
+    std::string where;
+    try {
+        fs::create_directories(folder);
+        where = fs::absolute(folder).string();
+
+        // Work in the run folder: ngspice writes model reports into the current folder
+        fs::current_path(where);
+    } catch (const std::exception& error) {
+        std::cerr << "worker: cannot use run folder " << folder << ": " << error.what() << std::endl;
         return 1;
     }
+    WorkerSession session(where + "/ngspice-" + std::to_string(::getpid()) + ".log");
+    if (!serve) return runJobFile(jobFile, where, session) ? 0 : 1;
+
+    // One job file a line on stdin, its status a line on descriptor 3; a failed job ends the worker,
+    // because its session may be left in any state
+    for (std::string line; std::getline(std::cin, line);) {
+        bool ok = runJobFile(line, where, session);
+        std::string status = ok ? "0\n" : "1\n";
+        if (::write(3, status.data(), status.size()) != static_cast<ssize_t>(status.size())) return 1;
+        if (!ok) return 1;
+    }
+    return 0;
 }
 
 }  // namespace spare
@@ -855,91 +713,185 @@ std::string nearestShippedLiberty(const Kit& kit, const Corner& corner) {
 
 namespace {
 
-struct ArcJob {
+// One arc at one corner: its runs so far and the refinement that asks for more
+struct ArcWork {
     const CellDescription* cell = nullptr;
     const Arc* arc = nullptr;
-    std::vector<double> slews;  // shipped axis and any appended slews
-    std::vector<double> loads;  // shipped axis, and any loads an anchor set added
-    nlohmann::json output;
-};
+    const Corner* corner = nullptr;
+    Grid shipped;
+    PointStore store;
+    std::unique_ptr<Refinement> refinement;
+    int outstanding = 0;  // jobs of the current step not yet in
+    int jointRound = 0;   // refinement rounds of an anchor set
 
-double greatestTransition(const std::vector<ArcJob>& arcs) {
-    double greatest = 0;
-    for (const auto& job : arcs) {
-        for (const auto& state : job.output.at("states")) {
-            for (const char* table : {"rise_transition", "fall_transition"})
-                greatest = std::max(greatest, spare::greatest(state.at(table).get<Matrix>()));
-        }
-    }
-    return greatest;
-}
+    std::string label() const { return corner->name + " " + cell->name + " " + arc->related_pin + "-" + arc->pin; }
+};
 
 // Job files of one process and temperature, and the pool that runs them
 class Jobs {
 public:
-    Jobs(const Plan& plan, const ShippedLibrary& shipped, const CharacteriseOptions& options, std::ostream& progress)
-        : plan_(plan), options_(options), progress_(progress) {
+    Jobs(const Plan& plan, const ShippedLibrary& shipped, const CharacteriseOptions& options, std::string label,
+         std::ostream& progress)
+        : plan_(plan), options_(options), progress_(progress), label_(std::move(label)) {
         build_ = fs::absolute(options.build).string();
         root_ = fs::absolute(options.root).string();
         thresholds_ = shipped.thresholds();
         waveform_ = shipped.driverWaveform();
+        pool_ = std::make_unique<Pool>(workerCommand(options.program), options.jobs, build_ + "/runs", progress);
 
         // Lookups between points are held to half the unseen-points bound, to leave room for another simulator setup
         AccuracyBounds bounds = readAccuracy(root_ + "/spec/accuracy.toml");
-        interpolation_ = {{"relative", 0.5 * bounds.unseenPoints.relative},
-                          {"absolute", 0.5 * bounds.unseenPoints.absolute},
-                          {"rounds", 3}};
+        target_ = {0.5 * bounds.unseenPoints.relative, 0.5 * bounds.unseenPoints.absolute};
     }
 
     const std::string& build() const { return build_; }
+    const Bound& target() const { return target_; }
+    int rounds() const { return 3; }
 
     nlohmann::json base(const Corner& corner, const CellDescription& cell, const std::string& kind,
-                        const std::string& name) const {
-        std::string stem = build_ + "/jobs/" + corner.name + "/" + cell.name + "/" + safe(name);
+                        const std::string& name, const std::string& pin) {
+        std::string stem = build_ + "/jobs/" + corner.name + "/" + cell.name + "/" + safe(name) + "-" +
+                           std::to_string(++count_);
         return {{"kind", kind},
                 {"name", corner.name + " " + cell.name + " " + name},
+                {"session", corner.process + " " + cell.name + " " + pin},
                 {"kit", plan_.kit},
                 {"library", plan_.library},
                 {"cell_file", fs::absolute(cell.source).string()},
                 {"corner", corner.name},
                 {"cache", build_ + "/cache"},
+                {"deck", root_ + "/decks/cell.sp"},
                 {"output", stem + ".json"},
                 {"job_file", stem + ".job.json"}};
     }
 
-    nlohmann::json leakage(const Corner& corner, const CellDescription& cell) const {
-        auto spec = base(corner, cell, "leakage", "leakage");
-        spec["deck"] = root_ + "/decks/leakage.sp";
+    nlohmann::json leakage(const Corner& corner, const CellDescription& cell) {
+        std::string pin;
+        for (const auto& candidate : cell.pins)
+            if (candidate.direction == "output" && pin.empty()) pin = candidate.name;
+        if (pin.empty()) throw std::runtime_error(cell.source + ": the cell has no output pin");
+        auto spec = base(corner, cell, "leakage", "leakage", pin);
+        spec["pin"] = pin;
         return spec;
     }
 
-    nlohmann::json arc(const Corner& corner, const ArcJob& arc, const Grid& grid, bool propose) const {
-        auto spec = base(corner, *arc.cell, "arc", arc.arc->related_pin + "-" + arc.arc->pin);
-        spec["related_pin"] = arc.arc->related_pin;
-        spec["pin"] = arc.arc->pin;
-        spec["index_1"] = arc.slews;
-        spec["index_2"] = arc.loads.empty() ? grid.index_2 : arc.loads;
-        spec["capacitance_slew"] = grid.index_1[(grid.index_1.size() - 1) / 2];
+    nlohmann::json arc(const Corner& corner, const CellDescription& cell, const Arc& arc,
+                       const std::vector<Place>& places, const std::vector<double>& loads) {
+        char what[80];
+        bool row = std::all_of(places.begin(), places.end(), [&](const Place& p) { return p.slew == places[0].slew; });
+        bool column = std::all_of(places.begin(), places.end(), [&](const Place& p) { return p.load == places[0].load; });
+        if (row) std::snprintf(what, sizeof what, " at %.4g ns", places[0].slew);
+        else if (column) std::snprintf(what, sizeof what, " at %.4g pF", places[0].load);
+        else what[0] = '\0';
+        auto spec = base(corner, cell, "arc", arc.related_pin + "-" + arc.pin + what, arc.pin);
+        spec["related_pin"] = arc.related_pin;
+        spec["pin"] = arc.pin;
+        for (const auto& place : places) spec["places"].push_back({{"slew", place.slew}, {"load", place.load}});
+        spec["pilot_loads"] = {loads.front(), loads.back()};
         spec["thresholds"] = thresholds_;
         spec["waveform"] = waveform_;
-        spec["interpolation"] = interpolation_;
-        spec["deck"] = root_ + "/decks/arc.sp";
-        if (propose) spec["propose"] = true;
         return spec;
     }
 
-    // Runs the jobs; a failed one fails the whole, and every finished run stays cached
-    std::vector<nlohmann::json> submit(const std::string& label, const std::vector<nlohmann::json>& specs) {
-        auto outputs = runJobFiles(specs, options_.program, options_.jobs, build_ + "/runs", label, progress_);
-        int simulated = 0, cached = 0;
-        for (size_t i = 0; i < specs.size(); ++i) {
-            simulated += outputs[i].at("runs").get<int>();
-            cached += outputs[i].at("cached").get<int>();
-            for (const auto& key : outputs[i].at("keys"))
-                runs_[specs[i].at("corner").get<std::string>()].insert(key.get<std::string>());
+    // Specs of an arc's next step; a refinement that cannot go on is written down against the arc
+    std::vector<nlohmann::json> step(ArcWork& work) {
+        std::vector<nlohmann::json> specs;
+        try {
+            auto requests = work.refinement->advance(work.store);
+            if (options_.wholeArcs && requests.size() > 1) {
+                std::vector<Place> all;
+                for (const auto& places : requests) all.insert(all.end(), places.begin(), places.end());
+                requests = {all};
+            }
+            for (const auto& places : requests) {
+                specs.push_back(arc(*work.corner, *work.cell, *work.arc, places, work.refinement->loads()));
+                owners_[specs.back().at("job_file").get<std::string>()] = &work;
+            }
+        } catch (const std::exception& error) {
+            failures_ += "\n  " + work.label() + ": " + error.what();
         }
-        progress_ << label << ": " << specs.size() << " jobs, " << simulated << " ngspice runs, " << cached
-                  << " taken from the cache" << std::endl;
+        work.outstanding = static_cast<int>(specs.size());
+        return specs;
+    }
+
+    // Runs the works' steps until each refinement is finished, with the other specs beside them, and
+    // returns those specs' outputs. finished is told of each finished work and returns works to step
+    // again. A failed job or refinement fails the whole once every other job is done; finished runs stay
+    // cached.
+    std::vector<nlohmann::json> run(const std::vector<ArcWork*>& works, const std::vector<nlohmann::json>& others,
+                                    const std::function<std::vector<ArcWork*>(ArcWork&)>& finished = {}) {
+        // Step each work, and the works its end starts again, until one asks for runs
+        auto after = [&](ArcWork& work) {
+            std::vector<nlohmann::json> more;
+            std::vector<ArcWork*> next = {&work};
+            while (!next.empty()) {
+                ArcWork* current = next.back();
+                next.pop_back();
+                auto specsOf = step(*current);
+                if (!specsOf.empty()) {
+                    more.insert(more.end(), specsOf.begin(), specsOf.end());
+                    continue;
+                }
+                if (!current->refinement->finished() || !finished) continue;
+                try {
+                    for (ArcWork* again : finished(*current)) next.push_back(again);
+                } catch (const std::exception& error) {
+                    failures_ += "\n  " + current->label() + ": " + error.what();
+                }
+            }
+            return more;
+        };
+        std::vector<nlohmann::json> specs = others;
+        std::vector<nlohmann::json> outputs(others.size());
+        for (ArcWork* work : works) {
+            auto more = after(*work);
+            specs.insert(specs.end(), more.begin(), more.end());
+        }
+
+        std::vector<Job> pending;
+        for (const auto& spec : specs) pending.push_back(writeJob(spec));
+        std::string failed;
+        auto follow = [&](std::size_t index, const JobResult& result) -> std::vector<Job> {
+            if (result.status != 0) {
+                failed += "\n  " + result.name + " (log " + result.log + ")";
+                return {};
+            }
+            const nlohmann::json& spec = specs[index];
+            nlohmann::json output;
+            try {
+                output = readJson(spec.at("output").get<std::string>());
+                count(spec, output);
+            } catch (const std::exception& error) {
+                failed += "\n  " + result.name + ": " + error.what();
+                return {};
+            }
+            if (index < others.size()) {
+                outputs[index] = output;
+                return {};
+            }
+            ArcWork& work = *owners_.at(spec.at("job_file").get<std::string>());
+            try {
+                for (const auto& point : output.at("points"))
+                    work.store.put(point.at("state").get<std::size_t>(), point.at("rising").get<bool>(),
+                                   point.at("slew").get<double>(), point.at("load").get<double>(), point.at("figures"));
+            } catch (const std::exception& error) {
+                failed += "\n  " + result.name + ": " + error.what();
+                return {};
+            }
+            if (--work.outstanding > 0) return {};
+            std::vector<Job> jobs;
+            for (auto& more : after(work)) {
+                jobs.push_back(writeJob(more));
+                specs.push_back(std::move(more));
+            }
+            return jobs;
+        };
+        pool_->run(pending, follow);
+        if (!failed.empty() || !failures_.empty()) {
+            std::string text = label_ + ": jobs failed; finished runs stay cached:" + failed + failures_;
+            failures_.clear();
+            throw std::runtime_error(text);
+        }
         return outputs;
     }
 
@@ -948,21 +900,64 @@ public:
         return runs_.count(corner) ? static_cast<int>(runs_.at(corner).size()) : 0;
     }
 
+    // The pool's figures so far, one line in build/runs/stats.jsonl
+    void record() {
+        progress_ << label_ << ": " << pool_->stats().jobs << " jobs, " << simulated_ << " ngspice runs, " << cached_
+                  << " taken from the cache, " << loads_ << " model loads" << std::endl;
+        appendStats(build_ + "/runs/stats.jsonl", label_, pool_->stats(), loads_, simulated_, cached_);
+    }
+
 private:
     const Plan& plan_;
     const CharacteriseOptions& options_;
     std::ostream& progress_;
-    std::string build_, root_;
-    nlohmann::json thresholds_, waveform_, interpolation_;
+    std::string label_, build_, root_;
+    nlohmann::json thresholds_, waveform_;
+    Bound target_;
+    std::unique_ptr<Pool> pool_;
+    int count_ = 0, simulated_ = 0, cached_ = 0, loads_ = 0;
+    std::map<std::string, ArcWork*> owners_;
+    std::string failures_;
     std::map<std::string, std::set<std::string>> runs_;
+
+    void count(const nlohmann::json& spec, const nlohmann::json& output) {
+        simulated_ += output.at("runs").get<int>();
+        cached_ += output.at("cached").get<int>();
+        loads_ += output.at("loads").get<int>();
+        for (const auto& key : output.at("keys")) runs_[spec.at("corner").get<std::string>()].insert(key.get<std::string>());
+    }
 };
 
-std::string arcKey(const ArcJob& arc) { return arc.cell->name + " " + arc.arc->related_pin + " " + arc.arc->pin; }
+// Table entries of one side state from the runs of a grid
+struct StateTables {
+    Matrix cellRise, cellFall, riseTransition, fallTransition, risePower, fallPower;
+};
+
+StateTables stateTables(const ArcWork& work, std::size_t state, double voltage) {
+    const auto& slews = work.refinement->slews();
+    const auto& loads = work.refinement->loads();
+    Matrix empty = sized(slews.size(), loads.size());
+    StateTables tables{empty, empty, empty, empty, empty, empty};
+    for (std::size_t row = 0; row < slews.size(); ++row) {
+        for (std::size_t column = 0; column < loads.size(); ++column) {
+            for (bool rising : {true, false}) {
+                const auto& figures = work.store.at(state, rising, slews[row], loads[column]);
+                EdgeEntry entry = edgeEntry(figures, loads[column], voltage);
+                bool rise = figures.at("output_edge").get<std::string>() == "rise";
+                (rise ? tables.cellRise : tables.cellFall)[row][column] = entry.delay;
+                (rise ? tables.riseTransition : tables.fallTransition)[row][column] = entry.transition;
+                (rise ? tables.risePower : tables.fallPower)[row][column] = entry.energy;
+            }
+        }
+    }
+    return tables;
+}
 
 // Tables of every cell at a corner, the slowest side state entry by entry, written to build/tables
 std::vector<CellTables> writeTables(const Corner& corner, const std::vector<CellDescription>& cells,
-                                    const std::vector<ArcJob>& arcs, const std::map<std::string, nlohmann::json>& leakage,
-                                    const std::string& build, int runs) {
+                                    const std::vector<ArcWork*>& works,
+                                    const std::map<std::string, nlohmann::json>& leakage, const std::string& build,
+                                    int runs) {
     std::vector<CellTables> tables;
     for (const auto& cell : cells) {
         CellTables result;
@@ -972,37 +967,45 @@ std::vector<CellTables> writeTables(const Corner& corner, const std::vector<Cell
         result.voltage = corner.voltage;
         result.temperature = corner.temperature;
         std::map<std::string, PinFigures> pins;
-        for (const auto& job : arcs) {
-            if (job.cell != &cell) continue;
-            const nlohmann::json& output = job.output;
+        for (const ArcWork* work : works) {
+            if (work->cell != &cell) continue;
             ArcTables arc;
-            arc.related_pin = job.arc->related_pin;
-            arc.pin = job.arc->pin;
-            arc.timing_sense = job.arc->timing_sense;
-            arc.timing_type = job.arc->timing_type;
-            arc.index_1 = output.at("index_1").get<std::vector<double>>();
-            arc.index_2 = output.at("index_2").get<std::vector<double>>();
-            auto slowestOf = [&](const std::string& table) {
-                std::vector<Matrix> perState;
-                for (const auto& state : output.at("states")) perState.push_back(state.at(table).get<Matrix>());
-                return slowest(perState);
+            arc.related_pin = work->arc->related_pin;
+            arc.pin = work->arc->pin;
+            arc.timing_sense = work->arc->timing_sense;
+            arc.timing_type = work->arc->timing_type;
+            arc.index_1 = work->refinement->slews();
+            arc.index_2 = work->refinement->loads();
+            std::vector<StateTables> perState;
+            for (std::size_t state = 0; state < work->store.states(); ++state)
+                perState.push_back(stateTables(*work, state, corner.voltage));
+            auto slowestOf = [&](Matrix StateTables::*table) {
+                std::vector<Matrix> matrices;
+                for (const auto& state : perState) matrices.push_back(state.*table);
+                return slowest(matrices);
             };
-            arc.cell_rise = slowestOf("cell_rise");
-            arc.cell_fall = slowestOf("cell_fall");
-            arc.rise_transition = slowestOf("rise_transition");
-            arc.fall_transition = slowestOf("fall_transition");
-            arc.rise_power = slowestOf("rise_power");
-            arc.fall_power = slowestOf("fall_power");
+            arc.cell_rise = slowestOf(&StateTables::cellRise);
+            arc.cell_fall = slowestOf(&StateTables::cellFall);
+            arc.rise_transition = slowestOf(&StateTables::riseTransition);
+            arc.fall_transition = slowestOf(&StateTables::fallTransition);
+            arc.rise_power = slowestOf(&StateTables::risePower);
+            arc.fall_power = slowestOf(&StateTables::fallPower);
             result.arcs.push_back(arc);
 
-            // Input capacitance: the greatest over the pin's arcs and side states
+            // Input capacitance at the shipped axis's middle slew and the lightest load: the greatest over
+            // the pin's arcs, side states and edges
             PinFigures& pin = pins[arc.related_pin];
             pin.name = arc.related_pin;
-            for (const auto& state : output.at("states")) {
-                if (!state.contains("rise_capacitance") || !state.contains("fall_capacitance"))
-                    throw std::runtime_error(cell.name + " " + arc.related_pin + ": no capacitance was measured");
-                pin.rise_capacitance = std::max(pin.rise_capacitance, state.at("rise_capacitance").get<double>());
-                pin.fall_capacitance = std::max(pin.fall_capacitance, state.at("fall_capacitance").get<double>());
+            double slew = work->shipped.index_1[(work->shipped.index_1.size() - 1) / 2];
+            for (std::size_t state = 0; state < work->store.states(); ++state) {
+                for (bool rising : {true, false}) {
+                    double capacitance =
+                        edgeEntry(work->store.at(state, rising, slew, arc.index_2.front()), arc.index_2.front(),
+                                  corner.voltage)
+                            .capacitance;
+                    double& value = rising ? pin.rise_capacitance : pin.fall_capacitance;
+                    value = std::max(value, capacitance);
+                }
             }
         }
         for (const auto& input : cell.inputs()) {
@@ -1027,41 +1030,77 @@ ShippedLibrary shippedFor(const Kit& kit, const Corner& corner, const std::vecto
     return ShippedLibrary::read(shippedPath, names);
 }
 
-// Every arc of the cells on its shipped grid; the loads are carried only where an anchor set adds to them
-std::vector<ArcJob> shippedArcs(const ShippedLibrary& shipped, const std::vector<CellDescription>& cells,
-                                bool carryLoads, std::map<std::string, Grid>& grids) {
-    std::vector<ArcJob> arcs;
-    for (const auto& cell : cells) {
-        for (const auto& arc : cell.arcs) {
-            Grid grid = shipped.timingGrid(cell.name, arc.pin, arc.related_pin);
-            arcs.push_back({&cell, &arc, grid.index_1, carryLoads ? grid.index_2 : std::vector<double>{}, {}});
-            grids[arcKey(arcs.back())] = grid;
-        }
-    }
-    return arcs;
+std::size_t statesOf(const CellDescription& cell, const Arc& arc) {
+    return sensitisingStates(Function::parse(cell.pin(arc.pin).function), arc.related_pin, cell.inputs()).size();
 }
 
-// Rerun the arcs at a corner with slews past the shipped axis until every output transition lies inside it
-void appendSlews(Jobs& jobs, const Corner& corner, std::vector<ArcJob>& arcs, const std::map<std::string, Grid>& grids,
-                 bool propose, const std::string& label, std::ostream& progress) {
+// Every arc of the cells at a corner, filling its shipped grid
+std::vector<std::unique_ptr<ArcWork>> shippedWorks(const ShippedLibrary& shipped, const std::vector<CellDescription>& cells,
+                                                   const Corner& corner, const Jobs& jobs) {
+    std::vector<std::unique_ptr<ArcWork>> works;
+    for (const auto& cell : cells) {
+        for (const auto& arc : cell.arcs) {
+            auto work = std::make_unique<ArcWork>();
+            work->cell = &cell;
+            work->arc = &arc;
+            work->corner = &corner;
+            work->shipped = shipped.timingGrid(cell.name, arc.pin, arc.related_pin);
+            work->store = PointStore(statesOf(cell, arc));
+            work->refinement = std::make_unique<Refinement>(work->shipped.index_1, work->shipped.index_2, jobs.target(),
+                                                            jobs.rounds(), Refinement::Mode::Fill);
+            works.push_back(std::move(work));
+        }
+    }
+    return works;
+}
+
+std::vector<ArcWork*> pointers(const std::vector<std::unique_ptr<ArcWork>>& works) {
+    std::vector<ArcWork*> result;
+    for (const auto& work : works) result.push_back(work.get());
+    return result;
+}
+
+// Greatest output transition over the grid points of the works, ns
+double greatestTransition(const std::vector<ArcWork*>& works) {
+    double greatest = 0;
+    for (const ArcWork* work : works) {
+        for (double slew : work->refinement->slews())
+            for (double load : work->refinement->loads())
+                for (std::size_t state = 0; state < work->store.states(); ++state)
+                    for (bool rising : {true, false})
+                        greatest = std::max(greatest,
+                                            work->store.at(state, rising, slew, load).at("transition").get<double>() * 1e9);
+    }
+    return greatest;
+}
+
+// Fill slews past the shipped axis until every output transition at the works' corner lies inside it
+void appendSlews(Jobs& jobs, const std::vector<ArcWork*>& works, const std::string& label, std::ostream& progress) {
     for (int round = 1;; ++round) {
-        double greatest = greatestTransition(arcs);
-        std::vector<nlohmann::json> more;
-        std::vector<size_t> owners;
-        for (size_t i = 0; i < arcs.size(); ++i) {
-            auto added = appendedSlews(arcs[i].slews, greatest, BenchSettings().appendedSlews);
+        double greatest = greatestTransition(works);
+        std::vector<ArcWork*> more;
+        for (ArcWork* work : works) {
+            std::vector<double> slews = work->refinement->slews();
+            auto added = appendedSlews(slews, greatest, BenchSettings().appendedSlews);
             if (added.empty()) continue;
-            arcs[i].slews.insert(arcs[i].slews.end(), added.begin(), added.end());
-            more.push_back(jobs.arc(corner, arcs[i], grids.at(arcKey(arcs[i])), propose));
-            owners.push_back(i);
+            slews.insert(slews.end(), added.begin(), added.end());
+            work->refinement = std::make_unique<Refinement>(slews, work->refinement->loads(), jobs.target(),
+                                                            jobs.rounds(), Refinement::Mode::Fill);
+            more.push_back(work);
         }
         if (more.empty()) return;
         if (round > 3) throw std::runtime_error(label + ": slew axis still short after 3 rounds");
-        progress << label << ": output transitions at " << corner.name << " reach " << greatest
+        progress << label << ": output transitions at " << works.front()->corner->name << " reach " << greatest
                  << " ns, past the slew axis; appending slews" << std::endl;
-        auto rerun = jobs.submit(label, more);
-        for (size_t k = 0; k < more.size(); ++k) arcs[owners[k]].output = rerun[k];
+        jobs.run(more, {});
     }
+}
+
+void reportGrid(const ArcWork& work, std::ostream& progress) {
+    const Refinement& refinement = *work.refinement;
+    progress << work.label() << ": " << refinement.slews().size() << "x" << refinement.loads().size()
+             << " grid, worst centre at " << refinement.worst().ratio << " of the target ("
+             << refinement.worst().text << ")" << std::endl;
 }
 
 }  // namespace
@@ -1070,49 +1109,89 @@ std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, con
                                            const std::vector<CellDescription>& cells,
                                            const CharacteriseOptions& options, std::ostream& progress) {
     ShippedLibrary shipped = shippedFor(kit, corner, cells, progress);
-    Jobs jobs(plan, shipped, options, progress);
+    Jobs jobs(plan, shipped, options, corner.name, progress);
 
     // The shipped grids and the leakage states
-    std::map<std::string, Grid> grids;
-    std::vector<ArcJob> arcs = shippedArcs(shipped, cells, false, grids);
-    std::vector<nlohmann::json> specs;
-    for (const auto& arc : arcs) specs.push_back(jobs.arc(corner, arc, grids.at(arcKey(arc)), false));
-    for (const auto& cell : cells) specs.push_back(jobs.leakage(corner, cell));
-    auto outputs = jobs.submit(corner.name, specs);
-    for (size_t i = 0; i < arcs.size(); ++i) arcs[i].output = outputs[i];
+    auto owned = shippedWorks(shipped, cells, corner, jobs);
+    auto works = pointers(owned);
+    std::vector<nlohmann::json> others;
+    for (const auto& cell : cells) others.push_back(jobs.leakage(corner, cell));
+    auto outputs = jobs.run(works, others);
     std::map<std::string, nlohmann::json> leakage;
-    for (size_t k = 0; k < cells.size(); ++k) leakage[cells[k].name] = outputs[arcs.size() + k];
+    for (size_t k = 0; k < cells.size(); ++k) leakage[cells[k].name] = outputs[k];
 
-    appendSlews(jobs, corner, arcs, grids, false, corner.name, progress);
-    return writeTables(corner, cells, arcs, leakage, jobs.build(), jobs.runs(corner.name));
+    // Slews past the shipped axis, then each arc's refinement on the whole grid
+    appendSlews(jobs, works, corner.name, progress);
+    for (ArcWork* work : works)
+        work->refinement = std::make_unique<Refinement>(work->refinement->slews(), work->shipped.index_2, jobs.target(),
+                                                        jobs.rounds(), Refinement::Mode::Refine);
+    jobs.run(works, {});
+    for (const ArcWork* work : works) reportGrid(*work, progress);
+    jobs.record();
+    return writeTables(corner, cells, works, leakage, jobs.build(), jobs.runs(corner.name));
 }
 
 DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& corner,
                              const std::vector<CellDescription>& cells, const std::vector<PointRequest>& requests,
                              const CharacteriseOptions& options, std::ostream& progress) {
     ShippedLibrary shipped = shippedFor(kit, corner, cells, progress);
-    Jobs jobs(plan, shipped, options, progress);
-    std::vector<nlohmann::json> specs;
-    for (const auto& request : requests) {
-        ArcJob arc{request.cell, request.arc, {}, request.loads, {}};
-        Grid grid = shipped.timingGrid(request.cell->name, request.arc->pin, request.arc->related_pin);
-        auto spec = jobs.arc(corner, arc, grid, false);
-        spec["kind"] = "points";
-        spec["name"] = corner.name + " " + request.cell->name + " " + request.arc->related_pin + "-" + request.arc->pin +
-                       " points";
-        std::string stem = spec.at("output").get<std::string>();
-        stem = stem.substr(0, stem.size() - 5) + "-points";
-        spec["output"] = stem + ".json";
-        spec["job_file"] = stem + ".job.json";
-        spec.erase("index_1");
-        for (const auto& [slew, load] : request.points) spec["points"].push_back({{"slew", slew}, {"load", load}});
-        specs.push_back(spec);
-    }
-    for (const auto& cell : cells) specs.push_back(jobs.leakage(corner, cell));
-    auto outputs = jobs.submit(corner.name, specs);
+    Jobs jobs(plan, shipped, options, corner.name + " points", progress);
 
+    // One fill of each request's places, pilots at its table's lightest and heaviest loads
+    std::vector<std::unique_ptr<ArcWork>> owned;
+    std::vector<std::vector<Place>> placesOf;
+    for (const auto& request : requests) {
+        auto work = std::make_unique<ArcWork>();
+        work->cell = request.cell;
+        work->arc = request.arc;
+        work->corner = &corner;
+        work->store = PointStore(statesOf(*request.cell, *request.arc));
+        if (request.loads.size() < 2) throw std::runtime_error(work->label() + ": the table needs two loads");
+        std::vector<Place> places;
+        for (const auto& [slew, load] : request.points) places.push_back({slew, load});
+        placesOf.push_back(places);
+        owned.push_back(std::move(work));
+    }
+    std::vector<nlohmann::json> others;
+    for (size_t i = 0; i < requests.size(); ++i)
+        others.push_back(jobs.arc(corner, *requests[i].cell, *requests[i].arc, placesOf[i], requests[i].loads));
+    for (const auto& cell : cells) others.push_back(jobs.leakage(corner, cell));
+    auto outputs = jobs.run({}, others);
+    jobs.record();
+
+    // The slowest side state of each table at each point
     DirectPoints result;
-    for (size_t i = 0; i < requests.size(); ++i) result.arcs.push_back(outputs[i]);
+    for (size_t i = 0; i < requests.size(); ++i) {
+        ArcWork& work = *owned[i];
+        for (const auto& point : outputs[i].at("points"))
+            work.store.put(point.at("state").get<std::size_t>(), point.at("rising").get<bool>(),
+                           point.at("slew").get<double>(), point.at("load").get<double>(), point.at("figures"));
+        nlohmann::json points = nlohmann::json::array();
+        for (const auto& place : placesOf[i]) {
+            std::map<std::string, double> tables = {
+                {"cell_rise", 0}, {"cell_fall", 0}, {"rise_transition", 0}, {"fall_transition", 0}};
+            for (size_t state = 0; state < work.store.states(); ++state) {
+                for (bool rising : {true, false}) {
+                    const auto& figures = work.store.at(state, rising, place.slew, place.load);
+                    EdgeEntry entry = edgeEntry(figures, place.load, corner.voltage);
+                    bool rise = figures.at("output_edge").get<std::string>() == "rise";
+                    double& delay = tables[rise ? "cell_rise" : "cell_fall"];
+                    double& transition = tables[rise ? "rise_transition" : "fall_transition"];
+                    delay = std::max(delay, entry.delay);
+                    transition = std::max(transition, entry.transition);
+                }
+            }
+            nlohmann::json entry = {{"slew", place.slew}, {"load", place.load}};
+            for (const auto& [table, value] : tables) {
+                if (!(value > 0)) throw MeasureError(work.label() + ": no " + table + " was measured");
+                entry[table] = value;
+            }
+            points.push_back(entry);
+        }
+        result.arcs.push_back({{"related_pin", requests[i].arc->related_pin},
+                               {"pin", requests[i].arc->pin},
+                               {"points", points}});
+    }
     for (size_t k = 0; k < cells.size(); ++k) result.leakage[cells[k].name] = outputs[requests.size() + k];
     result.runs = jobs.runs(corner.name);
     return result;
@@ -1123,8 +1202,10 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
                                                          const std::vector<CellDescription>& cells,
                                                          const CharacteriseOptions& options, std::ostream& progress) {
     if (anchors.empty()) throw std::runtime_error("an anchor set needs one corner at least");
-    const Corner& lowest = *std::min_element(anchors.begin(), anchors.end(),
-                                             [](const Corner& a, const Corner& b) { return a.voltage < b.voltage; });
+    size_t lowestIndex = 0;
+    for (size_t a = 1; a < anchors.size(); ++a)
+        if (anchors[a].voltage < anchors[lowestIndex].voltage) lowestIndex = a;
+    const Corner& lowest = anchors[lowestIndex];
     std::string label = lowest.process + " " + deckNumber(lowest.temperature) + " C anchors";
     for (const auto& anchor : anchors) {
         if (anchor.process != lowest.process || std::fabs(anchor.temperature - lowest.temperature) > 1e-9)
@@ -1134,73 +1215,94 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
                                      "different shipped libraries");
     }
     ShippedLibrary shipped = shippedFor(kit, lowest, cells, progress);
-    Jobs jobs(plan, shipped, options, progress);
+    Jobs jobs(plan, shipped, options, label, progress);
 
     // Shipped grids at the lowest anchor, and the leakage states of every anchor
-    std::map<std::string, Grid> grids;
-    std::vector<ArcJob> arcs = shippedArcs(shipped, cells, true, grids);
-    std::vector<nlohmann::json> specs;
-    for (const auto& arc : arcs) specs.push_back(jobs.arc(lowest, arc, grids.at(arcKey(arc)), true));
+    std::vector<std::vector<std::unique_ptr<ArcWork>>> owned(anchors.size());
+    owned[lowestIndex] = shippedWorks(shipped, cells, lowest, jobs);
+    std::vector<nlohmann::json> others;
     for (const auto& anchor : anchors) {
-        for (const auto& cell : cells) specs.push_back(jobs.leakage(anchor, cell));
+        for (const auto& cell : cells) others.push_back(jobs.leakage(anchor, cell));
     }
-    auto outputs = jobs.submit(label, specs);
-    for (size_t i = 0; i < arcs.size(); ++i) arcs[i].output = outputs[i];
+    auto outputs = jobs.run(pointers(owned[lowestIndex]), others);
     std::map<std::string, std::map<std::string, nlohmann::json>> leakage;
-    size_t next = arcs.size();
+    size_t next = 0;
     for (const auto& anchor : anchors) {
         for (const auto& cell : cells) leakage[anchor.name][cell.name] = outputs[next++];
     }
 
     // Append slews for the lowest anchor, which is the slowest
-    appendSlews(jobs, lowest, arcs, grids, true, label, progress);
+    appendSlews(jobs, pointers(owned[lowestIndex]), label, progress);
 
-    // Refine every anchor's grid together: the points any anchor proposes join every anchor's grid
-    std::vector<std::vector<ArcJob>> perAnchor(anchors.size(), arcs);
-    int rounds = 3;
-    for (int round = 0;; ++round) {
-        specs.clear();
-        for (size_t a = 0; a < anchors.size(); ++a) {
-            for (size_t i = 0; i < arcs.size(); ++i) {
-                perAnchor[a][i].slews = arcs[i].slews;
-                perAnchor[a][i].loads = arcs[i].loads;
-                specs.push_back(jobs.arc(anchors[a], perAnchor[a][i], grids.at(arcKey(arcs[i])), true));
-            }
-        }
-        outputs = jobs.submit(label, specs);
-        bool added = false;
-        for (size_t i = 0; i < arcs.size(); ++i) {
-            std::vector<std::vector<double>> slews, loads;
-            for (size_t a = 0; a < anchors.size(); ++a) {
-                const nlohmann::json& output = outputs[a * arcs.size() + i];
-                perAnchor[a][i].output = output;
-                slews.push_back(output.at("interpolation").at("proposed_slews").get<std::vector<double>>());
-                loads.push_back(output.at("interpolation").at("proposed_loads").get<std::vector<double>>());
-            }
-            size_t before = arcs[i].slews.size() + arcs[i].loads.size();
-            arcs[i].slews = joinProposals(arcs[i].slews, slews);
-            arcs[i].loads = joinProposals(arcs[i].loads, loads);
-            added |= arcs[i].slews.size() + arcs[i].loads.size() > before;
-        }
-        progress << label << ": refinement round " << round << (added ? ", points added" : ", every lookup holds")
-                 << std::endl;
-        if (!added) break;
-        if (round == rounds) {
-            std::string worst;
-            for (const auto& output : outputs) {
-                const auto& interpolation = output.at("interpolation");
-                if (!interpolation.at("proposed_slews").empty() || !interpolation.at("proposed_loads").empty())
-                    worst += "\n  " + output.at("related_pin").get<std::string>() + "-" +
-                             output.at("pin").get<std::string>() + ": " + interpolation.at("worst").get<std::string>();
-            }
-            throw std::runtime_error(label + ": lookup between points still misses after " + std::to_string(rounds) +
-                                     " rounds of added points:" + worst);
+    // Every anchor of an arc on one grid: each proposes points, and the union joins every anchor's grid
+    size_t arcs = owned[lowestIndex].size();
+    for (size_t a = 0; a < anchors.size(); ++a) {
+        if (a == lowestIndex) continue;
+        for (const auto& work : owned[lowestIndex]) {
+            auto copy = std::make_unique<ArcWork>();
+            copy->cell = work->cell;
+            copy->arc = work->arc;
+            copy->corner = &anchors[a];
+            copy->shipped = work->shipped;
+            copy->store = PointStore(work->store.states());
+            owned[a].push_back(std::move(copy));
         }
     }
+    std::map<const Arc*, std::vector<ArcWork*>> byArc;
+    std::vector<ArcWork*> works;
+    for (size_t i = 0; i < arcs; ++i) {
+        const ArcWork& lowestWork = *owned[lowestIndex][i];
+        std::vector<double> slews = lowestWork.refinement->slews(), loads = lowestWork.shipped.index_2;
+        for (size_t a = 0; a < anchors.size(); ++a) {
+            ArcWork* work = owned[a][i].get();
+            work->refinement = std::make_unique<Refinement>(slews, loads, jobs.target(), jobs.rounds(),
+                                                            Refinement::Mode::Propose);
+            byArc[work->arc].push_back(work);
+            works.push_back(work);
+        }
+    }
+    auto joined = [&](ArcWork& finished) -> std::vector<ArcWork*> {
+        auto& set = byArc.at(finished.arc);
+        for (ArcWork* work : set)
+            if (!work->refinement->finished() || work->outstanding > 0) return {};
+        std::vector<std::vector<double>> slews, loads;
+        for (ArcWork* work : set) {
+            slews.push_back(work->refinement->proposedSlews());
+            loads.push_back(work->refinement->proposedLoads());
+        }
+        const Refinement& current = *set.front()->refinement;
+        std::vector<double> newSlews = joinProposals(current.slews(), slews);
+        std::vector<double> newLoads = joinProposals(current.loads(), loads);
+        bool added = newSlews.size() > current.slews().size() || newLoads.size() > current.loads().size();
+        progress << label << " " << finished.cell->name << " " << finished.arc->related_pin << "-" << finished.arc->pin
+                 << ": refinement round " << set.front()->jointRound
+                 << (added ? ", points added" : ", every lookup holds") << std::endl;
+        if (!added) return {};
+        if (set.front()->jointRound == jobs.rounds()) {
+            std::string worst;
+            for (ArcWork* work : set) worst += "\n  " + work->label() + ": " + work->refinement->worst().text;
+            throw MeasureError("lookup between points still misses after " + std::to_string(jobs.rounds()) +
+                               " rounds of added points:" + worst);
+        }
+        std::set<double> insertedSlews, insertedLoads;
+        for (double slew : newSlews)
+            if (!std::binary_search(current.slews().begin(), current.slews().end(), slew)) insertedSlews.insert(slew);
+        for (double load : newLoads)
+            if (!std::binary_search(current.loads().begin(), current.loads().end(), load)) insertedLoads.insert(load);
+        for (ArcWork* work : set) {
+            work->refinement = std::make_unique<Refinement>(newSlews, newLoads, jobs.target(), jobs.rounds(),
+                                                            Refinement::Mode::Propose, insertedSlews, insertedLoads);
+            ++work->jointRound;
+        }
+        return set;
+    };
+    jobs.run(works, {}, joined);
+    for (const ArcWork* work : works) reportGrid(*work, progress);
+    jobs.record();
 
     std::vector<std::vector<CellTables>> tables;
     for (size_t a = 0; a < anchors.size(); ++a)
-        tables.push_back(writeTables(anchors[a], cells, perAnchor[a], leakage.at(anchors[a].name), jobs.build(),
+        tables.push_back(writeTables(anchors[a], cells, pointers(owned[a]), leakage.at(anchors[a].name), jobs.build(),
                                      jobs.runs(anchors[a].name)));
     return tables;
 }

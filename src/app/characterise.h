@@ -16,6 +16,7 @@
 #include "spice/cache.h"
 #include "spice/kit.h"
 #include "spice/session.h"
+#include "spice/worker_session.h"
 
 namespace spare {
 
@@ -52,6 +53,11 @@ struct CellBench {
 
     std::string supplyLines() const;
     std::vector<std::string> stateCommands(double gmin) const;  // temperature, gmin and every supply
+    std::vector<std::string> inputCommands(const std::string& input, bool high) const;  // held at a level
+
+    // The cell's deck, every source at 0 V until altered, so that one deck serves every arc and corner
+    // of its process
+    std::string deck(const std::string& pin, const std::string& deckTemplate) const;
     std::vector<std::string> supplySaves() const;               // pg node voltages and currents
     std::vector<Expect> supplyExpects() const;
     Trace supplyPower(const Waveforms& waves) const;  // W drawn from every pg pin
@@ -75,7 +81,7 @@ struct ArcBench {
     Arc arc;
     DriverWaveform waveform;
     Thresholds thresholds;
-    std::string deck;  // rendered decks/arc.sp
+    std::string deck;  // rendered decks/cell.sp
 
     // The whole state of a run: its commands, analysis and cache key
     RunState state(const ArcPoint& point, const std::string& ngspice) const;
@@ -109,15 +115,17 @@ double powerOfTwoWindow(double slew, double atLeast);
 double pointWindow(double slew, double load, double lightLoad, double lightSettle, double heavyLoad,
                    double heavySettle, double margin);
 
-// A job file and the worker that runs it
-nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress);
-int workerMain(const std::string& jobFile, const std::string& folder);
+// A job file and the worker that runs it: one job file, or (serve) one a line on stdin with its status a
+// line on descriptor 3, every job in one session
+nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress, WorkerSession& session);
+int workerMain(const std::string& jobFile, const std::string& folder, bool serve);
 
 struct CharacteriseOptions {
     std::string root;     // project root
     std::string build;    // build folder
     std::string program;  // this executable, for the workers
     int jobs = 1;
+    bool wholeArcs = false;  // one job an arc and step, rather than a row or an inserted load a job
 };
 
 // Run every (cell, arc) and leakage job of a corner and write build/tables/CORNER/CELL.json

@@ -39,7 +39,10 @@ const char* usage = R"(usage: spare-corner COMMAND [options]
                      scaled tables and leakage against it
   pending            print the list of unmet figures; fails when it holds an accuracy gate
   worker JOB --folder DIR
-                     run one job file (the pool starts these)
+                     run one job file by hand
+  worker --serve --folder DIR
+                     run the job files named on stdin, one a line, in one ngspice session (the pool
+                     starts these)
 
 options:
   --jobs N           worker processes (default: the number of cores)
@@ -54,6 +57,7 @@ struct Options {
     std::string build = "build";
     std::string pending = "signoff/pending";
     int jobs = defaultWorkers();
+    bool serve = false;
 };
 
 Options parse(int argc, char** argv) {
@@ -81,6 +85,8 @@ Options parse(int argc, char** argv) {
             options.pending = value();
         } else if (words[i] == "--folder") {
             options.folder = value();
+        } else if (words[i] == "--serve") {
+            options.serve = true;
         } else if (words[i].rfind("--", 0) == 0) {
             throw std::runtime_error("unknown option " + words[i]);
         } else if (options.command.empty()) {
@@ -213,8 +219,9 @@ int main(int argc, char** argv) {
     try {
         Options options = parse(argc, argv);
         if (options.command == "worker") {
-            if (options.target.empty() || options.folder.empty()) throw std::runtime_error("worker needs JOB --folder DIR");
-            return workerMain(options.target, options.folder);
+            if (options.folder.empty() || options.target.empty() == !options.serve)
+                throw std::runtime_error("worker needs JOB --folder DIR, or --serve --folder DIR");
+            return workerMain(options.target, options.folder, options.serve);
         }
         if (options.command == "pending") {
             auto rows = readPending(options.pending);

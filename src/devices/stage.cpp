@@ -19,6 +19,7 @@
 #include "spice/cache.h"
 #include "spice/deck.h"
 #include "spice/session.h"
+#include "spice/worker_session.h"
 
 namespace fs = std::filesystem;
 
@@ -68,11 +69,11 @@ std::vector<KitDevice> distinctDevices(const Kit& kit, const std::vector<std::st
 namespace {
 
 nlohmann::json deviceRuns(const nlohmann::json& job, const std::string& deck, const Kit& kit,
-                          const std::vector<KitDevice>& devices, std::ostream& progress);
+                          const std::vector<KitDevice>& devices, std::ostream& progress, WorkerSession& session);
 
 }  // namespace
 
-nlohmann::json runDeviceJob(const nlohmann::json& job, std::ostream& progress) {
+nlohmann::json runDeviceJob(const nlohmann::json& job, std::ostream& progress, WorkerSession& session) {
     Kit kit = Kit::open(job.at("kit").get<std::string>(), job.at("library").get<std::string>());
     std::string process = job.at("process").get<std::string>();
     kit.requireProcess(process);
@@ -83,7 +84,7 @@ nlohmann::json runDeviceJob(const nlohmann::json& job, std::ostream& progress) {
     // Keep the deck beside a failed job's ngspice log
     std::string folder = job.value("folder", "");
     try {
-        return deviceRuns(job, deck, kit, devices, progress);
+        return deviceRuns(job, deck, kit, devices, progress, session);
     } catch (...) {
         if (!folder.empty()) writeText(folder + "/" + safe(job.at("name").get<std::string>()) + ".sp", deck);
         throw;
@@ -93,10 +94,9 @@ nlohmann::json runDeviceJob(const nlohmann::json& job, std::ostream& progress) {
 namespace {
 
 nlohmann::json deviceRuns(const nlohmann::json& job, const std::string& deck, const Kit& kit,
-                          const std::vector<KitDevice>& devices, std::ostream& progress) {
+                          const std::vector<KitDevice>& devices, std::ostream& progress, WorkerSession& session) {
     std::string process = job.at("process").get<std::string>();
-    std::string folder = job.value("folder", "");
-    Session session(folder.empty() ? "" : folder + "/" + safe(job.at("name").get<std::string>()) + ".ngspice.log");
+    int loadsBefore = session.loads();
     std::string ngspice = session.version();
     Cache cache(job.at("cache").get<std::string>());
     const nlohmann::json& settings = job.at("settings");
@@ -105,7 +105,6 @@ nlohmann::json deviceRuns(const nlohmann::json& job, const std::string& deck, co
     double tolerance = settings.at("gmin_tolerance").get<double>();
     double floor = settings.at("gmin_floor").get<double>();
     RunCount count;
-    bool loaded = false;
 
     // One run's figures: the sweep or operating point, each device's drain current
     auto run = [&](double temperature, double vgs, double vds, double gminValue, const std::string& analysis) {
@@ -121,11 +120,7 @@ nlohmann::json deviceRuns(const nlohmann::json& job, const std::string& deck, co
         std::vector<std::string> saves = {"v(drain)", "v(gate)"};
         for (size_t i = 0; i < devices.size(); ++i) saves.push_back("i(" + probeOf(i) + ")");
         return cachedFigures(cache, state, {"vgs", "currents"}, [&] {
-            if (!loaded) {
-                session.load(deck);
-                loaded = true;
-            }
-            Waveforms waves = session.run(state.commands, saves, analysis, temperature, {{"v(drain)", vds}});
+            Waveforms waves = session.with(deck).run(state.commands, saves, analysis, temperature, {{"v(drain)", vds}});
             nlohmann::json figures;
             figures["vgs"] = waves.vector("v(gate)");
             for (size_t i = 0; i < devices.size(); ++i)
@@ -212,7 +207,7 @@ nlohmann::json deviceRuns(const nlohmann::json& job, const std::string& deck, co
         writeSweepFile(output + "/" + name + ".sweeps.csv", comment, sweeps[i]);
         writeLeakageFile(output + "/" + name + ".leakage.csv", comment, leakage[i]);
     }
-    return {{"runs", count.runs}, {"cached", count.cached}, {"ngspice", ngspice}};
+    return {{"runs", count.runs}, {"cached", count.cached}, {"ngspice", ngspice}, {"loads", session.loads() - loadsBefore}};
 }
 
 std::string percent(double value) {
@@ -326,6 +321,7 @@ bool runDeviceStage(const Plan& plan, const Kit& kit, const DeviceStageOptions& 
         std::string stem = build + "/jobs/devices/" + process;
         nlohmann::json spec = {{"kind", "devices"},
                                {"name", "devices " + process},
+                               {"session", "devices " + process},
                                {"kit", plan.kit},
                                {"library", plan.library},
                                {"process", process},

@@ -7,6 +7,8 @@
 
 #include <nlohmann/json.hpp>
 
+#include "spice/worker_session.h"
+
 #include "app/plan.h"
 #include "devices/fit.h"
 #include "spice/kit.h"
@@ -28,7 +30,7 @@ std::vector<KitDevice> distinctDevices(const Kit& kit, const std::vector<std::st
 
 // Worker side: every DC run of one process in one session, each from the cache where it is there;
 // writes NAME.sweeps.csv and NAME.leakage.csv into the job's output folder
-nlohmann::json runDeviceJob(const nlohmann::json& job, std::ostream& progress);
+nlohmann::json runDeviceJob(const nlohmann::json& job, std::ostream& progress, WorkerSession& session);
 
 struct DeviceStageOptions {
     std::string root;     // project root

@@ -5,15 +5,15 @@
 #include <chrono>
 #include <cstdio>
 #include <cstring>
+#include <deque>
 #include <filesystem>
-#include <optional>
-#include <set>
-#include <thread>
 
 #include <fcntl.h>
+#include <poll.h>
 #include <signal.h>
 #include <sys/prctl.h>
 #include <sys/wait.h>
+#include <thread>
 #include <unistd.h>
 
 extern char** environ;
@@ -28,7 +28,10 @@ volatile sig_atomic_t stopSignal = 0;
 
 void onStop(int signal) { stopSignal = signal; }
 
-// SIGINT, SIGTERM and SIGHUP only flag the pool while it runs; the previous handlers come back after
+double now() { return std::chrono::duration<double>(Clock::now().time_since_epoch()).count(); }
+
+// SIGINT, SIGTERM and SIGHUP only flag the pool while it runs, and SIGPIPE is ignored so that a worker
+// that died is found by its pipes; the previous handlers come back after
 class StopSignals {
 public:
     StopSignals() {
@@ -36,34 +39,20 @@ public:
         struct sigaction action {};
         action.sa_handler = onStop;
         sigemptyset(&action.sa_mask);
-        for (size_t i = 0; i < std::size(signals_); ++i) ::sigaction(signals_[i], &action, &previous_[i]);
+        for (size_t i = 0; i < 3; ++i) ::sigaction(signals_[i], &action, &previous_[i]);
+        struct sigaction ignore {};
+        ignore.sa_handler = SIG_IGN;
+        sigemptyset(&ignore.sa_mask);
+        ::sigaction(SIGPIPE, &ignore, &previous_[3]);
     }
     ~StopSignals() {
-        for (size_t i = 0; i < std::size(signals_); ++i) ::sigaction(signals_[i], &previous_[i], nullptr);
+        for (size_t i = 0; i < 4; ++i) ::sigaction(signals_[i], &previous_[i], nullptr);
     }
 
 private:
-    const int signals_[3] = {SIGINT, SIGTERM, SIGHUP};
-    struct sigaction previous_[3] {};
+    const int signals_[4] = {SIGINT, SIGTERM, SIGHUP, SIGPIPE};
+    struct sigaction previous_[4] {};
 };
-
-struct Running {
-    std::size_t job;
-    pid_t pid;
-    Clock::time_point start;
-};
-
-std::string fileName(const std::string& name) {
-    std::string result;
-    for (char c : name) {
-        bool keep = (c >= 'A' && c <= 'Z') || (c >= 'a' && c <= 'z') || (c >= '0' && c <= '9') || c == '.' ||
-                    c == '_' || c == '-';
-        result += keep ? c : '_';
-    }
-    if (result.empty()) result = "job";
-    if (result.size() > 200) result.resize(200);
-    return result;
-}
 
 std::string replaced(std::string text, const std::string& field, const std::string& value) {
     for (std::size_t at = text.find(field); at != std::string::npos; at = text.find(field, at + value.size()))
@@ -106,178 +95,288 @@ std::string progressLine(std::size_t done, std::size_t total, const JobResult& r
 
     std::string cause = result.status > 128 && result.status < 128 + NSIG
                             ? "signal " + std::to_string(result.status - 128)
-                            : "exit " + std::to_string(result.status);
+                            : "status " + std::to_string(result.status);
     return line + "FAILED " + seconds + "  " + result.name + " (" + cause + ", log " + result.log + ")";
 }
 
-class Pool {
-public:
-    Pool(const std::vector<Job>& jobs, int workers, const std::string& root, std::ostream& progress)
-        : jobs_(jobs), root_(root), progress_(progress), slots_(static_cast<std::size_t>(workers)),
-          results_(jobs.size()), environment_(childEnvironment()) {}
-
-    ~Pool() { stopAll(); }
-
-    std::vector<JobResult> run() {
-        StopSignals signals;
-        std::size_t next = 0;
-        while (finished_ < jobs_.size()) {
-            // End every child on a stop signal and give up
-            if (int signal = stopSignal) {
-                stopAll();
-                throw PoolInterrupted(signal, std::string("stopped by ") + ::strsignal(signal) + " with " +
-                                                  std::to_string(jobs_.size() - finished_) +
-                                                  " jobs unfinished; finished runs stay cached");
-            }
-
-            // Fill the free slots in job order
-            for (std::size_t slot = 0; slot < slots_.size() && next < jobs_.size(); ++slot)
-                if (!slots_[slot]) start(slot, next++);
-
-            // Poll only our own children, so that a child some other part of the program waits
-            // for is never reaped here
-            if (!reap()) std::this_thread::sleep_for(std::chrono::milliseconds(5));
-        }
-        return results_;
+int waitStatus(pid_t pid) {
+    int status = 0;
+    while (::waitpid(pid, &status, 0) < 0) {
+        if (errno != EINTR) return 255;
     }
-
-private:
-    const std::vector<Job>& jobs_;
-    std::string root_;
-    std::ostream& progress_;
-    std::vector<std::optional<Running>> slots_;
-    std::vector<JobResult> results_;
-    std::vector<std::string> environment_;
-    std::set<std::string> logs_;
-    std::size_t finished_ = 0;
-
-    std::string logPath(const std::string& folder, const std::string& name) {
-        std::string stem = folder + "/" + fileName(name);
-        std::string path = stem + ".log";
-        for (int copy = 2; logs_.count(path); ++copy) path = stem + "-" + std::to_string(copy) + ".log";
-        logs_.insert(path);
-        return path;
-    }
-
-    void start(std::size_t slot, std::size_t index) {
-        const Job& job = jobs_[index];
-        JobResult& result = results_[index];
-        result.name = job.name;
-        result.folder = root_ + "/w" + std::to_string(slot);
-        result.log = logPath(result.folder, job.name);
-
-        std::error_code error;
-        std::filesystem::create_directories(result.folder, error);
-        if (error) throw PoolError("cannot create run folder " + result.folder + ": " + error.message());
-
-        // Prepare everything the child needs before forking
-        std::vector<std::string> arguments;
-        for (const auto& argument : job.argv) arguments.push_back(replaced(argument, "{folder}", result.folder));
-        auto argv = pointers(arguments);
-        auto envp = pointers(environment_);
-        std::string failure = "cannot run " + arguments[0] + ": ";
-
-        int log = ::open(result.log.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
-        if (log < 0) throw PoolError("cannot create log " + result.log + ": " + std::strerror(errno));
-        int input = ::open("/dev/null", O_RDONLY | O_CLOEXEC);
-        if (input < 0) {
-            ::close(log);
-            throw PoolError(std::string("cannot open /dev/null: ") + std::strerror(errno));
-        }
-
-        // Hold the stop signals over the fork, so that one sent before the child drops the pool's
-        // handler ends the child rather than being caught there
-        sigset_t stops, previous;
-        sigemptyset(&stops);
-        for (int signal : {SIGINT, SIGTERM, SIGHUP}) sigaddset(&stops, signal);
-        ::sigprocmask(SIG_BLOCK, &stops, &previous);
-
-        auto began = Clock::now();
-        pid_t parent = ::getpid();
-        pid_t pid = ::fork();
-        if (pid == 0) {
-            // Only async-signal-safe calls from here on. End with the parent, also if it died before
-            // the request took hold.
-            struct sigaction standard {};
-            standard.sa_handler = SIG_DFL;
-            for (int signal : {SIGINT, SIGTERM, SIGHUP}) ::sigaction(signal, &standard, nullptr);
-            ::sigprocmask(SIG_SETMASK, &previous, nullptr);
-            ::prctl(PR_SET_PDEATHSIG, SIGTERM);
-            if (::getppid() != parent) ::_exit(128 + SIGTERM);
-            ::dup2(input, 0);
-            ::dup2(log, 1);
-            ::dup2(log, 2);
-            environ = envp.data();
-            ::execvp(argv[0], argv.data());
-            const char* reason = ::strerrordesc_np(errno);
-            writeAll(2, failure.data(), failure.size());
-            writeAll(2, reason, std::strlen(reason));
-            writeAll(2, "\n", 1);
-            ::_exit(127);
-        }
-        int forkError = errno;
-        ::sigprocmask(SIG_SETMASK, &previous, nullptr);
-        ::close(log);
-        ::close(input);
-        if (pid < 0) throw PoolError("cannot fork for job " + job.name + ": " + std::strerror(forkError));
-        slots_[slot] = Running{index, pid, began};
-    }
-
-    bool reap() {
-        bool any = false;
-        for (auto& slot : slots_) {
-            if (!slot) continue;
-            int status = 0;
-            pid_t pid = ::waitpid(slot->pid, &status, WNOHANG);
-            if (pid == 0) continue;
-            if (pid < 0) {
-                if (errno == EINTR) continue;
-                throw PoolError("waitpid failed for job " + jobs_[slot->job].name + ": " + std::strerror(errno));
-            }
-
-            // Record the finished job
-            JobResult& result = results_[slot->job];
-            result.seconds = std::chrono::duration<double>(Clock::now() - slot->start).count();
-            if (WIFEXITED(status))
-                result.status = WEXITSTATUS(status);
-            else if (WIFSIGNALED(status))
-                result.status = 128 + WTERMSIG(status);
-            else
-                continue;
-            slot.reset();
-            ++finished_;
-            progress_ << progressLine(finished_, jobs_.size(), result) << std::endl;
-            any = true;
-        }
-        return any;
-    }
-
-    // Stop children still running when the pool gives up, so none is left behind
-    void stopAll() {
-        for (auto& slot : slots_) {
-            if (!slot) continue;
-            ::kill(slot->pid, SIGTERM);
-            int status = 0;
-            while (::waitpid(slot->pid, &status, 0) < 0 && errno == EINTR) {
-            }
-            slot.reset();
-        }
-    }
-};
+    if (WIFSIGNALED(status)) return 128 + WTERMSIG(status);
+    return WIFEXITED(status) ? WEXITSTATUS(status) : 255;
+}
 
 }  // namespace
 
-std::vector<JobResult> runPool(const std::vector<Job>& jobs, int workers, const std::string& root,
-                               std::ostream& progress) {
+Pool::Pool(std::vector<std::string> command, int workers, std::string root, std::ostream& progress)
+    : command_(std::move(command)), root_(std::move(root)), progress_(progress), environment_(childEnvironment()) {
     if (workers < 1) throw PoolError("worker count must be at least 1, not " + std::to_string(workers));
-    if (root.empty()) throw PoolError("run folder root is empty");
-    for (const auto& job : jobs)
-        if (job.argv.empty() || job.argv[0].empty()) throw PoolError("job '" + job.name + "' has no command");
+    if (root_.empty()) throw PoolError("run folder root is empty");
+    if (command_.empty() || command_[0].empty()) throw PoolError("the worker command is empty");
+    while (root_.size() > 1 && root_.back() == '/') root_.pop_back();
+    workers_.resize(static_cast<std::size_t>(workers));
+    stats_.workers = workers;
+}
 
-    std::string folder = root;
-    while (folder.size() > 1 && folder.back() == '/') folder.pop_back();
-    Pool pool(jobs, workers, folder, progress);
-    return pool.run();
+Pool::~Pool() { endAll(); }
+
+void Pool::start(std::size_t slot) {
+    Worker& worker = workers_[slot];
+    worker = Worker();
+    worker.folder = root_ + "/w" + std::to_string(slot);
+    worker.log = worker.folder + "/worker-" + std::to_string(stats_.starts + 1) + ".log";
+
+    std::error_code error;
+    std::filesystem::create_directories(worker.folder, error);
+    if (error) throw PoolError("cannot create run folder " + worker.folder + ": " + error.message());
+
+    // Prepare everything the child needs before forking
+    std::vector<std::string> arguments;
+    for (const auto& argument : command_) arguments.push_back(replaced(argument, "{folder}", worker.folder));
+    auto argv = pointers(arguments);
+    auto envp = pointers(environment_);
+    std::string failure = "cannot run " + arguments[0] + ": ";
+
+    int log = ::open(worker.log.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
+    if (log < 0) throw PoolError("cannot create log " + worker.log + ": " + std::strerror(errno));
+    int input[2], status[2];
+    if (::pipe2(input, O_CLOEXEC) != 0) {
+        ::close(log);
+        throw PoolError(std::string("cannot make a pipe: ") + std::strerror(errno));
+    }
+    if (::pipe2(status, O_CLOEXEC) != 0) {
+        ::close(log);
+        ::close(input[0]);
+        ::close(input[1]);
+        throw PoolError(std::string("cannot make a pipe: ") + std::strerror(errno));
+    }
+
+    // Hold the stop signals over the fork, so that one sent before the child drops the pool's
+    // handler ends the child rather than being caught there
+    sigset_t stops, previous;
+    sigemptyset(&stops);
+    for (int signal : {SIGINT, SIGTERM, SIGHUP}) sigaddset(&stops, signal);
+    ::sigprocmask(SIG_BLOCK, &stops, &previous);
+
+    pid_t parent = ::getpid();
+    pid_t pid = ::fork();
+    if (pid == 0) {
+        // Only async-signal-safe calls from here on. End with the parent, also if it died before
+        // the request took hold.
+        struct sigaction standard {};
+        standard.sa_handler = SIG_DFL;
+        for (int signal : {SIGINT, SIGTERM, SIGHUP, SIGPIPE}) ::sigaction(signal, &standard, nullptr);
+        ::sigprocmask(SIG_SETMASK, &previous, nullptr);
+        ::prctl(PR_SET_PDEATHSIG, SIGTERM);
+        if (::getppid() != parent) ::_exit(128 + SIGTERM);
+        ::dup2(input[0], 0);
+        ::dup2(log, 1);
+        ::dup2(log, 2);
+        ::dup2(status[1], 3);
+        environ = envp.data();
+        ::execvp(argv[0], argv.data());
+        const char* reason = ::strerrordesc_np(errno);
+        writeAll(2, failure.data(), failure.size());
+        writeAll(2, reason, std::strlen(reason));
+        writeAll(2, "\n", 1);
+        ::_exit(127);
+    }
+    int forkError = errno;
+    ::sigprocmask(SIG_SETMASK, &previous, nullptr);
+    ::close(log);
+    ::close(input[0]);
+    ::close(status[1]);
+    if (pid < 0) {
+        ::close(input[1]);
+        ::close(status[0]);
+        throw PoolError(std::string("cannot fork a worker: ") + std::strerror(forkError));
+    }
+    worker.pid = pid;
+    worker.input = input[1];
+    worker.status = status[0];
+    ++stats_.starts;
+}
+
+// Close its stdin so that it ends after its job, or stop it, and wait for it
+void Pool::end(std::size_t slot, bool kill) {
+    Worker& worker = workers_[slot];
+    if (worker.pid < 0) return;
+    if (worker.input >= 0) ::close(worker.input);
+    if (kill) ::kill(worker.pid, SIGTERM);
+    waitStatus(worker.pid);
+    if (worker.status >= 0) ::close(worker.status);
+    worker = Worker();
+}
+
+void Pool::endAll() {
+    for (std::size_t slot = 0; slot < workers_.size(); ++slot) end(slot, workers_[slot].job.has_value());
+}
+
+void Pool::give(std::size_t slot, std::size_t index, const Job& job, double time) {
+    Worker& worker = workers_[slot];
+
+    // Start a new worker when this one ended while idle
+    if (worker.pid >= 0) {
+        int status = 0;
+        if (::waitpid(worker.pid, &status, WNOHANG) == worker.pid) {
+            ::close(worker.input);
+            ::close(worker.status);
+            worker = Worker();
+        }
+    }
+    if (worker.pid < 0) start(slot);
+    worker.session = job.session;
+    worker.job = index;
+    worker.started = time;
+    std::string line = job.line + "\n";
+    writeAll(worker.input, line.data(), line.size());
+}
+
+std::vector<JobResult> Pool::run(const std::vector<Job>& jobs, const Follow& follow) {
+    StopSignals signals;
+    std::vector<Job> queued = jobs;
+    std::vector<JobResult> results(jobs.size());
+    std::deque<std::size_t> waiting;
+    for (std::size_t i = 0; i < jobs.size(); ++i) waiting.push_back(i);
+    for (const auto& job : jobs)
+        if (job.line.empty() || job.line.find('\n') != std::string::npos)
+            throw PoolError("job '" + job.name + "' needs one line for its worker");
+    std::size_t finished = 0;
+    double began = now();
+
+    auto finish = [&](std::size_t slot, int status) {
+        Worker& worker = workers_[slot];
+        std::size_t index = *worker.job;
+        JobResult& result = results[index];
+        result.name = queued[index].name;
+        result.status = status;
+        result.seconds = now() - worker.started;
+        result.folder = worker.folder;
+        result.log = worker.log;
+        worker.job.reset();
+        stats_.busySeconds += result.seconds;
+        ++stats_.jobs;
+        ++finished;
+
+        // A failed job may leave its session in any state, so its worker goes
+        if (status != 0) end(slot, false);
+        JobResult copy = result;
+        if (follow) {
+            for (auto& more : follow(index, copy)) {
+                if (more.line.empty() || more.line.find('\n') != std::string::npos)
+                    throw PoolError("job '" + more.name + "' needs one line for its worker");
+                queued.push_back(more);
+                results.emplace_back();
+                waiting.push_back(queued.size() - 1);
+            }
+        }
+        progress_ << progressLine(finished, queued.size(), copy) << std::endl;
+    };
+
+    try {
+        while (finished < queued.size()) {
+            // End every worker on a stop signal and give up
+            if (int signal = stopSignal) {
+                endAll();
+                throw PoolInterrupted(signal, std::string("stopped by ") + ::strsignal(signal) + " with " +
+                                                  std::to_string(queued.size() - finished) +
+                                                  " jobs unfinished; finished runs stay cached");
+            }
+
+            // Give idle workers the jobs of their own session, then the rest in queue order, to empty
+            // slots first and then to workers whose session no queued job needs
+            double time = now();
+            for (std::size_t slot = 0; slot < workers_.size(); ++slot) {
+                Worker& worker = workers_[slot];
+                if (worker.pid < 0 || worker.job) continue;
+                for (auto at = waiting.begin(); at != waiting.end(); ++at) {
+                    if (queued[*at].session != worker.session) continue;
+                    give(slot, *at, queued[*at], time);
+                    waiting.erase(at);
+                    break;
+                }
+            }
+            for (std::size_t slot = 0; slot < workers_.size() && !waiting.empty(); ++slot) {
+                if (workers_[slot].pid >= 0 || workers_[slot].job) continue;
+                give(slot, waiting.front(), queued[waiting.front()], time);
+                waiting.pop_front();
+            }
+
+            // A new session costs a model load of several seconds, longer than most jobs, so a worker
+            // changes its session only for a key with more jobs waiting than workers holding it
+            for (std::size_t slot = 0; slot < workers_.size() && !waiting.empty(); ++slot) {
+                if (workers_[slot].pid < 0 || workers_[slot].job) continue;
+                for (auto at = waiting.begin(); at != waiting.end(); ++at) {
+                    const std::string& key = queued[*at].session;
+                    std::size_t holders = 0, queuedOfKey = 0;
+                    for (const auto& other : workers_) holders += other.pid >= 0 && other.session == key;
+                    for (std::size_t index : waiting) queuedOfKey += queued[index].session == key;
+                    if (queuedOfKey <= holders) continue;
+                    end(slot, false);
+                    give(slot, *at, queued[*at], time);
+                    waiting.erase(at);
+                    break;
+                }
+            }
+
+            // Wait for a status line or a worker's end
+            std::vector<pollfd> watched;
+            std::vector<std::size_t> slots;
+            for (std::size_t slot = 0; slot < workers_.size(); ++slot) {
+                if (!workers_[slot].job) continue;
+                watched.push_back({workers_[slot].status, POLLIN, 0});
+                slots.push_back(slot);
+            }
+            int ready = ::poll(watched.data(), watched.size(), 50);
+            if (ready < 0) {
+                if (errno == EINTR) continue;
+                throw PoolError(std::string("poll failed: ") + std::strerror(errno));
+            }
+            for (std::size_t k = 0; k < watched.size(); ++k) {
+                if (!(watched[k].revents & (POLLIN | POLLHUP | POLLERR))) continue;
+                std::size_t slot = slots[k];
+                Worker& worker = workers_[slot];
+                char buffer[256];
+                ssize_t got = ::read(worker.status, buffer, sizeof buffer);
+                if (got < 0 && errno == EINTR) continue;
+                if (got > 0) {
+                    worker.pending.append(buffer, static_cast<std::size_t>(got));
+                    std::size_t newline = worker.pending.find('\n');
+                    if (newline == std::string::npos) continue;
+                    std::string line = worker.pending.substr(0, newline);
+                    worker.pending.erase(0, newline + 1);
+                    int status = 255;
+                    try {
+                        std::size_t used = 0;
+                        status = std::stoi(line, &used);
+                        if (used != line.size()) status = 255;
+                    } catch (const std::exception&) {
+                        status = 255;
+                    }
+                    finish(slot, status);
+                    continue;
+                }
+
+                // The worker ended without a status line: its exit status or signal stands for the job's
+                ::close(worker.input);
+                worker.input = -1;
+                int status = waitStatus(worker.pid);
+                worker.pid = -1;
+                ::close(worker.status);
+                worker.status = -1;
+                finish(slot, status == 0 ? 255 : status);
+                worker = Worker();
+            }
+        }
+    } catch (...) {
+        endAll();
+        stats_.wallSeconds += now() - began;
+        throw;
+    }
+    stats_.wallSeconds += now() - began;
+    return results;
 }
 
 int defaultWorkers() {

@@ -79,6 +79,11 @@ std::string RunState::text() const {
 
 std::string RunState::key() const { return sha256Hex(text()); }
 
+nlohmann::json RunState::json() const {
+    return {{"deck", deck},     {"process", process}, {"commands", commands},
+            {"analysis", analysis}, {"ngspice", ngspice}, {"kit", kit}};
+}
+
 Cache::Cache(std::string folder) : folder_(std::move(folder)) {
     if (folder_.empty()) throw CacheError("cache folder name is empty");
 }
@@ -121,12 +126,12 @@ std::optional<nlohmann::json> Cache::lookup(const std::string& key) const {
     return *figures;
 }
 
-void Cache::store(const std::string& key, const nlohmann::json& figures) const {
-    storeWith(key, [&](std::ostream& out) { out << figures.dump(1); });
+void Cache::store(const std::string& key, const nlohmann::json& figures, const nlohmann::json& state) const {
+    storeWith(key, [&](std::ostream& out) { out << figures.dump(1); }, state);
 }
 
-void Cache::storeWith(const std::string& key,
-                      const std::function<void(std::ostream&)>& writer) const {
+void Cache::storeWith(const std::string& key, const std::function<void(std::ostream&)>& writer,
+                      const nlohmann::json& state) const {
     const std::string path = pathOf(key);
 
     std::error_code error;
@@ -139,7 +144,9 @@ void Cache::storeWith(const std::string& key,
         std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
         if (!out) throw CacheError(temporary + ": cannot create temporary cache file");
         nlohmann::json keyText = key;
-        out << "{\"key\": " << keyText.dump() << ", \"figures\": ";
+        out << "{\"key\": " << keyText.dump() << ", ";
+        if (!state.is_null()) out << "\"state\": " << state.dump() << ", ";
+        out << "\"figures\": ";
         writer(out);
         out << "}\n";
         out.flush();
@@ -204,7 +211,7 @@ nlohmann::json cachedFigures(const Cache& cache, const RunState& state, const st
     }
     nlohmann::json measured = simulate();
     checkFigures(measured, required, "measured");
-    cache.store(key, measured);
+    cache.store(key, measured, state.json());
     ++count.runs;
     return measured;
 }

@@ -30,6 +30,7 @@ struct RunState {
 
     std::string text() const;
     std::string key() const;
+    nlohmann::json json() const;  // stored beside the figures, so that a run can be repeated by hand
 };
 
 // build/cache/HASH.json: the measured figures of one run under its key
@@ -43,12 +44,14 @@ public:
     // The stored figures, or nothing; a garbled entry throws CacheError naming the file
     std::optional<nlohmann::json> lookup(const std::string& key) const;
 
-    // Written under a temporary name and renamed, so that an interrupted write leaves no entry
-    void store(const std::string& key, const nlohmann::json& figures) const;
+    // Written under a temporary name and renamed, so that an interrupted write leaves no entry; the run's
+    // state goes beside the figures when it is given
+    void store(const std::string& key, const nlohmann::json& figures, const nlohmann::json& state = nullptr) const;
 
     // The same with the body written by writer; if writer throws, nothing is stored and the
     // temporary file is removed before the exception goes on
-    void storeWith(const std::string& key, const std::function<void(std::ostream&)>& writer) const;
+    void storeWith(const std::string& key, const std::function<void(std::ostream&)>& writer,
+                   const nlohmann::json& state = nullptr) const;
 
 private:
     std::string folder_;

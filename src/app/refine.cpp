@@ -1,0 +1,218 @@
+// Grid refinement of one arc
+#include "app/refine.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+#include "measure/table.h"
+#include "measure/waveform.h"
+
+namespace spare {
+
+void PointStore::put(std::size_t state, bool rising, double slew, double load, const nlohmann::json& figures) {
+    if (state >= states_) throw MeasureError("side state " + std::to_string(state) + " of an arc with " +
+                                             std::to_string(states_) + " states");
+    figures_[{state, rising, slew, load}] = figures;
+}
+
+bool PointStore::has(double slew, double load) const {
+    for (std::size_t state = 0; state < states_; ++state)
+        for (bool rising : {true, false})
+            if (!figures_.count({state, rising, slew, load})) return false;
+    return states_ > 0;
+}
+
+const nlohmann::json& PointStore::at(std::size_t state, bool rising, double slew, double load) const {
+    auto found = figures_.find({state, rising, slew, load});
+    if (found == figures_.end()) {
+        char text[200];
+        std::snprintf(text, sizeof text, "no run of side state %zu, input %s, at %.7g ns and %.7g pF", state,
+                      rising ? "rise" : "fall", slew, load);
+        throw MeasureError(text);
+    }
+    return found->second;
+}
+
+void Miss::take(double lookup, double simulated, const Bound& bound, const std::string& what) {
+    double value = std::fabs(lookup - simulated) * 1e9 / bound.allowed(simulated * 1e9);
+    if (value <= ratio) return;
+    ratio = value;
+    char line[240];
+    std::snprintf(line, sizeof line, "%s: lookup %.5g ns, ngspice %.5g ns", what.c_str(), lookup * 1e9,
+                  simulated * 1e9);
+    text = line;
+}
+
+Miss lookupMiss(const PointStore& store, double slew, double load, double lowSlew, double highSlew, double lowLoad,
+                double highLoad, const Bound& bound) {
+    Miss miss;
+    for (std::size_t state = 0; state < store.states(); ++state) {
+        for (bool rising : {true, false}) {
+            const auto& simulated = store.at(state, rising, slew, load);
+            for (const char* figure : {"delay", "transition"}) {
+                Matrix corners(2, std::vector<double>(2));
+                for (int i = 0; i < 2; ++i)
+                    for (int j = 0; j < 2; ++j)
+                        corners[i][j] = store.at(state, rising, i ? highSlew : lowSlew, j ? highLoad : lowLoad)
+                                            .at(figure)
+                                            .get<double>();
+                double lookup = bilinear({lowSlew, highSlew}, {lowLoad, highLoad}, corners, slew, load);
+                char what[160];
+                std::snprintf(what, sizeof what, "%s of input %s at %.4g ns, %.4g pF", figure, rising ? "rise" : "fall",
+                              slew, load);
+                miss.take(lookup, simulated.at(figure).get<double>(), bound, what);
+            }
+        }
+    }
+    return miss;
+}
+
+Refinement::Refinement(std::vector<double> slews, std::vector<double> loads, const Bound& target, int rounds,
+                       Mode mode, std::set<double> insertedSlews, std::set<double> insertedLoads)
+    : slews_(std::move(slews)), loads_(std::move(loads)), target_(target), rounds_(rounds), mode_(mode),
+      insertedSlews_(std::move(insertedSlews)), insertedLoads_(std::move(insertedLoads)) {
+    if (slews_.size() < 2 || loads_.size() < 2) throw MeasureError("a grid needs two slews and two loads");
+    if (!std::is_sorted(slews_.begin(), slews_.end()) || !std::is_sorted(loads_.begin(), loads_.end()))
+        throw MeasureError("grid axes must ascend");
+}
+
+std::vector<std::vector<Place>> Refinement::fill(const PointStore& store) const {
+    std::vector<std::vector<Place>> requests;
+
+    // An inserted load over every slew that was there before it
+    for (double load : insertedLoads_) {
+        std::vector<Place> column;
+        for (double slew : slews_)
+            if (!insertedSlews_.count(slew) && !store.has(slew, load)) column.push_back({slew, load});
+        if (!column.empty()) requests.push_back(column);
+    }
+
+    // Rows, each over every load it does not share with an inserted load's request
+    for (double slew : slews_) {
+        std::vector<Place> row;
+        for (double load : loads_) {
+            if (insertedLoads_.count(load) && !insertedSlews_.count(slew)) continue;
+            if (!store.has(slew, load)) row.push_back({slew, load});
+        }
+        if (!row.empty()) requests.push_back(row);
+    }
+    return requests;
+}
+
+std::vector<std::vector<Place>> Refinement::centres(const PointStore& store) const {
+    std::vector<std::vector<Place>> requests;
+    for (std::size_t row = 0; row + 1 < slews_.size(); ++row) {
+        double slew = 0.5 * (slews_[row] + slews_[row + 1]);
+        std::vector<Place> places;
+        for (std::size_t column = 0; column + 1 < loads_.size(); ++column) {
+            double load = 0.5 * (loads_[column] + loads_[column + 1]);
+            if (!store.has(slew, load)) places.push_back({slew, load});
+        }
+        if (!places.empty()) requests.push_back(places);
+    }
+    return requests;
+}
+
+std::vector<std::vector<Place>> Refinement::edges(const PointStore& store) const {
+    std::map<double, std::set<double>> bySlew;
+    for (const auto& [row, column] : missed_) {
+        double lowSlew = slews_[row], highSlew = slews_[row + 1], lowLoad = loads_[column], highLoad = loads_[column + 1];
+        double slew = 0.5 * (lowSlew + highSlew), load = 0.5 * (lowLoad + highLoad);
+        for (const Place& place : {Place{slew, lowLoad}, Place{slew, highLoad}, Place{lowSlew, load}, Place{highSlew, load}})
+            if (!store.has(place.slew, place.load)) bySlew[place.slew].insert(place.load);
+    }
+    std::vector<std::vector<Place>> requests;
+    for (const auto& [slew, loads] : bySlew) {
+        std::vector<Place> places;
+        for (double load : loads) places.push_back({slew, load});
+        requests.push_back(places);
+    }
+    return requests;
+}
+
+void Refinement::judgeCentres(const PointStore& store) {
+    worst_ = Miss();
+    missed_.clear();
+    for (std::size_t row = 0; row + 1 < slews_.size(); ++row) {
+        for (std::size_t column = 0; column + 1 < loads_.size(); ++column) {
+            double slew = 0.5 * (slews_[row] + slews_[row + 1]), load = 0.5 * (loads_[column] + loads_[column + 1]);
+            Miss centre = lookupMiss(store, slew, load, slews_[row], slews_[row + 1], loads_[column], loads_[column + 1],
+                                     target_);
+            if (centre.ratio > worst_.ratio) worst_ = centre;
+            if (centre.ratio > 1) missed_.push_back({row, column});
+        }
+    }
+}
+
+void Refinement::decide(const PointStore& store) {
+    std::set<std::size_t> rows, columns;
+    for (const auto& [row, column] : missed_) {
+        double lowSlew = slews_[row], highSlew = slews_[row + 1], lowLoad = loads_[column], highLoad = loads_[column + 1];
+        double slew = 0.5 * (lowSlew + highSlew), load = 0.5 * (lowLoad + highLoad);
+        double alongSlew = std::max(lookupMiss(store, slew, lowLoad, lowSlew, highSlew, lowLoad, highLoad, target_).ratio,
+                                    lookupMiss(store, slew, highLoad, lowSlew, highSlew, lowLoad, highLoad, target_).ratio);
+        double alongLoad = std::max(lookupMiss(store, lowSlew, load, lowSlew, highSlew, lowLoad, highLoad, target_).ratio,
+                                    lookupMiss(store, highSlew, load, lowSlew, highSlew, lowLoad, highLoad, target_).ratio);
+        bool neither = alongSlew <= 0.5 && alongLoad <= 0.5;
+        if (alongSlew > 0.5 || neither) rows.insert(row);
+        if (alongLoad > 0.5 || neither) columns.insert(column);
+    }
+    std::vector<double> newSlews, newLoads;
+    for (std::size_t row : rows) newSlews.push_back(indexValue(0.5 * (slews_[row] + slews_[row + 1])));
+    for (std::size_t column : columns) newLoads.push_back(indexValue(0.5 * (loads_[column] + loads_[column + 1])));
+
+    if (mode_ == Mode::Propose) {
+        proposedSlews_ = newSlews;
+        proposedLoads_ = newLoads;
+        phase_ = Phase::Finished;
+        return;
+    }
+    if (newSlews.empty() && newLoads.empty()) {
+        phase_ = Phase::Finished;
+        return;
+    }
+    if (round_ == rounds_)
+        throw MeasureError("lookup between points still misses after " + std::to_string(rounds_) +
+                           " rounds of added points: " + worst_.text);
+
+    // Insert the points; the next round fills them in first
+    insertedSlews_ = std::set<double>(newSlews.begin(), newSlews.end());
+    insertedLoads_ = std::set<double>(newLoads.begin(), newLoads.end());
+    addedSlews_.insert(addedSlews_.end(), newSlews.begin(), newSlews.end());
+    addedLoads_.insert(addedLoads_.end(), newLoads.begin(), newLoads.end());
+    slews_.insert(slews_.end(), newSlews.begin(), newSlews.end());
+    loads_.insert(loads_.end(), newLoads.begin(), newLoads.end());
+    std::sort(slews_.begin(), slews_.end());
+    std::sort(loads_.begin(), loads_.end());
+    ++round_;
+    phase_ = Phase::Fill;
+}
+
+std::vector<std::vector<Place>> Refinement::advance(const PointStore& store) {
+    for (;;) {
+        std::vector<std::vector<Place>> requests;
+        switch (phase_) {
+        case Phase::Fill:
+            requests = fill(store);
+            if (!requests.empty()) return requests;
+            phase_ = mode_ == Mode::Fill ? Phase::Finished : Phase::Centres;
+            break;
+        case Phase::Centres:
+            requests = centres(store);
+            if (!requests.empty()) return requests;
+            judgeCentres(store);
+            phase_ = Phase::Edges;
+            break;
+        case Phase::Edges:
+            requests = edges(store);
+            if (!requests.empty()) return requests;
+            decide(store);
+            break;
+        case Phase::Finished:
+            return {};
+        }
+    }
+}
+
+}  // namespace spare

@@ -1,0 +1,104 @@
+// Grid refinement of one arc
+#pragma once
+
+#include <cstddef>
+#include <map>
+#include <set>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "app/accuracy.h"
+
+namespace spare {
+
+// Figures of the runs of one arc at one corner, by side state, input edge, slew (ns) and load (pF)
+class PointStore {
+public:
+    explicit PointStore(std::size_t states = 0) : states_(states) {}
+
+    std::size_t states() const { return states_; }
+    void put(std::size_t state, bool rising, double slew, double load, const nlohmann::json& figures);
+
+    // Every state and edge of the point is in
+    bool has(double slew, double load) const;
+
+    // Throws MeasureError naming the point when it is not in
+    const nlohmann::json& at(std::size_t state, bool rising, double slew, double load) const;
+
+private:
+    std::size_t states_;
+    std::map<std::tuple<std::size_t, bool, double, double>, nlohmann::json> figures_;
+};
+
+struct Place {
+    double slew = 0;  // ns
+    double load = 0;  // pF
+};
+
+// Miss of a lookup against the simulated value, as a multiple of the bound; the first of equal misses stays
+struct Miss {
+    double ratio = 0;
+    std::string text;
+
+    void take(double lookup, double simulated, const Bound& bound, const std::string& what);
+};
+
+// Worst miss over side states, edges, delay and transition of the bilinear lookup at (slew, load)
+// inside the grid cell of the given corners; figures are in s
+Miss lookupMiss(const PointStore& store, double slew, double load, double lowSlew, double highSlew, double lowLoad,
+                double highLoad, const Bound& bound);
+
+// The refinement of one arc's grid, as steps of point requests. Each step asks only for points that
+// are not in the store, and the next step is decided only once every point of the one before is in:
+// the grid's points, then each cell's centre, then the edge midpoints of the cells whose centre misses,
+// then the decision. A cell whose centre misses is split along the axis whose edge midpoints miss by
+// more than half the target, and along both when neither does. An inserted slew is one row request
+// over every load, and an inserted load one request over every other slew. In propose mode the first
+// decision ends the refinement and its points are returned as proposals; in fill mode the grid's
+// points end it.
+class Refinement {
+public:
+    enum class Mode { Fill, Propose, Refine };
+
+    Refinement(std::vector<double> slews, std::vector<double> loads, const Bound& target, int rounds, Mode mode,
+               std::set<double> insertedSlews = {}, std::set<double> insertedLoads = {});
+
+    // The requests of the next step, each one job's points; empty once the refinement is finished.
+    // Throws MeasureError when the lookup still misses after the last round.
+    std::vector<std::vector<Place>> advance(const PointStore& store);
+
+    bool finished() const { return phase_ == Phase::Finished; }
+    int round() const { return round_; }
+    const std::vector<double>& slews() const { return slews_; }
+    const std::vector<double>& loads() const { return loads_; }
+    const std::vector<double>& addedSlews() const { return addedSlews_; }
+    const std::vector<double>& addedLoads() const { return addedLoads_; }
+    const std::vector<double>& proposedSlews() const { return proposedSlews_; }
+    const std::vector<double>& proposedLoads() const { return proposedLoads_; }
+    const Miss& worst() const { return worst_; }  // of the centres at the last decision
+
+private:
+    enum class Phase { Fill, Centres, Edges, Finished };
+
+    std::vector<double> slews_, loads_;
+    Bound target_;
+    int rounds_;
+    Mode mode_;
+    std::set<double> insertedSlews_, insertedLoads_;
+    Phase phase_ = Phase::Fill;
+    int round_ = 0;
+    std::vector<double> addedSlews_, addedLoads_, proposedSlews_, proposedLoads_;
+    Miss worst_;
+    std::vector<std::pair<std::size_t, std::size_t>> missed_;  // cells whose centre misses
+
+    std::vector<std::vector<Place>> fill(const PointStore& store) const;
+    std::vector<std::vector<Place>> centres(const PointStore& store) const;
+    std::vector<std::vector<Place>> edges(const PointStore& store) const;
+    void judgeCentres(const PointStore& store);
+    void decide(const PointStore& store);
+};
+
+}  // namespace spare

@@ -1,0 +1,108 @@
+// Worker sessions and shared jobs against real ngspice runs
+
+#include <gtest/gtest.h>
+
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include "app/cell_file.h"
+#include "app/characterise.h"
+#include "jobs/files.h"
+#include "jobs/pool.h"
+#include "support.h"
+
+namespace fs = std::filesystem;
+using namespace spare;
+
+namespace {
+
+const std::string root = SPARE_SOURCE_DIR;
+const std::string program = SPARE_PROGRAM;
+const std::string cellName = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+
+nlohmann::json leakageJob(const std::string& folder, const std::string& corner, int number) {
+    std::string stem = folder + "/jobs/leakage-" + std::to_string(number);
+    return {{"kind", "leakage"},
+            {"name", corner + " leakage"},
+            {"session", parseCorner(corner).process + " " + cellName + " X"},
+            {"kit", "sky130A"},
+            {"library", "sky130_fd_sc_hd"},
+            {"cell_file", root + "/cells/" + cellName + ".toml"},
+            {"corner", corner},
+            {"cache", folder + "/cache"},
+            {"deck", root + "/decks/cell.sp"},
+            {"pin", "X"},
+            {"output", stem + ".json"},
+            {"job_file", stem + ".job.json"}};
+}
+
+std::vector<nlohmann::json> statsLines(const std::string& path) {
+    std::vector<nlohmann::json> lines;
+    std::ifstream in(path);
+    for (std::string line; std::getline(in, line);) lines.push_back(nlohmann::json::parse(line));
+    return lines;
+}
+
+}  // namespace
+
+// A worker keeps its session for further jobs of its deck, and one of another process starts a new one
+TEST(Sessions, ModelsLoadOncePerWorkerAndProcess) {
+    std::string folder = temporaryFolder("spare-sessions");
+    std::vector<nlohmann::json> specs = {leakageJob(folder, "tt_125C_0v80", 1), leakageJob(folder, "tt_125C_0v85", 2),
+                                         leakageJob(folder, "ss_n40C_1v28", 3)};
+    std::vector<Job> jobs;
+    for (const auto& spec : specs) jobs.push_back(writeJob(spec));
+    std::ostringstream progress;
+    Pool pool(workerCommand(program), 1, folder + "/runs", progress);
+    auto results = pool.run(jobs);
+    std::printf("%s", progress.str().c_str());
+    std::vector<int> loads;
+    for (size_t i = 0; i < specs.size(); ++i) {
+        ASSERT_EQ(results[i].status, 0) << readAll(results[i].log);
+        auto output = nlohmann::json::parse(readAll(specs[i].at("output").get<std::string>()));
+        EXPECT_GT(output.at("runs").get<int>(), 0) << specs[i].at("name");
+        loads.push_back(output.at("loads").get<int>());
+    }
+    EXPECT_EQ(loads, (std::vector<int>{1, 0, 1}));
+    EXPECT_EQ(pool.stats().starts, 2);
+    EXPECT_EQ(results[0].log, results[1].log);
+    EXPECT_NE(results[1].log, results[2].log);
+    fs::remove_all(folder);
+}
+
+// Row jobs and one job an arc ask for the same runs and give the same tables
+TEST(SharedJobs, TablesEqualThoseOfOneJobPerArc) {
+    std::string folder = temporaryFolder("spare-shared");
+    Plan plan = readPlan(root + "/plans/ci.toml");
+    Kit kit = Kit::open(plan.kit, plan.library);
+    std::vector<CellDescription> cells = {readCellFile(root + "/cells/" + cellName + ".toml")};
+    Corner corner = parseCorner("ss_n40C_1v28");
+    CharacteriseOptions options{root, folder + "/build", program, 2};
+
+    std::ostringstream rowsProgress;
+    auto rows = characteriseCorner(plan, kit, corner, cells, options, rowsProgress);
+    std::string rowsTables = readAll(folder + "/build/tables/ss_n40C_1v28/" + cellName + ".json");
+    options.wholeArcs = true;
+    std::ostringstream wholeProgress;
+    auto whole = characteriseCorner(plan, kit, corner, cells, options, wholeProgress);
+    std::string wholeTables = readAll(folder + "/build/tables/ss_n40C_1v28/" + cellName + ".json");
+
+    auto stats = statsLines(folder + "/build/runs/stats.jsonl");
+    ASSERT_EQ(stats.size(), 2u);
+    std::printf("row jobs: %s\none job an arc: %s\n", stats[0].dump().c_str(), stats[1].dump().c_str());
+    EXPECT_GT(stats[0].at("simulated").get<int>(), 0);
+    EXPECT_EQ(stats[1].at("simulated").get<int>(), 0);
+    EXPECT_GT(stats[0].at("jobs").get<int>(), stats[1].at("jobs").get<int>());
+    EXPECT_EQ(rowsTables, wholeTables);
+    ASSERT_EQ(rows.size(), 1u);
+    ASSERT_EQ(rows[0].arcs.size(), 2u);
+    for (size_t i = 0; i < 2; ++i) {
+        EXPECT_EQ(rows[0].arcs[i].index_1, whole[0].arcs[i].index_1);
+        EXPECT_EQ(rows[0].arcs[i].index_2, whole[0].arcs[i].index_2);
+        EXPECT_EQ(rows[0].arcs[i].cell_rise, whole[0].arcs[i].cell_rise);
+    }
+    fs::remove_all(folder);
+}

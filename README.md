@@ -27,6 +27,8 @@ Two commands do all of the set-up on a fresh machine of this kind. Each installs
 
 `scripts/error_histograms.py build/verify/CORNER.csv` then draws one histogram per arc class.
 
+Each worker keeps one ngspice session and is given the jobs of one cell at one process, so that the device models are loaded once per worker and deck. A job is a slew row of one arc, an inserted load over every slew, or the test points of one refinement step, so the longest arc does not hold up its corner. `scripts/bench_characterise.sh` runs the CI plan from an empty cache and prints the runs, model loads, core-seconds and worker use, and then the cost of one run against one `ngspice -b` deck of the same point. It is a benchmark and asserts nothing.
+
 The project needs these tools where the machine has them:
 
 | tool | used for |
@@ -50,9 +52,10 @@ The Debian packages are cmake, g++, pkg-config, libeigen3-dev, nlohmann-json3-de
 | build/verify/CORNER.csv, CORNER_CLASS.png | a scaled corner against direct runs, and the histograms |
 | build/reports/verify_CORNER.md, explain_PROCESS_TEMP.md | copied to reports/ |
 | build/lib/CORNER/spare_corner_CORNER.lib | the corner's library |
-| build/cache/HASH.json | measured figures of each ngspice run, under the SHA-256 of the run's whole state |
+| build/cache/HASH.json | measured figures of each ngspice run, under the SHA-256 of the run's whole state, with that state |
 | build/jobs/CORNER/CELL/ | job files and their results |
-| build/runs/wN/ | each worker's run folder, with its log, and the deck and ngspice output of a failed job |
+| build/runs/wN/ | each worker's run folder, with its log (worker-K.log), its ngspice output, and the deck of a failed job |
+| build/runs/stats.jsonl | one line per corner or anchor set: jobs, runs, model loads, worker starts, busy core-seconds and pool wall time |
 
 A run whose key is in the cache is not simulated again, so a second `scripts/run.sh` takes seconds. A failed run is never cached, and its job fails with the deck, the ngspice message and the run folder named. samples/ss_n40C_1v28/ holds a copy of the CI library, which signoff holds equal to the one just built.
 
