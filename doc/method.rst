@@ -157,7 +157,7 @@ The measured figures of each run are stored in build/cache under the SHA-256 of 
 Results of the CI plan
 ----------------------
 
-These figures come from ``scripts/run.sh`` on plans/ci.toml and ``signoff run signoff/spare_corner.toml`` of 2026-12-20. The CI run took 1533 ngspice runs for the shipped axes and 396 more for the appended slew of 14.09 ns. signoff's reference check names the cell furthest from the kit and its median, so a left-out cell is measured on a library that holds it: write one with ``build/release/spare-corner liberty plans/ci.toml --pending /dev/null`` and run signoff again.
+These figures come from ``scripts/run.sh`` on plans/ci.toml and ``signoff run signoff/spare_corner.toml`` of 2026-12-20. The tables at ss_n40C_1v28 rest on 2,210 distinct ngspice runs, with one slew of 14.09 ns appended to the shipped axis. signoff's reference check names the cell furthest from the kit and its median, so a left-out cell is measured on a library that holds it: write one with ``build/release/spare-corner liberty plans/ci.toml --pending /dev/null`` and run signoff again.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ The device stage of the same CI plan ran 60 DC runs (2 processes, 3 temperatures
 
 The planted faults were caught on values in signoff's fault runs. With U_T frozen at 25 °C the weak-inversion law missed at 34 device temperatures by 12.9% to 279%. With σ negated it missed at 42 by 23% to 82%, and the leakage law missed at 8 points at 125 °C by 10.0% to 34.3%.
 
-The scaled corner tt_125C_0v80 of the CI run was made from the anchors tt_125C_0v75 and tt_125C_0v85, which share one grid per arc: lpflow_clkinvkapwr_8 A to Y 25 × 17, lpflow_inputiso1p_1 A to X 16 × 10 and SLEEP to X 14 × 9. The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up to 42.35 ns. The anchors' tables rest on 3,984 and 3,988 distinct ngspice runs, and the scaled corner's on none. reports/verify_tt_125C_0v80.md gives the check against 211 direct runs made after the library was written.
+The scaled corner tt_125C_0v80 of the CI run was made from the anchors tt_125C_0v75 and tt_125C_0v85, which share one grid per arc: lpflow_clkinvkapwr_8 A to Y 25 × 17, lpflow_inputiso1p_1 A to X 16 × 10 and SLEEP to X 14 × 9. The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up to 42.35 ns. The anchors' tables rest on 4,574 and 4,400 distinct ngspice runs, and the scaled corner's on none. reports/verify_tt_125C_0v80.md gives the check against 295 direct runs made after the library was written.
 
 .. list-table::
    :header-rows: 1

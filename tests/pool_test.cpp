@@ -38,6 +38,11 @@ struct Bench {
 
     std::vector<std::string> command() const { return {"/bin/sh", script, "{folder}"}; }
     std::string file(const std::string& name) const { return (temp.path / name).string(); }
+
+    // A job line that sleeps and then writes its worker's PID to the named file
+    std::string pausedPid(const std::string& name, const std::string& pause) const {
+        return "sleep " + pause + "; echo $PPID > '" + file(name) + "'";
+    }
 };
 
 std::vector<std::string> lines(const std::string& text) {
@@ -473,11 +478,10 @@ TEST(Pool, WorkerThatEndedWhileIdleIsReplaced) {
 // An idle worker waits for a busy holder of the key rather than load a second session for one job
 TEST(Pool, IdleWorkerKeepsItsSessionForOneWaitingJob) {
     Bench bench;
-    auto record = [&](const std::string& name, const std::string& pause) {
-        return "sleep " + pause + "; echo $PPID > '" + bench.file(name) + "'";
-    };
     Pool pool(bench.command(), 2, bench.root, bench.progress);
-    auto results = pool.run({{"a1", record("a1", "0.6"), "A"}, {"b1", record("b1", "0.05"), "B"}, {"a2", record("a2", "0.05"), "A"}});
+    auto results = pool.run({{"a1", bench.pausedPid("a1", "0.6"), "A"},
+                             {"b1", bench.pausedPid("b1", "0.05"), "B"},
+                             {"a2", bench.pausedPid("a2", "0.05"), "A"}});
     for (const auto& result : results) EXPECT_EQ(result.status, 0) << result.name;
     EXPECT_EQ(readAll(bench.file("a1")), readAll(bench.file("a2")));
     EXPECT_EQ(pool.stats().starts, 2);
@@ -486,12 +490,9 @@ TEST(Pool, IdleWorkerKeepsItsSessionForOneWaitingJob) {
 // With more jobs of a key waiting than workers holding it, an idle worker takes the key
 TEST(Pool, IdleWorkerChangesSessionForMoreWaitingJobs) {
     Bench bench;
-    auto record = [&](const std::string& name, const std::string& pause) {
-        return "sleep " + pause + "; echo $PPID > '" + bench.file(name) + "'";
-    };
     Pool pool(bench.command(), 2, bench.root, bench.progress);
-    auto results = pool.run({{"a1", record("a1", "0.6"), "A"}, {"b1", record("b1", "0.05"), "B"},
-                             {"a2", record("a2", "0.05"), "A"}, {"a3", record("a3", "0.05"), "A"}});
+    auto results = pool.run({{"a1", bench.pausedPid("a1", "0.6"), "A"}, {"b1", bench.pausedPid("b1", "0.05"), "B"},
+                             {"a2", bench.pausedPid("a2", "0.05"), "A"}, {"a3", bench.pausedPid("a3", "0.05"), "A"}});
     for (const auto& result : results) EXPECT_EQ(result.status, 0) << result.name;
     EXPECT_NE(readAll(bench.file("a1")), readAll(bench.file("a2")));
     EXPECT_NE(readAll(bench.file("b1")), readAll(bench.file("a2")));
