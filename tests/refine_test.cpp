@@ -272,3 +272,25 @@ TEST(Miss, KeepsTheGreaterInEitherOrder) {
     EXPECT_NEAR(second.ratio, 2.0, 1e-9);
     EXPECT_EQ(second.text.substr(0, 2), "a:");
 }
+
+TEST(PointStore, JobPointsMustCoverEveryAskedPlace) {
+    auto entry = [](bool rising, double slew) {
+        return nlohmann::json{{"state", 0}, {"rising", rising}, {"slew", slew}, {"load", 2.0}, {"figures", {{"delay", 1e-9}}}};
+    };
+    PointStore store(1);
+    storePoints(store, {{1, 2}}, nlohmann::json::array({entry(true, 1), entry(false, 1)}));
+    EXPECT_TRUE(store.has(1, 2));
+
+    // One edge missing, a garbled entry, no list
+    PointStore other(1);
+    try {
+        storePoints(other, {{3, 2}}, nlohmann::json::array({entry(true, 3)}));
+        FAIL() << "a place with one edge was taken";
+    } catch (const MeasureError& error) {
+        EXPECT_NE(std::string(error.what()).find("at 3 ns and 2 pF"), std::string::npos) << error.what();
+    }
+    nlohmann::json garbled = entry(true, 4);
+    garbled.erase("rising");
+    EXPECT_THROW(storePoints(other, {}, nlohmann::json::array({garbled})), MeasureError);
+    EXPECT_THROW(storePoints(other, {}, nlohmann::json::object()), MeasureError);
+}

@@ -871,9 +871,10 @@ public:
             }
             ArcWork& work = *owners_.at(spec.at("job_file").get<std::string>());
             try {
-                for (const auto& point : output.at("points"))
-                    work.store.put(point.at("state").get<std::size_t>(), point.at("rising").get<bool>(),
-                                   point.at("slew").get<double>(), point.at("load").get<double>(), point.at("figures"));
+                std::vector<Place> asked;
+                for (const auto& place : spec.at("places"))
+                    asked.push_back({place.at("slew").get<double>(), place.at("load").get<double>()});
+                storePoints(work.store, asked, output.at("points"));
             } catch (const std::exception& error) {
                 failed += "\n  " + result.name + ": " + error.what();
                 return {};
@@ -1163,9 +1164,7 @@ DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& cor
     DirectPoints result;
     for (size_t i = 0; i < requests.size(); ++i) {
         ArcWork& work = *owned[i];
-        for (const auto& point : outputs[i].at("points"))
-            work.store.put(point.at("state").get<std::size_t>(), point.at("rising").get<bool>(),
-                           point.at("slew").get<double>(), point.at("load").get<double>(), point.at("figures"));
+        storePoints(work.store, placesOf[i], outputs[i].at("points"));
         nlohmann::json points = nlohmann::json::array();
         for (const auto& place : placesOf[i]) {
             std::map<std::string, double> tables = {

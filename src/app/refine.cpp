@@ -34,6 +34,27 @@ const nlohmann::json& PointStore::at(std::size_t state, bool rising, double slew
     return found->second;
 }
 
+void storePoints(PointStore& store, const std::vector<Place>& asked, const nlohmann::json& points) {
+    if (!points.is_array()) throw MeasureError("the job's points are not a list");
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        const auto& point = points[i];
+        try {
+            store.put(point.at("state").get<std::size_t>(), point.at("rising").get<bool>(),
+                      point.at("slew").get<double>(), point.at("load").get<double>(), point.at("figures"));
+        } catch (const nlohmann::json::exception& error) {
+            throw MeasureError("point " + std::to_string(i) + " of the job is garbled: " + error.what());
+        }
+    }
+    for (const auto& place : asked) {
+        if (!store.has(place.slew, place.load)) {
+            char text[160];
+            std::snprintf(text, sizeof text, "the job gave no run of some state or edge at %.7g ns and %.7g pF",
+                          place.slew, place.load);
+            throw MeasureError(text);
+        }
+    }
+}
+
 void Miss::take(double lookup, double simulated, const Bound& bound, const std::string& what) {
     double value = std::fabs(lookup - simulated) * 1e9 / bound.allowed(simulated * 1e9);
     if (value <= ratio) return;

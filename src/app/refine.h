@@ -38,6 +38,11 @@ struct Place {
     double load = 0;  // pF
 };
 
+// Puts a job's points (each with slew, load, state, rising and figures) into the store; throws
+// MeasureError when an entry is garbled or an asked place lacks a state or edge, so that a step
+// never asks for the same points again
+void storePoints(PointStore& store, const std::vector<Place>& asked, const nlohmann::json& points);
+
 // Miss of a lookup against the simulated value, as a multiple of the bound; the first of equal misses stays
 struct Miss {
     double ratio = 0;
