@@ -5,6 +5,13 @@ spare-corner characterises each cell of a plan at each direct corner with ngspic
 
 SIGINT, SIGTERM or SIGHUP to the run ends every worker and the run, with the status 128 plus the signal, and a worker ends with its parent (PR_SET_PDEATHSIG). Every finished run stays in the cache, whose entries are written whole or not at all, so a rerun resumes where the run stopped. Each cache entry also holds the run's state (deck, alter and option lines, and the analysis), so that a run can be repeated by hand in ``ngspice -b``.
 
+Cell files
+----------
+
+Each cell of a plan has a file cells/CELL.toml with its pg pins, pins, output functions, arcs and leakage states, read from the kit's netlist of the cell. Its pins must be exactly the netlist's ports. An arc's timing_sense must be the one its function gives, and an arc from an input that the function does not read is refused, because no side state sensitises it. Only the side states that sensitise an arc are measured (for lpflow_isobufsrc_4, A to X at SLEEP low and SLEEP to X at A high).
+
+An isolation cell marks its data pin and its enable pins, and its output carries ``isolation_enable_condition``, the enable level at which the output is clamped (``SLEEP`` for lpflow_inputiso1p_1 and lpflow_isobufsrc_4, ``!SLEEP_B`` for lpflow_inputiso0n_1). The condition is checked against the function over every input state: while it holds the output must not depend on the data pin, and while it does not the output must equal the data pin. A file whose condition has the other polarity is refused with the state that breaks it. The library carries ``is_isolation_cell``, ``isolation_cell_data_pin``, ``isolation_cell_enable_pin`` and the condition. A cell on KAPWR (lpflow_clkinvkapwr_8 and lpflow_clkbufkapwr_2) is ``always_on``, with KAPWR as its ``backup_power`` pg pin and the related power pin of its signal pins.
+
 Benches
 -------
 
@@ -112,7 +119,7 @@ Two checks take their bounds from spec/accuracy.toml. The device-fit check holds
 Job control
 -----------
 
-``scripts/bench_characterise.sh`` runs the CI plan from an empty cache and reads the pool's figures from build/runs/stats.jsonl. Worker use is the jobs' busy core-seconds over the pool's wall time times the workers. Both runs below were made on this machine (8 cores) with ``--jobs 8`` on 2026-12-20, before the change at commit 9868e7b (one job per arc and corner, each a new process, the figures read from its log) and after it with the benchmark.
+``scripts/bench_characterise.sh`` runs the CI plan from an empty cache and reads the pool's figures from build/runs/stats.jsonl. Worker use is the jobs' busy core-seconds over the pool's wall time times the workers. Both runs below were made on this machine (8 cores) with ``--jobs 8`` on 2026-12-20, on the CI plan as it stood then with lpflow_clkinvkapwr_8 and lpflow_inputiso1p_1, before the change at commit 9868e7b (one job per arc and corner, each a new process, the figures read from its log) and after it with the benchmark.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +164,7 @@ The measured figures of each run are stored in build/cache under the SHA-256 of 
 Results of the CI plan
 ----------------------
 
-These figures come from ``scripts/run.sh`` on plans/ci.toml and ``signoff run signoff/spare_corner.toml`` of 2026-12-20. The tables at ss_n40C_1v28 rest on 2,210 distinct ngspice runs, with one slew of 14.09 ns appended to the shipped axis. signoff's reference check names the cell furthest from the kit and its median, so a left-out cell is measured on a library that holds it: write one with ``build/release/spare-corner liberty plans/ci.toml --pending /dev/null`` and run signoff again.
+These figures come from ``spare-corner run plans/ci.toml --jobs 8`` of 2026-12-20 and from signoff's reference check. The tables at ss_n40C_1v28 rest on 5,050 distinct ngspice runs, with one slew of 14.09 ns appended to the shipped axis. signoff's reference check names the cell furthest from the kit and its median, so each cell's median below was taken on a library that holds that cell alone: write the libraries with ``build/release/spare-corner liberty plans/ci.toml --pending /dev/null`` and run ``signoff run CONFIG --only reference`` on a copy of signoff/spare_corner.toml whose ``cells`` names the one cell.
 
 .. list-table::
    :header-rows: 1
@@ -172,11 +179,28 @@ These figures come from ``scripts/run.sh`` on plans/ci.toml and ``signoff run si
      - 17 × 14
      - 20.2%
      - yes
+   * - lpflow_clkbufkapwr_2
+     - A to X
+     - 12 × 8
+     - 17.7%
+     - yes
+   * - lpflow_isobufsrc_4
+     - A to X, SLEEP to X
+     - 11 × 7, 13 × 10
+     - 20.1%
+     - yes
    * - lpflow_inputiso1p_1
      - A to X, SLEEP to X
      - 9 × 7 each
      - 28.8%
      - no, over the specification's 25%
+   * - lpflow_inputiso0n_1
+     - A to X, SLEEP_B to X
+     - 11 × 7, 10 × 7
+     - 26.4%
+     - no, over the specification's 25%
+
+Both isolation cells that miss run fast on the falling output: their cell_fall and fall_transition are 35 to 40% under the kit's at the median, while their median cell_rise and rise_transition lie within 18% of the kit's. The plain netlists hold no wiring capacitance, and the extracted netlists of a later step may close the gap.
 
 The device stage of the same CI plan ran 60 DC runs (2 processes, 3 temperatures, two sweeps and three leakage points at two gmin values) in one worker per process. reports/devices.md holds every parameter. Its worst figures over the 7 devices and both processes are these, against the bound of 10% for the fits and 10% or 1 pA for the leakage law.
 
@@ -206,7 +230,25 @@ The device stage of the same CI plan ran 60 DC runs (2 processes, 3 temperatures
 
 The planted faults were caught on values in signoff's fault runs. With U_T frozen at 25 °C the weak-inversion law missed at 34 device temperatures by 12.9% to 279%. With σ negated it missed at 42 by 23% to 82%, and the leakage law missed at 8 points at 125 °C by 10.0% to 34.3%.
 
-The scaled corner tt_125C_0v80 of the CI run was made from the anchors tt_125C_0v75 and tt_125C_0v85, which share one grid per arc: lpflow_clkinvkapwr_8 A to Y 25 × 17, lpflow_inputiso1p_1 A to X 16 × 10 and SLEEP to X 14 × 9. The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up to 42.35 ns. The anchors' tables rest on 4,574 and 4,400 distinct ngspice runs, and the scaled corner's on none. reports/verify_tt_125C_0v80.md gives the check against 295 direct runs made after the library was written.
+The scaled corner tt_125C_0v80 of the CI run was made from the anchors tt_125C_0v75 and tt_125C_0v85, which share one grid per arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Grids of the anchors and the scaled corner
+   * - lpflow_clkinvkapwr_8
+     - A to Y 25 × 17
+   * - lpflow_inputiso1p_1
+     - A to X 16 × 10, SLEEP to X 14 × 9
+   * - lpflow_inputiso0n_1
+     - A to X 15 × 9, SLEEP_B to X 14 × 9
+   * - lpflow_isobufsrc_4
+     - A to X 16 × 11, SLEEP to X 23 × 13
+   * - lpflow_clkbufkapwr_2
+     - A to X 17 × 10
+
+The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up to 42.35 ns. The anchors' tables rest on 10,487 and 10,067 distinct ngspice runs, and the scaled corner's on none. reports/verify_tt_125C_0v80.md gives the check against the direct runs made after the library was written, over 64 points a class.
 
 .. list-table::
    :header-rows: 1
@@ -216,22 +258,22 @@ The scaled corner tt_125C_0v80 of the CI run was made from the anchors tt_125C_0
      - Worst error
      - Median error
    * - cell_rise
-     - 24
+     - 64
      - 14.76%
-     - 0.72%
+     - 0.57%
    * - cell_fall
-     - 24
-     - 6.44%
-     - 0.46%
+     - 64
+     - 6.50%
+     - 0.45%
    * - rise_transition
-     - 24
+     - 64
      - 5.51%
-     - 0.20%
+     - 0.22%
    * - fall_transition
-     - 24
+     - 64
      - 6.56%
-     - 0.63%
+     - 0.72%
 
-Every point over 5% lies in the last interval of the slew axis (36.35 ns) at the lightest load, where the delay is a small part of the input ramp and ln T bends over 0.75 to 0.85 V in a way that ln G(V) of the compact form does not follow. Both cells therefore stand in signoff/pending as left out of tt_125C_0v80 with their measured errors, and no scaled library is written. Scaled leakage agrees with the direct operating points within 0.08% in every state.
+Every point over 5% lies in the last interval of the slew axis (36.35 ns), and every delay among them at the lightest load, where the delay is a small part of the input ramp and ln T bends over 0.75 to 0.85 V in a way that ln G(V) of the compact form does not follow. The two transitions over 5% are those of lpflow_clkinvkapwr_8 at the heaviest load. Each cell misses at tt_125C_0v80 (from 5.70% for lpflow_clkbufkapwr_2 to 14.76% for lpflow_clkinvkapwr_8), so every cell stands in signoff/pending as left out of tt_125C_0v80 with its measured error, and no scaled library is written. Scaled leakage agrees with the direct operating points within 0.09% in every state (0.084% at worst).
 
 The plan tests/cases/plans/tt_025C_0v80.toml holds lpflow_clkinvkapwr_8 at a direct corner below 1 V. ``spare-corner run tests/cases/plans/tt_025C_0v80.toml --jobs 4`` of 2026-12-20 measured a greatest transition of 172.2 ns on the shipped tt_025C_1v80 axis, appended six slews (3.457586, 7.969934, 18.37116, 42.34658, 97.6113 and 224.9997 ns) and refined the grid to 27 × 16 in two rounds. It took 2,408 ngspice runs and 288 s on 4 workers, and OpenSTA and Yosys read the library with no warning.

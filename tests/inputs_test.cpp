@@ -225,6 +225,39 @@ TEST(CellFile, LeakageStateMustFixEveryInput) {
     EXPECT_NE(message.find("A|!A"), std::string::npos) << message;
 }
 
+TEST(CellFile, ReadsTheOtherCombinationalCells) {
+    Kit kit = Kit::open("sky130A");
+    for (const char* name : {"sky130_fd_sc_hd__lpflow_inputiso0n_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4",
+                             "sky130_fd_sc_hd__lpflow_clkbufkapwr_2"}) {
+        CellDescription cell = readCellFile(root + "/cells/" + name + ".toml");
+        EXPECT_EQ(cell.name, name);
+        EXPECT_NO_THROW(checkPorts(cell, kit.ports(cell.name))) << name;
+    }
+    CellDescription inverted = readCellFile(root + "/cells/sky130_fd_sc_hd__lpflow_inputiso0n_1.toml");
+    EXPECT_EQ(inverted.pin("X").isolation_enable_condition, "!SLEEP_B");
+    EXPECT_TRUE(inverted.pin("SLEEP_B").isolation_cell_enable_pin);
+    CellDescription buffer = readCellFile(root + "/cells/sky130_fd_sc_hd__lpflow_isobufsrc_4.toml");
+    EXPECT_EQ(buffer.arcs[1].related_pin, "SLEEP");
+    EXPECT_EQ(buffer.arcs[1].timing_sense, "negative_unate");
+    CellDescription keeper = readCellFile(root + "/cells/sky130_fd_sc_hd__lpflow_clkbufkapwr_2.toml");
+    EXPECT_TRUE(keeper.always_on);
+    EXPECT_FALSE(keeper.is_isolation_cell);
+    EXPECT_EQ(keeper.pin("X").related_power_pin, "KAPWR");
+}
+
+TEST(CellFile, EnablePolarityMustFollowTheFunction) {
+    std::string path = root + "/tests/cases/cells/wrong_enable.toml";
+    std::string message = failure<CellFileError>([&] { readCellFile(path); });
+    EXPECT_NE(message.find(path + ":28"), std::string::npos) << message;
+    EXPECT_NE(message.find("'SLEEP_B' contradicts the function 'A & SLEEP_B'"), std::string::npos) << message;
+}
+
+TEST(CellFile, ArcWithNoSensitisingStateFails) {
+    std::string path = root + "/tests/cases/cells/no_sensitising_state.toml";
+    std::string message = failure<CellFileError>([&] { readCellFile(path); });
+    EXPECT_NE(message.find("does not depend on SLEEP_B"), std::string::npos) << message;
+}
+
 TEST(CellFile, MissingFileFails) {
     EXPECT_THROW(readCellFile(root + "/cells/absent.toml"), CellFileError);
 }

@@ -12,6 +12,7 @@
 #include "app/characterise.h"
 #include "jobs/files.h"
 #include "jobs/pool.h"
+#include "liberty/reader.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
@@ -103,6 +104,42 @@ TEST(SharedJobs, TablesEqualThoseOfOneJobPerArc) {
         EXPECT_EQ(rows[0].arcs[i].index_1, whole[0].arcs[i].index_1);
         EXPECT_EQ(rows[0].arcs[i].index_2, whole[0].arcs[i].index_2);
         EXPECT_EQ(rows[0].arcs[i].cell_rise, whole[0].arcs[i].cell_rise);
+    }
+    fs::remove_all(folder);
+}
+
+// Only the side state that sensitises the arc is run: SLEEP to X of the isolation buffer needs A high
+TEST(SharedJobs, OnlySensitisingSideStatesAreRun) {
+    std::string folder = temporaryFolder("spare-states");
+    const std::string cell = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
+    ShippedLibrary shipped = ShippedLibrary::read(nearestShippedLiberty(Kit::open("sky130A"), parseCorner("ss_n40C_1v28")), {cell});
+    nlohmann::json spec = {{"kind", "arc"},
+                           {"name", "ss_n40C_1v28 isobufsrc SLEEP-X"},
+                           {"session", "ss " + cell + " X"},
+                           {"kit", "sky130A"},
+                           {"library", "sky130_fd_sc_hd"},
+                           {"cell_file", root + "/cells/" + cell + ".toml"},
+                           {"corner", "ss_n40C_1v28"},
+                           {"cache", folder + "/cache"},
+                           {"deck", root + "/decks/cell.sp"},
+                           {"related_pin", "SLEEP"},
+                           {"pin", "X"},
+                           {"places", {{{"slew", 0.1}, {"load", 0.01}}}},
+                           {"pilot_loads", {0.0005, 0.05}},
+                           {"thresholds", shipped.thresholds()},
+                           {"waveform", shipped.driverWaveform()},
+                           {"output", folder + "/states.json"},
+                           {"job_file", folder + "/states.job.json"}};
+    std::ostringstream progress;
+    Pool pool(workerCommand(program), 1, folder + "/runs", progress);
+    auto results = pool.run({writeJob(spec)});
+    ASSERT_EQ(results[0].status, 0) << readAll(results[0].log);
+    auto output = nlohmann::json::parse(readAll(folder + "/states.json"));
+    ASSERT_EQ(output.at("points").size(), 2u) << output.dump(1);
+    for (const auto& point : output.at("points")) {
+        EXPECT_EQ(point.at("when"), "A");
+        bool rising = point.at("rising").get<bool>();
+        EXPECT_EQ(point.at("figures").at("output_edge"), rising ? "fall" : "rise");
     }
     fs::remove_all(folder);
 }

@@ -57,9 +57,9 @@ LibraryCell sampleCell() {
     cell.always_on = true;
     cell.is_isolation_cell = true;
     cell.pg_pins = {{"VGND", "primary_ground"}, {"VNB", "pwell"}, {"VPB", "nwell"}, {"VPWR", "primary_power"}};
-    cell.pins = {{"A", "input", "", "VPWR", "VGND", true, false},
-                 {"SLEEP_B", "input", "", "VPWR", "VGND", false, true},
-                 {"X", "output", "(A&SLEEP_B)", "VPWR", "VGND", false, false}};
+    cell.pins = {{"A", "input", "", "VPWR", "VGND", true, false, ""},
+                 {"SLEEP_B", "input", "", "VPWR", "VGND", false, true, ""},
+                 {"X", "output", "(A&SLEEP_B)", "VPWR", "VGND", false, false, "!SLEEP_B"}};
     cell.arcs = {{"A", "X", "positive_unate", "combinational", {}}, {"SLEEP_B", "X", "positive_unate", "combinational", {}}};
     cell.leakage_when = {"!A&!SLEEP_B", "!A&SLEEP_B", "A&!SLEEP_B", "A&SLEEP_B"};
 
@@ -225,6 +225,7 @@ TEST(LibertyWriter, CellFigures) {
     EXPECT_EQ(*output.attribute("direction"), "output");
     EXPECT_EQ(*output.attribute("function"), "(A&SLEEP_B)");
     EXPECT_EQ(*output.attribute("power_down_function"), "(!VPWR+VGND)");
+    EXPECT_EQ(*output.attribute("isolation_enable_condition"), "!SLEEP_B");
     EXPECT_EQ(output.attribute("capacitance"), nullptr);
 }
 
@@ -264,7 +265,7 @@ TEST(LibertyWriter, InputMaxTransitionIsLeastLastSlew) {
         SCOPED_TRACE(swapped ? "swapped" : "as listed");
         LibraryContents contents = sampleContents();
         LibraryCell& entry = contents.cells[0];
-        entry.description.pins.push_back({"Y", "output", "(A)", "VPWR", "VGND", false, false});
+        entry.description.pins.push_back({"Y", "output", "(A)", "VPWR", "VGND", false, false, ""});
         entry.description.arcs.push_back({"A", "Y", "positive_unate", "combinational", {}});
         ArcTables second = arcTables("A", {0.02, 0.2, 0.9}, {0.0005, 0.03}, 0.3);
         second.pin = "Y";

@@ -101,7 +101,7 @@ CellDescription readCellFile(const std::string& path) {
     for (const auto& node : read.tables(root, "pin")) {
         const auto& table = *node.as_table();
         read.onlyKeys(table, {"name", "direction", "function", "related_power_pin", "related_ground_pin",
-                              "isolation_cell_data_pin", "isolation_cell_enable_pin"});
+                              "isolation_cell_data_pin", "isolation_cell_enable_pin", "isolation_enable_condition"});
         Pin pin;
         pin.name = read.text(table, "name");
         pin.direction = read.text(table, "direction");
@@ -113,6 +113,10 @@ CellDescription readCellFile(const std::string& path) {
             read.fail(node, "direction must be input or output");
         if (pin.direction == "output") pin.function = read.text(table, "function");
         else if (table.get("function")) read.fail(node, "an input has no function");
+        if (pin.direction == "output") pin.isolation_enable_condition = read.text(table, "isolation_enable_condition", false);
+        else if (table.get("isolation_enable_condition")) read.fail(node, "an input has no isolation_enable_condition");
+        if (pin.direction == "output" && (pin.isolation_cell_data_pin || pin.isolation_cell_enable_pin))
+            read.fail(node, "an output is neither the data nor the enable pin of an isolation cell");
         if (!names.insert(pin.name).second) read.fail(node, "pin " + pin.name + " is listed twice");
         cell.pins.push_back(pin);
     }
@@ -149,6 +153,51 @@ CellDescription readCellFile(const std::string& path) {
             read.fail(node, error.what());
         }
     }
+
+    // Isolation: the output follows the data pin unless the enable condition holds, and is then clamped
+    std::vector<std::string> dataPins, enablePins;
+    for (const auto& pin : cell.pins) {
+        if (pin.isolation_cell_data_pin) dataPins.push_back(pin.name);
+        if (pin.isolation_cell_enable_pin) enablePins.push_back(pin.name);
+    }
+    for (const auto& node : *root.get_as<toml::array>("pin")) {
+        const auto& table = *node.as_table();
+        const Pin& pin = cell.pin(read.text(table, "name"));
+        if (pin.direction != "output") continue;
+        if (!cell.is_isolation_cell) {
+            if (!pin.isolation_enable_condition.empty())
+                read.fail(node, "isolation_enable_condition on a cell that is not an isolation cell");
+            continue;
+        }
+        if (dataPins.size() != 1 || enablePins.empty())
+            read.fail(node, "an isolation cell needs one isolation_cell_data_pin and an isolation_cell_enable_pin");
+        if (pin.isolation_enable_condition.empty())
+            read.fail(node, "the output of an isolation cell needs its isolation_enable_condition");
+        try {
+            Function condition = Function::parse(pin.isolation_enable_condition);
+            for (const auto& name : condition.variables()) {
+                if (std::find(enablePins.begin(), enablePins.end(), name) == enablePins.end())
+                    read.fail(node, "isolation_enable_condition reads " + name + ", which is not an enable pin");
+            }
+            const Function& function = functions.at(pin.name);
+            for (const auto& levels : allStates(inputs)) {
+                auto flipped = levels;
+                flipped[dataPins.front()] = !levels.at(dataPins.front());
+                bool isolated = condition.eval(levels);
+                bool clamped = function.eval(levels) == function.eval(flipped);
+                bool follows = function.eval(levels) == levels.at(dataPins.front());
+                if (isolated ? clamped : follows) continue;
+                read.fail(node, "isolation_enable_condition '" + pin.isolation_enable_condition +
+                                    "' contradicts the function '" + pin.function + "': at " + whenString(levels) +
+                                    " the output " + (isolated ? "follows " + dataPins.front() + " while isolated"
+                                                               : "does not follow " + dataPins.front() + " while enabled"));
+            }
+        } catch (const FunctionError& error) {
+            read.fail(node, error.what());
+        }
+    }
+    if (!cell.is_isolation_cell && (!dataPins.empty() || !enablePins.empty()))
+        read.fail(root, "isolation pins on a cell that is not an isolation cell");
 
     // Arcs
     for (const auto& node : read.tables(root, "arc")) {

@@ -410,6 +410,7 @@ public:
           lightLoad_(lightLoad), heavyLoad_(heavyLoad) {}
 
     size_t states() const { return states_.size(); }
+    std::string when(size_t state) const { return states_[state].when(); }
 
     // Figures of one point; the window comes from the pilots of its slew
     nlohmann::json point(size_t state, bool rising, double slew, double load) {
@@ -512,6 +513,7 @@ nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
                 points.push_back({{"slew", slew},
                                   {"load", load},
                                   {"state", state},
+                                  {"when", runner.when(state)},
                                   {"rising", rising},
                                   {"figures", runner.point(state, rising, slew, load)}});
         }

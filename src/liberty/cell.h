@@ -19,6 +19,7 @@ struct Pin {
     std::string related_ground_pin;
     bool isolation_cell_data_pin = false;
     bool isolation_cell_enable_pin = false;
+    std::string isolation_enable_condition;  // outputs of isolation cells: when the output is clamped
 };
 
 // A device that drives one stage of an arc

@@ -408,6 +408,9 @@ struct CellWriter {
         out << indent(2) << "pin (" << quote(pin.name, label) << ") {\n";
         out << indent(3) << "direction : output;\n";
         out << indent(3) << "function : " << quote(pin.function, label + " function") << ";\n";
+        if (!pin.isolation_enable_condition.empty())
+            out << indent(3) << "isolation_enable_condition : "
+                << quote(pin.isolation_enable_condition, label + " isolation_enable_condition") << ";\n";
         if (const PinFigures* found = figures(pin.name)) writeCapacitance(out, *found, label);
         writeSupplies(out, pin);
         out << indent(3) << "power_down_function : "
