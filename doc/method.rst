@@ -44,7 +44,7 @@ The thresholds, the slew derate and the driver waveform come from the shipped li
    * - transition
      - lower to upper slew threshold of the output, divided by ``slew_derate_from_library``
    * - internal power
-     - energy from every pg pin over the window, less half the load's C·V² (the header's ``switching_power_split_model``) and less the settled leakage over the window
+     - energy from every pg pin over the window, less half the load's C·V² (the header's ``switching_power_split_model``) and less the window times the DC leakage of the input state after the edge, taken from the cell's leakage runs. The supply current at the end of a transient rings by about a microwatt from one time step to the next, so it is not used as the leakage
    * - input capacitance
      - charge into the pin during the input's swing over the supply, at the middle slew of the shipped axis and the lightest load, the greatest over side states and arcs; ``capacitance`` is the mean of rise and fall
 

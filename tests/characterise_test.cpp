@@ -190,13 +190,12 @@ TEST(Windows, AnchorsJoinTheirProposalsIntoOneGrid) {
 }
 
 TEST(Figures, InternalEnergyAndCapacitanceAgainstHandValues) {
-    // 0.1 pJ from the supplies over a 2 ns window, 10 fF load at 1.2 V, 1 nW of leakage,
+    // 0.1 pJ from the supplies over a 2 ns window, 10 fF load at 1.2 V, 1 nW of leakage after the edge,
     // 3 fC into the input: internal energy 0.1 - 0.5 * 0.01 * 1.44 - 1e-9 * 2e-9 * 1e12 = 0.092798 pJ,
     // capacitance 3 fC / 1.2 V = 2.5 fF
-    nlohmann::json figures = {{"window", 2e-9},       {"delay", 1e-10},   {"transition", 2e-10},
-                              {"energy", 1e-13},      {"leakage", 1e-9},  {"charge", 3e-15},
-                              {"input_edge", "rise"}, {"output_edge", "fall"}};
-    EdgeEntry entry = edgeEntry(figures, 0.01, 1.2);
+    nlohmann::json figures = {{"window", 2e-9},  {"delay", 1e-10},     {"transition", 2e-10},  {"energy", 1e-13},
+                              {"charge", 3e-15}, {"input_edge", "rise"}, {"output_edge", "fall"}};
+    EdgeEntry entry = edgeEntry(figures, 0.01, 1.2, 1e-9);
     EXPECT_NEAR(entry.delay, 0.1, 1e-12);
     EXPECT_NEAR(entry.transition, 0.2, 1e-12);
     EXPECT_NEAR(entry.energy, 0.092798, 1e-12);
@@ -204,9 +203,21 @@ TEST(Figures, InternalEnergyAndCapacitanceAgainstHandValues) {
 
     // A falling input draws charge out of the pin; the capacitance is its size
     figures["charge"] = -3e-15;
-    EXPECT_NEAR(edgeEntry(figures, 0.01, 1.2).capacitance, 0.0025, 1e-12);
+    EXPECT_NEAR(edgeEntry(figures, 0.01, 1.2, 1e-9).capacitance, 0.0025, 1e-12);
+    EXPECT_NEAR(inputCapacitance(figures, 1.2), 0.0025, 1e-12);
     figures.erase("energy");
-    EXPECT_THROW(edgeEntry(figures, 0.01, 1.2), nlohmann::json::exception);
+    EXPECT_THROW(edgeEntry(figures, 0.01, 1.2, 1e-9), nlohmann::json::exception);
+}
+
+// The leakage taken out is that of the state after the edge, so a swapped edge picks the other state
+TEST(Figures, LeakageOfTheStateAfterTheEdge) {
+    nlohmann::json leakage = {{"leakage", {{{"when", "!A&!SLEEP"}, {"power", 22.0}}, {{"when", "A&!SLEEP"}, {"power", 14.0}},
+                                           {{"when", "!A&SLEEP"}, {"power", 9.0}}}}};
+    EXPECT_DOUBLE_EQ(leakageAt(leakage, {{"A", true}, {"SLEEP", false}}), 14e-9);
+    EXPECT_DOUBLE_EQ(leakageAt(leakage, {{"A", false}, {"SLEEP", false}}), 22e-9);
+    EXPECT_DOUBLE_EQ(leakageAt(leakage, {{"SLEEP", true}, {"A", false}}), 9e-9);
+    EXPECT_THROW(leakageAt(leakage, {{"A", true}, {"SLEEP", true}}), MeasureError);
+    EXPECT_THROW(leakageAt(nlohmann::json::object(), {{"A", true}}), nlohmann::json::exception);
 }
 
 TEST(Bench, SuppliesFollowThePgTypes) {

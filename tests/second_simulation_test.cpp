@@ -168,7 +168,7 @@ TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
     double rise = 0, fall = 0;
     ASSERT_EQ(result.at("points").size(), 2u);
     for (const auto& point : result.at("points")) {
-        double capacitance = edgeEntry(point.at("figures"), 0.0005, bench.corner.voltage).capacitance * 1e3;
+        double capacitance = inputCapacitance(point.at("figures"), bench.corner.voltage) * 1e3;
         (point.at("rising").get<bool>() ? rise : fall) = capacitance;
     }
 

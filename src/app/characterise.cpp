@@ -1,31 +1,23 @@
-// Direct characterisation
+// Corner characterisation
 
 #include "app/characterise.h"
 
-#include <unistd.h>
-
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
-#include <fstream>
-#include <iostream>
+#include <functional>
+#include <memory>
 #include <set>
-#include <sstream>
-#include <tuple>
 
 #include "app/accuracy.h"
-#include "app/cell_file.h"
 #include "app/refine.h"
-#include "devices/stage.h"
 #include "jobs/files.h"
 #include "jobs/pool.h"
 #include "liberty/function.h"
 #include "liberty/reader.h"
 #include "measure/table.h"
 #include "spice/deck.h"
-#include "spice/worker_session.h"
 
 namespace fs = std::filesystem;
 
@@ -33,298 +25,9 @@ namespace spare {
 
 namespace {
 
-std::string sourceOf(const std::string& node) { return "v" + node; }
-
-
-
-std::string describe(const std::map<std::string, bool>& levels) {
-    std::string text = whenString(levels);
-    return text.empty() ? "no side input" : text;
-}
-
-// Settling of one half window: time from its start until the output last left the band around rail
-struct Settling {
-    bool settled = false;
-    double time = 0;
-};
-
-Settling settleTime(const Trace& output, double rail, double band, double from, double to) {
-    Settling result;
-    double last = from;
-    bool any = false;
-    for (size_t i = 0; i < output.time.size(); ++i) {
-        double time = output.time[i];
-        if (time < from || time > to) continue;
-        any = true;
-        if (std::fabs(output.value[i] - rail) > band) last = time;
-    }
-    if (!any) throw MeasureError("no sample in the half window");
-    double end = valueAt(output, to);
-    result.settled = std::fabs(end - rail) <= band;
-    result.time = last - from;
-    return result;
-}
-
-void checkStart(const Trace& output, double expected, double band, double at, const std::string& what) {
-    double value = valueAt(output, at);
-    if (std::fabs(value - expected) > band) {
-        char text[200];
-        std::snprintf(text, sizeof text, "%s: output is %.4g V before the edge, not near %.4g V", what.c_str(), value,
-                      expected);
-        throw MeasureError(text);
-    }
-}
-
 Matrix sized(size_t rows, size_t columns) { return Matrix(rows, std::vector<double>(columns, 0.0)); }
 
 }  // namespace
-
-// Job files carry the header's thresholds and driver waveform
-
-void to_json(nlohmann::json& out, const Thresholds& value) {
-    out = {{"input_rise", value.input_rise},         {"input_fall", value.input_fall},
-           {"output_rise", value.output_rise},       {"output_fall", value.output_fall},
-           {"slew_lower_rise", value.slew_lower_rise}, {"slew_upper_rise", value.slew_upper_rise},
-           {"slew_lower_fall", value.slew_lower_fall}, {"slew_upper_fall", value.slew_upper_fall},
-           {"slew_derate", value.slew_derate}};
-}
-
-void from_json(const nlohmann::json& in, Thresholds& value) {
-    in.at("input_rise").get_to(value.input_rise);
-    in.at("input_fall").get_to(value.input_fall);
-    in.at("output_rise").get_to(value.output_rise);
-    in.at("output_fall").get_to(value.output_fall);
-    in.at("slew_lower_rise").get_to(value.slew_lower_rise);
-    in.at("slew_upper_rise").get_to(value.slew_upper_rise);
-    in.at("slew_lower_fall").get_to(value.slew_lower_fall);
-    in.at("slew_upper_fall").get_to(value.slew_upper_fall);
-    in.at("slew_derate").get_to(value.slew_derate);
-}
-
-void to_json(nlohmann::json& out, const DriverWaveform& value) {
-    out = {{"slews", value.slews}, {"voltages", value.voltages}, {"times", value.times}};
-}
-
-void from_json(const nlohmann::json& in, DriverWaveform& value) {
-    in.at("slews").get_to(value.slews);
-    in.at("voltages").get_to(value.voltages);
-    in.at("times").get_to(value.times);
-}
-
-// Bench common to every run of a cell
-
-double CellBench::pgVoltage(const std::string& pgPin) const { return cell.isPower(pgPin) ? corner.voltage : 0.0; }
-
-std::string CellBench::supplyLines() const {
-    std::string lines;
-    for (const auto& pg : cell.pg_pins) lines += sourceOf(pg.name) + " " + pg.name + " 0 dc 0\n";
-    if (!lines.empty()) lines.pop_back();
-    return lines;
-}
-
-std::vector<std::string> CellBench::stateCommands(double gmin) const {
-    std::vector<std::string> commands = {"option temp=" + deckNumber(corner.temperature), "option gmin=" + deckNumber(gmin)};
-    for (const auto& pg : cell.pg_pins)
-        commands.push_back("alter @" + sourceOf(pg.name) + "[dc] = " + deckNumber(pgVoltage(pg.name)));
-    return commands;
-}
-
-std::vector<std::string> CellBench::inputCommands(const std::string& input, bool high) const {
-    std::string volts = deckNumber(level(high));
-    return {"alter @" + sourceOf(input) + "[dc] = " + volts,
-            "alter @" + sourceOf(input) + "[pwl] = [ 0 " + volts + " 1 " + volts + " ]"};
-}
-
-std::string CellBench::deck(const std::string& pin, const std::string& deckTemplate) const {
-    auto fields = deckFields();
-    fields["pin"] = pin;
-    std::string inputs;
-    for (const auto& input : cell.inputs()) inputs += sourceOf(input) + " " + input + " 0 dc 0 pwl(0 0 1 0)\n";
-    if (!inputs.empty()) inputs.pop_back();
-    fields["inputs"] = inputs;
-    return DeckTemplate::load(deckTemplate).render(fields);
-}
-
-std::vector<std::string> CellBench::supplySaves() const {
-    std::vector<std::string> saves;
-    for (const auto& pg : cell.pg_pins) {
-        saves.push_back("v(" + pg.name + ")");
-        saves.push_back("i(" + sourceOf(pg.name) + ")");
-    }
-    return saves;
-}
-
-std::vector<Expect> CellBench::supplyExpects() const {
-    std::vector<Expect> expects;
-    for (const auto& pg : cell.pg_pins) expects.push_back({"v(" + pg.name + ")", pgVoltage(pg.name)});
-    return expects;
-}
-
-Trace CellBench::supplyPower(const Waveforms& waves) const {
-    Trace power;
-    power.time = waves.vectors.count("time") ? waves.vector("time") : std::vector<double>{0.0};
-    power.value.assign(power.time.size(), 0.0);
-    for (const auto& pg : cell.pg_pins) {
-        double volts = pgVoltage(pg.name);
-        const auto& current = waves.vector("i(" + sourceOf(pg.name) + ")");
-        if (current.size() != power.time.size()) throw MeasureError("supply current of " + pg.name + " is cut short");
-        // A source's branch current flows into its positive node, out of the cell
-        for (size_t i = 0; i < current.size(); ++i) power.value[i] -= volts * current[i];
-    }
-    return power;
-}
-
-std::map<std::string, std::string> CellBench::deckFields() const {
-    std::string connections;
-    for (const auto& port : ports) connections += (connections.empty() ? "" : " ") + port;
-    return {{"cell", cell.name},           {"models", kit.models},       {"process", corner.process},
-            {"netlist", kit.netlist},      {"supplies", supplyLines()}, {"ports", connections}};
-}
-
-// Arc bench
-
-ArcBench makeArcBench(const CellBench& bench, const Arc& arc, const DriverWaveform& waveform,
-                      const Thresholds& thresholds, const std::string& deckTemplate) {
-    return ArcBench{bench, arc, waveform, thresholds, bench.deck(arc.pin, deckTemplate)};
-}
-
-double ArcBench::edgeAt(const ArcPoint& point) const { return point.window / 32; }
-
-std::vector<std::string> ArcBench::commands(const ArcPoint& point) const {
-    std::vector<std::string> lines = bench.stateCommands(bench.settings.gmin);
-    for (const auto& [input, high] : point.side) {
-        auto held = bench.inputCommands(input, high);
-        lines.insert(lines.end(), held.begin(), held.end());
-    }
-    auto points = edge(waveform, point.slew, bench.corner.voltage, point.rising, edgeAt(point));
-    for (auto& [time, volts] : points) time *= 1e-9;
-    lines.push_back("alter @" + sourceOf(arc.related_pin) + "[dc] = " + deckNumber(bench.level(!point.rising)));
-    lines.push_back("alter @" + sourceOf(arc.related_pin) + "[pwl] = " + pwlVector(points));
-    lines.push_back("alter @cload[capacitance] = " + deckNumber(point.load * 1e-12));
-    return lines;
-}
-
-std::string ArcBench::analysis(const ArcPoint& point) const {
-    double step = point.window / point.points * 1e-9;
-
-    // Run a little past the window so that its end lies inside the trace
-    double stop = (2 * edgeAt(point) + point.window) * 1e-9;
-    return "tran " + deckNumber(step) + " " + deckNumber(stop) + " 0 " + deckNumber(step);
-}
-
-std::vector<std::string> ArcBench::saves() const {
-    std::vector<std::string> saves = {"v(" + arc.related_pin + ")", "v(" + arc.pin + ")",
-                                      "i(" + sourceOf(arc.related_pin) + ")"};
-    for (const auto& input : bench.cell.inputs()) {
-        if (input != arc.related_pin) saves.push_back("v(" + input + ")");
-    }
-    for (const auto& save : bench.supplySaves()) saves.push_back(save);
-    return saves;
-}
-
-std::vector<Expect> ArcBench::expects(const ArcPoint& point) const {
-    std::vector<Expect> expects = bench.supplyExpects();
-    expects.push_back({"v(" + arc.related_pin + ")", bench.level(!point.rising)});
-    for (const auto& [input, high] : point.side) expects.push_back({"v(" + input + ")", bench.level(high)});
-    expects.push_back({"@cload[capacitance]", point.load * 1e-12});
-    return expects;
-}
-
-RunState ArcBench::state(const ArcPoint& point, const std::string& ngspice) const {
-    RunState state;
-    state.deck = deck;
-    state.process = bench.corner.process;
-    state.commands = commands(point);
-    state.analysis = analysis(point);
-    state.ngspice = ngspice;
-    state.kit = bench.kit.version;
-    return state;
-}
-
-namespace {
-
-// The output's rails before and after the edge
-bool outputRises(const ArcPoint& point) { return point.positive == point.rising; }
-
-}  // namespace
-
-nlohmann::json ArcBench::settling(const ArcPoint& point, const Waveforms& waves) const {
-    double vdd = bench.corner.voltage;
-    double band = bench.settings.settleBand * vdd;
-    Trace output = waves.trace("v(" + arc.pin + ")");
-    double from = edgeAt(point) * 1e-9;
-    double to = from + point.window * 1e-9;
-    checkStart(output, bench.level(!outputRises(point)), band, from, "pilot");
-    Settling settle = settleTime(output, bench.level(outputRises(point)), band, from, to);
-    return {{"settled", settle.settled}, {"time", settle.time}};
-}
-
-nlohmann::json ArcBench::measure(const ArcPoint& point, const Waveforms& waves) const {
-    double vdd = bench.corner.voltage;
-    Trace input = waves.trace("v(" + arc.related_pin + ")");
-    Trace output = waves.trace("v(" + arc.pin + ")");
-    Trace inputCurrent = waves.trace("i(" + sourceOf(arc.related_pin) + ")");
-    Trace power = bench.supplyPower(waves);
-    double window = point.window * 1e-9;
-    double from = edgeAt(point) * 1e-9;
-    double to = from + window;
-    double ramp = waveform.duration(point.slew) * 1e-9;
-
-    Edge inputEdge = point.rising ? Edge::Rise : Edge::Fall;
-    Edge outputEdge = outputRises(point) ? Edge::Rise : Edge::Fall;
-    double band = bench.settings.settledBand * vdd;
-    checkStart(output, bench.level(!outputRises(point)), band, from, "edge");
-    EdgeTiming timing = measureEdge(input, output, inputEdge, outputEdge, vdd, thresholds, from, to);
-    if (!settled(output, bench.level(outputRises(point)), band, from, to)) {
-        char text[200];
-        std::snprintf(text, sizeof text, "output %s did not settle within the %.4g ns window", arc.pin.c_str(),
-                      point.window);
-        throw MeasureError(text);
-    }
-
-    // Input charge over the swing, supply energy over the window
-    return {{"window", window},
-            {"input_edge", edgeName(inputEdge)},
-            {"output_edge", edgeName(outputEdge)},
-            {"delay", timing.delay},
-            {"transition", timing.transition},
-            {"energy", integrate(power, from, to)},
-            {"leakage", valueAt(power, to)},
-            {"charge", -integrate(inputCurrent, from, from + ramp)}};
-}
-
-EdgeEntry edgeEntry(const nlohmann::json& figures, double load, double voltage) {
-    double window = figures.at("window").get<double>();
-    EdgeEntry entry;
-    entry.delay = figures.at("delay").get<double>() * 1e9;
-    entry.transition = figures.at("transition").get<double>() * 1e9;
-
-    // Split the load's C V^2 between the two edges, as switching_power_split_model does
-    double loadShare = 0.5 * load * 1e-12 * voltage * voltage;
-    double leakage = figures.at("leakage").get<double>() * window;
-    entry.energy = (figures.at("energy").get<double>() - loadShare - leakage) * 1e12;
-    entry.capacitance = std::fabs(figures.at("charge").get<double>()) / voltage * 1e12;
-    return entry;
-}
-
-double powerOfTwoWindow(double slew, double atLeast) {
-    if (!(slew > 0) || !std::isfinite(atLeast)) throw MeasureError("window of a non-positive slew");
-    double window = slew;
-    for (int doubling = 0; doubling < 64; ++doubling) {
-        if (window >= atLeast) return window;
-        window *= 2;
-    }
-    throw MeasureError("window past 2^64 slews");
-}
-
-double pointWindow(double slew, double load, double lightLoad, double lightSettle, double heavyLoad,
-                   double heavySettle, double margin) {
-    double settle = heavyLoad > lightLoad
-                        ? lightSettle + (heavySettle - lightSettle) * (load - lightLoad) / (heavyLoad - lightLoad)
-                        : std::max(lightSettle, heavySettle);
-    settle = std::max(settle, std::min(lightSettle, heavySettle));
-    return powerOfTwoWindow(slew, margin * settle);
-}
 
 std::vector<double> joinProposals(const std::vector<double>& axis, const std::vector<std::vector<double>>& proposals) {
     std::set<double> joined(axis.begin(), axis.end());
@@ -349,338 +52,6 @@ std::vector<double> appendedSlews(const std::vector<double>& axis, double greate
         added.push_back(slew);
     }
     return added;
-}
-
-// Worker side
-
-namespace {
-
-struct JobContext {
-    CellBench bench;
-    std::string name;
-    Cache cache;
-    WorkerSession* session = nullptr;
-    std::string deck;
-    int runs = 0;
-    int cached = 0;
-    std::set<std::string> keys;  // every run the job's figures rest on
-    std::ostream* progress = nullptr;
-};
-
-CellBench openBench(const nlohmann::json& job) {
-    CellBench bench;
-    bench.kit = Kit::open(job.at("kit").get<std::string>(), job.at("library").get<std::string>());
-    bench.cell = readCellFile(job.at("cell_file").get<std::string>());
-    bench.corner = parseCorner(job.at("corner").get<std::string>());
-    bench.kit.requireProcess(bench.corner.process);
-    bench.ports = bench.kit.ports(bench.cell.name);
-    checkPorts(bench.cell, bench.ports);
-    return bench;
-}
-
-const std::vector<std::string> pointFigures = {"window", "input_edge", "output_edge", "delay", "transition",
-                                               "energy", "leakage", "charge"};
-const std::vector<std::string> pilotFigures = {"settled", "time"};
-const std::vector<std::string> leakageFigures = {"power", "outputs"};
-
-// Figures of a run from the cache, or from ngspice and then into the cache; the deck is loaded at
-// the first run that needs ngspice
-template <typename Measure>
-nlohmann::json simulate(JobContext& context, const RunState& state, const std::vector<std::string>& saves,
-                        double temperature, const std::vector<Expect>& expects, const std::vector<std::string>& figures,
-                        Measure measure) {
-    context.keys.insert(state.key());
-    RunCount count{context.runs, context.cached};
-    nlohmann::json result = cachedFigures(context.cache, state, figures, [&] {
-        return measure(context.session->with(context.deck).run(state.commands, saves, state.analysis, temperature,
-                                                               expects));
-    }, count);
-    context.runs = count.runs;
-    context.cached = count.cached;
-    return result;
-}
-
-// Runs of one arc: pilots per slew and edge, then points, each from the cache when it is there. A
-// pilot depends only on its own slew, so that a point's window is the same in whichever job it runs.
-class ArcRunner {
-public:
-    ArcRunner(JobContext& context, const ArcBench& arc, std::vector<SideState> states, std::string ngspice,
-              double lightLoad, double heavyLoad)
-        : context_(context), arc_(arc), states_(std::move(states)), ngspice_(std::move(ngspice)),
-          lightLoad_(lightLoad), heavyLoad_(heavyLoad) {}
-
-    size_t states() const { return states_.size(); }
-    std::string when(size_t state) const { return states_[state].when(); }
-
-    // Figures of one point; the window comes from the pilots of its slew
-    nlohmann::json point(size_t state, bool rising, double slew, double load) {
-        ArcPoint point = base(state, rising, slew, load);
-        auto settle = pilots(state, rising, slew);
-        point.window = pointWindow(slew, load, lightLoad_, settle.first, heavyLoad_, settle.second,
-                                   arc_.bench.settings.windowMargin);
-        point.points = arc_.bench.settings.points;
-        try {
-            return simulate(context_, arc_.state(point, ngspice_), arc_.saves(), arc_.bench.corner.temperature,
-                            arc_.expects(point), pointFigures,
-                            [&](const Waveforms& waves) { return arc_.measure(point, waves); });
-        } catch (const MeasureError& error) {
-            char text[200];
-            std::snprintf(text, sizeof text, " (%s, input %s, slew %.4g ns, load %.4g pF, window %.4g ns)",
-                          describe(states_[state].levels).c_str(), rising ? "rise" : "fall", slew, load, point.window);
-            throw MeasureError(error.what() + std::string(text));
-        }
-    }
-
-private:
-    JobContext& context_;
-    const ArcBench& arc_;
-    std::vector<SideState> states_;
-    std::string ngspice_;
-    double lightLoad_, heavyLoad_;
-    std::map<std::tuple<size_t, bool, double>, std::pair<double, double>> pilots_;
-
-    ArcPoint base(size_t state, bool rising, double slew, double load) const {
-        ArcPoint point;
-        point.side = states_[state].levels;
-        point.positive = states_[state].positive;
-        point.rising = rising;
-        point.slew = slew;
-        point.load = load;
-        return point;
-    }
-
-    // Settling times at the lightest and heaviest load, each window doubled from four ramps until the
-    // output settles
-    std::pair<double, double> pilots(size_t state, bool rising, double slew) {
-        auto key = std::make_tuple(state, rising, slew);
-        auto found = pilots_.find(key);
-        if (found != pilots_.end()) return found->second;
-        const BenchSettings& settings = arc_.bench.settings;
-        double settle[2] = {0, 0};
-        for (int end = 0; end < 2; ++end) {
-            ArcPoint pilot = base(state, rising, slew, end ? heavyLoad_ : lightLoad_);
-            pilot.points = settings.pilotPoints;
-            pilot.window = powerOfTwoWindow(slew, 4 * arc_.waveform.duration(slew));
-            bool done = false;
-            for (int attempt = 0; attempt <= settings.pilotDoublings && !done; ++attempt) {
-                auto figures = simulate(context_, arc_.state(pilot, ngspice_), arc_.saves(),
-                                        arc_.bench.corner.temperature, arc_.expects(pilot), pilotFigures,
-                                        [&](const Waveforms& waves) { return arc_.settling(pilot, waves); });
-                done = figures.at("settled").get<bool>();
-                if (done) settle[end] = figures.at("time").get<double>() * 1e9;
-                else pilot.window *= 2;
-            }
-            if (!done) {
-                char text[200];
-                std::snprintf(text, sizeof text, "pilot at %.4g ns and %.4g pF did not settle within %d doublings",
-                              slew, pilot.load, settings.pilotDoublings);
-                throw MeasureError(text);
-            }
-        }
-        return pilots_[key] = {settle[0], settle[1]};
-    }
-};
-
-const Arc& findArc(const CellBench& bench, const std::string& related, const std::string& pin) {
-    auto found = std::find_if(bench.cell.arcs.begin(), bench.cell.arcs.end(),
-                              [&](const Arc& arc) { return arc.related_pin == related && arc.pin == pin; });
-    if (found == bench.cell.arcs.end())
-        throw std::runtime_error(bench.cell.source + " has no arc " + related + " to " + pin);
-    return *found;
-}
-
-// Every side state and input edge of an arc at the job's places, pilots at the grid's lightest and
-// heaviest loads
-nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
-    const CellBench& bench = context.bench;
-    std::string related = job.at("related_pin"), pin = job.at("pin");
-    const Arc& arc = findArc(bench, related, pin);
-    ArcBench arcBench = makeArcBench(bench, arc, job.at("waveform").get<DriverWaveform>(),
-                                     job.at("thresholds").get<Thresholds>(), job.at("deck").get<std::string>());
-    context.deck = arcBench.deck;
-
-    std::vector<double> pilotLoads = job.at("pilot_loads");
-    if (pilotLoads.size() != 2) throw std::runtime_error("pilot_loads needs the lightest and heaviest load");
-    Function function = Function::parse(bench.cell.pin(pin).function);
-    ArcRunner runner(context, arcBench, sensitisingStates(function, related, bench.cell.inputs()),
-                     context.session->version(), pilotLoads[0], pilotLoads[1]);
-
-    nlohmann::json points = nlohmann::json::array();
-    for (const auto& place : job.at("places")) {
-        double slew = place.at("slew").get<double>(), load = place.at("load").get<double>();
-        for (size_t state = 0; state < runner.states(); ++state) {
-            for (bool rising : {true, false})
-                points.push_back({{"slew", slew},
-                                  {"load", load},
-                                  {"state", state},
-                                  {"when", runner.when(state)},
-                                  {"rising", rising},
-                                  {"figures", runner.point(state, rising, slew, load)}});
-        }
-    }
-    *context.progress << context.name << ": " << job.at("places").size() << " points, " << context.runs
-                      << " simulated, " << context.cached << " cached" << std::endl;
-    return {{"related_pin", related}, {"pin", pin}, {"points", points}};
-}
-
-nlohmann::json runLeakageJob(const nlohmann::json& job, JobContext& context) {
-    const CellBench& bench = context.bench;
-    const CellDescription& cell = bench.cell;
-    context.deck = bench.deck(job.at("pin").get<std::string>(), job.at("deck").get<std::string>());
-    std::string ngspice = context.session->version();
-    const BenchSettings& settings = bench.settings;
-
-    nlohmann::json states = nlohmann::json::array();
-    for (const auto& when : cell.leakage_when) {
-        Function condition = Function::parse(when);
-        std::map<std::string, bool> levels;
-        for (const auto& candidate : allStates(cell.inputs())) {
-            if (condition.eval(candidate)) levels = candidate;
-        }
-
-        // One operating point at each gmin
-        double power[2] = {0, 0};
-        for (int pass = 0; pass < 2; ++pass) {
-            double gmin = pass == 0 ? settings.gmin : settings.gminCheck;
-            RunState state;
-            state.deck = context.deck;
-            state.process = bench.corner.process;
-            state.commands = bench.stateCommands(gmin);
-            for (const auto& [input, high] : levels) {
-                auto held = bench.inputCommands(input, high);
-                state.commands.insert(state.commands.end(), held.begin(), held.end());
-            }
-            state.analysis = "op";
-            state.ngspice = ngspice;
-            state.kit = bench.kit.version;
-
-            std::vector<std::string> saves = bench.supplySaves();
-            std::vector<Expect> expects = bench.supplyExpects();
-            for (const auto& [input, high] : levels) {
-                saves.push_back("v(" + input + ")");
-                expects.push_back({"v(" + input + ")", bench.level(high)});
-            }
-            for (const auto& pin : cell.pins) {
-                if (pin.direction == "output") saves.push_back("v(" + pin.name + ")");
-            }
-            auto figures = simulate(context, state, saves, bench.corner.temperature, expects, leakageFigures,
-                                    [&](const Waveforms& waves) {
-                nlohmann::json figures;
-                Trace supply = bench.supplyPower(waves);
-                figures["power"] = supply.value.front();
-                for (const auto& pin : cell.pins) {
-                    if (pin.direction == "output") figures["outputs"][pin.name] = waves.vector("v(" + pin.name + ")").front();
-                }
-                return figures;
-            });
-
-            // The outputs must sit at the function's level
-            for (const auto& pin : cell.pins) {
-                if (pin.direction != "output") continue;
-                double expected = bench.level(Function::parse(pin.function).eval(levels));
-                double value = figures.at("outputs").at(pin.name).get<double>();
-                if (std::fabs(value - expected) > 0.1 * bench.corner.voltage) {
-                    char text[200];
-                    std::snprintf(text, sizeof text, "leakage state %s: output %s is %.4g V, not %.4g V", when.c_str(),
-                                  pin.name.c_str(), value, expected);
-                    throw MeasureError(text);
-                }
-            }
-            power[pass] = figures.at("power").get<double>();
-        }
-        if (!(power[0] > 0) || !(power[1] > 0)) {
-            char text[200];
-            std::snprintf(text, sizeof text, "leakage state %s draws %.4g W at gmin %g and %.4g W at %g", when.c_str(),
-                          power[0], settings.gmin, power[1], settings.gminCheck);
-            throw MeasureError(text);
-        }
-        double difference = std::fabs(power[0] - power[1]);
-        if (difference > std::max(settings.leakageTolerance * power[1], settings.leakageFloor * bench.corner.voltage)) {
-            char text[240];
-            std::snprintf(text, sizeof text,
-                          "leakage state %s depends on gmin: %.6g nW at %g against %.6g nW at %g", when.c_str(),
-                          power[0] * 1e9, settings.gmin, power[1] * 1e9, settings.gminCheck);
-            throw MeasureError(text);
-        }
-        states.push_back({{"when", when}, {"power", power[0] * 1e9}, {"power_check", power[1] * 1e9}});
-        *context.progress << context.name << " leakage " << when << ": " << power[0] * 1e9 << " nW" << std::endl;
-    }
-    return {{"leakage", states}};
-}
-
-}  // namespace
-
-nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress, WorkerSession& session) {
-    if (job.at("kind") == "devices") return runDeviceJob(job, progress, session);
-    std::string folder = job.value("folder", "");
-    std::string name = job.at("name").get<std::string>();
-    int loadsBefore = session.loads();
-    JobContext context{openBench(job), name, Cache(job.at("cache").get<std::string>()), &session, {}, 0, 0, {}, &progress};
-    nlohmann::json result;
-    std::string kind = job.at("kind");
-    try {
-        if (kind == "arc") result = runArcJob(job, context);
-        else if (kind == "leakage") result = runLeakageJob(job, context);
-        else throw std::runtime_error("unknown job kind " + kind);
-    } catch (...) {
-        // Keep the deck beside the worker's ngspice log
-        if (!folder.empty() && !context.deck.empty()) writeText(folder + "/" + safe(name) + ".sp", context.deck);
-        throw;
-    }
-    result["runs"] = context.runs;
-    result["keys"] = context.keys;
-    result["cached"] = context.cached;
-    result["loads"] = session.loads() - loadsBefore;
-    return result;
-}
-
-namespace {
-
-// One job file in the run folder; false when it failed, with the reason on stderr
-bool runJobFile(const std::string& jobFile, const std::string& folder, WorkerSession& session) {
-    nlohmann::json job;
-    try {
-        job = readJson(jobFile);
-        job["folder"] = folder;
-        nlohmann::json result = runJob(job, std::cout, session);
-        writeText(job.at("output").get<std::string>(), result.dump(1));
-        std::cout << "done: " << job.at("output").get<std::string>() << std::endl;
-        return true;
-    } catch (const std::exception& error) {
-        std::string name = job.is_object() && job.contains("name") ? job["name"].get<std::string>() : jobFile;
-        std::cerr << "job " << name << " failed: " << error.what() << "\n  job file: " << jobFile
-                  << "\n  run folder: " << folder << "\n  deck: " << folder << "/" << safe(name) << ".sp"
-                  << "\n  ngspice output: " << session.log() << std::endl;
-        return false;
-    }
-}
-
-}  // namespace
-
-int workerMain(const std::string& jobFile, const std::string& folder, bool serve) {
-    std::string where;
-    try {
-        fs::create_directories(folder);
-        where = fs::absolute(folder).string();
-
-        // Work in the run folder: ngspice writes model reports into the current folder
-        fs::current_path(where);
-    } catch (const std::exception& error) {
-        std::cerr << "worker: cannot use run folder " << folder << ": " << error.what() << std::endl;
-        return 1;
-    }
-    WorkerSession session(where + "/ngspice-" + std::to_string(::getpid()) + ".log");
-    if (!serve) return runJobFile(jobFile, where, session) ? 0 : 1;
-
-    // One job file a line on stdin, its status a line on descriptor 3; a failed job ends the worker,
-    // because its session may be left in any state
-    for (std::string line; std::getline(std::cin, line);) {
-        bool ok = runJobFile(line, where, session);
-        std::string status = ok ? "0\n" : "1\n";
-        if (::write(3, status.data(), status.size()) != static_cast<ssize_t>(status.size())) return 1;
-        if (!ok) return 1;
-    }
-    return 0;
 }
 
 }  // namespace spare
@@ -721,6 +92,7 @@ struct ArcWork {
     const Arc* arc = nullptr;
     const Corner* corner = nullptr;
     Grid shipped;
+    std::vector<SideState> sides;  // side states that sensitise the arc, as the worker numbers them
     PointStore store;
     std::unique_ptr<Refinement> refinement;
     int outstanding = 0;  // jobs of the current step not yet in
@@ -936,16 +308,28 @@ struct StateTables {
     Matrix cellRise, cellFall, riseTransition, fallTransition, risePower, fallPower;
 };
 
-StateTables stateTables(const ArcWork& work, std::size_t state, double voltage) {
+// DC leakage (W) of the input state after an edge of the arc
+double settledPower(const ArcWork& work, std::size_t state, bool rising, const nlohmann::json& leakage) {
+    std::map<std::string, bool> levels = work.sides.at(state).levels;
+    levels[work.arc->related_pin] = rising;
+    try {
+        return leakageAt(leakage, levels);
+    } catch (const MeasureError& error) {
+        throw MeasureError(work.label() + ": " + error.what());
+    }
+}
+
+StateTables stateTables(const ArcWork& work, std::size_t state, double voltage, const nlohmann::json& leakage) {
     const auto& slews = work.refinement->slews();
     const auto& loads = work.refinement->loads();
     Matrix empty = sized(slews.size(), loads.size());
     StateTables tables{empty, empty, empty, empty, empty, empty};
-    for (std::size_t row = 0; row < slews.size(); ++row) {
-        for (std::size_t column = 0; column < loads.size(); ++column) {
-            for (bool rising : {true, false}) {
+    for (bool rising : {true, false}) {
+        double settled = settledPower(work, state, rising, leakage);
+        for (std::size_t row = 0; row < slews.size(); ++row) {
+            for (std::size_t column = 0; column < loads.size(); ++column) {
                 const auto& figures = work.store.at(state, rising, slews[row], loads[column]);
-                EdgeEntry entry = edgeEntry(figures, loads[column], voltage);
+                EdgeEntry entry = edgeEntry(figures, loads[column], voltage, settled);
                 bool rise = figures.at("output_edge").get<std::string>() == "rise";
                 (rise ? tables.cellRise : tables.cellFall)[row][column] = entry.delay;
                 (rise ? tables.riseTransition : tables.fallTransition)[row][column] = entry.transition;
@@ -981,7 +365,7 @@ std::vector<CellTables> writeTables(const Corner& corner, const std::vector<Cell
             arc.index_2 = work->refinement->loads();
             std::vector<StateTables> perState;
             for (std::size_t state = 0; state < work->store.states(); ++state)
-                perState.push_back(stateTables(*work, state, corner.voltage));
+                perState.push_back(stateTables(*work, state, corner.voltage, leakage.at(cell.name)));
             auto slowestOf = [&](Matrix StateTables::*table) {
                 std::vector<Matrix> matrices;
                 for (const auto& state : perState) matrices.push_back(state.*table);
@@ -1003,9 +387,7 @@ std::vector<CellTables> writeTables(const Corner& corner, const std::vector<Cell
             for (std::size_t state = 0; state < work->store.states(); ++state) {
                 for (bool rising : {true, false}) {
                     double capacitance =
-                        edgeEntry(work->store.at(state, rising, slew, arc.index_2.front()), arc.index_2.front(),
-                                  corner.voltage)
-                            .capacitance;
+                        inputCapacitance(work->store.at(state, rising, slew, arc.index_2.front()), corner.voltage);
                     double& value = rising ? pin.rise_capacitance : pin.fall_capacitance;
                     value = std::max(value, capacitance);
                 }
@@ -1033,8 +415,8 @@ ShippedLibrary shippedFor(const Kit& kit, const Corner& corner, const std::vecto
     return ShippedLibrary::read(shippedPath, names);
 }
 
-std::size_t statesOf(const CellDescription& cell, const Arc& arc) {
-    return sensitisingStates(Function::parse(cell.pin(arc.pin).function), arc.related_pin, cell.inputs()).size();
+std::vector<SideState> sidesOf(const CellDescription& cell, const Arc& arc) {
+    return sensitisingStates(Function::parse(cell.pin(arc.pin).function), arc.related_pin, cell.inputs());
 }
 
 // Every arc of the cells at a corner, filling its shipped grid
@@ -1048,7 +430,8 @@ std::vector<std::unique_ptr<ArcWork>> shippedWorks(const ShippedLibrary& shipped
             work->arc = &arc;
             work->corner = &corner;
             work->shipped = shipped.timingGrid(cell.name, arc.pin, arc.related_pin);
-            work->store = PointStore(statesOf(cell, arc));
+            work->sides = sidesOf(cell, arc);
+            work->store = PointStore(work->sides.size());
             work->refinement = std::make_unique<Refinement>(work->shipped.index_1, work->shipped.index_2, jobs.target(),
                                                             jobs.rounds(), Refinement::Mode::Fill);
             works.push_back(std::move(work));
@@ -1148,7 +531,8 @@ DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& cor
         work->cell = request.cell;
         work->arc = request.arc;
         work->corner = &corner;
-        work->store = PointStore(statesOf(*request.cell, *request.arc));
+        work->sides = sidesOf(*request.cell, *request.arc);
+        work->store = PointStore(work->sides.size());
         if (request.loads.size() < 2) throw std::runtime_error(work->label() + ": the table needs two loads");
         std::vector<Place> places;
         for (const auto& [slew, load] : request.points) places.push_back({slew, load});
@@ -1174,12 +558,11 @@ DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& cor
             for (size_t state = 0; state < work.store.states(); ++state) {
                 for (bool rising : {true, false}) {
                     const auto& figures = work.store.at(state, rising, place.slew, place.load);
-                    EdgeEntry entry = edgeEntry(figures, place.load, corner.voltage);
                     bool rise = figures.at("output_edge").get<std::string>() == "rise";
                     double& delay = tables[rise ? "cell_rise" : "cell_fall"];
                     double& transition = tables[rise ? "rise_transition" : "fall_transition"];
-                    delay = std::max(delay, entry.delay);
-                    transition = std::max(transition, entry.transition);
+                    delay = std::max(delay, figures.at("delay").get<double>() * 1e9);
+                    transition = std::max(transition, figures.at("transition").get<double>() * 1e9);
                 }
             }
             nlohmann::json entry = {{"slew", place.slew}, {"load", place.load}};
@@ -1245,7 +628,8 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
             copy->arc = work->arc;
             copy->corner = &anchors[a];
             copy->shipped = work->shipped;
-            copy->store = PointStore(work->store.states());
+            copy->sides = work->sides;
+            copy->store = PointStore(work->sides.size());
             owned[a].push_back(std::move(copy));
         }
     }

@@ -18,6 +18,7 @@
 #include "app/scaling.h"
 #include "devices/stage.h"
 #include "jobs/pool.h"
+#include "spice/deck.h"
 #include "spice/kit.h"
 
 namespace fs = std::filesystem;
@@ -151,7 +152,7 @@ void characterise(const Loaded& loaded, const Options& options) {
     // Anchors of one process and temperature share one grid
     std::map<std::string, std::vector<Corner>> sets;
     for (const auto& corner : loaded.plan.corners) {
-        if (corner.role == "anchor") sets[corner.process + " " + std::to_string(corner.temperature)].push_back(corner);
+        if (corner.role == "anchor") sets[corner.process + " " + deckNumber(corner.temperature)].push_back(corner);
     }
     for (const auto& [key, anchors] : sets) {
         auto start = std::chrono::steady_clock::now();

@@ -1,0 +1,341 @@
+// Arc bench
+
+#include "characterise/arc.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <tuple>
+
+#include "liberty/function.h"
+#include "spice/deck.h"
+
+namespace spare {
+
+namespace {
+
+std::string describe(const std::map<std::string, bool>& levels) {
+    std::string text = whenString(levels);
+    return text.empty() ? "no side input" : text;
+}
+
+// Settling of one half window: time from its start until the output last left the band around rail
+struct Settling {
+    bool settled = false;
+    double time = 0;
+};
+
+Settling settleTime(const Trace& output, double rail, double band, double from, double to) {
+    Settling result;
+    double last = from;
+    bool any = false;
+    for (size_t i = 0; i < output.time.size(); ++i) {
+        double time = output.time[i];
+        if (time < from || time > to) continue;
+        any = true;
+        if (std::fabs(output.value[i] - rail) > band) last = time;
+    }
+    if (!any) throw MeasureError("no sample in the half window");
+    double end = valueAt(output, to);
+    result.settled = std::fabs(end - rail) <= band;
+    result.time = last - from;
+    return result;
+}
+
+void checkStart(const Trace& output, double expected, double band, double at, const std::string& what) {
+    double value = valueAt(output, at);
+    if (std::fabs(value - expected) > band) {
+        char text[200];
+        std::snprintf(text, sizeof text, "%s: output is %.4g V before the edge, not near %.4g V", what.c_str(), value,
+                      expected);
+        throw MeasureError(text);
+    }
+}
+
+
+}  // namespace
+
+// Arc bench
+
+ArcBench makeArcBench(const CellBench& bench, const Arc& arc, const DriverWaveform& waveform,
+                      const Thresholds& thresholds, const std::string& deckTemplate) {
+    return ArcBench{bench, arc, waveform, thresholds, bench.deck(arc.pin, deckTemplate)};
+}
+
+double ArcBench::edgeAt(const ArcPoint& point) const { return point.window / 32; }
+
+std::vector<std::string> ArcBench::commands(const ArcPoint& point) const {
+    std::vector<std::string> lines = bench.stateCommands(bench.settings.gmin);
+    for (const auto& [input, high] : point.side) {
+        auto held = bench.inputCommands(input, high);
+        lines.insert(lines.end(), held.begin(), held.end());
+    }
+    auto points = edge(waveform, point.slew, bench.corner.voltage, point.rising, edgeAt(point));
+    for (auto& [time, volts] : points) time *= 1e-9;
+    lines.push_back("alter @" + sourceOf(arc.related_pin) + "[dc] = " + deckNumber(bench.level(!point.rising)));
+    lines.push_back("alter @" + sourceOf(arc.related_pin) + "[pwl] = " + pwlVector(points));
+    lines.push_back("alter @cload[capacitance] = " + deckNumber(point.load * 1e-12));
+    return lines;
+}
+
+std::string ArcBench::analysis(const ArcPoint& point) const {
+    double step = point.window / point.points * 1e-9;
+
+    // Run a little past the window so that its end lies inside the trace
+    double stop = (2 * edgeAt(point) + point.window) * 1e-9;
+    return "tran " + deckNumber(step) + " " + deckNumber(stop) + " 0 " + deckNumber(step);
+}
+
+std::vector<std::string> ArcBench::saves() const {
+    std::vector<std::string> saves = {"v(" + arc.related_pin + ")", "v(" + arc.pin + ")",
+                                      "i(" + sourceOf(arc.related_pin) + ")"};
+    for (const auto& input : bench.cell.inputs()) {
+        if (input != arc.related_pin) saves.push_back("v(" + input + ")");
+    }
+    for (const auto& save : bench.supplySaves()) saves.push_back(save);
+    return saves;
+}
+
+std::vector<Expect> ArcBench::expects(const ArcPoint& point) const {
+    std::vector<Expect> expects = bench.supplyExpects();
+    expects.push_back({"v(" + arc.related_pin + ")", bench.level(!point.rising)});
+    for (const auto& [input, high] : point.side) expects.push_back({"v(" + input + ")", bench.level(high)});
+    expects.push_back({"@cload[capacitance]", point.load * 1e-12});
+    return expects;
+}
+
+RunState ArcBench::state(const ArcPoint& point, const std::string& ngspice) const {
+    RunState state;
+    state.deck = deck;
+    state.process = bench.corner.process;
+    state.commands = commands(point);
+    state.analysis = analysis(point);
+    state.ngspice = ngspice;
+    state.kit = bench.kit.version;
+    return state;
+}
+
+namespace {
+
+// The output's rails before and after the edge
+bool outputRises(const ArcPoint& point) { return point.positive == point.rising; }
+
+}  // namespace
+
+nlohmann::json ArcBench::settling(const ArcPoint& point, const Waveforms& waves) const {
+    double vdd = bench.corner.voltage;
+    double band = bench.settings.settleBand * vdd;
+    Trace output = waves.trace("v(" + arc.pin + ")");
+    double from = edgeAt(point) * 1e-9;
+    double to = from + point.window * 1e-9;
+    checkStart(output, bench.level(!outputRises(point)), band, from, "pilot");
+    Settling settle = settleTime(output, bench.level(outputRises(point)), band, from, to);
+    return {{"settled", settle.settled}, {"time", settle.time}};
+}
+
+nlohmann::json ArcBench::measure(const ArcPoint& point, const Waveforms& waves) const {
+    double vdd = bench.corner.voltage;
+    Trace input = waves.trace("v(" + arc.related_pin + ")");
+    Trace output = waves.trace("v(" + arc.pin + ")");
+    Trace inputCurrent = waves.trace("i(" + sourceOf(arc.related_pin) + ")");
+    Trace power = bench.supplyPower(waves);
+    double window = point.window * 1e-9;
+    double from = edgeAt(point) * 1e-9;
+    double to = from + window;
+    double ramp = waveform.duration(point.slew) * 1e-9;
+
+    Edge inputEdge = point.rising ? Edge::Rise : Edge::Fall;
+    Edge outputEdge = outputRises(point) ? Edge::Rise : Edge::Fall;
+    double band = bench.settings.settledBand * vdd;
+    checkStart(output, bench.level(!outputRises(point)), band, from, "edge");
+    EdgeTiming timing = measureEdge(input, output, inputEdge, outputEdge, vdd, thresholds, from, to);
+    if (!settled(output, bench.level(outputRises(point)), band, from, to)) {
+        char text[200];
+        std::snprintf(text, sizeof text, "output %s did not settle within the %.4g ns window", arc.pin.c_str(),
+                      point.window);
+        throw MeasureError(text);
+    }
+
+    // Input charge over the swing, supply energy over the window
+    return {{"window", window},
+            {"input_edge", edgeName(inputEdge)},
+            {"output_edge", edgeName(outputEdge)},
+            {"delay", timing.delay},
+            {"transition", timing.transition},
+            {"energy", integrate(power, from, to)},
+            {"charge", -integrate(inputCurrent, from, from + ramp)}};
+}
+
+EdgeEntry edgeEntry(const nlohmann::json& figures, double load, double voltage, double settledPower) {
+    double window = figures.at("window").get<double>();
+    EdgeEntry entry;
+    entry.delay = figures.at("delay").get<double>() * 1e9;
+    entry.transition = figures.at("transition").get<double>() * 1e9;
+
+    // Split the load's C V^2 between the two edges, as switching_power_split_model does, and take out
+    // the leakage of the state after the edge
+    double loadShare = 0.5 * load * 1e-12 * voltage * voltage;
+    entry.energy = (figures.at("energy").get<double>() - loadShare - settledPower * window) * 1e12;
+    entry.capacitance = inputCapacitance(figures, voltage);
+    return entry;
+}
+
+double leakageAt(const nlohmann::json& leakage, const std::map<std::string, bool>& levels) {
+    for (const auto& entry : leakage.at("leakage")) {
+        if (Function::parse(entry.at("when").get<std::string>()).eval(levels))
+            return entry.at("power").get<double>() * 1e-9;
+    }
+    throw MeasureError("no leakage state holds " + whenString(levels));
+}
+
+double inputCapacitance(const nlohmann::json& figures, double voltage) {
+    return std::fabs(figures.at("charge").get<double>()) / voltage * 1e12;
+}
+
+double powerOfTwoWindow(double slew, double atLeast) {
+    if (!(slew > 0) || !std::isfinite(atLeast)) throw MeasureError("window of a non-positive slew");
+    double window = slew;
+    for (int doubling = 0; doubling < 64; ++doubling) {
+        if (window >= atLeast) return window;
+        window *= 2;
+    }
+    throw MeasureError("window past 2^64 slews");
+}
+
+double pointWindow(double slew, double load, double lightLoad, double lightSettle, double heavyLoad,
+                   double heavySettle, double margin) {
+    double settle = heavyLoad > lightLoad
+                        ? lightSettle + (heavySettle - lightSettle) * (load - lightLoad) / (heavyLoad - lightLoad)
+                        : std::max(lightSettle, heavySettle);
+    settle = std::max(settle, std::min(lightSettle, heavySettle));
+    return powerOfTwoWindow(slew, margin * settle);
+}
+
+namespace {
+
+// Runs of one arc: pilots per slew and edge, then points, each from the cache when it is there. A
+// pilot depends only on its own slew, so that a point's window is the same in whichever job it runs.
+class ArcRunner {
+public:
+    ArcRunner(JobContext& context, const ArcBench& arc, std::vector<SideState> states, std::string ngspice,
+              double lightLoad, double heavyLoad)
+        : context_(context), arc_(arc), states_(std::move(states)), ngspice_(std::move(ngspice)),
+          lightLoad_(lightLoad), heavyLoad_(heavyLoad) {}
+
+    size_t states() const { return states_.size(); }
+    std::string when(size_t state) const { return states_[state].when(); }
+
+    // Figures of one point; the window comes from the pilots of its slew
+    nlohmann::json point(size_t state, bool rising, double slew, double load) {
+        ArcPoint point = base(state, rising, slew, load);
+        auto settle = pilots(state, rising, slew);
+        point.window = pointWindow(slew, load, lightLoad_, settle.first, heavyLoad_, settle.second,
+                                   arc_.bench.settings.windowMargin);
+        point.points = arc_.bench.settings.points;
+        try {
+            return simulate(context_, arc_.state(point, ngspice_), arc_.saves(), arc_.bench.corner.temperature,
+                            arc_.expects(point), pointFigures,
+                            [&](const Waveforms& waves) { return arc_.measure(point, waves); });
+        } catch (const MeasureError& error) {
+            char text[200];
+            std::snprintf(text, sizeof text, " (%s, input %s, slew %.4g ns, load %.4g pF, window %.4g ns)",
+                          describe(states_[state].levels).c_str(), rising ? "rise" : "fall", slew, load, point.window);
+            throw MeasureError(error.what() + std::string(text));
+        }
+    }
+
+private:
+    JobContext& context_;
+    const ArcBench& arc_;
+    std::vector<SideState> states_;
+    std::string ngspice_;
+    double lightLoad_, heavyLoad_;
+    std::map<std::tuple<size_t, bool, double>, std::pair<double, double>> pilots_;
+
+    ArcPoint base(size_t state, bool rising, double slew, double load) const {
+        ArcPoint point;
+        point.side = states_[state].levels;
+        point.positive = states_[state].positive;
+        point.rising = rising;
+        point.slew = slew;
+        point.load = load;
+        return point;
+    }
+
+    // Settling times at the lightest and heaviest load, each window doubled from four ramps until the
+    // output settles
+    std::pair<double, double> pilots(size_t state, bool rising, double slew) {
+        auto key = std::make_tuple(state, rising, slew);
+        auto found = pilots_.find(key);
+        if (found != pilots_.end()) return found->second;
+        const BenchSettings& settings = arc_.bench.settings;
+        double settle[2] = {0, 0};
+        for (int end = 0; end < 2; ++end) {
+            ArcPoint pilot = base(state, rising, slew, end ? heavyLoad_ : lightLoad_);
+            pilot.points = settings.pilotPoints;
+            pilot.window = powerOfTwoWindow(slew, 4 * arc_.waveform.duration(slew));
+            bool done = false;
+            for (int attempt = 0; attempt <= settings.pilotDoublings && !done; ++attempt) {
+                auto figures = simulate(context_, arc_.state(pilot, ngspice_), arc_.saves(),
+                                        arc_.bench.corner.temperature, arc_.expects(pilot), pilotFigures,
+                                        [&](const Waveforms& waves) { return arc_.settling(pilot, waves); });
+                done = figures.at("settled").get<bool>();
+                if (done) settle[end] = figures.at("time").get<double>() * 1e9;
+                else pilot.window *= 2;
+            }
+            if (!done) {
+                char text[200];
+                std::snprintf(text, sizeof text, "pilot at %.4g ns and %.4g pF did not settle within %d doublings",
+                              slew, pilot.load, settings.pilotDoublings);
+                throw MeasureError(text);
+            }
+        }
+        return pilots_[key] = {settle[0], settle[1]};
+    }
+};
+
+const Arc& findArc(const CellBench& bench, const std::string& related, const std::string& pin) {
+    auto found = std::find_if(bench.cell.arcs.begin(), bench.cell.arcs.end(),
+                              [&](const Arc& arc) { return arc.related_pin == related && arc.pin == pin; });
+    if (found == bench.cell.arcs.end())
+        throw std::runtime_error(bench.cell.source + " has no arc " + related + " to " + pin);
+    return *found;
+}
+
+}  // namespace
+
+// Every side state and input edge of an arc at the job's places, pilots at the grid's lightest and
+// heaviest loads
+nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
+    const CellBench& bench = context.bench;
+    std::string related = job.at("related_pin"), pin = job.at("pin");
+    const Arc& arc = findArc(bench, related, pin);
+    ArcBench arcBench = makeArcBench(bench, arc, job.at("waveform").get<DriverWaveform>(),
+                                     job.at("thresholds").get<Thresholds>(), job.at("deck").get<std::string>());
+    context.deck = arcBench.deck;
+
+    std::vector<double> pilotLoads = job.at("pilot_loads");
+    if (pilotLoads.size() != 2) throw std::runtime_error("pilot_loads needs the lightest and heaviest load");
+    Function function = Function::parse(bench.cell.pin(pin).function);
+    ArcRunner runner(context, arcBench, sensitisingStates(function, related, bench.cell.inputs()),
+                     context.session->version(), pilotLoads[0], pilotLoads[1]);
+
+    nlohmann::json points = nlohmann::json::array();
+    for (const auto& place : job.at("places")) {
+        double slew = place.at("slew").get<double>(), load = place.at("load").get<double>();
+        for (size_t state = 0; state < runner.states(); ++state) {
+            for (bool rising : {true, false})
+                points.push_back({{"slew", slew},
+                                  {"load", load},
+                                  {"state", state},
+                                  {"when", runner.when(state)},
+                                  {"rising", rising},
+                                  {"figures", runner.point(state, rising, slew, load)}});
+        }
+    }
+    *context.progress << context.name << ": " << job.at("places").size() << " points, " << context.runs
+                      << " simulated, " << context.cached << " cached" << std::endl;
+    return {{"related_pin", related}, {"pin", pin}, {"points", points}};
+}
+
+}  // namespace spare

@@ -1,0 +1,77 @@
+// Arc bench
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "characterise/bench.h"
+#include "characterise/job.h"
+
+namespace spare {
+
+// One transient of an arc: one input edge from the operating point, the output settling after it
+struct ArcPoint {
+    std::map<std::string, bool> side;  // levels of the other inputs
+    bool positive = true;              // output follows the input under this side state
+    bool rising = true;                // input edge
+    double slew = 0;                   // ns
+    double load = 0;                   // pF
+    double window = 0;                 // ns from the edge's start
+    int points = 0;                    // time points over the window
+};
+
+struct ArcBench {
+    CellBench bench;
+    Arc arc;
+    DriverWaveform waveform;
+    Thresholds thresholds;
+    std::string deck;  // rendered decks/cell.sp
+
+    // The whole state of a run: its commands, analysis and cache key
+    RunState state(const ArcPoint& point, const std::string& ngspice) const;
+    std::vector<std::string> commands(const ArcPoint& point) const;
+    std::string analysis(const ArcPoint& point) const;
+    std::vector<std::string> saves() const;
+    std::vector<Expect> expects(const ArcPoint& point) const;
+    double edgeAt(const ArcPoint& point) const;  // ns
+
+    // Figures of one run, in SI units, as cached
+    nlohmann::json measure(const ArcPoint& point, const Waveforms& waves) const;
+    nlohmann::json settling(const ArcPoint& point, const Waveforms& waves) const;
+};
+
+ArcBench makeArcBench(const CellBench& bench, const Arc& arc, const DriverWaveform& waveform,
+                      const Thresholds& thresholds, const std::string& deckTemplate);
+
+// One run's cached figures turned into the table entries of its output edge
+struct EdgeEntry {
+    double delay = 0;       // ns
+    double transition = 0;  // ns
+    double energy = 0;      // pJ, internal
+    double capacitance = 0; // pF, input charge over the swing
+};
+// DC leakage (W) of the input levels given, from a leakage job's output (power in nW per when state);
+// throws MeasureError when no state holds them
+double leakageAt(const nlohmann::json& leakage, const std::map<std::string, bool>& levels);
+
+// Charge into the pin over the input's swing, over the swing, in pF
+double inputCapacitance(const nlohmann::json& figures, double voltage);
+
+// settledPower is the DC leakage (W) of the input state after the edge, from the cell's leakage runs, because
+// the supply current at the end of a transient rings by about a microwatt from step to step
+EdgeEntry edgeEntry(const nlohmann::json& figures, double load, double voltage, double settledPower);
+
+// Smallest slew * 2^k not under the time given, in ns
+double powerOfTwoWindow(double slew, double atLeast);
+
+// Window of a point from the settling times of the two pilots of its slew row
+double pointWindow(double slew, double load, double lightLoad, double lightSettle, double heavyLoad,
+                   double heavySettle, double margin);
+
+// Every side state and input edge of an arc at the job's places
+nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context);
+
+}  // namespace spare

@@ -1,0 +1,54 @@
+// Worker job context
+#pragma once
+
+#include <ostream>
+#include <set>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "characterise/bench.h"
+#include "spice/cache.h"
+#include "spice/worker_session.h"
+
+namespace spare {
+
+struct JobContext {
+    CellBench bench;
+    std::string name;
+    Cache cache;
+    WorkerSession* session = nullptr;
+    std::string deck;
+    int runs = 0;
+    int cached = 0;
+    std::set<std::string> keys;  // every run the job's figures rest on
+    std::ostream* progress = nullptr;
+};
+
+// The bench a job names: kit, cell file and corner, checked against the netlist
+CellBench openBench(const nlohmann::json& job);
+
+inline const std::vector<std::string> pointFigures = {"window",     "input_edge", "output_edge", "delay",
+                                                      "transition", "energy",     "charge"};
+inline const std::vector<std::string> pilotFigures = {"settled", "time"};
+inline const std::vector<std::string> leakageFigures = {"power", "outputs"};
+
+// Figures of a run from the cache, or from ngspice and then into the cache; the deck is loaded at
+// the first run that needs ngspice
+template <typename Measure>
+nlohmann::json simulate(JobContext& context, const RunState& state, const std::vector<std::string>& saves,
+                        double temperature, const std::vector<Expect>& expects, const std::vector<std::string>& figures,
+                        Measure measure) {
+    context.keys.insert(state.key());
+    RunCount count{context.runs, context.cached};
+    nlohmann::json result = cachedFigures(context.cache, state, figures, [&] {
+        return measure(context.session->with(context.deck).run(state.commands, saves, state.analysis, temperature,
+                                                               expects));
+    }, count);
+    context.runs = count.runs;
+    context.cached = count.cached;
+    return result;
+}
+
+}  // namespace spare
