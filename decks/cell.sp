@@ -11,4 +11,7 @@
 xcell {ports} {cell}
 cload {pin} 0 0
 
+* a latch's stored value, for its leakage states, and nothing otherwise
+{nodeset}
+
 .end

@@ -55,8 +55,8 @@ These findings come from the design review of the plan, which worked concrete ca
    * - DR-9
      - A plain operating point of lpflow_inputisolatch_1 settles at Q = !D.
      - minor
-     - The stored state is to be set by a preceding transient and checked. Built with the latch in a later step.
-     - A test of every latch ``when`` state, a later step.
+     - A state that the operating point cannot reach (the enable low and Q equal to D) runs on a deck whose ``.nodeset`` on the latch's storage nodes (a_629_21# and a_476_47#) steers it there, and every state's outputs are checked before its leakage is taken. A transient does not serve, because its supply current rings by hundreds of nanowatts under the trapezoidal method and its internal nodes take microseconds to settle.
+     - ``LatchLeakage.StoredStateAgainstTransientAverage`` (the held state against a 20 µs transient under gear in plain ngspice, 35.19 against 34.56 pW at tt_125C_0v80) and ``LatchLeakage.OtherStoredValueFailsTheStateCheck``.
    * - DR-10
      - With one job per cell and corner, the latch held 47% of a corner's runs.
      - minor
@@ -75,8 +75,8 @@ These findings come from the design review of the plan, which worked concrete ca
    * - R2-2
      - A swapped setup edge would pass, because constraints are only compared roughly by signoff and the held-out runs share the bisection code.
      - serious
-     - A separately written latch deck is to show the latch storing just inside each written constraint and failing just outside it. Built with the latch in a later step.
-     - The pending row of lpflow_inputisolatch_1.
+     - A separately written latch deck shows the latch passing its criterion just on the safe side of each written constraint and failing just past it (DR-14).
+     - ``LatchCheck.WrittenSetupAndHoldBracket``.
    * - R2-3
      - A scaled cell that misses its held-out runs would stay in the library, because verification runs after writing.
      - serious
@@ -161,8 +161,8 @@ The scaled corner brought four more findings, from its first runs.
    * - DR-14
      - The independent latch check judges storage, while the bisection judges a 10% push-out.
      - serious
-     - The latch deck is to judge the measurement's own criterion. Built with the latch, a later step.
-     - The independent latch deck, a later step.
+     - The latch deck judges the measurement's own criterion: setup passes when Q settles at the new data within 110% of its delay through the open latch, and hold passes when Q never crosses its threshold toward the new data and ends at the stored value, both judged long after the last edge, so that a glitch that recovers is not read as a loss.
+     - ``LatchCheck.WrittenSetupAndHoldBracket``, a plain ngspice deck under tests/cases/decks written apart from the measurement code, at one grid point of each setup and hold table for each data edge. The min pulse width has no independent deck yet.
    * - DR-15
      - A refinement cell is not a closed set of points, because a load inserted for one cell is needed at every slew.
      - moderate

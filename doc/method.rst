@@ -65,6 +65,31 @@ Leakage
 
 Leakage is the sum of V·I over every pg pin at a DC operating point with the inputs at each ``when`` state, at gmin = 1e-15. The outputs must sit at the function's level. Each state is run again at gmin = 1e-18, and the two must agree within 1% or 0.1 pA times the supply. ``cell_leakage_power`` is the mean of the states.
 
+Latch
+-----
+
+lpflow_inputisolatch_1 is transparent while SLEEP_B is high and stores when SLEEP_B falls. Its cell file holds a ``[latch]`` table (variables IQ and IQ_N, data_in D, enable SLEEP_B, and the netlist nodes a_629_21# and a_476_47# that hold IQ and IQ_N), and Q's function is IQ. The library carries the ``latch`` group, ``clock : true`` on SLEEP_B and ``clock : false`` on D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+   * - D to Q, combinational, positive_unate
+     - the arc bench with SLEEP_B high, both edges of D
+   * - SLEEP_B to Q, rising_edge, non_unate
+     - the arc bench from the operating point with SLEEP_B low, which holds Q = !D, and D at either level; the start value of Q is checked before the edge, and only the rising edge of SLEEP_B is run
+   * - setup_falling and hold_falling of D
+     - bisection of D's offset from SLEEP_B's falling 50% point, on the shipped 3 × 3 constraint grid (SLEEP_B transition by D transition), at the lightest load of D to Q
+   * - min_pulse_width of SLEEP_B
+     - bisection of a high pulse's width between its 50% points, from either stored value
+   * - leakage in six states
+     - operating points; a state the operating point cannot reach runs on a deck with ``.nodeset`` on the storage nodes
+   * - fall capacitance of SLEEP_B
+     - its falling edge run on its own, because no arc runs it
+
+Setup passes when Q settles at the new data and its delay from D's 50% point is at most 110% of its delay through the open latch. Hold passes when Q never crosses its threshold toward the new data and ends at the stored value. Both are judged at least 20 delays through the open latch after the last edge, so that a glitch that recovers is not read as a loss of the stored value. The pulse passes when Q ends at the data. A bisection checks its bracket first (the data edge two open-latch delays and both ramps clear of the enable on either side), halves until the step is under 1 ps, and fails when the bracket does not hold or needs more than 16 steps. A pulse cannot be narrower than one full swing of its ramps, so a latch that already stores at that width is given that width. Constraints are written under ``rise_constraint`` for D rising and ``fall_constraint`` for D falling, and may be negative.
+
 Anchors and scaled corners
 --------------------------
 
@@ -199,8 +224,13 @@ These figures come from ``spare-corner run plans/ci.toml --jobs 8`` of 2026-12-2
      - 11 × 7, 10 × 7
      - 26.4%
      - no, over the specification's 25%
+   * - lpflow_inputisolatch_1
+     - D to Q, SLEEP_B to Q
+     - 10 × 7, 8 × 7
+     - 30.1%
+     - no, over the specification's 25%
 
-Both isolation cells that miss run fast on the falling output: their cell_fall and fall_transition are 35 to 40% under the kit's at the median, while their median cell_rise and rise_transition lie within 18% of the kit's. The plain netlists hold no wiring capacitance, and the extracted netlists of a later step may close the gap.
+The three cells that miss run fast on the falling output: their cell_fall and fall_transition are 35 to 40% under the kit's at the median, while their median cell_rise and rise_transition lie within 18% of the kit's (27% for the latch's SLEEP_B to Q cell_rise). signoff reports the latch's constraints 28.7% from the kit's at the median and does not judge them. The plain netlists hold no wiring capacitance, and the extracted netlists of a later step may close the gap.
 
 The device stage of the same CI plan ran 60 DC runs (2 processes, 3 temperatures, two sweeps and three leakage points at two gmin values) in one worker per process. reports/devices.md holds every parameter. Its worst figures over the 7 devices and both processes are these, against the bound of 10% for the fits and 10% or 1 pA for the leakage law.
 

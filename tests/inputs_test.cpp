@@ -258,6 +258,52 @@ TEST(CellFile, ArcWithNoSensitisingStateFails) {
     EXPECT_NE(message.find("does not depend on SLEEP_B"), std::string::npos) << message;
 }
 
+TEST(CellFile, ReadsTheLatch) {
+    CellDescription latch = readCellFile(root + "/cells/sky130_fd_sc_hd__lpflow_inputisolatch_1.toml");
+    Kit kit = Kit::open("sky130A");
+    EXPECT_NO_THROW(checkPorts(latch, kit.ports(latch.name)));
+    ASSERT_TRUE(latch.latch.has_value());
+    EXPECT_EQ(latch.latch->variable, "IQ");
+    EXPECT_EQ(latch.latch->data_in, "D");
+    EXPECT_EQ(latch.latch->enable, "SLEEP_B");
+    EXPECT_TRUE(latch.pin("SLEEP_B").clock);
+    EXPECT_FALSE(latch.pin("D").clock);
+    ASSERT_EQ(latch.constraints.size(), 2u);
+    EXPECT_EQ(latch.constraints[0].timing_type, "setup_falling");
+    EXPECT_EQ(latch.constraints[1].timing_type, "hold_falling");
+    EXPECT_EQ(latch.pulse_pins, (std::vector<std::string>{"SLEEP_B"}));
+    EXPECT_EQ(latch.leakage_when.size(), 6u);
+
+    // D to Q with the latch open, both edges; SLEEP_B to Q rising only, from either stored value
+    ArcStates data = arcStates(latch, latch.arcs[0]);
+    ASSERT_EQ(data.sides.size(), 1u);
+    EXPECT_EQ(data.sides[0].when(), "SLEEP_B");
+    EXPECT_TRUE(data.sides[0].positive);
+    EXPECT_EQ(data.edges, (std::vector<bool>{true, false}));
+    ArcStates enable = arcStates(latch, latch.arcs[1]);
+    ASSERT_EQ(enable.sides.size(), 2u);
+    EXPECT_EQ(enable.sides[0].when(), "!D");
+    EXPECT_FALSE(enable.sides[0].positive);
+    EXPECT_EQ(enable.sides[1].when(), "D");
+    EXPECT_TRUE(enable.sides[1].positive);
+    EXPECT_EQ(enable.edges, (std::vector<bool>{true}));
+}
+
+TEST(CellFile, LatchChecksRefuseWhatItCannotBe) {
+    struct Case {
+        const char* file;
+        const char* message;
+    };
+    for (const Case& bad : {Case{"latch_wrong_enable.toml", "contradicts the latch, which holds while SLEEP_B is low"},
+                            Case{"latch_open_state.toml", "'D&SLEEP_B&!Q' is one the open latch cannot hold"},
+                            Case{"latch_edge_type.toml", "must be rising_edge"}}) {
+        std::string path = root + "/tests/cases/cells/" + bad.file;
+        std::string message = failure<CellFileError>([&] { readCellFile(path); });
+        EXPECT_NE(message.find(bad.message), std::string::npos) << message;
+        EXPECT_NE(message.find(path + ":"), std::string::npos) << message;
+    }
+}
+
 TEST(CellFile, MissingFileFails) {
     EXPECT_THROW(readCellFile(root + "/cells/absent.toml"), CellFileError);
 }

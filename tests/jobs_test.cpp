@@ -2,6 +2,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -81,7 +82,7 @@ TEST(SharedJobs, TablesEqualThoseOfOneJobPerArc) {
     Kit kit = Kit::open(plan.kit, plan.library);
     std::vector<CellDescription> cells = {readCellFile(root + "/cells/" + cellName + ".toml")};
     Corner corner = parseCorner("ss_n40C_1v28");
-    CharacteriseOptions options{root, folder + "/build", program, 2};
+    CharacteriseOptions options{root, folder + "/build", program, 2, false, ""};
 
     std::ostringstream rowsProgress;
     auto rows = characteriseCorner(plan, kit, corner, cells, options, rowsProgress);

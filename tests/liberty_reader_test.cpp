@@ -19,24 +19,26 @@ const std::string kSmall = std::string(SPARE_SOURCE_DIR) + "/tests/cases/liberty
 const std::string kKit = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib";
 const std::string kInverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8";
 const std::string kIsolation = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+const std::string kLatchCell = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
+const std::string kLatch = std::string(SPARE_SOURCE_DIR) + "/tests/cases/liberty/latch.lib";
 
 std::string readText(const std::string& path) {
     std::ifstream in(path);
     return std::string(std::istreambuf_iterator<char>(in), {});
 }
 
-// Copy of the small library with one edit, in a folder of its own
+// Copy of a test library (the small one unless named) with one edit, in a folder of its own
 class EditedLibrary {
 public:
-    EditedLibrary(const std::string& from, const std::string& to) {
+    EditedLibrary(const std::string& from, const std::string& to, const std::string& source = kSmall) {
         static int count = 0;
         folder_ = fs::temp_directory_path() /
                   ("liberty_reader_" + std::to_string(::getpid()) + "_" + std::to_string(++count));
         fs::create_directories(folder_);
         path_ = (folder_ / "edited.lib").string();
-        std::string text = readText(kSmall);
+        std::string text = readText(source);
         auto at = text.find(from);
-        if (at == std::string::npos) throw std::runtime_error("edit '" + from + "' not found in small.lib");
+        if (at == std::string::npos) throw std::runtime_error("edit '" + from + "' not found in " + source);
         text.replace(at, from.size(), to);
         std::ofstream(path_) << text;
     }
@@ -348,6 +350,110 @@ TEST(LibertyReader, KitLibrary) {
     EXPECT_EQ(whole->simple, kept->simple);
     EXPECT_EQ(whole->groups.size(), kept->groups.size());
     EXPECT_EQ(whole->groups.back().groups.back().complex, kept->groups.back().groups.back().complex);
+}
+
+TEST(LibertyReader, KitLatchGrids) {
+    ShippedLibrary shipped = ShippedLibrary::read(kKit, {kLatchCell});
+    const std::vector<double> expected = {0.01, 2.5, 5.0};
+    for (const char* type : {"setup_falling", "hold_falling"}) {
+        SCOPED_TRACE(type);
+        Grid grid = shipped.constraintGrid(kLatchCell, "D", "SLEEP_B", type);
+        EXPECT_EQ(grid.index_1, expected);
+        EXPECT_EQ(grid.index_2, expected);
+    }
+    EXPECT_EQ(shipped.pulseGrid(kLatchCell, "SLEEP_B"), expected);
+
+    // The arcs to Q keep their delay grids
+    Grid enable = shipped.timingGrid(kLatchCell, "Q", "SLEEP_B");
+    EXPECT_EQ(enable.index_1.size(), 7u);
+    EXPECT_DOUBLE_EQ(enable.index_2.back(), 0.0930886);
+}
+
+TEST(LibertyReader, ConstraintGridFromTableOrTemplate) {
+    ShippedLibrary shipped = ShippedLibrary::read(kLatch, {"made_up_latch_1"});
+
+    // Setup carries its own indices, of unequal lengths, so an axis swap shows
+    Grid setup = shipped.constraintGrid("made_up_latch_1", "D", "SLEEP_B", "setup_falling");
+    EXPECT_EQ(setup.index_1, (std::vector<double>{0.01, 0.5}));
+    EXPECT_EQ(setup.index_2, (std::vector<double>{0.02, 0.2, 1.5}));
+
+    // Hold takes the template's
+    Grid hold = shipped.constraintGrid("made_up_latch_1", "D", "SLEEP_B", "hold_falling");
+    EXPECT_EQ(hold.index_1, (std::vector<double>{0.03, 0.6}));
+    EXPECT_EQ(hold.index_2, (std::vector<double>{0.04, 0.3, 1.2}));
+
+    EXPECT_EQ(shipped.pulseGrid("made_up_latch_1", "SLEEP_B"), (std::vector<double>{0.05, 0.7}));
+}
+
+TEST(LibertyReader, MissingConstraintGroupFails) {
+    ShippedLibrary shipped = ShippedLibrary::read(kKit, {kLatchCell});
+
+    // A timing type the pin lacks, and a related pin it lacks
+    std::string message = errorOf([&] { shipped.constraintGrid(kLatchCell, "D", "SLEEP_B", "setup_rising"); });
+    EXPECT_NE(message.find(kKit), std::string::npos) << message;
+    EXPECT_NE(message.find(kLatchCell), std::string::npos) << message;
+    EXPECT_NE(message.find("pin D setup_rising related to SLEEP_B"), std::string::npos) << message;
+    message = errorOf([&] { shipped.constraintGrid(kLatchCell, "D", "Q", "hold_falling"); });
+    EXPECT_NE(message.find("pin D hold_falling related to Q"), std::string::npos) << message;
+
+    // No constraint group on the enable, no pulse group on the data pin, no such pin
+    message = errorOf([&] { shipped.constraintGrid(kLatchCell, "SLEEP_B", "SLEEP_B", "setup_falling"); });
+    EXPECT_NE(message.find("pin SLEEP_B"), std::string::npos) << message;
+    message = errorOf([&] { shipped.pulseGrid(kLatchCell, "D"); });
+    EXPECT_NE(message.find(kKit), std::string::npos) << message;
+    EXPECT_NE(message.find("cell " + kLatchCell + " pin D min_pulse_width"), std::string::npos) << message;
+    message = errorOf([&] { shipped.pulseGrid(kLatchCell, "E"); });
+    EXPECT_NE(message.find("no pin E"), std::string::npos) << message;
+
+    // A cell without a latch
+    ShippedLibrary other = ShippedLibrary::read(kKit, {kIsolation});
+    message = errorOf([&] { other.constraintGrid(kIsolation, "A", "SLEEP", "setup_falling"); });
+    EXPECT_NE(message.find(kIsolation), std::string::npos) << message;
+    message = errorOf([&] { other.pulseGrid(kIsolation, "SLEEP"); });
+    EXPECT_NE(message.find(kIsolation), std::string::npos) << message;
+}
+
+TEST(LibertyReader, SwappedConstraintTemplateFails) {
+    EditedLibrary swapped("variable_1 : \"related_pin_transition\";\n        variable_2 : \"constrained_pin_transition\";",
+                          "variable_1 : \"constrained_pin_transition\";\n        variable_2 : \"related_pin_transition\";",
+                          kLatch);
+    ShippedLibrary shipped = ShippedLibrary::read(swapped.path(), {"made_up_latch_1"});
+
+    // Refused whether the table carries its indices or takes the template's
+    for (const char* type : {"setup_falling", "hold_falling"}) {
+        SCOPED_TRACE(type);
+        std::string message = errorOf([&] { shipped.constraintGrid("made_up_latch_1", "D", "SLEEP_B", type); });
+        EXPECT_NE(message.find(swapped.path() + ":6:"), std::string::npos) << message;
+        EXPECT_NE(message.find("template vio_2_3 has variable_1 constrained_pin_transition"), std::string::npos)
+            << message;
+    }
+}
+
+TEST(LibertyReader, PulseTemplateOfOtherVariablesFails) {
+    // The width template made two-dimensional, and its variable renamed
+    EditedLibrary twoAxes("variable_1 : \"related_pin_transition\";\n        index_1(\"0.05",
+                          "variable_1 : \"related_pin_transition\";\n        variable_2 : \"constrained_pin_transition\";\n"
+                          "        index_2(\"1, 2\");\n        index_1(\"0.05",
+                          kLatch);
+    std::string message =
+        errorOf([&] { ShippedLibrary::read(twoAxes.path(), {"made_up_latch_1"}).pulseGrid("made_up_latch_1", "SLEEP_B"); });
+    EXPECT_NE(message.find("template width_2 has variable_2 constrained_pin_transition where none"), std::string::npos)
+        << message;
+
+    EditedLibrary renamed("variable_1 : \"related_pin_transition\";\n        index_1(\"0.05",
+                          "variable_1 : \"constrained_pin_transition\";\n        index_1(\"0.05", kLatch);
+    message =
+        errorOf([&] { ShippedLibrary::read(renamed.path(), {"made_up_latch_1"}).pulseGrid("made_up_latch_1", "SLEEP_B"); });
+    EXPECT_NE(message.find("template width_2 has variable_1 constrained_pin_transition"), std::string::npos) << message;
+    EXPECT_NE(message.find(renamed.path()), std::string::npos) << message;
+}
+
+TEST(LibertyReader, ConstraintTemplateAbsentFails) {
+    EditedLibrary edited("lu_table_template (\"vio_2_3\")", "lu_table_template (\"vio_9_9\")", kLatch);
+    ShippedLibrary shipped = ShippedLibrary::read(edited.path(), {"made_up_latch_1"});
+    std::string message = errorOf([&] { shipped.constraintGrid("made_up_latch_1", "D", "SLEEP_B", "setup_falling"); });
+    EXPECT_NE(message.find("template vio_2_3 is not in the library"), std::string::npos) << message;
+    EXPECT_NE(message.find("made_up_latch_1"), std::string::npos) << message;
 }
 
 }  // namespace

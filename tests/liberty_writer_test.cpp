@@ -1,10 +1,13 @@
 // Liberty writer and cell description tests
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <iterator>
+#include <cstdlib>
 #include <map>
 #include <sstream>
 #include <string>
@@ -13,6 +16,8 @@
 #include <gtest/gtest.h>
 
 #include "liberty/writer.h"
+#include "spice/kit.h"
+#include "support.h"
 
 namespace spare {
 namespace {
@@ -512,6 +517,384 @@ TEST(LibertyWriter, PrintedIndexIsTheSimulatedOne) {
     ASSERT_EQ(printed.size(), arc.index_1.size());
     EXPECT_EQ(printed[1], simulated);
     std::printf("index %.17g printed and read back as %.17g\n", simulated, printed[1]);
+}
+
+// The kit's header at ss_n40C_1v28, which carries the constraint templates vio_3_3_1 and constraint_3_0_1
+const ShippedLibrary& kitHeader() {
+    static const ShippedLibrary shipped = [] {
+        std::string path = Kit::open("sky130A").shippedLiberty("ss_n40C_1v28");
+        std::printf("reading the kit header from %s\n", path.c_str());
+        return ShippedLibrary::read(path, {"sky130_fd_sc_hd__lpflow_inputisolatch_1"});
+    }();
+    return shipped;
+}
+
+ConstraintTables constraintTables(const std::string& type, double base) {
+    ConstraintTables constraint;
+    constraint.related_pin = "SLEEP_B";
+    constraint.pin = "D";
+    constraint.timing_type = type;
+    constraint.index_1 = {0.01, 2.5, 5.0};
+    constraint.index_2 = {0.02, 1.5, 4.5};
+    constraint.rise_constraint = table(base, 3, 3);
+    constraint.fall_constraint = table(base + 0.5, 3, 3);
+    return constraint;
+}
+
+LibraryCell latchCell() {
+    LibraryCell entry;
+    CellDescription& cell = entry.description;
+    cell.name = "made_up_latch_1";
+    cell.source = "made_up_latch_1.toml";
+    cell.is_isolation_cell = true;
+    cell.pg_pins = {{"VGND", "primary_ground"}, {"VNB", "pwell"}, {"VPB", "nwell"}, {"VPWR", "primary_power"}};
+    cell.pins = {{"D", "input", "", "VPWR", "VGND", true, false, "", false},
+                 {"SLEEP_B", "input", "", "VPWR", "VGND", false, true, "", true},
+                 {"Q", "output", "IQ", "VPWR", "VGND", false, false, "", false}};
+    cell.arcs = {{"D", "Q", "positive_unate", "combinational", {}}, {"SLEEP_B", "Q", "non_unate", "rising_edge", {}}};
+    cell.leakage_when = {"D&SLEEP_B&Q", "!D&!SLEEP_B&!Q", "D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q"};
+    cell.latch = Latch{"IQ", "IQ_N", "D", "SLEEP_B", "a_629_21#", "a_476_47#"};
+    cell.constraints = {{"SLEEP_B", "D", "setup_falling"}, {"SLEEP_B", "D", "hold_falling"}};
+    cell.pulse_pins = {"SLEEP_B"};
+
+    CellTables& tables = entry.tables;
+    tables.cell = cell.name;
+    tables.corner = "ss_n40C_1v28";
+    tables.process = "ss";
+    tables.voltage = 1.28;
+    tables.temperature = -40;
+    tables.pins = {{"D", 0.0013720001, 0.0012390002}, {"SLEEP_B", 0.0012730003, 0.0012560004}};
+    tables.leakage = {{"D&SLEEP_B&Q", 6.28686e-5}, {"!D&!SLEEP_B&!Q", 1.127e-4}, {"D&!SLEEP_B&!Q", 1.436e-4},
+                      {"!D&!SLEEP_B&Q", 6.35322e-5}};
+    ArcTables data = arcTables("D", {0.01, 0.5, 5.0}, {0.0005, 0.03}, 0.4);
+    ArcTables enable = arcTables("SLEEP_B", {0.01, 0.5, 5.0}, {0.0005, 0.03}, 0.6);
+    data.pin = enable.pin = "Q";
+    enable.timing_sense = "non_unate";
+    enable.timing_type = "rising_edge";
+    tables.arcs = {data, enable};
+    tables.constraints = {constraintTables("setup_falling", 0.7), constraintTables("hold_falling", -1.9)};
+    tables.pulses = {{"SLEEP_B", {0.01, 2.5, 5.0}, {0.2571918, 0.4166667, 0.8333333}}};
+    entry.area = 13.7632;
+    return entry;
+}
+
+LibraryContents latchContents() {
+    LibraryContents contents;
+    contents.name = "spare_corner_ss_n40C_1v28";
+    contents.corner = {"ss_n40C_1v28", "ss", 1.28, -40, false};
+    contents.cells = {latchCell()};
+    return contents;
+}
+
+std::string writtenLatch(const LibraryContents& contents) {
+    std::ostringstream out;
+    writeLiberty(out, kitHeader(), contents);
+    return out.str();
+}
+
+const LibertyGroup& latchCellOf(const LibertyGroup& library) { return only(library, "cell", "made_up_latch_1"); }
+
+const LibertyGroup& timingOfType(const LibertyGroup& pin, const std::string& type) {
+    const LibertyGroup* found = nullptr;
+    for (const LibertyGroup* group : pin.children("timing"))
+        if (group->attribute("timing_type") && *group->attribute("timing_type") == type) {
+            if (found) throw std::runtime_error("two timing groups of type " + type);
+            found = group;
+        }
+    if (!found) throw std::runtime_error("no timing group of type " + type + " on pin " + pin.args.at(0));
+    return *found;
+}
+
+// A written table against the figures it came from: template, indices in order, every value in place
+void expectConstraintTable(const LibertyGroup& timing, const std::string& name, const std::string& pattern,
+                           const std::vector<std::vector<double>>& indices, const Matrix& values) {
+    SCOPED_TRACE(name);
+    auto tables = timing.children(name);
+    ASSERT_EQ(tables.size(), 1u);
+    const LibertyGroup& written = *tables.front();
+    EXPECT_EQ(written.args, std::vector<std::string>{pattern});
+    for (std::size_t i = 0; i < 3; ++i) {
+        const auto* index = written.complexAttribute("index_" + std::to_string(i + 1));
+        if (i >= indices.size()) {
+            EXPECT_EQ(index, nullptr);
+            continue;
+        }
+        ASSERT_NE(index, nullptr);
+        EXPECT_EQ(numberList(index->at(0)), indices[i]);
+    }
+    const auto* rows = written.complexAttribute("values");
+    ASSERT_NE(rows, nullptr);
+    ASSERT_EQ(rows->size(), values.size());
+    for (std::size_t row = 0; row < values.size(); ++row) {
+        auto printed = numberList(rows->at(row));
+        ASSERT_EQ(printed.size(), values[row].size());
+        for (std::size_t column = 0; column < printed.size(); ++column) expectPrinted(printed[column], values[row][column]);
+    }
+}
+
+TEST(LibertyWriter, LatchGroupAndClocks) {
+    LibraryContents contents = latchContents();
+    const std::string text = writtenLatch(contents);
+    LibertyGroup library = parseLibertyText(text, "written.lib");
+    const LibertyGroup& cell = latchCellOf(library);
+
+    const LibertyGroup& latch = only(cell, "latch", "IQ");
+    EXPECT_EQ(latch.args, (std::vector<std::string>{"IQ", "IQ_N"}));
+    EXPECT_EQ(*latch.attribute("data_in"), "D");
+    EXPECT_EQ(*latch.attribute("enable"), "SLEEP_B");
+    EXPECT_NE(text.find("latch (\"IQ\",\"IQ_N\") {\n            data_in : \"D\";\n            enable : \"SLEEP_B\";\n"),
+              std::string::npos);
+
+    // The enable is the clock, the data pin is not, the output has no such attribute
+    EXPECT_EQ(*only(cell, "pin", "SLEEP_B").attribute("clock"), "true");
+    EXPECT_EQ(*only(cell, "pin", "D").attribute("clock"), "false");
+    EXPECT_EQ(only(cell, "pin", "Q").attribute("clock"), nullptr);
+    EXPECT_EQ(*only(cell, "pin", "Q").attribute("function"), "IQ");
+
+    // Leakage states read the stored value and are written as given
+    auto leakage = cell.children("leakage_power");
+    ASSERT_EQ(leakage.size(), 4u);
+    for (std::size_t i = 0; i < leakage.size(); ++i)
+        EXPECT_EQ(*leakage[i]->attribute("when"), contents.cells[0].tables.leakage[i].when);
+
+    // Arcs to Q keep their types and senses
+    const LibertyGroup& output = only(cell, "pin", "Q");
+    const LibertyGroup& data = withRelatedPin(output, "timing", "D");
+    EXPECT_EQ(*data.attribute("timing_type"), "combinational");
+    EXPECT_EQ(*data.attribute("timing_sense"), "positive_unate");
+    const LibertyGroup& enable = withRelatedPin(output, "timing", "SLEEP_B");
+    EXPECT_EQ(*enable.attribute("timing_type"), "rising_edge");
+    EXPECT_EQ(*enable.attribute("timing_sense"), "non_unate");
+
+    // A cell without a latch has no clock attributes
+    LibertyGroup plain = parseLibertyText(written(sampleContents()), "plain.lib");
+    const LibertyGroup& isolation = only(plain, "cell", "made_up_isoand_1");
+    EXPECT_TRUE(isolation.children("latch").empty());
+    EXPECT_EQ(only(isolation, "pin", "A").attribute("clock"), nullptr);
+    EXPECT_EQ(only(isolation, "pin", "SLEEP_B").attribute("clock"), nullptr);
+}
+
+TEST(LibertyWriter, ConstraintTablesInPlace) {
+    LibraryContents contents = latchContents();
+    const CellTables& tables = contents.cells[0].tables;
+
+    // Every corner of every table differs, from its transpose too, so a swap of rise and fall,
+    // setup and hold, or the two indices shows
+    std::vector<double> corners;
+    for (const auto& constraint : tables.constraints)
+        for (const Matrix* values : {&constraint.rise_constraint, &constraint.fall_constraint}) {
+            for (std::size_t row : {0u, 2u})
+                for (std::size_t column : {0u, 2u}) corners.push_back((*values)[row][column]);
+            ASSERT_NE((*values)[0][2], (*values)[2][0]);
+        }
+    std::sort(corners.begin(), corners.end());
+    ASSERT_EQ(std::adjacent_find(corners.begin(), corners.end()), corners.end());
+
+    LibertyGroup library = parseLibertyText(writtenLatch(contents), "written.lib");
+    const LibertyGroup& data = only(latchCellOf(library), "pin", "D");
+    EXPECT_EQ(data.children("timing").size(), 2u);
+    for (const auto& constraint : tables.constraints) {
+        SCOPED_TRACE(constraint.timing_type);
+        const LibertyGroup& timing = timingOfType(data, constraint.timing_type);
+        EXPECT_EQ(*timing.attribute("related_pin"), "SLEEP_B");
+        EXPECT_EQ(timing.attribute("timing_sense"), nullptr);
+        expectConstraintTable(timing, "rise_constraint", "vio_3_3_1", {constraint.index_1, constraint.index_2},
+                              constraint.rise_constraint);
+        expectConstraintTable(timing, "fall_constraint", "vio_3_3_1", {constraint.index_1, constraint.index_2},
+                              constraint.fall_constraint);
+    }
+
+    // Negative holds print as they are
+    EXPECT_LT(numberList(timingOfType(data, "hold_falling").children("rise_constraint").front()->complexAttribute("values")->at(0)).front(), 0);
+
+    // Nothing of the latch's checks lands on the enable but its pulse width
+    const LibertyGroup& enable = only(latchCellOf(library), "pin", "SLEEP_B");
+    ASSERT_EQ(enable.children("timing").size(), 1u);
+    EXPECT_EQ(*enable.children("timing").front()->attribute("timing_type"), "min_pulse_width");
+}
+
+TEST(LibertyWriter, PulseTableInPlace) {
+    LibraryContents contents = latchContents();
+    const PulseTables& pulse = contents.cells[0].tables.pulses[0];
+    LibertyGroup library = parseLibertyText(writtenLatch(contents), "written.lib");
+    const LibertyGroup& timing = timingOfType(only(latchCellOf(library), "pin", "SLEEP_B"), "min_pulse_width");
+    EXPECT_EQ(*timing.attribute("related_pin"), "SLEEP_B");
+    expectConstraintTable(timing, "rise_constraint", "constraint_3_0_1", {pulse.index_1}, Matrix{pulse.high});
+    EXPECT_TRUE(timing.children("fall_constraint").empty());
+}
+
+TEST(LibertyWriter, ConstraintTemplatesOfOwnShape) {
+    // Four slews of the enable fit neither kit template
+    LibraryContents contents = latchContents();
+    CellTables& tables = contents.cells[0].tables;
+    for (auto& constraint : tables.constraints) {
+        constraint.index_1 = {0.01, 1.0, 2.5, 5.0};
+        constraint.rise_constraint = table(0.7, 4, 3);
+        constraint.fall_constraint = table(1.2, 4, 3);
+    }
+    tables.pulses[0].index_1 = {0.01, 1.0, 2.5, 5.0};
+    tables.pulses[0].high = {0.25, 0.3, 0.4, 0.8};
+    LibertyGroup library = parseLibertyText(writtenLatch(contents), "written.lib");
+    const LibertyGroup& cell = latchCellOf(library);
+
+    EXPECT_EQ(timingOfType(only(cell, "pin", "D"), "setup_falling").children("fall_constraint").front()->args,
+              std::vector<std::string>{"spare_constraint_4x3"});
+    EXPECT_EQ(timingOfType(only(cell, "pin", "SLEEP_B"), "min_pulse_width").children("rise_constraint").front()->args,
+              std::vector<std::string>{"spare_pulse_4"});
+
+    // Each defined once, with the kit's variable names
+    const LibertyGroup& constraint = only(library, "lu_table_template", "spare_constraint_4x3");
+    EXPECT_EQ(*constraint.attribute("variable_1"), "related_pin_transition");
+    EXPECT_EQ(*constraint.attribute("variable_2"), "constrained_pin_transition");
+    EXPECT_EQ(numberList(constraint.complexAttribute("index_1")->front()).size(), 4u);
+    EXPECT_EQ(numberList(constraint.complexAttribute("index_2")->front()).size(), 3u);
+    const LibertyGroup& pulse = only(library, "lu_table_template", "spare_pulse_4");
+    EXPECT_EQ(*pulse.attribute("variable_1"), "related_pin_transition");
+    EXPECT_EQ(pulse.attribute("variable_2"), nullptr);
+    EXPECT_EQ(pulse.complexAttribute("index_2"), nullptr);
+    EXPECT_EQ(numberList(pulse.complexAttribute("index_1")->front()).size(), 4u);
+    LibertyGroup plain = parseLibertyText(writtenLatch(latchContents()), "plain.lib");
+    EXPECT_EQ(library.children("lu_table_template").size(), plain.children("lu_table_template").size() + 2);
+}
+
+TEST(LibertyWriter, LatchInputMaxTransitionIsLeastLastSlew) {
+    // The data pin's limit from its arc or from the constrained axis, whichever ends first
+    for (bool arcEndsFirst : {true, false}) {
+        SCOPED_TRACE(arcEndsFirst ? "arc ends first" : "constraint ends first");
+        LibraryContents contents = latchContents();
+        CellTables& tables = contents.cells[0].tables;
+        tables.arcs[0].index_1.back() = arcEndsFirst ? 4.0 : 4.75;
+        tables.constraints[1].index_2.back() = arcEndsFirst ? 4.75 : 4.0;
+        LibertyGroup library = parseLibertyText(writtenLatch(contents), "written.lib");
+        EXPECT_EQ(numberOf(only(latchCellOf(library), "pin", "D"), "max_transition"), 4.0);
+        EXPECT_EQ(numberOf(library, "default_max_transition"), 4.0);
+    }
+
+    // The enable's limit from its arc, its constraint axis or its pulse axis
+    for (int least : {0, 1, 2}) {
+        SCOPED_TRACE(least);
+        LibraryContents contents = latchContents();
+        CellTables& tables = contents.cells[0].tables;
+        tables.arcs[1].index_1.back() = least == 0 ? 3.0 : 3.5;
+        tables.constraints[0].index_1.back() = least == 1 ? 3.0 : 3.25;
+        tables.pulses[0].index_1.back() = least == 2 ? 3.0 : 3.75;
+        LibertyGroup library = parseLibertyText(writtenLatch(contents), "written.lib");
+        EXPECT_EQ(numberOf(only(latchCellOf(library), "pin", "SLEEP_B"), "max_transition"), 3.0);
+        EXPECT_EQ(numberOf(library, "default_max_transition"), 3.0);
+    }
+}
+
+TEST(LibertyWriter, LatchChecksThrow) {
+    // A constraint on a pin the cell lacks, on the enable, and against a pin other than the enable
+    LibraryContents contents = latchContents();
+    contents.cells[0].tables.constraints[0].pin = "E";
+    std::string message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("made_up_latch_1 constraint SLEEP_B->E setup_falling: E is not an input"), std::string::npos)
+        << message;
+
+    contents = latchContents();
+    contents.cells[0].tables.constraints[1].pin = "SLEEP_B";
+    contents.cells[0].description.constraints[1].pin = "SLEEP_B";
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("SLEEP_B is the enable of the latch"), std::string::npos) << message;
+
+    contents = latchContents();
+    contents.cells[0].tables.constraints[0].related_pin = "D";
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("related pin D is not the enable SLEEP_B"), std::string::npos) << message;
+
+    contents = latchContents();
+    contents.cells[0].tables.constraints[0].related_pin = "Q";
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("Q is not an input"), std::string::npos) << message;
+
+    // A check at the opening edge
+    contents = latchContents();
+    contents.cells[0].tables.constraints[0].timing_type = "setup_rising";
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("timing_type 'setup_rising'"), std::string::npos) << message;
+
+    // A pulse on a pin the cell lacks
+    contents = latchContents();
+    contents.cells[0].tables.pulses[0].pin = "E";
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("pulse width of E: E is not an input"), std::string::npos) << message;
+
+    // Tables and description that disagree
+    contents = latchContents();
+    contents.cells[0].tables.constraints.pop_back();
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("constraint SLEEP_B->D hold_falling: no tables"), std::string::npos) << message;
+    contents = latchContents();
+    contents.cells[0].description.constraints.pop_back();
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("hold_falling: tables for a constraint the cell description does not list"),
+              std::string::npos)
+        << message;
+    contents = latchContents();
+    contents.cells[0].tables.constraints.push_back(contents.cells[0].tables.constraints[0]);
+    EXPECT_NE(errorOf([&] { writtenLatch(contents); }).find("two sets of tables"), std::string::npos);
+    contents = latchContents();
+    contents.cells[0].tables.pulses.clear();
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("pulse width of SLEEP_B: no tables"), std::string::npos) << message;
+    contents = latchContents();
+    contents.cells[0].description.pulse_pins.clear();
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("pulse width of SLEEP_B: tables for a pulse check"), std::string::npos) << message;
+
+    // Constraints in a cell without a latch
+    contents = latchContents();
+    contents.cells[0].description.latch.reset();
+    contents.cells[0].description.pins[1].clock = false;
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("the cell has no latch"), std::string::npos) << message;
+
+    // A latch of pins the cell lacks, or of one pin twice
+    contents = latchContents();
+    contents.cells[0].description.latch->data_in = "E";
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("data_in E is not an input"), std::string::npos) << message;
+    contents = latchContents();
+    contents.cells[0].description.latch->enable = "Q";
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("enable Q is not an input"), std::string::npos) << message;
+    contents = latchContents();
+    contents.cells[0].description.latch->inverted = "IQ";
+    EXPECT_NE(errorOf([&] { writtenLatch(contents); }).find("two different state names"), std::string::npos);
+
+    // A clock that is not the enable
+    contents = latchContents();
+    contents.cells[0].description.pins[0].clock = true;
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("pin D is marked clock"), std::string::npos) << message;
+
+    // A garbled table names itself
+    contents = latchContents();
+    contents.cells[0].tables.constraints[1].fall_constraint[0][2] = std::nan("");
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("hold_falling fall_constraint[0][2]"), std::string::npos) << message;
+    contents = latchContents();
+    contents.cells[0].tables.pulses[0].high.pop_back();
+    message = errorOf([&] { writtenLatch(contents); });
+    EXPECT_NE(message.find("pulse SLEEP_B high"), std::string::npos) << message;
+}
+
+TEST(LibertyWriter, LatchLibraryReadsWithoutWarning) {
+    TempFolder folder("liberty_writer_latch", true);
+    const std::string path = (folder.path / "spare_corner_ss_n40C_1v28.lib").string();
+    std::ofstream(path) << writtenLatch(latchContents());
+
+    std::string command = std::string(SPARE_SOURCE_DIR) + "/scripts/read_liberty.sh " + path + " 2>&1";
+    std::printf("running read_liberty.sh on the written latch library\n");
+    FILE* pipe = popen(command.c_str(), "r");
+    ASSERT_NE(pipe, nullptr);
+    std::string output;
+    char buffer[4096];
+    while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
+    int status = pclose(pipe);
+    EXPECT_TRUE(WIFEXITED(status) && WEXITSTATUS(status) == 0) << output;
+    EXPECT_NE(output.find("read " + path + " with no warning"), std::string::npos) << output;
 }
 
 }  // namespace

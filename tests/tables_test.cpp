@@ -81,6 +81,27 @@ CellTables sample() {
     return cell;
 }
 
+// A latch's tables: constraints unequal at every corner, rise against fall, setup against hold
+CellTables latchSample() {
+    CellTables cell = sample();
+    cell.cell = "made_up_latch_1";
+    ConstraintTables setup;
+    setup.related_pin = "SLEEP_B";
+    setup.pin = "D";
+    setup.timing_type = "setup_falling";
+    setup.index_1 = {0.01, 2.5, 5.0};
+    setup.index_2 = {0.02, 1.5};
+    setup.rise_constraint = grid(0.3);
+    setup.fall_constraint = grid(0.6);
+    ConstraintTables hold = setup;
+    hold.timing_type = "hold_falling";
+    hold.rise_constraint = grid(-0.4);
+    hold.fall_constraint = grid(-0.7);
+    cell.constraints = {setup, hold};
+    cell.pulses = {{"SLEEP_B", {0.01, 2.5, 5.0}, {0.25, 0.375, 0.8125}}};
+    return cell;
+}
+
 void expectEqual(const CellTables& read, const CellTables& written) {
     EXPECT_EQ(nlohmann::json(read), nlohmann::json(written));
     EXPECT_EQ(read.cell, written.cell);
@@ -218,6 +239,160 @@ TEST_F(TablesFile, NanRejected) {
     const std::string bare = write("bare_nan.json", text);
     message = errorOf([&] { readCellTables(bare); });
     EXPECT_NE(message.find(bare + ":"), std::string::npos) << message;
+}
+
+TEST_F(TablesFile, LatchRoundTrip) {
+    const std::string target = path("made_up_latch_1.json");
+    CellTables written = latchSample();
+    writeCellTables(target, written);
+    CellTables read = readCellTables(target);
+    EXPECT_EQ(nlohmann::json(read), nlohmann::json(written));
+    ASSERT_EQ(read.constraints.size(), 2u);
+    EXPECT_EQ(read.constraints[0].timing_type, "setup_falling");
+    EXPECT_EQ(read.constraints[1].timing_type, "hold_falling");
+    EXPECT_EQ(read.constraints[0].related_pin, "SLEEP_B");
+    EXPECT_EQ(read.constraints[0].pin, "D");
+    EXPECT_EQ(read.constraints[1].index_1, written.constraints[1].index_1);
+    EXPECT_EQ(read.constraints[1].index_2, written.constraints[1].index_2);
+    EXPECT_EQ(read.constraints[0].rise_constraint, written.constraints[0].rise_constraint);
+    EXPECT_EQ(read.constraints[0].fall_constraint, written.constraints[0].fall_constraint);
+    EXPECT_EQ(read.constraints[1].rise_constraint, written.constraints[1].rise_constraint);
+    EXPECT_EQ(read.constraints[1].fall_constraint, written.constraints[1].fall_constraint);
+    ASSERT_EQ(read.pulses.size(), 1u);
+    EXPECT_EQ(read.pulses[0].pin, "SLEEP_B");
+    EXPECT_EQ(read.pulses[0].index_1, written.pulses[0].index_1);
+    EXPECT_EQ(read.pulses[0].high, written.pulses[0].high);
+
+    std::ifstream in(target);
+    nlohmann::json document = nlohmann::json::parse(in);
+    EXPECT_TRUE(document.at("constraints").at(0).contains("fall_constraint"));
+    EXPECT_TRUE(document.at("pulses").at(0).contains("high"));
+}
+
+TEST_F(TablesFile, FileWithoutLatchTablesReads) {
+    nlohmann::json document = latchSample();
+    document.erase("constraints");
+    document.erase("pulses");
+    const std::string older = write("older.json", document.dump(1));
+    CellTables read = readCellTables(older);
+    EXPECT_TRUE(read.constraints.empty());
+    EXPECT_TRUE(read.pulses.empty());
+    EXPECT_EQ(read.arcs.size(), 2u);
+
+    // A present but garbled list still fails
+    document["constraints"] = "setup_falling";
+    const std::string garbled = write("garbled_constraints.json", document.dump(1));
+    std::string message = errorOf([&] { readCellTables(garbled); });
+    EXPECT_NE(message.find(garbled), std::string::npos) << message;
+
+    document = latchSample();
+    document["pulses"][0].erase("high");
+    const std::string missing = write("missing_high.json", document.dump(1));
+    message = errorOf([&] { readCellTables(missing); });
+    EXPECT_NE(message.find(missing), std::string::npos) << message;
+    EXPECT_NE(message.find("high"), std::string::npos) << message;
+}
+
+TEST_F(TablesFile, ConstraintShapeNamesTable) {
+    // A row too many, in the fall table of the hold check
+    nlohmann::json document = latchSample();
+    document["constraints"][1]["fall_constraint"].push_back({1.0, 2.0});
+    const std::string extraRow = write("extra_row.json", document.dump(1));
+    std::string message = errorOf([&] { readCellTables(extraRow); });
+    EXPECT_NE(message.find(extraRow), std::string::npos) << message;
+    EXPECT_NE(message.find("hold_falling fall_constraint"), std::string::npos) << message;
+    EXPECT_NE(message.find("4 rows for 3"), std::string::npos) << message;
+
+    // A row too short, in the rise table of the setup check
+    document = latchSample();
+    document["constraints"][0]["rise_constraint"][2].erase(1);
+    const std::string shortRow = write("short_row.json", document.dump(1));
+    message = errorOf([&] { readCellTables(shortRow); });
+    EXPECT_NE(message.find("setup_falling rise_constraint row 2"), std::string::npos) << message;
+
+    // A row missing
+    CellTables cell = latchSample();
+    cell.constraints[0].fall_constraint.pop_back();
+    message = errorOf([&] { checkCellTables(cell, "cell made_up_latch_1"); });
+    EXPECT_NE(message.find("cell made_up_latch_1"), std::string::npos) << message;
+    EXPECT_NE(message.find("setup_falling fall_constraint"), std::string::npos) << message;
+}
+
+TEST_F(TablesFile, ConstraintNanNamesTable) {
+    CellTables cell = latchSample();
+    cell.constraints[1].rise_constraint[2][1] = std::numeric_limits<double>::quiet_NaN();
+    std::string message = errorOf([&] { writeCellTables(path("nan.json"), cell); });
+    EXPECT_NE(message.find("hold_falling rise_constraint[2][1]"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(path("nan.json")));
+
+    nlohmann::json document = latchSample();
+    document["constraints"][0]["fall_constraint"][0][0] = nullptr;
+    const std::string null = write("null.json", document.dump(1));
+    message = errorOf([&] { readCellTables(null); });
+    EXPECT_NE(message.find(null), std::string::npos) << message;
+}
+
+TEST_F(TablesFile, ConstraintIndexNotIncreasingFails) {
+    // Equal neighbours are one step past the limit
+    for (const char* index : {"index_1", "index_2"}) {
+        SCOPED_TRACE(index);
+        nlohmann::json document = latchSample();
+        document["constraints"][1][index][1] = document["constraints"][1][index][0];
+        const std::string file = write(std::string("flat_") + index + ".json", document.dump(1));
+        std::string message = errorOf([&] { readCellTables(file); });
+        EXPECT_NE(message.find(file), std::string::npos) << message;
+        EXPECT_NE(message.find(std::string("hold_falling ") + index + " is not increasing"), std::string::npos)
+            << message;
+    }
+
+    CellTables cell = latchSample();
+    cell.constraints[0].index_2.clear();
+    cell.constraints[0].rise_constraint = {{}, {}, {}};
+    cell.constraints[0].fall_constraint = {{}, {}, {}};
+    std::string message = errorOf([&] { checkCellTables(cell, "cell made_up_latch_1"); });
+    EXPECT_NE(message.find("setup_falling index_2 is empty"), std::string::npos) << message;
+}
+
+TEST_F(TablesFile, NegativeConstraintsPass) {
+    CellTables cell = latchSample();
+    cell.constraints[0].rise_constraint[0][0] = -3.5;
+    EXPECT_NO_THROW(checkCellTables(cell, "cell made_up_latch_1"));
+}
+
+TEST_F(TablesFile, PulseChecksNameTable) {
+    // One width short of the index
+    CellTables cell = latchSample();
+    cell.pulses[0].high.pop_back();
+    std::string message = errorOf([&] { checkCellTables(cell, "cell made_up_latch_1"); });
+    EXPECT_NE(message.find("pulse SLEEP_B high has 2 entries for 3"), std::string::npos) << message;
+
+    // One too many
+    cell = latchSample();
+    cell.pulses[0].high.push_back(1.0);
+    message = errorOf([&] { checkCellTables(cell, "cell made_up_latch_1"); });
+    EXPECT_NE(message.find("pulse SLEEP_B high has 4 entries for 3"), std::string::npos) << message;
+
+    // A width of zero is past the limit, the least positive width is not
+    cell = latchSample();
+    cell.pulses[0].high[1] = 0;
+    message = errorOf([&] { checkCellTables(cell, "cell made_up_latch_1"); });
+    EXPECT_NE(message.find("pulse SLEEP_B high[1] is not a positive width"), std::string::npos) << message;
+    cell.pulses[0].high[1] = std::numeric_limits<double>::denorm_min();
+    EXPECT_NO_THROW(checkCellTables(cell, "cell made_up_latch_1"));
+    cell.pulses[0].high[1] = -0.25;
+    EXPECT_THROW(checkCellTables(cell, "cell made_up_latch_1"), TablesError);
+
+    cell = latchSample();
+    cell.pulses[0].high[2] = std::numeric_limits<double>::infinity();
+    message = errorOf([&] { checkCellTables(cell, "cell made_up_latch_1"); });
+    EXPECT_NE(message.find("pulse SLEEP_B high[2]"), std::string::npos) << message;
+
+    nlohmann::json document = latchSample();
+    document["pulses"][0]["index_1"][2] = 2.5;
+    const std::string file = write("flat_pulse.json", document.dump(1));
+    message = errorOf([&] { readCellTables(file); });
+    EXPECT_NE(message.find(file), std::string::npos) << message;
+    EXPECT_NE(message.find("pulse SLEEP_B index_1 is not increasing"), std::string::npos) << message;
 }
 
 }  // namespace

@@ -78,7 +78,8 @@ CellDescription readCellFile(const std::string& path) {
                             std::string(error.description()));
     }
     Reader read{path};
-    read.onlyKeys(root, {"name", "always_on", "is_isolation_cell", "pg_pin", "pin", "arc", "leakage_when"});
+    read.onlyKeys(root, {"name", "always_on", "is_isolation_cell", "pg_pin", "pin", "arc", "leakage_when", "latch",
+                         "constraint", "min_pulse_width"});
 
     CellDescription cell;
     cell.source = path;
@@ -135,6 +136,28 @@ CellDescription readCellFile(const std::string& path) {
         related(pin.related_ground_pin, {"primary_ground"});
     }
     std::vector<std::string> inputs = cell.inputs();
+    auto isInput = [&](const std::string& name) { return std::find(inputs.begin(), inputs.end(), name) != inputs.end(); };
+
+    // Latch, transparent while its enable is high
+    std::set<std::string> stored;
+    if (const toml::node* node = root.get("latch")) {
+        const toml::table* table = node->as_table();
+        if (!table) read.fail(*node, "latch must be a table");
+        read.onlyKeys(*table, {"variable", "inverted", "data_in", "enable", "node", "inverted_node"});
+        Latch latch{read.text(*table, "variable"), read.text(*table, "inverted"), read.text(*table, "data_in"),
+                    read.text(*table, "enable"),   read.text(*table, "node"),     read.text(*table, "inverted_node")};
+        if (latch.node == latch.inverted_node) read.fail(*node, "latch node and inverted_node are the same");
+        if (!isInput(latch.data_in)) read.fail(*node, "latch data_in " + latch.data_in + " is not an input");
+        if (!isInput(latch.enable)) read.fail(*node, "latch enable " + latch.enable + " is not an input");
+        if (latch.data_in == latch.enable) read.fail(*node, "latch data_in and enable are the same pin");
+        for (const auto& variable : {latch.variable, latch.inverted}) {
+            if (names.count(variable)) read.fail(*node, "latch variable " + variable + " is also a pin");
+        }
+        if (latch.variable == latch.inverted) read.fail(*node, "latch variable and its inverse have one name");
+        stored = {latch.variable, latch.inverted};
+        for (auto& pin : cell.pins) pin.clock = pin.name == latch.enable;
+        cell.latch = latch;
+    }
 
     // Output functions
     std::map<std::string, Function> functions;
@@ -145,9 +168,11 @@ CellDescription readCellFile(const std::string& path) {
         try {
             Function function = Function::parse(pin.function);
             for (const auto& name : function.variables()) {
-                if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
+                if (!isInput(name) && !stored.count(name))
                     read.fail(node, "function of " + pin.name + " reads " + name + ", which is not an input");
             }
+            if (cell.latch && !stored.count(pin.function))
+                read.fail(node, "an output of a latch must be " + cell.latch->variable + " or " + cell.latch->inverted);
             functions.emplace(pin.name, function);
         } catch (const FunctionError& error) {
             read.fail(node, error.what());
@@ -179,6 +204,20 @@ CellDescription readCellFile(const std::string& path) {
                 if (std::find(enablePins.begin(), enablePins.end(), name) == enablePins.end())
                     read.fail(node, "isolation_enable_condition reads " + name + ", which is not an enable pin");
             }
+
+            // A latch isolates by holding: the condition must hold exactly while its enable is low
+            if (cell.latch) {
+                if (dataPins.front() != cell.latch->data_in || enablePins.size() != 1 ||
+                    enablePins.front() != cell.latch->enable)
+                    read.fail(node, "an isolation latch's data and enable pins must be the latch's");
+                for (bool high : {false, true}) {
+                    if (condition.eval({{cell.latch->enable, high}}) == high)
+                        read.fail(node, "isolation_enable_condition '" + pin.isolation_enable_condition +
+                                            "' contradicts the latch, which holds while " + cell.latch->enable +
+                                            " is low");
+                }
+                continue;
+            }
             const Function& function = functions.at(pin.name);
             for (const auto& levels : allStates(inputs)) {
                 auto flipped = levels;
@@ -209,15 +248,34 @@ CellDescription readCellFile(const std::string& path) {
         arc.timing_sense = read.text(table, "timing_sense");
         arc.timing_type = read.text(table, "timing_type");
         if (!senses.count(arc.timing_sense)) read.fail(node, "timing_sense '" + arc.timing_sense + "' is not Liberty's");
-        if (arc.timing_type != "combinational") read.fail(node, "timing_type '" + arc.timing_type + "' is not built yet");
         if (!functions.count(arc.pin)) read.fail(node, "arc to " + arc.pin + ", which is not an output");
-        if (std::find(inputs.begin(), inputs.end(), arc.related_pin) == inputs.end())
-            read.fail(node, "arc from " + arc.related_pin + ", which is not an input");
-        auto states = sensitisingStates(functions.at(arc.pin), arc.related_pin, inputs);
-        if (states.empty()) read.fail(node, "the function of " + arc.pin + " does not depend on " + arc.related_pin);
-        std::string sense = timingSense(states);
-        if (sense != arc.timing_sense)
-            read.fail(node, "timing_sense " + arc.timing_sense + " disagrees with the function, which is " + sense);
+        if (!isInput(arc.related_pin)) read.fail(node, "arc from " + arc.related_pin + ", which is not an input");
+        if (cell.latch) {
+            // A latch's data arc follows the data while open; its enable arc opens it
+            const Latch& latch = *cell.latch;
+            std::string type, sense;
+            if (arc.related_pin == latch.data_in) {
+                type = "combinational";
+                sense = functions.at(arc.pin).variables().count(latch.inverted) ? "negative_unate" : "positive_unate";
+            } else if (arc.related_pin == latch.enable) {
+                type = "rising_edge";
+                sense = "non_unate";
+            } else {
+                read.fail(node, "arc from " + arc.related_pin + ", which is neither the latch's data_in nor its enable");
+            }
+            if (arc.timing_type != type)
+                read.fail(node, "timing_type " + arc.timing_type + " of a latch arc from " + arc.related_pin + " must be " + type);
+            if (arc.timing_sense != sense)
+                read.fail(node, "timing_sense " + arc.timing_sense + " of a latch arc from " + arc.related_pin + " must be " + sense);
+        } else {
+            if (arc.timing_type != "combinational")
+                read.fail(node, "timing_type '" + arc.timing_type + "' needs a latch, and this cell has none");
+            auto states = sensitisingStates(functions.at(arc.pin), arc.related_pin, inputs);
+            if (states.empty()) read.fail(node, "the function of " + arc.pin + " does not depend on " + arc.related_pin);
+            std::string sense = timingSense(states);
+            if (sense != arc.timing_sense)
+                read.fail(node, "timing_sense " + arc.timing_sense + " disagrees with the function, which is " + sense);
+        }
 
         const toml::array* stages = table.get_as<toml::array>("stages");
         if (!stages || stages->empty()) read.fail(node, "an arc needs its stages");
@@ -244,7 +302,19 @@ CellDescription readCellFile(const std::string& path) {
             read.fail(root, "output " + name + " has no arc");
     }
 
-    // Leakage states: each must fix every input
+    // Leakage states: each must fix every input, and a latch's outputs too, in a state the latch can hold
+    std::vector<std::string> fixed = inputs;
+    if (cell.latch) {
+        for (const auto& [name, function] : functions) fixed.push_back(name);
+    }
+    auto legal = [&](const std::map<std::string, bool>& levels) {
+        if (!cell.latch || !levels.at(cell.latch->enable)) return true;
+        for (const auto& [name, function] : functions) {
+            bool inverted = function.variables().count(cell.latch->inverted) > 0;
+            if (levels.at(name) != (levels.at(cell.latch->data_in) != inverted)) return false;
+        }
+        return true;
+    };
     const toml::array* when = root.get_as<toml::array>("leakage_when");
     if (!when || when->empty()) read.fail(root, "missing leakage_when");
     std::set<std::string> seenStates;
@@ -256,23 +326,82 @@ CellDescription readCellFile(const std::string& path) {
         try {
             Function function = Function::parse(*text);
             for (const auto& name : function.variables()) {
-                if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
-                    read.fail(node, "leakage state '" + *text + "' reads " + name + ", which is not an input");
+                if (std::find(fixed.begin(), fixed.end(), name) == fixed.end())
+                    read.fail(node, "leakage state '" + *text + "' reads " + name + ", which is not an input" +
+                                        (cell.latch ? " or an output" : ""));
             }
-            for (const auto& levels : allStates(inputs)) {
+            for (const auto& levels : allStates(fixed)) {
                 if (function.eval(levels)) {
                     ++matches;
                     match = whenString(levels);
+                    if (!legal(levels)) read.fail(node, "leakage state '" + *text + "' is one the open latch cannot hold");
                 }
             }
         } catch (const FunctionError& error) {
             read.fail(node, error.what());
         }
-        if (matches != 1) read.fail(node, "leakage state '" + *text + "' must fix every input");
+        if (matches != 1)
+            read.fail(node, "leakage state '" + *text + "' must fix every input" + (cell.latch ? " and output" : ""));
         if (!seenStates.insert(match).second) read.fail(node, "leakage state '" + *text + "' is listed twice");
         cell.leakage_when.push_back(*text);
     }
+
+    // Setup and hold against the latch's closing edge, and the width of its open pulse
+    if (const toml::node* node = root.get("constraint")) {
+        if (!cell.latch) read.fail(*node, "constraints need a latch, and this cell has none");
+        for (const auto& entry : read.tables(root, "constraint")) {
+            const auto& table = *entry.as_table();
+            read.onlyKeys(table, {"related_pin", "pin", "timing_type"});
+            Constraint constraint{read.text(table, "related_pin"), read.text(table, "pin"), read.text(table, "timing_type")};
+            if (constraint.related_pin != cell.latch->enable || constraint.pin != cell.latch->data_in)
+                read.fail(entry, "a constraint is of the latch's data_in against its enable");
+            if (constraint.timing_type != "setup_falling" && constraint.timing_type != "hold_falling")
+                read.fail(entry, "timing_type " + constraint.timing_type + " is neither setup_falling nor hold_falling");
+            for (const auto& other : cell.constraints) {
+                if (other.timing_type == constraint.timing_type) read.fail(entry, constraint.timing_type + " is listed twice");
+            }
+            cell.constraints.push_back(constraint);
+        }
+    }
+    if (const toml::node* node = root.get("min_pulse_width")) {
+        if (!cell.latch) read.fail(*node, "min_pulse_width needs a latch, and this cell has none");
+        const toml::array* pins = node->as_array();
+        if (!pins) read.fail(*node, "min_pulse_width must be a list of pins");
+        for (const auto& entry : *pins) {
+            auto name = entry.value<std::string>();
+            if (!name || *name != cell.latch->enable) read.fail(entry, "min_pulse_width is of the latch's enable");
+            cell.pulse_pins.push_back(*name);
+        }
+    }
     return cell;
+}
+
+ArcStates arcStates(const CellDescription& cell, const Arc& arc) {
+    if (!cell.latch) {
+        auto sides = sensitisingStates(Function::parse(cell.pin(arc.pin).function), arc.related_pin, cell.inputs());
+        return {sides, {true, false}, std::vector<std::optional<bool>>(sides.size())};
+    }
+    const Latch& latch = *cell.latch;
+    bool inverted = cell.pin(arc.pin).function == latch.inverted;
+    if (arc.related_pin == latch.data_in) {
+        SideState open;
+        open.levels = {{latch.enable, true}};
+        open.positive = !inverted;
+        return {{open}, {true, false}, {std::nullopt}};
+    }
+    if (arc.related_pin == latch.enable) {
+        ArcStates states;
+        states.edges = {true};
+        for (bool data : {false, true}) {
+            SideState side;
+            side.levels = {{latch.data_in, data}};
+            side.positive = data != inverted;
+            states.sides.push_back(side);
+            states.stored.push_back(!data);
+        }
+        return states;
+    }
+    throw CellFileError(cell.source + ": arc from " + arc.related_pin + " is neither the latch's data_in nor its enable");
 }
 
 void checkPorts(const CellDescription& cell, const std::vector<std::string>& ports) {

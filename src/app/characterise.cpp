@@ -11,7 +11,10 @@
 #include <set>
 
 #include "app/accuracy.h"
+#include "app/cell_file.h"
+#include "app/pending.h"
 #include "app/refine.h"
+#include "characterise/leakage.h"
 #include "jobs/files.h"
 #include "jobs/pool.h"
 #include "liberty/function.h"
@@ -93,12 +96,19 @@ struct ArcWork {
     const Corner* corner = nullptr;
     Grid shipped;
     std::vector<SideState> sides;  // side states that sensitise the arc, as the worker numbers them
+    std::vector<std::optional<bool>> stored;  // per side, the latch variable held before the edge, if any
     PointStore store;
     std::unique_ptr<Refinement> refinement;
     int outstanding = 0;  // jobs of the current step not yet in
     int jointRound = 0;   // refinement rounds of an anchor set
 
     std::string label() const { return corner->name + " " + cell->name + " " + arc->related_pin + "-" + arc->pin; }
+};
+
+// A refinement miss of an anchor set, which holds for each anchor's work of the arc
+struct JointMiss : std::runtime_error {
+    JointMiss(const std::string& what, std::vector<ArcWork*> works) : std::runtime_error(what), works(std::move(works)) {}
+    std::vector<ArcWork*> works;
 };
 
 // Job files of one process and temperature, and the pool that runs them
@@ -112,6 +122,7 @@ public:
         thresholds_ = shipped.thresholds();
         waveform_ = shipped.driverWaveform();
         pool_ = std::make_unique<Pool>(workerCommand(options.program), options.jobs, build_ + "/runs", progress);
+        if (!options.pending.empty()) pending_ = readPending(options.pending);
 
         // Lookups between points are held to half the unseen-points bound, to leave room for another simulator setup
         AccuracyBounds bounds = readAccuracy(root_ + "/spec/accuracy.toml");
@@ -139,14 +150,25 @@ public:
                 {"job_file", stem + ".job.json"}};
     }
 
-    nlohmann::json leakage(const Corner& corner, const CellDescription& cell) {
+    // One job for the states a plain operating point reaches, and one for each value a latch must store
+    std::vector<nlohmann::json> leakage(const Corner& corner, const CellDescription& cell) {
         std::string pin;
         for (const auto& candidate : cell.pins)
             if (candidate.direction == "output" && pin.empty()) pin = candidate.name;
         if (pin.empty()) throw std::runtime_error(cell.source + ": the cell has no output pin");
-        auto spec = base(corner, cell, "leakage", "leakage", pin);
-        spec["pin"] = pin;
-        return spec;
+        std::vector<nlohmann::json> specs;
+        for (const auto& stored : leakageVariants(cell)) {
+            std::string name = stored ? std::string("leakage storing ") + (*stored ? "1" : "0") : "leakage";
+            auto spec = base(corner, cell, "leakage", name, pin);
+            spec["pin"] = pin;
+            if (stored) {
+                spec["stored"] = *stored;
+                spec["session"] = spec["session"].get<std::string>() + " " + name + " " + corner.name;
+            }
+            spec["leakage_of"] = corner.name + " " + cell.name;
+            specs.push_back(spec);
+        }
+        return specs;
     }
 
     nlohmann::json arc(const Corner& corner, const CellDescription& cell, const Arc& arc,
@@ -167,6 +189,15 @@ public:
         return spec;
     }
 
+    // A job of the cell's deck that is not an arc's, such as a constraint or a pulse
+    nlohmann::json extra(const Corner& corner, const CellDescription& cell, const std::string& kind,
+                         const std::string& name, const std::string& pin) {
+        auto spec = base(corner, cell, kind, name, pin);
+        spec["thresholds"] = thresholds_;
+        spec["waveform"] = waveform_;
+        return spec;
+    }
+
     // Specs of an arc's next step; a refinement that cannot go on is written down against the arc
     std::vector<nlohmann::json> step(ArcWork& work) {
         std::vector<nlohmann::json> specs;
@@ -178,11 +209,23 @@ public:
                 requests = {all};
             }
             for (const auto& places : requests) {
-                specs.push_back(arc(*work.corner, *work.cell, *work.arc, places, work.refinement->loads()));
-                owners_[specs.back().at("job_file").get<std::string>()] = &work;
+                // A side state whose latch holds a value runs on a deck of its own
+                bool apart = std::any_of(work.stored.begin(), work.stored.end(), [](const auto& value) { return value.has_value(); });
+                for (size_t state = 0; state < (apart ? work.sides.size() : 1); ++state) {
+                    specs.push_back(arc(*work.corner, *work.cell, *work.arc, places, work.refinement->loads()));
+                    if (apart) {
+                        auto& spec = specs.back();
+                        spec["state"] = state;
+                        spec["name"] = spec["name"].get<std::string>() + " " + work.sides[state].when();
+                        if (work.stored[state])
+                            spec["session"] = spec["session"].get<std::string>() + " storing " +
+                                              (*work.stored[state] ? "1" : "0") + " " + work.corner->name;
+                    }
+                    owners_[specs.back().at("job_file").get<std::string>()] = &work;
+                }
             }
         } catch (const std::exception& error) {
-            failures_ += "\n  " + work.label() + ": " + error.what();
+            miss(work, error.what());
         }
         work.outstanding = static_cast<int>(specs.size());
         return specs;
@@ -209,8 +252,10 @@ public:
                 if (!current->refinement->finished() || !finished) continue;
                 try {
                     for (ArcWork* again : finished(*current)) next.push_back(again);
+                } catch (const JointMiss& error) {
+                    for (ArcWork* work : error.works) miss(*work, error.what());
                 } catch (const std::exception& error) {
-                    failures_ += "\n  " + current->label() + ": " + error.what();
+                    miss(*current, error.what());
                 }
             }
             return more;
@@ -248,7 +293,9 @@ public:
                 std::vector<Place> asked;
                 for (const auto& place : spec.at("places"))
                     asked.push_back({place.at("slew").get<double>(), place.at("load").get<double>()});
-                storePoints(work.store, asked, output.at("points"));
+                std::optional<std::size_t> onlyState;
+                if (spec.contains("state")) onlyState = spec.at("state").get<std::size_t>();
+                storePoints(work.store, asked, output.at("points"), onlyState);
             } catch (const std::exception& error) {
                 failed += "\n  " + result.name + ": " + error.what();
                 return {};
@@ -268,6 +315,11 @@ public:
             throw std::runtime_error(text);
         }
         return outputs;
+    }
+
+    // Cells that missed at a corner and that the list leaves out of it
+    bool leftOutOf(const Corner& corner, const CellDescription& cell) const {
+        return leftOut_.count({corner.name, cell.name}) > 0;
     }
 
     // Distinct runs each corner's figures rest on, simulated now or earlier
@@ -293,6 +345,19 @@ private:
     int count_ = 0, simulated_ = 0, cached_ = 0, loads_ = 0;
     std::map<std::string, ArcWork*> owners_;
     std::string failures_;
+    std::vector<PendingRow> pending_;
+    std::set<std::pair<std::string, std::string>> leftOut_;  // corner, cell
+
+    // A refinement that cannot go on fails the run, unless the list leaves its cell out of the corner
+    void miss(const ArcWork& work, const std::string& what) {
+        if (const PendingRow* row = leftOut(pending_, work.cell->name, work.corner->name)) {
+            if (leftOut_.insert({work.corner->name, work.cell->name}).second)
+                progress_ << work.label() << ": " << what << "; left out of " << work.corner->name << " (" << row->reason
+                          << ")" << std::endl;
+            return;
+        }
+        failures_ += "\n  " + work.label() + ": " + what;
+    }
     std::map<std::string, std::set<std::string>> runs_;
 
     void count(const nlohmann::json& spec, const nlohmann::json& output) {
@@ -306,12 +371,15 @@ private:
 // Table entries of one side state from the runs of a grid
 struct StateTables {
     Matrix cellRise, cellFall, riseTransition, fallTransition, risePower, fallPower;
+    bool rise = false, fall = false;  // output edges this state gave
 };
 
 // DC leakage (W) of the input state after an edge of the arc
 double settledPower(const ArcWork& work, std::size_t state, bool rising, const nlohmann::json& leakage) {
-    std::map<std::string, bool> levels = work.sides.at(state).levels;
+    const SideState& side = work.sides.at(state);
+    std::map<std::string, bool> levels = side.levels;
     levels[work.arc->related_pin] = rising;
+    levels[work.arc->pin] = side.positive == rising;
     try {
         return leakageAt(leakage, levels);
     } catch (const MeasureError& error) {
@@ -324,13 +392,14 @@ StateTables stateTables(const ArcWork& work, std::size_t state, double voltage, 
     const auto& loads = work.refinement->loads();
     Matrix empty = sized(slews.size(), loads.size());
     StateTables tables{empty, empty, empty, empty, empty, empty};
-    for (bool rising : {true, false}) {
+    for (bool rising : work.store.edges()) {
         double settled = settledPower(work, state, rising, leakage);
         for (std::size_t row = 0; row < slews.size(); ++row) {
             for (std::size_t column = 0; column < loads.size(); ++column) {
                 const auto& figures = work.store.at(state, rising, slews[row], loads[column]);
                 EdgeEntry entry = edgeEntry(figures, loads[column], voltage, settled);
                 bool rise = figures.at("output_edge").get<std::string>() == "rise";
+                (rise ? tables.rise : tables.fall) = true;
                 (rise ? tables.cellRise : tables.cellFall)[row][column] = entry.delay;
                 (rise ? tables.riseTransition : tables.fallTransition)[row][column] = entry.transition;
                 (rise ? tables.risePower : tables.fallPower)[row][column] = entry.energy;
@@ -341,12 +410,22 @@ StateTables stateTables(const ArcWork& work, std::size_t state, double voltage, 
 }
 
 // Tables of every cell at a corner, the slowest side state entry by entry, written to build/tables
+// Extra runs of a corner beside its arcs: charge per (cell, pin, rising), and latch tables per cell
+struct ExtraRuns {
+    std::map<std::tuple<std::string, std::string, bool>, double> charge;  // C
+    std::map<std::string, std::vector<ConstraintTables>> constraints;
+    std::map<std::string, std::vector<PulseTables>> pulses;
+};
+
 std::vector<CellTables> writeTables(const Corner& corner, const std::vector<CellDescription>& cells,
                                     const std::vector<ArcWork*>& works,
-                                    const std::map<std::string, nlohmann::json>& leakage, const std::string& build,
-                                    int runs) {
+                                    const std::map<std::string, nlohmann::json>& leakage, const ExtraRuns& extra,
+                                    const Jobs& jobs, int runs) {
+    const std::string& build = jobs.build();
+    const auto& extraCharge = extra.charge;
     std::vector<CellTables> tables;
     for (const auto& cell : cells) {
+        if (jobs.leftOutOf(corner, cell)) continue;
         CellTables result;
         result.cell = cell.name;
         result.corner = corner.name;
@@ -354,6 +433,7 @@ std::vector<CellTables> writeTables(const Corner& corner, const std::vector<Cell
         result.voltage = corner.voltage;
         result.temperature = corner.temperature;
         std::map<std::string, PinFigures> pins;
+        std::set<std::pair<std::string, bool>> measured;
         for (const ArcWork* work : works) {
             if (work->cell != &cell) continue;
             ArcTables arc;
@@ -366,17 +446,20 @@ std::vector<CellTables> writeTables(const Corner& corner, const std::vector<Cell
             std::vector<StateTables> perState;
             for (std::size_t state = 0; state < work->store.states(); ++state)
                 perState.push_back(stateTables(*work, state, corner.voltage, leakage.at(cell.name)));
-            auto slowestOf = [&](Matrix StateTables::*table) {
+            // Each output edge from the states that gave it
+            auto slowestOf = [&](Matrix StateTables::*table, bool StateTables::*gave) {
                 std::vector<Matrix> matrices;
-                for (const auto& state : perState) matrices.push_back(state.*table);
+                for (const auto& state : perState)
+                    if (state.*gave) matrices.push_back(state.*table);
+                if (matrices.empty()) throw MeasureError(work->label() + ": no side state gives this output edge");
                 return slowest(matrices);
             };
-            arc.cell_rise = slowestOf(&StateTables::cellRise);
-            arc.cell_fall = slowestOf(&StateTables::cellFall);
-            arc.rise_transition = slowestOf(&StateTables::riseTransition);
-            arc.fall_transition = slowestOf(&StateTables::fallTransition);
-            arc.rise_power = slowestOf(&StateTables::risePower);
-            arc.fall_power = slowestOf(&StateTables::fallPower);
+            arc.cell_rise = slowestOf(&StateTables::cellRise, &StateTables::rise);
+            arc.cell_fall = slowestOf(&StateTables::cellFall, &StateTables::fall);
+            arc.rise_transition = slowestOf(&StateTables::riseTransition, &StateTables::rise);
+            arc.fall_transition = slowestOf(&StateTables::fallTransition, &StateTables::fall);
+            arc.rise_power = slowestOf(&StateTables::risePower, &StateTables::rise);
+            arc.fall_power = slowestOf(&StateTables::fallPower, &StateTables::fall);
             result.arcs.push_back(arc);
 
             // Input capacitance at the shipped axis's middle slew and the lightest load: the greatest over
@@ -385,25 +468,62 @@ std::vector<CellTables> writeTables(const Corner& corner, const std::vector<Cell
             pin.name = arc.related_pin;
             double slew = work->shipped.index_1[(work->shipped.index_1.size() - 1) / 2];
             for (std::size_t state = 0; state < work->store.states(); ++state) {
-                for (bool rising : {true, false}) {
+                for (bool rising : work->store.edges()) {
                     double capacitance =
                         inputCapacitance(work->store.at(state, rising, slew, arc.index_2.front()), corner.voltage);
                     double& value = rising ? pin.rise_capacitance : pin.fall_capacitance;
                     value = std::max(value, capacitance);
+                    measured.insert({arc.related_pin, rising});
                 }
             }
         }
+
+        // An edge that no arc runs, such as a latch enable's closing edge, from its own runs
+        for (const auto& [key, charge] : extraCharge) {
+            if (std::get<0>(key) != cell.name) continue;
+            PinFigures& pin = pins[std::get<1>(key)];
+            double& value = std::get<2>(key) ? pin.rise_capacitance : pin.fall_capacitance;
+            value = std::max(value, std::fabs(charge) / corner.voltage * 1e12);
+            measured.insert({std::get<1>(key), std::get<2>(key)});
+        }
         for (const auto& input : cell.inputs()) {
-            if (!pins.count(input)) throw std::runtime_error(cell.name + " " + input + ": no arc measures its capacitance");
+            for (bool rising : {true, false}) {
+                if (!measured.count({input, rising}))
+                    throw std::runtime_error(cell.name + " " + input + ": no run measures its " +
+                                             (rising ? "rise" : "fall") + " capacitance");
+            }
             result.pins.push_back(pins.at(input));
         }
         for (const auto& state : leakage.at(cell.name).at("leakage"))
             result.leakage.push_back({state.at("when").get<std::string>(), state.at("power").get<double>()});
+        if (extra.constraints.count(cell.name)) result.constraints = extra.constraints.at(cell.name);
+        if (extra.pulses.count(cell.name)) result.pulses = extra.pulses.at(cell.name);
         writeCellTables(build + "/tables/" + corner.name + "/" + cell.name + ".json", result);
         tables.push_back(result);
     }
     writeText(build + "/tables/" + corner.name + "/runs.json", nlohmann::json{{"distinct_runs", runs}}.dump(1));
     return tables;
+}
+
+// Leakage outputs of one corner merged per cell, in the order of its leakage states
+std::map<std::string, nlohmann::json> mergeLeakage(const Corner& corner, const std::vector<CellDescription>& cells,
+                                                   const std::vector<nlohmann::json>& specs,
+                                                   const std::vector<nlohmann::json>& outputs) {
+    std::map<std::string, nlohmann::json> merged;
+    for (const auto& cell : cells) {
+        std::map<std::string, nlohmann::json> byWhen;
+        for (size_t i = 0; i < specs.size(); ++i) {
+            if (specs[i].at("leakage_of") != corner.name + " " + cell.name) continue;
+            for (const auto& state : outputs.at(i).at("leakage")) byWhen[state.at("when").get<std::string>()] = state;
+        }
+        nlohmann::json states = nlohmann::json::array();
+        for (const auto& when : cell.leakage_when) {
+            if (!byWhen.count(when)) throw std::runtime_error(corner.name + " " + cell.name + ": no leakage run of " + when);
+            states.push_back(byWhen.at(when));
+        }
+        merged[cell.name] = {{"leakage", states}};
+    }
+    return merged;
 }
 
 ShippedLibrary shippedFor(const Kit& kit, const Corner& corner, const std::vector<CellDescription>& cells,
@@ -415,9 +535,7 @@ ShippedLibrary shippedFor(const Kit& kit, const Corner& corner, const std::vecto
     return ShippedLibrary::read(shippedPath, names);
 }
 
-std::vector<SideState> sidesOf(const CellDescription& cell, const Arc& arc) {
-    return sensitisingStates(Function::parse(cell.pin(arc.pin).function), arc.related_pin, cell.inputs());
-}
+
 
 // Every arc of the cells at a corner, filling its shipped grid
 std::vector<std::unique_ptr<ArcWork>> shippedWorks(const ShippedLibrary& shipped, const std::vector<CellDescription>& cells,
@@ -430,8 +548,10 @@ std::vector<std::unique_ptr<ArcWork>> shippedWorks(const ShippedLibrary& shipped
             work->arc = &arc;
             work->corner = &corner;
             work->shipped = shipped.timingGrid(cell.name, arc.pin, arc.related_pin);
-            work->sides = sidesOf(cell, arc);
-            work->store = PointStore(work->sides.size());
+            ArcStates states = arcStates(cell, arc);
+            work->sides = states.sides;
+            work->stored = states.stored;
+            work->store = PointStore(states.sides.size(), states.edges);
             work->refinement = std::make_unique<Refinement>(work->shipped.index_1, work->shipped.index_2, jobs.target(),
                                                             jobs.rounds(), Refinement::Mode::Fill);
             works.push_back(std::move(work));
@@ -453,7 +573,7 @@ double greatestTransition(const std::vector<ArcWork*>& works) {
         for (double slew : work->refinement->slews())
             for (double load : work->refinement->loads())
                 for (std::size_t state = 0; state < work->store.states(); ++state)
-                    for (bool rising : {true, false})
+                    for (bool rising : work->store.edges())
                         greatest = std::max(greatest,
                                             work->store.at(state, rising, slew, load).at("transition").get<double>() * 1e9);
     }
@@ -482,6 +602,135 @@ void appendSlews(Jobs& jobs, const std::vector<ArcWork*>& works, const std::stri
     }
 }
 
+// The output that reads a latch's stored value
+const Pin& latchOutput(const CellDescription& cell) {
+    for (const auto& pin : cell.pins)
+        if (pin.direction == "output") return pin;
+    throw std::runtime_error(cell.source + ": the latch has no output");
+}
+
+// Runs beside the arcs of a corner: input edges that no arc runs, and a latch's constraints and pulse
+// widths on the shipped constraint grids
+ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& corner,
+                    const std::vector<CellDescription>& cells, const std::vector<ArcWork*>& works) {
+    std::vector<nlohmann::json> specs;
+    std::vector<std::function<void(const nlohmann::json&, ExtraRuns&)>> takers;
+    for (const auto& cell : cells) {
+        if (jobs.leftOutOf(corner, cell)) continue;
+
+        // Edges of each input that its arcs do not run, under each of their side states
+        for (const auto& input : cell.inputs()) {
+            std::set<bool> run;
+            const ArcWork* from = nullptr;
+            for (const ArcWork* work : works) {
+                if (work->cell != &cell || work->arc->related_pin != input) continue;
+                run.insert(work->store.edges().begin(), work->store.edges().end());
+                if (!from) from = work;
+            }
+            if (!from) continue;
+            for (bool rising : {true, false}) {
+                if (run.count(rising)) continue;
+                for (const auto& side : from->sides) {
+                    auto spec = jobs.extra(corner, cell, "capacitance",
+                                           input + (rising ? " rise" : " fall") + " capacitance " + side.when(),
+                                           from->arc->pin);
+                    spec["related_pin"] = input;
+                    spec["pin"] = from->arc->pin;
+                    spec["side"] = side.levels;
+                    spec["rising"] = rising;
+                    spec["slew"] = from->shipped.index_1[(from->shipped.index_1.size() - 1) / 2];
+                    spec["load"] = from->shipped.index_2.front();
+                    specs.push_back(spec);
+                    std::string name = cell.name;
+                    takers.push_back([name, input, rising](const nlohmann::json& output, ExtraRuns& extra) {
+                        double& charge = extra.charge[{name, input, rising}];
+                        charge = std::max(charge, std::fabs(output.at("charge").get<double>()));
+                    });
+                }
+            }
+        }
+        if (!cell.latch) continue;
+
+        // The latch's checks run at the lightest load of its data arc
+        const Latch& latch = *cell.latch;
+        const Pin& output = latchOutput(cell);
+        double load = 0;
+        for (const ArcWork* work : works)
+            if (work->cell == &cell && work->arc->related_pin == latch.data_in) load = work->shipped.index_2.front();
+        if (!(load > 0)) throw std::runtime_error(cell.name + ": the latch has no arc from " + latch.data_in);
+
+        for (size_t c = 0; c < cell.constraints.size(); ++c) {
+            const Constraint& constraint = cell.constraints[c];
+            Grid grid = shipped.constraintGrid(cell.name, constraint.pin, constraint.related_pin, constraint.timing_type);
+            ConstraintTables empty{constraint.related_pin, constraint.pin, constraint.timing_type, grid.index_1,
+                                   grid.index_2, sized(grid.index_1.size(), grid.index_2.size()),
+                                   sized(grid.index_1.size(), grid.index_2.size())};
+            takers.push_back([name = cell.name, empty](const nlohmann::json&, ExtraRuns& extra) {
+                extra.constraints[name].push_back(empty);
+            });
+            specs.push_back(nlohmann::json());
+            std::string check = constraint.timing_type == "setup_falling" ? "setup" : "hold";
+            for (bool rising : {true, false}) {
+                for (size_t i = 0; i < grid.index_1.size(); ++i) {
+                    for (size_t j = 0; j < grid.index_2.size(); ++j) {
+                        char what[120];
+                        std::snprintf(what, sizeof what, "%s %s %s at %.4g ns, %.4g ns", check.c_str(),
+                                      constraint.pin.c_str(), rising ? "rise" : "fall", grid.index_1[i], grid.index_2[j]);
+                        auto spec = jobs.extra(corner, cell, "constraint", what, output.name);
+                        spec["related_pin"] = constraint.related_pin;
+                        spec["pin"] = constraint.pin;
+                        spec["output_pin"] = output.name;
+                        spec["check"] = check;
+                        spec["data_rising"] = rising;
+                        spec["related_slew"] = grid.index_1[i];
+                        spec["constrained_slew"] = grid.index_2[j];
+                        spec["load"] = load;
+                        specs.push_back(spec);
+                        takers.push_back([name = cell.name, c, rising, i, j](const nlohmann::json& result, ExtraRuns& extra) {
+                            auto& table = extra.constraints[name].at(c);
+                            (rising ? table.rise_constraint : table.fall_constraint)[i][j] = result.at("value").get<double>();
+                        });
+                    }
+                }
+            }
+        }
+        for (const auto& pin : cell.pulse_pins) {
+            std::vector<double> grid = shipped.pulseGrid(cell.name, pin);
+            PulseTables empty{pin, grid, std::vector<double>(grid.size(), 0.0)};
+            takers.push_back([name = cell.name, empty](const nlohmann::json&, ExtraRuns& extra) {
+                extra.pulses[name].push_back(empty);
+            });
+            specs.push_back(nlohmann::json());
+            size_t p = &pin - cell.pulse_pins.data();
+            for (size_t i = 0; i < grid.size(); ++i) {
+                char what[80];
+                std::snprintf(what, sizeof what, "min_pulse_width of %s at %.4g ns", pin.c_str(), grid[i]);
+                auto spec = jobs.extra(corner, cell, "pulse", what, output.name);
+                spec["pin"] = pin;
+                spec["data_pin"] = latch.data_in;
+                spec["output_pin"] = output.name;
+                spec["slew"] = grid[i];
+                spec["load"] = load;
+                specs.push_back(spec);
+                takers.push_back([name = cell.name, p, i](const nlohmann::json& result, ExtraRuns& extra) {
+                    extra.pulses[name].at(p).high[i] = result.at("value").get<double>();
+                });
+            }
+        }
+    }
+
+    // Run the real jobs; the empty entries only open a table
+    std::vector<nlohmann::json> real;
+    for (const auto& spec : specs)
+        if (!spec.is_null()) real.push_back(spec);
+    auto outputs = jobs.run({}, real);
+    ExtraRuns extra;
+    size_t next = 0;
+    for (size_t k = 0; k < specs.size(); ++k)
+        takers[k](specs[k].is_null() ? nlohmann::json() : outputs[next++], extra);
+    return extra;
+}
+
 void reportGrid(const ArcWork& work, std::ostream& progress) {
     const Refinement& refinement = *work.refinement;
     progress << work.label() << ": " << refinement.slews().size() << "x" << refinement.loads().size()
@@ -501,10 +750,12 @@ std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, con
     auto owned = shippedWorks(shipped, cells, corner, jobs);
     auto works = pointers(owned);
     std::vector<nlohmann::json> others;
-    for (const auto& cell : cells) others.push_back(jobs.leakage(corner, cell));
+    for (const auto& cell : cells) {
+        auto specs = jobs.leakage(corner, cell);
+        others.insert(others.end(), specs.begin(), specs.end());
+    }
     auto outputs = jobs.run(works, others);
-    std::map<std::string, nlohmann::json> leakage;
-    for (size_t k = 0; k < cells.size(); ++k) leakage[cells[k].name] = outputs[k];
+    std::map<std::string, nlohmann::json> leakage = mergeLeakage(corner, cells, others, outputs);
 
     // Slews past the shipped axis, then each arc's refinement on the whole grid
     appendSlews(jobs, works, corner.name, progress);
@@ -513,8 +764,9 @@ std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, con
                                                         jobs.rounds(), Refinement::Mode::Refine);
     jobs.run(works, {});
     for (const ArcWork* work : works) reportGrid(*work, progress);
+    ExtraRuns extra = extraRuns(jobs, shipped, corner, cells, works);
     jobs.record();
-    return writeTables(corner, cells, works, leakage, jobs.build(), jobs.runs(corner.name));
+    return writeTables(corner, cells, works, leakage, extra, jobs, jobs.runs(corner.name));
 }
 
 DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& corner,
@@ -531,8 +783,10 @@ DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& cor
         work->cell = request.cell;
         work->arc = request.arc;
         work->corner = &corner;
-        work->sides = sidesOf(*request.cell, *request.arc);
-        work->store = PointStore(work->sides.size());
+        ArcStates states = arcStates(*request.cell, *request.arc);
+        work->sides = states.sides;
+        work->stored = states.stored;
+        work->store = PointStore(states.sides.size(), states.edges);
         if (request.loads.size() < 2) throw std::runtime_error(work->label() + ": the table needs two loads");
         std::vector<Place> places;
         for (const auto& [slew, load] : request.points) places.push_back({slew, load});
@@ -542,9 +796,15 @@ DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& cor
     std::vector<nlohmann::json> others;
     for (size_t i = 0; i < requests.size(); ++i)
         others.push_back(jobs.arc(corner, *requests[i].cell, *requests[i].arc, placesOf[i], requests[i].loads));
-    for (const auto& cell : cells) others.push_back(jobs.leakage(corner, cell));
+    size_t arcJobs = others.size();
+    for (const auto& cell : cells) {
+        auto specs = jobs.leakage(corner, cell);
+        others.insert(others.end(), specs.begin(), specs.end());
+    }
     auto outputs = jobs.run({}, others);
     jobs.record();
+    std::vector<nlohmann::json> leakageSpecs(others.begin() + arcJobs, others.end());
+    std::vector<nlohmann::json> leakageOutputs(outputs.begin() + arcJobs, outputs.end());
 
     // The slowest side state of each table at each point
     DirectPoints result;
@@ -556,7 +816,7 @@ DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& cor
             std::map<std::string, double> tables = {
                 {"cell_rise", 0}, {"cell_fall", 0}, {"rise_transition", 0}, {"fall_transition", 0}};
             for (size_t state = 0; state < work.store.states(); ++state) {
-                for (bool rising : {true, false}) {
+                for (bool rising : work.store.edges()) {
                     const auto& figures = work.store.at(state, rising, place.slew, place.load);
                     bool rise = figures.at("output_edge").get<std::string>() == "rise";
                     double& delay = tables[rise ? "cell_rise" : "cell_fall"];
@@ -576,7 +836,7 @@ DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& cor
                                {"pin", requests[i].arc->pin},
                                {"points", points}});
     }
-    for (size_t k = 0; k < cells.size(); ++k) result.leakage[cells[k].name] = outputs[requests.size() + k];
+    result.leakage = mergeLeakage(corner, cells, leakageSpecs, leakageOutputs);
     result.runs = jobs.runs(corner.name);
     return result;
 }
@@ -606,14 +866,14 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
     owned[lowestIndex] = shippedWorks(shipped, cells, lowest, jobs);
     std::vector<nlohmann::json> others;
     for (const auto& anchor : anchors) {
-        for (const auto& cell : cells) others.push_back(jobs.leakage(anchor, cell));
+        for (const auto& cell : cells) {
+            auto specs = jobs.leakage(anchor, cell);
+            others.insert(others.end(), specs.begin(), specs.end());
+        }
     }
     auto outputs = jobs.run(pointers(owned[lowestIndex]), others);
     std::map<std::string, std::map<std::string, nlohmann::json>> leakage;
-    size_t next = 0;
-    for (const auto& anchor : anchors) {
-        for (const auto& cell : cells) leakage[anchor.name][cell.name] = outputs[next++];
-    }
+    for (const auto& anchor : anchors) leakage[anchor.name] = mergeLeakage(anchor, cells, others, outputs);
 
     // Append slews for the lowest anchor, which is the slowest
     appendSlews(jobs, pointers(owned[lowestIndex]), label, progress);
@@ -629,7 +889,8 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
             copy->corner = &anchors[a];
             copy->shipped = work->shipped;
             copy->sides = work->sides;
-            copy->store = PointStore(work->sides.size());
+            copy->stored = work->stored;
+            copy->store = PointStore(work->sides.size(), work->store.edges());
             owned[a].push_back(std::move(copy));
         }
     }
@@ -666,8 +927,9 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
         if (set.front()->jointRound == jobs.rounds()) {
             std::string worst;
             for (ArcWork* work : set) worst += "\n  " + work->label() + ": " + work->refinement->worst().text;
-            throw MeasureError("lookup between points still misses after " + std::to_string(jobs.rounds()) +
-                               " rounds of added points:" + worst);
+            throw JointMiss("lookup between points still misses after " + std::to_string(jobs.rounds()) +
+                                " rounds of added points:" + worst,
+                            set);
         }
         std::set<double> insertedSlews, insertedLoads;
         for (double slew : newSlews)
@@ -683,11 +945,13 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
     };
     jobs.run(works, {}, joined);
     for (const ArcWork* work : works) reportGrid(*work, progress);
-    jobs.record();
 
+    std::vector<ExtraRuns> extras;
+    for (size_t a = 0; a < anchors.size(); ++a) extras.push_back(extraRuns(jobs, shipped, anchors[a], cells, pointers(owned[a])));
+    jobs.record();
     std::vector<std::vector<CellTables>> tables;
     for (size_t a = 0; a < anchors.size(); ++a)
-        tables.push_back(writeTables(anchors[a], cells, pointers(owned[a]), leakage.at(anchors[a].name), jobs.build(),
+        tables.push_back(writeTables(anchors[a], cells, pointers(owned[a]), leakage.at(anchors[a].name), extras[a], jobs,
                                      jobs.runs(anchors[a].name)));
     return tables;
 }

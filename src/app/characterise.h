@@ -24,6 +24,7 @@ struct CharacteriseOptions {
     std::string program;  // this executable, for the workers
     int jobs = 1;
     bool wholeArcs = false;  // one job an arc and step, rather than a row or an inserted load a job
+    std::string pending;     // list of unmet figures; a cell it leaves out of a corner may miss there
 };
 
 // Run every (cell, arc) and leakage job of a corner and write build/tables/CORNER/CELL.json

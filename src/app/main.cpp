@@ -140,7 +140,7 @@ Loaded load(const std::string& planPath) {
 }
 
 void characterise(const Loaded& loaded, const Options& options) {
-    CharacteriseOptions settings{".", options.build, self(), options.jobs};
+    CharacteriseOptions settings{".", options.build, self(), options.jobs, false, options.pending};
     for (const auto& corner : loaded.plan.corners) {
         if (corner.role != "direct") continue;
         auto start = std::chrono::steady_clock::now();
@@ -166,33 +166,55 @@ ScalingOptions scaling(const Options& options) {
     return {fs::absolute(".").string(), options.build, options.pending};
 }
 
+// The cells a scaled corner is made of. A latch is not scaled yet, so it must stand on the list as left
+// out of the corner, and is dropped from every model stage there.
+std::vector<CellDescription> scaledCells(const Loaded& loaded, const Corner& corner, const Options& options) {
+    auto pending = readPending(options.pending);
+    std::vector<CellDescription> cells;
+    for (const auto& cell : loaded.cells) {
+        if (!cell.latch) {
+            cells.push_back(cell);
+            continue;
+        }
+        if (!leftOut(pending, cell.name, corner.name))
+            throw std::runtime_error(corner.name + ": " + cell.name + " is a latch, which is not scaled yet, and " +
+                                     options.pending + " does not list it as left out");
+        std::cout << corner.name << ": " << cell.name << " left out, a latch is not scaled yet (listed)" << std::endl;
+    }
+    return cells;
+}
+
 void fit(const Loaded& loaded, const Options& options) {
     for (const auto& corner : loaded.plan.corners) {
-        if (corner.role == "scaled") fitScaledCorner(loaded.plan, corner, loaded.cells, scaling(options), std::cout);
+        if (corner.role == "scaled")
+            fitScaledCorner(loaded.plan, corner, scaledCells(loaded, corner, options), scaling(options), std::cout);
     }
 }
 
 bool scale(const Loaded& loaded, const Options& options) {
     bool passed = true;
     for (const auto& corner : loaded.plan.corners) {
-        if (corner.role == "scaled") passed &= scaleCorner(loaded.plan, corner, loaded.cells, scaling(options), std::cout);
+        if (corner.role == "scaled")
+            passed &= scaleCorner(loaded.plan, corner, scaledCells(loaded, corner, options), scaling(options), std::cout);
     }
     return passed;
 }
 
 void explain(const Loaded& loaded, const Options& options) {
     for (const auto& corner : loaded.plan.corners) {
-        if (corner.role == "scaled") explainCorner(loaded.plan, corner, loaded.cells, scaling(options), std::cout);
+        if (corner.role == "scaled")
+            explainCorner(loaded.plan, corner, scaledCells(loaded, corner, options), scaling(options), std::cout);
     }
 }
 
 bool verify(const Loaded& loaded, const Options& options) {
-    CharacteriseOptions settings{".", options.build, self(), options.jobs};
+    CharacteriseOptions settings{".", options.build, self(), options.jobs, false, options.pending};
     bool passed = true;
     for (const auto& corner : loaded.plan.corners) {
         if (corner.role != "scaled" || !corner.verify) continue;
         auto start = std::chrono::steady_clock::now();
-        bool holds = verifyCorner(loaded.plan, loaded.kit, corner, loaded.cells, settings, scaling(options), std::cout);
+        bool holds = verifyCorner(loaded.plan, loaded.kit, corner, scaledCells(loaded, corner, options), settings,
+                                  scaling(options), std::cout);
         std::cout << corner.name << ": checked in " << since(start) << " s, " << (holds ? "checks pass" : "CHECKS FAIL")
                   << std::endl;
         passed &= holds;

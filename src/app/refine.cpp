@@ -13,14 +13,22 @@ namespace spare {
 void PointStore::put(std::size_t state, bool rising, double slew, double load, const nlohmann::json& figures) {
     if (state >= states_) throw MeasureError("side state " + std::to_string(state) + " of an arc with " +
                                              std::to_string(states_) + " states");
+    if (std::find(edges_.begin(), edges_.end(), rising) == edges_.end())
+        throw MeasureError(std::string("input ") + (rising ? "rise" : "fall") + " of an arc that runs the other edge only");
     figures_[{state, rising, slew, load}] = figures;
 }
 
 bool PointStore::has(double slew, double load) const {
     for (std::size_t state = 0; state < states_; ++state)
-        for (bool rising : {true, false})
+        for (bool rising : edges_)
             if (!figures_.count({state, rising, slew, load})) return false;
-    return states_ > 0;
+    return states_ > 0 && !edges_.empty();
+}
+
+bool PointStore::has(std::size_t state, double slew, double load) const {
+    for (bool rising : edges_)
+        if (!figures_.count({state, rising, slew, load})) return false;
+    return state < states_ && !edges_.empty();
 }
 
 const nlohmann::json& PointStore::at(std::size_t state, bool rising, double slew, double load) const {
@@ -34,7 +42,8 @@ const nlohmann::json& PointStore::at(std::size_t state, bool rising, double slew
     return found->second;
 }
 
-void storePoints(PointStore& store, const std::vector<Place>& asked, const nlohmann::json& points) {
+void storePoints(PointStore& store, const std::vector<Place>& asked, const nlohmann::json& points,
+                 std::optional<std::size_t> onlyState) {
     if (!points.is_array()) throw MeasureError("the job's points are not a list");
     for (std::size_t i = 0; i < points.size(); ++i) {
         const auto& point = points[i];
@@ -46,7 +55,7 @@ void storePoints(PointStore& store, const std::vector<Place>& asked, const nlohm
         }
     }
     for (const auto& place : asked) {
-        if (!store.has(place.slew, place.load)) {
+        if (onlyState ? !store.has(*onlyState, place.slew, place.load) : !store.has(place.slew, place.load)) {
             char text[160];
             std::snprintf(text, sizeof text, "the job gave no run of some state or edge at %.7g ns and %.7g pF",
                           place.slew, place.load);
@@ -69,7 +78,7 @@ Miss lookupMiss(const PointStore& store, double slew, double load, double lowSle
                 double highLoad, const Bound& bound) {
     Miss miss;
     for (std::size_t state = 0; state < store.states(); ++state) {
-        for (bool rising : {true, false}) {
+        for (bool rising : store.edges()) {
             const auto& simulated = store.at(state, rising, slew, load);
             for (const char* figure : {"delay", "transition"}) {
                 Matrix corners(2, std::vector<double>(2));

@@ -3,6 +3,7 @@
 
 #include <cstddef>
 #include <map>
+#include <optional>
 #include <set>
 #include <string>
 #include <tuple>
@@ -17,19 +18,23 @@ namespace spare {
 // Figures of the runs of one arc at one corner, by side state, input edge, slew (ns) and load (pF)
 class PointStore {
 public:
-    explicit PointStore(std::size_t states = 0) : states_(states) {}
+    explicit PointStore(std::size_t states = 0, std::vector<bool> edges = {true, false})
+        : states_(states), edges_(std::move(edges)) {}
 
     std::size_t states() const { return states_; }
+    const std::vector<bool>& edges() const { return edges_; }  // input edges run: rising, falling
     void put(std::size_t state, bool rising, double slew, double load, const nlohmann::json& figures);
 
-    // Every state and edge of the point is in
+    // Every state and edge run of the point is in
     bool has(double slew, double load) const;
+    bool has(std::size_t state, double slew, double load) const;  // every edge of one state
 
     // Throws MeasureError naming the point when it is not in
     const nlohmann::json& at(std::size_t state, bool rising, double slew, double load) const;
 
 private:
     std::size_t states_;
+    std::vector<bool> edges_;
     std::map<std::tuple<std::size_t, bool, double, double>, nlohmann::json> figures_;
 };
 
@@ -41,7 +46,8 @@ struct Place {
 // Puts a job's points (each with slew, load, state, rising and figures) into the store; throws
 // MeasureError when an entry is garbled or an asked place lacks a state or edge, so that a step
 // never asks for the same points again
-void storePoints(PointStore& store, const std::vector<Place>& asked, const nlohmann::json& points);
+void storePoints(PointStore& store, const std::vector<Place>& asked, const nlohmann::json& points,
+                 std::optional<std::size_t> onlyState = std::nullopt);
 
 // Miss of a lookup against the simulated value, as a multiple of the bound; the first of equal misses stays
 struct Miss {

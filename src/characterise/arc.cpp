@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <tuple>
 
+#include "app/cell_file.h"
 #include "liberty/function.h"
 #include "spice/deck.h"
 
@@ -312,19 +313,33 @@ nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
     const Arc& arc = findArc(bench, related, pin);
     ArcBench arcBench = makeArcBench(bench, arc, job.at("waveform").get<DriverWaveform>(),
                                      job.at("thresholds").get<Thresholds>(), job.at("deck").get<std::string>());
+    ArcStates states = arcStates(bench.cell, arc);
+
+    // A state whose latch must hold a value runs alone, on the deck that sets it
+    std::vector<size_t> run;
+    if (job.contains("state")) {
+        size_t state = job.at("state").get<size_t>();
+        if (state >= states.sides.size()) throw std::runtime_error("arc has no side state " + std::to_string(state));
+        run = {state};
+        if (states.stored[state])
+            arcBench.deck = bench.storedDeck(pin, job.at("deck").get<std::string>(), *states.stored[state]);
+    } else {
+        for (size_t state = 0; state < states.sides.size(); ++state) {
+            if (states.stored[state]) throw std::runtime_error("side state " + std::to_string(state) + " needs a job of its own");
+            run.push_back(state);
+        }
+    }
     context.deck = arcBench.deck;
 
     std::vector<double> pilotLoads = job.at("pilot_loads");
     if (pilotLoads.size() != 2) throw std::runtime_error("pilot_loads needs the lightest and heaviest load");
-    Function function = Function::parse(bench.cell.pin(pin).function);
-    ArcRunner runner(context, arcBench, sensitisingStates(function, related, bench.cell.inputs()),
-                     context.session->version(), pilotLoads[0], pilotLoads[1]);
+    ArcRunner runner(context, arcBench, states.sides, context.session->version(), pilotLoads[0], pilotLoads[1]);
 
     nlohmann::json points = nlohmann::json::array();
     for (const auto& place : job.at("places")) {
         double slew = place.at("slew").get<double>(), load = place.at("load").get<double>();
-        for (size_t state = 0; state < runner.states(); ++state) {
-            for (bool rising : {true, false})
+        for (size_t state : run) {
+            for (bool rising : states.edges)
                 points.push_back({{"slew", slew},
                                   {"load", load},
                                   {"state", state},
@@ -336,6 +351,35 @@ nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
     *context.progress << context.name << ": " << job.at("places").size() << " points, " << context.runs
                       << " simulated, " << context.cached << " cached" << std::endl;
     return {{"related_pin", related}, {"pin", pin}, {"points", points}};
+}
+
+nlohmann::json runCapacitanceJob(const nlohmann::json& job, JobContext& context) {
+    const CellBench& bench = context.bench;
+    Arc arc;
+    arc.related_pin = job.at("related_pin").get<std::string>();
+    arc.pin = job.at("pin").get<std::string>();
+    if (bench.cell.pin(arc.related_pin).direction != "input" || bench.cell.pin(arc.pin).direction != "output")
+        throw std::runtime_error(bench.cell.source + ": capacitance of " + arc.related_pin + " needs an input and an output");
+    ArcBench arcBench = makeArcBench(bench, arc, job.at("waveform").get<DriverWaveform>(),
+                                     job.at("thresholds").get<Thresholds>(), job.at("deck").get<std::string>());
+    context.deck = arcBench.deck;
+
+    // A window of eight ramps holds the swing; no output edge is asked for
+    ArcPoint point;
+    point.side = job.at("side").get<std::map<std::string, bool>>();
+    point.rising = job.at("rising").get<bool>();
+    point.slew = job.at("slew").get<double>();
+    point.load = job.at("load").get<double>();
+    double ramp = arcBench.waveform.duration(point.slew);
+    point.window = powerOfTwoWindow(point.slew, 8 * ramp);
+    point.points = bench.settings.points;
+    auto figures = simulate(context, arcBench.state(point, context.session->version()), arcBench.saves(),
+                            bench.corner.temperature, arcBench.expects(point), {"charge"}, [&](const Waveforms& waves) {
+        Trace current = waves.trace("i(" + sourceOf(arc.related_pin) + ")");
+        double from = arcBench.edgeAt(point) * 1e-9;
+        return nlohmann::json{{"charge", -integrate(current, from, from + ramp * 1e-9)}};
+    });
+    return {{"charge", figures.at("charge")}};
 }
 
 }  // namespace spare

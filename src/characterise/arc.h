@@ -74,4 +74,8 @@ double pointWindow(double slew, double load, double lightLoad, double lightSettl
 // Every side state and input edge of an arc at the job's places
 nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context);
 
+// Charge into an input over one edge of its, the other inputs held at the job's levels, for an edge that
+// no arc runs
+nlohmann::json runCapacitanceJob(const nlohmann::json& job, JobContext& context);
+
 }  // namespace spare

@@ -50,7 +50,9 @@ std::string CellBench::supplyLines() const {
 }
 
 std::vector<std::string> CellBench::stateCommands(double gmin) const {
-    std::vector<std::string> commands = {"option temp=" + deckNumber(corner.temperature), "option gmin=" + deckNumber(gmin)};
+    // Name the integration method, because a stored-state run switches to gear in the same session
+    std::vector<std::string> commands = {"option temp=" + deckNumber(corner.temperature), "option gmin=" + deckNumber(gmin),
+                                         "option method=trap"};
     for (const auto& pg : cell.pg_pins)
         commands.push_back("alter @" + sourceOf(pg.name) + "[dc] = " + deckNumber(pgVoltage(pg.name)));
     return commands;
@@ -63,12 +65,24 @@ std::vector<std::string> CellBench::inputCommands(const std::string& input, bool
 }
 
 std::string CellBench::deck(const std::string& pin, const std::string& deckTemplate) const {
+    return render(pin, deckTemplate, "");
+}
+
+std::string CellBench::storedDeck(const std::string& pin, const std::string& deckTemplate, bool stored) const {
+    if (!cell.latch) throw MeasureError(cell.name + " has no latch to set");
+    return render(pin, deckTemplate,
+                  ".nodeset v(xcell." + cell.latch->node + ")=" + deckNumber(level(stored)) + " v(xcell." +
+                      cell.latch->inverted_node + ")=" + deckNumber(level(!stored)));
+}
+
+std::string CellBench::render(const std::string& pin, const std::string& deckTemplate, const std::string& nodeset) const {
     auto fields = deckFields();
     fields["pin"] = pin;
     std::string inputs;
     for (const auto& input : cell.inputs()) inputs += sourceOf(input) + " " + input + " 0 dc 0 pwl(0 0 1 0)\n";
     if (!inputs.empty()) inputs.pop_back();
     fields["inputs"] = inputs;
+    fields["nodeset"] = nodeset;
     return DeckTemplate::load(deckTemplate).render(fields);
 }
 

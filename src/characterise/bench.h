@@ -56,11 +56,17 @@ struct CellBench {
     // The cell's deck, every source at 0 V until altered, so that one deck serves every arc and corner
     // of its process
     std::string deck(const std::string& pin, const std::string& deckTemplate) const;
+
+    // The same deck with .nodeset lines that steer the operating point into a latch's stored value
+    std::string storedDeck(const std::string& pin, const std::string& deckTemplate, bool stored) const;
     std::vector<std::string> supplySaves() const;               // pg node voltages and currents
     std::vector<Expect> supplyExpects() const;
     Trace supplyPower(const Waveforms& waves) const;  // W drawn from every pg pin
 
     std::map<std::string, std::string> deckFields() const;
+
+private:
+    std::string render(const std::string& pin, const std::string& deckTemplate, const std::string& nodeset) const;
 };
 
 }  // namespace spare

@@ -10,6 +10,7 @@
 #include "app/cell_file.h"
 #include "characterise/arc.h"
 #include "characterise/job.h"
+#include "characterise/latch.h"
 #include "characterise/leakage.h"
 #include "devices/stage.h"
 #include "jobs/files.h"
@@ -40,6 +41,9 @@ nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress, WorkerS
     try {
         if (kind == "arc") result = runArcJob(job, context);
         else if (kind == "leakage") result = runLeakageJob(job, context);
+        else if (kind == "constraint") result = runConstraintJob(job, context);
+        else if (kind == "pulse") result = runPulseJob(job, context);
+        else if (kind == "capacitance") result = runCapacitanceJob(job, context);
         else throw std::runtime_error("unknown job kind " + kind);
     } catch (...) {
         // Keep the deck beside the worker's ngspice log

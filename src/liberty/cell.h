@@ -1,6 +1,7 @@
 // Cell description
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -20,6 +21,24 @@ struct Pin {
     bool isolation_cell_data_pin = false;
     bool isolation_cell_enable_pin = false;
     std::string isolation_enable_condition;  // outputs of isolation cells: when the output is clamped
+    bool clock = false;                      // the enable of a latch
+};
+
+// latch (variable, inverted) { data_in; enable; }, transparent while enable is high
+struct Latch {
+    std::string variable;  // IQ
+    std::string inverted;  // IQ_N
+    std::string data_in;
+    std::string enable;
+    std::string node;           // netlist node that holds the variable, for setting a stored state
+    std::string inverted_node;  // and the one that holds its inverse
+};
+
+// A setup or hold check of a data pin against the latch's closing edge
+struct Constraint {
+    std::string related_pin;
+    std::string pin;
+    std::string timing_type;  // setup_falling or hold_falling
 };
 
 // A device that drives one stage of an arc
@@ -48,6 +67,9 @@ struct CellDescription {
     std::vector<Pin> pins;
     std::vector<Arc> arcs;
     std::vector<std::string> leakage_when;  // when strings
+    std::optional<Latch> latch;
+    std::vector<Constraint> constraints;
+    std::vector<std::string> pulse_pins;  // pins with a min_pulse_width check of a high pulse
 
     const Pin& pin(const std::string& name) const;  // throws when absent
     std::vector<std::string> inputs() const;        // input pins in file order

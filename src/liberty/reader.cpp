@@ -346,6 +346,16 @@ std::string at(const std::string& path, const LibertyGroup& group) {
     return path + ":" + std::to_string(group.line);
 }
 
+// Whether a related_pin list names the pin
+bool names(const std::string* relatedPins, const std::string& pin) {
+    if (!relatedPins) return false;
+    std::istringstream list(*relatedPins);
+    std::string name;
+    while (list >> name)
+        if (name == pin) return true;
+    return false;
+}
+
 std::vector<double> listAt(const LibertyGroup& group, const std::string& attribute, const std::string& path) {
     const auto* values = group.complexAttribute(attribute);
     if (!values) throw LibertyError(at(path, group) + ": group " + group.type + " has no " + attribute);
@@ -475,21 +485,15 @@ double ShippedLibrary::defaultMaxTransition() const {
 Grid ShippedLibrary::timingGrid(const std::string& cellName, const std::string& pinName,
                                 const std::string& related) const {
     const std::string arc = "cell " + cellName + " arc " + related + " -> " + pinName;
-    const LibertyGroup& group = cell(cellName);
-    const LibertyGroup* pin = group.child("pin", pinName);
-    if (!pin) throw LibertyError(path_ + ": " + arc + ": cell has no pin " + pinName);
+    const LibertyGroup& group = pin(cellName, pinName, arc);
 
     // Find the timing group of the related pin
     const LibertyGroup* timing = nullptr;
-    for (const LibertyGroup* candidate : pin->children("timing")) {
-        const std::string* relatedPins = candidate->attribute("related_pin");
-        if (!relatedPins) continue;
-        std::istringstream names(*relatedPins);
-        std::string name;
-        while (names >> name)
-            if (name == related) timing = candidate;
-        if (timing) break;
-    }
+    for (const LibertyGroup* candidate : group.children("timing"))
+        if (names(candidate->attribute("related_pin"), related)) {
+            timing = candidate;
+            break;
+        }
     if (!timing) throw LibertyError(path_ + ": " + arc + ": no timing group with that related_pin");
     auto tables = timing->children("cell_rise");
     if (tables.empty()) throw LibertyError(at(path_, *timing) + ": " + arc + ": timing group has no cell_rise table");
@@ -514,6 +518,97 @@ Grid ShippedLibrary::timingGrid(const std::string& cellName, const std::string& 
     grid.index_1 = index("index_1");
     grid.index_2 = index("index_2");
     return grid;
+}
+
+const LibertyGroup& ShippedLibrary::pin(const std::string& cellName, const std::string& pinName,
+                                        const std::string& what) const {
+    const LibertyGroup* found = cell(cellName).child("pin", pinName);
+    if (!found) throw LibertyError(path_ + ": " + what + ": cell has no pin " + pinName);
+    return *found;
+}
+
+// The rise_constraint table of a timing group, with the variables of its template checked, because a
+// template of swapped variables would swap the grid's axes
+const LibertyGroup& ShippedLibrary::constraintTable(const LibertyGroup& timing,
+                                                    const std::vector<std::string>& variables,
+                                                    const std::string& what) const {
+    auto tables = timing.children("rise_constraint");
+    if (tables.empty()) throw LibertyError(at(path_, timing) + ": " + what + ": timing group has no rise_constraint table");
+    const LibertyGroup& table = *tables.front();
+    if (table.args.size() != 1)
+        throw LibertyError(at(path_, table) + ": " + what + ": rise_constraint names no template");
+    const std::string& name = table.args.front();
+    const LibertyGroup* pattern = library_.child("lu_table_template", name);
+    if (!pattern)
+        throw LibertyError(at(path_, table) + ": " + what + ": rise_constraint template " + name +
+                           " is not in the library");
+
+    // Compare every variable, and refuse one more than expected
+    for (std::size_t i = 0; i <= variables.size() && i < 3; ++i) {
+        const std::string attribute = "variable_" + std::to_string(i + 1);
+        const std::string* variable = pattern->attribute(attribute);
+        const std::string expected = i < variables.size() ? variables[i] : "";
+        if ((variable ? *variable : "") != expected)
+            throw LibertyError(at(path_, *pattern) + ": " + what + ": template " + name + " has " + attribute + " " +
+                               (variable ? *variable : "absent") + " where " +
+                               (expected.empty() ? "none" : expected) + " is expected");
+    }
+    return table;
+}
+
+// An index of a table, or of its template when the table has none
+std::vector<double> ShippedLibrary::index(const LibertyGroup& table, const std::string& attribute,
+                                          const std::string& what) const {
+    if (table.complexAttribute(attribute)) return listAt(table, attribute, path_);
+    const LibertyGroup* pattern = library_.child("lu_table_template", table.args.front());
+    if (!pattern->complexAttribute(attribute))
+        throw LibertyError(at(path_, table) + ": " + what + ": " + table.type + " has no " + attribute +
+                           " and neither has its template " + table.args.front());
+    return listAt(*pattern, attribute, path_);
+}
+
+Grid ShippedLibrary::constraintGrid(const std::string& cellName, const std::string& pinName,
+                                    const std::string& related, const std::string& timingType) const {
+    const std::string what = "cell " + cellName + " pin " + pinName + " " + timingType + " related to " + related;
+    const LibertyGroup& group = pin(cellName, pinName, what);
+
+    // Find the timing group of that related pin and type
+    const LibertyGroup* timing = nullptr;
+    for (const LibertyGroup* candidate : group.children("timing")) {
+        const std::string* type = candidate->attribute("timing_type");
+        if (type && *type == timingType && names(candidate->attribute("related_pin"), related)) {
+            timing = candidate;
+            break;
+        }
+    }
+    if (!timing) throw LibertyError(path_ + ": " + what + ": no timing group with that related_pin and timing_type");
+
+    const LibertyGroup& table =
+        constraintTable(*timing, {"related_pin_transition", "constrained_pin_transition"}, what);
+    Grid grid;
+    grid.index_1 = index(table, "index_1", what);
+    grid.index_2 = index(table, "index_2", what);
+    return grid;
+}
+
+std::vector<double> ShippedLibrary::pulseGrid(const std::string& cellName, const std::string& pinName) const {
+    const std::string what = "cell " + cellName + " pin " + pinName + " min_pulse_width";
+    const LibertyGroup& group = pin(cellName, pinName, what);
+
+    const LibertyGroup* timing = nullptr;
+    for (const LibertyGroup* candidate : group.children("timing")) {
+        const std::string* type = candidate->attribute("timing_type");
+        if (type && *type == "min_pulse_width") {
+            timing = candidate;
+            break;
+        }
+    }
+    if (!timing) throw LibertyError(path_ + ": " + what + ": no timing group of timing_type min_pulse_width");
+
+    const LibertyGroup& table = constraintTable(*timing, {"related_pin_transition"}, what);
+    if (table.complexAttribute("index_2"))
+        throw LibertyError(at(path_, table) + ": " + what + ": rise_constraint has an index_2 its template lacks");
+    return index(table, "index_1", what);
 }
 
 }  // namespace spare

@@ -41,8 +41,8 @@ LibertyGroup parseLibertyText(const std::string& text, const std::string& name,
 std::vector<double> numberList(const std::string& text);
 
 struct Grid {
-    std::vector<double> index_1;  // input transition, ns
-    std::vector<double> index_2;  // output load, pF
+    std::vector<double> index_1;  // input transition, ns (related pin transition of a constraint)
+    std::vector<double> index_2;  // output load, pF (constrained pin transition of a constraint)
 };
 
 // What the writer and the characteriser take from a kit library: its header and its cells' grids
@@ -61,11 +61,23 @@ public:
     // Index grid of the cell_rise table of the arc related -> pin; throws naming cell and pin when absent
     Grid timingGrid(const std::string& cell, const std::string& pin, const std::string& related) const;
 
+    // Index grid of the rise_constraint table of pin's timing group of that related pin and timing_type
+    // (setup_falling, hold_falling); the template must be related_pin_transition by constrained_pin_transition
+    Grid constraintGrid(const std::string& cell, const std::string& pin, const std::string& related,
+                        const std::string& timingType) const;
+
+    // index_1 (the pin's transition) of the rise_constraint table of pin's min_pulse_width group
+    std::vector<double> pulseGrid(const std::string& cell, const std::string& pin) const;
+
 private:
     std::string path_;
     LibertyGroup library_;
     const LibertyGroup& cell(const std::string& name) const;
     const std::string& require(const std::string& attribute) const;
+    const LibertyGroup& pin(const std::string& cell, const std::string& pin, const std::string& what) const;
+    const LibertyGroup& constraintTable(const LibertyGroup& timing, const std::vector<std::string>& variables,
+                                        const std::string& what) const;
+    std::vector<double> index(const LibertyGroup& table, const std::string& attribute, const std::string& what) const;
 };
 
 }  // namespace spare

@@ -46,6 +46,36 @@ void from_json(const nlohmann::json& in, ArcTables& arc) {
     in.at("fall_power").get_to(arc.fall_power);
 }
 
+void to_json(nlohmann::json& out, const ConstraintTables& constraint) {
+    out = nlohmann::json{{"related_pin", constraint.related_pin},
+                         {"pin", constraint.pin},
+                         {"timing_type", constraint.timing_type},
+                         {"index_1", constraint.index_1},
+                         {"index_2", constraint.index_2},
+                         {"rise_constraint", constraint.rise_constraint},
+                         {"fall_constraint", constraint.fall_constraint}};
+}
+
+void from_json(const nlohmann::json& in, ConstraintTables& constraint) {
+    in.at("related_pin").get_to(constraint.related_pin);
+    in.at("pin").get_to(constraint.pin);
+    in.at("timing_type").get_to(constraint.timing_type);
+    in.at("index_1").get_to(constraint.index_1);
+    in.at("index_2").get_to(constraint.index_2);
+    in.at("rise_constraint").get_to(constraint.rise_constraint);
+    in.at("fall_constraint").get_to(constraint.fall_constraint);
+}
+
+void to_json(nlohmann::json& out, const PulseTables& pulse) {
+    out = nlohmann::json{{"pin", pulse.pin}, {"index_1", pulse.index_1}, {"high", pulse.high}};
+}
+
+void from_json(const nlohmann::json& in, PulseTables& pulse) {
+    in.at("pin").get_to(pulse.pin);
+    in.at("index_1").get_to(pulse.index_1);
+    in.at("high").get_to(pulse.high);
+}
+
 void to_json(nlohmann::json& out, const PinFigures& pin) {
     out = nlohmann::json{{"name", pin.name},
                          {"rise_capacitance", pin.rise_capacitance},
@@ -75,6 +105,8 @@ void to_json(nlohmann::json& out, const CellTables& cell) {
                          {"temperature", cell.temperature},
                          {"pins", cell.pins},
                          {"arcs", cell.arcs},
+                         {"constraints", cell.constraints},
+                         {"pulses", cell.pulses},
                          {"leakage", cell.leakage}};
 }
 
@@ -86,6 +118,12 @@ void from_json(const nlohmann::json& in, CellTables& cell) {
     in.at("temperature").get_to(cell.temperature);
     in.at("pins").get_to(cell.pins);
     in.at("arcs").get_to(cell.arcs);
+
+    // Read files written before the latch as having no constraints
+    cell.constraints.clear();
+    cell.pulses.clear();
+    if (in.contains("constraints")) in.at("constraints").get_to(cell.constraints);
+    if (in.contains("pulses")) in.at("pulses").get_to(cell.pulses);
     in.at("leakage").get_to(cell.leakage);
 }
 
@@ -104,20 +142,25 @@ void checkIndex(const std::vector<double>& index, const std::string& what, const
     }
 }
 
-void checkMatrix(const Matrix& table, const ArcTables& arc, const std::string& what, const std::string& name) {
-    const std::string label = "arc " + arc.related_pin + "->" + arc.pin + " " + name;
-    if (table.size() != arc.index_1.size())
+void checkMatrix(const Matrix& table, std::size_t rows, std::size_t columns, const std::string& what,
+                 const std::string& label) {
+    if (table.size() != rows)
         throw TablesError(what + ": " + label + " has " + std::to_string(table.size()) + " rows for " +
-                          std::to_string(arc.index_1.size()) + " index_1 values");
+                          std::to_string(rows) + " index_1 values");
     for (std::size_t row = 0; row < table.size(); ++row) {
-        if (table[row].size() != arc.index_2.size())
+        if (table[row].size() != columns)
             throw TablesError(what + ": " + label + " row " + std::to_string(row) + " has " +
-                              std::to_string(table[row].size()) + " entries for " +
-                              std::to_string(arc.index_2.size()) + " index_2 values");
+                              std::to_string(table[row].size()) + " entries for " + std::to_string(columns) +
+                              " index_2 values");
         for (std::size_t column = 0; column < table[row].size(); ++column)
             finite(table[row][column], what,
                    label + "[" + std::to_string(row) + "][" + std::to_string(column) + "]");
     }
+}
+
+void checkMatrix(const Matrix& table, const ArcTables& arc, const std::string& what, const std::string& name) {
+    checkMatrix(table, arc.index_1.size(), arc.index_2.size(), what,
+                "arc " + arc.related_pin + "->" + arc.pin + " " + name);
 }
 
 std::size_t lineOf(const std::string& text, std::size_t byte) {
@@ -145,6 +188,31 @@ void checkCellTables(const CellTables& cell, const std::string& what) {
         checkMatrix(arc.fall_transition, arc, what, "fall_transition");
         checkMatrix(arc.rise_power, arc, what, "rise_power");
         checkMatrix(arc.fall_power, arc, what, "fall_power");
+    }
+
+    // Check the latch's constraints, which can be negative
+    for (const auto& constraint : cell.constraints) {
+        const std::string label =
+            "constraint " + constraint.related_pin + "->" + constraint.pin + " " + constraint.timing_type + " ";
+        checkIndex(constraint.index_1, what, label + "index_1");
+        checkIndex(constraint.index_2, what, label + "index_2");
+        const std::size_t rows = constraint.index_1.size(), columns = constraint.index_2.size();
+        checkMatrix(constraint.rise_constraint, rows, columns, what, label + "rise_constraint");
+        checkMatrix(constraint.fall_constraint, rows, columns, what, label + "fall_constraint");
+    }
+
+    // Check the pulse widths
+    for (const auto& pulse : cell.pulses) {
+        const std::string label = "pulse " + pulse.pin + " ";
+        checkIndex(pulse.index_1, what, label + "index_1");
+        if (pulse.high.size() != pulse.index_1.size())
+            throw TablesError(what + ": " + label + "high has " + std::to_string(pulse.high.size()) + " entries for " +
+                              std::to_string(pulse.index_1.size()) + " index_1 values");
+        for (std::size_t i = 0; i < pulse.high.size(); ++i) {
+            const std::string entry = label + "high[" + std::to_string(i) + "]";
+            finite(pulse.high[i], what, entry);
+            if (pulse.high[i] <= 0) throw TablesError(what + ": " + entry + " is not a positive width");
+        }
     }
 }
 

@@ -27,6 +27,23 @@ struct ArcTables {
     Matrix rise_power, fall_power;  // internal energy per output edge, pJ
 };
 
+// Setup or hold of a constrained pin against the edge of its related pin
+struct ConstraintTables {
+    std::string related_pin;      // the latch's enable
+    std::string pin;              // the constrained data pin
+    std::string timing_type;      // setup_falling or hold_falling
+    std::vector<double> index_1;  // related pin transition, ns
+    std::vector<double> index_2;  // constrained pin transition, ns
+    Matrix rise_constraint, fall_constraint;  // ns, for the constrained pin rising and falling
+};
+
+// Minimum width of a high pulse on a pin
+struct PulseTables {
+    std::string pin;
+    std::vector<double> index_1;  // the pin's transition, ns
+    std::vector<double> high;     // ns, written as rise_constraint
+};
+
 struct PinFigures {
     std::string name;
     double rise_capacitance = 0;  // pF
@@ -46,11 +63,17 @@ struct CellTables {
     double temperature = 0;
     std::vector<PinFigures> pins;
     std::vector<ArcTables> arcs;
+    std::vector<ConstraintTables> constraints;
+    std::vector<PulseTables> pulses;
     std::vector<LeakageState> leakage;
 };
 
 void to_json(nlohmann::json& out, const ArcTables& arc);
 void from_json(const nlohmann::json& in, ArcTables& arc);
+void to_json(nlohmann::json& out, const ConstraintTables& constraint);
+void from_json(const nlohmann::json& in, ConstraintTables& constraint);
+void to_json(nlohmann::json& out, const PulseTables& pulse);
+void from_json(const nlohmann::json& in, PulseTables& pulse);
 void to_json(nlohmann::json& out, const PinFigures& pin);
 void from_json(const nlohmann::json& in, PinFigures& pin);
 void to_json(nlohmann::json& out, const LeakageState& state);

@@ -8,6 +8,7 @@
 #include <cstdlib>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "spice/kit.h"
 
@@ -118,70 +119,110 @@ void copyGroup(std::ostream& out, const LibertyGroup& group, int depth, const st
     out << indent(depth) << "}\n";
 }
 
-// Name of the shipped template of the given variables whose index sizes match, or of the
+// A table template: its group type, the prefix of the library's own templates, and its variables
+struct TemplateKind {
+    const char* type;
+    const char* prefix;
+    std::vector<std::string> variables;
+};
+
+const TemplateKind kDelay = {"lu_table_template", "spare_delay_", {"input_net_transition", "total_output_net_capacitance"}};
+const TemplateKind kPower = {"power_lut_template", "spare_power_", {"input_transition_time", "total_output_net_capacitance"}};
+const TemplateKind kConstraint = {"lu_table_template", "spare_constraint_",
+                                  {"related_pin_transition", "constrained_pin_transition"}};
+const TemplateKind kPulse = {"lu_table_template", "spare_pulse_", {"related_pin_transition"}};
+
+std::string ownTemplateName(const TemplateKind& kind, const std::vector<std::size_t>& sizes) {
+    std::string name = kind.prefix;
+    for (std::size_t i = 0; i < sizes.size(); ++i) name += (i ? "x" : "") + std::to_string(sizes[i]);
+    return name;
+}
+
+// Name of the shipped template of the kind's variables whose index sizes match, or of the
 // library's own template of that shape when the kit has none (an axis with appended slews)
-std::string chooseTemplate(const ShippedLibrary& shipped, const std::string& type, const std::string& first,
-                           const std::string& second, std::size_t rows, std::size_t columns) {
-    for (const LibertyGroup* candidate : shipped.library().children(type)) {
-        const std::string* variable1 = candidate->attribute("variable_1");
-        const std::string* variable2 = candidate->attribute("variable_2");
-        if (!variable1 || !variable2 || *variable1 != first || *variable2 != second) continue;
-        if (candidate->attribute("variable_3") || candidate->args.size() != 1) continue;
-        const auto* index1 = candidate->complexAttribute("index_1");
-        const auto* index2 = candidate->complexAttribute("index_2");
-        if (!index1 || !index2 || index1->size() != 1 || index2->size() != 1) continue;
-        std::size_t shippedRows = 0, shippedColumns = 0;
-        try {
-            shippedRows = numberList(index1->front()).size();
-            shippedColumns = numberList(index2->front()).size();
-        } catch (const LibertyError& error) {
-            throw LibertyError(shipped.path() + ":" + std::to_string(candidate->line) + ": " + type + " " +
-                               candidate->args.front() + ": " + error.what());
+std::string chooseTemplate(const ShippedLibrary& shipped, const TemplateKind& kind, const std::vector<std::size_t>& sizes) {
+    for (const LibertyGroup* candidate : shipped.library().children(kind.type)) {
+        if (candidate->args.size() != 1) continue;
+
+        // Match the variables, with none beyond the kind's
+        bool matches = true;
+        for (std::size_t i = 0; i < 3 && matches; ++i) {
+            const std::string* variable = candidate->attribute("variable_" + std::to_string(i + 1));
+            matches = i < kind.variables.size() ? variable && *variable == kind.variables[i] : !variable;
         }
-        if (shippedRows == rows && shippedColumns == columns) return candidate->args.front();
+        if (!matches) continue;
+
+        // Match the index sizes
+        for (std::size_t i = 0; i < 3 && matches; ++i) {
+            const auto* index = candidate->complexAttribute("index_" + std::to_string(i + 1));
+            if (i >= sizes.size()) {
+                matches = !index;
+                continue;
+            }
+            if (!index || index->size() != 1) {
+                matches = false;
+                continue;
+            }
+            try {
+                matches = numberList(index->front()).size() == sizes[i];
+            } catch (const LibertyError& error) {
+                throw LibertyError(shipped.path() + ":" + std::to_string(candidate->line) + ": " + kind.type + " " +
+                                   candidate->args.front() + ": " + error.what());
+            }
+        }
+        if (matches) return candidate->args.front();
     }
-    return std::string(type == "power_lut_template" ? "spare_power_" : "spare_delay_") + std::to_string(rows) + "x" +
-           std::to_string(columns);
+    return ownTemplateName(kind, sizes);
 }
 
 struct OwnTemplate {
-    std::string type, name, first, second;
-    std::size_t rows = 0, columns = 0;
+    const TemplateKind* kind = nullptr;
+    std::string name;
+    std::vector<std::size_t> sizes;
 };
-
-const char* kDelayVariables[] = {"lu_table_template", "input_net_transition", "total_output_net_capacitance"};
-const char* kPowerVariables[] = {"power_lut_template", "input_transition_time", "total_output_net_capacitance"};
 
 // Templates the shipped header lacks for the shapes of the cells' tables
 std::vector<OwnTemplate> ownTemplates(const ShippedLibrary& shipped, const LibraryContents& contents) {
     std::vector<OwnTemplate> own;
     std::set<std::string> seen;
+    auto need = [&](const TemplateKind& kind, const std::vector<std::size_t>& sizes) {
+        std::string name = chooseTemplate(shipped, kind, sizes);
+        if (name != ownTemplateName(kind, sizes) || !seen.insert(name).second) return;
+        own.push_back({&kind, name, sizes});
+    };
     for (const auto& cell : contents.cells) {
         for (const auto& arc : cell.tables.arcs) {
-            for (const char** variables : {kDelayVariables, kPowerVariables}) {
-                std::string name = chooseTemplate(shipped, variables[0], variables[1], variables[2],
-                                                  arc.index_1.size(), arc.index_2.size());
-                if (name.rfind("spare_", 0) != 0 || !seen.insert(name).second) continue;
-                own.push_back({variables[0], name, variables[1], variables[2], arc.index_1.size(), arc.index_2.size()});
-            }
+            need(kDelay, {arc.index_1.size(), arc.index_2.size()});
+            need(kPower, {arc.index_1.size(), arc.index_2.size()});
         }
+        for (const auto& constraint : cell.tables.constraints)
+            need(kConstraint, {constraint.index_1.size(), constraint.index_2.size()});
+        for (const auto& pulse : cell.tables.pulses) need(kPulse, {pulse.index_1.size()});
     }
     return own;
 }
 
-void writeTable(std::ostream& out, const std::string& name, const std::string& pattern, const ArcTables& arc,
-                const Matrix& table, const std::string& what) {
+// One table group: its indices at the simulated digits, its values at the figure digits
+void writeTable(std::ostream& out, int depth, const std::string& name, const std::string& pattern,
+                const std::vector<const std::vector<double>*>& indices, const Matrix& table, const std::string& what) {
     const std::string label = what + " " + name;
-    out << indent(4) << name << " (" << quote(pattern, "template name") << ") {\n";
-    out << indent(5) << "index_1 (\"" << list(arc.index_1, label + " index_1", indexDigits) << "\");\n";
-    out << indent(5) << "index_2 (\"" << list(arc.index_2, label + " index_2", indexDigits) << "\");\n";
-    out << indent(5) << "values (";
+    out << indent(depth) << name << " (" << quote(pattern, "template name") << ") {\n";
+    for (std::size_t i = 0; i < indices.size(); ++i) {
+        const std::string index = "index_" + std::to_string(i + 1);
+        out << indent(depth + 1) << index << " (\"" << list(*indices[i], label + " " + index, indexDigits) << "\");\n";
+    }
+    out << indent(depth + 1) << "values (";
     for (std::size_t row = 0; row < table.size(); ++row) {
-        if (row) out << ", \\\n" << indent(6);
+        if (row) out << ", \\\n" << indent(depth + 2);
         out << "\"" << list(table[row], label) << "\"";
     }
     out << ");\n";
-    out << indent(4) << "}\n";
+    out << indent(depth) << "}\n";
+}
+
+void writeTable(std::ostream& out, const std::string& name, const std::string& pattern, const ArcTables& arc,
+                const Matrix& table, const std::string& what) {
+    writeTable(out, 4, name, pattern, {&arc.index_1, &arc.index_2}, table, what);
 }
 
 double greatestOf(const Matrix& table) {
@@ -287,6 +328,84 @@ struct CellWriter {
                 throw LibertyError(what + " arc " + arc.related_pin + "->" + arc.pin + ": tables give timing_sense " +
                                    found->timing_sense + " but the description gives " + arc.timing_sense);
         }
+
+        checkLatch(pinNames);
+        checkConstraints(pinNames);
+        checkPulses(pinNames);
+    }
+
+    bool isInput(const std::set<std::string>& pinNames, const std::string& name) const {
+        return pinNames.count(name) && cell.pin(name).direction == "input";
+    }
+
+    void checkLatch(const std::set<std::string>& pinNames) const {
+        if (cell.latch) {
+            const Latch& latch = *cell.latch;
+            const std::string label = what + " latch (" + latch.variable + ", " + latch.inverted + ")";
+            if (latch.variable.empty() || latch.inverted.empty() || latch.variable == latch.inverted)
+                throw LibertyError(label + ": needs two different state names");
+            if (pinNames.count(latch.variable) || pinNames.count(latch.inverted))
+                throw LibertyError(label + ": a state name is also a pin name");
+            if (!isInput(pinNames, latch.data_in))
+                throw LibertyError(label + ": data_in " + latch.data_in + " is not an input of the cell");
+            if (!isInput(pinNames, latch.enable))
+                throw LibertyError(label + ": enable " + latch.enable + " is not an input of the cell");
+            if (latch.data_in == latch.enable) throw LibertyError(label + ": data_in and enable are both " + latch.enable);
+        }
+        for (const auto& pin : cell.pins)
+            if (pin.clock && (!cell.latch || pin.name != cell.latch->enable))
+                throw LibertyError(what + " pin " + pin.name + " is marked clock but is not the enable of a latch");
+    }
+
+    // Constraints of a data pin against the latch's closing edge, matched to the description both ways
+    void checkConstraints(const std::set<std::string>& pinNames) const {
+        std::set<std::tuple<std::string, std::string, std::string>> written, described;
+        for (const auto& constraint : tables.constraints) {
+            const std::string label = what + " constraint " + constraint.related_pin + "->" + constraint.pin + " " +
+                                      constraint.timing_type;
+            if (!cell.latch) throw LibertyError(label + ": the cell has no latch");
+            if (!isInput(pinNames, constraint.pin))
+                throw LibertyError(label + ": " + constraint.pin + " is not an input of the cell");
+            if (!isInput(pinNames, constraint.related_pin))
+                throw LibertyError(label + ": " + constraint.related_pin + " is not an input of the cell");
+            if (constraint.pin == cell.latch->enable)
+                throw LibertyError(label + ": " + constraint.pin + " is the enable of the latch, not a data pin");
+            if (constraint.related_pin != cell.latch->enable)
+                throw LibertyError(label + ": related pin " + constraint.related_pin + " is not the enable " +
+                                   cell.latch->enable + " of the latch");
+            if (constraint.timing_type != "setup_falling" && constraint.timing_type != "hold_falling")
+                throw LibertyError(label + ": timing_type '" + constraint.timing_type +
+                                   "' is not setup_falling or hold_falling, the checks at a high latch's closing edge");
+            if (!written.insert({constraint.related_pin, constraint.pin, constraint.timing_type}).second)
+                throw LibertyError(label + " has two sets of tables");
+        }
+        for (const auto& constraint : cell.constraints) {
+            const std::string label = what + " constraint " + constraint.related_pin + "->" + constraint.pin + " " +
+                                      constraint.timing_type;
+            described.insert({constraint.related_pin, constraint.pin, constraint.timing_type});
+            if (!written.count({constraint.related_pin, constraint.pin, constraint.timing_type}))
+                throw LibertyError(label + ": no tables");
+        }
+        for (const auto& [related, pin, type] : written)
+            if (!described.count({related, pin, type}))
+                throw LibertyError(what + " constraint " + related + "->" + pin + " " + type +
+                                   ": tables for a constraint the cell description does not list");
+    }
+
+    void checkPulses(const std::set<std::string>& pinNames) const {
+        std::set<std::string> written;
+        for (const auto& pulse : tables.pulses) {
+            const std::string label = what + " pulse width of " + pulse.pin;
+            if (!isInput(pinNames, pulse.pin)) throw LibertyError(label + ": " + pulse.pin + " is not an input of the cell");
+            if (!written.insert(pulse.pin).second) throw LibertyError(label + " has two sets of tables");
+        }
+        std::set<std::string> described(cell.pulse_pins.begin(), cell.pulse_pins.end());
+        for (const auto& pin : described)
+            if (!written.count(pin)) throw LibertyError(what + " pulse width of " + pin + ": no tables");
+        for (const auto& pin : written)
+            if (!described.count(pin))
+                throw LibertyError(what + " pulse width of " + pin +
+                                   ": tables for a pulse check the cell description does not list");
     }
 
     const ArcTables* arcTables(const std::string& related, const std::string& pin) const {
@@ -319,6 +438,14 @@ struct CellWriter {
         }
         if (cell.always_on) out << indent(2) << "always_on : true;\n";
         if (cell.is_isolation_cell) out << indent(2) << "is_isolation_cell : true;\n";
+        if (cell.latch) {
+            const Latch& latch = *cell.latch;
+            out << indent(2) << "latch (" << quote(latch.variable, what + " latch") << ","
+                << quote(latch.inverted, what + " latch") << ") {\n";
+            out << indent(3) << "data_in : " << quote(latch.data_in, what + " latch data_in") << ";\n";
+            out << indent(3) << "enable : " << quote(latch.enable, what + " latch enable") << ";\n";
+            out << indent(2) << "}\n";
+        }
 
         // Write the supply pins
         auto bias = [&](const std::string& type) -> const PgPin* {
@@ -373,20 +500,57 @@ struct CellWriter {
         // Limit the slew to what every table from this pin covers
         bool any = false;
         double limit = 0;
+        auto cover = [&](double last) {
+            limit = any ? std::min(limit, last) : last;
+            any = true;
+        };
         for (const auto& arc : tables.arcs)
-            if (arc.related_pin == pin.name) {
-                limit = any ? std::min(limit, arc.index_1.back()) : arc.index_1.back();
-                any = true;
-            }
+            if (arc.related_pin == pin.name) cover(arc.index_1.back());
         if (!any) throw LibertyError(label + ": no arc from this input, so it has no max_transition");
+        for (const auto& constraint : tables.constraints) {
+            if (constraint.related_pin == pin.name) cover(constraint.index_1.back());
+            if (constraint.pin == pin.name) cover(constraint.index_2.back());
+        }
+        for (const auto& pulse : tables.pulses)
+            if (pulse.pin == pin.name) cover(pulse.index_1.back());
 
         out << indent(2) << "pin (" << quote(pin.name, label) << ") {\n";
         out << indent(3) << "direction : input;\n";
+        if (cell.latch) out << indent(3) << "clock : " << (pin.name == cell.latch->enable ? "true" : "false") << ";\n";
         writeCapacitance(out, *found, label);
         out << indent(3) << "max_transition : " << indexNumber(limit, label + " max_transition") << ";\n";
         writeSupplies(out, pin);
         if (pin.isolation_cell_data_pin) out << indent(3) << "isolation_cell_data_pin : true;\n";
         if (pin.isolation_cell_enable_pin) out << indent(3) << "isolation_cell_enable_pin : true;\n";
+
+        // Write the setup and hold of a data pin
+        for (const auto& constraint : tables.constraints) {
+            if (constraint.pin != pin.name) continue;
+            const std::string constraintLabel =
+                what + " constraint " + constraint.related_pin + "->" + constraint.pin + " " + constraint.timing_type;
+            std::string pattern =
+                chooseTemplate(shipped, kConstraint, {constraint.index_1.size(), constraint.index_2.size()});
+            out << indent(3) << "timing () {\n";
+            out << indent(4) << "related_pin : " << quote(constraint.related_pin, constraintLabel) << ";\n";
+            out << indent(4) << "timing_type : " << constraint.timing_type << ";\n";
+            writeTable(out, 4, "rise_constraint", pattern, {&constraint.index_1, &constraint.index_2},
+                       constraint.rise_constraint, constraintLabel);
+            writeTable(out, 4, "fall_constraint", pattern, {&constraint.index_1, &constraint.index_2},
+                       constraint.fall_constraint, constraintLabel);
+            out << indent(3) << "}\n";
+        }
+
+        // Write the width of a high pulse
+        for (const auto& pulse : tables.pulses) {
+            if (pulse.pin != pin.name) continue;
+            const std::string pulseLabel = what + " pulse width of " + pulse.pin;
+            std::string pattern = chooseTemplate(shipped, kPulse, {pulse.index_1.size()});
+            out << indent(3) << "timing () {\n";
+            out << indent(4) << "related_pin : " << quote(pulse.pin, pulseLabel) << ";\n";
+            out << indent(4) << "timing_type : min_pulse_width;\n";
+            writeTable(out, 4, "rise_constraint", pattern, {&pulse.index_1}, Matrix{pulse.high}, pulseLabel);
+            out << indent(3) << "}\n";
+        }
         out << indent(2) << "}\n";
     }
 
@@ -420,8 +584,7 @@ struct CellWriter {
 
         for (const ArcTables* arc : arcs) {
             const std::string arcLabel = what + " arc " + arc->related_pin + "->" + arc->pin;
-            std::string delay = chooseTemplate(shipped, kDelayVariables[0], kDelayVariables[1], kDelayVariables[2],
-                                               arc->index_1.size(), arc->index_2.size());
+            std::string delay = chooseTemplate(shipped, kDelay, {arc->index_1.size(), arc->index_2.size()});
             out << indent(3) << "timing () {\n";
             out << indent(4) << "related_pin : " << quote(arc->related_pin, arcLabel) << ";\n";
             out << indent(4) << "timing_sense : " << arc->timing_sense << ";\n";
@@ -434,8 +597,7 @@ struct CellWriter {
         }
         for (const ArcTables* arc : arcs) {
             const std::string arcLabel = what + " arc " + arc->related_pin + "->" + arc->pin;
-            std::string power = chooseTemplate(shipped, kPowerVariables[0], kPowerVariables[1], kPowerVariables[2],
-                                               arc->index_1.size(), arc->index_2.size());
+            std::string power = chooseTemplate(shipped, kPower, {arc->index_1.size(), arc->index_2.size()});
             out << indent(3) << "internal_power () {\n";
             out << indent(4) << "related_pin : " << quote(arc->related_pin, arcLabel) << ";\n";
             writeTable(out, "rise_power", power, *arc, arc->rise_power, arcLabel);
@@ -509,11 +671,18 @@ void writeHeader(std::ostream& out, const ShippedLibrary& shipped, const Library
         if (std::string(name) == "default_max_transition") {
             double limit = 0;
             bool any = false;
-            for (const auto& cell : contents.cells)
-                for (const auto& arc : cell.tables.arcs) {
-                    limit = any ? std::min(limit, arc.index_1.back()) : arc.index_1.back();
-                    any = true;
+            auto cover = [&](double last) {
+                limit = any ? std::min(limit, last) : last;
+                any = true;
+            };
+            for (const auto& cell : contents.cells) {
+                for (const auto& arc : cell.tables.arcs) cover(arc.index_1.back());
+                for (const auto& constraint : cell.tables.constraints) {
+                    cover(constraint.index_1.back());
+                    cover(constraint.index_2.back());
                 }
+                for (const auto& pulse : cell.tables.pulses) cover(pulse.index_1.back());
+            }
             if (any) {
                 out << indent(1) << name << " : " << indexNumber(limit, name) << ";\n";
                 continue;
@@ -556,11 +725,11 @@ void writeHeader(std::ostream& out, const ShippedLibrary& shipped, const Library
             for (std::size_t i = 1; i <= count; ++i) text += (i > 1 ? ", " : "") + std::to_string(i);
             return text;
         };
-        out << indent(1) << own.type << " (" << quote(own.name, "template name") << ") {\n";
-        out << indent(2) << "variable_1 : " << own.first << ";\n";
-        out << indent(2) << "variable_2 : " << own.second << ";\n";
-        out << indent(2) << "index_1 (\"" << positions(own.rows) << "\");\n";
-        out << indent(2) << "index_2 (\"" << positions(own.columns) << "\");\n";
+        out << indent(1) << own.kind->type << " (" << quote(own.name, "template name") << ") {\n";
+        for (std::size_t i = 0; i < own.sizes.size(); ++i)
+            out << indent(2) << "variable_" << i + 1 << " : " << own.kind->variables[i] << ";\n";
+        for (std::size_t i = 0; i < own.sizes.size(); ++i)
+            out << indent(2) << "index_" << i + 1 << " (\"" << positions(own.sizes[i]) << "\");\n";
         out << indent(1) << "}\n";
     }
     if (!library.children("normalized_driver_waveform").empty()) {

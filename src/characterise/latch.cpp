@@ -1,0 +1,300 @@
+// Latch constraint bench
+
+#include "characterise/latch.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+#include "characterise/arc.h"
+#include "characterise/bisect.h"
+#include "spice/deck.h"
+
+namespace spare {
+
+namespace {
+
+// Time from an edge's start to its 50% point
+double midTime(const DriverWaveform& waveform, double slew) {
+    auto points = waveform.shape(slew);
+    for (size_t i = 1; i < points.size(); ++i) {
+        if (points[i].second >= 0.5) {
+            double fraction = (0.5 - points[i - 1].second) / (points[i].second - points[i - 1].second);
+            return points[i - 1].first + fraction * (points[i].first - points[i - 1].first);
+        }
+    }
+    throw MeasureError("driver waveform never reaches half the swing");
+}
+
+struct Trial {
+    bool passed = false;
+    double delay = 0;  // ns, data threshold to Q threshold, when Q crossed
+    std::string text;
+};
+
+class ConstraintBench {
+public:
+    ConstraintBench(const nlohmann::json& job, JobContext& context)
+        : context_(context), bench_(context.bench), data_(job.at("pin").get<std::string>()),
+          enable_(job.at("related_pin").get<std::string>()), output_(job.at("output_pin").get<std::string>()),
+          setup_(job.at("check").get<std::string>() == "setup"), rising_(job.at("data_rising").get<bool>()),
+          dataSlew_(job.at("constrained_slew").get<double>()), enableSlew_(job.at("related_slew").get<double>()),
+          load_(job.at("load").get<double>()), waveform_(job.at("waveform").get<DriverWaveform>()),
+          thresholds_(job.at("thresholds").get<Thresholds>()), ngspice_(context.session->version()) {
+        std::string check = job.at("check").get<std::string>();
+        if (check != "setup" && check != "hold") throw std::runtime_error("constraint check must be setup or hold, not " + check);
+        context.deck = bench_.deck(output_, job.at("deck").get<std::string>());
+        dataDuration_ = waveform_.duration(dataSlew_);
+        enableDuration_ = waveform_.duration(enableSlew_);
+        dataMid_ = midTime(waveform_, dataSlew_);
+        enableMid_ = midTime(waveform_, enableSlew_);
+    }
+
+    nlohmann::json run() {
+        // Settling of Q through the open latch, the window doubled until it settles
+        double settle = 4 * dataDuration_;
+        for (int attempt = 0;; ++attempt) {
+            Trial open = trial(0, settle, true);
+            if (open.passed) {
+                early_ = open.delay;
+                break;
+            }
+            if (attempt == bench_.settings.pilotDoublings)
+                throw MeasureError("Q did not follow " + data_ + " through the open latch within " +
+                                   std::to_string(bench_.settings.pilotDoublings) + " doublings");
+            settle *= 2;
+        }
+        // Judge each trial long after its last edge, so that a glitch that recovers is not read as a loss
+        settle_ = std::max(2 * settle, 20 * early_);
+
+        // Bracket: the data edge well clear of the enable edge on either side
+        double reach = 2 * early_ + dataDuration_ + enableDuration_;
+        double safe = reach, unsafe = -reach;
+        auto passes = [&](double offset) {
+            Trial result = trial(offset, settle_, false);
+            return result.passed;
+        };
+        std::string what = std::string(setup_ ? "setup" : "hold") + " of " + data_ + (rising_ ? " rise" : " fall") +
+                           " against " + enable_ + " fall";
+        BisectResult result = bisect(passes, safe, unsafe, {}, what);
+        *context_.progress << context_.name << ": " << what << " " << result.value << " ns after " << result.steps
+                           << " steps, early delay " << early_ << " ns" << std::endl;
+        return {{"value", result.value}, {"failing", result.failing}, {"steps", result.steps}, {"early_delay", early_},
+                {"bracket", {safe, unsafe}}};
+    }
+
+private:
+    JobContext& context_;
+    const CellBench& bench_;
+    std::string data_, enable_, output_;
+    bool setup_, rising_;
+    double dataSlew_, enableSlew_, load_;
+    DriverWaveform waveform_;
+    Thresholds thresholds_;
+    std::string ngspice_;
+    double dataDuration_ = 0, enableDuration_ = 0, dataMid_ = 0, enableMid_ = 0;
+    double early_ = 0, settle_ = 0;
+
+    // One transient: the data edge offset ns toward the safe side of the enable's falling edge, or with
+    // the latch held open
+    Trial trial(double offset, double settle, bool open) {
+        double vdd = bench_.corner.voltage;
+        double lead = 0.05 + dataDuration_ + enableDuration_;
+
+        // Place both edges by their 50% points: setup puts data before the enable, hold after it
+        double dataAt = setup_ ? -offset : offset;
+        double enableMid = lead + enableMid_ + std::max(0.0, -dataAt) + dataMid_;
+        double dataMid = enableMid + dataAt;
+        double last = std::max(enableMid - enableMid_ + enableDuration_, dataMid - dataMid_ + dataDuration_);
+        double stop = last + settle;
+
+        // Setup moves data to a new value through the open latch; hold changes data after it closed
+        bool before = !rising_;
+        auto dataPoints = edge(waveform_, dataSlew_, vdd, rising_, dataMid - dataMid_);
+        std::vector<std::string> commands = bench_.stateCommands(bench_.settings.gmin);
+        commands.push_back("alter @" + sourceOf(data_) + "[dc] = " + deckNumber(bench_.level(before)));
+        for (auto& [time, volts] : dataPoints) time *= 1e-9;
+        commands.push_back("alter @" + sourceOf(data_) + "[pwl] = " + pwlVector(dataPoints));
+        commands.push_back("alter @" + sourceOf(enable_) + "[dc] = " + deckNumber(vdd));
+        if (open) {
+            auto held = bench_.inputCommands(enable_, true);
+            commands.push_back(held.back());
+        } else {
+            auto enablePoints = edge(waveform_, enableSlew_, vdd, false, enableMid - enableMid_);
+            for (auto& [time, volts] : enablePoints) time *= 1e-9;
+            commands.push_back("alter @" + sourceOf(enable_) + "[pwl] = " + pwlVector(enablePoints));
+        }
+        commands.push_back("alter @cload[capacitance] = " + deckNumber(load_ * 1e-12));
+
+        int points = bench_.settings.points * 2;
+        double step = stop / points * 1e-9;
+        RunState state;
+        state.deck = context_.deck;
+        state.process = bench_.corner.process;
+        state.commands = commands;
+        state.analysis = "tran " + deckNumber(step) + " " + deckNumber(stop * 1e-9) + " 0 " + deckNumber(step);
+        state.ngspice = ngspice_;
+        state.kit = bench_.kit.version;
+        std::vector<std::string> saves = {"v(" + data_ + ")", "v(" + enable_ + ")", "v(" + output_ + ")"};
+        for (const auto& save : bench_.supplySaves()) saves.push_back(save);
+        std::vector<Expect> expects = bench_.supplyExpects();
+        expects.push_back({"v(" + data_ + ")", bench_.level(before)});
+        expects.push_back({"v(" + enable_ + ")", vdd});
+        expects.push_back({"v(" + output_ + ")", bench_.level(before)});
+        expects.push_back({"@cload[capacitance]", load_ * 1e-12});
+
+        bool after = rising_;
+        bool holds = !setup_ && !open;
+        auto figures = simulate(context_, state, saves, bench_.corner.temperature, expects, {"crossed", "delay", "end"},
+                                [&](const Waveforms& waves) {
+            Trace data = waves.trace("v(" + data_ + ")");
+            Trace output = waves.trace("v(" + output_ + ")");
+            Edge toward = after ? Edge::Rise : Edge::Fall;
+            double level = (after ? thresholds_.output_rise : thresholds_.output_fall) * vdd;
+            double dataLevel = (rising_ ? thresholds_.input_rise : thresholds_.input_fall) * vdd;
+            double last = output.time.back();
+            double dataCross = crossing(data, dataLevel, rising_ ? Edge::Rise : Edge::Fall, 0, last);
+            nlohmann::json result = {{"crossed", false}, {"delay", 0.0}, {"end", output.value.back()}};
+            try {
+                double outputCross = crossing(output, level, toward, 0, last);
+                result["crossed"] = true;
+                result["delay"] = outputCross - dataCross;
+            } catch (const MeasureError&) {
+            }
+            return result;
+        });
+
+        Trial result;
+        double band = bench_.settings.settledBand * vdd;
+        double end = figures.at("end").get<double>();
+        bool crossed = figures.at("crossed").get<bool>();
+        result.delay = figures.at("delay").get<double>() * 1e9;
+        if (holds) {
+            result.passed = !crossed && std::fabs(end - bench_.level(before)) <= band;
+        } else {
+            bool arrived = crossed && std::fabs(end - bench_.level(after)) <= band;
+            result.passed = open ? arrived : arrived && result.delay <= 1.1 * early_;
+        }
+        return result;
+    }
+};
+
+}  // namespace
+
+nlohmann::json runConstraintJob(const nlohmann::json& job, JobContext& context) {
+    ConstraintBench bench(job, context);
+    nlohmann::json result = bench.run();
+    result["check"] = job.at("check");
+    result["data_rising"] = job.at("data_rising");
+    return result;
+}
+
+namespace {
+
+class PulseBench {
+public:
+    PulseBench(const nlohmann::json& job, JobContext& context)
+        : context_(context), bench_(context.bench), enable_(job.at("pin").get<std::string>()),
+          data_(job.at("data_pin").get<std::string>()), output_(job.at("output_pin").get<std::string>()),
+          slew_(job.at("slew").get<double>()), load_(job.at("load").get<double>()),
+          waveform_(job.at("waveform").get<DriverWaveform>()), ngspice_(context.session->version()) {
+        context.deck = bench_.deck(output_, job.at("deck").get<std::string>());
+        duration_ = waveform_.duration(slew_);
+        mid_ = midTime(waveform_, slew_);
+    }
+
+    // Width for one stored value, and whether the ramps set it
+    std::pair<double, bool> width(bool data) {
+        std::string what = "min_pulse_width of " + enable_ + " with " + data_ + (data ? " high" : " low");
+
+        // Find a pulse long enough, its tail long enough for Q to settle
+        double safe = 2 * duration_ + 0.1;
+        bool found = false;
+        for (int attempt = 0; attempt <= bench_.settings.pilotDoublings && !found; ++attempt) {
+            settle_ = safe;
+            found = stores(data, safe);
+            if (!found) safe *= 2;
+        }
+        if (!found)
+            throw MeasureError(what + ": the latch does not store after a pulse of " + std::to_string(safe) + " ns");
+        settle_ = 4 * safe;
+
+        // The narrowest pulse the ramps allow may store already
+        if (stores(data, duration_)) return {duration_, true};
+        BisectResult result = bisect([&](double width) { return stores(data, width); }, safe, duration_, {}, what);
+        *context_.progress << context_.name << ": " << what << " " << result.value << " ns after " << result.steps
+                           << " steps" << std::endl;
+        return {result.value, false};
+    }
+
+private:
+    JobContext& context_;
+    const CellBench& bench_;
+    std::string enable_, data_, output_;
+    double slew_, load_;
+    DriverWaveform waveform_;
+    std::string ngspice_;
+    double duration_ = 0, mid_ = 0, settle_ = 0;
+
+    // The latch holds !data, then the enable pulses high for width ns between its 50% points
+    bool stores(bool data, double width) {
+        double vdd = bench_.corner.voltage;
+        double rise = 0.05 + duration_;
+        double fall = rise + width;
+        double stop = fall - mid_ + duration_ + settle_;
+
+        auto up = edge(waveform_, slew_, vdd, true, rise - mid_);
+        auto down = edge(waveform_, slew_, vdd, false, fall - mid_);
+        std::vector<std::pair<double, double>> points = up;
+        // At the narrowest width the falling ramp starts where the rising one ends
+        for (size_t i = 1; i < down.size(); ++i) {
+            double gap = down[i].first - points.back().first;
+            if (i == 1 && std::fabs(gap) <= 1e-6 * duration_) continue;
+            if (!(gap > 0)) throw MeasureError("pulse of " + std::to_string(width) + " ns is narrower than its ramps");
+            points.push_back(down[i]);
+        }
+        for (auto& [time, volts] : points) time *= 1e-9;
+
+        std::vector<std::string> commands = bench_.stateCommands(bench_.settings.gmin);
+        auto held = bench_.inputCommands(data_, data);
+        commands.insert(commands.end(), held.begin(), held.end());
+        commands.push_back("alter @" + sourceOf(enable_) + "[dc] = 0");
+        commands.push_back("alter @" + sourceOf(enable_) + "[pwl] = " + pwlVector(points));
+        commands.push_back("alter @cload[capacitance] = " + deckNumber(load_ * 1e-12));
+
+        double step = stop / (2 * bench_.settings.points) * 1e-9;
+        RunState state;
+        state.deck = context_.deck;
+        state.process = bench_.corner.process;
+        state.commands = commands;
+        state.analysis = "tran " + deckNumber(step) + " " + deckNumber(stop * 1e-9) + " 0 " + deckNumber(step);
+        state.ngspice = ngspice_;
+        state.kit = bench_.kit.version;
+        std::vector<std::string> saves = {"v(" + data_ + ")", "v(" + enable_ + ")", "v(" + output_ + ")"};
+        for (const auto& save : bench_.supplySaves()) saves.push_back(save);
+        std::vector<Expect> expects = bench_.supplyExpects();
+        expects.push_back({"v(" + data_ + ")", bench_.level(data)});
+        expects.push_back({"v(" + enable_ + ")", 0});
+        expects.push_back({"v(" + output_ + ")", bench_.level(!data)});
+        expects.push_back({"@cload[capacitance]", load_ * 1e-12});
+        auto figures = simulate(context_, state, saves, bench_.corner.temperature, expects, {"end"},
+                                [&](const Waveforms& waves) {
+            return nlohmann::json{{"end", waves.trace("v(" + output_ + ")").value.back()}};
+        });
+        return std::fabs(figures.at("end").get<double>() - bench_.level(data)) <= bench_.settings.settledBand * vdd;
+    }
+};
+
+}  // namespace
+
+nlohmann::json runPulseJob(const nlohmann::json& job, JobContext& context) {
+    PulseBench bench(job, context);
+    auto low = bench.width(false);
+    auto high = bench.width(true);
+    return {{"value", std::max(low.first, high.first)},
+            {"data_low", low.first},
+            {"data_high", high.first},
+            {"ramp_limited", low.first >= high.first ? low.second : high.second}};
+}
+
+}  // namespace spare

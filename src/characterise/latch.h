@@ -1,0 +1,21 @@
+// Latch constraint bench
+#pragma once
+
+#include <nlohmann/json.hpp>
+
+#include "characterise/job.h"
+
+namespace spare {
+
+// The setup or hold of the job's data edge against the enable's falling edge, by bisection of the data
+// edge's offset (ns, positive toward the safe side). Setup passes when Q settles at the new data within
+// 110% of its delay with early data; hold passes when Q never crosses its threshold toward the new data
+// and ends at the stored value.
+nlohmann::json runConstraintJob(const nlohmann::json& job, JobContext& context);
+
+// The least width of a high pulse on the latch's enable after which Q holds the data, from either stored
+// value, by bisection between a pulse long enough and one whose two ramps touch. A latch that already
+// stores after the touching pulse gives that width, the narrowest the ramps allow.
+nlohmann::json runPulseJob(const nlohmann::json& job, JobContext& context);
+
+}  // namespace spare

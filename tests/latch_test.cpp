@@ -1,0 +1,114 @@
+// Latch leakage against a second simulation, and the stored-state check
+
+#include <gtest/gtest.h>
+
+#include <cstdio>
+#include <filesystem>
+#include <regex>
+#include <sstream>
+
+#include "app/cell_file.h"
+#include "characterise/bench.h"
+#include "jobs/files.h"
+#include "jobs/pool.h"
+#include "spice/deck.h"
+#include "support.h"
+
+namespace fs = std::filesystem;
+using namespace spare;
+
+namespace {
+
+const std::string root = SPARE_SOURCE_DIR;
+const std::string program = SPARE_PROGRAM;
+const std::string cell = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
+
+nlohmann::json storedJob(const std::string& folder, const std::string& cellFile, const std::string& corner) {
+    return {{"kind", "leakage"},
+            {"name", corner + " latch leakage storing 1"},
+            {"session", "latch storing 1"},
+            {"kit", "sky130A"},
+            {"library", "sky130_fd_sc_hd"},
+            {"cell_file", cellFile},
+            {"corner", corner},
+            {"cache", folder + "/cache"},
+            {"deck", root + "/decks/cell.sp"},
+            {"pin", "Q"},
+            {"stored", true},
+            {"output", folder + "/stored.json"},
+            {"job_file", folder + "/stored.job.json"}};
+}
+
+JobResult runOne(const std::string& folder, const nlohmann::json& spec) {
+    std::ostringstream progress;
+    Pool pool(workerCommand(program), 1, folder + "/runs", progress);
+    return pool.run({writeJob(spec)}).front();
+}
+
+double printed(const std::string& output, const std::string& name) {
+    std::smatch match;
+    if (!std::regex_search(output, match, std::regex("(^|\\n)\\s*" + name + "\\s*=\\s*([-+0-9.eE]+)")))
+        throw std::runtime_error(name + " not printed:\n" + output);
+    return std::stod(match[2]);
+}
+
+}  // namespace
+
+// At 125 C a held high Q with D high draws tens of pW, well above the transient's current tolerance
+TEST(LatchLeakage, StoredStateAgainstTransientAverage) {
+    std::string folder = temporaryFolder("spare-latch-leakage");
+    auto spec = storedJob(folder, root + "/cells/" + cell + ".toml", "tt_125C_0v80");
+    JobResult result = runOne(folder, spec);
+    ASSERT_EQ(result.status, 0) << readAll(result.log);
+    auto output = nlohmann::json::parse(readAll(folder + "/stored.json"));
+    ASSERT_EQ(output.at("leakage").size(), 1u) << output.dump(1);
+    EXPECT_EQ(output.at("leakage")[0].at("when"), "D&!SLEEP_B&Q");
+    double measured = output.at("leakage")[0].at("power").get<double>();
+
+    // The same state reached by a transient in plain ngspice, averaged once every node has settled
+    CellBench bench;
+    bench.kit = Kit::open("sky130A");
+    bench.cell = readCellFile(root + "/cells/" + cell + ".toml");
+    bench.corner = parseCorner("tt_125C_0v80");
+    auto fields = bench.deckFields();
+    fields.erase("ports");
+    fields.erase("supplies");
+    fields.erase("pin");
+    fields["temperature"] = "125";
+    fields["vdd"] = "0.8";
+    fields["data"] = "0.8";
+    fields["stored"] = "Q high";
+    std::string deck = DeckTemplate::load(root + "/tests/cases/decks/latch_stored_transient.sp").render(fields);
+    std::string path = folder + "/transient.sp";
+    writeText(path, deck);
+    std::printf("running the second simulation in ngspice -b\n");
+    FILE* pipe = popen(("cd '" + folder + "' && OMP_NUM_THREADS=1 ngspice -b transient.sp 2>&1").c_str(), "r");
+    ASSERT_NE(pipe, nullptr);
+    std::string text;
+    char buffer[4096];
+    while (size_t count = fread(buffer, 1, sizeof buffer, pipe)) text.append(buffer, count);
+    ASSERT_EQ(pclose(pipe), 0) << text;
+    double average = printed(text, "average") * 1e9;
+    double qEnd = printed(text, "q_end");
+
+    std::printf("latch holding Q high with D high at tt_125C_0v80: %.6g nW by operating point, %.6g nW by transient\n",
+                measured, average);
+    EXPECT_NEAR(qEnd, 0.8, 0.01);
+    EXPECT_GT(measured, 0.001);
+    EXPECT_NEAR(measured, average, 0.1 * average);
+    fs::remove_all(folder);
+}
+
+// A nodeset on the swapped storage nodes leaves the latch holding the other value, and the state check
+// refuses the point
+TEST(LatchLeakage, OtherStoredValueFailsTheStateCheck) {
+    std::string folder = temporaryFolder("spare-latch-state");
+    auto spec = storedJob(folder, root + "/tests/cases/cells/latch_swapped_nodes.toml", "tt_125C_0v80");
+    JobResult result = runOne(folder, spec);
+    EXPECT_NE(result.status, 0);
+    std::string log = readAll(result.log);
+    EXPECT_NE(log.find("leakage state D&!SLEEP_B&Q: output Q is"), std::string::npos) << log;
+    EXPECT_NE(log.find("not 0.8 V"), std::string::npos) << log;
+    EXPECT_FALSE(fs::exists(folder + "/stored.json"));
+    fs::remove_all(folder);
+}
