@@ -613,6 +613,7 @@ const Pin& latchOutput(const CellDescription& cell) {
 // widths on the shipped constraint grids
 ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& corner,
                     const std::vector<CellDescription>& cells, const std::vector<ArcWork*>& works) {
+    ExtraRuns extra;
     std::vector<nlohmann::json> specs;
     std::vector<std::function<void(const nlohmann::json&, ExtraRuns&)>> takers;
     for (const auto& cell : cells) {
@@ -662,13 +663,10 @@ ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& cor
         for (size_t c = 0; c < cell.constraints.size(); ++c) {
             const Constraint& constraint = cell.constraints[c];
             Grid grid = shipped.constraintGrid(cell.name, constraint.pin, constraint.related_pin, constraint.timing_type);
-            ConstraintTables empty{constraint.related_pin, constraint.pin, constraint.timing_type, grid.index_1,
-                                   grid.index_2, sized(grid.index_1.size(), grid.index_2.size()),
-                                   sized(grid.index_1.size(), grid.index_2.size())};
-            takers.push_back([name = cell.name, empty](const nlohmann::json&, ExtraRuns& extra) {
-                extra.constraints[name].push_back(empty);
-            });
-            specs.push_back(nlohmann::json());
+            extra.constraints[cell.name].push_back({constraint.related_pin, constraint.pin, constraint.timing_type,
+                                                    grid.index_1, grid.index_2,
+                                                    sized(grid.index_1.size(), grid.index_2.size()),
+                                                    sized(grid.index_1.size(), grid.index_2.size())});
             std::string check = constraint.timing_type == "setup_falling" ? "setup" : "hold";
             for (bool rising : {true, false}) {
                 for (size_t i = 0; i < grid.index_1.size(); ++i) {
@@ -696,11 +694,7 @@ ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& cor
         }
         for (const auto& pin : cell.pulse_pins) {
             std::vector<double> grid = shipped.pulseGrid(cell.name, pin);
-            PulseTables empty{pin, grid, std::vector<double>(grid.size(), 0.0)};
-            takers.push_back([name = cell.name, empty](const nlohmann::json&, ExtraRuns& extra) {
-                extra.pulses[name].push_back(empty);
-            });
-            specs.push_back(nlohmann::json());
+            extra.pulses[cell.name].push_back({pin, grid, std::vector<double>(grid.size(), 0.0)});
             size_t p = &pin - cell.pulse_pins.data();
             for (size_t i = 0; i < grid.size(); ++i) {
                 char what[80];
@@ -719,15 +713,9 @@ ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& cor
         }
     }
 
-    // Run the real jobs; the empty entries only open a table
-    std::vector<nlohmann::json> real;
-    for (const auto& spec : specs)
-        if (!spec.is_null()) real.push_back(spec);
-    auto outputs = jobs.run({}, real);
-    ExtraRuns extra;
-    size_t next = 0;
-    for (size_t k = 0; k < specs.size(); ++k)
-        takers[k](specs[k].is_null() ? nlohmann::json() : outputs[next++], extra);
+    // Run them and fill the tables
+    auto outputs = jobs.run({}, specs);
+    for (size_t k = 0; k < specs.size(); ++k) takers[k](outputs[k], extra);
     return extra;
 }
 

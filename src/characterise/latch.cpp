@@ -26,10 +26,35 @@ double midTime(const DriverWaveform& waveform, double slew) {
     throw MeasureError("driver waveform never reaches half the swing");
 }
 
+// One transient of a latch bench over [0, stop] ns: the data, enable and output saved, each read back at
+// its start level before the run
+template <typename Measure>
+nlohmann::json latchTransient(JobContext& context, std::vector<std::string> commands, double stop,
+                              const std::vector<std::pair<std::string, double>>& starts, double load,
+                              const std::vector<std::string>& figures, Measure measure) {
+    const CellBench& bench = context.bench;
+    commands.push_back("alter @cload[capacitance] = " + deckNumber(load * 1e-12));
+    double step = stop / (2 * bench.settings.points) * 1e-9;
+    RunState state;
+    state.deck = context.deck;
+    state.process = bench.corner.process;
+    state.commands = commands;
+    state.analysis = "tran " + deckNumber(step) + " " + deckNumber(stop * 1e-9) + " 0 " + deckNumber(step);
+    state.ngspice = context.session->version();
+    state.kit = bench.kit.version;
+    std::vector<std::string> saves = bench.supplySaves();
+    std::vector<Expect> expects = bench.supplyExpects();
+    for (const auto& [pin, volts] : starts) {
+        saves.push_back("v(" + pin + ")");
+        expects.push_back({"v(" + pin + ")", volts});
+    }
+    expects.push_back({"@cload[capacitance]", load * 1e-12});
+    return simulate(context, state, saves, bench.corner.temperature, expects, figures, measure);
+}
+
 struct Trial {
     bool passed = false;
     double delay = 0;  // ns, data threshold to Q threshold, when Q crossed
-    std::string text;
 };
 
 class ConstraintBench {
@@ -40,7 +65,7 @@ public:
           setup_(job.at("check").get<std::string>() == "setup"), rising_(job.at("data_rising").get<bool>()),
           dataSlew_(job.at("constrained_slew").get<double>()), enableSlew_(job.at("related_slew").get<double>()),
           load_(job.at("load").get<double>()), waveform_(job.at("waveform").get<DriverWaveform>()),
-          thresholds_(job.at("thresholds").get<Thresholds>()), ngspice_(context.session->version()) {
+          thresholds_(job.at("thresholds").get<Thresholds>()) {
         std::string check = job.at("check").get<std::string>();
         if (check != "setup" && check != "hold") throw std::runtime_error("constraint check must be setup or hold, not " + check);
         context.deck = bench_.deck(output_, job.at("deck").get<std::string>());
@@ -91,7 +116,6 @@ private:
     double dataSlew_, enableSlew_, load_;
     DriverWaveform waveform_;
     Thresholds thresholds_;
-    std::string ngspice_;
     double dataDuration_ = 0, enableDuration_ = 0, dataMid_ = 0, enableMid_ = 0;
     double early_ = 0, settle_ = 0;
 
@@ -124,29 +148,12 @@ private:
             for (auto& [time, volts] : enablePoints) time *= 1e-9;
             commands.push_back("alter @" + sourceOf(enable_) + "[pwl] = " + pwlVector(enablePoints));
         }
-        commands.push_back("alter @cload[capacitance] = " + deckNumber(load_ * 1e-12));
-
-        int points = bench_.settings.points * 2;
-        double step = stop / points * 1e-9;
-        RunState state;
-        state.deck = context_.deck;
-        state.process = bench_.corner.process;
-        state.commands = commands;
-        state.analysis = "tran " + deckNumber(step) + " " + deckNumber(stop * 1e-9) + " 0 " + deckNumber(step);
-        state.ngspice = ngspice_;
-        state.kit = bench_.kit.version;
-        std::vector<std::string> saves = {"v(" + data_ + ")", "v(" + enable_ + ")", "v(" + output_ + ")"};
-        for (const auto& save : bench_.supplySaves()) saves.push_back(save);
-        std::vector<Expect> expects = bench_.supplyExpects();
-        expects.push_back({"v(" + data_ + ")", bench_.level(before)});
-        expects.push_back({"v(" + enable_ + ")", vdd});
-        expects.push_back({"v(" + output_ + ")", bench_.level(before)});
-        expects.push_back({"@cload[capacitance]", load_ * 1e-12});
-
         bool after = rising_;
         bool holds = !setup_ && !open;
-        auto figures = simulate(context_, state, saves, bench_.corner.temperature, expects, {"crossed", "delay", "end"},
-                                [&](const Waveforms& waves) {
+        std::vector<std::pair<std::string, double>> starts = {
+            {data_, bench_.level(before)}, {enable_, vdd}, {output_, bench_.level(before)}};
+        auto figures = latchTransient(context_, commands, stop, starts, load_, {"crossed", "delay", "end"},
+                                      [&](const Waveforms& waves) {
             Trace data = waves.trace("v(" + data_ + ")");
             Trace output = waves.trace("v(" + output_ + ")");
             Edge toward = after ? Edge::Rise : Edge::Fall;
@@ -155,6 +162,8 @@ private:
             double last = output.time.back();
             double dataCross = crossing(data, dataLevel, rising_ ? Edge::Rise : Edge::Fall, 0, last);
             nlohmann::json result = {{"crossed", false}, {"delay", 0.0}, {"end", output.value.back()}};
+
+            // Q that never crosses is an outcome of the trial, not a failed run
             try {
                 double outputCross = crossing(output, level, toward, 0, last);
                 result["crossed"] = true;
@@ -197,7 +206,7 @@ public:
         : context_(context), bench_(context.bench), enable_(job.at("pin").get<std::string>()),
           data_(job.at("data_pin").get<std::string>()), output_(job.at("output_pin").get<std::string>()),
           slew_(job.at("slew").get<double>()), load_(job.at("load").get<double>()),
-          waveform_(job.at("waveform").get<DriverWaveform>()), ngspice_(context.session->version()) {
+          waveform_(job.at("waveform").get<DriverWaveform>()) {
         context.deck = bench_.deck(output_, job.at("deck").get<std::string>());
         duration_ = waveform_.duration(slew_);
         mid_ = midTime(waveform_, slew_);
@@ -233,7 +242,6 @@ private:
     std::string enable_, data_, output_;
     double slew_, load_;
     DriverWaveform waveform_;
-    std::string ngspice_;
     double duration_ = 0, mid_ = 0, settle_ = 0;
 
     // The latch holds !data, then the enable pulses high for width ns between its 50% points
@@ -260,25 +268,9 @@ private:
         commands.insert(commands.end(), held.begin(), held.end());
         commands.push_back("alter @" + sourceOf(enable_) + "[dc] = 0");
         commands.push_back("alter @" + sourceOf(enable_) + "[pwl] = " + pwlVector(points));
-        commands.push_back("alter @cload[capacitance] = " + deckNumber(load_ * 1e-12));
-
-        double step = stop / (2 * bench_.settings.points) * 1e-9;
-        RunState state;
-        state.deck = context_.deck;
-        state.process = bench_.corner.process;
-        state.commands = commands;
-        state.analysis = "tran " + deckNumber(step) + " " + deckNumber(stop * 1e-9) + " 0 " + deckNumber(step);
-        state.ngspice = ngspice_;
-        state.kit = bench_.kit.version;
-        std::vector<std::string> saves = {"v(" + data_ + ")", "v(" + enable_ + ")", "v(" + output_ + ")"};
-        for (const auto& save : bench_.supplySaves()) saves.push_back(save);
-        std::vector<Expect> expects = bench_.supplyExpects();
-        expects.push_back({"v(" + data_ + ")", bench_.level(data)});
-        expects.push_back({"v(" + enable_ + ")", 0});
-        expects.push_back({"v(" + output_ + ")", bench_.level(!data)});
-        expects.push_back({"@cload[capacitance]", load_ * 1e-12});
-        auto figures = simulate(context_, state, saves, bench_.corner.temperature, expects, {"end"},
-                                [&](const Waveforms& waves) {
+        std::vector<std::pair<std::string, double>> starts = {
+            {data_, bench_.level(data)}, {enable_, 0.0}, {output_, bench_.level(!data)}};
+        auto figures = latchTransient(context_, commands, stop, starts, load_, {"end"}, [&](const Waveforms& waves) {
             return nlohmann::json{{"end", waves.trace("v(" + output_ + ")").value.back()}};
         });
         return std::fabs(figures.at("end").get<double>() - bench_.level(data)) <= bench_.settings.settledBand * vdd;
