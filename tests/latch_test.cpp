@@ -60,9 +60,11 @@ TEST(LatchLeakage, StoredStateAgainstTransientAverage) {
     auto spec = storedJob(folder, root + "/cells/" + cell + ".toml", "tt_125C_0v80");
     JobResult result = runOne(folder, spec);
     ASSERT_EQ(result.status, 0) << readAll(result.log);
+    // The job storing Q high runs both holding states with Q high
     auto output = nlohmann::json::parse(readAll(folder + "/stored.json"));
-    ASSERT_EQ(output.at("leakage").size(), 1u) << output.dump(1);
+    ASSERT_EQ(output.at("leakage").size(), 2u) << output.dump(1);
     EXPECT_EQ(output.at("leakage")[0].at("when"), "D&!SLEEP_B&Q");
+    EXPECT_EQ(output.at("leakage")[1].at("when"), "!D&!SLEEP_B&Q");
     double measured = output.at("leakage")[0].at("power").get<double>();
 
     // The same state reached by a transient in plain ngspice, averaged once every node has settled
