@@ -90,6 +90,8 @@ lpflow_inputisolatch_1 is transparent while SLEEP_B is high and stores when SLEE
 
 Setup passes when Q settles at the new data and its delay from D's 50% point is at most 110% of its delay through the open latch. Hold passes when Q never crosses its threshold toward the new data and ends at the stored value. Both are judged at least 20 delays through the open latch after the last edge, so that a glitch that recovers is not read as a loss of the stored value. The pulse passes when Q ends at the data. A bisection checks its bracket first (the data edge two open-latch delays and both ramps clear of the enable on either side), halves until the step is under 1 ps, and fails when the bracket does not hold or needs more than 16 steps. A pulse cannot be narrower than one full swing of its ramps, so a latch that already stores at that width is given that width. Constraints are written under ``rise_constraint`` for D rising and ``fall_constraint`` for D falling, and may be negative.
 
+In the CI run the latch is in no library. Its kit median at ss_n40C_1v28 is 30.1%. At the tt_125C anchors its SLEEP_B to Q rise_transition misses the lookup target between points at input ramps past 30 ns after three rounds (8.9% at worst), because Q's transition there does not follow a smooth curve in the enable's slew. A latch is not scaled yet, so the model stages leave it out of tt_125C_0v80. Each stands in signoff/pending.
+
 Anchors and scaled corners
 --------------------------
 
@@ -189,7 +191,7 @@ The measured figures of each run are stored in build/cache under the SHA-256 of 
 Results of the CI plan
 ----------------------
 
-These figures come from ``spare-corner run plans/ci.toml --jobs 8`` of 2026-12-20 and from signoff's reference check. The tables at ss_n40C_1v28 rest on 5,050 distinct ngspice runs, with one slew of 14.09 ns appended to the shipped axis. signoff's reference check names the cell furthest from the kit and its median, so each cell's median below was taken on a library that holds that cell alone: write the libraries with ``build/release/spare-corner liberty plans/ci.toml --pending /dev/null`` and run ``signoff run CONFIG --only reference`` on a copy of signoff/spare_corner.toml whose ``cells`` names the one cell.
+These figures come from ``spare-corner run plans/ci.toml --jobs 8`` of 2026-12-20 and from signoff's reference check. The tables at ss_n40C_1v28 rest on 6,403 distinct ngspice runs, the latch's constraint and pulse bisections among them, with one slew of 14.09 ns appended to the shipped axis. signoff's reference check names the cell furthest from the kit and its median, so each cell's median below was taken on a library that holds that cell alone: write the libraries with ``build/release/spare-corner liberty plans/ci.toml --pending /dev/null`` and run ``signoff run CONFIG --only reference`` on a copy of signoff/spare_corner.toml whose ``cells`` names the one cell.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +280,7 @@ The scaled corner tt_125C_0v80 of the CI run was made from the anchors tt_125C_0
    * - lpflow_clkbufkapwr_2
      - A to X 17 × 10
 
-The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up to 42.35 ns. The anchors' tables rest on 10,487 and 10,067 distinct ngspice runs, and the scaled corner's on none. reports/verify_tt_125C_0v80.md gives the check against the direct runs made after the library was written, over 64 points a class.
+The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up to 42.35 ns. The anchors' tables rest on 12,532 and 12,119 distinct ngspice runs (the latch's among them, though it is left out of both), and the scaled corner's on none. reports/verify_tt_125C_0v80.md gives the check against the direct runs made after the library was written, over 64 points a class.
 
 .. list-table::
    :header-rows: 1
