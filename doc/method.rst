@@ -3,7 +3,7 @@ Characterisation method
 
 spare-corner characterises each cell of a plan at each direct corner with ngspice, driven through libngspice. A pool of worker processes runs the work as jobs, each a share of one arc's points at one corner (a slew row, an inserted load over every slew, or the test points of one refinement step) or one cell's leakage states. Each worker holds one ngspice session with ``OMP_NUM_THREADS=1`` and ``set num_threads=1`` and works in its own run folder (build/runs/wN). It loads ``libs.tech/combined/sky130.lib.spice`` with the cell's deck at its first run that needs ngspice and keeps that session for every further job of the same deck, which is one per cell and process, whatever the arc, supply or temperature. A worker that must take another deck is ended and a new one started, because libngspice takes longer for each further circuit of a session. In one libngspice process on this machine (2026-12-20), the tt deck of lpflow_clkinvkapwr_8 loaded in 6.0 s, and then the tt deck of lpflow_inputiso1p_1 in 15.4 s, again in 23.2 s and, after ``remcirc``, in 30.4 s. An idle worker changes its deck only for a deck with more jobs waiting than workers holding it, because a load takes longer than most jobs. A failed job ends its worker, so a session is never reused after an error.
 
-SIGINT, SIGTERM or SIGHUP to the run ends every worker and the run, with the status 128 plus the signal, and a worker ends with its parent (PR_SET_PDEATHSIG). Every finished run stays in the cache, whose entries are written whole or not at all, so a rerun resumes where the run stopped. Each cache entry also holds the run's state (deck, alter and option lines, and the analysis), so that a run can be repeated by hand in ``ngspice -b``.
+SIGINT, SIGTERM or SIGHUP to the run ends every worker and the run, with the status 128 plus the signal, and a worker ends with its parent (PR_SET_PDEATHSIG). Every finished run stays in the cache, whose entries are written whole or not at all, so a rerun resumes where the run stopped. Each cache entry also holds the run's state (deck, alter and option lines, and the analysis), so that a run can be repeated in ``ngspice -b`` outside the kit (``scripts/bench_characterise.sh`` does so for a sample).
 
 Cell files
 ----------

@@ -152,10 +152,7 @@ public:
 
     // One job for the states a plain operating point reaches, and one for each value a latch must store
     std::vector<nlohmann::json> leakage(const Corner& corner, const CellDescription& cell) {
-        std::string pin;
-        for (const auto& candidate : cell.pins)
-            if (candidate.direction == "output" && pin.empty()) pin = candidate.name;
-        if (pin.empty()) throw std::runtime_error(cell.source + ": the cell has no output pin");
+        std::string pin = cell.output().name;
         std::vector<nlohmann::json> specs;
         for (const auto& stored : leakageVariants(cell)) {
             std::string name = stored ? std::string("leakage storing ") + (*stored ? "1" : "0") : "leakage";
@@ -602,13 +599,6 @@ void appendSlews(Jobs& jobs, const std::vector<ArcWork*>& works, const std::stri
     }
 }
 
-// The output that reads a latch's stored value
-const Pin& latchOutput(const CellDescription& cell) {
-    for (const auto& pin : cell.pins)
-        if (pin.direction == "output") return pin;
-    throw std::runtime_error(cell.source + ": the latch has no output");
-}
-
 // Runs beside the arcs of a corner: input edges that no arc runs, and a latch's constraints and pulse
 // widths on the shipped constraint grids
 ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& corner,
@@ -654,7 +644,7 @@ ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& cor
 
         // The latch's checks run at the lightest load of its data arc
         const Latch& latch = *cell.latch;
-        const Pin& output = latchOutput(cell);
+        const Pin& output = cell.output();
         double load = 0;
         for (const ArcWork* work : works)
             if (work->cell == &cell && work->arc->related_pin == latch.data_in) load = work->shipped.index_2.front();

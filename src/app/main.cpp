@@ -40,7 +40,7 @@ const char* usage = R"(usage: spare-corner COMMAND [options]
                      scaled tables and leakage against it
   pending            print the list of unmet figures; fails when it holds an accuracy gate
   worker JOB --folder DIR
-                     run one job file by hand
+                     run one job file outside the pool
   worker --serve --folder DIR
                      run the job files named on stdin, one a line, in one ngspice session (the pool
                      starts these)

@@ -139,11 +139,11 @@ private:
         commands.push_back("alter @" + sourceOf(data_) + "[dc] = " + deckNumber(bench_.level(before)));
         for (auto& [time, volts] : dataPoints) time *= 1e-9;
         commands.push_back("alter @" + sourceOf(data_) + "[pwl] = " + pwlVector(dataPoints));
-        commands.push_back("alter @" + sourceOf(enable_) + "[dc] = " + deckNumber(vdd));
         if (open) {
             auto held = bench_.inputCommands(enable_, true);
-            commands.push_back(held.back());
+            commands.insert(commands.end(), held.begin(), held.end());
         } else {
+            commands.push_back("alter @" + sourceOf(enable_) + "[dc] = " + deckNumber(vdd));
             auto enablePoints = edge(waveform_, enableSlew_, vdd, false, enableMid - enableMid_);
             for (auto& [time, volts] : enablePoints) time *= 1e-9;
             commands.push_back("alter @" + sourceOf(enable_) + "[pwl] = " + pwlVector(enablePoints));

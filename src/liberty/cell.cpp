@@ -1,6 +1,8 @@
 // Cell description
 #include "liberty/cell.h"
 
+#include <stdexcept>
+
 #include "liberty/reader.h"
 
 namespace spare {
@@ -16,6 +18,12 @@ std::vector<std::string> CellDescription::inputs() const {
     for (const auto& candidate : pins)
         if (candidate.direction == "input") names.push_back(candidate.name);
     return names;
+}
+
+const Pin& CellDescription::output() const {
+    for (const auto& candidate : pins)
+        if (candidate.direction == "output") return candidate;
+    throw std::runtime_error(source + ": cell " + name + " has no output pin");
 }
 
 bool CellDescription::isPower(const std::string& pgPin) const {

@@ -73,6 +73,7 @@ struct CellDescription {
 
     const Pin& pin(const std::string& name) const;  // throws when absent
     std::vector<std::string> inputs() const;        // input pins in file order
+    const Pin& output() const;                      // the first output pin; throws when there is none
     bool isPower(const std::string& pgPin) const;   // power and nwell pins sit at the supply
 };
 

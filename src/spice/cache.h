@@ -30,7 +30,7 @@ struct RunState {
 
     std::string text() const;
     std::string key() const;
-    nlohmann::json json() const;  // stored beside the figures, so that a run can be repeated by hand
+    nlohmann::json json() const;  // stored beside the figures, so that a run can be repeated in ngspice -b
 };
 
 // build/cache/HASH.json: the measured figures of one run under its key
