@@ -76,7 +76,7 @@ These findings come from the design review of the plan, which worked concrete ca
      - A swapped setup edge would pass, because constraints are only compared roughly by signoff and the held-out runs share the bisection code.
      - serious
      - A separately written latch deck shows the latch passing its criterion just on the safe side of each written constraint and failing just past it (DR-14).
-     - ``LatchCheck.WrittenSetupAndHoldBracket``.
+     - ``LatchCheck.WrittenSetupAndHoldBracket`` and ``LatchCheck.WrittenPulseWidthBrackets``.
    * - R2-3
      - A scaled cell that misses its held-out runs would stay in the library, because verification runs after writing.
      - serious
@@ -162,7 +162,7 @@ The scaled corner brought four more findings, from its first runs.
      - The independent latch check judges storage, while the bisection judges a 10% push-out.
      - serious
      - The latch deck judges the measurement's own criterion: setup passes when Q settles at the new data within 110% of its delay through the open latch, and hold passes when Q never crosses its threshold toward the new data and ends at the stored value, both judged long after the last edge, so that a glitch that recovers is not read as a loss.
-     - ``LatchCheck.WrittenSetupAndHoldBracket``, a plain ngspice deck under tests/cases/decks written apart from the measurement code, at one grid point of each setup and hold table for each data edge. The min pulse width has no independent deck yet.
+     - ``LatchCheck.WrittenSetupAndHoldBracket``, a plain ngspice deck under tests/cases/decks written apart from the measurement code, at one grid point of each setup and hold table for each data edge, and ``LatchCheck.WrittenPulseWidthBrackets``, a second such deck that sets the stored value by its own preceding edges, at the first slew of the pulse width table for both data levels.
    * - DR-15
      - A refinement cell is not a closed set of points, because a load inserted for one cell is needed at every slew.
      - moderate

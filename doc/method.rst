@@ -82,7 +82,7 @@ lpflow_inputisolatch_1 is transparent while SLEEP_B is high and stores when SLEE
    * - setup_falling and hold_falling of D
      - bisection of D's offset from SLEEP_B's falling 50% point, on the shipped 3 × 3 constraint grid (SLEEP_B transition by D transition), at the lightest load of D to Q
    * - min_pulse_width of SLEEP_B
-     - bisection of a high pulse's width between its 50% points, from either stored value
+     - bisection of a high pulse's width between its 50% points, once for each data level with the latch storing the other through ``.nodeset``, the wider of the two
    * - leakage in six states
      - operating points; a state the operating point cannot reach runs on a deck with ``.nodeset`` on the storage nodes
    * - fall capacitance of SLEEP_B
@@ -90,7 +90,7 @@ lpflow_inputisolatch_1 is transparent while SLEEP_B is high and stores when SLEE
 
 Setup passes when Q settles at the new data and its delay from D's 50% point is at most 110% of its delay through the open latch. Hold passes when Q never crosses its threshold toward the new data and ends at the stored value. Both are judged at least 20 delays through the open latch after the last edge, so that a glitch that recovers is not read as a loss of the stored value. The pulse passes when Q ends at the data. A bisection checks its bracket first (the data edge two open-latch delays and both ramps clear of the enable on either side), halves until the step is under 1 ps, and fails when the bracket does not hold or needs more than 16 steps. A pulse cannot be narrower than one full swing of its ramps, so a latch that already stores at that width is given that width. Constraints are written under ``rise_constraint`` for D rising and ``fall_constraint`` for D falling, and may be negative.
 
-In the CI run the latch is in no library. Its kit median at ss_n40C_1v28 is 30.1%. At the tt_125C anchors its SLEEP_B to Q rise_transition misses the lookup target between points at input ramps past 30 ns after three rounds (8.9% at worst), because Q's transition there does not follow a smooth curve in the enable's slew. A latch is not scaled yet, so the model stages leave it out of tt_125C_0v80. Each stands in signoff/pending.
+In the CI run the latch is in no library. Its kit median at ss_n40C_1v28 is 30.1%. At the tt_125C anchors its SLEEP_B to Q rise_transition misses the lookup target between points at input ramps past 30 ns after three rounds (8.9% at worst), because Q's transition there does not follow a smooth curve in the enable's slew. Its anchor tables are still written, so that the scaled corner's check can measure it. At tt_125C_0v80 its D to Q and SLEEP_B to Q arcs hold the unseen-points bound, and its constraints miss it (23.6 ps at worst, in spare-corner verify plans/ci.toml). Each stands in signoff/pending.
 
 Anchors and scaled corners
 --------------------------
@@ -101,11 +101,11 @@ A plan names direct corners, anchor corners and scaled corners. Anchors are dire
 
     T = b·slew + Σ k_fit·(C_stage + C_load share)·g_stage(V)
 
-The stages come from the cell file. Each stage inverts, so the last stage drives the table's output edge and each stage before it drives the other edge, the pfet for a rising output and the nfet for a falling one. g(V) = V/(IC·I_s) comes from the device model at the corner's temperature. Only the last stage carries the load. The coefficients are non-negative least squares in the relative error over five points of each anchor's table (the four corners and the centre). Their error over the whole anchor tables is reported in build/model/PROCESS_TEMP.json and in the explanation, and is not gated.
+The stages come from the cell file. Each stage inverts, so the last stage drives the table's output edge and each stage before it drives the other edge, the pfet for a rising output and the nfet for a falling one. A unate arc names one chain for both edges. The latch's SLEEP_B to Q arc is non_unate and only ever sees SLEEP_B rise, so its cell file names a chain per output edge: four stages to a rising Q (a_27_47#, a_193_47#, then the clocked inverter's pull-down of a_476_47#, then the output inverter) and three to a falling Q, where the clocked inverter's pull-up is opened by a_27_47# alone. g(V) = V/(IC·I_s) comes from the device model at the corner's temperature. Only the last stage carries the load. The coefficients are non-negative least squares in the relative error over five points of each anchor's table (the four corners and the centre). The points of one supply fix only one combination of the terms that do not scale with slew or load, so a chain with more than two stages and more stages than anchors takes one coefficient for all the stages before the last, on the sum of their g. The error over the whole anchor tables is reported in build/model/PROCESS_TEMP.json and in the explanation, and is not gated.
 
-``spare-corner scale`` scales each timing entry on its own. Between the anchors, ln T is linear in ln G(V), where G is the compact form at that entry's slew and load. The leakage of each state is linear in ln P against ln of V·I_leak(V) of the output stage's off device. Internal energy and input capacitance, which the compact form does not cover, are linear in V. A cell whose stage devices have an IC at the scaled supply outside the range their EKV fits declare is not written, and the run fails unless signoff/pending leaves the cell out of that corner. The scale stage runs no simulator.
+``spare-corner scale`` scales each timing entry on its own. Between the anchors, ln T is linear in ln G(V), where G is the compact form at that entry's slew and load. The leakage of each state is linear in ln P against ln of V·I_leak(V) of the output stage's off device. Internal energy and input capacitance, which the compact form does not cover, are linear in V. A latch's setup and hold, which can be negative, are linear in G, where G is the compact form of its D to Q arc with no slew and no load, taken for the output edge that the data edge stores. Its pulse width is linear in the same G of the SLEEP_B to Q arc, summed over both output edges. A cell whose stage devices have an IC at the scaled supply outside the range their EKV fits declare is not written, and the run fails unless signoff/pending leaves the cell out of that corner. The scale stage runs no simulator.
 
-``spare-corner verify`` runs only after every library is written. On every arc of every cell it simulates eight points of the scaled grid at both input edges: the first, middle and last grid point, the centres of the first and the middle grid cell, and the centres of the cells in the last interval of the slew axis, of the load axis and of both. The bilinear lookup of the scaled table at each point is compared with the direct run in build/verify/CORNER.csv, and the worst point of each class (cell_rise, cell_fall, rise_transition, fall_transition) is held to 5% or 2 ps. A cell that misses must be left out of that corner by signoff/pending, or the run fails and the scaled library is removed. Each scaled leakage state is held to a direct operating point within 10% or 1 pA. ``scripts/error_histograms.py build/verify/CORNER.csv`` draws one histogram per class, and ``spare-corner explain`` reports, per arc and supply, the IC of each stage's device, the shares of the input ramp, the cell and the load at the table's centre, and the limiting device.
+``spare-corner verify`` runs only after every library is written. On every arc of every cell it simulates eight points of the scaled grid at both input edges: the first, middle and last grid point, the centres of the first and the middle grid cell, and the centres of the cells in the last interval of the slew axis, of the load axis and of both. The latch's setup and hold are bisected at the same places of their tables, for both data edges, and its pulse width at the first, middle and last slew and the centres of the first, middle and last intervals. A place that a small axis gives twice is taken once. The bilinear lookup of the scaled table at each point is compared with the direct run in build/verify/CORNER.csv, and the worst point of each class is held to 5% or 2 ps. The classes are cell_rise, cell_fall, rise_transition and fall_transition of the combinational arcs, latch_data_arc and latch_enable_arc for the latch's D to Q and SLEEP_B to Q arcs, and constraint. The report gives the constraint class's errors in ps, because a setup or hold can lie near zero. A cell that misses must be left out of that corner by signoff/pending, or the run fails and the scaled library is removed. Each scaled leakage state is held to a direct operating point within 10% or 1 pA. ``scripts/error_histograms.py build/verify/CORNER.csv`` draws one histogram per class, and ``spare-corner explain`` reports, per arc and supply, the IC of each stage's device, the shares of the input ramp, the cell and the load at the table's centre, and the limiting device.
 
 Device model
 ------------
@@ -280,7 +280,7 @@ The scaled corner tt_125C_0v80 of the CI run was made from the anchors tt_125C_0
    * - lpflow_clkbufkapwr_2
      - A to X 17 × 10
 
-The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up to 42.35 ns. The anchors' tables rest on 12,532 and 12,119 distinct ngspice runs (the latch's among them, though it is left out of both), and the scaled corner's on none. reports/verify_tt_125C_0v80.md gives the check against the direct runs made after the library was written, over 64 points a class.
+The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up to 42.35 ns. The anchors' tables rest on 13,130 and 12,634 distinct ngspice runs (the latch's among them, with its constraints, though it is left out of both), and the scaled corner's on none. reports/verify_tt_125C_0v80.md gives the check against the 1,488 distinct direct runs made after the library was written, over 64 points a class for the combinational arcs, 32 for each latch arc and 33 for the constraints (seven places of each 3 × 3 constraint table, at both data edges, and five pulse widths).
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +305,21 @@ The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up t
      - 64
      - 6.56%
      - 0.72%
+   * - latch_data_arc
+     - 32
+     - 4.99%
+     - 0.53%
+   * - latch_enable_arc
+     - 32
+     - 4.75%
+     - 0.49%
+   * - constraint
+     - 33
+     - 23.57 ps
+     - 18.15 ps
 
 Every point over 5% lies in the last interval of the slew axis (36.35 ns), and every delay among them at the lightest load, where the delay is a small part of the input ramp and ln T bends over 0.75 to 0.85 V in a way that ln G(V) of the compact form does not follow. The two transitions over 5% are those of lpflow_clkinvkapwr_8 at the heaviest load. Each cell misses at tt_125C_0v80 (from 5.70% for lpflow_clkbufkapwr_2 to 14.76% for lpflow_clkinvkapwr_8), so every cell stands in signoff/pending as left out of tt_125C_0v80 with its measured error, and no scaled library is written. Scaled leakage agrees with the direct operating points within 0.09% in every state (0.084% at worst).
+
+The latch's arcs hold the bound at tt_125C_0v80, and its constraints do not. Its setup of a rising D moves from 0.50 ns at 0.75 V to 0.11 ns at 0.85 V at the smallest slews, and its hold from -0.30 to -0.03 ns, and at 0.80 V both lie 9 to 30 ps from the line in G of the D to Q arc, toward the 0.85 V value (hold 23.57 ps at 0.255 ns of both slews, 4.2 times the bound). Setup and hold of a falling D hold the relative bound, within 36 ps of values between 1.9 and 2.8 ns. The pulse width at a 1.5 ns ramp misses by 324 ps, because at 0.85 V the ramps set it (2.5 ns) and a line between the anchors cannot follow that bend. The latch therefore stands in signoff/pending as left out of tt_125C_0v80 with its constraint error.
 
 The plan tests/cases/plans/tt_025C_0v80.toml holds lpflow_clkinvkapwr_8 at a direct corner below 1 V. ``spare-corner run tests/cases/plans/tt_025C_0v80.toml --jobs 4`` of 2026-12-20 measured a greatest transition of 172.2 ns on the shipped tt_025C_1v80 axis, appended six slews (3.457586, 7.969934, 18.37116, 42.34658, 97.6113 and 224.9997 ns) and refined the grid to 27 × 16 in two rounds. It took 2,408 ngspice runs and 288 s on 4 workers, and OpenSTA and Yosys read the library with no warning.

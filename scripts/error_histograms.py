@@ -15,9 +15,17 @@ import matplotlib.pyplot as pyplot
 from matplotlib.ticker import MaxNLocator
 import numpy
 
-COLUMNS = ["cell", "arc", "table", "place", "slew_ns", "load_pf", "scaled_ns", "direct_ns"]
-NUMBERS = ["slew_ns", "load_pf", "scaled_ns", "direct_ns"]
-CLASSES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+COLUMNS = ["cell", "arc", "table", "class", "place", "index_1", "index_2", "scaled_ns", "direct_ns"]
+NUMBERS = ["index_1", "index_2", "scaled_ns", "direct_ns"]
+TIMING_TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+CONSTRAINT_TABLES = [
+    "setup_falling/rise_constraint",
+    "setup_falling/fall_constraint",
+    "hold_falling/rise_constraint",
+    "hold_falling/fall_constraint",
+    "min_pulse_width/rise_constraint",
+]
+CLASSES = TIMING_TABLES + ["latch_data_arc", "latch_enable_arc", "constraint"]
 PLACES = ["grid", "off_grid", "last_interval"]
 NUMBER_PATTERN = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 ACCURACY = Path(__file__).resolve().parent.parent / "spec" / "accuracy.toml"
@@ -36,10 +44,21 @@ def read_bound(path):
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: {error}")
 
-    value = table.get("unseen_points", {}).get("relative_pct")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise InputError(f"{path}: [unseen_points] relative_pct is missing or not a positive number")
-    return float(value)
+    bound = {}
+    for key in ("relative_pct", "absolute_ps"):
+        value = table.get("unseen_points", {}).get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise InputError(f"{path}: [unseen_points] {key} is missing or not a positive number")
+        bound[key] = float(value)
+    return bound
+
+
+def belongs(table, name):
+    if name == "constraint":
+        return table in CONSTRAINT_TABLES
+    if name in ("latch_data_arc", "latch_enable_arc"):
+        return table in TIMING_TABLES
+    return table == name
 
 
 def parse_number(text, path, line, column):
@@ -85,19 +104,34 @@ def read_errors(path):
         if len(fields) != len(header):
             raise InputError(f"{path}:{line}: {len(fields)} fields, the header has {len(header)}")
         table = fields[index["table"]]
-        if table not in CLASSES:
+        if table not in TIMING_TABLES and table not in CONSTRAINT_TABLES:
             raise InputError(f"{path}:{line}: unknown table '{table}'")
+        name = fields[index["class"]]
+        if name not in CLASSES:
+            raise InputError(f"{path}:{line}: unknown class '{name}'")
+        if not belongs(table, name):
+            raise InputError(f"{path}:{line}: table '{table}' does not belong to class '{name}'")
         place = fields[index["place"]]
         if place not in PLACES:
             raise InputError(f"{path}:{line}: unknown place '{place}'")
         values = {column: parse_number(fields[index[column]], path, line, column) for column in NUMBERS}
+        difference = values["scaled_ns"] - values["direct_ns"]
+
+        # Give constraints in ps, because one near zero has no meaningful relative error
+        if name == "constraint":
+            errors[name].append(1000.0 * difference)
+            continue
         if values["direct_ns"] <= 0:
             raise InputError(f"{path}:{line}: direct_ns is not positive: {fields[index['direct_ns']]}")
-        errors[table].append(100.0 * (values["scaled_ns"] - values["direct_ns"]) / values["direct_ns"])
+        errors[name].append(100.0 * difference / values["direct_ns"])
 
     if not any(errors.values()):
         raise InputError(f"{path}: no data row")
     return errors
+
+
+def unit(name):
+    return " ps" if name == "constraint" else "%"
 
 
 def draw(errors, bound, corner, name, output):
@@ -107,8 +141,12 @@ def draw(errors, bound, corner, name, output):
         axes.axvline(edge, color="tab:red", linestyle="--")
     reach = 1.1 * max(bound, max(abs(error) for error in errors))
     axes.set_xlim(-reach, reach)
-    axes.set_title(f"{corner} {name}: scaled against direct, relative bound ±{bound:g}%")
-    axes.set_xlabel("error of the scaled table (%)")
+    if name == "constraint":
+        axes.set_title(f"{corner} {name}: scaled against direct, bound ±{bound:g} ps")
+        axes.set_xlabel("scaled minus direct (ps)")
+    else:
+        axes.set_title(f"{corner} {name}: scaled against direct, relative bound ±{bound:g}%")
+        axes.set_xlabel("error of the scaled table (%)")
     axes.set_ylabel("points")
     axes.yaxis.set_major_locator(MaxNLocator(integer=True))
     figure.tight_layout()
@@ -141,11 +179,12 @@ def main():
             if not errors[name]:
                 continue
             output = folder / f"{corner}_{name}.png"
-            draw(errors[name], bound, corner, name, output)
+            edge = bound["absolute_ps"] if name == "constraint" else bound["relative_pct"]
+            draw(errors[name], edge, corner, name, output)
             written.append(output)
             magnitudes = numpy.abs(numpy.array(errors[name]))
-            print(f"{name}: {len(magnitudes)} points, worst {magnitudes.max():.3f}%, "
-                  f"median {numpy.median(magnitudes):.3f}%, {output}")
+            print(f"{name}: {len(magnitudes)} points, worst {magnitudes.max():.3f}{unit(name)}, "
+                  f"median {numpy.median(magnitudes):.3f}{unit(name)}, {output}")
     except OSError as error:
         # Remove the histograms already drawn so that no partial set is left behind
         for output in written:

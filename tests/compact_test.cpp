@@ -126,6 +126,54 @@ TEST(CompactFit, RecoversTwoStageCoefficients) {
     EXPECT_LT(fit.worstError, 1e-9);
 }
 
+TEST(CompactFit, LongChainSharesOneCoefficientOverTwoSupplies) {
+    // Four stages from two supplies: one a on the sum of the first three stages' g
+    DeviceParameters third = device125(0.048, 0.620, 1.9e-6, 1.21);
+    DeviceParameters fourth = device125(0.066, 0.700, 0.7e-6, 1.32);
+    CompactFit truth = twoStage(0.12, 0.0006, 0.0011, 0.025);
+    truth.internal = {0.0006, 0.0006, 0.0006};
+    CompactFit fit = fitCompact(syntheticPoints(truth, {nfet(), pfet(), third, fourth}));
+    EXPECT_TRUE(fit.sharedInternal);
+    ASSERT_EQ(fit.internal.size(), 3u);
+    for (double a : fit.internal) expectRelative(a, 0.0006, 1e-9);
+    expectRelative(fit.b, truth.b, 1e-9);
+    expectRelative(fit.outputFixed, truth.outputFixed, 1e-9);
+    expectRelative(fit.outputLoad, truth.outputLoad, 1e-9);
+
+    // Unequal stage terms are taken up by the shared a and c, since two supplies cannot tell them apart
+    truth.internal = {0.0002, 0.0009, 0.0004};
+    fit = fitCompact(syntheticPoints(truth, {nfet(), pfet(), third, fourth}));
+    EXPECT_TRUE(fit.sharedInternal);
+    EXPECT_EQ(fit.internal[0], fit.internal[1]);
+    EXPECT_EQ(fit.internal[1], fit.internal[2]);
+    std::printf("unequal stage terms: shared a %.6g pF, worst error %.3g\n", fit.internal[0], fit.worstError);
+    EXPECT_LT(fit.worstError, 1e-9);
+
+    // Two stages from two supplies keep a coefficient each
+    fit = fitCompact(syntheticPoints(twoStage(0.11, 0.0009, 0.0007, 0.022), {nfet(), pfet()}));
+    EXPECT_FALSE(fit.sharedInternal);
+}
+
+TEST(CompactFit, ThreeSuppliesFixThreeStagesApart) {
+    // A third supply separates every stage of a three-stage chain
+    DeviceParameters third = device125(0.048, 0.620, 1.9e-6, 1.21);
+    CompactFit truth = twoStage(0.10, 0.0004, 0.0009, 0.021);
+    truth.internal = {0.0004, 0.0013};
+    std::vector<CompactPoint> points = syntheticPoints(truth, {nfet(), pfet(), third});
+    std::vector<double> g;
+    for (const auto& stage : {nfet(), pfet(), third}) g.push_back(delayFactorNsPerPf(stage, 0.95));
+    for (const auto& grid : fivePoints)
+        points.push_back({grid.slew, grid.load, g, evaluateCompact(truth, grid.slew, grid.load, g)});
+    CompactFit fit = fitCompact(points);
+    EXPECT_FALSE(fit.sharedInternal);
+    ASSERT_EQ(fit.internal.size(), 2u);
+    expectRelative(fit.internal[0], 0.0004, 1e-6);
+    expectRelative(fit.internal[1], 0.0013, 1e-6);
+
+    // Two supplies of the same chain share one
+    EXPECT_TRUE(fitCompact(syntheticPoints(truth, {nfet(), pfet(), third})).sharedInternal);
+}
+
 TEST(CompactFit, RecoversOneStageCoefficients) {
     CompactFit truth = oneStage(0.09, 0.0012, 0.03);
     CompactFit fit = fitCompact(syntheticPoints(truth, {nfet()}));
@@ -239,6 +287,51 @@ TEST(ScaleLogLog, RefusesNonPositive) {
     EXPECT_TRUE(contains(compactFailure([] { scaleLogLog(0.40, notANumber, 2.0, 1.2, 1.5); }), "anchor values"));
     EXPECT_TRUE(contains(compactFailure([] { scaleLogLog(0.40, 0.25, 2.0, -1.2, 1.5); }), "must be positive"));
     EXPECT_TRUE(contains(compactFailure([] { scaleLogLog(0.40, 0.25, 2.0, 1.2, 0); }), "must be positive"));
+}
+
+TEST(ScaleLinear, HandValue) {
+    // −0.06 + (0.09 + 0.06) · (1.3 − 1.0) / (2.0 − 1.0)
+    expectRelative(scaleLinear(-0.06, 0.09, 1.0, 2.0, 1.3), -0.015, 1e-12);
+}
+
+TEST(ScaleLinear, AnchorsReturnTheirOwnValues) {
+    expectRelative(scaleLinear(-0.06, 0.09, 1.0, 2.0, 1.0), -0.06, 1e-14);
+    expectRelative(scaleLinear(-0.06, 0.09, 1.0, 2.0, 2.0), 0.09, 1e-14);
+    expectRelative(scaleLinear(0.40, 0.25, 2.0, 1.2, 2.0), 0.40, 1e-14);
+    expectRelative(scaleLinear(0.40, 0.25, 2.0, 1.2, 1.2), 0.25, 1e-14);
+}
+
+TEST(ScaleLinear, NegativeAndZeroValuesScale) {
+    // −0.04 + 0.03 · (1.5 − 2.0) / (1.2 − 2.0), both anchors negative and G falling
+    expectRelative(scaleLinear(-0.04, -0.01, 2.0, 1.2, 1.5), -0.02125, 1e-12);
+
+    // 0.08 · 0.25 from a zero low anchor, and zero from two zero anchors
+    expectRelative(scaleLinear(0, 0.08, 1.0, 2.0, 1.25), 0.02, 1e-12);
+    EXPECT_EQ(scaleLinear(0, 0, 1.0, 2.0, 1.25), 0.0);
+
+    // The value crosses zero exactly where G does its share
+    EXPECT_NEAR(scaleLinear(-0.03, 0.01, 1.0, 2.0, 1.75), 0.0, 1e-15);
+}
+
+TEST(ScaleLinear, RefusesEqualG) {
+    EXPECT_TRUE(contains(compactFailure([] { scaleLinear(-0.06, 0.09, 2.0, 2.0, 2.0); }), "does not change"));
+    EXPECT_TRUE(contains(compactFailure([] { scaleLinear(-0.06, 0.09, 2.0, 2.0 * (1 + 5e-10), 2.0); }), "does not change"));
+    EXPECT_NO_THROW(scaleLinear(-0.06, 0.09, 2.0, 2.0 * (1 + 2e-9), 2.0));
+}
+
+TEST(ScaleLinear, RefusesNonPositiveG) {
+    for (double bad : {0.0, -1.2, notANumber, infinity}) {
+        EXPECT_TRUE(contains(compactFailure([&] { scaleLinear(-0.06, 0.09, bad, 2.0, 1.3); }), "must be positive")) << bad;
+        EXPECT_TRUE(contains(compactFailure([&] { scaleLinear(-0.06, 0.09, 1.0, bad, 1.3); }), "must be positive")) << bad;
+        EXPECT_TRUE(contains(compactFailure([&] { scaleLinear(-0.06, 0.09, 1.0, 2.0, bad); }), "must be positive")) << bad;
+    }
+}
+
+TEST(ScaleLinear, RefusesNonFiniteValues) {
+    for (double bad : {notANumber, infinity, -infinity}) {
+        EXPECT_TRUE(contains(compactFailure([&] { scaleLinear(bad, 0.09, 1.0, 2.0, 1.3); }), "must be finite")) << bad;
+        EXPECT_TRUE(contains(compactFailure([&] { scaleLinear(-0.06, bad, 1.0, 2.0, 1.3); }), "must be finite")) << bad;
+    }
 }
 
 TEST(ScaledDelay, RiseAndFallAgainstHand) {

@@ -10,6 +10,7 @@
 #include <regex>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "support.h"
 
@@ -50,11 +51,28 @@ ScriptRun drawHistograms(const std::string& csv, const TempFolder& folder) {
 
 // One summary line of the script
 struct Summary {
+    std::string name;
     int points = 0;
     double worst = 0;
     double median = 0;
+    std::string unit;
     std::string path;
 };
+
+// Parse the summary lines in the order printed
+std::vector<Summary> summaries(const std::string& output) {
+    std::vector<Summary> lines;
+    std::regex pattern(R"((\w+): (\d+) points, worst ([0-9.]+)(%| ps), median ([0-9.]+)(%| ps), (\S+))");
+    std::istringstream text(output);
+    for (std::string line; std::getline(text, line);) {
+        std::smatch match;
+        EXPECT_TRUE(std::regex_match(line, match, pattern)) << line;
+        if (match.empty()) continue;
+        EXPECT_EQ(match[4], match[6]) << line;
+        lines.push_back({match[1], std::stoi(match[2]), std::stod(match[3]), std::stod(match[5]), match[4], match[7]});
+    }
+    return lines;
+}
 
 int countPngFiles(const fs::path& folder) {
     if (!fs::exists(folder)) return 0;
@@ -80,13 +98,7 @@ TEST(Histograms, TwoClassesGiveTwoPngFiles) {
 
     // Collect the summary lines
     std::map<std::string, Summary> lines;
-    std::regex pattern(R"((\w+): (\d+) points, worst ([0-9.]+)%, median ([0-9.]+)%, (\S+))");
-    std::istringstream text(run.output);
-    for (std::string line; std::getline(text, line);) {
-        std::smatch match;
-        ASSERT_TRUE(std::regex_match(line, match, pattern)) << line;
-        lines[match[1]] = {std::stoi(match[2]), std::stod(match[3]), std::stod(match[4]), match[5]};
-    }
+    for (const Summary& summary : summaries(run.output)) lines[summary.name] = summary;
     ASSERT_EQ(lines.size(), 2u);
     ASSERT_EQ(lines.count("cell_rise"), 1u);
     ASSERT_EQ(lines.count("fall_transition"), 1u);
@@ -98,6 +110,8 @@ TEST(Histograms, TwoClassesGiveTwoPngFiles) {
     EXPECT_EQ(lines["fall_transition"].points, 4);
     EXPECT_NEAR(lines["fall_transition"].worst, 7.0, 1e-3);
     EXPECT_NEAR(lines["fall_transition"].median, 2.5, 1e-3);
+    EXPECT_EQ(lines["cell_rise"].unit, "%");
+    EXPECT_EQ(lines["fall_transition"].unit, "%");
 
     // Check the PNG files
     EXPECT_EQ(countPngFiles(folder.path / "png"), 2);
@@ -110,6 +124,46 @@ TEST(Histograms, TwoClassesGiveTwoPngFiles) {
     }
 }
 
+TEST(Histograms, ConstraintsInPicoseconds) {
+    TempFolder folder("spare-histograms", true);
+    ScriptRun run = drawHistograms(cases + "histograms_constraint.csv", folder);
+    ASSERT_EQ(run.status, 0) << run.error;
+
+    // Compare with the hand values, in the fixed class order
+    std::vector<Summary> lines = summaries(run.output);
+    ASSERT_EQ(lines.size(), 3u);
+    EXPECT_EQ(lines[0].name, "cell_fall");
+    EXPECT_EQ(lines[1].name, "latch_data_arc");
+    EXPECT_EQ(lines[2].name, "constraint");
+    EXPECT_EQ(lines[0].points, 1);
+    EXPECT_NEAR(lines[0].worst, 3.0, 1e-3);
+    EXPECT_EQ(lines[0].unit, "%");
+    EXPECT_EQ(lines[1].points, 2);
+    EXPECT_NEAR(lines[1].worst, 2.0, 1e-3);
+    EXPECT_NEAR(lines[1].median, 1.75, 1e-3);
+    EXPECT_EQ(lines[1].unit, "%");
+    EXPECT_EQ(lines[2].points, 4);
+    EXPECT_NEAR(lines[2].worst, 2.5, 1e-3);
+    EXPECT_NEAR(lines[2].median, 1.25, 1e-3);
+    EXPECT_EQ(lines[2].unit, " ps");
+
+    // Check the PNG files
+    EXPECT_EQ(countPngFiles(folder.path / "png"), 3);
+    for (const Summary& line : lines) {
+        fs::path png = folder.path / "png" / ("histograms_constraint_" + line.name + ".png");
+        ASSERT_TRUE(fs::exists(png)) << png;
+        EXPECT_EQ(line.path, png.string());
+        EXPECT_GT(fs::file_size(png), 5000u) << png;
+        EXPECT_EQ(readAll(png).substr(0, 8), std::string("\x89PNG\r\n\x1a\n")) << png;
+    }
+}
+
+TEST(Histograms, TableOutsideItsClassFails) {
+    expectFailure("histograms_class_table.csv",
+                  "histograms_class_table.csv:3: table 'hold_falling/rise_constraint' does not belong to class "
+                  "'latch_enable_arc'");
+}
+
 TEST(Histograms, GarbledNumberFails) { expectFailure("histograms_garbled.csv", "histograms_garbled.csv:5:"); }
 
 TEST(Histograms, MissingColumnFails) { expectFailure("histograms_no_direct.csv", "direct_ns is missing"); }
@@ -120,6 +174,8 @@ TEST(Histograms, BadRowFails) {
     expectFailure("histograms_not_finite.csv", "histograms_not_finite.csv:3:");
     expectFailure("histograms_direct_zero.csv", "histograms_direct_zero.csv:3:");
     expectFailure("histograms_unknown_table.csv", "histograms_unknown_table.csv:3:");
+    expectFailure("histograms_unknown_class.csv", "histograms_unknown_class.csv:3: unknown class 'latch'");
+    expectFailure("histograms_negative_direct.csv", "histograms_negative_direct.csv:3: direct_ns is not positive");
 }
 
 TEST(Histograms, MissingFileFails) { expectFailure("histograms_absent.csv", "histograms_absent.csv"); }

@@ -304,6 +304,22 @@ TEST(CellFile, LatchChecksRefuseWhatItCannotBe) {
     }
 }
 
+TEST(CellFile, ChainsFollowTheArcSense) {
+    struct Case {
+        const char* file;
+        int line;
+        const char* message;
+    };
+    for (const Case& bad : {Case{"latch_enable_stages.toml", 59, "a non_unate arc names rise_stages and fall_stages, not stages"},
+                            Case{"latch_data_rise_stages.toml", 47, "a unate arc names one list of stages"}}) {
+        std::string path = root + "/tests/cases/cells/" + bad.file;
+        std::string message = failure<CellFileError>([&] { readCellFile(path); });
+        std::printf("%s\n", message.c_str());
+        EXPECT_NE(message.find(path + ":" + std::to_string(bad.line) + ": "), std::string::npos) << message;
+        EXPECT_NE(message.find(bad.message), std::string::npos) << message;
+    }
+}
+
 TEST(CellFile, MissingFileFails) {
     EXPECT_THROW(readCellFile(root + "/cells/absent.toml"), CellFileError);
 }

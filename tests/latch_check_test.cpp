@@ -1,4 +1,4 @@
-// Independent check of the isolation latch's setup and hold
+// Independent check of the isolation latch's constraints
 
 #include <gtest/gtest.h>
 #include <sys/wait.h>
@@ -34,6 +34,7 @@ const std::string program = SPARE_PROGRAM;
 const std::string cellName = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 const std::string cornerName = "ss_n40C_1v28";
 const std::string deckTemplate = root + "/tests/cases/decks/latch_constraint.sp";
+const std::string pulseTemplate = root + "/tests/cases/decks/latch_pulse.sp";
 
 // Bench conventions
 constexpr double lowerSlew = 0.2;     // of the supply
@@ -47,6 +48,14 @@ constexpr double lead = 1.0;           // ns before the first edge
 // Run 10 ns past the last edge, so that Q's end value is the stored one and not a glitch still decaying
 constexpr double window = 10.0;  // ns
 constexpr double timeStep = 0.001;  // ns
+
+// Leave each event of the pulse deck several open-latch delays apart, so that Q and the latch's own nodes
+// have settled before the next one
+constexpr double spacing = 5.0;  // ns
+
+// The deck's pulse may differ from the one asked for by the rounding of the printed figures, far below
+// the least margin
+constexpr double widthTolerance = 1e-5;  // ns
 
 // One written constraint and the bench it was measured on
 struct Check {
@@ -68,6 +77,30 @@ struct Figures {
     double qEnd = 0;
     bool crossed = false;        // Q passed half the supply toward the data's new value
     std::optional<double> qMid;  // when it did
+};
+
+// One written pulse width and the bench it was measured on
+struct Pulse {
+    bool data = true;  // D during the pulse; the latch stores the other level before it
+    double slew = 0;   // ns
+    double load = 0;   // pF
+    double vdd = 0;
+    double temperature = 0;
+    std::string process;
+};
+
+// What one pulse run printed, times in ns and levels in V
+struct PulseFigures {
+    double qHeld = 0;  // just before the pulse
+    double qEnd = 0;
+    double width = 0;  // between the pulse's 50% points
+};
+
+// The written width of two data levels, and which levels gave it
+struct WrittenWidth {
+    double value = 0;
+    bool fromLow = false;
+    bool fromHigh = false;
 };
 
 struct Verdict {
@@ -148,6 +181,28 @@ double earlyDelay(const Figures& figures, const Check& check, const std::string&
     return *figures.qMid - figures.dataMid;
 }
 
+const Kit& kit() {
+    static const Kit opened = Kit::open("sky130A");
+    return opened;
+}
+
+double level(bool high, double vdd) { return high ? vdd : 0.0; }
+
+// Fields that every bench deck takes
+std::map<std::string, std::string> benchFields(const std::string& title, const std::string& process,
+                                               double temperature, double vdd, double load, double stop) {
+    return {{"cell", cellName},
+            {"case", title},
+            {"models", kit().models},
+            {"process", process},
+            {"netlist", kit().netlist},
+            {"temperature", number("%.9g", temperature)},
+            {"vdd", number("%.9g", vdd)},
+            {"load", number("%.9gp", load)},
+            {"step", number("%.9gn", timeStep)},
+            {"stop", number("%.9gn", stop)}};
+}
+
 // Render the deck for one run: the data edge offset ns toward the safe side, or the latch held open
 std::string renderDeck(const Check& check, double offset, bool open, const std::string& title) {
     double dataSwing = check.dataSlew / (upperSlew - lowerSlew);
@@ -158,26 +213,15 @@ std::string renderDeck(const Check& check, double offset, bool open, const std::
     double dataMid = check.setup ? enableMid - offset : enableMid + offset;
     double stop = std::max(dataMid + dataSwing / 2, enableMid + enableSwing / 2) + window;
 
-    static const Kit kit = Kit::open("sky130A");
-    std::map<std::string, std::string> fields = {
-        {"cell", cellName},
-        {"case", title},
-        {"models", kit.models},
-        {"process", check.process},
-        {"netlist", kit.netlist},
-        {"temperature", number("%.9g", check.temperature)},
-        {"vdd", number("%.9g", check.vdd)},
-        {"data_from", number("%.9g", check.rising ? 0.0 : check.vdd)},
-        {"data_to", number("%.9g", check.rising ? check.vdd : 0.0)},
-        {"data_start", number("%.9gn", dataMid - dataSwing / 2)},
-        {"data_end", number("%.9gn", dataMid + dataSwing / 2)},
-        {"enable_start", number("%.9gn", enableMid - enableSwing / 2)},
-        {"enable_end", number("%.9gn", enableMid + enableSwing / 2)},
-        {"enable_to", number("%.9g", open ? check.vdd : 0.0)},
-        {"load", number("%.9gp", check.load)},
-        {"step", number("%.9gn", timeStep)},
-        {"stop", number("%.9gn", stop)},
-        {"edge", check.rising ? "rise" : "fall"}};
+    auto fields = benchFields(title, check.process, check.temperature, check.vdd, check.load, stop);
+    fields["data_from"] = number("%.9g", level(!check.rising, check.vdd));
+    fields["data_to"] = number("%.9g", level(check.rising, check.vdd));
+    fields["data_start"] = number("%.9gn", dataMid - dataSwing / 2);
+    fields["data_end"] = number("%.9gn", dataMid + dataSwing / 2);
+    fields["enable_start"] = number("%.9gn", enableMid - enableSwing / 2);
+    fields["enable_end"] = number("%.9gn", enableMid + enableSwing / 2);
+    fields["enable_to"] = number("%.9g", open ? check.vdd : 0.0);
+    fields["edge"] = check.rising ? "rise" : "fall";
     return DeckTemplate::load(deckTemplate).render(fields);
 }
 
@@ -217,6 +261,90 @@ std::string describe(const Figures& figures) {
            ", end " + number("%.4f V", figures.qEnd);
 }
 
+// The greater of the two levels' widths, as the library writes it
+WrittenWidth writtenWidth(double low, double high) {
+    if (!std::isfinite(low) || !std::isfinite(high))
+        throw std::runtime_error("pulse widths " + number("%g", low) + " and " + number("%g", high) + " ns must be finite");
+    double value = std::max(low, high);
+    return {value, low == value, high == value};
+}
+
+// A pulse needs room for its rising and its falling ramp
+double narrowestPulse(double slew) { return slew / (upperSlew - lowerSlew); }
+
+bool rampsFit(double width, double slew) { return width >= narrowestPulse(slew); }
+
+PulseFigures readPulseFigures(const std::string& output, const std::string& deck) {
+    PulseFigures figures;
+    figures.qHeld = required(output, "q_held", deck);
+    figures.qEnd = required(output, "q_end", deck);
+    figures.width = required(output, "pulse_width", deck) * 1e9;
+    return figures;
+}
+
+// The run is only a check of the pulse when Q held the old level before it and the pulse had the width asked for
+void checkPulseRun(const PulseFigures& figures, const Pulse& pulse, double width, const std::string& deck) {
+    double held = level(!pulse.data, pulse.vdd);
+    if (std::fabs(figures.qHeld - held) > settledBand * pulse.vdd)
+        throw std::runtime_error(deck + ": Q holds " + number("%.4f V", figures.qHeld) + " before the pulse, not " +
+                                 number("%.4f V", held));
+    if (std::fabs(figures.width - width) > widthTolerance)
+        throw std::runtime_error(deck + ": the pulse is " + number("%.6f ns", figures.width) + " wide, not " +
+                                 number("%.6f ns", width));
+}
+
+// The pulse passes when Q ends at the new data
+Verdict judgePulse(const PulseFigures& figures, double vdd, bool data) {
+    double target = level(data, vdd);
+    bool stored = std::fabs(figures.qEnd - target) <= settledBand * vdd;
+    std::string text = "Q ends at " + number("%.4f V", figures.qEnd) + " against " + number("%.4f V", target) +
+                       (stored ? ", stored" : ", not stored");
+    return {stored, text};
+}
+
+// Render the pulse deck: the latch stores !data, D moves to data, then SLEEP_B is high for width ns between
+// its 50% points
+std::string renderPulseDeck(const Pulse& pulse, double width, const std::string& title) {
+    double swing = narrowestPulse(pulse.slew);
+    double closeMid = lead + swing / 2;
+    double dataMid = closeMid + spacing;
+    double riseMid = dataMid + spacing;
+    double fallMid = riseMid + width;
+    double stop = fallMid + swing / 2 + window;
+
+    auto fields = benchFields(title, pulse.process, pulse.temperature, pulse.vdd, pulse.load, stop);
+    fields["data_from"] = number("%.9g", level(!pulse.data, pulse.vdd));
+    fields["data_to"] = number("%.9g", level(pulse.data, pulse.vdd));
+    fields["data_start"] = number("%.9gn", dataMid - swing / 2);
+    fields["data_end"] = number("%.9gn", dataMid + swing / 2);
+    fields["close_start"] = number("%.9gn", closeMid - swing / 2);
+    fields["close_end"] = number("%.9gn", closeMid + swing / 2);
+    fields["rise_start"] = number("%.9gn", riseMid - swing / 2);
+    fields["rise_end"] = number("%.9gn", riseMid + swing / 2);
+    fields["fall_start"] = number("%.9gn", fallMid - swing / 2);
+    fields["fall_end"] = number("%.9gn", fallMid + swing / 2);
+    fields["held_at"] = number("%.9gn", riseMid - swing / 2);
+    return DeckTemplate::load(pulseTemplate).render(fields);
+}
+
+// Render, run, read and check one pulse deck
+PulseFigures runPulse(const Pulse& pulse, double width, const std::string& path, const std::string& title) {
+    std::ofstream(path) << renderPulseDeck(pulse, width, title);
+    PulseFigures figures = readPulseFigures(runDeck(path), path);
+    checkPulseRun(figures, pulse, width, path);
+    return figures;
+}
+
+std::string describe(const PulseFigures& figures) {
+    return "pulse " + number("%.4f ns", figures.width) + ", Q held " + number("%.4f V", figures.qHeld);
+}
+
+PulseFigures pulseEnd(double qEnd) {
+    PulseFigures figures;
+    figures.qEnd = qEnd;
+    return figures;
+}
+
 Figures arrived(double dataMid, double qMid, double qEnd) {
     Figures figures;
     figures.dataMid = dataMid;
@@ -238,6 +366,13 @@ const std::string printedRun =
     "q_max = 1.280000e+00\n"
     "q_min = -2.23717e-01\n"
     "q_end = 1.280000e+00\n";
+
+const std::string printedPulse =
+    "q_end = 1.280000e+00\n"
+    "q_held              =  2.915436e-07\n"
+    "pulse_start         =  1.101667e-08\n"
+    "pulse_end           =  1.131667e-08\n"
+    "pulse_width = 3.000000e-10\n";
 
 }  // namespace
 
@@ -331,6 +466,113 @@ TEST(LatchCheckRules, MissingOrGarbledFiguresFailNamingTheDeck) {
     Figures figures = readFigures(output, "tests/run.sp", 1.28, true);
     EXPECT_FALSE(figures.crossed);
     EXPECT_FALSE(figures.qMid.has_value());
+}
+
+TEST(LatchCheckRules, PulseStoresWithinTheBandAndFailsJustPast) {
+    const double vdd = 1.28;
+    EXPECT_TRUE(judgePulse(pulseEnd(vdd * (1 - 0.0099)), vdd, true).passed);
+    EXPECT_FALSE(judgePulse(pulseEnd(vdd * (1 - 0.0101)), vdd, true).passed);
+    EXPECT_FALSE(judgePulse(pulseEnd(vdd * (1 + 0.0101)), vdd, true).passed);
+    EXPECT_FALSE(judgePulse(pulseEnd(0.0), vdd, true).passed);
+    EXPECT_TRUE(judgePulse(pulseEnd(vdd * 0.0099), vdd, false).passed);
+    EXPECT_FALSE(judgePulse(pulseEnd(vdd * 0.0101), vdd, false).passed);
+    EXPECT_FALSE(judgePulse(pulseEnd(-vdd * 0.0101), vdd, false).passed);
+    EXPECT_FALSE(judgePulse(pulseEnd(vdd), vdd, false).passed);
+}
+
+TEST(LatchCheckRules, PulseRunNeedsTheOldValueAndItsWidth) {
+    Pulse pulse;
+    pulse.vdd = 1.28;
+    auto message = [&](double held, double width) {
+        PulseFigures figures;
+        figures.qHeld = held;
+        figures.width = width;
+        try {
+            checkPulseRun(figures, pulse, 0.3, "tests/pulse.sp");
+        } catch (const std::runtime_error& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+
+    // Q before the pulse, for either stored level
+    pulse.data = true;
+    EXPECT_EQ(message(pulse.vdd * 0.0099, 0.3), "");
+    EXPECT_NE(message(pulse.vdd * 0.0101, 0.3).find("tests/pulse.sp"), std::string::npos);
+    EXPECT_NE(message(-pulse.vdd * 0.0101, 0.3).find("before the pulse"), std::string::npos);
+    pulse.data = false;
+    EXPECT_EQ(message(pulse.vdd * (1 - 0.0099), 0.3), "");
+    EXPECT_NE(message(pulse.vdd * (1 - 0.0101), 0.3).find("tests/pulse.sp"), std::string::npos);
+    EXPECT_NE(message(pulse.vdd * (1 + 0.0101), 0.3).find("before the pulse"), std::string::npos);
+
+    // The deck's pulse against the one asked for
+    EXPECT_EQ(message(pulse.vdd, 0.3 + 0.99e-5), "");
+    EXPECT_EQ(message(pulse.vdd, 0.3 - 0.99e-5), "");
+    EXPECT_NE(message(pulse.vdd, 0.3 + 1.01e-5).find("wide"), std::string::npos);
+    EXPECT_NE(message(pulse.vdd, 0.3 - 1.01e-5).find("tests/pulse.sp"), std::string::npos);
+}
+
+TEST(LatchCheckRules, WrittenWidthIsTheGreaterOfBothLevels) {
+    WrittenWidth low = writtenWidth(0.31, 0.29);
+    EXPECT_EQ(low.value, 0.31);
+    EXPECT_TRUE(low.fromLow);
+    EXPECT_FALSE(low.fromHigh);
+
+    WrittenWidth high = writtenWidth(0.29, 0.31);
+    EXPECT_EQ(high.value, 0.31);
+    EXPECT_FALSE(high.fromLow);
+    EXPECT_TRUE(high.fromHigh);
+
+    WrittenWidth both = writtenWidth(0.3, 0.3);
+    EXPECT_TRUE(both.fromLow && both.fromHigh);
+
+    EXPECT_THROW(writtenWidth(std::nan(""), 0.3), std::runtime_error);
+    EXPECT_THROW(writtenWidth(0.3, std::nan("")), std::runtime_error);
+}
+
+TEST(LatchCheckRules, PulseNeedsRoomForBothRamps) {
+    EXPECT_NEAR(narrowestPulse(0.01), 0.01 / 0.6, 1e-12);
+    EXPECT_TRUE(rampsFit(narrowestPulse(0.01), 0.01));
+    EXPECT_TRUE(rampsFit(narrowestPulse(0.01) * (1 + 1e-6), 0.01));
+    EXPECT_FALSE(rampsFit(narrowestPulse(0.01) * (1 - 1e-6), 0.01));
+    EXPECT_FALSE(rampsFit(-0.1, 0.01));
+}
+
+TEST(LatchCheckRules, PulseFiguresAreReadInNanoseconds) {
+    PulseFigures figures = readPulseFigures(printedPulse, "pulse.sp");
+    EXPECT_NEAR(figures.qEnd, 1.28, 1e-12);
+    EXPECT_NEAR(figures.qHeld, 2.915436e-07, 1e-15);
+    EXPECT_NEAR(figures.width, 0.3, 1e-12);
+}
+
+TEST(LatchCheckRules, MissingOrGarbledPulseFiguresFailNamingTheDeck) {
+    auto message = [](const std::string& output) {
+        try {
+            readPulseFigures(output, "tests/pulse.sp");
+        } catch (const std::runtime_error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+
+    // Drop one figure at a time
+    for (const char* name : {"q_end", "q_held", "pulse_width"}) {
+        std::string output = std::regex_replace(printedPulse, std::regex(std::string(name) + "[^\\n]*\\n"), "");
+        std::string text = message(output);
+        EXPECT_NE(text.find("tests/pulse.sp"), std::string::npos) << text;
+        EXPECT_NE(text.find(std::string(name) + " was not printed"), std::string::npos) << text;
+    }
+
+    // Garble each figure
+    for (const char* name : {"q_end", "q_held", "pulse_width"}) {
+        for (const char* value : {"nan", "garbled", "1.28e+00x", ""}) {
+            std::string output = std::regex_replace(printedPulse, std::regex(std::string(name) + "[ =]*[^\\n]*"),
+                                                    std::string(name) + " = " + value);
+            std::string text = message(output);
+            EXPECT_NE(text.find("tests/pulse.sp"), std::string::npos) << name << " " << value << ": " << text;
+            EXPECT_NE(text.find(name), std::string::npos) << name << " " << value << ": " << text;
+        }
+    }
 }
 
 TEST(LatchCheckRules, RejectedDeckFailsNamingIt) {
@@ -432,6 +674,114 @@ TEST(LatchCheck, WrittenSetupAndHoldBracket) {
                                         << stem << "-less.sp)";
         } catch (const std::exception& error) {
             ADD_FAILURE() << name << ": " << error.what();
+        }
+    }
+
+    // Keep the decks of a failed check for a look
+    if (HasFailure()) std::printf("decks kept in %s\n", folder.c_str());
+    else fs::remove_all(folder);
+}
+
+// The product's written min_pulse_width of SLEEP_B, bracketed by a plain ngspice deck
+TEST(LatchCheck, WrittenPulseWidthBrackets) {
+    std::string folder = temporaryFolder("spare-latch-pulse");
+    Corner corner = parseCorner(cornerName);
+    ShippedLibrary shipped = ShippedLibrary::read(nearestShippedLiberty(Kit::open("sky130A"), corner), {});
+    const double slew = 0.01, load = 0.0005;
+
+    // Measure the width for each data level in the product's own worker
+    std::vector<nlohmann::json> specs;
+    std::vector<Pulse> pulses;
+    for (bool data : {false, true}) {
+        std::string tag = std::string("pulse-") + (data ? "high" : "low");
+        specs.push_back({{"kind", "pulse"},
+                         {"name", cornerName + " latch " + tag},
+                         {"session", "ss " + cellName + " Q storing " + (data ? "0" : "1") + " " + cornerName},
+                         {"kit", "sky130A"},
+                         {"library", "sky130_fd_sc_hd"},
+                         {"cell_file", root + "/cells/sky130_fd_sc_hd__lpflow_inputisolatch_1.toml"},
+                         {"corner", cornerName},
+                         {"cache", folder + "/cache"},
+                         {"deck", root + "/decks/cell.sp"},
+                         {"pin", "SLEEP_B"},
+                         {"data_pin", "D"},
+                         {"output_pin", "Q"},
+                         {"data", data},
+                         {"slew", slew},
+                         {"load", load},
+                         {"thresholds", shipped.thresholds()},
+                         {"waveform", shipped.driverWaveform()},
+                         {"output", folder + "/" + tag + ".json"},
+                         {"job_file", folder + "/" + tag + ".job.json"}});
+        pulses.push_back({data, slew, load, corner.voltage, corner.temperature, corner.process});
+    }
+    std::vector<Job> jobs;
+    for (const auto& spec : specs) jobs.push_back(writeJob(spec));
+    std::ostringstream progress;
+    Pool pool(workerCommand(program), 2, folder + "/runs", progress);
+    std::printf("measuring min_pulse_width of SLEEP_B of %s at %s in the worker\n", cellName.c_str(),
+                cornerName.c_str());
+    std::fflush(stdout);
+    auto results = pool.run(jobs);
+
+    double widths[2] = {0, 0};
+    bool rampLimited = false;
+    for (size_t i = 0; i < specs.size(); ++i) {
+        ASSERT_EQ(results[i].status, 0) << readAll(results[i].log);
+        auto output = nlohmann::json::parse(readAll(specs[i].at("output").get<std::string>()));
+        widths[i] = output.at("value").get<double>();
+        bool limited = output.at("ramp_limited").get<bool>();
+        rampLimited = rampLimited || limited;
+        std::printf("%s: %.4f ns%s\n", specs[i].at("name").get<std::string>().c_str(), widths[i],
+                    limited ? ", the narrowest its ramps allow" : "");
+    }
+    WrittenWidth written = writtenWidth(widths[0], widths[1]);
+    double value = written.value;
+    double slack = margin(value);
+    std::printf("written min_pulse_width v = %.4f ns (from D %s), m = %.4f ns\n", value,
+                written.fromLow && written.fromHigh ? "low and high" : written.fromHigh ? "high" : "low", slack);
+    std::fflush(stdout);
+
+    // Every level must store with more width
+    for (const Pulse& pulse : pulses) {
+        std::string level = pulse.data ? "high" : "low";
+        std::string deck = folder + "/pulse-" + level + "-more.sp";
+        try {
+            PulseFigures more = runPulse(pulse, value + slack, deck, cornerName + " D " + level + " at v + m");
+            Verdict verdict = judgePulse(more, pulse.vdd, pulse.data);
+            std::printf("  D %s at v + m = %.4f ns: %s, %s, %s\n", level.c_str(), value + slack,
+                        describe(more).c_str(), verdict.text.c_str(), verdict.passed ? "passes" : "fails");
+            std::fflush(stdout);
+            EXPECT_TRUE(verdict.passed) << "D " << level << " at v + m = " << value + slack << " ns: " << verdict.text
+                                        << " (" << deck << ")";
+        } catch (const std::exception& error) {
+            ADD_FAILURE() << "D " << level << " at v + m: " << error.what();
+        }
+    }
+
+    // The level that set the written width must fail to store with less
+    if (!rampsFit(value - slack, slew)) {
+        std::printf("  v - m = %.4f ns not run: narrower than the %.4f ns that the pulse's two ramps need%s\n",
+                    value - slack, narrowestPulse(slew), rampLimited ? " (the worker reports ramp_limited)" : "");
+    } else {
+        for (const Pulse& pulse : pulses) {
+            std::string level = pulse.data ? "high" : "low";
+            std::string deck = folder + "/pulse-" + level + "-less.sp";
+            bool mustFail = pulse.data ? written.fromHigh : written.fromLow;
+            try {
+                PulseFigures less = runPulse(pulse, value - slack, deck, cornerName + " D " + level + " at v - m");
+                Verdict verdict = judgePulse(less, pulse.vdd, pulse.data);
+                std::printf("  D %s at v - m = %.4f ns: %s, %s, %s%s\n", level.c_str(), value - slack,
+                            describe(less).c_str(), verdict.text.c_str(), verdict.passed ? "passes" : "fails",
+                            mustFail ? "" : " (not required to fail)");
+                std::fflush(stdout);
+                if (mustFail) {
+                    EXPECT_FALSE(verdict.passed) << "D " << level << " at v - m = " << value - slack
+                                                 << " ns: " << verdict.text << " (" << deck << ")";
+                }
+            } catch (const std::exception& error) {
+                ADD_FAILURE() << "D " << level << " at v - m: " << error.what();
+            }
         }
     }
 

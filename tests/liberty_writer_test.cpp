@@ -65,7 +65,7 @@ LibraryCell sampleCell() {
     cell.pins = {{"A", "input", "", "VPWR", "VGND", true, false, ""},
                  {"SLEEP_B", "input", "", "VPWR", "VGND", false, true, ""},
                  {"X", "output", "(A&SLEEP_B)", "VPWR", "VGND", false, false, "!SLEEP_B"}};
-    cell.arcs = {{"A", "X", "positive_unate", "combinational", {}}, {"SLEEP_B", "X", "positive_unate", "combinational", {}}};
+    cell.arcs = {{"A", "X", "positive_unate", "combinational", {}, {}, {}}, {"SLEEP_B", "X", "positive_unate", "combinational", {}, {}, {}}};
     cell.leakage_when = {"!A&!SLEEP_B", "!A&SLEEP_B", "A&!SLEEP_B", "A&SLEEP_B"};
 
     CellTables& tables = entry.tables;
@@ -271,7 +271,7 @@ TEST(LibertyWriter, InputMaxTransitionIsLeastLastSlew) {
         LibraryContents contents = sampleContents();
         LibraryCell& entry = contents.cells[0];
         entry.description.pins.push_back({"Y", "output", "(A)", "VPWR", "VGND", false, false, ""});
-        entry.description.arcs.push_back({"A", "Y", "positive_unate", "combinational", {}});
+        entry.description.arcs.push_back({"A", "Y", "positive_unate", "combinational", {}, {}, {}});
         ArcTables second = arcTables("A", {0.02, 0.2, 0.9}, {0.0005, 0.03}, 0.3);
         second.pin = "Y";
         entry.tables.arcs.push_back(second);
@@ -551,7 +551,7 @@ LibraryCell latchCell() {
     cell.pins = {{"D", "input", "", "VPWR", "VGND", true, false, "", false},
                  {"SLEEP_B", "input", "", "VPWR", "VGND", false, true, "", true},
                  {"Q", "output", "IQ", "VPWR", "VGND", false, false, "", false}};
-    cell.arcs = {{"D", "Q", "positive_unate", "combinational", {}}, {"SLEEP_B", "Q", "non_unate", "rising_edge", {}}};
+    cell.arcs = {{"D", "Q", "positive_unate", "combinational", {}, {}, {}}, {"SLEEP_B", "Q", "non_unate", "rising_edge", {}, {}, {}}};
     cell.leakage_when = {"D&SLEEP_B&Q", "!D&!SLEEP_B&!Q", "D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q"};
     cell.latch = Latch{"IQ", "IQ_N", "D", "SLEEP_B", "a_629_21#", "a_476_47#"};
     cell.constraints = {{"SLEEP_B", "D", "setup_falling"}, {"SLEEP_B", "D", "hold_falling"}};

@@ -10,6 +10,7 @@
 #include <thread>
 
 #include <gtest/gtest.h>
+#include <sched.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -401,6 +402,24 @@ TEST(Pool, BadArgumentsThrow) {
         EXPECT_EQ(results[0].status, 0);
     }
     EXPECT_GE(defaultWorkers(), 1);
+
+    // A process pinned to one core counts one
+    pid_t child = fork();
+    ASSERT_GE(child, 0);
+    if (child == 0) {
+        cpu_set_t set;
+        if (sched_getaffinity(0, sizeof set, &set) != 0) _exit(100);
+        int first = 0;
+        while (first < CPU_SETSIZE && !CPU_ISSET(first, &set)) ++first;
+        CPU_ZERO(&set);
+        CPU_SET(first, &set);
+        if (sched_setaffinity(0, sizeof set, &set) != 0) _exit(101);
+        _exit(defaultWorkers());
+    }
+    int status = 0;
+    ASSERT_EQ(waitpid(child, &status, 0), child);
+    ASSERT_TRUE(WIFEXITED(status));
+    EXPECT_EQ(WEXITSTATUS(status), 1);
 
     // Check the command and the root
     EXPECT_THROW(Pool({}, 1, bench.root, bench.progress), PoolError);

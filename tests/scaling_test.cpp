@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <functional>
+#include <map>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -28,8 +29,11 @@ const std::string root = SPARE_SOURCE_DIR;
 const std::string inverterName = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8";
 const std::string inverterFile = root + "/cells/" + inverterName + ".toml";
 const std::string isolationFile = root + "/cells/sky130_fd_sc_hd__lpflow_inputiso1p_1.toml";
+const std::string latchName = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
+const std::string latchFile = root + "/cells/" + latchName + ".toml";
 const std::string nfet = "sky130_fd_pr__nfet_01v8";
 const std::string pfet = "sky130_fd_pr__pfet_01v8_hvt";
+const std::string specialNfet = "sky130_fd_pr__special_nfet_01v8";
 
 std::string runtimeFailure(const std::function<void()>& call) {
     try {
@@ -160,6 +164,95 @@ TEST(StageDevices, StageWithoutItsDeviceThrows) {
     EXPECT_NO_THROW(stageDevices(isolation, true));
 }
 
+// The latch's enable arc, SLEEP_B to Q
+Arc latchEnableArc() {
+    CellDescription latch = readCellFile(latchFile);
+    for (const auto& arc : latch.arcs)
+        if (arc.related_pin == "SLEEP_B") return arc;
+    throw std::runtime_error(latchFile + " has no arc from SLEEP_B");
+}
+
+TEST(StageDevices, LatchEnableTakesAChainPerEdge) {
+    Arc arc = latchEnableArc();
+    ASSERT_EQ(arc.timing_sense, "non_unate");
+    ASSERT_EQ(arc.timing_type, "rising_edge");
+
+    // A rising Q: SLEEP_B falls a_27_47#, a_193_47# rises and opens the pull-down into a_476_47#
+    auto rising = stageDevices(arc, true);
+    ASSERT_EQ(rising.size(), 4u);
+    expectDevice(rising[0], nfet, 0.42);
+    expectDevice(rising[1], pfet, 0.55);
+    expectDevice(rising[2], specialNfet, 0.36);
+    expectDevice(rising[3], pfet, 1.0);
+
+    // A falling Q: the low a_27_47# opens the pull-up into a_476_47# directly
+    auto falling = stageDevices(arc, false);
+    ASSERT_EQ(falling.size(), 3u);
+    expectDevice(falling[0], nfet, 0.42);
+    expectDevice(falling[1], pfet, 0.42);
+    expectDevice(falling[2], nfet, 0.65);
+}
+
+TEST(StageDevices, EdgeChainMustFitItsParity) {
+    // Three stages invert, so a rising SLEEP_B cannot make a rising Q through them
+    Arc oddRise = latchEnableArc();
+    oddRise.rise_stages.erase(oddRise.rise_stages.begin() + 1);
+    std::string message = runtimeFailure([&] { stageDevices(oddRise, true); });
+    std::printf("%s\n", message.c_str());
+    EXPECT_NE(message.find("arc SLEEP_B to Q"), std::string::npos) << message;
+    EXPECT_NE(message.find("3 inverting stages to a rising output"), std::string::npos) << message;
+    EXPECT_NO_THROW(stageDevices(oddRise, false));
+
+    // Four stages do not invert, so they cannot make a falling Q
+    Arc evenFall = latchEnableArc();
+    evenFall.fall_stages.insert(evenFall.fall_stages.begin() + 1, evenFall.rise_stages[1]);
+    message = runtimeFailure([&] { stageDevices(evenFall, false); });
+    std::printf("%s\n", message.c_str());
+    EXPECT_NE(message.find("arc SLEEP_B to Q"), std::string::npos) << message;
+    EXPECT_NE(message.find("4 inverting stages to a falling output"), std::string::npos) << message;
+    EXPECT_NO_THROW(stageDevices(evenFall, true));
+
+    // An empty chain names its edge
+    Arc noFall = latchEnableArc();
+    noFall.fall_stages.clear();
+    message = runtimeFailure([&] { stageDevices(noFall, false); });
+    EXPECT_NE(message.find("arc SLEEP_B to Q names no stage to a falling output"), std::string::npos) << message;
+    EXPECT_NO_THROW(stageDevices(noFall, true));
+}
+
+TEST(StageDevices, FallingEdgeFlipsTheParity) {
+    // The latch's own chains no longer fit a falling input edge
+    Arc falling = latchEnableArc();
+    falling.timing_type = "falling_edge";
+    for (bool rising : {true, false}) {
+        std::string message = runtimeFailure([&] { stageDevices(falling, rising); });
+        std::printf("%s\n", message.c_str());
+        EXPECT_NE(message.find("arc SLEEP_B to Q is falling_edge"), std::string::npos) << message;
+    }
+
+    // Swap them: three stages to a rising output, four to a falling one
+    std::swap(falling.rise_stages, falling.fall_stages);
+    auto rise = stageDevices(falling, true);
+    ASSERT_EQ(rise.size(), 3u);
+    expectDevice(rise[0], pfet, 0.55);
+    expectDevice(rise[1], specialNfet, 0.36);
+    expectDevice(rise[2], pfet, 1.0);
+    auto fall = stageDevices(falling, false);
+    ASSERT_EQ(fall.size(), 4u);
+    expectDevice(fall[0], pfet, 0.55);
+    expectDevice(fall[1], nfet, 0.42);
+    expectDevice(fall[2], pfet, 0.42);
+    expectDevice(fall[3], nfet, 0.65);
+
+    // No input edge fixes the chains of a combinational non_unate arc
+    Arc combinational = latchEnableArc();
+    combinational.timing_type = "combinational";
+    for (bool rising : {true, false}) {
+        std::string message = runtimeFailure([&] { stageDevices(combinational, rising); });
+        EXPECT_NE(message.find("arc SLEEP_B to Q is non_unate and combinational"), std::string::npos) << message;
+    }
+}
+
 // Verify places
 
 namespace {
@@ -237,8 +330,9 @@ TEST(VerifyPlaces, EightPlacesOnUnevenAxes) {
 TEST(VerifyPlaces, TwoPointAxes) {
     const std::vector<double> slews = {0.01, 1.5};
     const std::vector<double> loads = {0.0005, 0.175};
+    // The middle grid point is the first, and every centre is the one cell's, so three places remain
     auto places = verifyPlaces(slews, loads);
-    ASSERT_EQ(places.size(), 8u);
+    ASSERT_EQ(places.size(), 3u);
     for (const auto& place : places) {
         if (place.place == "grid") {
             EXPECT_TRUE(onAxis(slews, place.slew)) << place.slew;
@@ -249,6 +343,40 @@ TEST(VerifyPlaces, TwoPointAxes) {
         }
     }
     EXPECT_EQ(places.back().place, "last_interval");
+}
+
+TEST(VerifyPlaces, ThreePointAxesAndOneAxis) {
+    // Three points: the first and the middle cell are one, so seven places remain
+    const std::vector<double> related = {0.01, 0.5, 1.5};
+    const std::vector<double> constrained = {0.02, 0.6, 1.9};
+    auto places = verifyPlaces(related, constrained);
+    ASSERT_EQ(places.size(), 7u);
+    for (size_t i = 0; i < places.size(); ++i) {
+        std::printf("%s %.6g ns %.6g ns\n", places[i].place.c_str(), places[i].slew, places[i].load);
+        for (size_t j = 0; j < i; ++j)
+            EXPECT_FALSE(places[i].slew == places[j].slew && places[i].load == places[j].load) << i << " " << j;
+    }
+    EXPECT_EQ(places[3].place, "off_grid");
+    EXPECT_DOUBLE_EQ(places[3].slew, 0.255);
+    EXPECT_DOUBLE_EQ(places[3].load, 0.31);
+
+    // One axis: three grid points and the centres of the first and last intervals
+    auto pulse = verifyPlaces(related);
+    ASSERT_EQ(pulse.size(), 5u);
+    EXPECT_EQ(pulse[0].slew, 0.01);
+    EXPECT_EQ(pulse[1].slew, 0.5);
+    EXPECT_EQ(pulse[2].slew, 1.5);
+    EXPECT_EQ(pulse[3].place, "off_grid");
+    EXPECT_DOUBLE_EQ(pulse[3].slew, 0.255);
+    EXPECT_EQ(pulse[4].place, "last_interval");
+    EXPECT_DOUBLE_EQ(pulse[4].slew, 1.0);
+    for (const auto& place : pulse) EXPECT_EQ(place.load, 0);
+
+    // Two points on one axis: both ends and the one centre, named as the last interval
+    auto two = verifyPlaces(std::vector<double>{0.01, 1.5});
+    ASSERT_EQ(two.size(), 3u);
+    EXPECT_EQ(two[2].place, "last_interval");
+    EXPECT_THROW(verifyPlaces(std::vector<double>{0.01}), std::runtime_error);
 }
 
 TEST(VerifyPlaces, OnePointAxisThrows) {
@@ -565,4 +693,388 @@ TEST_F(ScaledCorner, MissingInputsFail) {
     fs::remove(build + "/tables/tt_125C_0v85/" + inverterName + ".json");
     EXPECT_THROW(scaleCorner(plan, scaled(), cells, options(emptyPending), std::cout), std::runtime_error);
     EXPECT_FALSE(fs::exists(scaledFile));
+}
+
+// Fit and scale the isolation latch on a hand-written build folder
+
+namespace {
+
+// The latch's other stage devices, each with its own V_T, σ and n_on so that no two g(V) scale alike
+const HandDevice latchNfet065{nfet, 0.65, 1.41, 0.055, 0.648, 1.95e-6, 1.21, 0.650, 1.1e-13};
+const HandDevice latchPfet064{pfet, 0.64, 1.34, 0.044, 0.662, 1.01e-6, 1.61, 0.575, 2.6e-14};
+const HandDevice latchPfet055{pfet, 0.55, 1.35, 0.048, 0.671, 0.86e-6, 1.57, 0.581, 2.3e-14};
+const HandDevice latchPfet042{pfet, 0.42, 1.36, 0.050, 0.683, 0.66e-6, 1.53, 0.588, 1.9e-14};
+const HandDevice latchSpecial036{specialNfet, 0.36, 1.43, 0.058, 0.671, 1.02e-6, 1.24, 0.662, 6.5e-14};
+const std::vector<const HandDevice*> latchDevices = {&handNfet,     &handPfet,     &latchNfet065,   &latchPfet064,
+                                                     &latchPfet055, &latchPfet042, &latchSpecial036};
+
+// Driving devices of each chain, first stage first
+const std::vector<const HandDevice*> dataRise = {&handNfet, &handPfet};
+const std::vector<const HandDevice*> dataFall = {&latchPfet064, &latchNfet065};
+const std::vector<const HandDevice*> enableRise = {&handNfet, &latchPfet055, &latchSpecial036, &handPfet};
+const std::vector<const HandDevice*> enableFall = {&handNfet, &latchPfet042, &latchNfet065};
+
+// The compact form an anchor table is taken from
+struct HandForm {
+    double b;
+    std::vector<double> internal;  // pF, one per stage before the last
+    double c, d;
+    const std::vector<const HandDevice*>* devices;
+};
+
+double handCompact(const HandForm& form, double slew, double load, double v) {
+    double total = form.b * slew;
+    for (size_t k = 0; k < form.internal.size(); ++k) total += form.internal[k] * handG(*(*form.devices)[k], v);
+    return total + (form.c + form.d * load) * handG(*form.devices->back(), v);
+}
+
+struct ArcForms {
+    HandForm cellRise, riseTransition, cellFall, fallTransition;
+};
+
+const ArcForms dataForms{{0.11, {0.0008}, 0.0006, 0.021, &dataRise},
+                         {0.05, {0.0002}, 0.0009, 0.034, &dataRise},
+                         {0.09, {0.0010}, 0.0005, 0.018, &dataFall},
+                         {0.04, {0.0003}, 0.0007, 0.027, &dataFall}};
+const ArcForms enableForms{{0.08, {0.0007, 0.0005, 0.0011}, 0.0006, 0.020, &enableRise},
+                           {0.03, {0.0001, 0.0002, 0.0003}, 0.0010, 0.033, &enableRise},
+                           {0.07, {0.0008, 0.0012}, 0.0005, 0.017, &enableFall},
+                           {0.03, {0.0002, 0.0002}, 0.0008, 0.026, &enableFall}};
+
+// SLEEP_B and D transitions of the constraint tables
+const std::vector<double> enableSlews = {0.01, 0.1, 0.5};
+const std::vector<double> dataSlews = {0.02, 0.15, 0.6};
+
+// Anchor figures of the latch; every constraint entry differs from every other
+struct LatchAnchor {
+    double voltage;
+    std::vector<PinFigures> pins;
+    Matrix setupRise, setupFall, holdRise, holdFall;  // ns, rows of SLEEP_B transition
+    std::vector<double> pulse;                        // ns
+    std::vector<double> leakage;                      // nW, in the cell file's order of states
+};
+
+const std::vector<std::string> latchStates = {"D&SLEEP_B&Q",   "!D&SLEEP_B&!Q",  "D&!SLEEP_B&Q",
+                                              "D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q", "!D&!SLEEP_B&!Q"};
+
+const LatchAnchor latchLow075{
+    0.75,
+    {{"D", 0.001752, 0.001698}, {"SLEEP_B", 0.001834, 0.001772}},
+    {{0.1412, 0.1893, 0.3521}, {0.1174, 0.1650, 0.3287}, {0.0421, 0.0905, 0.2533}},
+    {{0.1867, 0.2210, 0.3398}, {0.1611, 0.1962, 0.3150}, {0.0853, 0.1207, 0.2391}},
+    {{-0.0523, -0.0989, -0.2611}, {-0.0281, -0.0746, -0.2372}, {0.0466, 0.0017, -0.1618}},
+    {{-0.0937, -0.1282, -0.2463}, {-0.0689, -0.1031, -0.2219}, {0.0071, -0.0274, -0.1457}},
+    {0.3121, 0.3384, 0.4217},
+    {0.0512, 0.0689, 0.0547, 0.0733, 0.0495, 0.0702}};
+
+const LatchAnchor latchHigh085{
+    0.85,
+    {{"D", 0.001781, 0.001722}, {"SLEEP_B", 0.001869, 0.001801}},
+    {{0.0721, 0.1189, 0.2795}, {0.0503, 0.0972, 0.2581}, {-0.0164, 0.0302, 0.1904}},
+    {{0.0954, 0.1298, 0.2466}, {0.0719, 0.1063, 0.2235}, {0.0052, 0.0397, 0.1573}},
+    {{-0.0218, -0.0679, -0.2284}, {-0.0015, -0.0476, -0.2088}, {0.0612, 0.0154, -0.1431}},
+    {{-0.0466, -0.0811, -0.1982}, {-0.0243, -0.0588, -0.1761}, {0.0392, 0.0048, -0.1106}},
+    {0.1712, 0.1958, 0.2764},
+    {0.0634, 0.0841, 0.0671, 0.0902, 0.0612, 0.0866}};
+
+ArcTables handArc(const std::string& related, const std::string& sense, const std::string& type,
+                  const ArcForms& forms, double v, double energyScale) {
+    ArcTables arc;
+    arc.related_pin = related;
+    arc.pin = "Q";
+    arc.timing_sense = sense;
+    arc.timing_type = type;
+    arc.index_1 = slewAxis;
+    arc.index_2 = loadAxis;
+
+    // Timing from the compact form at this supply
+    auto table = [&](const HandForm& form) {
+        Matrix values(slewAxis.size(), std::vector<double>(loadAxis.size()));
+        for (size_t r = 0; r < slewAxis.size(); ++r)
+            for (size_t c = 0; c < loadAxis.size(); ++c) values[r][c] = handCompact(form, slewAxis[r], loadAxis[c], v);
+        return values;
+    };
+    arc.cell_rise = table(forms.cellRise);
+    arc.rise_transition = table(forms.riseTransition);
+    arc.cell_fall = table(forms.cellFall);
+    arc.fall_transition = table(forms.fallTransition);
+
+    // Internal energy growing with V², slew and load
+    arc.rise_power = Matrix(slewAxis.size(), std::vector<double>(loadAxis.size()));
+    arc.fall_power = arc.rise_power;
+    for (size_t r = 0; r < slewAxis.size(); ++r) {
+        for (size_t c = 0; c < loadAxis.size(); ++c) {
+            double energy = energyScale * v * v * (0.0031 + 0.0012 * slewAxis[r] + 0.041 * loadAxis[c]);
+            arc.rise_power[r][c] = energy;
+            arc.fall_power[r][c] = 0.83 * energy;
+        }
+    }
+    return arc;
+}
+
+ConstraintTables handConstraint(const std::string& type, const Matrix& rise, const Matrix& fall) {
+    ConstraintTables constraint;
+    constraint.related_pin = "SLEEP_B";
+    constraint.pin = "D";
+    constraint.timing_type = type;
+    constraint.index_1 = enableSlews;
+    constraint.index_2 = dataSlews;
+    constraint.rise_constraint = rise;
+    constraint.fall_constraint = fall;
+    return constraint;
+}
+
+CellTables latchTables(const std::string& corner, const LatchAnchor& figures) {
+    CellTables tables;
+    tables.cell = latchName;
+    tables.corner = corner;
+    tables.process = "tt";
+    tables.voltage = figures.voltage;
+    tables.temperature = 125;
+    tables.pins = figures.pins;
+    tables.arcs = {handArc("D", "positive_unate", "combinational", dataForms, figures.voltage, 1.0),
+                   handArc("SLEEP_B", "non_unate", "rising_edge", enableForms, figures.voltage, 1.37)};
+    tables.constraints = {handConstraint("setup_falling", figures.setupRise, figures.setupFall),
+                          handConstraint("hold_falling", figures.holdRise, figures.holdFall)};
+    tables.pulses = {{"SLEEP_B", enableSlews, figures.pulse}};
+    for (size_t k = 0; k < latchStates.size(); ++k) tables.leakage.push_back({latchStates[k], figures.leakage[k]});
+    return tables;
+}
+
+std::string latchAnchorFile(const std::string& build, const std::string& corner) {
+    return build + "/tables/" + corner + "/" + latchName + ".json";
+}
+
+// The model file's fit of one latch table, evaluated at a slew and load with g from the hand devices
+double handFitted(const nlohmann::json& model, const std::string& related, const std::string& table,
+                  const std::vector<const HandDevice*>& devices, double slew, double load, double v) {
+    const nlohmann::json* fit = nullptr;
+    for (const auto& candidate : model.at("tables"))
+        if (candidate.at("cell") == latchName && candidate.at("related_pin") == related && candidate.at("table") == table)
+            fit = &candidate;
+    if (!fit) throw std::runtime_error("the model file holds no fit of " + related + "-Q " + table);
+    auto internal = fit->at("internal_pf").get<std::vector<double>>();
+    if (internal.size() + 1 != devices.size())
+        throw std::runtime_error(related + "-Q " + table + ": the fit has " + std::to_string(internal.size() + 1) +
+                                 " stages");
+    double total = fit->at("b").get<double>() * slew;
+    for (size_t k = 0; k < internal.size(); ++k) total += internal[k] * handG(*devices[k], v);
+    return total + (fit->at("output_fixed_pf").get<double>() + fit->at("output_load").get<double>() * load) *
+                       handG(*devices.back(), v);
+}
+
+// G of a data edge and of the enable's pulse, at no slew and no load
+double handDataG(const nlohmann::json& model, bool dataRising, double v) {
+    return dataRising ? handFitted(model, "D", "cell_rise", dataRise, 0, 0, v)
+                      : handFitted(model, "D", "cell_fall", dataFall, 0, 0, v);
+}
+
+double handPulseG(const nlohmann::json& model, double v) {
+    return handFitted(model, "SLEEP_B", "cell_rise", enableRise, 0, 0, v) +
+           handFitted(model, "SLEEP_B", "cell_fall", enableFall, 0, 0, v);
+}
+
+double linearInG(double low, double high, double gLow, double gHigh, double gTarget) {
+    return low + (high - low) * (gTarget - gLow) / (gHigh - gLow);
+}
+
+class ScaledLatch : public ::testing::Test {
+protected:
+    TempFolder folder{"spare-scaling-latch", true};
+    std::string build = (folder.path / "build").string();
+    std::string emptyPending = (folder.path / "pending_empty").string();
+    std::string scaledFile = build + "/tables/tt_125C_0v80/" + latchName + ".json";
+    Plan plan;
+    std::vector<CellDescription> cells;
+
+    void SetUp() override {
+        plan = readPlan(root + "/tests/cases/scaling/latch_plan.toml");
+        ASSERT_EQ(plan.cells, std::vector<std::string>{latchName});
+        cells.push_back(readCellFile(latchFile));
+        writeText(emptyPending, "");
+
+        // Write the devices and the anchors, then fit
+        for (const HandDevice* device : latchDevices) writeHandDevice(build, *device, 0.70, 0.90);
+        writeCellTables(latchAnchorFile(build, "tt_125C_0v75"), latchTables("tt_125C_0v75", latchLow075));
+        writeCellTables(latchAnchorFile(build, "tt_125C_0v85"), latchTables("tt_125C_0v85", latchHigh085));
+        fitScaledCorner(plan, scaled(), cells, options(), std::cout);
+    }
+
+    const Corner& scaled() const { return plan.corner("tt_125C_0v80"); }
+    ScalingOptions options() const { return {root, build, emptyPending}; }
+    nlohmann::json model() const { return readJson(build + "/model/tt_125C.json"); }
+
+    CellTables scaledTables() {
+        if (!scaleCorner(plan, scaled(), cells, options(), std::cout))
+            throw std::runtime_error("scaleCorner did not pass");
+        return readCellTables(scaledFile);
+    }
+};
+
+const ConstraintTables* constraintOf(const CellTables& tables, const std::string& type) {
+    for (const auto& constraint : tables.constraints)
+        if (constraint.timing_type == type) return &constraint;
+    return nullptr;
+}
+
+}  // namespace
+
+TEST_F(ScaledLatch, FitsTakeTheChainOfEachEdge) {
+    nlohmann::json fits = model();
+    std::map<std::string, nlohmann::json> devices;
+    for (const auto& entry : fits.at("tables")) {
+        std::printf("%s-%s %s: %s\n", entry.at("related_pin").get<std::string>().c_str(),
+                    entry.at("pin").get<std::string>().c_str(), entry.at("table").get<std::string>().c_str(),
+                    entry.at("devices").dump().c_str());
+        devices[entry.at("related_pin").get<std::string>() + " " + entry.at("table").get<std::string>()] =
+            entry.at("devices");
+    }
+    EXPECT_EQ(devices.size(), 8u);
+    EXPECT_EQ(devices["D cell_rise"], nlohmann::json::array({"nfet_01v8_0p42", "pfet_01v8_hvt_1p00"}));
+    EXPECT_EQ(devices["D fall_transition"], nlohmann::json::array({"pfet_01v8_hvt_0p64", "nfet_01v8_0p65"}));
+    EXPECT_EQ(devices["SLEEP_B cell_rise"], nlohmann::json::array({"nfet_01v8_0p42", "pfet_01v8_hvt_0p55",
+                                                                    "special_nfet_01v8_0p36", "pfet_01v8_hvt_1p00"}));
+    EXPECT_EQ(devices["SLEEP_B cell_fall"],
+              nlohmann::json::array({"nfet_01v8_0p42", "pfet_01v8_hvt_0p42", "nfet_01v8_0p65"}));
+
+    // The anchor tables are the compact form itself, so every fit meets them
+    for (const auto& entry : fits.at("tables")) EXPECT_LT(entry.at("table_worst").get<double>(), 1e-6) << entry.dump();
+}
+
+TEST_F(ScaledLatch, ConstraintsAndPulseFollowTheHandArithmetic) {
+    CellTables result = scaledTables();
+    nlohmann::json fits = model();
+    ASSERT_EQ(result.constraints.size(), 2u);
+    const ConstraintTables* setup = constraintOf(result, "setup_falling");
+    const ConstraintTables* hold = constraintOf(result, "hold_falling");
+    ASSERT_NE(setup, nullptr);
+    ASSERT_NE(hold, nullptr);
+    EXPECT_EQ(setup->related_pin, "SLEEP_B");
+    EXPECT_EQ(setup->pin, "D");
+    EXPECT_EQ(setup->index_1, enableSlews);
+    EXPECT_EQ(setup->index_2, dataSlews);
+
+    // Every entry lies between its anchors
+    const std::vector<std::pair<const Matrix*, std::pair<const Matrix*, const Matrix*>>> tables = {
+        {&setup->rise_constraint, {&latchLow075.setupRise, &latchHigh085.setupRise}},
+        {&setup->fall_constraint, {&latchLow075.setupFall, &latchHigh085.setupFall}},
+        {&hold->rise_constraint, {&latchLow075.holdRise, &latchHigh085.holdRise}},
+        {&hold->fall_constraint, {&latchLow075.holdFall, &latchHigh085.holdFall}}};
+    for (const auto& [scaledTable, anchors] : tables) {
+        for (size_t r = 0; r < enableSlews.size(); ++r) {
+            for (size_t c = 0; c < dataSlews.size(); ++c) {
+                double low = (*anchors.first)[r][c], high = (*anchors.second)[r][c];
+                EXPECT_GT((*scaledTable)[r][c], std::min(low, high)) << r << ", " << c;
+                EXPECT_LT((*scaledTable)[r][c], std::max(low, high)) << r << ", " << c;
+            }
+        }
+    }
+
+    // Setup and hold linear in G of the data edge: D to Q cell_rise for a rising D, cell_fall for a falling one
+    struct Entry {
+        std::string name;
+        bool dataRising;
+        double low, high, scaled;
+    };
+    for (const Entry& entry :
+         {Entry{"setup rise (3, 1)", true, latchLow075.setupRise[2][0], latchHigh085.setupRise[2][0],
+                setup->rise_constraint[2][0]},
+          Entry{"setup fall (2, 3)", false, latchLow075.setupFall[1][2], latchHigh085.setupFall[1][2],
+                setup->fall_constraint[1][2]},
+          Entry{"hold fall (1, 2)", false, latchLow075.holdFall[0][1], latchHigh085.holdFall[0][1],
+                hold->fall_constraint[0][1]}}) {
+        double gLow = handDataG(fits, entry.dataRising, 0.75);
+        double gHigh = handDataG(fits, entry.dataRising, 0.85);
+        double gTarget = handDataG(fits, entry.dataRising, 0.80);
+        double expected = linearInG(entry.low, entry.high, gLow, gHigh, gTarget);
+        std::printf("%s: G %.6g, %.6g, %.6g ns, hand %.9g ns, scaled %.9g ns\n", entry.name.c_str(), gLow, gTarget,
+                    gHigh, expected, entry.scaled);
+        EXPECT_NEAR(entry.scaled, expected, 1e-9) << entry.name;
+
+        // The other data edge's G gives a value this test can tell apart
+        double crossed = linearInG(entry.low, entry.high, handDataG(fits, !entry.dataRising, 0.75),
+                                   handDataG(fits, !entry.dataRising, 0.85), handDataG(fits, !entry.dataRising, 0.80));
+        EXPECT_GT(std::fabs(crossed - expected), 1e-5) << entry.name;
+    }
+
+    // The pulse width linear in the enable arc's G, both output edges summed
+    ASSERT_EQ(result.pulses.size(), 1u);
+    const PulseTables& pulse = result.pulses[0];
+    EXPECT_EQ(pulse.pin, "SLEEP_B");
+    EXPECT_EQ(pulse.index_1, enableSlews);
+    ASSERT_EQ(pulse.high.size(), 3u);
+    double gLow = handPulseG(fits, 0.75), gHigh = handPulseG(fits, 0.85), gTarget = handPulseG(fits, 0.80);
+    double expected = linearInG(latchLow075.pulse[1], latchHigh085.pulse[1], gLow, gHigh, gTarget);
+    std::printf("pulse (2): G %.6g, %.6g, %.6g ns, hand %.9g ns, scaled %.9g ns\n", gLow, gTarget, gHigh, expected,
+                pulse.high[1]);
+    EXPECT_NEAR(pulse.high[1], expected, 1e-9);
+    for (size_t i = 0; i < pulse.high.size(); ++i) {
+        EXPECT_LT(pulse.high[i], latchLow075.pulse[i]) << i;
+        EXPECT_GT(pulse.high[i], latchHigh085.pulse[i]) << i;
+    }
+}
+
+TEST_F(ScaledLatch, LeakageFollowsTheStoredLevel) {
+    CellTables result = scaledTables();
+    ASSERT_EQ(result.leakage.size(), latchStates.size());
+
+    // A low Q leaves the output pfet off, a high Q the output nfet
+    struct State {
+        std::string when;
+        const HandDevice* off;
+        size_t index;
+    };
+    for (const State& state : {State{"D&!SLEEP_B&!Q", &handPfet, 3}, State{"D&SLEEP_B&Q", &latchNfet065, 0}}) {
+        ASSERT_EQ(latchStates[state.index], state.when);
+        const LeakageState* scaledState = nullptr;
+        for (const auto& candidate : result.leakage)
+            if (candidate.when == state.when) scaledState = &candidate;
+        ASSERT_NE(scaledState, nullptr) << state.when;
+        double low = latchLow075.leakage[state.index], high = latchHigh085.leakage[state.index];
+        double lawLow = handLeakage(*state.off, 0.75);
+        double lawHigh = handLeakage(*state.off, 0.85);
+        double lawTarget = handLeakage(*state.off, 0.80);
+        double f = std::log(lawTarget / lawLow) / std::log(lawHigh / lawLow);
+        double expected = low * std::pow(high / low, f);
+        std::printf("leakage %s: f %.6f, hand %.9g nW, scaled %.9g nW\n", state.when.c_str(), f, expected,
+                    scaledState->power);
+        expectRelative(scaledState->power, expected, 1e-9);
+    }
+}
+
+TEST_F(ScaledLatch, ConstraintGridThatDiffersThrows) {
+    const std::string highFile = latchAnchorFile(build, "tt_125C_0v85");
+    CellTables high = latchTables("tt_125C_0v85", latchHigh085);
+
+    // A D transition that moved at the high anchor
+    CellTables moved = high;
+    moved.constraints[0].index_2[1] = 0.16;
+    writeCellTables(highFile, moved);
+    std::string message = runtimeFailure([&] { scaleCorner(plan, scaled(), cells, options(), std::cout); });
+    std::printf("%s\n", message.c_str());
+    EXPECT_NE(message.find(latchName + " setup_falling of D"), std::string::npos) << message;
+    EXPECT_NE(message.find("do not share one grid"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(scaledFile));
+
+    // A SLEEP_B transition of the pulse width
+    CellTables pulse = high;
+    pulse.pulses[0].index_1[2] = 0.6;
+    writeCellTables(highFile, pulse);
+    message = runtimeFailure([&] { scaleCorner(plan, scaled(), cells, options(), std::cout); });
+    std::printf("%s\n", message.c_str());
+    EXPECT_NE(message.find(latchName + " min_pulse_width of SLEEP_B"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(scaledFile));
+
+    // A hold table missing at one anchor
+    CellTables missing = high;
+    missing.constraints.pop_back();
+    writeCellTables(highFile, missing);
+    message = runtimeFailure([&] { scaleCorner(plan, scaled(), cells, options(), std::cout); });
+    EXPECT_NE(message.find(latchName + ": the anchors hold different constraints"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(scaledFile));
+
+    // The same grid again scales
+    writeCellTables(highFile, high);
+    EXPECT_TRUE(scaleCorner(plan, scaled(), cells, options(), std::cout));
+    EXPECT_TRUE(fs::exists(scaledFile));
 }

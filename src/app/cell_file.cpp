@@ -241,7 +241,7 @@ CellDescription readCellFile(const std::string& path) {
     // Arcs
     for (const auto& node : read.tables(root, "arc")) {
         const auto& table = *node.as_table();
-        read.onlyKeys(table, {"related_pin", "pin", "timing_sense", "timing_type", "stages"});
+        read.onlyKeys(table, {"related_pin", "pin", "timing_sense", "timing_type", "stages", "rise_stages", "fall_stages"});
         Arc arc;
         arc.related_pin = read.text(table, "related_pin");
         arc.pin = read.text(table, "pin");
@@ -277,19 +277,33 @@ CellDescription readCellFile(const std::string& path) {
                 read.fail(node, "timing_sense " + arc.timing_sense + " disagrees with the function, which is " + sense);
         }
 
-        const toml::array* stages = table.get_as<toml::array>("stages");
-        if (!stages || stages->empty()) read.fail(node, "an arc needs its stages");
-        for (const auto& stageNode : *stages) {
-            const toml::table* stageTable = stageNode.as_table();
-            if (!stageTable) read.fail(stageNode, "a stage must be a table");
-            read.onlyKeys(*stageTable, {"name", "nfet", "nfet_w", "pfet", "pfet_w"});
-            Stage stage;
-            stage.name = read.text(*stageTable, "name");
-            stage.nfet = read.text(*stageTable, "nfet");
-            stage.nfet_w = read.number(*stageTable, "nfet_w");
-            stage.pfet = read.text(*stageTable, "pfet");
-            stage.pfet_w = read.number(*stageTable, "pfet_w");
-            arc.stages.push_back(stage);
+        // A unate arc's stages serve both output edges; a non_unate arc names a chain per edge
+        auto readStages = [&](const char* key) {
+            std::vector<Stage> list;
+            const toml::array* stages = table.get_as<toml::array>(key);
+            if (!stages || stages->empty()) read.fail(node, std::string("an arc needs its ") + key);
+            for (const auto& stageNode : *stages) {
+                const toml::table* stageTable = stageNode.as_table();
+                if (!stageTable) read.fail(stageNode, "a stage must be a table");
+                read.onlyKeys(*stageTable, {"name", "nfet", "nfet_w", "pfet", "pfet_w"});
+                Stage stage;
+                stage.name = read.text(*stageTable, "name");
+                stage.nfet = read.text(*stageTable, "nfet");
+                stage.nfet_w = read.number(*stageTable, "nfet_w");
+                stage.pfet = read.text(*stageTable, "pfet");
+                stage.pfet_w = read.number(*stageTable, "pfet_w");
+                list.push_back(stage);
+            }
+            return list;
+        };
+        if (arc.timing_sense == "non_unate") {
+            if (table.contains("stages")) read.fail(node, "a non_unate arc names rise_stages and fall_stages, not stages");
+            arc.rise_stages = readStages("rise_stages");
+            arc.fall_stages = readStages("fall_stages");
+        } else {
+            if (table.contains("rise_stages") || table.contains("fall_stages"))
+                read.fail(node, "a unate arc names one list of stages");
+            arc.stages = readStages("stages");
         }
         for (const auto& other : cell.arcs) {
             if (other.related_pin == arc.related_pin && other.pin == arc.pin)

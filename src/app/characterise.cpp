@@ -186,12 +186,70 @@ public:
         return spec;
     }
 
+    // Jobs of an arc at some places: one, or one for each side state where a latch holds a value, since
+    // such a state runs on a deck of its own
+    std::vector<nlohmann::json> arcSpecs(const ArcWork& work, const std::vector<Place>& places,
+                                         const std::vector<double>& loads) {
+        std::vector<nlohmann::json> specs;
+        bool apart = std::any_of(work.stored.begin(), work.stored.end(), [](const auto& value) { return value.has_value(); });
+        for (size_t state = 0; state < (apart ? work.sides.size() : 1); ++state) {
+            specs.push_back(arc(*work.corner, *work.cell, *work.arc, places, loads));
+            if (!apart) continue;
+            auto& spec = specs.back();
+            spec["state"] = state;
+            spec["name"] = spec["name"].get<std::string>() + " " + work.sides[state].when();
+            if (work.stored[state])
+                spec["session"] = spec["session"].get<std::string>() + " storing " + (*work.stored[state] ? "1" : "0") +
+                                  " " + work.corner->name;
+        }
+        return specs;
+    }
+
     // A job of the cell's deck that is not an arc's, such as a constraint or a pulse
     nlohmann::json extra(const Corner& corner, const CellDescription& cell, const std::string& kind,
                          const std::string& name, const std::string& pin) {
         auto spec = base(corner, cell, kind, name, pin);
         spec["thresholds"] = thresholds_;
         spec["waveform"] = waveform_;
+        return spec;
+    }
+
+    // A setup or hold bisection of the latch's data edge at one point of the constraint grid
+    nlohmann::json constraint(const Corner& corner, const CellDescription& cell, const Constraint& constraint,
+                              bool rising, double relatedSlew, double constrainedSlew, double load) {
+        const Pin& output = cell.output();
+        std::string check = constraint.timing_type == "setup_falling" ? "setup" : "hold";
+        char what[120];
+        std::snprintf(what, sizeof what, "%s %s %s at %.4g ns, %.4g ns", check.c_str(), constraint.pin.c_str(),
+                      rising ? "rise" : "fall", relatedSlew, constrainedSlew);
+        auto spec = extra(corner, cell, "constraint", what, output.name);
+        spec["related_pin"] = constraint.related_pin;
+        spec["pin"] = constraint.pin;
+        spec["output_pin"] = output.name;
+        spec["check"] = check;
+        spec["data_rising"] = rising;
+        spec["related_slew"] = relatedSlew;
+        spec["constrained_slew"] = constrainedSlew;
+        spec["load"] = load;
+        return spec;
+    }
+
+    // A bisection of the high pulse on the latch's enable at one slew, for one data level; the latch stores
+    // the other before it, on a deck of its own
+    nlohmann::json pulse(const Corner& corner, const CellDescription& cell, const std::string& pin, double slew,
+                         double load, bool data) {
+        const Pin& output = cell.output();
+        char what[80];
+        std::snprintf(what, sizeof what, "min_pulse_width of %s at %.4g ns, %s %d", pin.c_str(), slew,
+                      cell.latch->data_in.c_str(), data ? 1 : 0);
+        auto spec = extra(corner, cell, "pulse", what, output.name);
+        spec["session"] = spec["session"].get<std::string>() + " storing " + (data ? "0" : "1") + " " + corner.name;
+        spec["data"] = data;
+        spec["pin"] = pin;
+        spec["data_pin"] = cell.latch->data_in;
+        spec["output_pin"] = output.name;
+        spec["slew"] = slew;
+        spec["load"] = load;
         return spec;
     }
 
@@ -206,19 +264,9 @@ public:
                 requests = {all};
             }
             for (const auto& places : requests) {
-                // A side state whose latch holds a value runs on a deck of its own
-                bool apart = std::any_of(work.stored.begin(), work.stored.end(), [](const auto& value) { return value.has_value(); });
-                for (size_t state = 0; state < (apart ? work.sides.size() : 1); ++state) {
-                    specs.push_back(arc(*work.corner, *work.cell, *work.arc, places, work.refinement->loads()));
-                    if (apart) {
-                        auto& spec = specs.back();
-                        spec["state"] = state;
-                        spec["name"] = spec["name"].get<std::string>() + " " + work.sides[state].when();
-                        if (work.stored[state])
-                            spec["session"] = spec["session"].get<std::string>() + " storing " +
-                                              (*work.stored[state] ? "1" : "0") + " " + work.corner->name;
-                    }
-                    owners_[specs.back().at("job_file").get<std::string>()] = &work;
+                for (auto& spec : arcSpecs(work, places, work.refinement->loads())) {
+                    owners_[spec.at("job_file").get<std::string>()] = &work;
+                    specs.push_back(std::move(spec));
                 }
             }
         } catch (const std::exception& error) {
@@ -406,7 +454,6 @@ StateTables stateTables(const ArcWork& work, std::size_t state, double voltage, 
     return tables;
 }
 
-// Tables of every cell at a corner, the slowest side state entry by entry, written to build/tables
 // Extra runs of a corner beside its arcs: charge per (cell, pin, rising), and latch tables per cell
 struct ExtraRuns {
     std::map<std::tuple<std::string, std::string, bool>, double> charge;  // C
@@ -414,89 +461,103 @@ struct ExtraRuns {
     std::map<std::string, std::vector<PulseTables>> pulses;
 };
 
+// Tables of one cell, the slowest side state entry by entry
+CellTables cellTables(const Corner& corner, const CellDescription& cell, const std::vector<ArcWork*>& works,
+                      const std::map<std::string, nlohmann::json>& leakage, const ExtraRuns& extra) {
+    const auto& extraCharge = extra.charge;
+    CellTables result;
+    result.cell = cell.name;
+    result.corner = corner.name;
+    result.process = corner.process;
+    result.voltage = corner.voltage;
+    result.temperature = corner.temperature;
+    std::map<std::string, PinFigures> pins;
+    std::set<std::pair<std::string, bool>> measured;
+    for (const ArcWork* work : works) {
+        if (work->cell != &cell) continue;
+        ArcTables arc;
+        arc.related_pin = work->arc->related_pin;
+        arc.pin = work->arc->pin;
+        arc.timing_sense = work->arc->timing_sense;
+        arc.timing_type = work->arc->timing_type;
+        arc.index_1 = work->refinement->slews();
+        arc.index_2 = work->refinement->loads();
+        std::vector<StateTables> perState;
+        for (std::size_t state = 0; state < work->store.states(); ++state)
+            perState.push_back(stateTables(*work, state, corner.voltage, leakage.at(cell.name)));
+        // Each output edge from the states that gave it
+        auto slowestOf = [&](Matrix StateTables::*table, bool StateTables::*gave) {
+            std::vector<Matrix> matrices;
+            for (const auto& state : perState)
+                if (state.*gave) matrices.push_back(state.*table);
+            if (matrices.empty()) throw MeasureError(work->label() + ": no side state gives this output edge");
+            return slowest(matrices);
+        };
+        arc.cell_rise = slowestOf(&StateTables::cellRise, &StateTables::rise);
+        arc.cell_fall = slowestOf(&StateTables::cellFall, &StateTables::fall);
+        arc.rise_transition = slowestOf(&StateTables::riseTransition, &StateTables::rise);
+        arc.fall_transition = slowestOf(&StateTables::fallTransition, &StateTables::fall);
+        arc.rise_power = slowestOf(&StateTables::risePower, &StateTables::rise);
+        arc.fall_power = slowestOf(&StateTables::fallPower, &StateTables::fall);
+        result.arcs.push_back(arc);
+
+        // Input capacitance at the shipped axis's middle slew and the lightest load: the greatest over
+        // the pin's arcs, side states and edges
+        PinFigures& pin = pins[arc.related_pin];
+        pin.name = arc.related_pin;
+        double slew = work->shipped.index_1[(work->shipped.index_1.size() - 1) / 2];
+        for (std::size_t state = 0; state < work->store.states(); ++state) {
+            for (bool rising : work->store.edges()) {
+                double capacitance =
+                    inputCapacitance(work->store.at(state, rising, slew, arc.index_2.front()), corner.voltage);
+                double& value = rising ? pin.rise_capacitance : pin.fall_capacitance;
+                value = std::max(value, capacitance);
+                measured.insert({arc.related_pin, rising});
+            }
+        }
+    }
+
+    // An edge that no arc runs, such as a latch enable's closing edge, from its own runs
+    for (const auto& [key, charge] : extraCharge) {
+        if (std::get<0>(key) != cell.name) continue;
+        PinFigures& pin = pins[std::get<1>(key)];
+        double& value = std::get<2>(key) ? pin.rise_capacitance : pin.fall_capacitance;
+        value = std::max(value, std::fabs(charge) / corner.voltage * 1e12);
+        measured.insert({std::get<1>(key), std::get<2>(key)});
+    }
+    for (const auto& input : cell.inputs()) {
+        for (bool rising : {true, false}) {
+            if (!measured.count({input, rising}))
+                throw std::runtime_error(cell.name + " " + input + ": no run measures its " +
+                                         (rising ? "rise" : "fall") + " capacitance");
+        }
+        result.pins.push_back(pins.at(input));
+    }
+    for (const auto& state : leakage.at(cell.name).at("leakage"))
+        result.leakage.push_back({state.at("when").get<std::string>(), state.at("power").get<double>()});
+    if (extra.constraints.count(cell.name)) result.constraints = extra.constraints.at(cell.name);
+    if (extra.pulses.count(cell.name)) result.pulses = extra.pulses.at(cell.name);
+    return result;
+}
+
+// Tables of every cell at a corner, written to build/tables
 std::vector<CellTables> writeTables(const Corner& corner, const std::vector<CellDescription>& cells,
                                     const std::vector<ArcWork*>& works,
                                     const std::map<std::string, nlohmann::json>& leakage, const ExtraRuns& extra,
-                                    const Jobs& jobs, int runs) {
+                                    const Jobs& jobs, int runs, std::ostream& progress) {
     const std::string& build = jobs.build();
-    const auto& extraCharge = extra.charge;
     std::vector<CellTables> tables;
     for (const auto& cell : cells) {
-        if (jobs.leftOutOf(corner, cell)) continue;
-        CellTables result;
-        result.cell = cell.name;
-        result.corner = corner.name;
-        result.process = corner.process;
-        result.voltage = corner.voltage;
-        result.temperature = corner.temperature;
-        std::map<std::string, PinFigures> pins;
-        std::set<std::pair<std::string, bool>> measured;
-        for (const ArcWork* work : works) {
-            if (work->cell != &cell) continue;
-            ArcTables arc;
-            arc.related_pin = work->arc->related_pin;
-            arc.pin = work->arc->pin;
-            arc.timing_sense = work->arc->timing_sense;
-            arc.timing_type = work->arc->timing_type;
-            arc.index_1 = work->refinement->slews();
-            arc.index_2 = work->refinement->loads();
-            std::vector<StateTables> perState;
-            for (std::size_t state = 0; state < work->store.states(); ++state)
-                perState.push_back(stateTables(*work, state, corner.voltage, leakage.at(cell.name)));
-            // Each output edge from the states that gave it
-            auto slowestOf = [&](Matrix StateTables::*table, bool StateTables::*gave) {
-                std::vector<Matrix> matrices;
-                for (const auto& state : perState)
-                    if (state.*gave) matrices.push_back(state.*table);
-                if (matrices.empty()) throw MeasureError(work->label() + ": no side state gives this output edge");
-                return slowest(matrices);
-            };
-            arc.cell_rise = slowestOf(&StateTables::cellRise, &StateTables::rise);
-            arc.cell_fall = slowestOf(&StateTables::cellFall, &StateTables::fall);
-            arc.rise_transition = slowestOf(&StateTables::riseTransition, &StateTables::rise);
-            arc.fall_transition = slowestOf(&StateTables::fallTransition, &StateTables::fall);
-            arc.rise_power = slowestOf(&StateTables::risePower, &StateTables::rise);
-            arc.fall_power = slowestOf(&StateTables::fallPower, &StateTables::fall);
-            result.arcs.push_back(arc);
-
-            // Input capacitance at the shipped axis's middle slew and the lightest load: the greatest over
-            // the pin's arcs, side states and edges
-            PinFigures& pin = pins[arc.related_pin];
-            pin.name = arc.related_pin;
-            double slew = work->shipped.index_1[(work->shipped.index_1.size() - 1) / 2];
-            for (std::size_t state = 0; state < work->store.states(); ++state) {
-                for (bool rising : work->store.edges()) {
-                    double capacitance =
-                        inputCapacitance(work->store.at(state, rising, slew, arc.index_2.front()), corner.voltage);
-                    double& value = rising ? pin.rise_capacitance : pin.fall_capacitance;
-                    value = std::max(value, capacitance);
-                    measured.insert({arc.related_pin, rising});
-                }
-            }
+        // A cell left out of the library keeps its tables when its grids are whole, for the scaled corner's check
+        try {
+            CellTables result = cellTables(corner, cell, works, leakage, extra);
+            writeCellTables(build + "/tables/" + corner.name + "/" + cell.name + ".json", result);
+            tables.push_back(result);
+        } catch (const std::exception& error) {
+            if (!jobs.leftOutOf(corner, cell)) throw;
+            progress << corner.name << " " << cell.name << ": left out, and no tables written: " << error.what()
+                     << std::endl;
         }
-
-        // An edge that no arc runs, such as a latch enable's closing edge, from its own runs
-        for (const auto& [key, charge] : extraCharge) {
-            if (std::get<0>(key) != cell.name) continue;
-            PinFigures& pin = pins[std::get<1>(key)];
-            double& value = std::get<2>(key) ? pin.rise_capacitance : pin.fall_capacitance;
-            value = std::max(value, std::fabs(charge) / corner.voltage * 1e12);
-            measured.insert({std::get<1>(key), std::get<2>(key)});
-        }
-        for (const auto& input : cell.inputs()) {
-            for (bool rising : {true, false}) {
-                if (!measured.count({input, rising}))
-                    throw std::runtime_error(cell.name + " " + input + ": no run measures its " +
-                                             (rising ? "rise" : "fall") + " capacitance");
-            }
-            result.pins.push_back(pins.at(input));
-        }
-        for (const auto& state : leakage.at(cell.name).at("leakage"))
-            result.leakage.push_back({state.at("when").get<std::string>(), state.at("power").get<double>()});
-        if (extra.constraints.count(cell.name)) result.constraints = extra.constraints.at(cell.name);
-        if (extra.pulses.count(cell.name)) result.pulses = extra.pulses.at(cell.name);
-        writeCellTables(build + "/tables/" + corner.name + "/" + cell.name + ".json", result);
-        tables.push_back(result);
     }
     writeText(build + "/tables/" + corner.name + "/runs.json", nlohmann::json{{"distinct_runs", runs}}.dump(1));
     return tables;
@@ -607,8 +668,6 @@ ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& cor
     std::vector<nlohmann::json> specs;
     std::vector<std::function<void(const nlohmann::json&, ExtraRuns&)>> takers;
     for (const auto& cell : cells) {
-        if (jobs.leftOutOf(corner, cell)) continue;
-
         // Edges of each input that its arcs do not run, under each of their side states
         for (const auto& input : cell.inputs()) {
             std::set<bool> run;
@@ -644,7 +703,6 @@ ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& cor
 
         // The latch's checks run at the lightest load of its data arc
         const Latch& latch = *cell.latch;
-        const Pin& output = cell.output();
         double load = 0;
         for (const ArcWork* work : works)
             if (work->cell == &cell && work->arc->related_pin == latch.data_in) load = work->shipped.index_2.front();
@@ -657,23 +715,11 @@ ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& cor
                                                     grid.index_1, grid.index_2,
                                                     sized(grid.index_1.size(), grid.index_2.size()),
                                                     sized(grid.index_1.size(), grid.index_2.size())});
-            std::string check = constraint.timing_type == "setup_falling" ? "setup" : "hold";
             for (bool rising : {true, false}) {
                 for (size_t i = 0; i < grid.index_1.size(); ++i) {
                     for (size_t j = 0; j < grid.index_2.size(); ++j) {
-                        char what[120];
-                        std::snprintf(what, sizeof what, "%s %s %s at %.4g ns, %.4g ns", check.c_str(),
-                                      constraint.pin.c_str(), rising ? "rise" : "fall", grid.index_1[i], grid.index_2[j]);
-                        auto spec = jobs.extra(corner, cell, "constraint", what, output.name);
-                        spec["related_pin"] = constraint.related_pin;
-                        spec["pin"] = constraint.pin;
-                        spec["output_pin"] = output.name;
-                        spec["check"] = check;
-                        spec["data_rising"] = rising;
-                        spec["related_slew"] = grid.index_1[i];
-                        spec["constrained_slew"] = grid.index_2[j];
-                        spec["load"] = load;
-                        specs.push_back(spec);
+                        specs.push_back(jobs.constraint(corner, cell, constraint, rising, grid.index_1[i],
+                                                        grid.index_2[j], load));
                         takers.push_back([name = cell.name, c, rising, i, j](const nlohmann::json& result, ExtraRuns& extra) {
                             auto& table = extra.constraints[name].at(c);
                             (rising ? table.rise_constraint : table.fall_constraint)[i][j] = result.at("value").get<double>();
@@ -684,21 +730,18 @@ ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& cor
         }
         for (const auto& pin : cell.pulse_pins) {
             std::vector<double> grid = shipped.pulseGrid(cell.name, pin);
-            extra.pulses[cell.name].push_back({pin, grid, std::vector<double>(grid.size(), 0.0)});
+            extra.pulses[cell.name].push_back({pin, grid, std::vector<double>(grid.size(), std::nan(""))});
             size_t p = &pin - cell.pulse_pins.data();
+            // The wider of the two stored levels
             for (size_t i = 0; i < grid.size(); ++i) {
-                char what[80];
-                std::snprintf(what, sizeof what, "min_pulse_width of %s at %.4g ns", pin.c_str(), grid[i]);
-                auto spec = jobs.extra(corner, cell, "pulse", what, output.name);
-                spec["pin"] = pin;
-                spec["data_pin"] = latch.data_in;
-                spec["output_pin"] = output.name;
-                spec["slew"] = grid[i];
-                spec["load"] = load;
-                specs.push_back(spec);
-                takers.push_back([name = cell.name, p, i](const nlohmann::json& result, ExtraRuns& extra) {
-                    extra.pulses[name].at(p).high[i] = result.at("value").get<double>();
-                });
+                for (bool data : {false, true}) {
+                    specs.push_back(jobs.pulse(corner, cell, pin, grid[i], load, data));
+                    takers.push_back([name = cell.name, p, i](const nlohmann::json& result, ExtraRuns& extra) {
+                        double& width = extra.pulses[name].at(p).high[i];
+                        double value = result.at("value").get<double>();
+                        width = std::isnan(width) ? value : std::max(width, value);
+                    });
+                }
             }
         }
     }
@@ -744,18 +787,22 @@ std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, con
     for (const ArcWork* work : works) reportGrid(*work, progress);
     ExtraRuns extra = extraRuns(jobs, shipped, corner, cells, works);
     jobs.record();
-    return writeTables(corner, cells, works, leakage, extra, jobs, jobs.runs(corner.name));
+    return writeTables(corner, cells, works, leakage, extra, jobs, jobs.runs(corner.name), progress);
 }
 
 DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& corner,
                              const std::vector<CellDescription>& cells, const std::vector<PointRequest>& requests,
-                             const CharacteriseOptions& options, std::ostream& progress) {
+                             const CharacteriseOptions& options, std::ostream& progress,
+                             const std::vector<ConstraintRequest>& constraints,
+                             const std::vector<PulseRequest>& pulses) {
     ShippedLibrary shipped = shippedFor(kit, corner, cells, progress);
     Jobs jobs(plan, shipped, options, corner.name + " points", progress);
 
     // One fill of each request's places, pilots at its table's lightest and heaviest loads
     std::vector<std::unique_ptr<ArcWork>> owned;
     std::vector<std::vector<Place>> placesOf;
+    std::vector<nlohmann::json> specs;
+    std::vector<size_t> ownerOf;
     for (const auto& request : requests) {
         auto work = std::make_unique<ArcWork>();
         work->cell = request.cell;
@@ -768,27 +815,46 @@ DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& cor
         if (request.loads.size() < 2) throw std::runtime_error(work->label() + ": the table needs two loads");
         std::vector<Place> places;
         for (const auto& [slew, load] : request.points) places.push_back({slew, load});
+        for (auto& spec : jobs.arcSpecs(*work, places, request.loads)) {
+            specs.push_back(std::move(spec));
+            ownerOf.push_back(owned.size());
+        }
         placesOf.push_back(places);
         owned.push_back(std::move(work));
     }
-    std::vector<nlohmann::json> others;
-    for (size_t i = 0; i < requests.size(); ++i)
-        others.push_back(jobs.arc(corner, *requests[i].cell, *requests[i].arc, placesOf[i], requests[i].loads));
-    size_t arcJobs = others.size();
-    for (const auto& cell : cells) {
-        auto specs = jobs.leakage(corner, cell);
-        others.insert(others.end(), specs.begin(), specs.end());
+    size_t arcJobs = specs.size();
+
+    // Constraint and pulse bisections, one job a point
+    for (const auto& request : constraints) {
+        for (const auto& [related, constrained] : request.points)
+            specs.push_back(jobs.constraint(corner, *request.cell, *request.constraint, request.rising, related,
+                                            constrained, request.load));
     }
-    auto outputs = jobs.run({}, others);
+    for (const auto& request : pulses) {
+        if (!request.cell->latch) throw std::runtime_error(request.cell->name + ": a pulse width needs a latch");
+        for (double slew : request.slews)
+            for (bool data : {false, true})
+                specs.push_back(jobs.pulse(corner, *request.cell, request.pin, slew, request.load, data));
+    }
+    size_t checkJobs = specs.size();
+    for (const auto& cell : cells) {
+        auto leakageSpecs = jobs.leakage(corner, cell);
+        specs.insert(specs.end(), leakageSpecs.begin(), leakageSpecs.end());
+    }
+    auto outputs = jobs.run({}, specs);
     jobs.record();
-    std::vector<nlohmann::json> leakageSpecs(others.begin() + arcJobs, others.end());
-    std::vector<nlohmann::json> leakageOutputs(outputs.begin() + arcJobs, outputs.end());
+
+    // Each job's points into its arc's store
+    for (size_t k = 0; k < arcJobs; ++k) {
+        std::optional<std::size_t> onlyState;
+        if (specs[k].contains("state")) onlyState = specs[k].at("state").get<std::size_t>();
+        storePoints(owned[ownerOf[k]]->store, placesOf[ownerOf[k]], outputs[k].at("points"), onlyState);
+    }
 
     // The slowest side state of each table at each point
     DirectPoints result;
     for (size_t i = 0; i < requests.size(); ++i) {
         ArcWork& work = *owned[i];
-        storePoints(work.store, placesOf[i], outputs[i].at("points"));
         nlohmann::json points = nlohmann::json::array();
         for (const auto& place : placesOf[i]) {
             std::map<std::string, double> tables = {
@@ -814,6 +880,24 @@ DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& cor
                                {"pin", requests[i].arc->pin},
                                {"points", points}});
     }
+
+    // Bisected values in the order they were asked for
+    size_t next = arcJobs;
+    for (const auto& request : constraints) {
+        result.constraints.emplace_back();
+        for (size_t p = 0; p < request.points.size(); ++p)
+            result.constraints.back().push_back(outputs[next++].at("value").get<double>());
+    }
+    for (const auto& request : pulses) {
+        result.pulses.emplace_back();
+        for (size_t p = 0; p < request.slews.size(); ++p) {
+            double low = outputs[next++].at("value").get<double>();
+            double high = outputs[next++].at("value").get<double>();
+            result.pulses.back().push_back(std::max(low, high));
+        }
+    }
+    std::vector<nlohmann::json> leakageSpecs(specs.begin() + checkJobs, specs.end());
+    std::vector<nlohmann::json> leakageOutputs(outputs.begin() + checkJobs, outputs.end());
     result.leakage = mergeLeakage(corner, cells, leakageSpecs, leakageOutputs);
     result.runs = jobs.runs(corner.name);
     return result;
@@ -930,7 +1014,7 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
     std::vector<std::vector<CellTables>> tables;
     for (size_t a = 0; a < anchors.size(); ++a)
         tables.push_back(writeTables(anchors[a], cells, pointers(owned[a]), leakage.at(anchors[a].name), extras[a], jobs,
-                                     jobs.runs(anchors[a].name)));
+                                     jobs.runs(anchors[a].name), progress));
     return tables;
 }
 

@@ -46,14 +46,31 @@ struct PointRequest {
     std::vector<double> loads;                     // the table's load axis, for the pilots
     std::vector<std::pair<double, double>> points;  // slew ns, load pF
 };
+struct ConstraintRequest {
+    const CellDescription* cell = nullptr;
+    const Constraint* constraint = nullptr;
+    bool rising = true;                             // the data edge
+    double load = 0;                                // pF on the output
+    std::vector<std::pair<double, double>> points;  // related and constrained pin transitions, ns
+};
+struct PulseRequest {
+    const CellDescription* cell = nullptr;
+    std::string pin;
+    double load = 0;            // pF on the output
+    std::vector<double> slews;  // ns
+};
 struct DirectPoints {
     std::vector<nlohmann::json> arcs;              // per request: points with cell_rise ... fall_transition, ns
+    std::vector<std::vector<double>> constraints;  // per constraint request: the value at each point, ns
+    std::vector<std::vector<double>> pulses;       // per pulse request: the width at each slew, ns
     std::map<std::string, nlohmann::json> leakage; // per cell: its leakage job's output
     int runs = 0;                                  // simulated or cached
 };
 DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& corner,
                              const std::vector<CellDescription>& cells, const std::vector<PointRequest>& requests,
-                             const CharacteriseOptions& options, std::ostream& progress);
+                             const CharacteriseOptions& options, std::ostream& progress,
+                             const std::vector<ConstraintRequest>& constraints = {},
+                             const std::vector<PulseRequest>& pulses = {});
 
 // An anchor set's axis after a refinement round: the axis and every anchor's proposed points, ascending,
 // each once, so that every anchor and the scaled corner keep one grid

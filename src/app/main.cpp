@@ -166,20 +166,26 @@ ScalingOptions scaling(const Options& options) {
     return {fs::absolute(".").string(), options.build, options.pending};
 }
 
-// The cells a scaled corner is made of. A latch is not scaled yet, so it must stand on the list as left
-// out of the corner, and is dropped from every model stage there.
+// The cells a scaled corner is made of. A cell without tables at an anchor, which happens when its grid was
+// not whole there, must stand on the list as left out of the corner, and is dropped from every model stage.
 std::vector<CellDescription> scaledCells(const Loaded& loaded, const Corner& corner, const Options& options) {
     auto pending = readPending(options.pending);
     std::vector<CellDescription> cells;
     for (const auto& cell : loaded.cells) {
-        if (!cell.latch) {
+        std::string missing;
+        for (const auto& anchor : corner.anchors) {
+            std::string path = options.build + "/tables/" + anchor + "/" + cell.name + ".json";
+            if (!std::filesystem::exists(path)) missing = path;
+        }
+        if (missing.empty()) {
             cells.push_back(cell);
             continue;
         }
-        if (!leftOut(pending, cell.name, corner.name))
-            throw std::runtime_error(corner.name + ": " + cell.name + " is a latch, which is not scaled yet, and " +
-                                     options.pending + " does not list it as left out");
-        std::cout << corner.name << ": " << cell.name << " left out, a latch is not scaled yet (listed)" << std::endl;
+        const PendingRow* row = leftOut(pending, cell.name, corner.name);
+        if (!row) throw std::runtime_error(corner.name + ": " + missing + " is missing, and " + options.pending +
+                                           " does not leave " + cell.name + " out");
+        std::cout << corner.name << ": " << cell.name << " not scaled, " << missing << " is missing (listed: "
+                  << row->reason << ")" << std::endl;
     }
     return cells;
 }

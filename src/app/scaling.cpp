@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -107,6 +108,7 @@ nlohmann::json toJson(const TableFit& entry, const std::vector<StageDevice>& dev
             {"devices", names},
             {"b", entry.fit.b},
             {"internal_pf", entry.fit.internal},
+            {"internal_shared", entry.fit.sharedInternal},
             {"output_fixed_pf", entry.fit.outputFixed},
             {"output_load", entry.fit.outputLoad},
             {"fit_points_worst", entry.fit.worstError},
@@ -156,49 +158,134 @@ double linearInSupply(double low, double high, double vLow, double vHigh, double
     return low + (high - low) * (v - vLow) / (vHigh - vLow);
 }
 
-// Output level of a cell in a when state
+// Output level of a cell in a when state; a latch's state names its output's level itself
 bool outputHigh(const CellDescription& cell, const std::string& when) {
     Function condition = Function::parse(when);
-    for (const auto& candidate : allStates(cell.inputs())) {
+    const Pin& output = cell.output();
+    std::vector<std::string> variables = cell.inputs();
+    if (cell.latch) variables.push_back(output.name);
+    std::optional<bool> level;
+    for (const auto& candidate : allStates(variables)) {
         if (!condition.eval(candidate)) continue;
-        for (const auto& pin : cell.pins) {
-            if (pin.direction == "output") return Function::parse(pin.function).eval(candidate);
-        }
+        bool high = cell.latch ? candidate.at(output.name) : Function::parse(output.function).eval(candidate);
+        if (level && *level != high)
+            throw std::runtime_error(cell.source + ": leakage state " + when + " does not fix the output's level");
+        level = high;
     }
-    throw std::runtime_error(cell.source + ": leakage state " + when + " sets no output");
+    if (!level) throw std::runtime_error(cell.source + ": leakage state " + when + " sets no output");
+    return *level;
 }
 
 // V·I_leak of the output stage's off device, the leakage law a state's leakage follows
 double leakageLaw(DeviceModels& models, const CellDescription& cell, const std::string& when, double temperature,
                   double v) {
-    if (cell.arcs.empty() || cell.arcs.front().stages.empty())
-        throw std::runtime_error(cell.source + ": no stage names the output stage's devices");
-    const Stage& output = cell.arcs.front().stages.back();
-    StageDevice device = outputHigh(cell, when) ? StageDevice{output.nfet, output.nfet_w}
-                                                : StageDevice{output.pfet, output.pfet_w};
+    const Stage* output = nullptr;
+    for (const auto& arc : cell.arcs)
+        if (!output && !arc.stages.empty()) output = &arc.stages.back();
+    if (!output) throw std::runtime_error(cell.source + ": no unate arc names the output stage's devices");
+    StageDevice device = outputHigh(cell, when) ? StageDevice{output->nfet, output->nfet_w}
+                                                : StageDevice{output->pfet, output->pfet_w};
     return v * leakageCurrent(models.get(device).at(temperature), v);
 }
 
+// The compact form's supply-dependent part of an arc's edge with no slew and no load
+double internalDelay(DeviceModels& models, const nlohmann::json& model, const std::string& path,
+                     const CellDescription& cell, const Arc& arc, bool risingOutput, double temperature, double v) {
+    ArcTables key;
+    key.related_pin = arc.related_pin;
+    key.pin = arc.pin;
+    CompactFit fit = fitFrom(model, path, cell.name, key, risingOutput ? "cell_rise" : "cell_fall");
+    return evaluateCompact(fit, 0, 0, stageFactors(models, arc, risingOutput, temperature, v));
+}
+
+const Arc& latchArc(const CellDescription& cell, const std::string& from) {
+    for (const auto& arc : cell.arcs)
+        if (arc.related_pin == from) return arc;
+    throw std::runtime_error(cell.source + ": the latch has no arc from " + from);
+}
+
+}  // namespace
+
+// G of a latch's setup or hold for a data edge: the data arc's internal delay to the output edge that
+// data edge stores
+double constraintFactor(DeviceModels& models, const nlohmann::json& model, const std::string& path,
+                        const CellDescription& cell, bool dataRising, double temperature, double v) {
+    if (!cell.latch) throw std::runtime_error(cell.source + ": constraints need a latch");
+    const Arc& data = latchArc(cell, cell.latch->data_in);
+    bool risingOutput = dataRising != (data.timing_sense == "negative_unate");
+    return internalDelay(models, model, path, cell, data, risingOutput, temperature, v);
+}
+
+// G of the enable's pulse width: the enable arc's internal delays to both output edges, summed, because
+// the wider of the two stored levels sets the written width
+double pulseFactor(DeviceModels& models, const nlohmann::json& model, const std::string& path,
+                   const CellDescription& cell, double temperature, double v) {
+    if (!cell.latch) throw std::runtime_error(cell.source + ": a pulse width needs a latch");
+    const Arc& enable = latchArc(cell, cell.latch->enable);
+    return internalDelay(models, model, path, cell, enable, true, temperature, v) +
+           internalDelay(models, model, path, cell, enable, false, temperature, v);
+}
+
+namespace {
+
 std::string tagOf(const Corner& corner) { return corner.process + "_" + temperatureTag(corner.temperature); }
+
+// The verify class of a timing table: a latch's arcs are classes of their own
+std::string classOf(const CellDescription& cell, const ArcTables& arc, const std::string& table) {
+    if (!cell.latch) return table;
+    if (arc.related_pin == cell.latch->data_in) return "latch_data_arc";
+    if (arc.related_pin == cell.latch->enable) return "latch_enable_arc";
+    throw std::runtime_error(cell.source + ": the latch has an arc from " + arc.related_pin +
+                             ", which is neither its data_in nor its enable");
+}
+
+// Where a verify row lies, in the units of its table
+std::string placeText(const VerifyRow& row) {
+    if (row.arcClass != "constraint") return format("%.4g ns, ", row.slew) + format("%.4g pF", row.load);
+    if (row.table.rfind("min_pulse_width", 0) == 0) return format("%.4g ns", row.slew);
+    return format("%.4g ns, ", row.slew) + format("%.4g ns", row.load);
+}
+
+// An error as a percentage, or in ps for a constraint, which can lie near zero
+std::string errorText(const std::string& arcClass, double relative, double absolute) {
+    if (arcClass == "constraint") return format("%.2f ps", absolute * 1e3);
+    return percent(relative);
+}
 
 }  // namespace
 
 std::vector<StageDevice> stageDevices(const Arc& arc, bool risingOutput) {
-    if (arc.stages.empty()) throw std::runtime_error("arc " + arc.related_pin + " to " + arc.pin + " names no stage");
-    bool inverting = arc.stages.size() % 2 == 1;
-    if (arc.timing_sense != "positive_unate" && arc.timing_sense != "negative_unate")
-        throw std::runtime_error("arc " + arc.related_pin + " to " + arc.pin + " is " + arc.timing_sense +
-                                 ", and only a unate arc has a chain of inverting stages");
-    if ((arc.timing_sense == "negative_unate") != inverting)
-        throw std::runtime_error("arc " + arc.related_pin + " to " + arc.pin + " is " + arc.timing_sense + " with " +
-                                 std::to_string(arc.stages.size()) + " inverting stages");
-    std::vector<StageDevice> devices(arc.stages.size());
+    std::string name = "arc " + arc.related_pin + " to " + arc.pin;
+    const std::vector<Stage>* chain = &arc.stages;
+    if (arc.timing_sense == "non_unate") {
+        // An edge arc's input edge is fixed, so each output edge takes its own chain of inverting stages
+        chain = risingOutput ? &arc.rise_stages : &arc.fall_stages;
+        const char* edge = risingOutput ? "rising" : "falling";
+        if (chain->empty()) throw std::runtime_error(name + " names no stage to a " + std::string(edge) + " output");
+        if (arc.timing_type != "rising_edge" && arc.timing_type != "falling_edge")
+            throw std::runtime_error(name + " is non_unate and " + arc.timing_type +
+                                     ", so no input edge fixes its chains of inverting stages");
+        bool inputRising = arc.timing_type == "rising_edge";
+        bool inverting = chain->size() % 2 == 1;
+        if ((inputRising != risingOutput) != inverting)
+            throw std::runtime_error(name + " is " + arc.timing_type + " with " + std::to_string(chain->size()) +
+                                     " inverting stages to a " + edge + " output");
+    } else if (arc.timing_sense == "positive_unate" || arc.timing_sense == "negative_unate") {
+        if (arc.stages.empty()) throw std::runtime_error(name + " names no stage");
+        bool inverting = arc.stages.size() % 2 == 1;
+        if ((arc.timing_sense == "negative_unate") != inverting)
+            throw std::runtime_error(name + " is " + arc.timing_sense + " with " + std::to_string(arc.stages.size()) +
+                                     " inverting stages");
+    } else {
+        throw std::runtime_error(name + " has timing_sense '" + arc.timing_sense + "'");
+    }
+    std::vector<StageDevice> devices(chain->size());
     bool rising = risingOutput;
-    for (size_t k = arc.stages.size(); k-- > 0;) {
-        const Stage& stage = arc.stages[k];
+    for (size_t k = chain->size(); k-- > 0;) {
+        const Stage& stage = (*chain)[k];
         devices[k] = rising ? StageDevice{stage.pfet, stage.pfet_w} : StageDevice{stage.nfet, stage.nfet_w};
         if (devices[k].flavour.empty() || !(devices[k].width > 0))
-            throw std::runtime_error("arc " + arc.related_pin + " to " + arc.pin + ": stage " + stage.name +
+            throw std::runtime_error(name + ": stage " + stage.name +
                                      " names no " + (rising ? "pfet" : "nfet"));
         rising = !rising;
     }
@@ -376,6 +463,45 @@ bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellD
                                        leakageLaw(models, cell, when, scaled.temperature, v));
             result.leakage.push_back({when, power});
         }
+        // Setup and hold linear in G of the data edge, pulse widths in G of the enable arc
+        if (high.constraints.size() != low.constraints.size() || high.pulses.size() != low.pulses.size())
+            throw std::runtime_error(cell.name + ": the anchors hold different constraints");
+        for (size_t k = 0; k < low.constraints.size(); ++k) {
+            const ConstraintTables& a = low.constraints[k];
+            const ConstraintTables& b = high.constraints[k];
+            if (a.related_pin != b.related_pin || a.pin != b.pin || a.timing_type != b.timing_type ||
+                a.index_1 != b.index_1 || a.index_2 != b.index_2)
+                throw std::runtime_error(cell.name + " " + a.timing_type + " of " + a.pin + ": the anchors " +
+                                         low.corner + " and " + high.corner + " do not share one grid");
+            ConstraintTables scaledConstraint = a;
+            for (bool rising : {true, false}) {
+                double gLow = constraintFactor(models, model, path, cell, rising, scaled.temperature, vLow);
+                double gHigh = constraintFactor(models, model, path, cell, rising, scaled.temperature, vHigh);
+                double gTarget = constraintFactor(models, model, path, cell, rising, scaled.temperature, v);
+                Matrix& out = rising ? scaledConstraint.rise_constraint : scaledConstraint.fall_constraint;
+                const Matrix& from = rising ? a.rise_constraint : a.fall_constraint;
+                const Matrix& to = rising ? b.rise_constraint : b.fall_constraint;
+                for (size_t r = 0; r < out.size(); ++r)
+                    for (size_t c = 0; c < out[r].size(); ++c)
+                        out[r][c] = scaleLinear(from[r][c], to[r][c], gLow, gHigh, gTarget);
+            }
+            result.constraints.push_back(scaledConstraint);
+        }
+        for (size_t k = 0; k < low.pulses.size(); ++k) {
+            const PulseTables& a = low.pulses[k];
+            const PulseTables& b = high.pulses[k];
+            if (a.pin != b.pin || a.index_1 != b.index_1)
+                throw std::runtime_error(cell.name + " min_pulse_width of " + a.pin + ": the anchors " + low.corner +
+                                         " and " + high.corner + " do not share one grid");
+            double gLow = pulseFactor(models, model, path, cell, scaled.temperature, vLow);
+            double gHigh = pulseFactor(models, model, path, cell, scaled.temperature, vHigh);
+            double gTarget = pulseFactor(models, model, path, cell, scaled.temperature, v);
+            PulseTables scaledPulse = a;
+            for (size_t i = 0; i < a.high.size(); ++i)
+                scaledPulse.high[i] = scaleLinear(a.high[i], b.high[i], gLow, gHigh, gTarget);
+            result.pulses.push_back(scaledPulse);
+        }
+
         writeCellTables(options.build + "/tables/" + scaled.name + "/" + cell.name + ".json", result);
         progress << scaled.name << ": " << cell.name << " scaled from " << anchors.low.name << " and "
                  << anchors.high.name << ", no simulator run" << std::endl;
@@ -444,6 +570,36 @@ void explainCorner(const Plan& plan, const Corner& scaled, const std::vector<Cel
     progress << scaled.name << ": explanation in " << report << std::endl;
 }
 
+// Each place once: small axes give the same centre more than once, and a centre in the last interval is
+// named so
+static std::vector<VerifyPlace> uniquePlaces(const std::vector<VerifyPlace>& places) {
+    std::vector<VerifyPlace> unique;
+    for (const auto& place : places) {
+        auto same = std::find_if(unique.begin(), unique.end(), [&](const VerifyPlace& other) {
+            return other.slew == place.slew && other.load == place.load;
+        });
+        if (same == unique.end()) unique.push_back(place);
+        else if (place.place == "last_interval") same->place = place.place;
+    }
+    return unique;
+}
+
+std::vector<VerifyPlace> verifyPlaces(const std::vector<double>& slews) {
+    if (slews.size() < 2) throw std::runtime_error("a table to verify needs two points");
+    auto centre = [&](size_t cell) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.6g", 0.5 * (slews[cell] + slews[cell + 1]));
+        return std::strtod(text, nullptr);
+    };
+    size_t last = slews.size() - 1;
+    return uniquePlaces({{slews[0], 0, "grid"},
+                         {slews[last / 2], 0, "grid"},
+                         {slews[last], 0, "grid"},
+                         {centre(0), 0, "off_grid"},
+                         {centre((slews.size() - 2) / 2), 0, "off_grid"},
+                         {centre(last - 1), 0, "last_interval"}});
+}
+
 std::vector<VerifyPlace> verifyPlaces(const std::vector<double>& slews, const std::vector<double>& loads) {
     if (slews.size() < 2 || loads.size() < 2) throw std::runtime_error("a table to verify needs two points per axis");
     auto centre = [](const std::vector<double>& axis, size_t cell) {
@@ -454,14 +610,14 @@ std::vector<VerifyPlace> verifyPlaces(const std::vector<double>& slews, const st
     size_t lastSlew = slews.size() - 1, lastLoad = loads.size() - 1;
     size_t midSlew = lastSlew / 2, midLoad = lastLoad / 2;
     size_t midSlewCell = (slews.size() - 2) / 2, midLoadCell = (loads.size() - 2) / 2;
-    return {{slews[0], loads[0], "grid"},
-            {slews[midSlew], loads[midLoad], "grid"},
-            {slews[lastSlew], loads[lastLoad], "grid"},
-            {centre(slews, 0), centre(loads, 0), "off_grid"},
-            {centre(slews, midSlewCell), centre(loads, midLoadCell), "off_grid"},
-            {centre(slews, lastSlew - 1), centre(loads, 0), "last_interval"},
-            {centre(slews, 0), centre(loads, lastLoad - 1), "last_interval"},
-            {centre(slews, lastSlew - 1), centre(loads, lastLoad - 1), "last_interval"}};
+    return uniquePlaces({{slews[0], loads[0], "grid"},
+                         {slews[midSlew], loads[midLoad], "grid"},
+                         {slews[lastSlew], loads[lastLoad], "grid"},
+                         {centre(slews, 0), centre(loads, 0), "off_grid"},
+                         {centre(slews, midSlewCell), centre(loads, midLoadCell), "off_grid"},
+                         {centre(slews, lastSlew - 1), centre(loads, 0), "last_interval"},
+                         {centre(slews, 0), centre(loads, lastLoad - 1), "last_interval"},
+                         {centre(slews, lastSlew - 1), centre(loads, lastLoad - 1), "last_interval"}});
 }
 
 bool verifyCorner(const Plan& plan, const Kit& kit, const Corner& scaled, const std::vector<CellDescription>& cells,
@@ -492,7 +648,44 @@ bool verifyCorner(const Plan& plan, const Kit& kit, const Corner& scaled, const 
             requestTables.push_back(&arcTables);
         }
     }
-    DirectPoints direct = runDirectPoints(plan, kit, scaled, cells, requests, characterise, progress);
+
+    // Setup, hold and pulse width of each latch at the same kind of places, at its data arc's lightest load
+    std::vector<ConstraintRequest> constraintRequests;
+    std::vector<std::vector<VerifyPlace>> constraintPlaces;
+    std::vector<const ConstraintTables*> constraintTables;
+    std::vector<PulseRequest> pulseRequests;
+    std::vector<std::vector<VerifyPlace>> pulsePlaces;
+    std::vector<const PulseTables*> pulseTables;
+    for (size_t k = 0; k < cells.size(); ++k) {
+        const CellDescription& cell = cells[k];
+        if (!cell.latch) continue;
+        double load = 0;
+        for (const auto& arcTables : tables[k].arcs)
+            if (arcTables.related_pin == cell.latch->data_in) load = arcTables.index_2.front();
+        if (!(load > 0)) throw std::runtime_error(cell.name + ": the scaled tables hold no arc from " + cell.latch->data_in);
+        for (const auto& constraint : tables[k].constraints) {
+            const Constraint* described = nullptr;
+            for (const auto& entry : cell.constraints)
+                if (entry.timing_type == constraint.timing_type && entry.pin == constraint.pin) described = &entry;
+            if (!described) throw std::runtime_error(cell.name + ": no " + constraint.timing_type + " of " + constraint.pin);
+            for (bool rising : {true, false}) {
+                ConstraintRequest request{&cell, described, rising, load, {}};
+                constraintPlaces.push_back(verifyPlaces(constraint.index_1, constraint.index_2));
+                for (const auto& place : constraintPlaces.back()) request.points.push_back({place.slew, place.load});
+                constraintRequests.push_back(request);
+                constraintTables.push_back(&constraint);
+            }
+        }
+        for (const auto& pulse : tables[k].pulses) {
+            PulseRequest request{&cell, pulse.pin, load, {}};
+            pulsePlaces.push_back(verifyPlaces(pulse.index_1));
+            for (const auto& place : pulsePlaces.back()) request.slews.push_back(place.slew);
+            pulseRequests.push_back(request);
+            pulseTables.push_back(&pulse);
+        }
+    }
+    DirectPoints direct = runDirectPoints(plan, kit, scaled, cells, requests, characterise, progress,
+                                          constraintRequests, pulseRequests);
 
     // Rows of the verify file
     std::vector<VerifyRow> rows;
@@ -505,6 +698,7 @@ bool verifyCorner(const Plan& plan, const Kit& kit, const Corner& scaled, const 
                 row.cell = requests[r].cell->name;
                 row.arc = arcTables.related_pin + "-" + arcTables.pin;
                 row.table = table;
+                row.arcClass = classOf(*requests[r].cell, arcTables, table);
                 row.place = places[r][p].place;
                 row.slew = places[r][p].slew;
                 row.load = places[r][p].load;
@@ -512,6 +706,42 @@ bool verifyCorner(const Plan& plan, const Kit& kit, const Corner& scaled, const 
                 row.direct = points.at(p).at(table).get<double>();
                 rows.push_back(row);
             }
+        }
+    }
+    for (size_t r = 0; r < constraintRequests.size(); ++r) {
+        const ConstraintTables& constraint = *constraintTables[r];
+        bool rising = constraintRequests[r].rising;
+        for (size_t p = 0; p < constraintPlaces[r].size(); ++p) {
+            VerifyRow row;
+            row.cell = constraintRequests[r].cell->name;
+            row.arc = constraint.related_pin + "-" + constraint.pin;
+            row.table = constraint.timing_type + (rising ? "/rise_constraint" : "/fall_constraint");
+            row.arcClass = "constraint";
+            row.place = constraintPlaces[r][p].place;
+            row.slew = constraintPlaces[r][p].slew;
+            row.load = constraintPlaces[r][p].load;
+            row.scaled = bilinear(constraint.index_1, constraint.index_2,
+                                  rising ? constraint.rise_constraint : constraint.fall_constraint, row.slew, row.load);
+            row.direct = direct.constraints[r].at(p);
+            rows.push_back(row);
+        }
+    }
+    for (size_t r = 0; r < pulseRequests.size(); ++r) {
+        const PulseTables& pulse = *pulseTables[r];
+        for (size_t p = 0; p < pulsePlaces[r].size(); ++p) {
+            VerifyRow row;
+            row.cell = pulseRequests[r].cell->name;
+            row.arc = pulse.pin;
+            row.table = "min_pulse_width/rise_constraint";
+            row.arcClass = "constraint";
+            row.place = pulsePlaces[r][p].place;
+            row.slew = pulsePlaces[r][p].slew;
+            row.load = 0;
+            Matrix column;
+            for (double width : pulse.high) column.push_back({width});
+            row.scaled = bilinear(pulse.index_1, {0.0}, column, row.slew, 0.0);
+            row.direct = direct.pulses[r].at(p);
+            rows.push_back(row);
         }
     }
     std::string csv = options.build + "/verify/" + scaled.name + ".csv";
@@ -527,11 +757,10 @@ bool verifyCorner(const Plan& plan, const Kit& kit, const Corner& scaled, const 
     for (const auto& result : cellResults) {
         const VerifyRow& worst = rows[result.worstRow];
         char text[320];
-        std::snprintf(text, sizeof text,
-                      "%s: worst %s %s at %.4g ns, %.4g pF: scaled %.5g ns against %.5g ns direct, %.2f%% (%.2f of the "
-                      "bound)",
-                      result.cell.c_str(), worst.arc.c_str(), worst.table.c_str(), worst.slew, worst.load, worst.scaled,
-                      worst.direct, 100 * result.worstError, result.worstShare);
+        std::snprintf(text, sizeof text, "%s: worst %s %s at %s: scaled %.5g ns against %.5g ns direct, %s (%.2f of the bound)",
+                      result.cell.c_str(), worst.arc.c_str(), worst.table.c_str(), placeText(worst).c_str(),
+                      worst.scaled, worst.direct,
+                      errorText(worst.arcClass, result.worstError, result.worstAbsolute).c_str(), result.worstShare);
         bool listed = leftOut(pending, result.cell, scaled.name) != nullptr;
         std::string verdict = result.holds ? "holds" : listed ? "misses, listed and left out" : "MISSES, not listed";
         if (!result.holds && !listed) passed = false;
@@ -582,15 +811,19 @@ bool verifyCorner(const Plan& plan, const Kit& kit, const Corner& scaled, const 
         << anchors.high.name << " (transients and leakage operating points). After its library was written, "
         << direct.runs << " distinct direct runs at " << scaled.name << " gave the reference: on every arc, three grid points, "
         << "the centres of the first and the middle grid cell, and three centres in the last interval of the slew "
-        << "axis, the load axis and both, each at both input edges. The bound is "
+        << "axis, the load axis and both, each at both input edges. A latch's setup and hold, scaled linearly in the "
+        << "G of its data arc, were bisected at the same kind of places of their tables, and its pulse width at three "
+        << "slews of its axis and the centres of the first, middle and last intervals. The bound is "
         << format("%g", 100 * bounds.unseenPoints.relative) << "% or " << format("%g", bounds.unseenPoints.absolute * 1e3)
         << " ps, whichever is larger, at the worst point of each class.\n\n";
+    out << "Errors of the constraint class are given in ps, because a setup or hold can lie near zero.\n\n";
     out << "| class | points | worst error | median error | worst point | verdict |\n|---|---|---|---|---|---|\n";
     for (const auto& result : classes) {
         const VerifyRow& worst = rows[result.worstRow];
-        out << "| " << result.table << " | " << result.points << " | " << percent(result.worstError) << " | "
-            << percent(result.medianError) << " | " << worst.cell << " " << worst.arc << " at "
-            << format("%.4g", worst.slew) << " ns, " << format("%.4g", worst.load) << " pF, " << worst.place << " | "
+        out << "| " << result.arcClass << " | " << result.points << " | "
+            << errorText(result.arcClass, result.worstError, result.worstAbsolute) << " | "
+            << errorText(result.arcClass, result.medianError, result.medianAbsolute) << " | " << worst.cell << " "
+            << worst.arc << " " << worst.table << " at " << placeText(worst) << ", " << worst.place << " | "
             << (result.holds ? "holds" : "misses") << " |\n";
     }
     out << "\n| cell | worst point |\n|---|---|\n";

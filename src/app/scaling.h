@@ -1,9 +1,12 @@
 // Fit, scale, explain and verify of the model-scaled corners
 #pragma once
 
+#include <map>
 #include <ostream>
 #include <string>
 #include <vector>
+
+#include <nlohmann/json.hpp>
 
 #include "app/characterise.h"
 #include "app/plan.h"
@@ -39,6 +42,14 @@ private:
 std::vector<double> stageFactors(DeviceModels& models, const Arc& arc, bool risingOutput, double temperature,
                                  double v);
 
+// G of a latch's setup and hold for one data edge: the compact form of its data arc to the output edge
+// that the data edge stores, with no slew and no load. G of its enable's pulse width: that of the enable
+// arc, summed over both output edges. model is the anchor set's model file, read from path.
+double constraintFactor(DeviceModels& models, const nlohmann::json& model, const std::string& path,
+                        const CellDescription& cell, bool dataRising, double temperature, double v);
+double pulseFactor(DeviceModels& models, const nlohmann::json& model, const std::string& path,
+                   const CellDescription& cell, double temperature, double v);
+
 // The anchor set's model file, build/model/PROCESS_TEMP.json (tt_125C.json)
 std::string modelPath(const std::string& build, const Corner& scaled);
 
@@ -69,11 +80,16 @@ bool verifyCorner(const Plan& plan, const Kit& kit, const Corner& scaled, const 
                   const CharacteriseOptions& characterise, const ScalingOptions& options, std::ostream& progress);
 
 // The fixed list of points of one table: three on the grid, the centres of its first and middle cells,
-// and the centres of the cells in the last interval of either axis and of both
+// and the centres of the cells in the last interval of either axis and of both, each point once (a centre
+// that is also in the last interval is named last_interval)
 struct VerifyPlace {
     double slew = 0, load = 0;
     std::string place;  // grid, off_grid, last_interval
 };
 std::vector<VerifyPlace> verifyPlaces(const std::vector<double>& slews, const std::vector<double>& loads);
+
+// The same along one axis, for a pulse width: three on the grid, the centres of the first and middle
+// intervals and of the last one
+std::vector<VerifyPlace> verifyPlaces(const std::vector<double>& slews);
 
 }  // namespace spare

@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <limits>
 #include <sstream>
 #include <stdexcept>
 
@@ -16,14 +17,21 @@ namespace spare {
 
 namespace {
 
-const std::vector<std::string> tableClasses = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+const std::vector<std::string> timingTables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+const std::vector<std::string> constraintTables = {"setup_falling/rise_constraint", "setup_falling/fall_constraint",
+                                                   "hold_falling/rise_constraint", "hold_falling/fall_constraint",
+                                                   "min_pulse_width/rise_constraint"};
+const std::vector<std::string> classes = {"cell_rise",      "cell_fall",        "rise_transition", "fall_transition",
+                                          "latch_data_arc", "latch_enable_arc", "constraint"};
 const std::vector<std::string> places = {"grid", "off_grid", "last_interval"};
-const std::vector<std::string> columns = {"cell",     "arc",     "table",     "place",
-                                          "slew_ns",  "load_pf", "scaled_ns", "direct_ns"};
+const std::vector<std::string> columns = {"cell",    "arc",     "table",     "class",    "place",
+                                          "index_1", "index_2", "scaled_ns", "direct_ns"};
 
 bool known(const std::vector<std::string>& names, const std::string& name) {
     return std::find(names.begin(), names.end(), name) != names.end();
 }
+
+bool isConstraint(const VerifyRow& row) { return row.arcClass == "constraint"; }
 
 std::string formatted(double value) {
     char text[32];
@@ -32,21 +40,49 @@ std::string formatted(double value) {
 }
 
 std::string rowName(const VerifyRow& row) {
-    return row.cell + " " + row.arc + " " + row.table + " " + row.place + " at " + formatted(row.slew) + " ns, " +
-           formatted(row.load) + " pF";
+    std::string name = row.cell + " " + row.arc + " " + row.table + " " + row.place + " at " + formatted(row.slew) + " ns";
+    if (row.table == "min_pulse_width/rise_constraint") return name;
+    return name + ", " + formatted(row.load) + (known(constraintTables, row.table) ? " ns" : " pF");
 }
 
-// Share and error of a row, both finite
+// Find what is wrong with the names of a row, or nothing
+std::string namingFault(const VerifyRow& row) {
+    if (!known(timingTables, row.table) && !known(constraintTables, row.table)) return "unknown table " + row.table;
+    if (!known(classes, row.arcClass)) return "unknown class " + row.arcClass;
+    bool fits = false;
+    if (row.arcClass == "constraint")
+        fits = known(constraintTables, row.table);
+    else if (row.arcClass == "latch_data_arc" || row.arcClass == "latch_enable_arc")
+        fits = known(timingTables, row.table);
+    else
+        fits = row.table == row.arcClass;
+    if (!fits) return "table " + row.table + " does not belong to class " + row.arcClass;
+    if (!known(places, row.place)) return "unknown place " + row.place;
+    return "";
+}
+
+// A timing table holds delays and transitions, which must be positive to give a relative error
+std::string valueFault(const VerifyRow& row) {
+    if (!isConstraint(row) && !(row.direct > 0))
+        return "direct value " + formatted(row.direct) + " ns of class " + row.arcClass + " is not positive";
+    return "";
+}
+
+// Share and error of a row. A constraint whose direct value is 0 has an infinite relative error, and its share
+// alone decides.
 std::pair<double, double> judged(const VerifyRow& row, const Bound& bound) {
     double share = boundShare(row, bound);
     double error = relativeError(row);
-    if (!std::isfinite(share) || !std::isfinite(error))
+    if (!std::isfinite(share) || (!isConstraint(row) && !std::isfinite(error)))
         throw std::runtime_error(rowName(row) + ": scaled " + formatted(row.scaled) + " ns against direct " +
                                  formatted(row.direct) + " ns gives no finite error");
+    std::string fault = valueFault(row);
+    if (!fault.empty()) throw std::runtime_error(rowName(row) + ": " + fault);
     return {share, error};
 }
 
 double median(std::vector<double> values) {
+    if (values.empty()) return std::numeric_limits<double>::quiet_NaN();
     std::sort(values.begin(), values.end());
     size_t middle = values.size() / 2;
     if (values.size() % 2 == 1) return values[middle];
@@ -54,6 +90,8 @@ double median(std::vector<double> values) {
 }
 
 }  // namespace
+
+const std::vector<std::string>& arcClasses() { return classes; }
 
 void writeVerifyCsv(const std::string& path, const std::string& comment, const std::vector<VerifyRow>& rows) {
     std::ostringstream text;
@@ -70,13 +108,16 @@ void writeVerifyCsv(const std::string& path, const std::string& comment, const s
             if (name->empty() || name->find_first_of(",\n\r#") != std::string::npos)
                 throw std::runtime_error(where + ": name '" + *name + "' is empty or holds a comma, '#' or line break");
         }
-        if (!known(tableClasses, row.table)) throw std::runtime_error(where + ": unknown table " + row.table);
-        if (!known(places, row.place)) throw std::runtime_error(where + ": unknown place " + row.place);
+        std::string fault = namingFault(row);
+        if (!fault.empty()) throw std::runtime_error(where + ": " + fault);
         for (double value : {row.slew, row.load, row.scaled, row.direct}) {
             if (!std::isfinite(value)) throw std::runtime_error(where + ": " + rowName(row) + " holds a value that is not finite");
         }
-        text << row.cell << ',' << row.arc << ',' << row.table << ',' << row.place << ',' << formatted(row.slew) << ','
-             << formatted(row.load) << ',' << formatted(row.scaled) << ',' << formatted(row.direct) << '\n';
+        fault = valueFault(row);
+        if (!fault.empty()) throw std::runtime_error(where + ": " + rowName(row) + ": " + fault);
+        text << row.cell << ',' << row.arc << ',' << row.table << ',' << row.arcClass << ',' << row.place << ','
+             << formatted(row.slew) << ',' << formatted(row.load) << ',' << formatted(row.scaled) << ','
+             << formatted(row.direct) << '\n';
     }
 
     std::string temporary = path + ".tmp";
@@ -146,13 +187,16 @@ std::vector<VerifyRow> readVerifyCsv(const std::string& path) {
         row.cell = text(0);
         row.arc = text(1);
         row.table = text(2);
-        row.place = text(3);
-        if (!known(tableClasses, row.table)) throw std::runtime_error(where + ": unknown table " + row.table);
-        if (!known(places, row.place)) throw std::runtime_error(where + ": unknown place " + row.place);
-        row.slew = number(4);
-        row.load = number(5);
-        row.scaled = number(6);
-        row.direct = number(7);
+        row.arcClass = text(3);
+        row.place = text(4);
+        std::string fault = namingFault(row);
+        if (!fault.empty()) throw std::runtime_error(where + ": " + fault);
+        row.slew = number(5);
+        row.load = number(6);
+        row.scaled = number(7);
+        row.direct = number(8);
+        fault = valueFault(row);
+        if (!fault.empty()) throw std::runtime_error(where + ": " + fault);
         rows.push_back(row);
     }
     if (file.bad()) throw std::runtime_error("cannot read " + path);
@@ -161,7 +205,11 @@ std::vector<VerifyRow> readVerifyCsv(const std::string& path) {
     return rows;
 }
 
-double relativeError(const VerifyRow& row) { return std::fabs(row.scaled - row.direct) / std::fabs(row.direct); }
+double relativeError(const VerifyRow& row) {
+    double difference = std::fabs(row.scaled - row.direct);
+    if (difference == 0) return 0;
+    return difference / std::fabs(row.direct);
+}
 
 double boundShare(const VerifyRow& row, const Bound& bound) {
     return std::fabs(row.scaled - row.direct) / bound.allowed(row.direct);
@@ -170,28 +218,33 @@ double boundShare(const VerifyRow& row, const Bound& bound) {
 std::vector<ClassResult> judgeClasses(const std::vector<VerifyRow>& rows, const Bound& bound) {
     if (rows.empty()) throw std::runtime_error("no verification row to judge");
     for (const auto& row : rows) {
-        if (!known(tableClasses, row.table)) throw std::runtime_error(rowName(row) + ": unknown table " + row.table);
+        std::string fault = namingFault(row);
+        if (!fault.empty()) throw std::runtime_error(rowName(row) + ": " + fault);
     }
 
     std::vector<ClassResult> results;
-    for (const auto& table : tableClasses) {
+    for (const auto& arcClass : classes) {
         ClassResult result;
-        result.table = table;
-        std::vector<double> errors;
+        result.arcClass = arcClass;
+        std::vector<double> errors, differences;
         for (size_t i = 0; i < rows.size(); ++i) {
-            if (rows[i].table != table) continue;
+            if (rows[i].arcClass != arcClass) continue;
             auto [share, error] = judged(rows[i], bound);
+            double difference = std::fabs(rows[i].scaled - rows[i].direct);
             // Keep the first of equal shares
-            if (errors.empty() || share > result.worstShare) {
+            if (differences.empty() || share > result.worstShare) {
                 result.worstShare = share;
                 result.worstError = error;
+                result.worstAbsolute = difference;
                 result.worstRow = i;
             }
-            errors.push_back(error);
+            differences.push_back(difference);
+            if (rows[i].direct != 0) errors.push_back(error);
         }
-        if (errors.empty()) continue;
-        result.points = errors.size();
+        if (differences.empty()) continue;
+        result.points = differences.size();
         result.medianError = median(errors);
+        result.medianAbsolute = median(differences);
         result.holds = result.worstShare <= 1;
         results.push_back(result);
     }
@@ -200,10 +253,15 @@ std::vector<ClassResult> judgeClasses(const std::vector<VerifyRow>& rows, const 
 
 std::vector<CellResult> judgeCells(const std::vector<VerifyRow>& rows, const Bound& bound) {
     if (rows.empty()) throw std::runtime_error("no verification row to judge");
+    for (const auto& row : rows) {
+        std::string fault = namingFault(row);
+        if (!fault.empty()) throw std::runtime_error(rowName(row) + ": " + fault);
+    }
 
     std::vector<CellResult> results;
     for (size_t i = 0; i < rows.size(); ++i) {
         auto [share, error] = judged(rows[i], bound);
+        double difference = std::fabs(rows[i].scaled - rows[i].direct);
         auto found = std::find_if(results.begin(), results.end(),
                                   [&](const CellResult& result) { return result.cell == rows[i].cell; });
         if (found == results.end()) {
@@ -211,11 +269,13 @@ std::vector<CellResult> judgeCells(const std::vector<VerifyRow>& rows, const Bou
             result.cell = rows[i].cell;
             result.worstShare = share;
             result.worstError = error;
+            result.worstAbsolute = difference;
             result.worstRow = i;
             results.push_back(result);
         } else if (share > found->worstShare) {
             found->worstShare = share;
             found->worstError = error;
+            found->worstAbsolute = difference;
             found->worstRow = i;
         }
     }

@@ -207,7 +207,9 @@ public:
           data_(job.at("data_pin").get<std::string>()), output_(job.at("output_pin").get<std::string>()),
           slew_(job.at("slew").get<double>()), load_(job.at("load").get<double>()),
           waveform_(job.at("waveform").get<DriverWaveform>()) {
-        context.deck = bench_.deck(output_, job.at("deck").get<std::string>());
+        // A plain operating point with the enable low may settle at either value, so the stored one is steered
+        bool data = job.at("data").get<bool>();
+        context.deck = bench_.storedDeck(output_, job.at("deck").get<std::string>(), !data);
         duration_ = waveform_.duration(slew_);
         mid_ = midTime(waveform_, slew_);
     }
@@ -281,12 +283,9 @@ private:
 
 nlohmann::json runPulseJob(const nlohmann::json& job, JobContext& context) {
     PulseBench bench(job, context);
-    auto low = bench.width(false);
-    auto high = bench.width(true);
-    return {{"value", std::max(low.first, high.first)},
-            {"data_low", low.first},
-            {"data_high", high.first},
-            {"ramp_limited", low.first >= high.first ? low.second : high.second}};
+    bool data = job.at("data").get<bool>();
+    auto [width, rampLimited] = bench.width(data);
+    return {{"value", width}, {"data", data}, {"ramp_limited", rampLimited}};
 }
 
 }  // namespace spare

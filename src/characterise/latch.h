@@ -13,9 +13,10 @@ namespace spare {
 // and ends at the stored value.
 nlohmann::json runConstraintJob(const nlohmann::json& job, JobContext& context);
 
-// The least width of a high pulse on the latch's enable after which Q holds the data, from either stored
-// value, by bisection between a pulse long enough and one whose two ramps touch. A latch that already
-// stores after the touching pulse gives that width, the narrowest the ramps allow.
+// The least width of a high pulse on the latch's enable after which Q holds the job's data level, with the
+// latch storing the other level before it through the deck's .nodeset, by bisection between a pulse long
+// enough and one whose two ramps touch. A latch that already stores after the touching pulse gives that
+// width, the narrowest the ramps allow.
 nlohmann::json runPulseJob(const nlohmann::json& job, JobContext& context);
 
 }  // namespace spare

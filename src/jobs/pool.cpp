@@ -10,6 +10,7 @@
 
 #include <fcntl.h>
 #include <poll.h>
+#include <sched.h>
 #include <signal.h>
 #include <sys/prctl.h>
 #include <sys/wait.h>
@@ -380,6 +381,10 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs, const Follow& fol
 }
 
 int defaultWorkers() {
+    // The cores this process may run on, as nproc counts them, so that a job pinned to fewer cores than the
+    // machine has starts no more workers than it can run
+    cpu_set_t set;
+    if (sched_getaffinity(0, sizeof set, &set) == 0 && CPU_COUNT(&set) > 0) return CPU_COUNT(&set);
     unsigned cores = std::thread::hardware_concurrency();
     return cores > 0 ? static_cast<int>(cores) : 1;
 }

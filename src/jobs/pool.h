@@ -100,6 +100,6 @@ private:
     void give(std::size_t slot, std::size_t index, const Job& job, double now);
 };
 
-int defaultWorkers();  // the number of cores
+int defaultWorkers();  // the number of cores this process may run on
 
 }  // namespace spare

@@ -54,8 +54,10 @@ struct Arc {
     std::string related_pin;
     std::string pin;
     std::string timing_sense;  // positive_unate, negative_unate, non_unate
-    std::string timing_type;   // combinational
-    std::vector<Stage> stages;
+    std::string timing_type;   // combinational, or rising_edge for a latch's enable
+    std::vector<Stage> stages;       // a unate arc's inverting stages, first stage first
+    std::vector<Stage> rise_stages;  // a non_unate arc's stages to a rising and to a falling output
+    std::vector<Stage> fall_stages;
 };
 
 struct CellDescription {

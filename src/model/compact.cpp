@@ -128,16 +128,29 @@ CompactFit fitCompact(const std::vector<CompactPoint>& points) {
                                    ", not positive");
         }
     }
-    const size_t columns = stages + 2;
+    // Each supply fixes one combination of the terms that do not scale with slew or load, so a chain with
+    // more stages than the points have supplies takes one coefficient for every stage before the last
+    std::vector<std::vector<double>> supplies;
+    for (const auto& point : points)
+        if (std::find(supplies.begin(), supplies.end(), point.g) == supplies.end()) supplies.push_back(point.g);
+    const bool shared = stages > 2 && stages > supplies.size();
+    const size_t internal = shared ? 1 : stages - 1;
+    const size_t columns = internal + 3;
     if (points.size() < columns)
         throw CompactError(std::to_string(points.size()) + " points for " + std::to_string(columns) + " coefficients");
 
-    // Build the relative equations: columns b, a_1 .. a_(N-1), c, d
+    // Build the relative equations: columns b, a_1 .. a_(N-1) or the shared a, c, d
     Eigen::MatrixXd a(points.size(), columns);
     for (size_t i = 0; i < points.size(); ++i) {
         const CompactPoint& point = points[i];
         a(i, 0) = point.slew;
-        for (size_t k = 0; k < stages; ++k) a(i, 1 + k) = point.g[k];
+        if (shared) {
+            a(i, 1) = 0;
+            for (size_t k = 0; k + 1 < stages; ++k) a(i, 1) += point.g[k];
+        } else {
+            for (size_t k = 0; k + 1 < stages; ++k) a(i, 1 + k) = point.g[k];
+        }
+        a(i, columns - 2) = point.g[stages - 1];
         a(i, columns - 1) = point.load * point.g[stages - 1];
         a.row(i) /= point.value;
     }
@@ -160,8 +173,9 @@ CompactFit fitCompact(const std::vector<CompactPoint>& points) {
 
     CompactFit fit;
     fit.b = x(0);
-    for (size_t k = 0; k + 1 < stages; ++k) fit.internal.push_back(x(1 + k));
-    fit.outputFixed = x(stages);
+    for (size_t k = 0; k + 1 < stages; ++k) fit.internal.push_back(x(shared ? 1 : 1 + k));
+    fit.sharedInternal = shared;
+    fit.outputFixed = x(columns - 2);
     fit.outputLoad = x(columns - 1);
 
     // Judge it on its own points
@@ -213,6 +227,17 @@ double scaleLogLog(double valueLow, double valueHigh, double gLow, double gHigh,
         throw CompactError("G does not change between the anchors (" + deckNumber(gLow) + " and " + deckNumber(gHigh) + ")");
     double along = std::log(gTarget / gLow) / std::log(gHigh / gLow);
     return valueLow * std::pow(valueHigh / valueLow, along);
+}
+
+double scaleLinear(double valueLow, double valueHigh, double gLow, double gHigh, double gTarget) {
+    if (!std::isfinite(valueLow) || !std::isfinite(valueHigh))
+        throw CompactError("anchor values " + deckNumber(valueLow) + " and " + deckNumber(valueHigh) + " must be finite");
+    if (!positive(gLow) || !positive(gHigh) || !positive(gTarget))
+        throw CompactError("G of " + deckNumber(gLow) + ", " + deckNumber(gHigh) + " and " + deckNumber(gTarget) +
+                           " must be positive");
+    if (std::fabs(gHigh - gLow) < 1e-9 * std::max(gLow, gHigh))
+        throw CompactError("G does not change between the anchors (" + deckNumber(gLow) + " and " + deckNumber(gHigh) + ")");
+    return valueLow + (valueHigh - valueLow) * (gTarget - gLow) / (gHigh - gLow);
 }
 
 Matrix scaleTable(const Matrix& low, const Matrix& high, const Matrix& gLow, const Matrix& gHigh,

@@ -30,12 +30,16 @@ struct CompactPoint {
 struct CompactFit {
     double b = 0;                   // share of the input slew
     std::vector<double> internal;   // a_k, pF, one per stage before the last
+    bool sharedInternal = false;    // every a_k is one coefficient, for a chain longer than the supplies fitted
     double outputFixed = 0;         // c, pF
     double outputLoad = 0;          // d
     double worstError = 0;          // relative, over the points it was fitted to
 };
 
-// Non-negative least squares in the relative error (each equation divided by its value), with Eigen.
+// Non-negative least squares in the relative error (each equation divided by its value), with Eigen. The
+// points of one supply fix only one combination of the terms that do not scale with slew or load, so a chain
+// of more than two stages with more stages than the points hold supplies (distinct g) is fitted with one a
+// shared by every stage before the last, on the sum of their g.
 // Every point must hold the same number of stages (at least one) and a positive value and g; throws
 // CompactError otherwise, or when the points cannot fix every coefficient that is not zero.
 CompactFit fitCompact(const std::vector<CompactPoint>& points);
@@ -55,6 +59,10 @@ CompactShares compactShares(const CompactFit& fit, double slew, double load, con
 // entry's slew and load at each supply. Throws CompactError when a value or G is not positive, or
 // when G does not change between the anchors (relative change under 1e-9).
 double scaleLogLog(double valueLow, double valueHigh, double gLow, double gHigh, double gTarget);
+
+// One constraint scaled between two anchors: linear in G, so that a negative or zero value scales too.
+// Throws CompactError when G is not positive or does not change between the anchors.
+double scaleLinear(double valueLow, double valueHigh, double gLow, double gHigh, double gTarget);
 
 // Every entry of a table so, G given as tables of the same shape at the two anchors and the target
 Matrix scaleTable(const Matrix& low, const Matrix& high, const Matrix& gLow, const Matrix& gHigh, const Matrix& gTarget);

@@ -53,15 +53,21 @@ stages = [
     { name = "Q", nfet = "sky130_fd_pr__nfet_01v8", nfet_w = 0.65, pfet = "sky130_fd_pr__pfet_01v8_hvt", pfet_w = 1.0 },
 ]
 
-# SLEEP_B through two inverters that open the clocked inverter, then the output inverter
+# SLEEP_B opens the clocked inverter, which pulls a_476_47# down through a_193_47# for a rising Q and up
+# through a_27_47# alone for a falling Q, then the output inverter
 [[arc]]
 related_pin = "SLEEP_B"
 pin = "Q"
 timing_sense = "non_unate"
 timing_type = "rising_edge"
-stages = [
+rise_stages = [
     { name = "a_27_47#", nfet = "sky130_fd_pr__nfet_01v8", nfet_w = 0.42, pfet = "sky130_fd_pr__pfet_01v8_hvt", pfet_w = 0.55 },
     { name = "a_193_47#", nfet = "sky130_fd_pr__nfet_01v8", nfet_w = 0.42, pfet = "sky130_fd_pr__pfet_01v8_hvt", pfet_w = 0.55 },
+    { name = "a_476_47#", nfet = "sky130_fd_pr__special_nfet_01v8", nfet_w = 0.36, pfet = "sky130_fd_pr__pfet_01v8_hvt", pfet_w = 0.42 },
+    { name = "Q", nfet = "sky130_fd_pr__nfet_01v8", nfet_w = 0.65, pfet = "sky130_fd_pr__pfet_01v8_hvt", pfet_w = 1.0 },
+]
+fall_stages = [
+    { name = "a_27_47#", nfet = "sky130_fd_pr__nfet_01v8", nfet_w = 0.42, pfet = "sky130_fd_pr__pfet_01v8_hvt", pfet_w = 0.55 },
     { name = "a_476_47#", nfet = "sky130_fd_pr__special_nfet_01v8", nfet_w = 0.36, pfet = "sky130_fd_pr__pfet_01v8_hvt", pfet_w = 0.42 },
     { name = "Q", nfet = "sky130_fd_pr__nfet_01v8", nfet_w = 0.65, pfet = "sky130_fd_pr__pfet_01v8_hvt", pfet_w = 1.0 },
 ]
