@@ -107,6 +107,17 @@ The stages come from the cell file. Each stage inverts, so the last stage drives
 
 ``spare-corner verify`` runs only after every library is written. On every arc of every cell it simulates eight points of the scaled grid at both input edges: the first, middle and last grid point, the centres of the first and the middle grid cell, and the centres of the cells in the last interval of the slew axis, of the load axis and of both. The latch's setup and hold are bisected at the same places of their tables, for both data edges, and its pulse width at the first, middle and last slew and the centres of the first, middle and last intervals. A place that a small axis gives twice is taken once. The bilinear lookup of the scaled table at each point is compared with the direct run in build/verify/CORNER.csv, and the worst point of each class is held to 5% or 2 ps. The classes are cell_rise, cell_fall, rise_transition and fall_transition of the combinational arcs, latch_data_arc and latch_enable_arc for the latch's D to Q and SLEEP_B to Q arcs, and constraint. The report gives the constraint class's errors in ps, because a setup or hold can lie near zero. A cell that misses must be left out of that corner by signoff/pending, or the run fails and the scaled library is removed. Each scaled leakage state is held to a direct operating point within 10% or 1 pA. ``scripts/error_histograms.py build/verify/CORNER.csv`` draws one histogram per class, and ``spare-corner explain`` reports, per arc and supply, the IC of each stage's device, the shares of the input ramp, the cell and the load at the table's centre, and the limiting device.
 
+Timed paths, SDF and mapping
+----------------------------
+
+``spare-corner paths PLAN`` times each chain of tests/cases/path/paths.toml at every corner of the plan. A chain is flat structural Verilog of the kit's cells with named connections, and pins tied to 1'b0 or 1'b1. OpenSTA (sta/path.tcl) reads the corner's library and the chain, holds the case inputs, sets the input transition and puts the same load on every net that a cell drives, and reports the arrival at the output for each input edge. Because OpenSTA finds no unclocked path through the latch even while its enable is held, every chain is timed from a virtual clock with zero input and output delay. The same chain runs in ngspice from the kit's netlists (decks/path.sp), every power and well pin at the corner supply, the input shaped by the library's driver waveform at the same transition, and the same load on every driven net. Each input edge is one transient from the DC operating point, in a window that doubles until the output settles at the other rail, at most six times. The arrival runs from the input's to the output's threshold crossing, and it must lie within 10% of the ngspice arrival. A miss fails the run unless signoff/pending leaves the corner out, in which case the chain is timed on a library staged under build/paths/CORNER and never published, so that the error stays measured. A chain whose cells a library leaves out is not timed there, and the report says so.
+
+OpenSTA writes SDF of every chain, corner and load, and reads it back onto the chain. Any warning or error fails the run. ``StaSdf.*`` compares one IOPATH of the written SDF with the bilinear lookup of the cell's own table at the slew and load that OpenSTA reports for that stage.
+
+``scripts/map_check.sh LIB...`` maps the designs of tests/cases/map/ with each library: ``synth``, ``dfflibmap -liberty`` and ``abc -liberty``. The mapped netlist must hold only that library's cells, and Yosys's equivalence check proves it equal to the design, with each latch turned into a register by ``async2sync`` on both sides. A library that lacks a cell a design needs, such as the latch, is reported on a line of its own, and any other failure fails the run.
+
+Near threshold a chain is slower in ngspice than in OpenSTA. ``spare-corner paths plans/ci.toml --paths tests/cases/path/stages.toml`` of 2026-12-20 times single cells and pairs of them with 1 fF on each stage. A cell alone, driven by the straight ramp of its own tables, agrees within 0.3% at every corner. Two lpflow_clkinvkapwr_8 in series agree within 2.5% at ss_n40C_1v28, but are 9.7% slower in ngspice at tt_125C_0v85 and 14.3% at tt_125C_0v75. The second inverter is driven by the first one's output, which approaches the rail slowly, and near threshold the drive current follows the gate voltage exponentially, so the stage switches later than the ramp of the tables assumes. In the CI chains (reports/paths.md) the error is 0.5 to 3% at ss_n40C_1v28 and up to 9.6% at tt_125C_0v85, and at tt_125C_0v75 kapwr_chain misses by 10.97%, so that corner's library is left out.
+
 Device model
 ------------
 

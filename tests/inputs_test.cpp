@@ -156,6 +156,8 @@ TEST(Accuracy, ReadsTheLockedBounds) {
     EXPECT_DOUBLE_EQ(bounds.leakage.absolute, 1e-12);
     EXPECT_DOUBLE_EQ(bounds.deviceFit.relative, 0.10);
     EXPECT_DOUBLE_EQ(bounds.deviceFit.absolute, 0);
+    EXPECT_DOUBLE_EQ(bounds.timedPaths.relative, 0.10);
+    EXPECT_DOUBLE_EQ(bounds.timedPaths.absolute, 0);
 }
 
 TEST(Accuracy, MissingSectionNamesTheFile) {
@@ -332,6 +334,19 @@ TEST(Pending, RowsAndLeftOutCells) {
     EXPECT_EQ(leftOut(rows, "sky130_fd_sc_hd__lpflow_inputiso1p_1", "tt_125C_0v80"), nullptr);
     EXPECT_EQ(leftOut(rows, "sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "ss_n40C_1v28"), nullptr);
     EXPECT_NE(leftOut(rows, "sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "tt_125C_0v80"), nullptr);
+}
+
+TEST(Pending, CornerLeftOutIsNotACellLeftOut) {
+    std::vector<PendingRow> rows = {
+        {"spare_corner:liberty:tt_125C_0v75/present", "timed paths 11%", 1},
+        {"spare_corner:liberty:sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_125C_0v85/present", "unseen points", 2}};
+    ASSERT_NE(cornerLeftOut(rows, "tt_125C_0v75"), nullptr);
+    EXPECT_EQ(cornerLeftOut(rows, "tt_125C_0v75")->line, 1);
+    EXPECT_EQ(cornerLeftOut(rows, "tt_125C_0v85"), nullptr);
+    EXPECT_EQ(cornerLeftOut(rows, "tt_125C_0v7"), nullptr);
+    EXPECT_EQ(leftOut(rows, "sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "tt_125C_0v75"), nullptr);
+    EXPECT_NE(leftOut(rows, "sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "tt_125C_0v85"), nullptr);
+    EXPECT_TRUE(accuracyGates(rows).empty());
 }
 
 TEST(Pending, RowWithoutReasonNamesFileAndLine) {

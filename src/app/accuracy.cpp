@@ -39,6 +39,7 @@ AccuracyBounds readAccuracy(const std::string& path) {
     bounds.unseenPoints = {number("unseen_points", "relative_pct") / 100, number("unseen_points", "absolute_ps") * 1e-3};
     bounds.leakage = {number("leakage", "relative_pct") / 100, number("leakage", "absolute_pa") * 1e-12};
     bounds.deviceFit = {number("device_fit", "relative_pct") / 100, 0};
+    bounds.timedPaths = {number("timed_paths", "relative_pct") / 100, 0};
     return bounds;
 }
 

@@ -18,6 +18,7 @@ struct AccuracyBounds {
     Bound unseenPoints;  // ns
     Bound leakage;       // A
     Bound deviceFit;     // relative only
+    Bound timedPaths;    // relative only
 };
 
 // spec/accuracy.toml; errors name the file and line

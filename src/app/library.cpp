@@ -16,14 +16,23 @@ namespace spare {
 
 std::string writeCornerLibrary(const Kit& kit, const Corner& corner, const std::vector<CellDescription>& cells,
                                const std::vector<PendingRow>& pending, const std::string& build,
-                               std::ostream& progress) {
+                               std::ostream& progress, const std::string& staging) {
+    std::string name = "spare_corner_" + corner.name;
+    std::string path = (staging.empty() ? build + "/lib/" + corner.name : staging) + "/" + name + ".lib";
+    if (staging.empty()) {
+        if (const PendingRow* row = cornerLeftOut(pending, corner.name)) {
+            fs::remove(path);
+            progress << corner.name << ": the corner is left out, no library written (" << row->reason << ")" << std::endl;
+            return {};
+        }
+    }
     std::string shippedPath = nearestShippedLiberty(kit, corner);
     std::vector<std::string> names;
     for (const auto& cell : cells) names.push_back(cell.name);
     ShippedLibrary shipped = ShippedLibrary::read(shippedPath, names);
 
     LibraryContents contents;
-    contents.name = "spare_corner_" + corner.name;
+    contents.name = name;
     contents.corner = {corner.name, corner.process, corner.voltage, corner.temperature, corner.extrapolated()};
     for (const auto& cell : cells) {
         // Leave out what the pending list names
@@ -38,7 +47,6 @@ std::string writeCornerLibrary(const Kit& kit, const Corner& corner, const std::
         entry.area = kit.area(cell.name);
         contents.cells.push_back(entry);
     }
-    std::string path = build + "/lib/" + corner.name + "/" + contents.name + ".lib";
     if (contents.cells.empty()) {
         fs::remove(path);
         progress << corner.name << ": every cell is left out, no library written" << std::endl;

@@ -13,6 +13,7 @@
 #include "app/cell_file.h"
 #include "app/characterise.h"
 #include "app/library.h"
+#include "app/paths.h"
 #include "app/pending.h"
 #include "app/plan.h"
 #include "app/scaling.h"
@@ -38,6 +39,8 @@ const char* usage = R"(usage: spare-corner COMMAND [options]
   liberty PLAN       write build/lib/CORNER/spare_corner_CORNER.lib from the tables
   verify PLAN        run ngspice at each scaled corner marked verify at a fixed list of points and check the
                      scaled tables and leakage against it
+  paths PLAN         time each chain of the paths file in OpenSTA with every library written and in ngspice,
+                     write and read back SDF of each; writes build/paths/ and build/reports/paths.md
   pending            print the list of unmet figures; fails when it holds an accuracy gate
   worker JOB --folder DIR
                      run one job file outside the pool
@@ -49,6 +52,7 @@ options:
   --jobs N           worker processes (default: the number of cores)
   --build DIR        build folder (default: build)
   --pending FILE     list of unmet figures (default: signoff/pending)
+  --paths FILE       chains to time (default: tests/cases/path/paths.toml)
 )";
 
 struct Options {
@@ -57,6 +61,7 @@ struct Options {
     std::string folder;
     std::string build = "build";
     std::string pending = "signoff/pending";
+    std::string paths = "tests/cases/path/paths.toml";
     int jobs = defaultWorkers();
     bool serve = false;
 };
@@ -84,6 +89,8 @@ Options parse(int argc, char** argv) {
             options.build = value();
         } else if (words[i] == "--pending") {
             options.pending = value();
+        } else if (words[i] == "--paths") {
+            options.paths = value();
         } else if (words[i] == "--folder") {
             options.folder = value();
         } else if (words[i] == "--serve") {
@@ -295,6 +302,9 @@ int main(int argc, char** argv) {
             characterise(loaded, options);
         } else if (options.command == "liberty") {
             liberty(loaded, options);
+        } else if (options.command == "paths") {
+            PathsOptions settings{".", options.build, self(), options.pending, options.paths, options.jobs};
+            if (!runPaths(loaded.plan, loaded.kit, loaded.cells, settings, std::cout)) status = 1;
         } else {
             throw std::runtime_error("unknown command " + options.command + "\n" + usage);
         }

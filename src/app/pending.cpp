@@ -62,4 +62,13 @@ const PendingRow* leftOut(const std::vector<PendingRow>& rows, const std::string
     return nullptr;
 }
 
+const PendingRow* cornerLeftOut(const std::vector<PendingRow>& rows, const std::string& corner) {
+    std::string item = ":liberty:" + corner + "/present";
+    for (const auto& row : rows) {
+        size_t colon = row.key.find(':');
+        if (colon != std::string::npos && row.key.compare(colon, std::string::npos, item) == 0) return &row;
+    }
+    return nullptr;
+}
+
 }  // namespace spare

@@ -27,4 +27,7 @@ std::vector<const PendingRow*> accuracyGates(const std::vector<PendingRow>& rows
 // The row that leaves a cell out of a corner's library (key NAME:liberty:CELL/CORNER/present), or null
 const PendingRow* leftOut(const std::vector<PendingRow>& rows, const std::string& cell, const std::string& corner);
 
+// The row that leaves a whole corner's library out (key NAME:liberty:CORNER/present), or null
+const PendingRow* cornerLeftOut(const std::vector<PendingRow>& rows, const std::string& corner);
+
 }  // namespace spare

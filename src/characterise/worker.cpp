@@ -12,6 +12,7 @@
 #include "characterise/job.h"
 #include "characterise/latch.h"
 #include "characterise/leakage.h"
+#include "characterise/path.h"
 #include "devices/stage.h"
 #include "jobs/files.h"
 
@@ -32,6 +33,7 @@ CellBench openBench(const nlohmann::json& job) {
 
 nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress, WorkerSession& session) {
     if (job.at("kind") == "devices") return runDeviceJob(job, progress, session);
+    if (job.at("kind") == "path") return runPathJob(job, progress, session);
     std::string folder = job.value("folder", "");
     std::string name = job.at("name").get<std::string>();
     int loadsBefore = session.loads();

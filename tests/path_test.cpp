@@ -1,0 +1,282 @@
+// Timed paths: the chain reader, the paths file, the judge and the ngspice path bench
+
+#include <gtest/gtest.h>
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+#include "app/characterise.h"
+#include "app/library.h"
+#include "app/paths.h"
+#include "app/plan.h"
+#include "characterise/path.h"
+#include "jobs/files.h"
+#include "jobs/pool.h"
+#include "liberty/reader.h"
+#include "spice/deck.h"
+#include "spice/kit.h"
+#include "support.h"
+
+namespace fs = std::filesystem;
+using namespace spare;
+
+namespace {
+
+const std::string root = SPARE_SOURCE_DIR;
+const std::string program = SPARE_PROGRAM;
+const std::string cases = root + "/tests/cases/path/";
+
+std::string failureOf(const std::function<void()>& action) {
+    try {
+        action();
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no exception";
+    return "";
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+PathRow row(double sta, double spice, const std::string& chain = "kapwr_chain") {
+    return {"tt_125C_0v75", chain, 0.001, "rise", "fall", sta, spice};
+}
+
+// A path job of the product's worker, as spare-corner paths writes it
+nlohmann::json pathSpec(const std::string& folder, const std::string& verilog, const std::string& top,
+                        const std::string& cornerName, double transition, double load) {
+    Corner corner = parseCorner(cornerName);
+    ShippedLibrary shipped = ShippedLibrary::read(nearestShippedLiberty(Kit::open("sky130A"), corner), {});
+    return {{"kind", "path"},
+            {"name", cornerName + " " + top},
+            {"session", corner.process + " path " + top},
+            {"kit", "sky130A"},
+            {"library", "sky130_fd_sc_hd"},
+            {"corner", cornerName},
+            {"cache", folder + "/cache"},
+            {"deck", root + "/decks/path.sp"},
+            {"cells", root + "/cells"},
+            {"verilog", verilog},
+            {"input", "in"},
+            {"output_port", "out"},
+            {"case", nlohmann::json::object()},
+            {"transition", transition},
+            {"load", load},
+            {"thresholds", shipped.thresholds()},
+            {"waveform", shipped.driverWaveform()},
+            {"gmin", 1e-15},
+            {"window", 10.0},
+            {"doublings", 1},
+            {"output", folder + "/" + top + ".json"},
+            {"job_file", folder + "/" + top + ".job.json"}};
+}
+
+std::string runNgspice(const std::string& path) {
+    fs::path deck(path);
+    std::string command = "cd '" + deck.parent_path().string() + "' && OMP_NUM_THREADS=1 ngspice -b '" +
+                          deck.filename().string() + "' 2>&1";
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe) throw std::runtime_error(path + ": cannot start ngspice");
+    std::string output;
+    char buffer[4096];
+    while (size_t count = fread(buffer, 1, sizeof buffer, pipe)) output.append(buffer, count);
+    if (pclose(pipe) != 0) throw std::runtime_error(path + ": ngspice failed\n" + output);
+    return output;
+}
+
+double measured(const std::string& output, const std::string& name, const std::string& deck) {
+    std::smatch match;
+    if (!std::regex_search(output, match, std::regex(name + "\\s*=\\s*([-+0-9.eE]+)")))
+        throw std::runtime_error(deck + ": no " + name + " in the ngspice output");
+    return std::stod(match[1]);
+}
+
+}  // namespace
+
+// Chain reader
+
+TEST(ChainReader, ReadsTheCaseChains) {
+    Chain chain = readChain(cases + "iso_chain.v");
+    EXPECT_EQ(chain.top, "iso_chain");
+    EXPECT_EQ(chain.inputs, (std::vector<std::string>{"in"}));
+    EXPECT_EQ(chain.outputs, (std::vector<std::string>{"out"}));
+    ASSERT_EQ(chain.instances.size(), 7u);
+    EXPECT_EQ(chain.instances[3].cell, "sky130_fd_sc_hd__lpflow_inputiso1p_1");
+    EXPECT_EQ(chain.instances[3].pins.at("A"), "1'b0");
+    EXPECT_EQ(chain.instances[3].pins.at("SLEEP"), "n3");
+    EXPECT_EQ(chain.instances[5].pins.at("A"), "1'b1");
+
+    Chain latch = readChain(cases + "latch_chain.v");
+    EXPECT_EQ(latch.inputs, (std::vector<std::string>{"in", "sleep_b"}));
+    EXPECT_EQ(latch.instances[1].pins.at("SLEEP_B"), "sleep_b");
+    EXPECT_EQ(readChain(cases + "kapwr_chain.v").instances.size(), 7u);
+}
+
+TEST(ChainReader, RefusesWhatItCannotReadNamingFileAndLine) {
+    struct Case {
+        std::string file, message;
+    };
+    for (const Case& entry : {Case{"positional.v", "positional.v:6: instance u1: connect pins by name"},
+                              Case{"undeclared_net.v", "undeclared_net.v:6: instance u1: net n1 is not declared"},
+                              Case{"pin_twice.v", "pin_twice.v:6: instance u1: pin A is named twice"},
+                              Case{"no_endmodule.v", "no_endmodule.v:6: the file ends before endmodule"},
+                              Case{"absent.v", "absent.v"}}) {
+        std::string message = failureOf([&] { readChain(cases + entry.file); });
+        std::printf("%s\n", message.c_str());
+        EXPECT_TRUE(contains(message, entry.message)) << message;
+    }
+}
+
+// Paths file
+
+TEST(PathsConfig, ReadsTheCaseFile) {
+    PathsConfig config = readPathsConfig(cases + "paths.toml");
+    EXPECT_DOUBLE_EQ(config.transition, 0.2);
+    EXPECT_EQ(config.loads, (std::vector<double>{0.001, 0.02}));
+    ASSERT_EQ(config.chains.size(), 3u);
+    EXPECT_EQ(config.chains[0].verilog, cases + "kapwr_chain.v");
+    EXPECT_EQ(config.chains[2].caseValues, (std::map<std::string, int>{{"sleep_b", 1}}));
+}
+
+TEST(PathsConfig, RefusesBadValuesNamingTheLine) {
+    std::string message = failureOf([&] { readPathsConfig(cases + "bad_loads.toml"); });
+    std::printf("%s\n", message.c_str());
+    EXPECT_TRUE(contains(message, "bad_loads.toml:3: a load must be a positive number")) << message;
+    message = failureOf([&] { readPathsConfig(cases + "bad_case.toml"); });
+    std::printf("%s\n", message.c_str());
+    EXPECT_TRUE(contains(message, "bad_case.toml:10: case of sleep_b must be 0 or 1")) << message;
+    message = failureOf([&] { readPathsConfig(cases + "absent.toml"); });
+    EXPECT_TRUE(contains(message, "absent.toml")) << message;
+}
+
+// Judge
+
+TEST(PathJudge, JustInsideHoldsAndJustPastMisses) {
+    Bound bound{0.10, 0};
+    EXPECT_TRUE(judgePaths({row(1.0999, 1.0)}, bound).holds);
+    EXPECT_TRUE(judgePaths({row(0.9001, 1.0)}, bound).holds);
+    EXPECT_FALSE(judgePaths({row(1.1001, 1.0)}, bound).holds);
+    EXPECT_FALSE(judgePaths({row(0.8999, 1.0)}, bound).holds);
+    EXPECT_NEAR(pathError(row(1.1001, 1.0)), 0.1001, 1e-12);
+}
+
+TEST(PathJudge, WorstInBothOrders) {
+    Bound bound{0.10, 0};
+    std::vector<PathRow> rows = {row(1.02, 1.0, "a"), row(1.07, 1.0, "b")};
+    PathVerdict verdict = judgePaths(rows, bound);
+    EXPECT_EQ(rows[verdict.worst].chain, "b");
+    EXPECT_NEAR(verdict.worstError, 0.07, 1e-12);
+    std::swap(rows[0], rows[1]);
+    verdict = judgePaths(rows, bound);
+    EXPECT_EQ(rows[verdict.worst].chain, "b");
+    EXPECT_TRUE(verdict.holds);
+
+    // A miss anywhere fails the whole, and a faster OpenSTA counts as well as a slower one
+    rows.push_back(row(0.85, 1.0, "c"));
+    verdict = judgePaths(rows, bound);
+    EXPECT_EQ(rows[verdict.worst].chain, "c");
+    EXPECT_FALSE(verdict.holds);
+}
+
+TEST(PathJudge, MissAtACornerLeftOutIsListed) {
+    Bound bound{0.10, 0};
+    PathRow listed = row(1.12, 1.0, "listed");
+    listed.listed = true;
+    PathVerdict verdict = judgePaths({row(1.05, 1.0), listed}, bound);
+    EXPECT_TRUE(verdict.holds);
+    EXPECT_EQ(verdict.worst, 1u);
+
+    // The same miss at a corner that is not left out fails
+    listed.listed = false;
+    EXPECT_FALSE(judgePaths({row(1.05, 1.0), listed}, bound).holds);
+}
+
+TEST(PathJudge, NothingOrNoFiniteArrivalFails) {
+    Bound bound{0.10, 0};
+    EXPECT_TRUE(contains(failureOf([&] { judgePaths({}, bound); }), "no timed path"));
+    EXPECT_TRUE(contains(failureOf([&] { judgePaths({row(1.0, 0.0)}, bound); }), "gives no error"));
+    EXPECT_TRUE(contains(failureOf([&] { judgePaths({row(std::nan(""), 1.0)}, bound); }), "gives no error"));
+}
+
+// A corner left out
+
+TEST(CornerLeftOut, NoLibraryIsPublished) {
+    std::string folder = temporaryFolder("spare-corner-left-out");
+    Corner corner = parseCorner("tt_125C_0v75");
+    std::string published = folder + "/lib/tt_125C_0v75/spare_corner_tt_125C_0v75.lib";
+    writeText(published, "library (old) { }\n");
+    std::vector<PendingRow> pending = {{"spare_corner:liberty:tt_125C_0v75/present", "timed paths 11%", 1}};
+    std::ostringstream progress;
+    EXPECT_EQ(writeCornerLibrary(Kit::open("sky130A"), corner, {}, pending, folder, progress), "");
+    EXPECT_FALSE(fs::exists(published));
+    std::printf("%s", progress.str().c_str());
+    EXPECT_TRUE(contains(progress.str(), "the corner is left out, no library written (timed paths 11%)"));
+    fs::remove_all(folder);
+}
+
+// Path bench
+
+TEST(PathBench, OneInverterAgainstAPlainDeck) {
+    std::string folder = temporaryFolder("spare-path-bench");
+    const double transition = 0.2, load = 0.02;
+    auto spec = pathSpec(folder, cases + "one_inverter.v", "one_inverter", "ss_n40C_1v28", transition, load);
+    std::ostringstream progress;
+    std::printf("running one_inverter at ss_n40C_1v28 in the worker\n");
+    std::fflush(stdout);
+    auto outputs = runJobFiles({spec}, program, 1, folder + "/runs", "path test", progress);
+    const auto& edges = outputs[0].at("edges");
+    ASSERT_EQ(edges.size(), 2u);
+
+    // The same inverter in a deck of its own, the ramp's full swing over transition / 0.6
+    Corner corner = parseCorner("ss_n40C_1v28");
+    Kit kit = Kit::open("sky130A");
+    for (const auto& edge : edges) {
+        bool rising = edge.at("input_edge") == "rise";
+        EXPECT_EQ(edge.at("output_edge"), rising ? "fall" : "rise");
+        double full = transition / 0.6;
+        std::map<std::string, std::string> fields = {
+            {"case", rising ? "input rise" : "input fall"},
+            {"models", kit.models},
+            {"process", corner.process},
+            {"netlist", kit.netlist},
+            {"temperature", deckNumber(corner.temperature)},
+            {"vdd", deckNumber(corner.voltage)},
+            {"from", deckNumber(rising ? 0.0 : corner.voltage)},
+            {"to", deckNumber(rising ? corner.voltage : 0.0)},
+            {"start", "1n"},
+            {"end", deckNumber((1 + full) * 1e-9)},
+            {"load", deckNumber(load * 1e-12)},
+            {"step", "1p"},
+            {"stop", "10n"},
+            {"in_edge", rising ? "rise" : "fall"},
+            {"out_edge", rising ? "fall" : "rise"}};
+        std::string path = folder + (rising ? "/rise.sp" : "/fall.sp");
+        std::ofstream(path) << DeckTemplate::load(root + "/tests/cases/decks/path_inverter.sp").render(fields);
+        std::string output = runNgspice(path);
+        double plain = (measured(output, "out_mid", path) - measured(output, "in_mid", path)) * 1e9;
+        double bench = edge.at("arrival").get<double>();
+        std::printf("input %s: path bench %.5f ns, plain deck %.5f ns\n", rising ? "rise" : "fall", bench, plain);
+        EXPECT_NEAR(bench, plain, 0.005 * plain);
+    }
+    if (!HasFailure()) fs::remove_all(folder);
+}
+
+TEST(PathBench, OutputThatNeverMovesFailsClearly) {
+    std::string folder = temporaryFolder("spare-path-stuck");
+    auto spec = pathSpec(folder, cases + "stuck_chain.v", "stuck_chain", "ss_n40C_1v28", 0.2, 0.001);
+    std::ostringstream progress;
+    std::string message = failureOf([&] { runJobFiles({spec}, program, 1, folder + "/runs", "path test", progress); });
+    std::string log;
+    for (const auto& entry : fs::recursive_directory_iterator(folder + "/runs"))
+        if (entry.path().extension() == ".log" && entry.path().filename().string().rfind("worker", 0) == 0)
+            log += readText(entry.path().string());
+    std::printf("%s\n%s\n", message.c_str(), log.c_str());
+    EXPECT_TRUE(contains(message, "stuck_chain")) << message;
+    EXPECT_TRUE(contains(log, "the output out does not reach the other rail")) << log;
+    fs::remove_all(folder);
+}

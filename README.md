@@ -25,7 +25,7 @@ Two commands do all of the set-up on a fresh machine of this kind. Each installs
 | liberty | one library per corner |
 | verify | direct runs at each scaled corner after its library is written, and the unseen-points and leakage checks |
 
-`scripts/error_histograms.py build/verify/CORNER.csv` then draws one histogram per arc class.
+`scripts/error_histograms.py build/verify/CORNER.csv` then draws one histogram per arc class. After the main job, `build/release/spare-corner paths PLAN` times the chains of tests/cases/path in OpenSTA against ngspice at every corner, with SDF written and read back, and `scripts/map_check.sh build/lib/*/*.lib` maps the designs of tests/cases/map with every library. CI runs both.
 
 Each worker keeps one ngspice session and is given the jobs of one cell at one process, so that the device models are loaded once per worker and deck. A job is a slew row of one arc, an inserted load over every slew, or the test points of one refinement step, so the longest arc does not hold up its corner. `scripts/bench_characterise.sh` runs the CI plan from an empty cache and prints the runs, model loads, core-seconds and worker use, and then the cost of one run against one `ngspice -b` deck of the same point. It is a benchmark and asserts nothing.
 
@@ -36,7 +36,7 @@ The project needs these tools where the machine has them:
 | ngspice 45 and libngspice (/usr/local) | every simulation, one session per worker process |
 | sky130A in $PDK_ROOT (default /opt/pdk) | device models (libs.tech/combined), cell netlists, LEF areas and the shipped Liberty headers |
 | `signoff` | the project's sign-off; read `signoff help` |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty, timed paths and SDF, and mapping |
 
 The Debian packages are cmake, g++, pkg-config, libeigen3-dev, nlohmann-json3-dev, libtomlplusplus-dev (for plan and cell files), libssl-dev (SHA-256 of the cache keys), libgtest-dev and python3-matplotlib (for scripts/error_histograms.py). Every package that the specification names is served.
 
@@ -52,6 +52,7 @@ The Debian packages are cmake, g++, pkg-config, libeigen3-dev, nlohmann-json3-de
 | build/verify/CORNER.csv, CORNER_CLASS.png | a scaled corner against direct runs, and the histograms |
 | build/reports/verify_CORNER.md, explain_PROCESS_TEMP.md | copied to reports/ |
 | build/lib/CORNER/spare_corner_CORNER.lib | the corner's library |
+| build/paths/paths.csv, build/reports/paths.md | timed paths against ngspice, the report copied to reports/ |
 | build/cache/HASH.json | measured figures of each ngspice run, under the SHA-256 of the run's whole state, with that state |
 | build/jobs/CORNER/CELL/ | job files and their results |
 | build/runs/wN/ | each worker's run folder, with its log (worker-K.log), its ngspice output, and the deck of a failed job |
@@ -63,7 +64,7 @@ A run whose key is in the cache is not simulated again, so a second `scripts/run
 
 `signoff run signoff/spare_corner.toml` signs off the libraries. It reads them in OpenSTA and Yosys, simulates the arcs again on and between grid points, and compares the median error against the kit's tables at ss_n40C_1v28. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of unmet figures and of parts not built yet.
 
-A cell whose model misses at a corner is left out of that corner's library while a row `spare_corner:liberty:CELL/CORNER/present` names it, with its measured figure. A device fit that misses, or an EKV fit that cannot tell V_T and I_s apart, is not used while a row `device:ekv:PROCESS/NAME/TEMP` (or `device:weak:...`) names it. The leakage law is an accuracy gate and can never be listed. `build/release/spare-corner pending` prints the list and fails if an accuracy gate stands on it.
+A cell whose model misses at a corner is left out of that corner's library while a row `spare_corner:liberty:CELL/CORNER/present` names it, with its measured figure, and a whole corner while a row `spare_corner:liberty:CORNER/present` does. A device fit that misses, or an EKV fit that cannot tell V_T and I_s apart, is not used while a row `device:ekv:PROCESS/NAME/TEMP` (or `device:weak:...`) names it. The leakage law is an accuracy gate and can never be listed. `build/release/spare-corner pending` prints the list and fails if an accuracy gate stands on it.
 
 signoff's fault runs plant the two faults of the specification, a thermal voltage frozen at 25 °C and a negated σ, as patches under tests/faults/. Each copy rebuilds the program into build/fault and reruns the device stage from the cached DC runs, and must fail on values.
 
@@ -75,4 +76,5 @@ signoff's fault runs plant the two faults of the specification, a thermal voltag
 | reports/devices.md | device parameters, fit errors and leakage errors of the CI plan |
 | reports/verify_tt_125C_0v80.md | the scaled corner against direct runs, per arc class |
 | reports/explain_tt_125C.md | why the CI cells slow down between 0.75 and 0.85 V at 125 °C |
+| reports/paths.md | each chain, edge, load and corner in OpenSTA against ngspice |
 | doc/design_review.rst | the design review's findings, their fixes and the tests and runs that cover them |
