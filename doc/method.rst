@@ -90,7 +90,7 @@ lpflow_inputisolatch_1 is transparent while SLEEP_B is high and stores when SLEE
 
 Setup passes when Q settles at the new data and its delay from D's 50% point is at most 110% of its delay through the open latch. Hold passes when Q never crosses its threshold toward the new data and ends at the stored value. Both are judged at least 20 delays through the open latch after the last edge, so that a glitch that recovers is not read as a loss of the stored value. The pulse passes when Q ends at the data. A bisection checks its bracket first (the data edge two open-latch delays and both ramps clear of the enable on either side), halves until the step is under 1 ps, and fails when the bracket does not hold or needs more than 16 steps. A pulse cannot be narrower than one full swing of its ramps, so a latch that already stores at that width is given that width. Constraints are written under ``rise_constraint`` for D rising and ``fall_constraint`` for D falling, and may be negative.
 
-In the CI run the latch is in no library. Its kit median at ss_n40C_1v28 is 30.1%. At the tt_125C anchors its SLEEP_B to Q rise_transition misses the lookup target between points at input ramps past 30 ns after three rounds (8.9% at worst), because Q's transition there does not follow a smooth curve in the enable's slew. Its anchor tables are still written, so that the scaled corner's check can measure it. At tt_125C_0v80 its D to Q and SLEEP_B to Q arcs hold the unseen-points bound, and its constraints miss it (23.6 ps at worst, in spare-corner verify plans/ci.toml). Each stands in signoff/pending.
+In the CI run the latch is in no library. Its kit median at ss_n40C_1v28 is 30.1%. At the tt_125C anchors its SLEEP_B to Q rise_transition misses the lookup target between points at input ramps past 30 ns after three rounds (8.9% at worst), because the transition measured there is noisy: the step limit of a point, its window over 1000, leaves one or two time points on Q's edge (signoff/pending, row method:step_limit). Its anchor tables are still written, so that the scaled corner's check can measure it. At tt_125C_0v80 its D to Q and SLEEP_B to Q arcs hold the unseen-points bound, and its constraints miss it (23.6 ps at worst, in spare-corner verify plans/ci.toml). Each stands in signoff/pending.
 
 Anchors and scaled corners
 --------------------------
@@ -110,13 +110,13 @@ The stages come from the cell file. Each stage inverts, so the last stage drives
 Timed paths, SDF and mapping
 ----------------------------
 
-``spare-corner paths PLAN`` times each chain of tests/cases/path/paths.toml at every corner of the plan. A chain is flat structural Verilog of the kit's cells with named connections, and pins tied to 1'b0 or 1'b1. OpenSTA (sta/path.tcl) reads the corner's library and the chain, holds the case inputs, sets the input transition and puts the same load on every net that a cell drives, and reports the arrival at the output for each input edge. Because OpenSTA finds no unclocked path through the latch even while its enable is held, every chain is timed from a virtual clock with zero input and output delay. The same chain runs in ngspice from the kit's netlists (decks/path.sp), every power and well pin at the corner supply, the input shaped by the library's driver waveform at the same transition, and the same load on every driven net. Each input edge is one transient from the DC operating point, in a window that doubles until the output settles at the other rail, at most six times. The arrival runs from the input's to the output's threshold crossing, and it must lie within 10% of the ngspice arrival. A miss fails the run unless signoff/pending leaves the corner out, in which case the chain is timed on a library staged under build/paths/CORNER and never published, so that the error stays measured. A chain whose cells a library leaves out is not timed there, and the report says so.
+``spare-corner paths PLAN`` times each chain of tests/cases/path/paths.toml at every corner of the plan. A chain is flat structural Verilog of the kit's cells with named connections, and pins tied to 1'b0 or 1'b1. OpenSTA (sta/path.tcl) reads the corner's library and the chain, holds the case inputs, sets the input transition and puts the same load on every net that a cell drives, and reports the arrival at the output for each input edge. Because OpenSTA finds no unclocked path through the latch even while its enable is held, every chain is timed from a virtual clock with zero input and output delay. The same chain runs in ngspice from the kit's netlists (decks/path.sp), every power and well pin at the corner supply, the input shaped by the library's driver waveform at the same transition, and the same load on every driven net. Each input edge is one transient from the DC operating point, in a window that doubles until the output settles at the other rail, at most six times. The arrival runs from the input's to the output's threshold crossing, and it must lie within 10% of the ngspice arrival. A miss fails the run unless signoff/pending leaves the corner out, in which case the chain is timed on a library staged under build/paths/CORNER and never published, so that the error stays measured. A chain whose cells a library leaves out is not timed there, and the report says so. It must then stand in signoff/pending as ``paths:CHAIN/CORNER``, or ``paths:CHAIN`` for every corner, and such a row fails the run once the chain is timed there. The report and the check file take the paths file's name (build/reports/paths.md, build/paths/paths.csv).
 
 OpenSTA writes SDF of every chain, corner and load, and reads it back onto the chain. Any warning or error fails the run. ``StaSdf.*`` compares one IOPATH of the written SDF with the bilinear lookup of the cell's own table at the slew and load that OpenSTA reports for that stage.
 
 ``scripts/map_check.sh LIB...`` maps the designs of tests/cases/map/ with each library: ``synth``, ``dfflibmap -liberty`` and ``abc -liberty``. The mapped netlist must hold only that library's cells, and Yosys's equivalence check proves it equal to the design, with each latch turned into a register by ``async2sync`` on both sides. A library that lacks a cell a design needs, such as the latch, is reported on a line of its own, and any other failure fails the run.
 
-Near threshold a chain is slower in ngspice than in OpenSTA. ``spare-corner paths plans/ci.toml --paths tests/cases/path/stages.toml`` of 2026-12-20 times single cells and pairs of them with 1 fF on each stage. A cell alone, driven by the straight ramp of its own tables, agrees within 0.3% at every corner. Two lpflow_clkinvkapwr_8 in series agree within 2.5% at ss_n40C_1v28, but are 9.7% slower in ngspice at tt_125C_0v85 and 14.3% at tt_125C_0v75. The second inverter is driven by the first one's output, which approaches the rail slowly, and near threshold the drive current follows the gate voltage exponentially, so the stage switches later than the ramp of the tables assumes. In the CI chains (reports/paths.md) the error is 0.5 to 3% at ss_n40C_1v28 and up to 9.6% at tt_125C_0v85, and at tt_125C_0v75 kapwr_chain misses by 10.97%, so that corner's library is left out.
+Near threshold a chain is slower in ngspice than in OpenSTA. ``spare-corner paths plans/ci.toml --paths tests/cases/path/stage_pairs.toml`` of 2026-12-20 times single cells and pairs of them with 1 fF on each stage (reports/stage_pairs.md). A cell alone, driven by the straight ramp of its own tables, agrees within 0.3% at every corner. Two lpflow_clkinvkapwr_8 in series agree within 2.5% at ss_n40C_1v28, but are 9.7% slower in ngspice at tt_125C_0v85 and 14.3% at tt_125C_0v75. The second inverter is driven by the first one's output, which approaches the rail slowly, and near threshold the drive current follows the gate voltage exponentially, so the stage switches later than the ramp of the tables assumes. In the CI chains (reports/paths.md) the error is 0.5 to 3% at ss_n40C_1v28 and up to 9.6% at tt_125C_0v85, and at tt_125C_0v75 kapwr_chain misses by 10.97%, so that corner's library is left out.
 
 Device model
 ------------

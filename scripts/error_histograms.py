@@ -74,7 +74,7 @@ def parse_number(text, path, line, column):
     return value
 
 
-def read_errors(path):
+def read_errors(path, bound):
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -99,6 +99,7 @@ def read_errors(path):
 
     # Read every row before any drawing
     errors = {name: [] for name in CLASSES}
+    shares = []
     for offset, fields in enumerate(csv.reader(lines[start + 1 :])):
         line = start + 2 + offset
         if len(fields) != len(header):
@@ -117,9 +118,12 @@ def read_errors(path):
         values = {column: parse_number(fields[index[column]], path, line, column) for column in NUMBERS}
         difference = values["scaled_ns"] - values["direct_ns"]
 
-        # Give constraints in ps, because one near zero has no meaningful relative error
+        # Give constraints in ps, because one near zero has no meaningful relative error, and draw them as
+        # a share of the bound, whose relative term decides above 40 ps
         if name == "constraint":
+            allowed = max(bound["relative_pct"] / 100.0 * abs(values["direct_ns"]), bound["absolute_ps"] / 1000.0)
             errors[name].append(1000.0 * difference)
+            shares.append(difference / allowed)
             continue
         if values["direct_ns"] <= 0:
             raise InputError(f"{path}:{line}: direct_ns is not positive: {fields[index['direct_ns']]}")
@@ -127,14 +131,14 @@ def read_errors(path):
 
     if not any(errors.values()):
         raise InputError(f"{path}: no data row")
-    return errors
+    return errors, shares
 
 
 def unit(name):
     return " ps" if name == "constraint" else "%"
 
 
-def draw(errors, bound, corner, name, output):
+def draw(errors, bound, corner, name, output, terms=None):
     figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
     axes.hist(errors, bins="auto", color="tab:blue", edgecolor="black")
     for edge in (-bound, bound):
@@ -142,8 +146,8 @@ def draw(errors, bound, corner, name, output):
     reach = 1.1 * max(bound, max(abs(error) for error in errors))
     axes.set_xlim(-reach, reach)
     if name == "constraint":
-        axes.set_title(f"{corner} {name}: scaled against direct, bound ±{bound:g} ps")
-        axes.set_xlabel("scaled minus direct (ps)")
+        axes.set_title(f"{corner} {name}: scaled against direct, as a share of the bound")
+        axes.set_xlabel(f"scaled minus direct over the larger of {terms[0]:g}% and {terms[1]:g} ps")
     else:
         axes.set_title(f"{corner} {name}: scaled against direct, relative bound ±{bound:g}%")
         axes.set_xlabel("error of the scaled table (%)")
@@ -163,7 +167,7 @@ def main():
     # Read the bound and the rows
     try:
         bound = read_bound(ACCURACY)
-        errors = read_errors(arguments.csv)
+        errors, shares = read_errors(arguments.csv, bound)
     except InputError as error:
         print(f"error_histograms: {error}", file=sys.stderr)
         return 1
@@ -179,8 +183,10 @@ def main():
             if not errors[name]:
                 continue
             output = folder / f"{corner}_{name}.png"
-            edge = bound["absolute_ps"] if name == "constraint" else bound["relative_pct"]
-            draw(errors[name], edge, corner, name, output)
+            if name == "constraint":
+                draw(shares, 1.0, corner, name, output, (bound["relative_pct"], bound["absolute_ps"]))
+            else:
+                draw(errors[name], bound["relative_pct"], corner, name, output)
             written.append(output)
             magnitudes = numpy.abs(numpy.array(errors[name]))
             print(f"{name}: {len(magnitudes)} points, worst {magnitudes.max():.3f}{unit(name)}, "

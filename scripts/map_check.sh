@@ -4,12 +4,26 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")/.." && pwd)
 
 designs=$here/tests/cases/map
-if [ "${1:-}" = "--designs" ]; then
-    [ $# -ge 2 ] || { echo "map_check: --designs needs a folder" >&2; exit 2; }
-    designs=$2
-    shift 2
-fi
-[ $# -gt 0 ] || { echo "usage: map_check.sh [--designs FOLDER] LIB..." >&2; exit 2; }
+pending=$here/signoff/pending
+while [ $# -gt 0 ]; do
+    case $1 in
+        --designs)
+            [ $# -ge 2 ] || { echo "map_check: --designs needs a folder" >&2; exit 2; }
+            designs=$2
+            shift 2 ;;
+        --pending)
+            [ $# -ge 2 ] || { echo "map_check: --pending needs a file" >&2; exit 2; }
+            pending=$2
+            shift 2 ;;
+        *) break ;;
+    esac
+done
+[ $# -gt 0 ] || {
+    echo "usage: map_check.sh [--designs FOLDER] [--pending FILE] LIB..." >&2
+    echo "  A design that a library cannot map fails the run unless FILE (signoff/pending by default)" >&2
+    echo "  holds the row map:DESIGN, and a map:DESIGN row fails it while every library maps DESIGN." >&2
+    exit 2
+}
 
 fail() { echo "map_check: $*" >&2; exit 1; }
 
@@ -195,6 +209,52 @@ plainPath "$designs"
 [ -d "$designs" ] || fail "$designs is not a folder"
 mapfile -t sources < <(find "$designs" -maxdepth 1 -name '*.v' | sort)
 [ ${#sources[@]} -gt 0 ] || fail "no design (*.v) in $designs"
+declare -A known=()
+for source in "${sources[@]}"; do
+    design=$(basename "$source" .v)
+    [[ $design =~ ^[A-Za-z_][A-Za-z0-9_]*$ ]] || fail "$source: the file name is not a module name"
+    known[$design]=1
+done
+
+# Read the map rows of the pending list, every row of which needs a reason
+echo "map_check: reading the map rows of $pending"
+[ -f "$pending" ] || fail "the pending list $pending is missing or not a file"
+rows=()
+mapfile -t rows 2> /dev/null < "$pending" || fail "cannot read the pending list $pending"
+mapRows=()
+declare -A listedAt=()
+for index in "${!rows[@]}"; do
+    key="" reason=""
+    read -r key reason <<< "${rows[index]}"
+    [ -n "$key" ] && [ "${key:0:1}" != "#" ] || continue
+    [ -n "$reason" ] || fail "$pending:$((index + 1)): row $key has no reason"
+    [[ $key == map:* ]] || continue
+    mapRows+=("$key")
+    listedAt[$key]=$((index + 1))
+done
+
+# Check that each map row names a design of the folder
+for key in "${mapRows[@]}"; do
+    design=${key#map:}
+    [[ $design =~ ^[A-Za-z_][A-Za-z0-9_]*$ ]] && [ -n "${known[$design]:-}" ] ||
+        fail "$pending:${listedAt[$key]}: row $key names no design in $designs"
+done
+if [ ${#mapRows[@]} -gt 0 ]; then
+    printf -v listed '%s, ' "${mapRows[@]}"
+    echo "map_check: $pending lists ${listed%, }"
+else
+    echo "map_check: $pending lists no map row"
+fi
+
+# Accept a lack only where the pending list holds the design's row
+declare -A lacked=()
+acceptLack() {
+    local library=$1 design=$2 lacking=$3
+    [ -n "${listedAt[map:$design]:-}" ] ||
+        fail "$library cannot map $design: it lacks $lacking, and $pending lists no map:$design row"
+    lacked[$design]=1
+    echo "map_check: $library cannot map $design: it lacks $lacking, and row map:$design of $pending lists it"
+}
 
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
@@ -217,7 +277,6 @@ for library in "$@"; do
 
     for source in "${sources[@]}"; do
         design=$(basename "$source" .v)
-        [[ $design =~ ^[A-Za-z_][A-Za-z0-9_]*$ ]] || fail "$source: the file name is not a module name"
 
         # Synthesise to Yosys's own gates
         echo "map_check: mapping $design with $library"
@@ -234,12 +293,12 @@ for library in "$@"; do
             lacking=$(inspect sequential "$work/facts.json" "$work/synth.json")
             yosysSaid "$work/sequential.log"
             [ -n "$lacking" ] || fail "dfflibmap failed on $design with $library: $(yosysError "$work/sequential.log")"
-            echo "map_check: $library cannot map $design: it lacks $lacking"
+            acceptLack "$library" "$design" "$lacking"
             continue
         fi
         lacking=$(inspect sequential "$work/facts.json" "$work/sequential.json")
         if [ -n "$lacking" ]; then
-            echo "map_check: $library cannot map $design: it lacks $lacking"
+            acceptLack "$library" "$design" "$lacking"
             continue
         fi
 
@@ -252,7 +311,7 @@ for library in "$@"; do
             lacking=$(inspect gates "$work/facts.json")
             yosysSaid "$work/logic.log"
             [ -n "$lacking" ] || fail "abc failed on $design with $library: $(yosysError "$work/logic.log")"
-            echo "map_check: $library cannot map $design: it lacks $lacking"
+            acceptLack "$library" "$design" "$lacking"
             continue
         fi
         census=$(inspect census "$work/facts.json" "$work/mapped.json" "$design")
@@ -287,3 +346,14 @@ for library in "$@"; do
         echo "map_check: $library maps $design with $census, equivalent by $method"
     done
 done
+
+# Fail on a map row that no library needed
+stale=0
+for key in "${mapRows[@]}"; do
+    design=${key#map:}
+    [ -z "${lacked[$design]:-}" ] || continue
+    echo "map_check: row $key of $pending stands, but every library maps $design" >&2
+    stale=1
+done
+[ "$stale" -eq 0 ] || exit 1
+echo "map_check: the lacks and the map rows of $pending agree"

@@ -226,32 +226,10 @@ std::string renderDeck(const Check& check, double offset, bool open, const std::
 }
 
 // Run a deck in ngspice's batch mode and return what it printed; a rejected deck throws naming it
-std::string runDeck(const std::string& path) {
-    fs::path deck(path);
-    std::string command = "cd '" + deck.parent_path().string() + "' && OMP_NUM_THREADS=1 ngspice -b '" +
-                          deck.filename().string() + "' 2>&1";
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe) throw std::runtime_error(path + ": cannot start ngspice");
-    std::string output;
-    char buffer[4096];
-    while (size_t count = fread(buffer, 1, sizeof buffer, pipe)) output.append(buffer, count);
-    int status = pclose(pipe);
-    if (status != 0) {
-        std::string errors;
-        std::istringstream lines(output);
-        for (std::string line; std::getline(lines, line);) {
-            if (line.find("rror") != std::string::npos) errors += line + "\n";
-        }
-        std::string exit = WIFEXITED(status) ? "exit " + std::to_string(WEXITSTATUS(status)) : "killed";
-        throw std::runtime_error(path + ": ngspice rejected the deck (" + exit + ")\n" + errors);
-    }
-    return output;
-}
-
 // Render, run and read one deck
 Figures runCheck(const Check& check, double offset, bool open, const std::string& path, const std::string& title) {
     std::ofstream(path) << renderDeck(check, offset, open, title);
-    return readFigures(runDeck(path), path, check.vdd, check.rising);
+    return readFigures(runNgspiceBatch(path), path, check.vdd, check.rising);
 }
 
 std::string describe(const Figures& figures) {
@@ -330,7 +308,7 @@ std::string renderPulseDeck(const Pulse& pulse, double width, const std::string&
 // Render, run, read and check one pulse deck
 PulseFigures runPulse(const Pulse& pulse, double width, const std::string& path, const std::string& title) {
     std::ofstream(path) << renderPulseDeck(pulse, width, title);
-    PulseFigures figures = readPulseFigures(runDeck(path), path);
+    PulseFigures figures = readPulseFigures(runNgspiceBatch(path), path);
     checkPulseRun(figures, pulse, width, path);
     return figures;
 }
@@ -581,7 +559,7 @@ TEST(LatchCheckRules, RejectedDeckFailsNamingIt) {
     std::ofstream(path) << "* nokit\nthis line is garbled\n.end\n";
     std::string text;
     try {
-        runDeck(path);
+        runNgspiceBatch(path);
     } catch (const std::runtime_error& error) {
         text = error.what();
     }

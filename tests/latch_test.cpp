@@ -9,6 +9,7 @@
 
 #include "app/cell_file.h"
 #include "characterise/bench.h"
+#include "characterise/latch.h"
 #include "jobs/files.h"
 #include "jobs/pool.h"
 #include "spice/deck.h"
@@ -113,4 +114,23 @@ TEST(LatchLeakage, OtherStoredValueFailsTheStateCheck) {
     EXPECT_NE(log.find("not 0.8 V"), std::string::npos) << log;
     EXPECT_FALSE(fs::exists(folder + "/stored.json"));
     fs::remove_all(folder);
+}
+
+TEST(LatchPulse, WrittenWidthIsTheWiderOfBothLevels) {
+    nlohmann::json low = {{"data", false}, {"value", 1.1024}, {"ramp_limited", false}};
+    nlohmann::json high = {{"data", true}, {"value", 0.1902}, {"ramp_limited", false}};
+    EXPECT_DOUBLE_EQ(widerPulse(low, high), 1.1024);
+
+    // The other level wider
+    low["value"] = 0.1902;
+    high["value"] = 1.1024;
+    EXPECT_DOUBLE_EQ(widerPulse(low, high), 1.1024);
+
+    // Outputs of the wrong level or order, a missing one, and widths that are no positive number fail
+    EXPECT_THROW(widerPulse(high, low), MeasureError);
+    EXPECT_THROW(widerPulse(nlohmann::json::object(), high), MeasureError);
+    nlohmann::json zero = {{"data", true}, {"value", 0.0}};
+    EXPECT_THROW(widerPulse(low, zero), MeasureError);
+    nlohmann::json garbled = {{"data", true}, {"value", std::nan("")}};
+    EXPECT_THROW(widerPulse(low, garbled), MeasureError);
 }

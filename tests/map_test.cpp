@@ -10,6 +10,7 @@
 #include <regex>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "app/cell_file.h"
@@ -188,11 +189,30 @@ testing::AssertionResult plantFault(const TempFolder& folder, const std::string&
     return testing::AssertionSuccess();
 }
 
+// A pending list in FOLDER with a map row for each design named
+std::string pendingList(const TempFolder& folder, const std::vector<std::string>& lacking) {
+    std::string path = (folder.path / "pending").string();
+    std::ofstream out(path);
+    out << "# Designs that the test's libraries cannot map\n";
+    for (const std::string& design : lacking) out << "map:" << design << "  the test's library lacks a cell it needs\n";
+    return path;
+}
+
+// The result line of a lack that the pending list holds
+std::string listedLack(const std::string& library, const std::string& design, const std::string& lacking,
+                       const std::string& pending) {
+    return "map_check: " + library + " cannot map " + design + ": it lacks " + lacking + ", and row map:" + design +
+           " of " + pending + " lists it";
+}
+
+const std::string lacksLatch = "a latch (for $_DLATCH_P_)";
+
 }  // namespace
 
 TEST(MapCheck, SampleMapsIsoWrapper) {
     TempFolder folder("spare-map", true);
-    ScriptRun run = mapCheck(sample, folder);
+    std::string pending = pendingList(folder, {"iso_latch"});
+    ScriptRun run = mapCheck("--pending " + pending + " " + sample, folder);
     EXPECT_EQ(run.status, 0) << run.error;
     std::string line = resultLine(run.output, sample, "iso_wrapper");
     EXPECT_NE(line.find(" maps iso_wrapper with "), std::string::npos) << line;
@@ -202,18 +222,23 @@ TEST(MapCheck, SampleMapsIsoWrapper) {
 
 TEST(MapCheck, SampleLacksTheLatch) {
     TempFolder folder("spare-map", true);
-    ScriptRun run = mapCheck(sample, folder);
+    std::string pending = pendingList(folder, {"iso_latch"});
+    ScriptRun run = mapCheck("--pending " + pending + " " + sample, folder);
     EXPECT_EQ(run.status, 0) << run.error;
-    EXPECT_EQ(resultLine(run.output, sample, "iso_latch"),
-              "map_check: " + sample + " cannot map iso_latch: it lacks a latch (for $_DLATCH_P_)");
+    EXPECT_EQ(resultLine(run.output, sample, "iso_latch"), listedLack(sample, "iso_latch", lacksLatch, pending));
+    EXPECT_NE(run.output.find("map_check: " + pending + " lists map:iso_latch\n"), std::string::npos) << run.output;
+    EXPECT_NE(run.output.find("map_check: the lacks and the map rows of " + pending + " agree"), std::string::npos)
+        << run.output;
 }
 
 TEST(MapCheck, LatchLibraryMapsBothDesigns) {
     TempFolder folder("spare-map", true);
     std::vector<std::string> cells = {isolateHigh, isolateLow, isolatingBuffer, buffer, inverter, latch};
     std::string library = handLibrary(folder, "every_cell.lib", cells);
-    ScriptRun run = mapCheck(library, folder);
+    std::string pending = pendingList(folder, {});
+    ScriptRun run = mapCheck("--pending " + pending + " " + library, folder);
     EXPECT_EQ(run.status, 0) << run.error;
+    EXPECT_NE(run.output.find("map_check: " + pending + " lists no map row"), std::string::npos) << run.output;
 
     // The latch is mapped to the isolation latch and proven by induction
     std::string line = resultLine(run.output, library, "iso_latch");
@@ -232,23 +257,25 @@ TEST(MapCheck, LatchLibraryMapsBothDesigns) {
 TEST(MapCheck, InverterAloneCannotMapIsoWrapper) {
     TempFolder folder("spare-map", true);
     std::string library = handLibrary(folder, "inverter.lib", {inverter});
-    ScriptRun run = mapCheck(library, folder);
+    std::string pending = pendingList(folder, {"iso_latch", "iso_wrapper"});
+    ScriptRun run = mapCheck("--pending " + pending + " " + library, folder);
     EXPECT_EQ(run.status, 0) << run.error;
     EXPECT_EQ(resultLine(run.output, library, "iso_wrapper"),
-              "map_check: " + library +
-                  " cannot map iso_wrapper: it lacks a gate that is not affine, such as an AND or an OR, as every "
-                  "gate it holds is a buffer, an inverter or an XOR");
-    EXPECT_NE(resultLine(run.output, library, "iso_latch").find("it lacks a latch"), std::string::npos);
+              listedLack(library, "iso_wrapper",
+                         "a gate that is not affine, such as an AND or an OR, as every gate it holds is a buffer, an "
+                         "inverter or an XOR",
+                         pending));
+    EXPECT_EQ(resultLine(run.output, library, "iso_latch"), listedLack(library, "iso_latch", lacksLatch, pending));
 }
 
 TEST(MapCheck, MonotoneGatesCannotMapIsoWrapper) {
     TempFolder folder("spare-map", true);
     std::string library = handLibrary(folder, "monotone.lib", {buffer, isolateHigh, isolateLow});
-    ScriptRun run = mapCheck(library, folder);
+    std::string pending = pendingList(folder, {"iso_latch", "iso_wrapper"});
+    ScriptRun run = mapCheck("--pending " + pending + " " + library, folder);
     EXPECT_EQ(run.status, 0) << run.error;
     EXPECT_EQ(resultLine(run.output, library, "iso_wrapper"),
-              "map_check: " + library +
-                  " cannot map iso_wrapper: it lacks an inverting gate, as every gate it holds is monotone");
+              listedLack(library, "iso_wrapper", "an inverting gate, as every gate it holds is monotone", pending));
 }
 
 TEST(MapCheck, TwoGateFunctionsAreTooFewForAbc) {
@@ -256,12 +283,12 @@ TEST(MapCheck, TwoGateFunctionsAreTooFewForAbc) {
     // gate functions; the sample holds three and maps
     TempFolder folder("spare-map", true);
     std::string library = handLibrary(folder, "two.lib", {inverter, isolatingBuffer});
-    ScriptRun run = mapCheck(library, folder);
+    std::string pending = pendingList(folder, {"iso_latch", "iso_wrapper"});
+    ScriptRun run = mapCheck("--pending " + pending + " " + library, folder);
     EXPECT_EQ(run.status, 0) << run.error;
     EXPECT_EQ(resultLine(run.output, library, "iso_wrapper"),
-              "map_check: " + library +
-                  " cannot map iso_wrapper: it lacks a third gate function, as it holds 2 and ABC maps with no "
-                  "fewer than three");
+              listedLack(library, "iso_wrapper",
+                         "a third gate function, as it holds 2 and ABC maps with no fewer than three", pending));
 }
 
 TEST(MapCheck, ForeignCellFails) {
@@ -269,7 +296,8 @@ TEST(MapCheck, ForeignCellFails) {
     TempFolder folder("spare-map", true);
     ASSERT_TRUE(plantFault(folder, "map_foreign_cell"));
     std::string planted = plantedDesigns(folder);
-    ScriptRun run = mapCheck("--designs " + planted + " " + sample, folder);
+    std::string pending = pendingList(folder, {"iso_latch"});
+    ScriptRun run = mapCheck("--designs " + planted + " --pending " + pending + " " + sample, folder);
     EXPECT_EQ(run.status, 1);
     EXPECT_NE(run.error.find("holds " + isolateHigh + " (instance "), std::string::npos) << run.error;
     EXPECT_NE(run.error.find("which is not a cell of the library"), std::string::npos) << run.error;
@@ -281,7 +309,8 @@ TEST(MapCheck, NonEquivalentNetlistFails) {
     TempFolder folder("spare-map", true);
     ASSERT_TRUE(plantFault(folder, "map_inverted_clamp"));
     std::string planted = plantedDesigns(folder);
-    ScriptRun run = mapCheck("--designs " + planted + " " + sample, folder);
+    std::string pending = pendingList(folder, {"iso_latch"});
+    ScriptRun run = mapCheck("--designs " + planted + " --pending " + pending + " " + sample, folder);
     EXPECT_EQ(run.status, 1);
     EXPECT_NE(run.error.find("iso_wrapper mapped with " + sample + " is not proven equal to the design"),
               std::string::npos)
@@ -297,7 +326,8 @@ TEST(MapCheck, NonEquivalentLatchFails) {
         handLibrary(folder, "every_cell.lib", {isolateHigh, isolateLow, isolatingBuffer, buffer, inverter, latch});
     ASSERT_TRUE(plantFault(folder, "map_inverted_latch_enable"));
     std::string planted = plantedDesigns(folder);
-    ScriptRun run = mapCheck("--designs " + planted + " " + library, folder);
+    std::string pending = pendingList(folder, {});
+    ScriptRun run = mapCheck("--designs " + planted + " --pending " + pending + " " + library, folder);
     EXPECT_EQ(run.status, 1);
     EXPECT_NE(run.error.find("iso_latch mapped with " + library + " is not proven equal to the design"),
               std::string::npos)
@@ -308,7 +338,8 @@ TEST(MapCheck, UnexpectedWarningFails) {
     TempFolder folder("spare-map", true);
     ASSERT_TRUE(plantFault(folder, "map_stray_net"));
     std::string planted = plantedDesigns(folder);
-    ScriptRun run = mapCheck("--designs " + planted + " " + sample, folder);
+    std::string pending = pendingList(folder, {"iso_latch"});
+    ScriptRun run = mapCheck("--designs " + planted + " --pending " + pending + " " + sample, folder);
     EXPECT_EQ(run.status, 1);
     EXPECT_NE(run.error.find("Identifier `\\stray' is implicitly declared"), std::string::npos) << run.error;
     EXPECT_NE(run.error.find("map_check: Yosys warned in synthesising iso_wrapper"), std::string::npos) << run.error;
@@ -316,22 +347,27 @@ TEST(MapCheck, UnexpectedWarningFails) {
 
 TEST(MapCheck, MissingLibraryFails) {
     TempFolder folder("spare-map", true);
+    std::string pending = pendingList(folder, {"iso_latch"});
     std::string absent = (folder.path / "absent.lib").string();
-    ScriptRun run = mapCheck(absent, folder);
+    ScriptRun run = mapCheck("--pending " + pending + " " + absent, folder);
     EXPECT_EQ(run.status, 1);
     EXPECT_NE(run.error.find(absent + " is missing or empty"), std::string::npos) << run.error;
 
     // A missing second library fails after the first
-    run = mapCheck(sample + " " + absent, folder);
+    run = mapCheck("--pending " + pending + " " + sample + " " + absent, folder);
     EXPECT_EQ(run.status, 1);
     EXPECT_NE(run.error.find(absent + " is missing or empty"), std::string::npos) << run.error;
 
     std::string empty = (folder.path / "empty.lib").string();
     std::ofstream(empty).close();
-    run = mapCheck(empty, folder);
+    run = mapCheck("--pending " + pending + " " + empty, folder);
     EXPECT_EQ(run.status, 1);
     EXPECT_NE(run.error.find(empty + " is missing or empty"), std::string::npos) << run.error;
 
+    run = mapCheck("--pending " + pending, folder);
+    EXPECT_EQ(run.status, 2);
+    EXPECT_NE(run.error.find("usage: map_check.sh [--designs FOLDER] [--pending FILE] LIB..."), std::string::npos)
+        << run.error;
     EXPECT_EQ(mapCheck("", folder).status, 2);
 }
 
@@ -343,7 +379,8 @@ TEST(MapCheck, GarbledLibraryFails) {
     ASSERT_NE(cut, std::string::npos);
     std::string garbled = (folder.path / "garbled.lib").string();
     std::ofstream(garbled) << text.substr(0, cut);
-    ScriptRun run = mapCheck(garbled, folder);
+    std::string pending = pendingList(folder, {});
+    ScriptRun run = mapCheck("--pending " + pending + " " + garbled, folder);
     EXPECT_EQ(run.status, 1);
     EXPECT_NE(run.error.find("Yosys cannot read " + garbled + ": "), std::string::npos) << run.error;
     EXPECT_NE(run.error.find(" line "), std::string::npos) << run.error;
@@ -352,16 +389,156 @@ TEST(MapCheck, GarbledLibraryFails) {
 TEST(MapCheck, MissingOrGarbledDesignFails) {
     TempFolder folder("spare-map", true);
     fs::create_directories(folder.path / "none");
-    ScriptRun run = mapCheck("--designs " + (folder.path / "none").string() + " " + sample, folder);
+    std::string pending = pendingList(folder, {"iso_latch"});
+    ScriptRun run =
+        mapCheck("--designs " + (folder.path / "none").string() + " --pending " + pending + " " + sample, folder);
     EXPECT_EQ(run.status, 1);
     EXPECT_NE(run.error.find("no design"), std::string::npos) << run.error;
 
     ASSERT_TRUE(plantFault(folder, "map_truncated_expression"));
     std::string planted = plantedDesigns(folder);
-    run = mapCheck("--designs " + planted + " " + sample, folder);
+    run = mapCheck("--designs " + planted + " --pending " + pending + " " + sample, folder);
     EXPECT_EQ(run.status, 1);
     EXPECT_NE(run.error.find("Yosys cannot synthesise " + planted + "/iso_wrapper.v: "), std::string::npos)
         << run.error;
+}
+
+TEST(MapCheck, UnlistedLackFails) {
+    // Rows of other checks and a key in a comment do not list the lack
+    TempFolder folder("spare-map", true);
+    std::string pending = (folder.path / "pending").string();
+    std::ofstream(pending) << "# map:iso_latch  a key in a comment\n"
+                              "spare_corner:map:iso_latch  a row of another check\n"
+                              "paths:iso_latch  a row of another check\n";
+    ScriptRun run = mapCheck("--pending " + pending + " " + sample, folder);
+    EXPECT_EQ(run.status, 1);
+    EXPECT_NE(run.error.find("map_check: " + sample + " cannot map iso_latch: it lacks " + lacksLatch + ", and " +
+                             pending + " lists no map:iso_latch row"),
+              std::string::npos)
+        << run.error;
+    EXPECT_NE(run.output.find("map_check: " + pending + " lists no map row"), std::string::npos) << run.output;
+    EXPECT_EQ(run.output.find("mapping iso_wrapper"), std::string::npos) << run.output;
+
+    // A library that lacks both designs fails on whichever the list leaves out
+    std::string library = handLibrary(folder, "inverter.lib", {inverter});
+    pending = pendingList(folder, {"iso_latch"});
+    run = mapCheck("--pending " + pending + " " + library, folder);
+    EXPECT_EQ(run.status, 1);
+    EXPECT_EQ(resultLine(run.output, library, "iso_latch"), listedLack(library, "iso_latch", lacksLatch, pending));
+    EXPECT_NE(run.error.find(library + " cannot map iso_wrapper: it lacks "), std::string::npos) << run.error;
+    EXPECT_NE(run.error.find(", and " + pending + " lists no map:iso_wrapper row"), std::string::npos) << run.error;
+
+    pending = pendingList(folder, {"iso_wrapper"});
+    run = mapCheck("--pending " + pending + " " + library, folder);
+    EXPECT_EQ(run.status, 1);
+    EXPECT_NE(run.error.find(library + " cannot map iso_latch: it lacks " + lacksLatch + ", and " + pending +
+                             " lists no map:iso_latch row"),
+              std::string::npos)
+        << run.error;
+    EXPECT_EQ(run.output.find("mapping iso_wrapper"), std::string::npos) << run.output;
+}
+
+TEST(MapCheck, StaleRowFails) {
+    TempFolder folder("spare-map", true);
+    std::string library =
+        handLibrary(folder, "every_cell.lib", {isolateHigh, isolateLow, isolatingBuffer, buffer, inverter, latch});
+    std::string pending = pendingList(folder, {"iso_latch"});
+    ScriptRun run = mapCheck("--pending " + pending + " " + library, folder);
+    EXPECT_EQ(run.status, 1);
+    EXPECT_NE(
+        run.error.find("map_check: row map:iso_latch of " + pending + " stands, but every library maps iso_latch"),
+        std::string::npos)
+        << run.error;
+    EXPECT_NE(resultLine(run.output, library, "iso_latch").find(" maps iso_latch with "), std::string::npos);
+    EXPECT_EQ(run.output.find(" agree"), std::string::npos) << run.output;
+
+    // The row stands while one library lacks the latch, whichever comes first
+    run = mapCheck("--pending " + pending + " " + sample + " " + library, folder);
+    EXPECT_EQ(run.status, 0) << run.error;
+    EXPECT_EQ(resultLine(run.output, sample, "iso_latch"), listedLack(sample, "iso_latch", lacksLatch, pending));
+    run = mapCheck("--pending " + pending + " " + library + " " + sample, folder);
+    EXPECT_EQ(run.status, 0) << run.error;
+    EXPECT_EQ(resultLine(run.output, sample, "iso_latch"), listedLack(sample, "iso_latch", lacksLatch, pending));
+
+    // A stale row fails beside one that stands
+    pending = pendingList(folder, {"iso_latch", "iso_wrapper"});
+    run = mapCheck("--pending " + pending + " " + sample, folder);
+    EXPECT_EQ(run.status, 1);
+    EXPECT_NE(
+        run.error.find("map_check: row map:iso_wrapper of " + pending + " stands, but every library maps iso_wrapper"),
+        std::string::npos)
+        << run.error;
+    EXPECT_EQ(run.error.find("row map:iso_latch"), std::string::npos) << run.error;
+}
+
+TEST(MapCheck, RowForUnknownDesignFails) {
+    // Each key just past a design's stem, and a design that the designs folder does not hold
+    TempFolder folder("spare-map", true);
+    std::string pending = (folder.path / "pending").string();
+    for (std::string key :
+         {"map:iso_flop", "map:iso_latch.v", "map:iso_latch/ss_n40C_1v28", "map:Iso_latch", "map:iso_latc", "map:"}) {
+        std::ofstream(pending) << "map:iso_latch  the sample leaves out the latch\n" << key << "  no such design\n";
+        ScriptRun run = mapCheck("--pending " + pending + " " + sample, folder);
+        EXPECT_EQ(run.status, 1) << key;
+        EXPECT_NE(run.error.find("map_check: " + pending + ":2: row " + key + " names no design in " + designs),
+                  std::string::npos)
+            << run.error;
+        EXPECT_EQ(run.output.find("in Yosys"), std::string::npos) << run.output;
+    }
+
+    fs::create_directories(folder.path / "wrapper");
+    fs::copy_file(designs + "/iso_wrapper.v", folder.path / "wrapper/iso_wrapper.v");
+    std::string wrapper = (folder.path / "wrapper").string();
+    pending = pendingList(folder, {"iso_latch"});
+    ScriptRun run = mapCheck("--designs " + wrapper + " --pending " + pending + " " + sample, folder);
+    EXPECT_EQ(run.status, 1);
+    EXPECT_NE(run.error.find("map_check: " + pending + ":2: row map:iso_latch names no design in " + wrapper),
+              std::string::npos)
+        << run.error;
+}
+
+TEST(MapCheck, MissingPendingListFails) {
+    TempFolder folder("spare-map", true);
+    std::string absent = (folder.path / "absent").string();
+    ScriptRun run = mapCheck("--pending " + absent + " " + sample, folder);
+    EXPECT_EQ(run.status, 1);
+    EXPECT_NE(run.error.find("map_check: the pending list " + absent + " is missing or not a file"),
+              std::string::npos)
+        << run.error;
+    EXPECT_EQ(run.output.find("in Yosys"), std::string::npos) << run.output;
+
+    std::string folderPath = folder.path.string();
+    run = mapCheck("--pending " + folderPath + " " + sample, folder);
+    EXPECT_EQ(run.status, 1);
+    EXPECT_NE(run.error.find("map_check: the pending list " + folderPath + " is missing or not a file"),
+              std::string::npos)
+        << run.error;
+}
+
+TEST(MapCheck, RowWithoutReasonFails) {
+    // A row of any check needs a reason; blanks after the key are none
+    TempFolder folder("spare-map", true);
+    std::string pending = (folder.path / "pending").string();
+    const std::vector<std::pair<std::string, std::string>> rows = {
+        {"map:iso_latch", "map:iso_latch"}, {"map:iso_latch \t ", "map:iso_latch"}, {"  build:eop", "build:eop"}};
+    for (const auto& [row, key] : rows) {
+        std::ofstream(pending) << "# Designs that the sample cannot map\n"
+                                  "paths:latch_chain  a row of another check\n"
+                                  "\n"
+                               << row << "\n";
+        ScriptRun run = mapCheck("--pending " + pending + " " + sample, folder);
+        EXPECT_EQ(run.status, 1) << row;
+        EXPECT_NE(run.error.find("map_check: " + pending + ":4: row " + key + " has no reason"), std::string::npos)
+            << run.error;
+        EXPECT_EQ(run.output.find("in Yosys"), std::string::npos) << run.output;
+    }
+
+    // A one-word reason, an indented comment and a last line without a newline pass
+    std::ofstream(pending) << "  # Designs that the sample cannot map\n"
+                              "map:iso_latch\tlatch";
+    ScriptRun run = mapCheck("--pending " + pending + " " + sample, folder);
+    EXPECT_EQ(run.status, 0) << run.error;
+    EXPECT_EQ(resultLine(run.output, sample, "iso_latch"), listedLack(sample, "iso_latch", lacksLatch, pending));
 }
 
 }  // namespace spare

@@ -76,19 +76,6 @@ nlohmann::json pathSpec(const std::string& folder, const std::string& verilog, c
             {"job_file", folder + "/" + top + ".job.json"}};
 }
 
-std::string runNgspice(const std::string& path) {
-    fs::path deck(path);
-    std::string command = "cd '" + deck.parent_path().string() + "' && OMP_NUM_THREADS=1 ngspice -b '" +
-                          deck.filename().string() + "' 2>&1";
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe) throw std::runtime_error(path + ": cannot start ngspice");
-    std::string output;
-    char buffer[4096];
-    while (size_t count = fread(buffer, 1, sizeof buffer, pipe)) output.append(buffer, count);
-    if (pclose(pipe) != 0) throw std::runtime_error(path + ": ngspice failed\n" + output);
-    return output;
-}
-
 double measured(const std::string& output, const std::string& name, const std::string& deck) {
     std::smatch match;
     if (!std::regex_search(output, match, std::regex(name + "\\s*=\\s*([-+0-9.eE]+)")))
@@ -203,6 +190,37 @@ TEST(PathJudge, NothingOrNoFiniteArrivalFails) {
     EXPECT_TRUE(contains(failureOf([&] { judgePaths({row(std::nan(""), 1.0)}, bound); }), "gives no error"));
 }
 
+// Rows of untimed chains
+
+TEST(UntimedRows, EachUntimedChainNeedsItsRowAndNoRowStandsWhereItIsTimed) {
+    std::vector<PendingRow> pending = {{"paths:latch_chain", "every library leaves out the latch", 4},
+                                       {"paths:iso_chain/ss_n40C_1v28", "ss leaves out the isolation cells", 5}};
+    std::vector<std::pair<std::string, std::string>> timed = {{"iso_chain", "tt_125C_0v85"}, {"kapwr_chain", "ss_n40C_1v28"}};
+    std::vector<std::pair<std::string, std::string>> untimed = {
+        {"latch_chain", "ss_n40C_1v28"}, {"latch_chain", "tt_125C_0v85"}, {"iso_chain", "ss_n40C_1v28"}};
+    EXPECT_NO_THROW(checkUntimedRows(pending, "pending", timed, untimed));
+
+    // An untimed chain with no row
+    auto more = untimed;
+    more.push_back({"kapwr_chain", "tt_125C_0v85"});
+    std::string message = failureOf([&] { checkUntimedRows(pending, "pending", timed, more); });
+    std::printf("%s\n", message.c_str());
+    EXPECT_TRUE(contains(message, "tt_125C_0v85: kapwr_chain cannot be timed")) << message;
+
+    // A corner's row where the chain is timed, and a chain's row where it is timed somewhere
+    auto timedThere = timed;
+    timedThere.push_back({"iso_chain", "ss_n40C_1v28"});
+    message = failureOf([&] { checkUntimedRows(pending, "pending", timedThere, {{"latch_chain", "ss_n40C_1v28"}}); });
+    std::printf("%s\n", message.c_str());
+    EXPECT_TRUE(contains(message, "pending:5: row paths:iso_chain/ss_n40C_1v28 stands, but iso_chain is timed at ss_n40C_1v28"))
+        << message;
+    timedThere = timed;
+    timedThere.push_back({"latch_chain", "tt_125C_0v85"});
+    message = failureOf([&] { checkUntimedRows(pending, "pending", timedThere, {{"iso_chain", "ss_n40C_1v28"}}); });
+    EXPECT_TRUE(contains(message, "pending:4: row paths:latch_chain stands, but latch_chain is timed at tt_125C_0v85"))
+        << message;
+}
+
 // A corner left out
 
 TEST(CornerLeftOut, NoLibraryIsPublished) {
@@ -257,7 +275,7 @@ TEST(PathBench, OneInverterAgainstAPlainDeck) {
             {"out_edge", rising ? "fall" : "rise"}};
         std::string path = folder + (rising ? "/rise.sp" : "/fall.sp");
         std::ofstream(path) << DeckTemplate::load(root + "/tests/cases/decks/path_inverter.sp").render(fields);
-        std::string output = runNgspice(path);
+        std::string output = runNgspiceBatch(path);
         double plain = (measured(output, "out_mid", path) - measured(output, "in_mid", path)) * 1e9;
         double bench = edge.at("arrival").get<double>();
         std::printf("input %s: path bench %.5f ns, plain deck %.5f ns\n", rising ? "rise" : "fall", bench, plain);
@@ -278,5 +296,20 @@ TEST(PathBench, OutputThatNeverMovesFailsClearly) {
     std::printf("%s\n%s\n", message.c_str(), log.c_str());
     EXPECT_TRUE(contains(message, "stuck_chain")) << message;
     EXPECT_TRUE(contains(log, "the output out does not reach the other rail")) << log;
+    fs::remove_all(folder);
+}
+
+TEST(PathBench, UnconnectedPinFailsNamingFileAndLine) {
+    std::string folder = temporaryFolder("spare-path-unconnected");
+    auto spec = pathSpec(folder, cases + "unconnected.v", "unconnected", "ss_n40C_1v28", 0.2, 0.001);
+    std::ostringstream progress;
+    std::string message = failureOf([&] { runJobFiles({spec}, program, 1, folder + "/runs", "path test", progress); });
+    std::string log;
+    for (const auto& entry : fs::recursive_directory_iterator(folder + "/runs"))
+        if (entry.path().extension() == ".log" && entry.path().filename().string().rfind("worker", 0) == 0)
+            log += readText(entry.path().string());
+    std::printf("%s\n", log.c_str());
+    EXPECT_TRUE(contains(log, "unconnected.v:6: instance u1 leaves sky130_fd_sc_hd__lpflow_isobufsrc_4 pin SLEEP unconnected"))
+        << log;
     fs::remove_all(folder);
 }

@@ -14,6 +14,7 @@
 #include "app/cell_file.h"
 #include "app/pending.h"
 #include "app/refine.h"
+#include "characterise/latch.h"
 #include "characterise/leakage.h"
 #include "jobs/files.h"
 #include "jobs/pool.h"
@@ -548,10 +549,13 @@ std::vector<CellTables> writeTables(const Corner& corner, const std::vector<Cell
     const std::string& build = jobs.build();
     std::vector<CellTables> tables;
     for (const auto& cell : cells) {
-        // A cell left out of the library keeps its tables when its grids are whole, for the scaled corner's check
+        // A cell left out of the library keeps its tables when its grids are whole, for the scaled corner's
+        // check; an earlier run's file goes first, so that no stale table stands beside this run's
+        std::string path = build + "/tables/" + corner.name + "/" + cell.name + ".json";
+        fs::remove(path);
         try {
             CellTables result = cellTables(corner, cell, works, leakage, extra);
-            writeCellTables(build + "/tables/" + corner.name + "/" + cell.name + ".json", result);
+            writeCellTables(path, result);
             tables.push_back(result);
         } catch (const std::exception& error) {
             if (!jobs.leftOutOf(corner, cell)) throw;
@@ -734,14 +738,13 @@ ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& cor
             size_t p = &pin - cell.pulse_pins.data();
             // The wider of the two stored levels
             for (size_t i = 0; i < grid.size(); ++i) {
-                for (bool data : {false, true}) {
-                    specs.push_back(jobs.pulse(corner, cell, pin, grid[i], load, data));
-                    takers.push_back([name = cell.name, p, i](const nlohmann::json& result, ExtraRuns& extra) {
-                        double& width = extra.pulses[name].at(p).high[i];
-                        double value = result.at("value").get<double>();
-                        width = std::isnan(width) ? value : std::max(width, value);
-                    });
-                }
+                auto low = std::make_shared<nlohmann::json>();
+                specs.push_back(jobs.pulse(corner, cell, pin, grid[i], load, false));
+                takers.push_back([low](const nlohmann::json& result, ExtraRuns&) { *low = result; });
+                specs.push_back(jobs.pulse(corner, cell, pin, grid[i], load, true));
+                takers.push_back([name = cell.name, p, i, low](const nlohmann::json& result, ExtraRuns& extra) {
+                    extra.pulses[name].at(p).high[i] = widerPulse(*low, result);
+                });
             }
         }
     }
@@ -891,9 +894,9 @@ DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& cor
     for (const auto& request : pulses) {
         result.pulses.emplace_back();
         for (size_t p = 0; p < request.slews.size(); ++p) {
-            double low = outputs[next++].at("value").get<double>();
-            double high = outputs[next++].at("value").get<double>();
-            result.pulses.back().push_back(std::max(low, high));
+            const nlohmann::json& low = outputs[next++];
+            const nlohmann::json& high = outputs[next++];
+            result.pulses.back().push_back(widerPulse(low, high));
         }
     }
     std::vector<nlohmann::json> leakageSpecs(specs.begin() + checkJobs, specs.end());

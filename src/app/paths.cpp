@@ -159,6 +159,28 @@ PathVerdict judgePaths(const std::vector<PathRow>& rows, const Bound& bound) {
     return verdict;
 }
 
+void checkUntimedRows(const std::vector<PendingRow>& pending, const std::string& pendingPath,
+                      const std::vector<std::pair<std::string, std::string>>& timed,
+                      const std::vector<std::pair<std::string, std::string>>& untimed) {
+    auto where = [&](const PendingRow& row) { return pendingPath + ":" + std::to_string(row.line) + ": row " + row.key; };
+    auto find = [&](const std::string& key) -> const PendingRow* {
+        for (const auto& row : pending)
+            if (row.key == key) return &row;
+        return nullptr;
+    };
+    for (const auto& [chain, corner] : untimed) {
+        if (!find("paths:" + chain + "/" + corner) && !find("paths:" + chain))
+            throw std::runtime_error(corner + ": " + chain + " cannot be timed, because its library leaves out a cell, and " +
+                                     pendingPath + " lists no paths:" + chain + " or paths:" + chain + "/" + corner + " row");
+    }
+    for (const auto& [chain, corner] : timed) {
+        if (const PendingRow* row = find("paths:" + chain + "/" + corner))
+            throw std::runtime_error(where(*row) + " stands, but " + chain + " is timed at " + corner);
+        if (const PendingRow* row = find("paths:" + chain))
+            throw std::runtime_error(where(*row) + " stands, but " + chain + " is timed at " + corner);
+    }
+}
+
 bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescription>& cells, const PathsOptions& options,
               std::ostream& progress) {
     PathsConfig config = readPathsConfig(options.config);
@@ -178,6 +200,7 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
     std::vector<nlohmann::json> specs;
     std::vector<PathRow> rows;
     std::vector<size_t> rowOfSpec;
+    std::vector<std::pair<std::string, std::string>> timed, untimed;  // chain, corner
     int sdfFiles = 0;
     for (const auto& corner : plan.corners) {
         std::string library = libraryPath(build, corner);
@@ -215,11 +238,13 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
                 missing += std::string(missing.empty() ? "" : ", ") + name;
             }
             if (!missing.empty()) {
+                untimed.push_back({entry.top, corner.name});
                 notes.push_back(corner.name + ": " + entry.top + " is not timed, because its library leaves out " + missing +
                                 " (signoff/pending)");
                 progress << "paths: " << notes.back() << std::endl;
                 continue;
             }
+            timed.push_back({entry.top, corner.name});
             for (double load : config.loads) {
                 std::string tag = entry.top + "_" + format("%g", load * 1e3) + "fF";
                 StaRequest request;
@@ -282,6 +307,8 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
     }
     if (rows.empty()) throw std::runtime_error("paths: no chain can be timed at any corner of " + plan.path);
 
+    checkUntimedRows(pending, options.pending, timed, untimed);
+
     // The same chains in ngspice, each arrival against OpenSTA's of the same edges
     auto outputs = runJobFiles(specs, options.program, options.jobs, build + "/runs", "paths", progress);
     for (size_t r = 0; r < rows.size(); ++r) {
@@ -299,22 +326,25 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
         if (!found) throw std::runtime_error(row.corner + " " + row.chain + ": ngspice gave no arrival of input " + row.inputEdge);
     }
 
-    // The check file, the verdict and the report
+    // The check file, the verdict and the report, named after the paths file
     PathVerdict verdict = judgePaths(rows, bound);
+    std::string stem = fs::path(config.path).stem().string();
+    std::string configText = fs::relative(fs::absolute(config.path), root).string();
+    std::string command = "spare-corner paths " + plan.path + " --paths " + configText;
     std::ostringstream csv;
-    csv << "# spare-corner paths " << plan.path << ": OpenSTA arrival against ngspice on the chains of " << config.path << "\n";
+    csv << "# " << command << ": OpenSTA arrival against ngspice on the chains of " << configText << "\n";
     csv << "corner,chain,load_pf,input_edge,output_edge,sta_ns,ngspice_ns,error_pct\n";
     for (const auto& row : rows)
         csv << row.corner << "," << row.chain << "," << format("%.6g", row.load) << "," << row.inputEdge << ","
             << row.outputEdge << "," << format("%.6g", row.sta) << "," << format("%.6g", row.spice) << ","
             << format("%.3f", 100 * pathError(row)) << "\n";
-    writeText(build + "/paths/paths.csv", csv.str());
+    writeText(build + "/paths/" + stem + ".csv", csv.str());
 
     std::ostringstream out;
     out << "# Timed paths against ngspice\n\n";
-    out << "This file is generated by `spare-corner paths " << plan.path << "` (src/app/paths.cpp); regenerate it with "
-        << "that command and copy build/reports/paths.md here.\n\n";
-    out << "Each chain of " << fs::relative(config.path, root).string() << " was timed in OpenSTA (sta/path.tcl) with the "
+    out << "This file is generated by `" << command << "` (src/app/paths.cpp); regenerate it with that command and "
+        << "copy build/reports/" << stem << ".md here.\n\n";
+    out << "Each chain of " << configText << " was timed in OpenSTA (sta/path.tcl) with the "
         << "corner's written library, and run in ngspice from the kit's transistor netlists at the same corner, with an "
         << "input transition of " << format("%g", config.transition) << " ns, the same load on every net a cell drives, "
         << "and the same inputs held. The arrival is taken from the input's to the output's threshold crossing. The bound "
@@ -346,7 +376,7 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
         out << "\nNot timed:\n\n";
         for (const auto& note : notes) out << "- " << note << "\n";
     }
-    std::string report = build + "/reports/paths.md";
+    std::string report = build + "/reports/" + stem + ".md";
     writeText(report, out.str());
     progress << "paths: " << rows.size() << " arrivals, worst " << format("%.2f%%", 100 * verdict.worstError) << " ("
              << worst.corner << " " << worst.chain << " at " << loadText(worst.load) << ", input " << worst.inputEdge

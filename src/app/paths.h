@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "app/accuracy.h"
+#include "app/pending.h"
 #include "app/plan.h"
 #include "liberty/cell.h"
 #include "spice/kit.h"
@@ -50,6 +51,13 @@ struct PathVerdict {
 };
 PathVerdict judgePaths(const std::vector<PathRow>& rows, const Bound& bound);
 
+// The rows of chains a library cannot time: each untimed chain and corner needs paths:CHAIN/CORNER, or
+// paths:CHAIN for every corner, and such a row may not stand where its chain is timed. Throws naming the
+// chain and corner, or the pending file's line.
+void checkUntimedRows(const std::vector<PendingRow>& pending, const std::string& pendingPath,
+                      const std::vector<std::pair<std::string, std::string>>& timed,
+                      const std::vector<std::pair<std::string, std::string>>& untimed);
+
 struct PathsOptions {
     std::string root, build, program, pending, config;
     int jobs = 1;
@@ -57,7 +65,7 @@ struct PathsOptions {
 
 // Times every chain at every corner of the plan whose library holds all its cells, in OpenSTA with the
 // corner's library and in ngspice from the kit's netlists, writes SDF of each and reads it back, and
-// writes build/paths/paths.csv and build/reports/paths.md. A corner that the pending list leaves out is
+// writes build/paths/NAME.csv and build/reports/NAME.md, NAME the paths file's stem. A corner that the pending list leaves out is
 // timed on a staged library under build/paths, so that its error stays measured. False when a path
 // misses the bound at a corner that is not left out; a chain that a library cannot time is written down
 // with its reason.

@@ -126,6 +126,7 @@ CompactFit fitFrom(const nlohmann::json& model, const std::string& path, const s
         CompactFit fit;
         fit.b = entry.at("b").get<double>();
         fit.internal = entry.at("internal_pf").get<std::vector<double>>();
+        fit.sharedInternal = entry.at("internal_shared").get<bool>();
         fit.outputFixed = entry.at("output_fixed_pf").get<double>();
         fit.outputLoad = entry.at("output_load").get<double>();
         fit.worstError = entry.at("fit_points_worst").get<double>();
@@ -217,7 +218,7 @@ double constraintFactor(DeviceModels& models, const nlohmann::json& model, const
 }
 
 // G of the enable's pulse width: the enable arc's internal delays to both output edges, summed, because
-// the wider of the two stored levels sets the written width
+// the written width is the wider of the two stored levels' and either level may set it
 double pulseFactor(DeviceModels& models, const nlohmann::json& model, const std::string& path,
                    const CellDescription& cell, double temperature, double v) {
     if (!cell.latch) throw std::runtime_error(cell.source + ": a pulse width needs a latch");
@@ -229,6 +230,16 @@ double pulseFactor(DeviceModels& models, const nlohmann::json& model, const std:
 namespace {
 
 std::string tagOf(const Corner& corner) { return corner.process + "_" + temperatureTag(corner.temperature); }
+
+// The limiting stage of the explanation. Where the stages before the last share one coefficient, g alone
+// ranks them, so only the output stage or the early stages as a group are named.
+std::string limitingText(const CompactFit& fit, const CompactShares& shares, const std::vector<StageDevice>& devices) {
+    const StageDevice& limiting = devices.at(shares.limitingStage);
+    bool early = shares.limitingStage + 1 < devices.size();
+    if (fit.sharedInternal && early)
+        return "stages 1 to " + std::to_string(devices.size() - 1) + " (one shared coefficient)";
+    return "stage " + std::to_string(shares.limitingStage + 1) + ", " + deviceName(limiting.flavour, limiting.width);
+}
 
 // The verify class of a timing table: a latch's arcs are classes of their own
 std::string classOf(const CellDescription& cell, const ArcTables& arc, const std::string& table) {
@@ -555,11 +566,10 @@ void explainCorner(const Plan& plan, const Corner& scaled, const std::vector<Cel
                         ics += std::string(ics.empty() ? "" : ", ") + deviceName(device.flavour, device.width) + " " +
                                format("%.3g", ic);
                     }
-                    const StageDevice& limiting = devices.at(shares.limitingStage);
                     out << "| " << cell.name << " | " << arc.related_pin << " to " << arc.pin << " | " << table << " | "
                         << format("%.2f", v) << " | " << ics << " | " << percent(shares.ramp) << " | "
-                        << percent(shares.cell) << " | " << percent(shares.load) << " | stage "
-                        << shares.limitingStage + 1 << ", " << deviceName(limiting.flavour, limiting.width) << " | "
+                        << percent(shares.cell) << " | " << percent(shares.load) << " | "
+                        << limitingText(fit, shares, devices) << " | "
                         << percent(worst) << ", " << percent(middle) << " |\n";
                 }
             }

@@ -288,4 +288,17 @@ nlohmann::json runPulseJob(const nlohmann::json& job, JobContext& context) {
     return {{"value", width}, {"data", data}, {"ramp_limited", rampLimited}};
 }
 
+double widerPulse(const nlohmann::json& low, const nlohmann::json& high) {
+    auto width = [](const nlohmann::json& output, bool data) {
+        if (!output.is_object() || !output.contains("data") || output.at("data") != data || !output.contains("value"))
+            throw MeasureError(std::string("a pulse width of data ") + (data ? "high" : "low") + " is missing");
+        double value = output.at("value").get<double>();
+        if (!std::isfinite(value) || !(value > 0))
+            throw MeasureError(std::string("the pulse width of data ") + (data ? "high" : "low") + " is " +
+                               std::to_string(value) + " ns, not a positive number");
+        return value;
+    };
+    return std::max(width(low, false), width(high, true));
+}
+
 }  // namespace spare

@@ -19,4 +19,8 @@ nlohmann::json runConstraintJob(const nlohmann::json& job, JobContext& context);
 // width, the narrowest the ramps allow.
 nlohmann::json runPulseJob(const nlohmann::json& job, JobContext& context);
 
+// The width a library writes from the pulse jobs of data low and data high: the wider. Throws when the
+// outputs are not of those levels, in that order, or a width is not a positive number.
+double widerPulse(const nlohmann::json& low, const nlohmann::json& high);
+
 }  // namespace spare

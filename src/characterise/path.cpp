@@ -76,6 +76,7 @@ public:
 
     Chain read() {
         Chain chain;
+        chain.path = path_;
         expect("module");
         chain.top = identifier("a module name");
         std::vector<std::string> ports = list("(", ")");
@@ -174,6 +175,7 @@ private:
     ChainInstance instance(const Token& cell, const std::set<std::string>& declared) {
         ChainInstance entry;
         entry.cell = cell.text;
+        entry.line = cell.line;
         entry.name = identifier("an instance name");
         expect("(");
         while (true) {
@@ -221,6 +223,7 @@ PathNetlist netlistOf(const Chain& chain, const Kit& kit, const std::string& cel
         std::vector<std::string> ports = kit.ports(entry.cell);
         CellDescription cell = readCellFile(cells + "/" + entry.cell + ".toml");
         checkPorts(cell, ports);
+        std::string where = chain.path + ":" + std::to_string(entry.line) + ": instance " + entry.name;
         std::string line = "x" + entry.name;
         std::set<std::string> used;
         for (const auto& port : ports) {
@@ -231,22 +234,20 @@ PathNetlist netlistOf(const Chain& chain, const Kit& kit, const std::string& cel
             } else {
                 auto found = entry.pins.find(port);
                 if (found == entry.pins.end())
-                    throw std::runtime_error(chain.top + ": instance " + entry.name + " leaves " + entry.cell + " pin " +
-                                             port + " unconnected");
+                    throw std::runtime_error(where + " leaves " + entry.cell + " pin " + port + " unconnected");
                 line += " " + nodeOf(found->second);
                 used.insert(port);
             }
         }
         for (const auto& [pin, net] : entry.pins) {
             if (!used.count(pin))
-                throw std::runtime_error(chain.top + ": instance " + entry.name + " names pin " + pin + ", which " +
-                                         entry.cell + " does not have");
+                throw std::runtime_error(where + " names pin " + pin + ", which " + entry.cell + " does not have");
         }
         out.instances += line + " " + entry.cell + "\n";
 
         auto net = entry.pins.at(cell.output().name);
-        if (net == "1'b0" || net == "1'b1") throw std::runtime_error(chain.top + ": instance " + entry.name + " drives a constant");
-        if (!driven.insert(net).second) throw std::runtime_error(chain.top + ": net " + net + " has two drivers");
+        if (net == "1'b0" || net == "1'b1") throw std::runtime_error(where + " drives a constant");
+        if (!driven.insert(net).second) throw std::runtime_error(where + ": net " + net + " has a second driver");
         out.driven.push_back(net);
     }
     for (const auto& net : out.driven) out.loads += "c_" + net + " " + nodeOf(net) + " 0 0\n";

@@ -17,10 +17,12 @@ struct ChainInstance {
     std::string cell;
     std::string name;
     std::map<std::string, std::string> pins;
+    int line = 0;  // of the Verilog file
 };
 
 // A flat structural Verilog module of kit cells
 struct Chain {
+    std::string path;  // the Verilog file
     std::string top;
     std::vector<std::string> inputs, outputs, wires;
     std::vector<ChainInstance> instances;

@@ -217,14 +217,23 @@ CompactShares compactShares(const CompactFit& fit, double slew, double load, con
     return shares;
 }
 
-double scaleLogLog(double valueLow, double valueHigh, double gLow, double gHigh, double gTarget) {
-    if (!positive(valueLow) || !positive(valueHigh))
-        throw CompactError("anchor values " + deckNumber(valueLow) + " and " + deckNumber(valueHigh) + " must be positive");
+namespace {
+
+// G positive everywhere and changing between the anchors
+void checkG(double gLow, double gHigh, double gTarget) {
     if (!positive(gLow) || !positive(gHigh) || !positive(gTarget))
         throw CompactError("G of " + deckNumber(gLow) + ", " + deckNumber(gHigh) + " and " + deckNumber(gTarget) +
                            " must be positive");
     if (std::fabs(gHigh - gLow) < 1e-9 * std::max(gLow, gHigh))
         throw CompactError("G does not change between the anchors (" + deckNumber(gLow) + " and " + deckNumber(gHigh) + ")");
+}
+
+}  // namespace
+
+double scaleLogLog(double valueLow, double valueHigh, double gLow, double gHigh, double gTarget) {
+    if (!positive(valueLow) || !positive(valueHigh))
+        throw CompactError("anchor values " + deckNumber(valueLow) + " and " + deckNumber(valueHigh) + " must be positive");
+    checkG(gLow, gHigh, gTarget);
     double along = std::log(gTarget / gLow) / std::log(gHigh / gLow);
     return valueLow * std::pow(valueHigh / valueLow, along);
 }
@@ -232,11 +241,7 @@ double scaleLogLog(double valueLow, double valueHigh, double gLow, double gHigh,
 double scaleLinear(double valueLow, double valueHigh, double gLow, double gHigh, double gTarget) {
     if (!std::isfinite(valueLow) || !std::isfinite(valueHigh))
         throw CompactError("anchor values " + deckNumber(valueLow) + " and " + deckNumber(valueHigh) + " must be finite");
-    if (!positive(gLow) || !positive(gHigh) || !positive(gTarget))
-        throw CompactError("G of " + deckNumber(gLow) + ", " + deckNumber(gHigh) + " and " + deckNumber(gTarget) +
-                           " must be positive");
-    if (std::fabs(gHigh - gLow) < 1e-9 * std::max(gLow, gHigh))
-        throw CompactError("G does not change between the anchors (" + deckNumber(gLow) + " and " + deckNumber(gHigh) + ")");
+    checkG(gLow, gHigh, gTarget);
     return valueLow + (valueHigh - valueLow) * (gTarget - gLow) / (gHigh - gLow);
 }
 
