@@ -11,7 +11,7 @@ Two commands do all of the set-up on a fresh machine of this kind. Each installs
 | command | what it does |
 |---|---|
 | `scripts/run.sh` | builds and runs the main job on the default plan, plans/ci.toml |
-| `scripts/test.sh` | builds and runs the GoogleTest suite (the command that `.ci/run` calls) |
+| `scripts/test.sh` | builds and runs the GoogleTest suite, one test a process and as many at once as there are cores (the command that `.ci/run` calls) |
 
 `scripts/run.sh PLAN --jobs N` runs another plan with N worker processes (default: the number of cores). The build goes to build/release, and everything the job writes goes under build/. The main job runs these stages in order, and each can be run alone as `build/release/spare-corner STAGE PLAN`:
 
