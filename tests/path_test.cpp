@@ -76,6 +76,15 @@ nlohmann::json pathSpec(const std::string& folder, const std::string& verilog, c
             {"job_file", folder + "/" + top + ".job.json"}};
 }
 
+// Run one job that must fail, and gather its message and the workers' logs
+void failedJob(const nlohmann::json& spec, const std::string& folder, std::string& message, std::string& log) {
+    std::ostringstream progress;
+    message = failureOf([&] { runJobFiles({spec}, program, 1, folder + "/runs", "path test", progress); });
+    for (const auto& entry : fs::recursive_directory_iterator(folder + "/runs"))
+        if (entry.path().extension() == ".log" && entry.path().filename().string().rfind("worker", 0) == 0)
+            log += readText(entry.path().string());
+}
+
 double measured(const std::string& output, const std::string& name, const std::string& deck) {
     std::smatch match;
     if (!std::regex_search(output, match, std::regex(name + "\\s*=\\s*([-+0-9.eE]+)")))
@@ -287,12 +296,8 @@ TEST(PathBench, OneInverterAgainstAPlainDeck) {
 TEST(PathBench, OutputThatNeverMovesFailsClearly) {
     std::string folder = temporaryFolder("spare-path-stuck");
     auto spec = pathSpec(folder, cases + "stuck_chain.v", "stuck_chain", "ss_n40C_1v28", 0.2, 0.001);
-    std::ostringstream progress;
-    std::string message = failureOf([&] { runJobFiles({spec}, program, 1, folder + "/runs", "path test", progress); });
-    std::string log;
-    for (const auto& entry : fs::recursive_directory_iterator(folder + "/runs"))
-        if (entry.path().extension() == ".log" && entry.path().filename().string().rfind("worker", 0) == 0)
-            log += readText(entry.path().string());
+    std::string message, log;
+    failedJob(spec, folder, message, log);
     std::printf("%s\n%s\n", message.c_str(), log.c_str());
     EXPECT_TRUE(contains(message, "stuck_chain")) << message;
     EXPECT_TRUE(contains(log, "the output out does not reach the other rail")) << log;
@@ -302,12 +307,8 @@ TEST(PathBench, OutputThatNeverMovesFailsClearly) {
 TEST(PathBench, UnconnectedPinFailsNamingFileAndLine) {
     std::string folder = temporaryFolder("spare-path-unconnected");
     auto spec = pathSpec(folder, cases + "unconnected.v", "unconnected", "ss_n40C_1v28", 0.2, 0.001);
-    std::ostringstream progress;
-    std::string message = failureOf([&] { runJobFiles({spec}, program, 1, folder + "/runs", "path test", progress); });
-    std::string log;
-    for (const auto& entry : fs::recursive_directory_iterator(folder + "/runs"))
-        if (entry.path().extension() == ".log" && entry.path().filename().string().rfind("worker", 0) == 0)
-            log += readText(entry.path().string());
+    std::string message, log;
+    failedJob(spec, folder, message, log);
     std::printf("%s\n", log.c_str());
     EXPECT_TRUE(contains(log, "unconnected.v:6: instance u1 leaves sky130_fd_sc_hd__lpflow_isobufsrc_4 pin SLEEP unconnected"))
         << log;
