@@ -186,13 +186,27 @@ harmless+='|ABC: Warning: The network is combinational \(run "fraig" or "fraig_s
 harmless+='|ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate\.$'
 harmless+='|Warnings: [0-9]+ unique messages, [0-9]+ total$)'
 
+# Lines of a log that match a pattern and are not known to be harmless; no such line is no error, and a log
+# that grep cannot read fails
+unexplained() {
+    local pattern=$1 log=$2 found left status=0
+    found=$(grep -E -i "$pattern" "$log") || status=$?
+    [ "$status" -le 1 ] || fail "cannot read Yosys's log $log"
+    [ -n "$found" ] || return 0
+    status=0
+    left=$(grep -E -v "$harmless" <<< "$found") || status=$?
+    [ "$status" -le 1 ] || fail "cannot sift the lines of $log"
+    printf '%s\n' "$left"
+}
+
 # Run one Yosys step and return its status, failing on any warning not known to be harmless
 runYosys() {
     local name=$1 log=$2 commands=$3 status=0
     TMPDIR=$work/tmp yosys -p "$commands" > "$log" 2>&1 || status=$?
     if [ "$status" -eq 0 ]; then
         local unexpected
-        unexpected=$(grep -E -i '(warning|error)' "$log" | grep -E -v "$harmless" || true)
+        # runYosys runs under ||, where set -e does not hold, so a failed sift must fail here
+        unexpected=$(unexplained '(warning|error)' "$log") || fail "cannot look through $log"
         if [ -n "$unexpected" ]; then
             echo "$unexpected" >&2
             fail "Yosys warned in $name"
@@ -202,7 +216,11 @@ runYosys() {
 }
 
 # Show what Yosys said when a step stopped, and its first error
-yosysSaid() { grep -E -i '(warning|error|cannot)' "$1" | grep -E -v "$harmless" | sed 's/^/map_check:   /' || true; }
+yosysSaid() {
+    local said
+    said=$(unexplained '(warning|error|cannot)' "$1") || fail "cannot look through $1"
+    [ -z "$said" ] || sed 's/^/map_check:   /' <<< "$said"
+}
 yosysError() { grep -m 1 'ERROR: ' "$1" | sed 's/^ERROR: //' || echo "Yosys printed no error line"; }
 
 plainPath "$designs"
@@ -332,7 +350,8 @@ for library in "$@"; do
              equiv_simple; equiv_induct; equiv_status -assert" || status=$?
         if [ "$status" -ne 0 ]; then
             yosysSaid "$work/equiv.log"
-            grep -E '^  Unproven \$equiv' "$work/equiv.log" | sed 's/^ */map_check:   /' || true
+            unproven=$(unexplained '^  Unproven \$equiv' "$work/equiv.log") || fail "cannot look through $work/equiv.log"
+            [ -z "$unproven" ] || sed 's/^ */map_check:   /' <<< "$unproven"
             fail "$design mapped with $library is not proven equal to the design"
         fi
         grep -q '^  Equivalence successfully proven!$' "$work/equiv.log" ||

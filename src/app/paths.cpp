@@ -69,19 +69,13 @@ std::string libraryPath(const std::string& build, const Corner& corner) {
     return build + "/lib/" + corner.name + "/spare_corner_" + corner.name + ".lib";
 }
 
-// Cell names the written library holds, from its cell groups
+// Cell names the written library holds
 std::set<std::string> libraryCells(const std::string& path) {
     std::set<std::string> names;
-    std::istringstream lines(readText(path));
-    for (std::string line; std::getline(lines, line);) {
-        size_t start = line.find_first_not_of(" \t");
-        if (start == std::string::npos || line.compare(start, 4, "cell") != 0) continue;
-        size_t open = line.find('(', start), close = line.find(')', start);
-        if (open == std::string::npos || close == std::string::npos || close < open) continue;
-        std::string name = line.substr(open + 1, close - open - 1);
-        name.erase(std::remove(name.begin(), name.end(), '"'), name.end());
-        name.erase(std::remove(name.begin(), name.end(), ' '), name.end());
-        if (line.substr(start + 4, open - start - 4).find_first_not_of(" \t") == std::string::npos) names.insert(name);
+    LibertyGroup library = parseLiberty(path);
+    for (const LibertyGroup* cell : library.children("cell")) {
+        if (cell->args.size() != 1) throw LibertyError(path + ":" + std::to_string(cell->line) + ": a cell group names one cell");
+        names.insert(cell->args.front());
     }
     return names;
 }

@@ -117,7 +117,7 @@ nlohmann::json toJson(const TableFit& entry, const std::vector<StageDevice>& dev
 }
 
 // The fit of one cell's arc table from the model file
-CompactFit fitFrom(const nlohmann::json& model, const std::string& path, const std::string& cell, const ArcTables& arc,
+CompactFit fitFrom(const nlohmann::json& model, const std::string& path, const std::string& cell, const Arc& arc,
                    const std::string& table) {
     for (const auto& entry : model.at("tables")) {
         if (entry.at("cell") != cell || entry.at("related_pin") != arc.related_pin || entry.at("pin") != arc.pin ||
@@ -192,10 +192,7 @@ double leakageLaw(DeviceModels& models, const CellDescription& cell, const std::
 // The compact form's supply-dependent part of an arc's edge with no slew and no load
 double internalDelay(DeviceModels& models, const nlohmann::json& model, const std::string& path,
                      const CellDescription& cell, const Arc& arc, bool risingOutput, double temperature, double v) {
-    ArcTables key;
-    key.related_pin = arc.related_pin;
-    key.pin = arc.pin;
-    CompactFit fit = fitFrom(model, path, cell.name, key, risingOutput ? "cell_rise" : "cell_fall");
+    CompactFit fit = fitFrom(model, path, cell.name, arc, risingOutput ? "cell_rise" : "cell_fall");
     return evaluateCompact(fit, 0, 0, stageFactors(models, arc, risingOutput, temperature, v));
 }
 
@@ -435,7 +432,7 @@ bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellD
             const Arc& arc = arcOf(cell, low.arcs[i]);
             ArcTables arcTables = low.arcs[i];
             for (const auto& table : timingTables) {
-                CompactFit fit = fitFrom(model, path, cell.name, low.arcs[i], table);
+                CompactFit fit = fitFrom(model, path, cell.name, arc, table);
                 Matrix gLow = compactTable(models, arc, low.arcs[i], table, fit, scaled.temperature, vLow);
                 Matrix gHigh = compactTable(models, arc, low.arcs[i], table, fit, scaled.temperature, vHigh);
                 Matrix gTarget = compactTable(models, arc, low.arcs[i], table, fit, scaled.temperature, v);
@@ -547,7 +544,7 @@ void explainCorner(const Plan& plan, const Corner& scaled, const std::vector<Cel
             double slew = tables.index_1[(tables.index_1.size() - 1) / 2];
             double load = tables.index_2[(tables.index_2.size() - 1) / 2];
             for (const char* table : {"cell_rise", "cell_fall"}) {
-                CompactFit fit = fitFrom(model, path, cell.name, tables, table);
+                CompactFit fit = fitFrom(model, path, cell.name, arc, table);
                 auto devices = stageDevices(arc, risingTable(table));
                 double worst = 0, middle = 0;
                 for (const auto& entry : model.at("tables")) {
