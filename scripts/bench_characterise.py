@@ -111,6 +111,28 @@ def sample_entries(cache, count):
     return points[:count], len(points)
 
 
+def time_points(cache):
+    if not cache.is_dir():
+        raise BenchError(f"{cache}: missing; the run wrote no cache")
+    totals = {"transients": 0, "points": 0, "table_transients": 0, "table_points": 0}
+    for path in sorted(cache.glob("*.json")):
+        entry = read_entry(path)
+        if not entry["state"]["analysis"].startswith("tran"):
+            continue
+        figures = entry["figures"]
+        count = figures.get("time_points") if isinstance(figures, dict) else None
+        if type(count) is not int or count < 2:
+            raise BenchError(f"{path}: transient entry holds no count of time points")
+        totals["transients"] += 1
+        totals["points"] += count
+        if "delay" in figures:
+            totals["table_transients"] += 1
+            totals["table_points"] += count
+    if totals["table_transients"] == 0:
+        raise BenchError(f"{cache}: holds no transient table point")
+    return totals
+
+
 def standalone_deck(path, state):
     deck = state["deck"].rstrip()
     if not deck.lower().endswith(".end"):
@@ -162,6 +184,14 @@ def main():
         raise BenchError("the run simulated no ngspice run, so the cost per run is undefined")
     kit_cost = total["busy_seconds"] / total["simulated"]
 
+    # Time points of every transient the run simulated
+    print()
+    points_total = time_points(options.build / "cache")
+    print(f"transients {points_total['transients']}: {points_total['points']} time points, "
+          f"{points_total['points'] / points_total['transients']:.0f} a run")
+    print(f"table points {points_total['table_transients']}: {points_total['table_points']} time points, "
+          f"{points_total['table_points'] / points_total['table_transients']:.0f} a run")
+
     # Plain ngspice on a fixed sample of table points
     print()
     points, available = sample_entries(options.build / "cache", options.sample)
@@ -190,6 +220,8 @@ def main():
     print(f"  model loads               {total['model_loads']} in {total['worker_starts']} worker starts")
     print(f"  busy core-seconds         {total['busy_seconds']:.1f} in {total['wall_seconds']:.1f} s of pool time")
     print(f"  worker use                {pool_use:.1f} %")
+    print(f"  transients, time points   {points_total['transients']}, {points_total['points']}")
+    print(f"  table points, time points {points_total['table_transients']}, {points_total['table_points']}")
     print(f"  kit cost per run          {kit_cost:.3f} core-s")
     print(f"  ngspice -b per deck       {plain_cost:.3f} s over {len(seconds)} decks{sample_note}")
     print(f"  ngspice -b / kit          {plain_cost / kit_cost:.1f}")

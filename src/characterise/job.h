@@ -43,8 +43,14 @@ nlohmann::json simulate(JobContext& context, const RunState& state, const std::v
     context.keys.insert(state.key());
     RunCount count{context.runs, context.cached};
     nlohmann::json result = cachedFigures(context.cache, state, figures, [&] {
-        return measure(context.session->with(context.deck).run(state.commands, saves, state.analysis, temperature,
-                                                               expects));
+        Waveforms waves =
+            context.session->with(context.deck).run(state.commands, saves, state.analysis, temperature, expects);
+        nlohmann::json measured = measure(waves);
+
+        // Keep the transient's time points beside its figures, for the benchmark
+        if (waves.vectors.count("time") && measured.is_object())
+            measured["time_points"] = waves.vector("time").size();
+        return measured;
     }, count);
     context.runs = count.runs;
     context.cached = count.cached;
