@@ -15,6 +15,13 @@ using Matrix = std::vector<std::vector<double>>;  // [index_1][index_2]
 constexpr int indexDigits = 7;
 double indexValue(double value);
 
+// Indices added beyond an axis so that a lookup at its end times ratio stays inside the axis: above its last
+// index at the axis's last ratio when ratio is over 1, below its first at its first ratio when ratio is under 1,
+// ascending, each rounded as a library prints it (indexValue). At most limit of them; past that throws
+// MeasureError naming the ratio and the axis's end.
+std::vector<double> indicesAbove(const std::vector<double>& axis, double ratio, int limit);
+std::vector<double> indicesBelow(const std::vector<double>& axis, double ratio, int limit);
+
 // Entry by entry, the greatest of the side states' tables; throws MeasureError on no table,
 // unequal shapes or a value that is not finite
 Matrix slowest(const std::vector<Matrix>& states);
