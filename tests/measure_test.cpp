@@ -295,5 +295,79 @@ TEST(MeasureTable, BilinearOffTheGridInBothAxes) {
     EXPECT_THROW(bilinear({0.0, 0.0, 3.0}, index2, table, 0.5, 1.0), MeasureError);
 }
 
+
+// An axis of last ratio 7/3 and first ratio 3, so each added index needs rounding
+TEST(MeasureTable, IndicesAboveReachTheScaledEnd) {
+    std::vector<double> axis = {0.01, 0.03, 0.07};
+
+    // Reach 0.07 × 1.5 = 0.105: 0.07 × 7/3 = 0.16333333 rounds to 0.1633333
+    auto one = indicesAbove(axis, 1.5, 3);
+    ASSERT_EQ(one.size(), 1u);
+    EXPECT_DOUBLE_EQ(one[0], 0.1633333);
+
+    // Reach 0.21: then 0.1633333 × 7/3 = 0.38111103 rounds to 0.381111, not the unrounded 0.3811111
+    auto two = indicesAbove(axis, 3.0, 3);
+    ASSERT_EQ(two.size(), 2u);
+    EXPECT_DOUBLE_EQ(two[0], 0.1633333);
+    EXPECT_DOUBLE_EQ(two[1], 0.381111);
+
+    // None at a ratio of 1 or under
+    EXPECT_TRUE(indicesAbove(axis, 1.0, 3).empty());
+    EXPECT_TRUE(indicesAbove(axis, 0.5, 3).empty());
+}
+
+TEST(MeasureTable, IndicesBelowReachTheScaledStart) {
+    std::vector<double> axis = {0.01, 0.03, 0.07};
+
+    // Reach 0.01 × 0.5 = 0.005: 0.01 / 3 rounds to 0.003333333
+    auto one = indicesBelow(axis, 0.5, 3);
+    ASSERT_EQ(one.size(), 1u);
+    EXPECT_DOUBLE_EQ(one[0], 0.003333333);
+
+    // Reach 0.002: then 0.003333333 / 3 = 0.001111111, returned ascending
+    auto two = indicesBelow(axis, 0.2, 3);
+    ASSERT_EQ(two.size(), 2u);
+    EXPECT_DOUBLE_EQ(two[0], 0.001111111);
+    EXPECT_DOUBLE_EQ(two[1], 0.003333333);
+
+    // None at a ratio of 1 or over
+    EXPECT_TRUE(indicesBelow(axis, 1.0, 3).empty());
+    EXPECT_TRUE(indicesBelow(axis, 2.0, 3).empty());
+}
+
+TEST(MeasureTable, AddedIndicesPastTheLimitOrOnGarbledAxesFail) {
+    std::vector<double> axis = {0.01, 0.03, 0.07};
+
+    // Above: reach 0.378 fits under 0.381111 in two; reach 0.385 needs a third
+    EXPECT_EQ(indicesAbove(axis, 5.4, 2).size(), 2u);
+    try {
+        indicesAbove(axis, 5.5, 2);
+        FAIL() << "no error";
+    } catch (const MeasureError& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("ratio 5.5"), std::string::npos) << message;
+        EXPECT_NE(message.find("last index, 0.07"), std::string::npos) << message;
+    }
+
+    // Below: reach 0.0012 fits over 0.001111111 in two; reach 0.0011 needs a third
+    EXPECT_EQ(indicesBelow(axis, 0.12, 2).size(), 2u);
+    try {
+        indicesBelow(axis, 0.11, 2);
+        FAIL() << "no error";
+    } catch (const MeasureError& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("ratio 0.11"), std::string::npos) << message;
+        EXPECT_NE(message.find("first index, 0.01"), std::string::npos) << message;
+    }
+
+    // Garbled axes and ratios
+    EXPECT_THROW(indicesAbove({0.05}, 2.0, 3), MeasureError);
+    EXPECT_THROW(indicesBelow({0.05}, 0.5, 3), MeasureError);
+    EXPECT_THROW(indicesAbove({0.01, 0.03, 0.03}, 2.0, 3), MeasureError);
+    EXPECT_THROW(indicesBelow({0.07, 0.03}, 0.5, 3), MeasureError);
+    EXPECT_THROW(indicesAbove(axis, 0.0, 3), MeasureError);
+    EXPECT_THROW(indicesBelow(axis, std::numeric_limits<double>::quiet_NaN(), 3), MeasureError);
+}
+
 }  // namespace
 }  // namespace spare

@@ -2,6 +2,7 @@
 
 #include "measure/table.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -23,6 +24,30 @@ void checkTable(const Matrix& table, const std::string& name) {
                 throw MeasureError(name + " row " + std::to_string(row + 1) + " holds a value that is not finite");
         }
     }
+}
+
+// At least two points, positive and increasing
+void checkAxis(const std::vector<double>& axis) {
+    if (axis.size() < 2) throw MeasureError("an axis needs two points to be extended");
+    for (size_t i = 0; i < axis.size(); ++i) {
+        if (!std::isfinite(axis[i]) || !(axis[i] > 0))
+            throw MeasureError("axis point " + std::to_string(i + 1) + " is not a positive number");
+        if (i > 0 && !(axis[i] > axis[i - 1]))
+            throw MeasureError("axis does not increase at point " + std::to_string(i + 1));
+    }
+}
+
+void checkRatio(double ratio) {
+    if (std::isfinite(ratio) && ratio > 0) return;
+    char text[80];
+    std::snprintf(text, sizeof text, "axis ratio %.6g is not a finite positive number", ratio);
+    throw MeasureError(text);
+}
+
+MeasureError tooMany(double ratio, int limit, const char* side, double end) {
+    char text[160];
+    std::snprintf(text, sizeof text, "ratio %.6g needs more than %d indices %s, %.6g", ratio, limit, side, end);
+    return MeasureError(text);
 }
 
 }  // namespace
@@ -93,6 +118,45 @@ double indexValue(double value) {
     char text[40];
     std::snprintf(text, sizeof text, "%.*g", indexDigits, value);
     return std::strtod(text, nullptr);
+}
+
+std::vector<double> indicesAbove(const std::vector<double>& axis, double ratio, int limit) {
+    checkAxis(axis);
+    checkRatio(ratio);
+    std::vector<double> added;
+    if (ratio <= 1) return added;
+
+    // Step at the last ratio until the scaled end is covered
+    double step = axis.back() / axis[axis.size() - 2];
+    double reach = axis.back() * ratio;
+    double index = axis.back();
+    while (index < reach) {
+        if (static_cast<int>(added.size()) >= limit)
+            throw tooMany(ratio, limit, "above the axis's last index", axis.back());
+        index = indexValue(index * step);
+        added.push_back(index);
+    }
+    return added;
+}
+
+std::vector<double> indicesBelow(const std::vector<double>& axis, double ratio, int limit) {
+    checkAxis(axis);
+    checkRatio(ratio);
+    std::vector<double> added;
+    if (ratio >= 1) return added;
+
+    // Step at the first ratio until the scaled start is covered
+    double step = axis[1] / axis[0];
+    double reach = axis.front() * ratio;
+    double index = axis.front();
+    while (index > reach) {
+        if (static_cast<int>(added.size()) >= limit)
+            throw tooMany(ratio, limit, "below the axis's first index", axis.front());
+        index = indexValue(index / step);
+        added.push_back(index);
+    }
+    std::reverse(added.begin(), added.end());
+    return added;
 }
 
 }  // namespace spare
