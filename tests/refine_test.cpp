@@ -294,3 +294,104 @@ TEST(PointStore, JobPointsMustCoverEveryAskedPlace) {
     EXPECT_THROW(storePoints(other, {}, nlohmann::json::array({garbled})), MeasureError);
     EXPECT_THROW(storePoints(other, {}, nlohmann::json::object()), MeasureError);
 }
+
+namespace {
+
+// A latch table's value in s, per edge, from a function of its two transitions in ns
+void answerValue(PointStore& store, const std::vector<Place>& places, const Figure& value) {
+    for (const auto& place : places)
+        for (bool edge : store.edges())
+            store.put(0, edge, place.slew, place.load, {{"value", (edge ? 1.0 : 0.7) * value(place.slew, place.load) * 1e-9}});
+}
+
+std::vector<Place> runValueToEnd(Refinement& refinement, PointStore& store, const Figure& value) {
+    std::vector<Place> asked;
+    for (int step = 0; step < 100; ++step) {
+        auto requests = refinement.advance(store);
+        if (requests.empty()) return asked;
+        for (const auto& request : requests) {
+            answerValue(store, request, value);
+            asked.insert(asked.end(), request.begin(), request.end());
+        }
+    }
+    ADD_FAILURE() << "refinement did not end in 100 steps";
+    return asked;
+}
+
+// A negative hold that bows along the constrained transition between its grid points
+double bowedHold(double related, double constrained) {
+    return -0.6 - 0.2 * related + 0.3 * (constrained - 0.3) * (constrained - 0.3);
+}
+
+// A pulse width that the ramp sets above a knee and the latch below it
+double kneedWidth(double slew, double) { return std::max(slew / 0.6, 1.0); }
+
+}  // namespace
+
+TEST(Refinement, ConstraintValueIsJudgedAndSplitAlongItsBow) {
+    // The value is linear in the related transition and bows in the constrained one, so only that axis gains points
+    PointStore store(1);
+    Refinement refinement({0.01, 0.5, 1.5}, {0.01, 0.5, 1.5}, {0.025, 1e-3}, 3, Refinement::Mode::Refine, {}, {},
+                          {"value"});
+    runValueToEnd(refinement, store, bowedHold);
+    std::printf("constraint grid %zux%zu after %d rounds\n", refinement.slews().size(), refinement.loads().size(),
+                refinement.round());
+    EXPECT_EQ(refinement.slews(), (std::vector<double>{0.01, 0.5, 1.5}));
+    EXPECT_GT(refinement.loads().size(), 3u);
+    EXPECT_TRUE(refinement.finished());
+    EXPECT_LE(refinement.worst().ratio, 1.0);
+}
+
+TEST(Refinement, TimingFiguresAreNotAsked) {
+    // A store of values only: judging it on delay and transition must fail, not pass
+    PointStore store(1);
+    answerValue(store, {{0.01, 0.01}, {0.5, 0.01}, {0.01, 0.5}, {0.5, 0.5}, {0.255, 0.255}}, bowedHold);
+    EXPECT_THROW(lookupMiss(store, 0.255, 0.255, 0.01, 0.5, 0.01, 0.5, {0.025, 1e-12}), std::exception);
+    EXPECT_NO_THROW(lookupMiss(store, 0.255, 0.255, 0.01, 0.5, 0.01, 0.5, {0.025, 1e-12}, {"value"}));
+    EXPECT_THROW(Refinement({0.01, 0.5}, {0.01, 0.5}, target, 3, Refinement::Mode::Refine, {}, {}, {}), MeasureError);
+}
+
+TEST(Refinement, NegativeValueMissesByItsOwnSize) {
+    // Corners -0.10 and +0.02 ns along the related axis: the lookup at the centre is -0.04 ns. A centre of -0.05 ns
+    // misses by 10 ps, 8 times the larger of 2.5% of 0.05 ns and 1 ps; one of -0.0395 ns misses by 0.5 ps, half of
+    // the 1 ps that bounds it there
+    PointStore store(1, {true});
+    for (double load : {0.01, 0.5}) {
+        store.put(0, true, 0.01, load, {{"value", -0.10e-9}});
+        store.put(0, true, 0.5, load, {{"value", 0.02e-9}});
+    }
+    store.put(0, true, 0.255, 0.255, {{"value", -0.05e-9}});
+    Bound half{0.025, 1e-3};
+    Miss miss = lookupMiss(store, 0.255, 0.255, 0.01, 0.5, 0.01, 0.5, half, {"value"});
+    std::printf("negative centre: %s, %.3f of the target\n", miss.text.c_str(), miss.ratio);
+    EXPECT_NEAR(miss.ratio, 8.0, 1e-6);
+    store.put(0, true, 0.255, 0.255, {{"value", -0.0395e-9}});
+    EXPECT_NEAR(lookupMiss(store, 0.255, 0.255, 0.01, 0.5, 0.01, 0.5, half, {"value"}).ratio, 0.5, 1e-6);
+}
+
+TEST(Refinement, OneAxisTableSplitsItsIntervals) {
+    // A pulse width over one slew axis: the knee at 0.6 ns lies in the first interval, so only that one splits
+    PointStore store(1, {false, true});
+    Refinement refinement({0.01, 1.5, 6.0}, {0.0}, {0.025, 1e-12}, 3, Refinement::Mode::Refine, {}, {}, {"value"});
+    auto asked = runValueToEnd(refinement, store, kneedWidth);
+    std::printf("pulse axis after %d rounds:", refinement.round());
+    for (double slew : refinement.slews()) std::printf(" %g", slew);
+    std::printf("\n");
+    EXPECT_TRUE(refinement.finished());
+    EXPECT_EQ(refinement.loads(), (std::vector<double>{0.0}));
+    for (const auto& place : asked) EXPECT_EQ(place.load, 0.0);
+    EXPECT_GT(refinement.slews().size(), 3u);
+    EXPECT_EQ(refinement.slews().back(), 6.0);
+    for (double slew : refinement.slews()) EXPECT_TRUE(slew <= 1.5 || slew == 6.0) << slew;
+
+    // A one-axis table takes no inserted load
+    EXPECT_THROW(Refinement({0.01, 1.5}, {0.0}, target, 3, Refinement::Mode::Refine, {}, {0.5}, {"value"}), MeasureError);
+}
+
+TEST(Refinement, OneAxisTableThatNeverHoldsFails) {
+    // A width that jumps at the knee misses every round
+    PointStore store(1, {false, true});
+    Refinement refinement({0.01, 1.5}, {0.0}, {0.025, 1e-12}, 2, Refinement::Mode::Refine, {}, {}, {"value"});
+    Figure step = [](double slew, double) { return slew < 0.3333 ? 1.0 : 3.0; };
+    EXPECT_THROW(runValueToEnd(refinement, store, step), MeasureError);
+}

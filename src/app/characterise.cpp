@@ -14,6 +14,7 @@
 #include "app/cell_file.h"
 #include "app/pending.h"
 #include "app/refine.h"
+#include "app/scaling.h"
 #include "characterise/latch.h"
 #include "characterise/leakage.h"
 #include "jobs/files.h"
@@ -90,21 +91,40 @@ std::string nearestShippedLiberty(const Kit& kit, const Corner& corner) {
 
 namespace {
 
-// One arc at one corner: its runs so far and the refinement that asks for more
+// One table of a cell at one corner: its runs so far and the refinement that asks for more. A timing
+// table is an arc's, its store keyed by side state and input edge; a latch's setup or hold table keeps
+// the bisected value (s) per data edge over the related and constrained transitions; a pulse-width table
+// keeps the width (s) per stored data level over one slew axis.
 struct ArcWork {
+    enum class Kind { Timing, Constraint, Pulse };
+    Kind kind = Kind::Timing;
     const CellDescription* cell = nullptr;
-    const Arc* arc = nullptr;
+    const Arc* arc = nullptr;                // timing
+    const Constraint* constraint = nullptr;  // constraint
+    std::string pulsePin;                    // pulse
+    double outputLoad = 0;                   // constraint and pulse: pF on the latch's output
     const Corner* corner = nullptr;
     Grid shipped;
     std::vector<SideState> sides;  // side states that sensitise the arc, as the worker numbers them
     std::vector<std::optional<bool>> stored;  // per side, the latch variable held before the edge, if any
     PointStore store;
     std::unique_ptr<Refinement> refinement;
+    std::vector<double> setSlews, setLoads;  // at an anchor, the set's grid before its extra rows
     int outstanding = 0;  // jobs of the current step not yet in
     int jointRound = 0;   // refinement rounds of an anchor set
 
-    std::string label() const { return corner->name + " " + cell->name + " " + arc->related_pin + "-" + arc->pin; }
+    // The same table at every anchor of a set
+    std::string table() const {
+        if (kind == Kind::Timing) return arc->related_pin + "-" + arc->pin;
+        if (kind == Kind::Constraint) return constraint->timing_type + " of " + constraint->pin;
+        return "min_pulse_width of " + pulsePin;
+    }
+    std::string key() const { return cell->name + " " + table(); }
+    std::string label() const { return corner->name + " " + cell->name + " " + table(); }
 };
+
+// What a latch table's refinement judges
+const std::vector<std::string> valueFigure = {"value"};
 
 // A refinement miss of an anchor set, which holds for each anchor's work of the arc
 struct JointMiss : std::runtime_error {
@@ -254,6 +274,22 @@ public:
         return spec;
     }
 
+    // Jobs of a table at some places: an arc's rows, or one bisection a place and data edge or level
+    std::vector<nlohmann::json> tableSpecs(const ArcWork& work, const std::vector<Place>& places) {
+        if (work.kind == ArcWork::Kind::Timing) return arcSpecs(work, places, work.refinement->loads());
+        std::vector<nlohmann::json> specs;
+        for (const auto& place : places) {
+            for (bool edge : {true, false}) {
+                if (work.kind == ArcWork::Kind::Constraint)
+                    specs.push_back(constraint(*work.corner, *work.cell, *work.constraint, edge, place.slew, place.load,
+                                               work.outputLoad));
+                else
+                    specs.push_back(pulse(*work.corner, *work.cell, work.pulsePin, place.slew, work.outputLoad, edge));
+            }
+        }
+        return specs;
+    }
+
     // Specs of an arc's next step; a refinement that cannot go on is written down against the arc
     std::vector<nlohmann::json> step(ArcWork& work) {
         std::vector<nlohmann::json> specs;
@@ -265,7 +301,7 @@ public:
                 requests = {all};
             }
             for (const auto& places : requests) {
-                for (auto& spec : arcSpecs(work, places, work.refinement->loads())) {
+                for (auto& spec : tableSpecs(work, places)) {
                     owners_[spec.at("job_file").get<std::string>()] = &work;
                     specs.push_back(std::move(spec));
                 }
@@ -336,12 +372,7 @@ public:
             }
             ArcWork& work = *owners_.at(spec.at("job_file").get<std::string>());
             try {
-                std::vector<Place> asked;
-                for (const auto& place : spec.at("places"))
-                    asked.push_back({place.at("slew").get<double>(), place.at("load").get<double>()});
-                std::optional<std::size_t> onlyState;
-                if (spec.contains("state")) onlyState = spec.at("state").get<std::size_t>();
-                storePoints(work.store, asked, output.at("points"), onlyState);
+                storeOutput(work, spec, output);
             } catch (const std::exception& error) {
                 failed += "\n  " + result.name + ": " + error.what();
                 return {};
@@ -361,6 +392,29 @@ public:
             throw std::runtime_error(text);
         }
         return outputs;
+    }
+
+    // A job's figures into its table's store
+    static void storeOutput(ArcWork& work, const nlohmann::json& spec, const nlohmann::json& output) {
+        if (work.kind == ArcWork::Kind::Timing) {
+            std::vector<Place> asked;
+            for (const auto& place : spec.at("places"))
+                asked.push_back({place.at("slew").get<double>(), place.at("load").get<double>()});
+            std::optional<std::size_t> onlyState;
+            if (spec.contains("state")) onlyState = spec.at("state").get<std::size_t>();
+            storePoints(work.store, asked, output.at("points"), onlyState);
+            return;
+        }
+        double value = output.at("value").get<double>();
+        if (!std::isfinite(value)) throw MeasureError("the bisection gave a value that is not finite");
+        if (work.kind == ArcWork::Kind::Constraint) {
+            work.store.put(0, spec.at("data_rising").get<bool>(), spec.at("related_slew").get<double>(),
+                           spec.at("constrained_slew").get<double>(), {{"value", value * 1e-9}});
+        } else {
+            if (!(value > 0)) throw MeasureError("the pulse width is not positive");
+            work.store.put(0, spec.at("data").get<bool>(), spec.at("slew").get<double>(), 0.0,
+                           {{"value", value * 1e-9}});
+        }
     }
 
     // Cells that missed at a corner and that the list leaves out of it
@@ -455,12 +509,39 @@ StateTables stateTables(const ArcWork& work, std::size_t state, double voltage, 
     return tables;
 }
 
-// Extra runs of a corner beside its arcs: charge per (cell, pin, rising), and latch tables per cell
+// Extra runs of a corner beside its arcs: charge per (cell, pin, rising)
 struct ExtraRuns {
     std::map<std::tuple<std::string, std::string, bool>, double> charge;  // C
-    std::map<std::string, std::vector<ConstraintTables>> constraints;
-    std::map<std::string, std::vector<PulseTables>> pulses;
 };
+
+// A latch table's value in ns at a place, for a data edge or stored level
+double latchValue(const ArcWork& work, bool edge, double slew, double load) {
+    return work.store.at(0, edge, slew, load).at("value").get<double>() * 1e9;
+}
+
+ConstraintTables constraintTables(const ArcWork& work) {
+    const auto& slews = work.refinement->slews();
+    const auto& loads = work.refinement->loads();
+    ConstraintTables table{work.constraint->related_pin, work.constraint->pin, work.constraint->timing_type, slews,
+                           loads, sized(slews.size(), loads.size()), sized(slews.size(), loads.size()),
+                           work.setSlews, work.setLoads};
+    for (size_t i = 0; i < slews.size(); ++i) {
+        for (size_t j = 0; j < loads.size(); ++j) {
+            table.rise_constraint[i][j] = latchValue(work, true, slews[i], loads[j]);
+            table.fall_constraint[i][j] = latchValue(work, false, slews[i], loads[j]);
+        }
+    }
+    return table;
+}
+
+// The wider of the two stored levels' widths
+PulseTables pulseTables(const ArcWork& work) {
+    const auto& slews = work.refinement->slews();
+    PulseTables table{work.pulsePin, slews, {}, work.setSlews};
+    for (double slew : slews)
+        table.high.push_back(std::max(latchValue(work, false, slew, 0.0), latchValue(work, true, slew, 0.0)));
+    return table;
+}
 
 // Tables of one cell, the slowest side state entry by entry
 CellTables cellTables(const Corner& corner, const CellDescription& cell, const std::vector<ArcWork*>& works,
@@ -476,6 +557,9 @@ CellTables cellTables(const Corner& corner, const CellDescription& cell, const s
     std::set<std::pair<std::string, bool>> measured;
     for (const ArcWork* work : works) {
         if (work->cell != &cell) continue;
+        if (work->kind == ArcWork::Kind::Constraint) result.constraints.push_back(constraintTables(*work));
+        if (work->kind == ArcWork::Kind::Pulse) result.pulses.push_back(pulseTables(*work));
+        if (work->kind != ArcWork::Kind::Timing) continue;
         ArcTables arc;
         arc.related_pin = work->arc->related_pin;
         arc.pin = work->arc->pin;
@@ -483,6 +567,8 @@ CellTables cellTables(const Corner& corner, const CellDescription& cell, const s
         arc.timing_type = work->arc->timing_type;
         arc.index_1 = work->refinement->slews();
         arc.index_2 = work->refinement->loads();
+        arc.set_index_1 = work->setSlews;
+        arc.set_index_2 = work->setLoads;
         std::vector<StateTables> perState;
         for (std::size_t state = 0; state < work->store.states(); ++state)
             perState.push_back(stateTables(*work, state, corner.voltage, leakage.at(cell.name)));
@@ -536,8 +622,6 @@ CellTables cellTables(const Corner& corner, const CellDescription& cell, const s
     }
     for (const auto& state : leakage.at(cell.name).at("leakage"))
         result.leakage.push_back({state.at("when").get<std::string>(), state.at("power").get<double>()});
-    if (extra.constraints.count(cell.name)) result.constraints = extra.constraints.at(cell.name);
-    if (extra.pulses.count(cell.name)) result.pulses = extra.pulses.at(cell.name);
     return result;
 }
 
@@ -628,6 +712,100 @@ std::vector<ArcWork*> pointers(const std::vector<std::unique_ptr<ArcWork>>& work
     return result;
 }
 
+const std::vector<std::string>& figuresOf(const ArcWork& work) {
+    return work.kind == ArcWork::Kind::Timing ? timingFigures : valueFigure;
+}
+
+// A latch's setup, hold and pulse-width tables on the shipped grids, each bisected at the lightest load of
+// its data arc
+std::vector<std::unique_ptr<ArcWork>> latchWorks(const ShippedLibrary& shipped, const std::vector<CellDescription>& cells,
+                                                 const Corner& corner, const Jobs& jobs, Refinement::Mode mode) {
+    std::vector<std::unique_ptr<ArcWork>> works;
+    for (const auto& cell : cells) {
+        if (!cell.latch) continue;
+        const Arc* data = nullptr;
+        for (const auto& arc : cell.arcs)
+            if (arc.related_pin == cell.latch->data_in) data = &arc;
+        if (!data) throw std::runtime_error(cell.name + ": the latch has no arc from " + cell.latch->data_in);
+        double load = shipped.timingGrid(cell.name, data->pin, data->related_pin).index_2.front();
+
+        auto add = [&](ArcWork::Kind kind, Grid grid, std::vector<bool> edges) {
+            auto work = std::make_unique<ArcWork>();
+            work->kind = kind;
+            work->cell = &cell;
+            work->corner = &corner;
+            work->outputLoad = load;
+            work->shipped = grid;
+            work->store = PointStore(1, std::move(edges));
+            work->refinement = std::make_unique<Refinement>(grid.index_1, grid.index_2, jobs.target(), jobs.rounds(),
+                                                            mode, std::set<double>{}, std::set<double>{}, valueFigure);
+            works.push_back(std::move(work));
+            return works.back().get();
+        };
+
+        // Setup and hold per data edge, pulse width per stored level
+        for (const auto& constraint : cell.constraints) {
+            Grid grid = shipped.constraintGrid(cell.name, constraint.pin, constraint.related_pin, constraint.timing_type);
+            add(ArcWork::Kind::Constraint, grid, {true, false})->constraint = &constraint;
+        }
+        for (const auto& pin : cell.pulse_pins)
+            add(ArcWork::Kind::Pulse, Grid{shipped.pulseGrid(cell.name, pin), {0.0}}, {false, true})->pulsePin = pin;
+    }
+    return works;
+}
+
+}  // namespace
+
+AnchorReach anchorReach(const Plan& plan, const std::vector<Corner>& anchors, const std::vector<CellDescription>& cells,
+                        const std::string& build) {
+    AnchorReach reach;
+    DeviceModels models(build, anchors.front().process);
+    auto inSet = [&](const std::string& name) {
+        return std::any_of(anchors.begin(), anchors.end(), [&](const Corner& anchor) { return anchor.name == name; });
+    };
+    for (const auto& scaled : plan.corners) {
+        if (scaled.role != "scaled" || scaled.anchors.size() != 2 || !inSet(scaled.anchors[0])) continue;
+        const Corner& low = plan.corner(scaled.anchors[0]);
+        const Corner& high = plan.corner(scaled.anchors[1]);
+        reach.lower.insert(low.name);
+        reach.upper.insert(high.name);
+        for (const auto& cell : cells) {
+            for (const auto& arc : cell.arcs) {
+                for (bool rising : {true, false}) {
+                    double target = arcFactor(models, arc, rising, scaled.temperature, scaled.voltage);
+                    reach.above = std::max(reach.above, arcFactor(models, arc, rising, low.temperature, low.voltage) / target);
+                    reach.below = std::min(reach.below, arcFactor(models, arc, rising, high.temperature, high.voltage) / target);
+                }
+            }
+        }
+    }
+    return reach;
+}
+
+namespace {
+
+// A table at an anchor keeps the set's grid and gains the rows its scaled corners look up: above the grid
+// at a lower anchor, below it at an upper one, along both transitions of a constraint and along the slews of
+// the others, because loads are not rescaled. Those rows are refined at this anchor alone.
+void extendForScaling(ArcWork& work, const AnchorReach& reach, const Jobs& jobs) {
+    work.setSlews = work.refinement->slews();
+    work.setLoads = work.refinement->loads();
+    int limit = BenchSettings().anchorRows;
+    double above = reach.lower.count(work.corner->name) ? reach.above : 1;
+    double below = reach.upper.count(work.corner->name) ? reach.below : 1;
+    auto extend = [&](const std::vector<double>& axis) {
+        std::vector<double> result = indicesBelow(axis, below, limit);
+        result.insert(result.end(), axis.begin(), axis.end());
+        std::vector<double> more = indicesAbove(axis, above, limit);
+        result.insert(result.end(), more.begin(), more.end());
+        return result;
+    };
+    std::vector<double> slews = extend(work.setSlews);
+    std::vector<double> loads = work.kind == ArcWork::Kind::Constraint ? extend(work.setLoads) : work.setLoads;
+    work.refinement = std::make_unique<Refinement>(slews, loads, jobs.target(), jobs.rounds(), Refinement::Mode::Refine,
+                                                   std::set<double>{}, std::set<double>{}, figuresOf(work));
+}
+
 // Greatest output transition over the grid points of the works, ns
 double greatestTransition(const std::vector<ArcWork*>& works) {
     double greatest = 0;
@@ -664,10 +842,9 @@ void appendSlews(Jobs& jobs, const std::vector<ArcWork*>& works, const std::stri
     }
 }
 
-// Runs beside the arcs of a corner: input edges that no arc runs, and a latch's constraints and pulse
-// widths on the shipped constraint grids
-ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& corner,
-                    const std::vector<CellDescription>& cells, const std::vector<ArcWork*>& works) {
+// Runs beside the arcs of a corner: input edges that no arc runs
+ExtraRuns extraRuns(Jobs& jobs, const Corner& corner, const std::vector<CellDescription>& cells,
+                    const std::vector<ArcWork*>& works) {
     ExtraRuns extra;
     std::vector<nlohmann::json> specs;
     std::vector<std::function<void(const nlohmann::json&, ExtraRuns&)>> takers;
@@ -677,7 +854,8 @@ ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& cor
             std::set<bool> run;
             const ArcWork* from = nullptr;
             for (const ArcWork* work : works) {
-                if (work->cell != &cell || work->arc->related_pin != input) continue;
+                if (work->kind != ArcWork::Kind::Timing || work->cell != &cell || work->arc->related_pin != input)
+                    continue;
                 run.insert(work->store.edges().begin(), work->store.edges().end());
                 if (!from) from = work;
             }
@@ -703,50 +881,6 @@ ExtraRuns extraRuns(Jobs& jobs, const ShippedLibrary& shipped, const Corner& cor
                 }
             }
         }
-        if (!cell.latch) continue;
-
-        // The latch's checks run at the lightest load of its data arc
-        const Latch& latch = *cell.latch;
-        double load = 0;
-        for (const ArcWork* work : works)
-            if (work->cell == &cell && work->arc->related_pin == latch.data_in) load = work->shipped.index_2.front();
-        if (!(load > 0)) throw std::runtime_error(cell.name + ": the latch has no arc from " + latch.data_in);
-
-        for (size_t c = 0; c < cell.constraints.size(); ++c) {
-            const Constraint& constraint = cell.constraints[c];
-            Grid grid = shipped.constraintGrid(cell.name, constraint.pin, constraint.related_pin, constraint.timing_type);
-            extra.constraints[cell.name].push_back({constraint.related_pin, constraint.pin, constraint.timing_type,
-                                                    grid.index_1, grid.index_2,
-                                                    sized(grid.index_1.size(), grid.index_2.size()),
-                                                    sized(grid.index_1.size(), grid.index_2.size())});
-            for (bool rising : {true, false}) {
-                for (size_t i = 0; i < grid.index_1.size(); ++i) {
-                    for (size_t j = 0; j < grid.index_2.size(); ++j) {
-                        specs.push_back(jobs.constraint(corner, cell, constraint, rising, grid.index_1[i],
-                                                        grid.index_2[j], load));
-                        takers.push_back([name = cell.name, c, rising, i, j](const nlohmann::json& result, ExtraRuns& extra) {
-                            auto& table = extra.constraints[name].at(c);
-                            (rising ? table.rise_constraint : table.fall_constraint)[i][j] = result.at("value").get<double>();
-                        });
-                    }
-                }
-            }
-        }
-        for (const auto& pin : cell.pulse_pins) {
-            std::vector<double> grid = shipped.pulseGrid(cell.name, pin);
-            extra.pulses[cell.name].push_back({pin, grid, std::vector<double>(grid.size(), std::nan(""))});
-            size_t p = &pin - cell.pulse_pins.data();
-            // The wider of the two stored levels
-            for (size_t i = 0; i < grid.size(); ++i) {
-                auto low = std::make_shared<nlohmann::json>();
-                specs.push_back(jobs.pulse(corner, cell, pin, grid[i], load, false));
-                takers.push_back([low](const nlohmann::json& result, ExtraRuns&) { *low = result; });
-                specs.push_back(jobs.pulse(corner, cell, pin, grid[i], load, true));
-                takers.push_back([name = cell.name, p, i, low](const nlohmann::json& result, ExtraRuns& extra) {
-                    extra.pulses[name].at(p).high[i] = widerPulse(*low, result);
-                });
-            }
-        }
     }
 
     // Run them and fill the tables
@@ -770,15 +904,19 @@ std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, con
     ShippedLibrary shipped = shippedFor(kit, corner, cells, progress);
     Jobs jobs(plan, shipped, options, corner.name, progress);
 
-    // The shipped grids and the leakage states
+    // The shipped grids, the latch's tables on theirs, and the leakage states
     auto owned = shippedWorks(shipped, cells, corner, jobs);
     auto works = pointers(owned);
+    auto latchOwned = latchWorks(shipped, cells, corner, jobs, Refinement::Mode::Fill);
+    auto latch = pointers(latchOwned);
     std::vector<nlohmann::json> others;
     for (const auto& cell : cells) {
         auto specs = jobs.leakage(corner, cell);
         others.insert(others.end(), specs.begin(), specs.end());
     }
-    auto outputs = jobs.run(works, others);
+    std::vector<ArcWork*> first = works;
+    first.insert(first.end(), latch.begin(), latch.end());
+    auto outputs = jobs.run(first, others);
     std::map<std::string, nlohmann::json> leakage = mergeLeakage(corner, cells, others, outputs);
 
     // Slews past the shipped axis, then each arc's refinement on the whole grid
@@ -787,10 +925,10 @@ std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, con
         work->refinement = std::make_unique<Refinement>(work->refinement->slews(), work->shipped.index_2, jobs.target(),
                                                         jobs.rounds(), Refinement::Mode::Refine);
     jobs.run(works, {});
-    for (const ArcWork* work : works) reportGrid(*work, progress);
-    ExtraRuns extra = extraRuns(jobs, shipped, corner, cells, works);
+    for (const ArcWork* work : first) reportGrid(*work, progress);
+    ExtraRuns extra = extraRuns(jobs, corner, cells, works);
     jobs.record();
-    return writeTables(corner, cells, works, leakage, extra, jobs, jobs.runs(corner.name), progress);
+    return writeTables(corner, cells, first, leakage, extra, jobs, jobs.runs(corner.name), progress);
 }
 
 DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& corner,
@@ -943,7 +1081,8 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
     // Append slews for the lowest anchor, which is the slowest
     appendSlews(jobs, pointers(owned[lowestIndex]), label, progress);
 
-    // Every anchor of an arc on one grid: each proposes points, and the union joins every anchor's grid
+    // Every anchor of an arc on one grid, and of each latch table on one grid: each proposes points, and
+    // the union joins every anchor's grid
     size_t arcs = owned[lowestIndex].size();
     for (size_t a = 0; a < anchors.size(); ++a) {
         if (a == lowestIndex) continue;
@@ -959,7 +1098,7 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
             owned[a].push_back(std::move(copy));
         }
     }
-    std::map<const Arc*, std::vector<ArcWork*>> byArc;
+    std::map<std::string, std::vector<ArcWork*>> byTable;
     std::vector<ArcWork*> works;
     for (size_t i = 0; i < arcs; ++i) {
         const ArcWork& lowestWork = *owned[lowestIndex][i];
@@ -968,12 +1107,19 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
             ArcWork* work = owned[a][i].get();
             work->refinement = std::make_unique<Refinement>(slews, loads, jobs.target(), jobs.rounds(),
                                                             Refinement::Mode::Propose);
-            byArc[work->arc].push_back(work);
+            byTable[work->key()].push_back(work);
             works.push_back(work);
         }
     }
+    for (size_t a = 0; a < anchors.size(); ++a) {
+        for (auto& work : latchWorks(shipped, cells, anchors[a], jobs, Refinement::Mode::Propose)) {
+            byTable[work->key()].push_back(work.get());
+            works.push_back(work.get());
+            owned[a].push_back(std::move(work));
+        }
+    }
     auto joined = [&](ArcWork& finished) -> std::vector<ArcWork*> {
-        auto& set = byArc.at(finished.arc);
+        auto& set = byTable.at(finished.key());
         for (ArcWork* work : set)
             if (!work->refinement->finished() || work->outstanding > 0) return {};
         std::vector<std::vector<double>> slews, loads;
@@ -985,8 +1131,7 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
         std::vector<double> newSlews = joinProposals(current.slews(), slews);
         std::vector<double> newLoads = joinProposals(current.loads(), loads);
         bool added = newSlews.size() > current.slews().size() || newLoads.size() > current.loads().size();
-        progress << label << " " << finished.cell->name << " " << finished.arc->related_pin << "-" << finished.arc->pin
-                 << ": refinement round " << set.front()->jointRound
+        progress << label << " " << finished.key() << ": refinement round " << set.front()->jointRound
                  << (added ? ", points added" : ", every lookup holds") << std::endl;
         if (!added) return {};
         if (set.front()->jointRound == jobs.rounds()) {
@@ -1003,16 +1148,31 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
             if (!std::binary_search(current.loads().begin(), current.loads().end(), load)) insertedLoads.insert(load);
         for (ArcWork* work : set) {
             work->refinement = std::make_unique<Refinement>(newSlews, newLoads, jobs.target(), jobs.rounds(),
-                                                            Refinement::Mode::Propose, insertedSlews, insertedLoads);
+                                                            Refinement::Mode::Propose, insertedSlews, insertedLoads,
+                                                            figuresOf(*work));
             ++work->jointRound;
         }
         return set;
     };
     jobs.run(works, {}, joined);
+
+    // Rows past the set's grid for the scaled corners' lookups, once, from the device models
+    AnchorReach reach = anchorReach(plan, anchors, cells, options.build);
+    std::vector<ArcWork*> extended;
+    for (ArcWork* work : works) {
+        if (jobs.leftOutOf(*work->corner, *work->cell)) continue;
+        extendForScaling(*work, reach, jobs);
+        extended.push_back(work);
+    }
+    char text[160];
+    std::snprintf(text, sizeof text, "g_arc(anchor)/g_arc(scaled) reaches %.4g above and %.4g below", reach.above,
+                  reach.below);
+    progress << label << ": " << text << "; rows added past the set's grid" << std::endl;
+    jobs.run(extended, {});
     for (const ArcWork* work : works) reportGrid(*work, progress);
 
     std::vector<ExtraRuns> extras;
-    for (size_t a = 0; a < anchors.size(); ++a) extras.push_back(extraRuns(jobs, shipped, anchors[a], cells, pointers(owned[a])));
+    for (size_t a = 0; a < anchors.size(); ++a) extras.push_back(extraRuns(jobs, anchors[a], cells, pointers(owned[a])));
     jobs.record();
     std::vector<std::vector<CellTables>> tables;
     for (size_t a = 0; a < anchors.size(); ++a)

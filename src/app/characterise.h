@@ -3,6 +3,7 @@
 
 #include <map>
 #include <ostream>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -38,6 +39,16 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
                                                          const std::vector<Corner>& anchors,
                                                          const std::vector<CellDescription>& cells,
                                                          const CharacteriseOptions& options, std::ostream& progress);
+
+// How far the scaled corners of an anchor set look up past its grid: the set's greatest ratio
+// g_arc(V_anchor)/g_arc(V_scaled) at the lower anchors of its scaled corners and its least at the upper
+// ones, over every arc and output edge of every cell, from the device models in build
+struct AnchorReach {
+    double above = 1, below = 1;
+    std::set<std::string> lower, upper;  // anchors below or above a scaled corner
+};
+AnchorReach anchorReach(const Plan& plan, const std::vector<Corner>& anchors, const std::vector<CellDescription>& cells,
+                        const std::string& build);
 
 // Direct runs at a fixed list of points of each arc at a corner, after its tables exist elsewhere
 struct PointRequest {

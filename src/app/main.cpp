@@ -19,6 +19,7 @@
 #include "app/scaling.h"
 #include "devices/stage.h"
 #include "jobs/pool.h"
+#include "liberty/reader.h"
 #include "spice/deck.h"
 #include "spice/kit.h"
 
@@ -207,8 +208,13 @@ void fit(const Loaded& loaded, const Options& options) {
 bool scale(const Loaded& loaded, const Options& options) {
     bool passed = true;
     for (const auto& corner : loaded.plan.corners) {
-        if (corner.role == "scaled")
-            passed &= scaleCorner(loaded.plan, corner, scaledCells(loaded, corner, options), scaling(options), std::cout);
+        if (corner.role != "scaled") continue;
+        auto cells = scaledCells(loaded, corner, options);
+        std::vector<std::string> names;
+        for (const auto& cell : cells) names.push_back(cell.name);
+        DriverWaveform waveform =
+            ShippedLibrary::read(nearestShippedLiberty(loaded.kit, corner), names).driverWaveform();
+        passed &= scaleCorner(loaded.plan, corner, cells, waveform, scaling(options), std::cout);
     }
     return passed;
 }

@@ -75,22 +75,30 @@ void Miss::take(double lookup, double simulated, const Bound& bound, const std::
 }
 
 Miss lookupMiss(const PointStore& store, double slew, double load, double lowSlew, double highSlew, double lowLoad,
-                double highLoad, const Bound& bound) {
+                double highLoad, const Bound& bound, const std::vector<std::string>& figures) {
     Miss miss;
+    bool oneAxis = lowLoad == highLoad;
     for (std::size_t state = 0; state < store.states(); ++state) {
         for (bool rising : store.edges()) {
             const auto& simulated = store.at(state, rising, slew, load);
-            for (const char* figure : {"delay", "transition"}) {
+            for (const auto& figure : figures) {
                 Matrix corners(2, std::vector<double>(2));
                 for (int i = 0; i < 2; ++i)
                     for (int j = 0; j < 2; ++j)
                         corners[i][j] = store.at(state, rising, i ? highSlew : lowSlew, j ? highLoad : lowLoad)
                                             .at(figure)
                                             .get<double>();
-                double lookup = bilinear({lowSlew, highSlew}, {lowLoad, highLoad}, corners, slew, load);
+                double lookup = oneAxis ? bilinear({lowSlew, highSlew}, {lowLoad}, {{corners[0][0]}, {corners[1][0]}},
+                                                   slew, load)
+                                        : bilinear({lowSlew, highSlew}, {lowLoad, highLoad}, corners, slew, load);
+                // A constraint's axes are both transitions, and its edge is the data pin's
                 char what[160];
-                std::snprintf(what, sizeof what, "%s of input %s at %.4g ns, %.4g pF", figure, rising ? "rise" : "fall",
-                              slew, load);
+                if (figures == timingFigures)
+                    std::snprintf(what, sizeof what, "%s of input %s at %.4g ns, %.4g pF", figure.c_str(),
+                                  rising ? "rise" : "fall", slew, load);
+                else
+                    std::snprintf(what, sizeof what, "%s of data %s at %.4g ns, %.4g ns", figure.c_str(),
+                                  rising ? "rise" : "fall", slew, load);
                 miss.take(lookup, simulated.at(figure).get<double>(), bound, what);
             }
         }
@@ -99,10 +107,14 @@ Miss lookupMiss(const PointStore& store, double slew, double load, double lowSle
 }
 
 Refinement::Refinement(std::vector<double> slews, std::vector<double> loads, const Bound& target, int rounds,
-                       Mode mode, std::set<double> insertedSlews, std::set<double> insertedLoads)
-    : slews_(std::move(slews)), loads_(std::move(loads)), target_(target), rounds_(rounds), mode_(mode),
-      insertedSlews_(std::move(insertedSlews)), insertedLoads_(std::move(insertedLoads)) {
-    if (slews_.size() < 2 || loads_.size() < 2) throw MeasureError("a grid needs two slews and two loads");
+                       Mode mode, std::set<double> insertedSlews, std::set<double> insertedLoads,
+                       std::vector<std::string> figures)
+    : slews_(std::move(slews)), loads_(std::move(loads)), target_(target), figures_(std::move(figures)),
+      rounds_(rounds), mode_(mode), insertedSlews_(std::move(insertedSlews)),
+      insertedLoads_(std::move(insertedLoads)) {
+    if (slews_.size() < 2 || loads_.empty()) throw MeasureError("a grid needs two slews and a load");
+    if (loads_.size() == 1 && !insertedLoads_.empty()) throw MeasureError("a one-axis table takes no inserted load");
+    if (figures_.empty()) throw MeasureError("a refinement needs a figure to judge");
     if (!std::is_sorted(slews_.begin(), slews_.end()) || !std::is_sorted(loads_.begin(), loads_.end()))
         throw MeasureError("grid axes must ascend");
 }
@@ -135,8 +147,8 @@ std::vector<std::vector<Place>> Refinement::centres(const PointStore& store) con
     for (std::size_t row = 0; row + 1 < slews_.size(); ++row) {
         double slew = 0.5 * (slews_[row] + slews_[row + 1]);
         std::vector<Place> places;
-        for (std::size_t column = 0; column + 1 < loads_.size(); ++column) {
-            double load = 0.5 * (loads_[column] + loads_[column + 1]);
+        for (std::size_t column = 0; column < loadCells(); ++column) {
+            double load = 0.5 * (loads_[column] + highLoad(column));
             if (!store.has(slew, load)) places.push_back({slew, load});
         }
         if (!places.empty()) requests.push_back(places);
@@ -147,7 +159,7 @@ std::vector<std::vector<Place>> Refinement::centres(const PointStore& store) con
 std::vector<std::vector<Place>> Refinement::edges(const PointStore& store) const {
     std::map<double, std::set<double>> bySlew;
     for (const auto& [row, column] : missed_) {
-        double lowSlew = slews_[row], highSlew = slews_[row + 1], lowLoad = loads_[column], highLoad = loads_[column + 1];
+        double lowSlew = slews_[row], highSlew = slews_[row + 1], lowLoad = loads_[column], highLoad = this->highLoad(column);
         double slew = 0.5 * (lowSlew + highSlew), load = 0.5 * (lowLoad + highLoad);
         for (const Place& place : {Place{slew, lowLoad}, Place{slew, highLoad}, Place{lowSlew, load}, Place{highSlew, load}})
             if (!store.has(place.slew, place.load)) bySlew[place.slew].insert(place.load);
@@ -165,10 +177,10 @@ void Refinement::judgeCentres(const PointStore& store) {
     worst_ = Miss();
     missed_.clear();
     for (std::size_t row = 0; row + 1 < slews_.size(); ++row) {
-        for (std::size_t column = 0; column + 1 < loads_.size(); ++column) {
-            double slew = 0.5 * (slews_[row] + slews_[row + 1]), load = 0.5 * (loads_[column] + loads_[column + 1]);
-            Miss centre = lookupMiss(store, slew, load, slews_[row], slews_[row + 1], loads_[column], loads_[column + 1],
-                                     target_);
+        for (std::size_t column = 0; column < loadCells(); ++column) {
+            double slew = 0.5 * (slews_[row] + slews_[row + 1]), load = 0.5 * (loads_[column] + highLoad(column));
+            Miss centre = lookupMiss(store, slew, load, slews_[row], slews_[row + 1], loads_[column], highLoad(column),
+                                     target_, figures_);
             if (centre.ratio > worst_.ratio) worst_ = centre;
             if (centre.ratio > 1) missed_.push_back({row, column});
         }
@@ -178,12 +190,19 @@ void Refinement::judgeCentres(const PointStore& store) {
 void Refinement::decide(const PointStore& store) {
     std::set<std::size_t> rows, columns;
     for (const auto& [row, column] : missed_) {
-        double lowSlew = slews_[row], highSlew = slews_[row + 1], lowLoad = loads_[column], highLoad = loads_[column + 1];
+        double lowSlew = slews_[row], highSlew = slews_[row + 1], lowLoad = loads_[column], highLoad = this->highLoad(column);
         double slew = 0.5 * (lowSlew + highSlew), load = 0.5 * (lowLoad + highLoad);
-        double alongSlew = std::max(lookupMiss(store, slew, lowLoad, lowSlew, highSlew, lowLoad, highLoad, target_).ratio,
-                                    lookupMiss(store, slew, highLoad, lowSlew, highSlew, lowLoad, highLoad, target_).ratio);
-        double alongLoad = std::max(lookupMiss(store, lowSlew, load, lowSlew, highSlew, lowLoad, highLoad, target_).ratio,
-                                    lookupMiss(store, highSlew, load, lowSlew, highSlew, lowLoad, highLoad, target_).ratio);
+        auto miss = [&](double atSlew, double atLoad) {
+            return lookupMiss(store, atSlew, atLoad, lowSlew, highSlew, lowLoad, highLoad, target_, figures_).ratio;
+        };
+
+        // A one-axis table splits its interval
+        if (lowLoad == highLoad) {
+            rows.insert(row);
+            continue;
+        }
+        double alongSlew = std::max(miss(slew, lowLoad), miss(slew, highLoad));
+        double alongLoad = std::max(miss(lowSlew, load), miss(highSlew, load));
         bool neither = alongSlew <= 0.5 && alongLoad <= 0.5;
         if (alongSlew > 0.5 || neither) rows.insert(row);
         if (alongLoad > 0.5 || neither) columns.insert(column);

@@ -57,10 +57,14 @@ struct Miss {
     void take(double lookup, double simulated, const Bound& bound, const std::string& what);
 };
 
-// Worst miss over side states, edges, delay and transition of the bilinear lookup at (slew, load)
-// inside the grid cell of the given corners; figures are in s
+// The figures a timing table's refinement judges, in s
+inline const std::vector<std::string> timingFigures = {"delay", "transition"};
+
+// Worst miss over side states, edges and the named figures of the bilinear lookup at (slew, load) inside
+// the grid cell of the given corners; figures are in s. A cell whose two loads are equal is a one-axis
+// table's interval, looked up linearly in slew.
 Miss lookupMiss(const PointStore& store, double slew, double load, double lowSlew, double highSlew, double lowLoad,
-                double highLoad, const Bound& bound);
+                double highLoad, const Bound& bound, const std::vector<std::string>& figures = timingFigures);
 
 // The refinement of one arc's grid, as steps of point requests. Each step asks only for points that
 // are not in the store, and the next step is decided only once every point of the one before is in:
@@ -69,13 +73,15 @@ Miss lookupMiss(const PointStore& store, double slew, double load, double lowSle
 // more than half the target, and along both when neither does. An inserted slew is one row request
 // over every load, and an inserted load one request over every other slew. In propose mode the first
 // decision ends the refinement and its points are returned as proposals; in fill mode the grid's
-// points end it.
+// points end it. A grid of one load is a one-axis table, such as a pulse width: its cells are the slew
+// intervals, and only slews are inserted. figures names what each run's lookup is judged on.
 class Refinement {
 public:
     enum class Mode { Fill, Propose, Refine };
 
     Refinement(std::vector<double> slews, std::vector<double> loads, const Bound& target, int rounds, Mode mode,
-               std::set<double> insertedSlews = {}, std::set<double> insertedLoads = {});
+               std::set<double> insertedSlews = {}, std::set<double> insertedLoads = {},
+               std::vector<std::string> figures = timingFigures);
 
     // The requests of the next step, each one job's points; empty once the refinement is finished.
     // Throws MeasureError when the lookup still misses after the last round.
@@ -96,6 +102,7 @@ private:
 
     std::vector<double> slews_, loads_;
     Bound target_;
+    std::vector<std::string> figures_;
     int rounds_;
     Mode mode_;
     std::set<double> insertedSlews_, insertedLoads_;
@@ -104,6 +111,9 @@ private:
     std::vector<double> addedSlews_, addedLoads_, proposedSlews_, proposedLoads_;
     Miss worst_;
     std::vector<std::pair<std::size_t, std::size_t>> missed_;  // cells whose centre misses
+
+    std::size_t loadCells() const { return loads_.size() == 1 ? 1 : loads_.size() - 1; }
+    double highLoad(std::size_t column) const { return loads_[std::min(column + 1, loads_.size() - 1)]; }
 
     std::vector<std::vector<Place>> fill(const PointStore& store) const;
     std::vector<std::vector<Place>> centres(const PointStore& store) const;

@@ -19,6 +19,7 @@
 #include "liberty/function.h"
 #include "liberty/tables.h"
 #include "measure/table.h"
+#include "scale/similarity.h"
 
 namespace fs = std::filesystem;
 
@@ -78,17 +79,26 @@ CellTables anchorTables(const std::string& build, const Corner& anchor, const Ce
     return readCellTables(build + "/tables/" + anchor.name + "/" + cell.name + ".json");
 }
 
-// The same arcs on the same grid at both anchors
+// The grid an anchor set's scaled corners keep: an anchor's set grid, or its own where it has none
+std::vector<double> setSlews(const ArcTables& arc) { return arc.set_index_1.empty() ? arc.index_1 : arc.set_index_1; }
+std::vector<double> setLoads(const ArcTables& arc) { return arc.set_index_2.empty() ? arc.index_2 : arc.set_index_2; }
+
+// The same arcs on the same set grid at both anchors
 void checkSameGrid(const CellTables& low, const CellTables& high) {
     if (low.arcs.size() != high.arcs.size())
         throw std::runtime_error(low.cell + ": the anchors " + low.corner + " and " + high.corner + " hold different arcs");
     for (size_t i = 0; i < low.arcs.size(); ++i) {
         const ArcTables& a = low.arcs[i];
         const ArcTables& b = high.arcs[i];
-        if (a.related_pin != b.related_pin || a.pin != b.pin || a.index_1 != b.index_1 || a.index_2 != b.index_2)
+        if (a.related_pin != b.related_pin || a.pin != b.pin || setSlews(a) != setSlews(b) || setLoads(a) != setLoads(b))
             throw std::runtime_error(low.cell + " " + a.related_pin + "-" + a.pin + ": the anchors " + low.corner +
                                      " and " + high.corner + " do not share one grid");
     }
+}
+
+// An anchor's entry at a point of the set's grid, which lies on its own
+double entryAt(const ArcTables& arc, const Matrix& table, double slew, double load) {
+    return bilinear(arc.index_1, arc.index_2, table, slew, load);
 }
 
 // The compact fit of one table, as the model file holds it
@@ -189,13 +199,6 @@ double leakageLaw(DeviceModels& models, const CellDescription& cell, const std::
     return v * leakageCurrent(models.get(device).at(temperature), v);
 }
 
-// The compact form's supply-dependent part of an arc's edge with no slew and no load
-double internalDelay(DeviceModels& models, const nlohmann::json& model, const std::string& path,
-                     const CellDescription& cell, const Arc& arc, bool risingOutput, double temperature, double v) {
-    CompactFit fit = fitFrom(model, path, cell.name, arc, risingOutput ? "cell_rise" : "cell_fall");
-    return evaluateCompact(fit, 0, 0, stageFactors(models, arc, risingOutput, temperature, v));
-}
-
 const Arc& latchArc(const CellDescription& cell, const std::string& from) {
     for (const auto& arc : cell.arcs)
         if (arc.related_pin == from) return arc;
@@ -204,24 +207,25 @@ const Arc& latchArc(const CellDescription& cell, const std::string& from) {
 
 }  // namespace
 
-// G of a latch's setup or hold for a data edge: the data arc's internal delay to the output edge that
-// data edge stores
-double constraintFactor(DeviceModels& models, const nlohmann::json& model, const std::string& path,
-                        const CellDescription& cell, bool dataRising, double temperature, double v) {
+double arcFactor(DeviceModels& models, const Arc& arc, bool risingOutput, double temperature, double v) {
+    double sum = 0;
+    for (double g : stageFactors(models, arc, risingOutput, temperature, v)) sum += g;
+    return sum;
+}
+
+double constraintFactor(DeviceModels& models, const CellDescription& cell, bool dataRising, double temperature,
+                        double v) {
     if (!cell.latch) throw std::runtime_error(cell.source + ": constraints need a latch");
     const Arc& data = latchArc(cell, cell.latch->data_in);
     bool risingOutput = dataRising != (data.timing_sense == "negative_unate");
-    return internalDelay(models, model, path, cell, data, risingOutput, temperature, v);
+    return arcFactor(models, data, risingOutput, temperature, v);
 }
 
-// G of the enable's pulse width: the enable arc's internal delays to both output edges, summed, because
-// the written width is the wider of the two stored levels' and either level may set it
-double pulseFactor(DeviceModels& models, const nlohmann::json& model, const std::string& path,
-                   const CellDescription& cell, double temperature, double v) {
+// Both output edges, because the written width is the wider of the two stored levels' and either may set it
+double pulseFactor(DeviceModels& models, const CellDescription& cell, double temperature, double v) {
     if (!cell.latch) throw std::runtime_error(cell.source + ": a pulse width needs a latch");
     const Arc& enable = latchArc(cell, cell.latch->enable);
-    return internalDelay(models, model, path, cell, enable, true, temperature, v) +
-           internalDelay(models, model, path, cell, enable, false, temperature, v);
+    return arcFactor(models, enable, true, temperature, v) + arcFactor(models, enable, false, temperature, v);
 }
 
 namespace {
@@ -337,8 +341,8 @@ void fitScaledCorner(const Plan& plan, const Corner& scaled, const std::vector<C
         checkSameGrid(low, high);
         for (size_t i = 0; i < low.arcs.size(); ++i) {
             const Arc& arc = arcOf(cell, low.arcs[i]);
-            const auto& slews = low.arcs[i].index_1;
-            const auto& loads = low.arcs[i].index_2;
+            const auto slews = setSlews(low.arcs[i]);
+            const auto loads = setLoads(low.arcs[i]);
             size_t lastSlew = slews.size() - 1, lastLoad = loads.size() - 1;
             std::vector<std::pair<size_t, size_t>> five = {
                 {0, 0}, {0, lastLoad}, {lastSlew, 0}, {lastSlew, lastLoad}, {lastSlew / 2, lastLoad / 2}};
@@ -351,9 +355,10 @@ void fitScaledCorner(const Plan& plan, const Corner& scaled, const std::vector<C
                                                                                  {&high, &anchors.high}};
                 for (const auto& [tables, anchor] : sides) {
                     auto g = stageFactors(models, arc, rising, scaled.temperature, anchor->voltage);
-                    const Matrix& values = tableOf(tables->arcs[i], table);
+                    const ArcTables& own = tables->arcs[i];
                     for (const auto& [row, column] : five)
-                        points.push_back({slews[row], loads[column], g, values[row][column]});
+                        points.push_back({slews[row], loads[column], g,
+                                          entryAt(own, tableOf(own, table), slews[row], loads[column])});
                 }
                 TableFit entry{cell.name, arc.related_pin, arc.pin, table, fitCompact(points), 0, 0};
 
@@ -382,10 +387,8 @@ void fitScaledCorner(const Plan& plan, const Corner& scaled, const std::vector<C
 }
 
 bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellDescription>& cells,
-                 const ScalingOptions& options, std::ostream& progress) {
+                 const DriverWaveform& waveform, const ScalingOptions& options, std::ostream& progress) {
     AnchorPair anchors = anchorsOf(plan, scaled);
-    std::string path = modelPath(options.build, scaled);
-    nlohmann::json model = readModel(path);
     DeviceModels models(options.build, scaled.process);
     auto pending = readPending(options.pending);
     double vLow = anchors.low.voltage, vHigh = anchors.high.voltage, v = scaled.voltage;
@@ -427,24 +430,52 @@ bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellD
         result.voltage = v;
         result.temperature = scaled.temperature;
 
-        // Timing entry by entry, ln T against ln G; internal energy linear in V
+        // Timing entry by entry from each anchor's own table by similarity in g_arc, joined in ln g_arc;
+        // internal energy linear in V on the set's grid
+        double temperature = scaled.temperature;
         for (size_t i = 0; i < low.arcs.size(); ++i) {
             const Arc& arc = arcOf(cell, low.arcs[i]);
-            ArcTables arcTables = low.arcs[i];
+            const ArcTables& lowArc = low.arcs[i];
+            const ArcTables& highArc = high.arcs[i];
+            ArcTables arcTables = lowArc;
+            arcTables.index_1 = setSlews(lowArc);
+            arcTables.index_2 = setLoads(lowArc);
+            arcTables.set_index_1.clear();
+            arcTables.set_index_2.clear();
+            size_t rows = arcTables.index_1.size(), columns = arcTables.index_2.size();
             for (const auto& table : timingTables) {
-                CompactFit fit = fitFrom(model, path, cell.name, arc, table);
-                Matrix gLow = compactTable(models, arc, low.arcs[i], table, fit, scaled.temperature, vLow);
-                Matrix gHigh = compactTable(models, arc, low.arcs[i], table, fit, scaled.temperature, vHigh);
-                Matrix gTarget = compactTable(models, arc, low.arcs[i], table, fit, scaled.temperature, v);
-                tableOf(arcTables, table) =
-                    scaleTable(tableOf(low.arcs[i], table), tableOf(high.arcs[i], table), gLow, gHigh, gTarget);
+                bool rising = risingTable(table);
+                double gLow = arcFactor(models, arc, rising, temperature, vLow);
+                double gHigh = arcFactor(models, arc, rising, temperature, vHigh);
+                double gTarget = arcFactor(models, arc, rising, temperature, v);
+                Matrix& out = tableOf(arcTables, table);
+                out.assign(rows, std::vector<double>(columns));
+                for (size_t r = 0; r < rows; ++r) {
+                    for (size_t c = 0; c < columns; ++c) {
+                        double slew = arcTables.index_1[r], load = arcTables.index_2[c];
+                        auto estimate = [&](const ArcTables& own, const Corner& anchor, double g) {
+                            try {
+                                return similarityEntry(own.index_1, own.index_2, tableOf(own, table), slew, load,
+                                                       g / gTarget);
+                            } catch (const ScaleError& error) {
+                                throw ScaleError(scaled.name + " " + cell.name + " " + arc.related_pin + "-" + arc.pin +
+                                                 " " + table + " from " + anchor.name + ": " + error.what());
+                            }
+                        };
+                        out[r][c] = joinInLogG(estimate(lowArc, anchors.low, gLow), estimate(highArc, anchors.high, gHigh),
+                                               gLow, gHigh, gTarget);
+                    }
+                }
             }
-            for (size_t r = 0; r < arcTables.index_1.size(); ++r) {
-                for (size_t c = 0; c < arcTables.index_2.size(); ++c) {
-                    arcTables.rise_power[r][c] = linearInSupply(low.arcs[i].rise_power[r][c],
-                                                                high.arcs[i].rise_power[r][c], vLow, vHigh, v);
-                    arcTables.fall_power[r][c] = linearInSupply(low.arcs[i].fall_power[r][c],
-                                                                high.arcs[i].fall_power[r][c], vLow, vHigh, v);
+            for (auto power : {&ArcTables::rise_power, &ArcTables::fall_power}) {
+                Matrix& out = arcTables.*power;
+                out.assign(rows, std::vector<double>(columns));
+                for (size_t r = 0; r < rows; ++r) {
+                    for (size_t c = 0; c < columns; ++c) {
+                        double slew = arcTables.index_1[r], load = arcTables.index_2[c];
+                        out[r][c] = linearInSupply(entryAt(lowArc, lowArc.*power, slew, load),
+                                                   entryAt(highArc, highArc.*power, slew, load), vLow, vHigh, v);
+                    }
                 }
             }
             result.arcs.push_back(arcTables);
@@ -471,42 +502,71 @@ bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellD
                                        leakageLaw(models, cell, when, scaled.temperature, v));
             result.leakage.push_back({when, power});
         }
-        // Setup and hold linear in G of the data edge, pulse widths in G of the enable arc
+        // Setup and hold by similarity in g_arc of the data arc, both transitions rescaled, joined in g because
+        // they can be negative
         if (high.constraints.size() != low.constraints.size() || high.pulses.size() != low.pulses.size())
             throw std::runtime_error(cell.name + ": the anchors hold different constraints");
+        auto setGrid = [](const std::vector<double>& set, const std::vector<double>& own) { return set.empty() ? own : set; };
         for (size_t k = 0; k < low.constraints.size(); ++k) {
             const ConstraintTables& a = low.constraints[k];
             const ConstraintTables& b = high.constraints[k];
+            std::vector<double> related = setGrid(a.set_index_1, a.index_1), constrained = setGrid(a.set_index_2, a.index_2);
             if (a.related_pin != b.related_pin || a.pin != b.pin || a.timing_type != b.timing_type ||
-                a.index_1 != b.index_1 || a.index_2 != b.index_2)
+                related != setGrid(b.set_index_1, b.index_1) || constrained != setGrid(b.set_index_2, b.index_2))
                 throw std::runtime_error(cell.name + " " + a.timing_type + " of " + a.pin + ": the anchors " +
                                          low.corner + " and " + high.corner + " do not share one grid");
-            ConstraintTables scaledConstraint = a;
+            ConstraintTables scaledConstraint{a.related_pin, a.pin, a.timing_type, related, constrained, {}, {}, {}, {}};
             for (bool rising : {true, false}) {
-                double gLow = constraintFactor(models, model, path, cell, rising, scaled.temperature, vLow);
-                double gHigh = constraintFactor(models, model, path, cell, rising, scaled.temperature, vHigh);
-                double gTarget = constraintFactor(models, model, path, cell, rising, scaled.temperature, v);
+                double gLow = constraintFactor(models, cell, rising, temperature, vLow);
+                double gHigh = constraintFactor(models, cell, rising, temperature, vHigh);
+                double gTarget = constraintFactor(models, cell, rising, temperature, v);
                 Matrix& out = rising ? scaledConstraint.rise_constraint : scaledConstraint.fall_constraint;
-                const Matrix& from = rising ? a.rise_constraint : a.fall_constraint;
-                const Matrix& to = rising ? b.rise_constraint : b.fall_constraint;
-                for (size_t r = 0; r < out.size(); ++r)
-                    for (size_t c = 0; c < out[r].size(); ++c)
-                        out[r][c] = scaleLinear(from[r][c], to[r][c], gLow, gHigh, gTarget);
+                out.assign(related.size(), std::vector<double>(constrained.size()));
+                for (size_t r = 0; r < related.size(); ++r) {
+                    for (size_t c = 0; c < constrained.size(); ++c) {
+                        auto estimate = [&](const ConstraintTables& own, const Corner& anchor, double g) {
+                            try {
+                                return similarityConstraint(own.index_1, own.index_2,
+                                                            rising ? own.rise_constraint : own.fall_constraint,
+                                                            related[r], constrained[c], g / gTarget);
+                            } catch (const ScaleError& error) {
+                                throw ScaleError(scaled.name + " " + cell.name + " " + own.timing_type + " of " +
+                                                 own.pin + " from " + anchor.name + ": " + error.what());
+                            }
+                        };
+                        out[r][c] = joinInG(estimate(a, anchors.low, gLow), estimate(b, anchors.high, gHigh), gLow,
+                                            gHigh, gTarget);
+                    }
+                }
             }
             result.constraints.push_back(scaledConstraint);
         }
+
+        // Pulse widths the same way in g_arc of the enable arc, never narrower than their own ramps
         for (size_t k = 0; k < low.pulses.size(); ++k) {
             const PulseTables& a = low.pulses[k];
             const PulseTables& b = high.pulses[k];
-            if (a.pin != b.pin || a.index_1 != b.index_1)
+            std::vector<double> slews = setGrid(a.set_index_1, a.index_1);
+            if (a.pin != b.pin || slews != setGrid(b.set_index_1, b.index_1))
                 throw std::runtime_error(cell.name + " min_pulse_width of " + a.pin + ": the anchors " + low.corner +
                                          " and " + high.corner + " do not share one grid");
-            double gLow = pulseFactor(models, model, path, cell, scaled.temperature, vLow);
-            double gHigh = pulseFactor(models, model, path, cell, scaled.temperature, vHigh);
-            double gTarget = pulseFactor(models, model, path, cell, scaled.temperature, v);
-            PulseTables scaledPulse = a;
-            for (size_t i = 0; i < a.high.size(); ++i)
-                scaledPulse.high[i] = scaleLinear(a.high[i], b.high[i], gLow, gHigh, gTarget);
+            double gLow = pulseFactor(models, cell, temperature, vLow);
+            double gHigh = pulseFactor(models, cell, temperature, vHigh);
+            double gTarget = pulseFactor(models, cell, temperature, v);
+            PulseTables scaledPulse{a.pin, slews, {}, {}};
+            for (double slew : slews) {
+                auto estimate = [&](const PulseTables& own, const Corner& anchor, double g) {
+                    try {
+                        return similarityWidth(own.index_1, own.high, slew, g / gTarget);
+                    } catch (const ScaleError& error) {
+                        throw ScaleError(scaled.name + " " + cell.name + " min_pulse_width of " + own.pin + " from " +
+                                         anchor.name + ": " + error.what());
+                    }
+                };
+                double intrinsic = joinInG(estimate(a, anchors.low, gLow), estimate(b, anchors.high, gHigh), gLow, gHigh,
+                                           gTarget);
+                scaledPulse.high.push_back(pulseWidthFloor(waveform.duration(slew), intrinsic));
+            }
             result.pulses.push_back(scaledPulse);
         }
 
@@ -541,8 +601,9 @@ void explainCorner(const Plan& plan, const Corner& scaled, const std::vector<Cel
         CellTables low = anchorTables(options.build, anchors.low, cell);
         for (const auto& tables : low.arcs) {
             const Arc& arc = arcOf(cell, tables);
-            double slew = tables.index_1[(tables.index_1.size() - 1) / 2];
-            double load = tables.index_2[(tables.index_2.size() - 1) / 2];
+            std::vector<double> slews = setSlews(tables), loads = setLoads(tables);
+            double slew = slews[(slews.size() - 1) / 2];
+            double load = loads[(loads.size() - 1) / 2];
             for (const char* table : {"cell_rise", "cell_fall"}) {
                 CompactFit fit = fitFrom(model, path, cell.name, arc, table);
                 auto devices = stageDevices(arc, risingTable(table));
@@ -813,14 +874,17 @@ bool verifyCorner(const Plan& plan, const Kit& kit, const Corner& scaled, const 
         << "with that command and copy build/reports/verify_" << scaled.name << ".md here. The histograms come from "
         << "`scripts/error_histograms.py build/verify/" << scaled.name << ".csv`.\n\n";
     out << scaled.name << " was scaled entry by entry from the anchors " << anchors.low.name << " and "
-        << anchors.high.name << ", ln T linear in ln G(V) of the compact form, with no simulator run. Its tables rest on "
+        << anchors.high.name << " by similarity in g_arc, the sum of g(V) over each arc's stage devices: each anchor's "
+        << "own table is read at the slew times g_arc(anchor)/g_arc(" << scaled.name << ") and the value divided by that "
+        << "ratio, and the two estimates are joined linearly in ln g_arc, with no simulator run. Its tables rest on "
         << lowRuns << " distinct ngspice runs at " << anchors.low.name << " and " << highRuns << " at "
         << anchors.high.name << " (transients and leakage operating points). After its library was written, "
         << direct.runs << " distinct direct runs at " << scaled.name << " gave the reference: on every arc, three grid points, "
         << "the centres of the first and the middle grid cell, and three centres in the last interval of the slew "
-        << "axis, the load axis and both, each at both input edges. A latch's setup and hold, scaled linearly in the "
-        << "G of its data arc, were bisected at the same kind of places of their tables, and its pulse width at three "
-        << "slews of its axis and the centres of the first, middle and last intervals. The bound is "
+        << "axis, the load axis and both, each at both input edges. A latch's setup and hold, scaled by the same "
+        << "similarity in g_arc of its data arc with both transitions rescaled and joined linearly in g_arc, were bisected "
+        << "at the same kind of places of their tables, and its pulse width, the larger of its ramps' own width and the "
+        << "scaled width, at three slews of its axis and the centres of the first, middle and last intervals. The bound is "
         << format("%g", 100 * bounds.unseenPoints.relative) << "% or " << format("%g", bounds.unseenPoints.absolute * 1e3)
         << " ps, whichever is larger, at the worst point of each class.\n\n";
     out << "Errors of the constraint class are given in ps, because a setup or hold can lie near zero.\n\n";

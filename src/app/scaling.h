@@ -42,13 +42,14 @@ private:
 std::vector<double> stageFactors(DeviceModels& models, const Arc& arc, bool risingOutput, double temperature,
                                  double v);
 
-// G of a latch's setup and hold for one data edge: the compact form of its data arc to the output edge
-// that the data edge stores, with no slew and no load. G of its enable's pulse width: that of the enable
-// arc, summed over both output edges. model is the anchor set's model file, read from path.
-double constraintFactor(DeviceModels& models, const nlohmann::json& model, const std::string& path,
-                        const CellDescription& cell, bool dataRising, double temperature, double v);
-double pulseFactor(DeviceModels& models, const nlohmann::json& model, const std::string& path,
-                   const CellDescription& cell, double temperature, double v);
+// g_arc(V): the sum of g over the stage devices of an arc's output edge, ns/pF
+double arcFactor(DeviceModels& models, const Arc& arc, bool risingOutput, double temperature, double v);
+
+// g_arc of a latch's setup and hold for one data edge: that of its data arc to the output edge that the data
+// edge stores. g_arc of its enable's pulse width: that of the enable arc, summed over both output edges.
+double constraintFactor(DeviceModels& models, const CellDescription& cell, bool dataRising, double temperature,
+                        double v);
+double pulseFactor(DeviceModels& models, const CellDescription& cell, double temperature, double v);
 
 // The anchor set's model file, build/model/PROCESS_TEMP.json (tt_125C.json)
 std::string modelPath(const std::string& build, const Corner& scaled);
@@ -63,10 +64,12 @@ struct ScalingOptions {
 void fitScaledCorner(const Plan& plan, const Corner& scaled, const std::vector<CellDescription>& cells,
                      const ScalingOptions& options, std::ostream& progress);
 
-// scale: every entry scaled on its own between the anchors; writes build/tables/CORNER/CELL.json.
-// False when an arc drives a device outside its fit's IC range and the cell is not listed as left out.
+// scale: every entry of the anchor set's grid from both anchors' own tables by similarity in g_arc, joined
+// between them; writes build/tables/CORNER/CELL.json. waveform is the driver waveform of the shipped
+// library, whose full ramp floors a pulse width. False when an arc drives a device outside its fit's IC range
+// and the cell is not listed as left out; throws when a lookup falls outside an anchor's table.
 bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellDescription>& cells,
-                 const ScalingOptions& options, std::ostream& progress);
+                 const DriverWaveform& waveform, const ScalingOptions& options, std::ostream& progress);
 
 // explain: IC of each stage's device, the shares of ramp, cell and load and the limiting device, per arc
 // and supply; writes build/reports/explain_PROCESS_TEMP.md

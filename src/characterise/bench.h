@@ -36,6 +36,7 @@ struct BenchSettings {
     double leakageTolerance = 0.01;  // gmin check, relative
     double leakageFloor = 1e-13;     // gmin check, absolute, A drawn from the supply
     int appendedSlews = 16;          // slews appended past the shipped axis at most
+    int anchorRows = 8;              // rows past an anchor set's grid at either end, at most, counted apart
 };
 
 // One cell at one corner, the common part of every bench

@@ -29,6 +29,10 @@ void to_json(nlohmann::json& out, const ArcTables& arc) {
                          {"fall_transition", arc.fall_transition},
                          {"rise_power", arc.rise_power},
                          {"fall_power", arc.fall_power}};
+    if (!arc.set_index_1.empty()) {
+        out["set_index_1"] = arc.set_index_1;
+        out["set_index_2"] = arc.set_index_2;
+    }
 }
 
 void from_json(const nlohmann::json& in, ArcTables& arc) {
@@ -44,6 +48,12 @@ void from_json(const nlohmann::json& in, ArcTables& arc) {
     in.at("fall_transition").get_to(arc.fall_transition);
     in.at("rise_power").get_to(arc.rise_power);
     in.at("fall_power").get_to(arc.fall_power);
+    arc.set_index_1.clear();
+    arc.set_index_2.clear();
+    if (in.contains("set_index_1") || in.contains("set_index_2")) {
+        in.at("set_index_1").get_to(arc.set_index_1);
+        in.at("set_index_2").get_to(arc.set_index_2);
+    }
 }
 
 void to_json(nlohmann::json& out, const ConstraintTables& constraint) {
@@ -54,6 +64,10 @@ void to_json(nlohmann::json& out, const ConstraintTables& constraint) {
                          {"index_2", constraint.index_2},
                          {"rise_constraint", constraint.rise_constraint},
                          {"fall_constraint", constraint.fall_constraint}};
+    if (!constraint.set_index_1.empty()) {
+        out["set_index_1"] = constraint.set_index_1;
+        out["set_index_2"] = constraint.set_index_2;
+    }
 }
 
 void from_json(const nlohmann::json& in, ConstraintTables& constraint) {
@@ -64,16 +78,25 @@ void from_json(const nlohmann::json& in, ConstraintTables& constraint) {
     in.at("index_2").get_to(constraint.index_2);
     in.at("rise_constraint").get_to(constraint.rise_constraint);
     in.at("fall_constraint").get_to(constraint.fall_constraint);
+    constraint.set_index_1.clear();
+    constraint.set_index_2.clear();
+    if (in.contains("set_index_1") || in.contains("set_index_2")) {
+        in.at("set_index_1").get_to(constraint.set_index_1);
+        in.at("set_index_2").get_to(constraint.set_index_2);
+    }
 }
 
 void to_json(nlohmann::json& out, const PulseTables& pulse) {
     out = nlohmann::json{{"pin", pulse.pin}, {"index_1", pulse.index_1}, {"high", pulse.high}};
+    if (!pulse.set_index_1.empty()) out["set_index_1"] = pulse.set_index_1;
 }
 
 void from_json(const nlohmann::json& in, PulseTables& pulse) {
     in.at("pin").get_to(pulse.pin);
     in.at("index_1").get_to(pulse.index_1);
     in.at("high").get_to(pulse.high);
+    pulse.set_index_1.clear();
+    if (in.contains("set_index_1")) in.at("set_index_1").get_to(pulse.set_index_1);
 }
 
 void to_json(nlohmann::json& out, const PinFigures& pin) {
@@ -142,6 +165,17 @@ void checkIndex(const std::vector<double>& index, const std::string& what, const
     }
 }
 
+// An anchor set's grid: empty, or an increasing part of the anchor's own axis
+void checkSetIndex(const std::vector<double>& set, const std::vector<double>& own, const std::string& what,
+                   const std::string& name) {
+    if (set.empty()) return;
+    checkIndex(set, what, name);
+    for (std::size_t i = 0; i < set.size(); ++i) {
+        if (!std::binary_search(own.begin(), own.end(), set[i]))
+            throw TablesError(what + ": " + name + "[" + std::to_string(i) + "] is not on the table's own axis");
+    }
+}
+
 void checkMatrix(const Matrix& table, std::size_t rows, std::size_t columns, const std::string& what,
                  const std::string& label) {
     if (table.size() != rows)
@@ -188,6 +222,10 @@ void checkCellTables(const CellTables& cell, const std::string& what) {
         checkMatrix(arc.fall_transition, arc, what, "fall_transition");
         checkMatrix(arc.rise_power, arc, what, "rise_power");
         checkMatrix(arc.fall_power, arc, what, "fall_power");
+        if (arc.set_index_1.empty() != arc.set_index_2.empty())
+            throw TablesError(what + ": " + label + "holds one set index without the other");
+        checkSetIndex(arc.set_index_1, arc.index_1, what, label + "set_index_1");
+        checkSetIndex(arc.set_index_2, arc.index_2, what, label + "set_index_2");
     }
 
     // Check the latch's constraints, which can be negative
@@ -199,6 +237,10 @@ void checkCellTables(const CellTables& cell, const std::string& what) {
         const std::size_t rows = constraint.index_1.size(), columns = constraint.index_2.size();
         checkMatrix(constraint.rise_constraint, rows, columns, what, label + "rise_constraint");
         checkMatrix(constraint.fall_constraint, rows, columns, what, label + "fall_constraint");
+        if (constraint.set_index_1.empty() != constraint.set_index_2.empty())
+            throw TablesError(what + ": " + label + "holds one set index without the other");
+        checkSetIndex(constraint.set_index_1, constraint.index_1, what, label + "set_index_1");
+        checkSetIndex(constraint.set_index_2, constraint.index_2, what, label + "set_index_2");
     }
 
     // Check the pulse widths
@@ -213,6 +255,7 @@ void checkCellTables(const CellTables& cell, const std::string& what) {
             finite(pulse.high[i], what, entry);
             if (pulse.high[i] <= 0) throw TablesError(what + ": " + entry + " is not a positive width");
         }
+        checkSetIndex(pulse.set_index_1, pulse.index_1, what, label + "set_index_1");
     }
 }
 

@@ -25,6 +25,10 @@ struct ArcTables {
     std::vector<double> index_2;  // output load, pF
     Matrix cell_rise, cell_fall, rise_transition, fall_transition;  // ns
     Matrix rise_power, fall_power;  // internal energy per output edge, pJ
+
+    // At an anchor, the anchor set's grid, which its scaled corners keep; the anchor's own axes hold it and
+    // the rows its scaled corners look up beyond it. Empty elsewhere.
+    std::vector<double> set_index_1, set_index_2;
 };
 
 // Setup or hold of a constrained pin against the edge of its related pin
@@ -35,6 +39,7 @@ struct ConstraintTables {
     std::vector<double> index_1;  // related pin transition, ns
     std::vector<double> index_2;  // constrained pin transition, ns
     Matrix rise_constraint, fall_constraint;  // ns, for the constrained pin rising and falling
+    std::vector<double> set_index_1, set_index_2;  // at an anchor, as for ArcTables
 };
 
 // Minimum width of a high pulse on a pin
@@ -42,6 +47,7 @@ struct PulseTables {
     std::string pin;
     std::vector<double> index_1;  // the pin's transition, ns
     std::vector<double> high;     // ns, written as rise_constraint
+    std::vector<double> set_index_1;  // at an anchor, as for ArcTables
 };
 
 struct PinFigures {

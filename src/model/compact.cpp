@@ -1,4 +1,4 @@
-// Compact arc model and per-point scaling
+// Compact arc model
 
 #include "model/compact.h"
 
@@ -14,10 +14,6 @@
 namespace spare {
 
 namespace {
-
-std::string shape(const Matrix& table) {
-    return std::to_string(table.size()) + "x" + std::to_string(table.empty() ? 0 : table.front().size());
-}
 
 bool positive(double value) { return std::isfinite(value) && value > 0; }
 
@@ -236,42 +232,6 @@ double scaleLogLog(double valueLow, double valueHigh, double gLow, double gHigh,
     checkG(gLow, gHigh, gTarget);
     double along = std::log(gTarget / gLow) / std::log(gHigh / gLow);
     return valueLow * std::pow(valueHigh / valueLow, along);
-}
-
-double scaleLinear(double valueLow, double valueHigh, double gLow, double gHigh, double gTarget) {
-    if (!std::isfinite(valueLow) || !std::isfinite(valueHigh))
-        throw CompactError("anchor values " + deckNumber(valueLow) + " and " + deckNumber(valueHigh) + " must be finite");
-    checkG(gLow, gHigh, gTarget);
-    return valueLow + (valueHigh - valueLow) * (gTarget - gLow) / (gHigh - gLow);
-}
-
-Matrix scaleTable(const Matrix& low, const Matrix& high, const Matrix& gLow, const Matrix& gHigh,
-                  const Matrix& gTarget) {
-    // Check the five shapes against the low anchor's
-    if (low.empty() || low.front().empty()) throw CompactError("the low anchor's table is empty");
-    const std::vector<std::pair<const char*, const Matrix*>> tables = {
-        {"low anchor", &low}, {"high anchor", &high}, {"G at the low anchor", &gLow},
-        {"G at the high anchor", &gHigh}, {"G at the target", &gTarget}};
-    for (const auto& [name, table] : tables) {
-        bool ragged = false;
-        for (const auto& row : *table) ragged = ragged || row.size() != table->front().size();
-        if (table->size() != low.size() || table->front().size() != low.front().size() || ragged)
-            throw CompactError(std::string(name) + " table is " + shape(*table) + (ragged ? " with unequal rows" : "") +
-                               ", the low anchor's " + shape(low));
-    }
-
-    Matrix scaled = low;
-    for (size_t i = 0; i < low.size(); ++i) {
-        for (size_t j = 0; j < low[i].size(); ++j) {
-            try {
-                scaled[i][j] = scaleLogLog(low[i][j], high[i][j], gLow[i][j], gHigh[i][j], gTarget[i][j]);
-            } catch (const CompactError& error) {
-                throw CompactError("entry (" + std::to_string(i + 1) + ", " + std::to_string(j + 1) +
-                                   "): " + error.what());
-            }
-        }
-    }
-    return scaled;
 }
 
 IcCheck checkIcRange(const DeviceModel& model, double temperature, double v) {

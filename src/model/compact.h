@@ -1,4 +1,4 @@
-// Compact arc model and per-point scaling
+// Compact arc model
 #pragma once
 
 #include <stdexcept>
@@ -55,17 +55,11 @@ struct CompactShares {
 };
 CompactShares compactShares(const CompactFit& fit, double slew, double load, const std::vector<double>& g);
 
-// One entry scaled between two anchors: ln T linear in ln G, where G is the compact form at this
-// entry's slew and load at each supply. Throws CompactError when a value or G is not positive, or
-// when G does not change between the anchors (relative change under 1e-9).
+// A figure scaled between two anchors: ln T linear in ln G, where G is a positive law of the supply (the
+// leakage law of a state). Throws CompactError when a value or G is not positive, or when G does not change
+// between the anchors (relative change under 1e-9).
 double scaleLogLog(double valueLow, double valueHigh, double gLow, double gHigh, double gTarget);
 
-// One constraint scaled between two anchors: linear in G, so that a negative or zero value scales too.
-// Throws CompactError when G is not positive or does not change between the anchors.
-double scaleLinear(double valueLow, double valueHigh, double gLow, double gHigh, double gTarget);
-
-// Every entry of a table so, G given as tables of the same shape at the two anchors and the target
-Matrix scaleTable(const Matrix& low, const Matrix& high, const Matrix& gLow, const Matrix& gHigh, const Matrix& gTarget);
 
 // IC of a device at V_GS = V_DS = V against the range its EKV fit declares at that temperature
 // (IC at the window's ends). Throws ModelError where the fit is undecided.
