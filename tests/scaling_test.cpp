@@ -1,23 +1,32 @@
 // Scaled corner tests
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <functional>
 #include <map>
 #include <iostream>
+#include <set>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
 #include "app/cell_file.h"
+#include "app/characterise.h"
 #include "app/plan.h"
 #include "app/scaling.h"
+#include "characterise/bench.h"
 #include "jobs/files.h"
 #include "liberty/tables.h"
+#include "measure/stimulus.h"
+#include "measure/table.h"
 #include "model/model.h"
+#include "scale/similarity.h"
 #include "support.h"
 
 using namespace spare;
@@ -411,6 +420,13 @@ double handG(const HandDevice& device, double v) {
     return v / (ic * device.is) * 1e-3;
 }
 
+// g_arc(V): g summed over the driving devices of one output edge
+double handArcG(const std::vector<const HandDevice*>& devices, double v) {
+    double sum = 0;
+    for (const HandDevice* device : devices) sum += handG(*device, v);
+    return sum;
+}
+
 // V·I_leak at V_GS = 0, V_DS = V: the weak-inversion law plus the floor
 double handLeakage(const HandDevice& device, double v) {
     double current = device.is * std::exp((device.sigma * v - device.vtWeak) / (device.n * thermal)) + device.gFloor * v;
@@ -441,10 +457,31 @@ void writeHandDevice(const std::string& build, const HandDevice& device, double 
     writeDeviceModel(model, build + "/devices/tt/" + model.name() + ".json");
 }
 
-const std::vector<double> slewAxis = {0.01, 0.04, 0.5};
+// The inverter's driving device per output edge
+const std::vector<const HandDevice*> inverterRise = {&handPfet};
+const std::vector<const HandDevice*> inverterFall = {&handNfet};
+
+// The anchor set's grid. Its first slew ratio, 1.6, and its last, 1.75, leave the inverter's g ratios
+// (0.68 to 1.61) one row at either end.
+const std::vector<double> slewAxis = {0.02, 0.032, 0.056};
 const std::vector<double> loadAxis = {0.0005, 0.004, 0.06};
 
-// Anchor figures; every entry differs from every other
+// At most this many rows past the set's grid, as the characterise stage allows
+const int anchorRows = BenchSettings().anchorRows;
+
+// The set's axis with the rows a reach adds, below it under 1 and above it over 1
+std::vector<double> extended(const std::vector<double>& axis, double reach) {
+    std::vector<double> result = indicesBelow(axis, std::min(reach, 1.0), anchorRows);
+    result.insert(result.end(), axis.begin(), axis.end());
+    for (double index : indicesAbove(axis, std::max(reach, 1.0), anchorRows)) result.push_back(index);
+    return result;
+}
+
+// A 20% to 80% ramp, so that the full swing takes slew / 0.6
+const DriverWaveform ramp = straightRamp(0.2, 0.8);
+
+// Anchor figures over the anchor's own slews: the set's three and one row past them, above at 0.75 V and
+// below at 0.85 V. Every entry differs from every other, and no four of a cell lie on a plane.
 struct AnchorFigures {
     double voltage;
     Matrix cellRise, riseTransition, cellFall, fallTransition, risePower, fallPower;
@@ -454,12 +491,18 @@ struct AnchorFigures {
 
 const AnchorFigures low075{
     0.75,
-    {{0.1127, 0.1225, 0.272}, {0.1198, 0.1298, 0.2746}, {0.201, 0.2114, 0.362}},
-    {{0.09093, 0.1107, 0.4212}, {0.09381, 0.1139, 0.4185}, {0.1158, 0.1357, 0.448}},
-    {{0.1051, 0.1123, 0.2194}, {0.1113, 0.1185, 0.2217}, {0.1788, 0.1864, 0.2944}},
-    {{0.08788, 0.1016, 0.3151}, {0.09042, 0.1043, 0.3132}, {0.1078, 0.1217, 0.3364}},
-    {{0.0021, 0.003853, 0.005606}, {0.002907, 0.004765, 0.006623}, {0.003714, 0.005677, 0.00764}},
-    {{0.00173, 0.003176, 0.004622}, {0.0024, 0.003933, 0.005465}, {0.00307, 0.004689, 0.006308}},
+    {{0.04667, 0.06044, 0.2079}, {0.05944, 0.07489, 0.2297}, {0.08222, 0.1002, 0.2666}, {0.1175, 0.139, 0.3204}},
+    {{0.01872, 0.03785, 0.2953}, {0.02303, 0.04327, 0.3057}, {0.03177, 0.05373, 0.3238}, {0.04744, 0.07168, 0.3518}},
+    {{0.04118, 0.05335, 0.1802}, {0.05235, 0.06607, 0.1999}, {0.07224, 0.08836, 0.2328}, {0.1031, 0.1223, 0.2809}},
+    {{0.01653, 0.03314, 0.2565}, {0.02021, 0.03779, 0.2654}, {0.02765, 0.04673, 0.281}, {0.04099, 0.06205, 0.3052}},
+    {{0.002724, 0.002981, 0.005957},
+     {0.00292, 0.003198, 0.006514},
+     {0.003239, 0.00356, 0.007556},
+     {0.003687, 0.004083, 0.00927}},
+    {{0.002206, 0.002415, 0.004825},
+     {0.002365, 0.002591, 0.005276},
+     {0.002623, 0.002884, 0.006121},
+     {0.002987, 0.003307, 0.007509}},
     0.01712,
     0.01655,
     0.0318,
@@ -467,18 +510,25 @@ const AnchorFigures low075{
 
 const AnchorFigures high085{
     0.85,
-    {{0.05592, 0.0606, 0.1331}, {0.06232, 0.06709, 0.1374}, {0.1445, 0.1495, 0.223}},
-    {{0.04463, 0.05416, 0.205}, {0.04691, 0.0566, 0.2049}, {0.06951, 0.0792, 0.2315}},
-    {{0.04528, 0.04821, 0.09318}, {0.05059, 0.05358, 0.09688}, {0.1191, 0.1223, 0.1679}},
-    {{0.03736, 0.04306, 0.1328}, {0.03921, 0.04501, 0.133}, {0.05728, 0.06309, 0.1537}},
-    {{0.002697, 0.004946, 0.007195}, {0.003725, 0.006109, 0.008493}, {0.004753, 0.007272, 0.00979}},
-    {{0.002222, 0.004076, 0.005931}, {0.003074, 0.00504, 0.007005}, {0.003926, 0.006003, 0.00808}},
+    {{0.02577, 0.0329, 0.1067}, {0.03333, 0.04138, 0.1192}, {0.04425, 0.05346, 0.1365}, {0.06374, 0.07476, 0.1658}},
+    {{0.01012, 0.01972, 0.1466}, {0.01283, 0.02305, 0.1526}, {0.01723, 0.02823, 0.1613}, {0.02626, 0.03846, 0.1768}},
+    {{0.0212, 0.02688, 0.08287}, {0.0276, 0.03408, 0.09362}, {0.03684, 0.04432, 0.1084}, {0.05334, 0.06238, 0.1333}},
+    {{0.008225, 0.01558, 0.1114}, {0.01054, 0.01839, 0.1165}, {0.01431, 0.02279, 0.1237}, {0.02207, 0.03152, 0.1367}},
+    {{0.003309, 0.003623, 0.007172},
+     {0.003499, 0.003829, 0.007651},
+     {0.00375, 0.004108, 0.008367},
+     {0.00416, 0.004573, 0.009706}},
+    {{0.002681, 0.002935, 0.005809},
+     {0.002834, 0.003102, 0.006198},
+     {0.003038, 0.003328, 0.006777},
+     {0.00337, 0.003704, 0.007862}},
     0.01735,
     0.01671,
     0.0404,
     0.1517};
 
-void writeAnchor(const std::string& build, const std::string& corner, const AnchorFigures& figures) {
+// An anchor's tables over its own slews, naming the set's grid
+CellTables inverterTables(const std::string& corner, const AnchorFigures& figures, const std::vector<double>& slews) {
     CellTables tables;
     tables.cell = inverterName;
     tables.corner = corner;
@@ -491,8 +541,10 @@ void writeAnchor(const std::string& build, const std::string& corner, const Anch
     arc.pin = "Y";
     arc.timing_sense = "negative_unate";
     arc.timing_type = "combinational";
-    arc.index_1 = slewAxis;
+    arc.index_1 = slews;
     arc.index_2 = loadAxis;
+    arc.set_index_1 = slewAxis;
+    arc.set_index_2 = loadAxis;
     arc.cell_rise = figures.cellRise;
     arc.rise_transition = figures.riseTransition;
     arc.cell_fall = figures.cellFall;
@@ -501,7 +553,74 @@ void writeAnchor(const std::string& build, const std::string& corner, const Anch
     arc.fall_power = figures.fallPower;
     tables.arcs = {arc};
     tables.leakage = {{"!A", figures.leakageLow}, {"A", figures.leakageHigh}};
-    writeCellTables(build + "/tables/" + corner + "/" + inverterName + ".json", tables);
+    return tables;
+}
+
+size_t indexOf(const std::vector<double>& axis, double value) {
+    for (size_t i = 0; i < axis.size(); ++i)
+        if (axis[i] == value) return i;
+    throw std::runtime_error("the axis does not hold " + std::to_string(value));
+}
+
+// Hand lookups
+
+// The interval of an axis that holds a point; the lower one where the point is an inner index
+size_t handInterval(const std::vector<double>& axis, double x) {
+    for (size_t i = 0; i + 1 < axis.size(); ++i)
+        if (x >= axis[i] && x <= axis[i + 1]) return i;
+    throw std::runtime_error("hand lookup at " + std::to_string(x) + " lies outside its axis");
+}
+
+// A bilinear lookup written out: each corner of the cell that holds the point, weighed by its shares
+struct HandLookup {
+    double value;
+    size_t row, column;  // the cell's first index along each axis
+};
+
+HandLookup handBilinear(const std::vector<double>& index_1, const std::vector<double>& index_2, const Matrix& table,
+                        double x1, double x2) {
+    size_t i = handInterval(index_1, x1), j = handInterval(index_2, x2);
+    double t1 = (x1 - index_1[i]) / (index_1[i + 1] - index_1[i]);
+    double t2 = (x2 - index_2[j]) / (index_2[j + 1] - index_2[j]);
+    double value = (1 - t1) * (1 - t2) * table[i][j] + (1 - t1) * t2 * table[i][j + 1] +
+                   t1 * (1 - t2) * table[i + 1][j] + t1 * t2 * table[i + 1][j + 1];
+    return {value, i, j};
+}
+
+// The same along one axis
+HandLookup handLinear(const std::vector<double>& axis, const std::vector<double>& values, double x) {
+    size_t i = handInterval(axis, x);
+    double t = (x - axis[i]) / (axis[i + 1] - axis[i]);
+    return {(1 - t) * values[i] + t * values[i + 1], i, 0};
+}
+
+// One entry at 0.80 V from the hand devices: each anchor's table read at the rescaled point and divided by
+// its ratio r = g_arc(V_anchor)/g_arc(0.80 V), the two estimates joined in ln g_arc or in g_arc
+struct HandEntry {
+    double value;
+    double ratioLow, ratioHigh;
+    HandLookup low, high;
+};
+
+HandEntry handJoin(const std::vector<const HandDevice*>& devices, bool logarithmic,
+                   const std::function<HandLookup(double)>& lowLookup,
+                   const std::function<HandLookup(double)>& highLookup) {
+    double gLow = handArcG(devices, 0.75), gHigh = handArcG(devices, 0.85), gTarget = handArcG(devices, 0.80);
+    HandEntry entry{0, gLow / gTarget, gHigh / gTarget, lowLookup(gLow / gTarget), highLookup(gHigh / gTarget)};
+    double fromLow = entry.low.value / entry.ratioLow;
+    double fromHigh = entry.high.value / entry.ratioHigh;
+    double share = logarithmic ? std::log(gTarget / gLow) / std::log(gHigh / gLow) : (gTarget - gLow) / (gHigh - gLow);
+    entry.value = fromLow + share * (fromHigh - fromLow);
+    return entry;
+}
+
+// A delay or transition: the slew rescaled, the load kept
+HandEntry handTiming(const std::vector<const HandDevice*>& devices, const std::vector<double>& lowSlews,
+                     const Matrix& low, const std::vector<double>& highSlews, const Matrix& high, double slew,
+                     double load) {
+    auto lowLookup = [&](double ratio) { return handBilinear(lowSlews, loadAxis, low, slew * ratio, load); };
+    auto highLookup = [&](double ratio) { return handBilinear(highSlews, loadAxis, high, slew * ratio, load); };
+    return handJoin(devices, true, lowLookup, highLookup);
 }
 
 class ScaledCorner : public ::testing::Test {
@@ -510,9 +629,12 @@ protected:
     std::string build = (folder.path / "build").string();
     std::string emptyPending = (folder.path / "pending_empty").string();
     std::string listedPending = (folder.path / "pending_listed").string();
+    std::string lowFile = build + "/tables/tt_125C_0v75/" + inverterName + ".json";
+    std::string highFile = build + "/tables/tt_125C_0v85/" + inverterName + ".json";
     std::string scaledFile = build + "/tables/tt_125C_0v80/" + inverterName + ".json";
     Plan plan;
     std::vector<CellDescription> cells;
+    std::vector<double> lowSlews, highSlews;  // the anchors' own slews
 
     void SetUp() override {
         plan = readPlan(root + "/tests/cases/scaling/plan.toml");
@@ -521,15 +643,23 @@ protected:
         writeText(listedPending, "spare_corner:liberty:" + inverterName +
                                      "/tt_125C_0v80/present  IC past the device fit at 0.80 V\n");
 
-        // Write the devices and the anchors, then fit
+        // Write the devices, extend the set's slews as far as they reach, write the anchors and fit
         writeDevices(0.70, 0.90, 0.70, 0.90);
-        writeAnchor(build, "tt_125C_0v75", low075);
-        writeAnchor(build, "tt_125C_0v85", high085);
+        AnchorReach reach = anchorReach(plan, anchorSet(), cells, build);
+        lowSlews = extended(slewAxis, reach.above);
+        highSlews = extended(slewAxis, reach.below);
+        writeCellTables(lowFile, inverterTables("tt_125C_0v75", low075, lowSlews));
+        writeCellTables(highFile, inverterTables("tt_125C_0v85", high085, highSlews));
         fitScaledCorner(plan, scaled(), cells, options(emptyPending), std::cout);
     }
 
     const Corner& scaled() const { return plan.corner("tt_125C_0v80"); }
+    std::vector<Corner> anchorSet() const { return {plan.corner("tt_125C_0v75"), plan.corner("tt_125C_0v85")}; }
     ScalingOptions options(const std::string& pending) const { return {root, build, pending}; }
+
+    bool scale(const std::string& pending) {
+        return scaleCorner(plan, scaled(), cells, ramp, options(pending), std::cout);
+    }
 
     void writeDevices(double nfetLow, double nfetHigh, double pfetLow, double pfetHigh) {
         writeHandDevice(build, handNfet, nfetLow, nfetHigh);
@@ -549,7 +679,7 @@ TEST_F(ScaledCorner, PlanAndNames) {
 }
 
 TEST_F(ScaledCorner, EntriesFollowTheHandArithmetic) {
-    ASSERT_TRUE(scaleCorner(plan, scaled(), cells, options(emptyPending), std::cout));
+    ASSERT_TRUE(scale(emptyPending));
     ASSERT_TRUE(fs::exists(scaledFile));
     CellTables result = readCellTables(scaledFile);
     EXPECT_EQ(result.corner, "tt_125C_0v80");
@@ -559,56 +689,48 @@ TEST_F(ScaledCorner, EntriesFollowTheHandArithmetic) {
     const ArcTables& arc = result.arcs[0];
     EXPECT_EQ(arc.index_1, slewAxis);
     EXPECT_EQ(arc.index_2, loadAxis);
+    EXPECT_TRUE(arc.set_index_1.empty());
+    EXPECT_TRUE(arc.set_index_2.empty());
 
-    // Every timing entry lies strictly between its anchors
-    const std::vector<std::pair<const Matrix*, std::pair<const Matrix*, const Matrix*>>> timing = {
-        {&arc.cell_rise, {&low075.cellRise, &high085.cellRise}},
-        {&arc.rise_transition, {&low075.riseTransition, &high085.riseTransition}},
-        {&arc.cell_fall, {&low075.cellFall, &high085.cellFall}},
-        {&arc.fall_transition, {&low075.fallTransition, &high085.fallTransition}}};
-    for (const auto& [scaledTable, anchors] : timing) {
-        for (size_t r = 0; r < slewAxis.size(); ++r) {
-            for (size_t c = 0; c < loadAxis.size(); ++c) {
-                EXPECT_LT((*scaledTable)[r][c], (*anchors.first)[r][c]);
-                EXPECT_GT((*scaledTable)[r][c], (*anchors.second)[r][c]);
-            }
-        }
-    }
-
-    // Check two delay entries, one per device, against the fit in the model file
-    nlohmann::json model = readJson(build + "/model/tt_125C.json");
+    // One entry per output edge. The first's lookup at 0.75 V falls in the row above the set's grid, the
+    // second's at 0.85 V in the row below it.
     struct Entry {
         std::string table;
-        const HandDevice* device;
+        const std::vector<const HandDevice*>* devices;
+        const std::vector<const HandDevice*>* other;
         size_t row, column;
-        double low, high, scaled;
+        const Matrix* low;
+        const Matrix* high;
+        double scaled;
+        size_t lowInterval, highInterval;
     };
-    for (const Entry& entry :
-         {Entry{"cell_rise", &handPfet, 1, 2, low075.cellRise[1][2], high085.cellRise[1][2], arc.cell_rise[1][2]},
-          Entry{"fall_transition", &handNfet, 2, 0, low075.fallTransition[2][0], high085.fallTransition[2][0],
-                arc.fall_transition[2][0]}}) {
-        const nlohmann::json* fit = nullptr;
-        for (const auto& candidate : model.at("tables"))
-            if (candidate.at("table") == entry.table) fit = &candidate;
-        ASSERT_NE(fit, nullptr) << entry.table;
-        EXPECT_EQ(fit->at("devices"), nlohmann::json::array({deviceName(entry.device->flavour, entry.device->width)}));
-        EXPECT_TRUE(fit->at("internal_pf").empty());
-        double b = fit->at("b").get<double>();
-        double c = fit->at("output_fixed_pf").get<double>();
-        double d = fit->at("output_load").get<double>();
-        std::printf("%s fit: b %.6g, c %.6g pF, d %.6g\n", entry.table.c_str(), b, c, d);
-
-        // G = b·slew + (c + d·load)·g(V) at each supply, then ln T linear in ln G
+    for (const Entry& entry : {Entry{"cell_rise", &inverterRise, &inverterFall, 2, 1, &low075.cellRise,
+                                     &high085.cellRise, arc.cell_rise[2][1], 2, 2},
+                               Entry{"fall_transition", &inverterFall, &inverterRise, 0, 2, &low075.fallTransition,
+                                     &high085.fallTransition, arc.fall_transition[0][2], 1, 0}}) {
         double slew = slewAxis[entry.row], load = loadAxis[entry.column];
-        double gLow = b * slew + (c + d * load) * handG(*entry.device, 0.75);
-        double gHigh = b * slew + (c + d * load) * handG(*entry.device, 0.85);
-        double gTarget = b * slew + (c + d * load) * handG(*entry.device, 0.80);
-        double f = std::log(gTarget / gLow) / std::log(gHigh / gLow);
-        double expected = entry.low * std::pow(entry.high / entry.low, f);
-        std::printf("%s (%zu, %zu): f %.6f, hand %.9g ns, scaled %.9g ns\n", entry.table.c_str(), entry.row + 1,
-                    entry.column + 1, f, expected, entry.scaled);
-        expectRelative(entry.scaled, expected, 1e-9);
+        HandEntry hand = handTiming(*entry.devices, lowSlews, *entry.low, highSlews, *entry.high, slew, load);
+        std::printf("%s (%zu, %zu): r %.6f and %.6f, lookups %.9g ns at %.6g ns and %.9g ns at %.6g ns, "
+                    "hand %.9g ns, scaled %.9g ns\n",
+                    entry.table.c_str(), entry.row + 1, entry.column + 1, hand.ratioLow, hand.ratioHigh,
+                    hand.low.value, slew * hand.ratioLow, hand.high.value, slew * hand.ratioHigh, hand.value,
+                    entry.scaled);
+        EXPECT_EQ(hand.low.row, entry.lowInterval) << entry.table;
+        EXPECT_EQ(hand.high.row, entry.highInterval) << entry.table;
+        expectRelative(entry.scaled, hand.value, 1e-12);
+
+        // The other edge's device gives a value this test tells apart
+        HandEntry crossed = handTiming(*entry.other, lowSlews, *entry.low, highSlews, *entry.high, slew, load);
+        std::printf("%s with the other edge's g: %.9g ns\n", entry.table.c_str(), crossed.value);
+        EXPECT_GT(std::fabs(crossed.value - entry.scaled), 1e-4 * hand.value) << entry.table;
     }
+}
+
+TEST_F(ScaledCorner, LeakageCapacitanceAndEnergy) {
+    ASSERT_TRUE(scale(emptyPending));
+    CellTables result = readCellTables(scaledFile);
+    ASSERT_EQ(result.arcs.size(), 1u);
+    const ArcTables& arc = result.arcs[0];
 
     // Leakage: ln P against ln V·I_leak of the output stage's off device
     ASSERT_EQ(result.leakage.size(), 2u);
@@ -633,65 +755,77 @@ TEST_F(ScaledCorner, EntriesFollowTheHandArithmetic) {
         expectRelative(scaledState->power, expected, 1e-9);
     }
 
-    // Capacitance and internal energy linear in V, halfway here
+    // Capacitance linear in V, halfway here
     auto linear = [](double low, double high) { return low + (high - low) * (0.80 - 0.75) / (0.85 - 0.75); };
     ASSERT_EQ(result.pins.size(), 1u);
     EXPECT_EQ(result.pins[0].name, "A");
     expectRelative(result.pins[0].rise_capacitance, linear(low075.riseCapacitance, high085.riseCapacitance), 1e-12);
     expectRelative(result.pins[0].fall_capacitance, linear(low075.fallCapacitance, high085.fallCapacitance), 1e-12);
     expectRelative(result.pins[0].rise_capacitance, 0.017235, 1e-12);
-    expectRelative(arc.rise_power[2][1], linear(low075.risePower[2][1], high085.risePower[2][1]), 1e-12);
-    expectRelative(arc.fall_power[0][2], linear(low075.fallPower[0][2], high085.fallPower[0][2]), 1e-12);
+
+    // Internal energy linear in V at the set's points, which are rows further down at 0.85 V
+    ASSERT_EQ(arc.rise_power.size(), slewAxis.size());
+    for (size_t r = 0; r < slewAxis.size(); ++r) {
+        size_t lowRow = indexOf(lowSlews, slewAxis[r]), highRow = indexOf(highSlews, slewAxis[r]);
+        for (size_t c = 0; c < loadAxis.size(); ++c) {
+            expectRelative(arc.rise_power[r][c], linear(low075.risePower[lowRow][c], high085.risePower[highRow][c]),
+                           1e-12);
+            expectRelative(arc.fall_power[r][c], linear(low075.fallPower[lowRow][c], high085.fallPower[highRow][c]),
+                           1e-12);
+        }
+    }
+    std::printf("rise_power (3, 2): %.9g pJ from %.9g and %.9g pJ\n", arc.rise_power[2][1], low075.risePower[2][1],
+                high085.risePower[3][1]);
 }
 
 TEST_F(ScaledCorner, SupplyJustPastTheIcRangeIsNotWritten) {
     // Both windows end just below 0.80 V
     writeDevices(0.70, 0.7999, 0.70, 0.7999);
-    EXPECT_FALSE(scaleCorner(plan, scaled(), cells, options(emptyPending), std::cout));
+    EXPECT_FALSE(scale(emptyPending));
     EXPECT_FALSE(fs::exists(scaledFile));
 
     // Listed as left out, still not written
-    EXPECT_TRUE(scaleCorner(plan, scaled(), cells, options(listedPending), std::cout));
+    EXPECT_TRUE(scale(listedPending));
     EXPECT_FALSE(fs::exists(scaledFile));
 
     // Just inside
     writeDevices(0.70, 0.8001, 0.70, 0.8001);
-    EXPECT_TRUE(scaleCorner(plan, scaled(), cells, options(emptyPending), std::cout));
+    EXPECT_TRUE(scale(emptyPending));
     EXPECT_TRUE(fs::exists(scaledFile));
 }
 
 TEST_F(ScaledCorner, OneDeviceOutsideItsRangeIsEnough) {
     // The pfet alone ends below the supply
     writeDevices(0.70, 0.90, 0.70, 0.7999);
-    EXPECT_FALSE(scaleCorner(plan, scaled(), cells, options(emptyPending), std::cout));
+    EXPECT_FALSE(scale(emptyPending));
     EXPECT_FALSE(fs::exists(scaledFile));
 
     // The nfet alone starts above it
     writeDevices(0.8001, 0.90, 0.70, 0.90);
-    EXPECT_FALSE(scaleCorner(plan, scaled(), cells, options(emptyPending), std::cout));
+    EXPECT_FALSE(scale(emptyPending));
     EXPECT_FALSE(fs::exists(scaledFile));
 
     // Both start just below it
     writeDevices(0.7999, 0.90, 0.7999, 0.90);
-    EXPECT_TRUE(scaleCorner(plan, scaled(), cells, options(emptyPending), std::cout));
+    EXPECT_TRUE(scale(emptyPending));
     EXPECT_TRUE(fs::exists(scaledFile));
 }
 
 TEST_F(ScaledCorner, MissingInputsFail) {
     // No device model
     fs::remove(build + "/devices/tt/pfet_01v8_hvt_1p00.json");
-    std::string message = runtimeFailure([&] { scaleCorner(plan, scaled(), cells, options(emptyPending), std::cout); });
+    std::string message = runtimeFailure([&] { scale(emptyPending); });
     EXPECT_NE(message.find("pfet_01v8_hvt_1p00.json is missing"), std::string::npos) << message;
     writeDevices(0.70, 0.90, 0.70, 0.90);
 
-    // No model file
+    // The compact fits are no input of the scale stage
     fs::remove(build + "/model/tt_125C.json");
-    EXPECT_THROW(scaleCorner(plan, scaled(), cells, options(emptyPending), std::cout), std::runtime_error);
-    fitScaledCorner(plan, scaled(), cells, options(emptyPending), std::cout);
+    EXPECT_TRUE(scale(emptyPending));
+    fs::remove(scaledFile);
 
     // No anchor table
-    fs::remove(build + "/tables/tt_125C_0v85/" + inverterName + ".json");
-    EXPECT_THROW(scaleCorner(plan, scaled(), cells, options(emptyPending), std::cout), std::runtime_error);
+    fs::remove(highFile);
+    EXPECT_THROW(scale(emptyPending), std::runtime_error);
     EXPECT_FALSE(fs::exists(scaledFile));
 }
 
@@ -714,7 +848,11 @@ const std::vector<const HandDevice*> dataFall = {&latchPfet064, &latchNfet065};
 const std::vector<const HandDevice*> enableRise = {&handNfet, &latchPfet055, &latchSpecial036, &handPfet};
 const std::vector<const HandDevice*> enableFall = {&handNfet, &latchPfet042, &latchNfet065};
 
-// The compact form an anchor table is taken from
+// The enable's pulse width takes both output edges' chains
+const std::vector<const HandDevice*> enableBoth = {&handNfet, &latchPfet055, &latchSpecial036, &handPfet,
+                                                   &handNfet, &latchPfet042, &latchNfet065};
+
+// The compact form an anchor's arc table is taken from
 struct HandForm {
     double b;
     std::vector<double> internal;  // pF, one per stage before the last
@@ -741,11 +879,12 @@ const ArcForms enableForms{{0.08, {0.0007, 0.0005, 0.0011}, 0.0006, 0.020, &enab
                            {0.07, {0.0008, 0.0012}, 0.0005, 0.017, &enableFall},
                            {0.03, {0.0002, 0.0002}, 0.0008, 0.026, &enableFall}};
 
-// SLEEP_B and D transitions of the constraint tables
+// SLEEP_B and D transitions of the set's constraint grid
 const std::vector<double> enableSlews = {0.01, 0.1, 0.5};
 const std::vector<double> dataSlews = {0.02, 0.15, 0.6};
 
-// Anchor figures of the latch; every constraint entry differs from every other
+// Anchor figures of the latch over the anchor's own transitions: the set's three and one past them along both
+// axes, above at 0.75 V and below at 0.85 V. Every constraint entry differs from every other, none on a plane.
 struct LatchAnchor {
     double voltage;
     std::vector<PinFigures> pins;
@@ -760,38 +899,74 @@ const std::vector<std::string> latchStates = {"D&SLEEP_B&Q",   "!D&SLEEP_B&!Q", 
 const LatchAnchor latchLow075{
     0.75,
     {{"D", 0.001752, 0.001698}, {"SLEEP_B", 0.001834, 0.001772}},
-    {{0.1412, 0.1893, 0.3521}, {0.1174, 0.1650, 0.3287}, {0.0421, 0.0905, 0.2533}},
-    {{0.1867, 0.2210, 0.3398}, {0.1611, 0.1962, 0.3150}, {0.0853, 0.1207, 0.2391}},
-    {{-0.0523, -0.0989, -0.2611}, {-0.0281, -0.0746, -0.2372}, {0.0466, 0.0017, -0.1618}},
-    {{-0.0937, -0.1282, -0.2463}, {-0.0689, -0.1031, -0.2219}, {0.0071, -0.0274, -0.1457}},
-    {0.3121, 0.3384, 0.4217},
+    {{0.1666, 0.2125, 0.3489, 0.8238},
+     {0.1498, 0.1963, 0.3342, 0.8155},
+     {0.09287, 0.1413, 0.2864, 0.7959},
+     {-0.1306, -0.07187, 0.1085, 0.7595}},
+    {{0.2217, 0.2597, 0.3726, 0.7656},
+     {0.2075, 0.246, 0.3601, 0.7584},
+     {0.1593, 0.1995, 0.3195, 0.7414},
+     {-0.02969, 0.01895, 0.1685, 0.7084}},
+    {{-0.03712, -0.0799, -0.2068, -0.6489},
+     {-0.01714, -0.06027, -0.1884, -0.6352},
+     {0.05093, 0.006268, -0.1271, -0.5952},
+     {0.318, 0.2657, 0.1061, -0.4683}},
+    {{-0.07704, -0.1119, -0.2153, -0.5754},
+     {-0.05899, -0.09412, -0.1984, -0.5623},
+     {0.002507, -0.03381, -0.1423, -0.5226},
+     {0.2441, 0.2016, 0.07245, -0.3905}},
+    {0.2997, 0.3136, 0.365, 0.5841},
     {0.0512, 0.0689, 0.0547, 0.0733, 0.0495, 0.0702}};
 
 const LatchAnchor latchHigh085{
     0.85,
     {{"D", 0.001781, 0.001722}, {"SLEEP_B", 0.001869, 0.001801}},
-    {{0.0721, 0.1189, 0.2795}, {0.0503, 0.0972, 0.2581}, {-0.0164, 0.0302, 0.1904}},
-    {{0.0954, 0.1298, 0.2466}, {0.0719, 0.1063, 0.2235}, {0.0052, 0.0397, 0.1573}},
-    {{-0.0218, -0.0679, -0.2284}, {-0.0015, -0.0476, -0.2088}, {0.0612, 0.0154, -0.1431}},
-    {{-0.0466, -0.0811, -0.1982}, {-0.0243, -0.0588, -0.1761}, {0.0392, 0.0048, -0.1106}},
-    {0.1712, 0.1958, 0.2764},
+    {{0.07467, 0.0816, 0.1241, 0.2501},
+     {0.07256, 0.0795, 0.1221, 0.2485},
+     {0.05763, 0.0647, 0.1083, 0.2381},
+     {0.006741, 0.01441, 0.06245, 0.2077}},
+    {{0.1, 0.1058, 0.1409, 0.2452},
+     {0.09826, 0.104, 0.1392, 0.2438},
+     {0.08564, 0.09149, 0.1276, 0.235},
+     {0.04261, 0.04896, 0.08875, 0.2091}},
+    {{-0.01558, -0.02203, -0.06158, -0.1789},
+     {-0.01306, -0.01952, -0.05915, -0.1767},
+     {0.004754, -0.001808, -0.04219, -0.1624},
+     {0.06546, 0.05846, 0.01474, -0.117}},
+    {{-0.03419, -0.03945, -0.07166, -0.1672},
+     {-0.03192, -0.03721, -0.06946, -0.1652},
+     {-0.01584, -0.02118, -0.05404, -0.1518},
+     {0.03897, 0.03328, -0.002183, -0.109}},
+    {0.1305, 0.1321, 0.1449, 0.1922},
     {0.0634, 0.0841, 0.0671, 0.0902, 0.0612, 0.0866}};
 
+// An anchor's own axes: the set's with the rows past it
+struct LatchAxes {
+    std::vector<double> slews, enable, data;
+};
+
+LatchAxes latchAxes(double reach) {
+    return {extended(slewAxis, reach), extended(enableSlews, reach), extended(dataSlews, reach)};
+}
+
+// An arc's tables are the compact form itself over the anchor's own slews, so that its fit meets them
 ArcTables handArc(const std::string& related, const std::string& sense, const std::string& type,
-                  const ArcForms& forms, double v, double energyScale) {
+                  const ArcForms& forms, double v, double energyScale, const std::vector<double>& slews) {
     ArcTables arc;
     arc.related_pin = related;
     arc.pin = "Q";
     arc.timing_sense = sense;
     arc.timing_type = type;
-    arc.index_1 = slewAxis;
+    arc.index_1 = slews;
     arc.index_2 = loadAxis;
+    arc.set_index_1 = slewAxis;
+    arc.set_index_2 = loadAxis;
 
     // Timing from the compact form at this supply
     auto table = [&](const HandForm& form) {
-        Matrix values(slewAxis.size(), std::vector<double>(loadAxis.size()));
-        for (size_t r = 0; r < slewAxis.size(); ++r)
-            for (size_t c = 0; c < loadAxis.size(); ++c) values[r][c] = handCompact(form, slewAxis[r], loadAxis[c], v);
+        Matrix values(slews.size(), std::vector<double>(loadAxis.size()));
+        for (size_t r = 0; r < slews.size(); ++r)
+            for (size_t c = 0; c < loadAxis.size(); ++c) values[r][c] = handCompact(form, slews[r], loadAxis[c], v);
         return values;
     };
     arc.cell_rise = table(forms.cellRise);
@@ -800,11 +975,11 @@ ArcTables handArc(const std::string& related, const std::string& sense, const st
     arc.fall_transition = table(forms.fallTransition);
 
     // Internal energy growing with V², slew and load
-    arc.rise_power = Matrix(slewAxis.size(), std::vector<double>(loadAxis.size()));
+    arc.rise_power = Matrix(slews.size(), std::vector<double>(loadAxis.size()));
     arc.fall_power = arc.rise_power;
-    for (size_t r = 0; r < slewAxis.size(); ++r) {
+    for (size_t r = 0; r < slews.size(); ++r) {
         for (size_t c = 0; c < loadAxis.size(); ++c) {
-            double energy = energyScale * v * v * (0.0031 + 0.0012 * slewAxis[r] + 0.041 * loadAxis[c]);
+            double energy = energyScale * v * v * (0.0031 + 0.0012 * slews[r] + 0.041 * loadAxis[c]);
             arc.rise_power[r][c] = energy;
             arc.fall_power[r][c] = 0.83 * energy;
         }
@@ -812,19 +987,22 @@ ArcTables handArc(const std::string& related, const std::string& sense, const st
     return arc;
 }
 
-ConstraintTables handConstraint(const std::string& type, const Matrix& rise, const Matrix& fall) {
+ConstraintTables handConstraint(const std::string& type, const LatchAxes& axes, const Matrix& rise,
+                                const Matrix& fall) {
     ConstraintTables constraint;
     constraint.related_pin = "SLEEP_B";
     constraint.pin = "D";
     constraint.timing_type = type;
-    constraint.index_1 = enableSlews;
-    constraint.index_2 = dataSlews;
+    constraint.index_1 = axes.enable;
+    constraint.index_2 = axes.data;
     constraint.rise_constraint = rise;
     constraint.fall_constraint = fall;
+    constraint.set_index_1 = enableSlews;
+    constraint.set_index_2 = dataSlews;
     return constraint;
 }
 
-CellTables latchTables(const std::string& corner, const LatchAnchor& figures) {
+CellTables latchTables(const std::string& corner, const LatchAnchor& figures, const LatchAxes& axes) {
     CellTables tables;
     tables.cell = latchName;
     tables.corner = corner;
@@ -832,50 +1010,17 @@ CellTables latchTables(const std::string& corner, const LatchAnchor& figures) {
     tables.voltage = figures.voltage;
     tables.temperature = 125;
     tables.pins = figures.pins;
-    tables.arcs = {handArc("D", "positive_unate", "combinational", dataForms, figures.voltage, 1.0),
-                   handArc("SLEEP_B", "non_unate", "rising_edge", enableForms, figures.voltage, 1.37)};
-    tables.constraints = {handConstraint("setup_falling", figures.setupRise, figures.setupFall),
-                          handConstraint("hold_falling", figures.holdRise, figures.holdFall)};
-    tables.pulses = {{"SLEEP_B", enableSlews, figures.pulse}};
+    tables.arcs = {handArc("D", "positive_unate", "combinational", dataForms, figures.voltage, 1.0, axes.slews),
+                   handArc("SLEEP_B", "non_unate", "rising_edge", enableForms, figures.voltage, 1.37, axes.slews)};
+    tables.constraints = {handConstraint("setup_falling", axes, figures.setupRise, figures.setupFall),
+                          handConstraint("hold_falling", axes, figures.holdRise, figures.holdFall)};
+    tables.pulses = {{"SLEEP_B", axes.enable, figures.pulse, enableSlews}};
     for (size_t k = 0; k < latchStates.size(); ++k) tables.leakage.push_back({latchStates[k], figures.leakage[k]});
     return tables;
 }
 
 std::string latchAnchorFile(const std::string& build, const std::string& corner) {
     return build + "/tables/" + corner + "/" + latchName + ".json";
-}
-
-// The model file's fit of one latch table, evaluated at a slew and load with g from the hand devices
-double handFitted(const nlohmann::json& model, const std::string& related, const std::string& table,
-                  const std::vector<const HandDevice*>& devices, double slew, double load, double v) {
-    const nlohmann::json* fit = nullptr;
-    for (const auto& candidate : model.at("tables"))
-        if (candidate.at("cell") == latchName && candidate.at("related_pin") == related && candidate.at("table") == table)
-            fit = &candidate;
-    if (!fit) throw std::runtime_error("the model file holds no fit of " + related + "-Q " + table);
-    auto internal = fit->at("internal_pf").get<std::vector<double>>();
-    if (internal.size() + 1 != devices.size())
-        throw std::runtime_error(related + "-Q " + table + ": the fit has " + std::to_string(internal.size() + 1) +
-                                 " stages");
-    double total = fit->at("b").get<double>() * slew;
-    for (size_t k = 0; k < internal.size(); ++k) total += internal[k] * handG(*devices[k], v);
-    return total + (fit->at("output_fixed_pf").get<double>() + fit->at("output_load").get<double>() * load) *
-                       handG(*devices.back(), v);
-}
-
-// G of a data edge and of the enable's pulse, at no slew and no load
-double handDataG(const nlohmann::json& model, bool dataRising, double v) {
-    return dataRising ? handFitted(model, "D", "cell_rise", dataRise, 0, 0, v)
-                      : handFitted(model, "D", "cell_fall", dataFall, 0, 0, v);
-}
-
-double handPulseG(const nlohmann::json& model, double v) {
-    return handFitted(model, "SLEEP_B", "cell_rise", enableRise, 0, 0, v) +
-           handFitted(model, "SLEEP_B", "cell_fall", enableFall, 0, 0, v);
-}
-
-double linearInG(double low, double high, double gLow, double gHigh, double gTarget) {
-    return low + (high - low) * (gTarget - gLow) / (gHigh - gLow);
 }
 
 class ScaledLatch : public ::testing::Test {
@@ -886,6 +1031,7 @@ protected:
     std::string scaledFile = build + "/tables/tt_125C_0v80/" + latchName + ".json";
     Plan plan;
     std::vector<CellDescription> cells;
+    LatchAxes lowAxes, highAxes;
 
     void SetUp() override {
         plan = readPlan(root + "/tests/cases/scaling/latch_plan.toml");
@@ -893,21 +1039,43 @@ protected:
         cells.push_back(readCellFile(latchFile));
         writeText(emptyPending, "");
 
-        // Write the devices and the anchors, then fit
+        // Write the devices, extend the set's axes as far as they reach, write the anchors and fit
         for (const HandDevice* device : latchDevices) writeHandDevice(build, *device, 0.70, 0.90);
-        writeCellTables(latchAnchorFile(build, "tt_125C_0v75"), latchTables("tt_125C_0v75", latchLow075));
-        writeCellTables(latchAnchorFile(build, "tt_125C_0v85"), latchTables("tt_125C_0v85", latchHigh085));
+        AnchorReach reach = anchorReach(plan, {plan.corner("tt_125C_0v75"), plan.corner("tt_125C_0v85")}, cells, build);
+        lowAxes = latchAxes(reach.above);
+        highAxes = latchAxes(reach.below);
+        writeCellTables(latchAnchorFile(build, "tt_125C_0v75"), latchTables("tt_125C_0v75", latchLow075, lowAxes));
+        writeCellTables(latchAnchorFile(build, "tt_125C_0v85"), latchTables("tt_125C_0v85", latchHigh085, highAxes));
         fitScaledCorner(plan, scaled(), cells, options(), std::cout);
     }
 
     const Corner& scaled() const { return plan.corner("tt_125C_0v80"); }
     ScalingOptions options() const { return {root, build, emptyPending}; }
     nlohmann::json model() const { return readJson(build + "/model/tt_125C.json"); }
+    bool scale() { return scaleCorner(plan, scaled(), cells, ramp, options(), std::cout); }
 
     CellTables scaledTables() {
-        if (!scaleCorner(plan, scaled(), cells, options(), std::cout))
-            throw std::runtime_error("scaleCorner did not pass");
+        if (!scale()) throw std::runtime_error("scaleCorner did not pass");
         return readCellTables(scaledFile);
+    }
+
+    // A setup or hold entry from the hand devices: both transitions rescaled, joined in g
+    HandEntry handEntry(const std::vector<const HandDevice*>& devices, const Matrix& low, const Matrix& high,
+                        double enableSlew, double dataSlew) const {
+        auto lowLookup = [&](double ratio) {
+            return handBilinear(lowAxes.enable, lowAxes.data, low, enableSlew * ratio, dataSlew * ratio);
+        };
+        auto highLookup = [&](double ratio) {
+            return handBilinear(highAxes.enable, highAxes.data, high, enableSlew * ratio, dataSlew * ratio);
+        };
+        return handJoin(devices, false, lowLookup, highLookup);
+    }
+
+    // The enable's intrinsic width from the hand devices, joined in g
+    HandEntry handWidth(double slew) const {
+        auto lowLookup = [&](double ratio) { return handLinear(lowAxes.enable, latchLow075.pulse, slew * ratio); };
+        auto highLookup = [&](double ratio) { return handLinear(highAxes.enable, latchHigh085.pulse, slew * ratio); };
+        return handJoin(enableBoth, false, lowLookup, highLookup);
     }
 };
 
@@ -943,7 +1111,6 @@ TEST_F(ScaledLatch, FitsTakeTheChainOfEachEdge) {
 
 TEST_F(ScaledLatch, ConstraintsAndPulseFollowTheHandArithmetic) {
     CellTables result = scaledTables();
-    nlohmann::json fits = model();
     ASSERT_EQ(result.constraints.size(), 2u);
     const ConstraintTables* setup = constraintOf(result, "setup_falling");
     const ConstraintTables* hold = constraintOf(result, "hold_falling");
@@ -953,65 +1120,69 @@ TEST_F(ScaledLatch, ConstraintsAndPulseFollowTheHandArithmetic) {
     EXPECT_EQ(setup->pin, "D");
     EXPECT_EQ(setup->index_1, enableSlews);
     EXPECT_EQ(setup->index_2, dataSlews);
+    EXPECT_TRUE(setup->set_index_1.empty());
+    EXPECT_EQ(hold->index_1, enableSlews);
+    EXPECT_EQ(hold->index_2, dataSlews);
 
-    // Every entry lies between its anchors
-    const std::vector<std::pair<const Matrix*, std::pair<const Matrix*, const Matrix*>>> tables = {
-        {&setup->rise_constraint, {&latchLow075.setupRise, &latchHigh085.setupRise}},
-        {&setup->fall_constraint, {&latchLow075.setupFall, &latchHigh085.setupFall}},
-        {&hold->rise_constraint, {&latchLow075.holdRise, &latchHigh085.holdRise}},
-        {&hold->fall_constraint, {&latchLow075.holdFall, &latchHigh085.holdFall}}};
-    for (const auto& [scaledTable, anchors] : tables) {
-        for (size_t r = 0; r < enableSlews.size(); ++r) {
-            for (size_t c = 0; c < dataSlews.size(); ++c) {
-                double low = (*anchors.first)[r][c], high = (*anchors.second)[r][c];
-                EXPECT_GT((*scaledTable)[r][c], std::min(low, high)) << r << ", " << c;
-                EXPECT_LT((*scaledTable)[r][c], std::max(low, high)) << r << ", " << c;
-            }
-        }
-    }
-
-    // Setup and hold linear in G of the data edge: D to Q cell_rise for a rising D, cell_fall for a falling one
+    // g_arc of D to Q: a rising D stores a rising Q through the data rise chain, a falling D a falling one.
+    // The first entry's lookups fall past the set's enable axis at 0.75 V and before its data axis at
+    // 0.85 V, the second's the other way round.
     struct Entry {
         std::string name;
-        bool dataRising;
-        double low, high, scaled;
+        const std::vector<const HandDevice*>* devices;
+        const std::vector<const HandDevice*>* other;
+        size_t row, column;
+        const Matrix* low;
+        const Matrix* high;
+        double scaled;
+        size_t lowRow, lowColumn, highRow, highColumn;  // the cells the lookups fall in
     };
     for (const Entry& entry :
-         {Entry{"setup rise (3, 1)", true, latchLow075.setupRise[2][0], latchHigh085.setupRise[2][0],
-                setup->rise_constraint[2][0]},
-          Entry{"setup fall (2, 3)", false, latchLow075.setupFall[1][2], latchHigh085.setupFall[1][2],
-                setup->fall_constraint[1][2]},
-          Entry{"hold fall (1, 2)", false, latchLow075.holdFall[0][1], latchHigh085.holdFall[0][1],
-                hold->fall_constraint[0][1]}}) {
-        double gLow = handDataG(fits, entry.dataRising, 0.75);
-        double gHigh = handDataG(fits, entry.dataRising, 0.85);
-        double gTarget = handDataG(fits, entry.dataRising, 0.80);
-        double expected = linearInG(entry.low, entry.high, gLow, gHigh, gTarget);
-        std::printf("%s: G %.6g, %.6g, %.6g ns, hand %.9g ns, scaled %.9g ns\n", entry.name.c_str(), gLow, gTarget,
-                    gHigh, expected, entry.scaled);
-        EXPECT_NEAR(entry.scaled, expected, 1e-9) << entry.name;
+         {Entry{"setup rise (3, 1)", &dataRise, &dataFall, 2, 0, &latchLow075.setupRise, &latchHigh085.setupRise,
+                setup->rise_constraint[2][0], 2, 0, 2, 0},
+          Entry{"hold fall (1, 3)", &dataFall, &dataRise, 0, 2, &latchLow075.holdFall, &latchHigh085.holdFall,
+                hold->fall_constraint[0][2], 0, 2, 0, 2},
+          Entry{"hold rise (2, 2)", &dataRise, &dataFall, 1, 1, &latchLow075.holdRise, &latchHigh085.holdRise,
+                hold->rise_constraint[1][1], 1, 1, 1, 1}}) {
+        double enableSlew = enableSlews[entry.row], dataSlew = dataSlews[entry.column];
+        HandEntry hand = handEntry(*entry.devices, *entry.low, *entry.high, enableSlew, dataSlew);
+        std::printf("%s: r %.6f and %.6f, lookups %.9g ns and %.9g ns, hand %.9g ns, scaled %.9g ns\n",
+                    entry.name.c_str(), hand.ratioLow, hand.ratioHigh, hand.low.value, hand.high.value, hand.value,
+                    entry.scaled);
+        EXPECT_EQ(hand.low.row, entry.lowRow) << entry.name;
+        EXPECT_EQ(hand.low.column, entry.lowColumn) << entry.name;
+        EXPECT_EQ(hand.high.row, entry.highRow) << entry.name;
+        EXPECT_EQ(hand.high.column, entry.highColumn) << entry.name;
+        EXPECT_NEAR(entry.scaled, hand.value, 1e-12) << entry.name;
 
-        // The other data edge's G gives a value this test can tell apart
-        double crossed = linearInG(entry.low, entry.high, handDataG(fits, !entry.dataRising, 0.75),
-                                   handDataG(fits, !entry.dataRising, 0.85), handDataG(fits, !entry.dataRising, 0.80));
-        EXPECT_GT(std::fabs(crossed - expected), 1e-5) << entry.name;
+        // The other data edge's g gives a value this test tells apart
+        HandEntry crossed = handEntry(*entry.other, *entry.low, *entry.high, enableSlew, dataSlew);
+        std::printf("%s with the other data edge's g: %.9g ns\n", entry.name.c_str(), crossed.value);
+        EXPECT_GT(std::fabs(crossed.value - entry.scaled), 1e-5) << entry.name;
     }
+    EXPECT_LT(hold->fall_constraint[0][2], 0);
 
-    // The pulse width linear in the enable arc's G, both output edges summed
+    // The pulse width in g_arc of the enable, both output edges summed, floored by the full ramp
     ASSERT_EQ(result.pulses.size(), 1u);
     const PulseTables& pulse = result.pulses[0];
     EXPECT_EQ(pulse.pin, "SLEEP_B");
     EXPECT_EQ(pulse.index_1, enableSlews);
-    ASSERT_EQ(pulse.high.size(), 3u);
-    double gLow = handPulseG(fits, 0.75), gHigh = handPulseG(fits, 0.85), gTarget = handPulseG(fits, 0.80);
-    double expected = linearInG(latchLow075.pulse[1], latchHigh085.pulse[1], gLow, gHigh, gTarget);
-    std::printf("pulse (2): G %.6g, %.6g, %.6g ns, hand %.9g ns, scaled %.9g ns\n", gLow, gTarget, gHigh, expected,
-                pulse.high[1]);
-    EXPECT_NEAR(pulse.high[1], expected, 1e-9);
-    for (size_t i = 0; i < pulse.high.size(); ++i) {
-        EXPECT_LT(pulse.high[i], latchLow075.pulse[i]) << i;
-        EXPECT_GT(pulse.high[i], latchHigh085.pulse[i]) << i;
+    EXPECT_TRUE(pulse.set_index_1.empty());
+    ASSERT_EQ(pulse.high.size(), enableSlews.size());
+    for (size_t i = 0; i < enableSlews.size(); ++i) {
+        double slew = enableSlews[i];
+        HandEntry intrinsic = handWidth(slew);
+        double full = slew / (0.8 - 0.2);
+        double expected = std::max(full, intrinsic.value);
+        std::printf("pulse at %.3g ns: r %.6f and %.6f, intrinsic %.9g ns, ramp %.9g ns, hand %.9g ns, "
+                    "scaled %.9g ns\n",
+                    slew, intrinsic.ratioLow, intrinsic.ratioHigh, intrinsic.value, full, expected, pulse.high[i]);
+        EXPECT_NEAR(pulse.high[i], expected, 1e-12) << slew;
     }
+
+    // The intrinsic width holds at the first slew, the ramp at the last
+    EXPECT_GT(handWidth(enableSlews.front()).value, enableSlews.front() / 0.6);
+    EXPECT_LT(handWidth(enableSlews.back()).value, enableSlews.back() / 0.6);
 }
 
 TEST_F(ScaledLatch, LeakageFollowsTheStoredLevel) {
@@ -1044,13 +1215,14 @@ TEST_F(ScaledLatch, LeakageFollowsTheStoredLevel) {
 
 TEST_F(ScaledLatch, ConstraintGridThatDiffersThrows) {
     const std::string highFile = latchAnchorFile(build, "tt_125C_0v85");
-    CellTables high = latchTables("tt_125C_0v85", latchHigh085);
+    CellTables high = latchTables("tt_125C_0v85", latchHigh085, highAxes);
 
-    // A D transition that moved at the high anchor
+    // A D transition of the set's grid that moved at the high anchor
     CellTables moved = high;
-    moved.constraints[0].index_2[1] = 0.16;
+    moved.constraints[0].set_index_2[1] = 0.16;
+    moved.constraints[0].index_2[2] = 0.16;
     writeCellTables(highFile, moved);
-    std::string message = runtimeFailure([&] { scaleCorner(plan, scaled(), cells, options(), std::cout); });
+    std::string message = runtimeFailure([&] { scale(); });
     std::printf("%s\n", message.c_str());
     EXPECT_NE(message.find(latchName + " setup_falling of D"), std::string::npos) << message;
     EXPECT_NE(message.find("do not share one grid"), std::string::npos) << message;
@@ -1058,9 +1230,10 @@ TEST_F(ScaledLatch, ConstraintGridThatDiffersThrows) {
 
     // A SLEEP_B transition of the pulse width
     CellTables pulse = high;
-    pulse.pulses[0].index_1[2] = 0.6;
+    pulse.pulses[0].set_index_1[2] = 0.6;
+    pulse.pulses[0].index_1[3] = 0.6;
     writeCellTables(highFile, pulse);
-    message = runtimeFailure([&] { scaleCorner(plan, scaled(), cells, options(), std::cout); });
+    message = runtimeFailure([&] { scale(); });
     std::printf("%s\n", message.c_str());
     EXPECT_NE(message.find(latchName + " min_pulse_width of SLEEP_B"), std::string::npos) << message;
     EXPECT_FALSE(fs::exists(scaledFile));
@@ -1069,12 +1242,12 @@ TEST_F(ScaledLatch, ConstraintGridThatDiffersThrows) {
     CellTables missing = high;
     missing.constraints.pop_back();
     writeCellTables(highFile, missing);
-    message = runtimeFailure([&] { scaleCorner(plan, scaled(), cells, options(), std::cout); });
+    message = runtimeFailure([&] { scale(); });
     EXPECT_NE(message.find(latchName + ": the anchors hold different constraints"), std::string::npos) << message;
     EXPECT_FALSE(fs::exists(scaledFile));
 
     // The same grid again scales
     writeCellTables(highFile, high);
-    EXPECT_TRUE(scaleCorner(plan, scaled(), cells, options(), std::cout));
+    EXPECT_TRUE(scale());
     EXPECT_TRUE(fs::exists(scaledFile));
 }
