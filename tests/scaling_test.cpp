@@ -556,6 +556,16 @@ CellTables inverterTables(const std::string& corner, const AnchorFigures& figure
     return tables;
 }
 
+// An arc's tables without one of their slew rows, and without a set grid
+void dropRow(ArcTables& arc, size_t row) {
+    arc.index_1.erase(arc.index_1.begin() + row);
+    for (Matrix* table : {&arc.cell_rise, &arc.rise_transition, &arc.cell_fall, &arc.fall_transition, &arc.rise_power,
+                          &arc.fall_power})
+        table->erase(table->begin() + row);
+    arc.set_index_1.clear();
+    arc.set_index_2.clear();
+}
+
 size_t indexOf(const std::vector<double>& axis, double value) {
     for (size_t i = 0; i < axis.size(); ++i)
         if (axis[i] == value) return i;
@@ -623,6 +633,23 @@ HandEntry handTiming(const std::vector<const HandDevice*>& devices, const std::v
     return handJoin(devices, true, lowLookup, highLookup);
 }
 
+// The message of the ScaleError a call throws
+std::string scaleFailure(const std::function<void()>& call) {
+    try {
+        call();
+    } catch (const ScaleError& error) {
+        return error.what();
+    }
+    return "no ScaleError";
+}
+
+// The number a message gives after a label, or NaN
+double numberAfter(const std::string& message, const std::string& label) {
+    size_t at = message.find(label);
+    if (at == std::string::npos) return std::nan("");
+    return std::strtod(message.c_str() + at + label.size(), nullptr);
+}
+
 class ScaledCorner : public ::testing::Test {
 protected:
     TempFolder folder{"spare-scaling", true};
@@ -676,6 +703,36 @@ TEST_F(ScaledCorner, PlanAndNames) {
     EXPECT_EQ(modelPath(build, scaled()), build + "/model/tt_125C.json");
     EXPECT_TRUE(fs::exists(build + "/devices/tt/nfet_01v8_0p42.json"));
     EXPECT_TRUE(fs::exists(build + "/devices/tt/pfet_01v8_hvt_1p00.json"));
+}
+
+TEST_F(ScaledCorner, AnchorRowsFollowTheHandDevices) {
+    // The greatest ratio at the lower anchor and the least at the upper one, over both output edges
+    double riseLow = handG(handPfet, 0.75) / handG(handPfet, 0.80);
+    double fallLow = handG(handNfet, 0.75) / handG(handNfet, 0.80);
+    double riseHigh = handG(handPfet, 0.85) / handG(handPfet, 0.80);
+    double fallHigh = handG(handNfet, 0.85) / handG(handNfet, 0.80);
+    std::printf("g ratios: rise %.6f and %.6f, fall %.6f and %.6f\n", riseLow, riseHigh, fallLow, fallHigh);
+    AnchorReach reach = anchorReach(plan, anchorSet(), cells, build);
+    std::printf("reach: %.9g above, %.9g below\n", reach.above, reach.below);
+    expectRelative(reach.above, std::max(riseLow, fallLow), 1e-12);
+    expectRelative(reach.below, std::min(riseHigh, fallHigh), 1e-12);
+    EXPECT_EQ(reach.lower, std::set<std::string>{"tt_125C_0v75"});
+    EXPECT_EQ(reach.upper, std::set<std::string>{"tt_125C_0v85"});
+
+    // One row at either end: 0.056 × 1.75 above and 0.02 / 1.6 below
+    EXPECT_EQ(indicesAbove(slewAxis, reach.above, anchorRows), std::vector<double>{0.098});
+    EXPECT_EQ(indicesBelow(slewAxis, reach.below, anchorRows), std::vector<double>{0.0125});
+    EXPECT_EQ(lowSlews, (std::vector<double>{0.02, 0.032, 0.056, 0.098}));
+    EXPECT_EQ(highSlews, (std::vector<double>{0.0125, 0.02, 0.032, 0.056}));
+
+    // The plan's scaled corner lies between other anchors than these
+    std::vector<Corner> others = {parseCorner("tt_025C_0v75"), parseCorner("tt_025C_0v85")};
+    for (auto& anchor : others) anchor.role = "anchor";
+    AnchorReach none = anchorReach(plan, others, cells, build);
+    EXPECT_EQ(none.above, 1);
+    EXPECT_EQ(none.below, 1);
+    EXPECT_TRUE(none.lower.empty());
+    EXPECT_TRUE(none.upper.empty());
 }
 
 TEST_F(ScaledCorner, EntriesFollowTheHandArithmetic) {
@@ -776,6 +833,41 @@ TEST_F(ScaledCorner, LeakageCapacitanceAndEnergy) {
     }
     std::printf("rise_power (3, 2): %.9g pJ from %.9g and %.9g pJ\n", arc.rise_power[2][1], low075.risePower[2][1],
                 high085.risePower[3][1]);
+}
+
+TEST_F(ScaledCorner, LookupPastTheAnchorRowsNamesThePoint) {
+    // The 0.75 V anchor without its row above the set's grid: cell_rise's last set row reaches past 0.056 ns
+    CellTables low = inverterTables("tt_125C_0v75", low075, lowSlews);
+    dropRow(low.arcs[0], 3);
+    writeCellTables(lowFile, low);
+    std::string message = scaleFailure([&] { scale(emptyPending); });
+    std::printf("%s\n", message.c_str());
+    double reached = slewAxis.back() * handG(handPfet, 0.75) / handG(handPfet, 0.80);
+    std::printf("hand: 0.056 ns × %.6f = %.6g ns\n", reached / slewAxis.back(), reached);
+    for (const std::string& part : {"tt_125C_0v80 " + inverterName + " A-Y cell_rise from tt_125C_0v75",
+                                    std::string("past the last slew, 0.056 ns")})
+        EXPECT_NE(message.find(part), std::string::npos) << part << "\n" << message;
+    expectRelative(numberAfter(message, "lookup at "), reached, 1e-5);
+    EXPECT_FALSE(fs::exists(scaledFile));
+
+    // The 0.85 V anchor without its row below: the first set row reaches before 0.02 ns
+    writeCellTables(lowFile, inverterTables("tt_125C_0v75", low075, lowSlews));
+    CellTables high = inverterTables("tt_125C_0v85", high085, highSlews);
+    dropRow(high.arcs[0], 0);
+    writeCellTables(highFile, high);
+    message = scaleFailure([&] { scale(emptyPending); });
+    std::printf("%s\n", message.c_str());
+    reached = slewAxis.front() * handG(handPfet, 0.85) / handG(handPfet, 0.80);
+    std::printf("hand: 0.02 ns × %.6f = %.6g ns\n", reached / slewAxis.front(), reached);
+    for (const std::string& part : {"tt_125C_0v80 " + inverterName + " A-Y cell_rise from tt_125C_0v85",
+                                    std::string("before the first slew, 0.02 ns")})
+        EXPECT_NE(message.find(part), std::string::npos) << part << "\n" << message;
+    expectRelative(numberAfter(message, "lookup at "), reached, 1e-5);
+    EXPECT_FALSE(fs::exists(scaledFile));
+
+    // Both rows back
+    writeCellTables(highFile, inverterTables("tt_125C_0v85", high085, highSlews));
+    EXPECT_TRUE(scale(emptyPending));
 }
 
 TEST_F(ScaledCorner, SupplyJustPastTheIcRangeIsNotWritten) {
