@@ -480,6 +480,12 @@ std::vector<double> extended(const std::vector<double>& axis, double reach) {
 // A 20% to 80% ramp, so that the full swing takes slew / 0.6
 const DriverWaveform ramp = straightRamp(0.2, 0.8);
 
+const std::vector<std::pair<std::string, Matrix ArcTables::*>> timingTables = {
+    {"cell_rise", &ArcTables::cell_rise},
+    {"rise_transition", &ArcTables::rise_transition},
+    {"cell_fall", &ArcTables::cell_fall},
+    {"fall_transition", &ArcTables::fall_transition}};
+
 // Anchor figures over the anchor's own slews: the set's three and one row past them, above at 0.75 V and
 // below at 0.85 V. Every entry differs from every other, and no four of a cell lie on a plane.
 struct AnchorFigures {
@@ -833,6 +839,50 @@ TEST_F(ScaledCorner, LeakageCapacitanceAndEnergy) {
     }
     std::printf("rise_power (3, 2): %.9g pJ from %.9g and %.9g pJ\n", arc.rise_power[2][1], low075.risePower[2][1],
                 high085.risePower[3][1]);
+}
+
+TEST_F(ScaledCorner, SupplyOnAnAnchorGivesItsEntries) {
+    // The plan cannot name a scaled corner on an anchor's supply: the two corners share a name
+    std::string onAnchor = (folder.path / "on_anchor.toml").string();
+    writeText(onAnchor, "kit = \"sky130A\"\nlibrary = \"sky130_fd_sc_hd\"\ncells = [\"" + inverterName + "\"]\n\n"
+                        "[[corner]]\nname = \"tt_125C_0v75\"\nrole = \"anchor\"\n\n"
+                        "[[corner]]\nname = \"tt_125C_0v85\"\nrole = \"anchor\"\n\n"
+                        "[[corner]]\nname = \"tt_125C_0v75\"\nrole = \"scaled\"\n\n"
+                        "[devices]\ncells = [\"" + inverterName + "\"]\nprocesses = [\"tt\"]\n"
+                        "temperatures = [25, 125]\ndrain = [0.6, 1.0]\nleakage_drain = [0.7, 0.8, 0.9]\n"
+                        "window = [0.70, 0.90]\n");
+    std::string message = runtimeFailure([&] { readPlan(onAnchor); });
+    std::printf("%s\n", message.c_str());
+    EXPECT_NE(message.find("corner tt_125C_0v75 is listed twice"), std::string::npos) << message;
+
+    // So check it on the functions: at a ratio of 1 each anchor's lookup is its own entry, and the join gives
+    // the other anchor no weight
+    DeviceModels models(build, "tt");
+    const Arc& description = cells[0].arcs[0];
+    const ArcTables low = readCellTables(lowFile).arcs[0];
+    const ArcTables high = readCellTables(highFile).arcs[0];
+    int checked = 0;
+    for (const auto& [name, table] : timingTables) {
+        bool rising = name == "cell_rise" || name == "rise_transition";
+        double gLow = arcFactor(models, description, rising, 125, 0.75);
+        double gHigh = arcFactor(models, description, rising, 125, 0.85);
+        for (double slew : slewAxis) {
+            for (size_t c = 0; c < loadAxis.size(); ++c) {
+                double lowEntry = (low.*table)[indexOf(low.index_1, slew)][c];
+                double highEntry = (high.*table)[indexOf(high.index_1, slew)][c];
+                double fromLow = similarityEntry(low.index_1, low.index_2, low.*table, slew, loadAxis[c], gLow / gLow);
+                double fromHigh =
+                    similarityEntry(high.index_1, high.index_2, high.*table, slew, loadAxis[c], gHigh / gHigh);
+                EXPECT_EQ(fromLow, lowEntry) << name << " " << slew;
+                EXPECT_EQ(fromHigh, highEntry) << name << " " << slew;
+                EXPECT_EQ(joinInLogG(fromLow, highEntry, gLow, gHigh, gLow), lowEntry) << name << " " << slew;
+                EXPECT_EQ(joinInLogG(lowEntry, fromHigh, gLow, gHigh, gHigh), highEntry) << name << " " << slew;
+                ++checked;
+            }
+        }
+    }
+    std::printf("%d entries of each anchor returned as they stand\n", checked);
+    EXPECT_EQ(checked, 36);
 }
 
 TEST_F(ScaledCorner, LookupPastTheAnchorRowsNamesThePoint) {
@@ -1201,6 +1251,21 @@ TEST_F(ScaledLatch, FitsTakeTheChainOfEachEdge) {
     for (const auto& entry : fits.at("tables")) EXPECT_LT(entry.at("table_worst").get<double>(), 1e-6) << entry.dump();
 }
 
+TEST_F(ScaledLatch, FactorsSumTheirChains) {
+    DeviceModels models(build, "tt");
+    const CellDescription& latch = cells[0];
+    for (double v : {0.75, 0.80, 0.85}) {
+        double rising = constraintFactor(models, latch, true, 125, v);
+        double falling = constraintFactor(models, latch, false, 125, v);
+        double pulse = pulseFactor(models, latch, 125, v);
+        std::printf("%.2f V: g_arc %.6g ns/pF for a rising D, %.6g for a falling D, %.6g for the pulse\n", v, rising,
+                    falling, pulse);
+        expectRelative(rising, handArcG(dataRise, v), 1e-12);
+        expectRelative(falling, handArcG(dataFall, v), 1e-12);
+        expectRelative(pulse, handArcG(enableBoth, v), 1e-12);
+    }
+}
+
 TEST_F(ScaledLatch, ConstraintsAndPulseFollowTheHandArithmetic) {
     CellTables result = scaledTables();
     ASSERT_EQ(result.constraints.size(), 2u);
@@ -1275,6 +1340,57 @@ TEST_F(ScaledLatch, ConstraintsAndPulseFollowTheHandArithmetic) {
     // The intrinsic width holds at the first slew, the ramp at the last
     EXPECT_GT(handWidth(enableSlews.front()).value, enableSlews.front() / 0.6);
     EXPECT_LT(handWidth(enableSlews.back()).value, enableSlews.back() / 0.6);
+}
+
+TEST_F(ScaledLatch, ConstraintsAtAnAnchorSupply) {
+    // At a ratio of 1 each anchor's lookup is its own entry, and the join gives the other anchor no weight
+    DeviceModels models(build, "tt");
+    const CellDescription& latch = cells[0];
+    CellTables low = readCellTables(latchAnchorFile(build, "tt_125C_0v75"));
+    CellTables high = readCellTables(latchAnchorFile(build, "tt_125C_0v85"));
+    int checked = 0;
+    for (size_t k = 0; k < low.constraints.size(); ++k) {
+        const ConstraintTables& a = low.constraints[k];
+        const ConstraintTables& b = high.constraints[k];
+        for (bool rising : {true, false}) {
+            double gLow = constraintFactor(models, latch, rising, 125, 0.75);
+            double gHigh = constraintFactor(models, latch, rising, 125, 0.85);
+            const Matrix& lowTable = rising ? a.rise_constraint : a.fall_constraint;
+            const Matrix& highTable = rising ? b.rise_constraint : b.fall_constraint;
+            for (double enableSlew : enableSlews) {
+                for (double dataSlew : dataSlews) {
+                    double lowEntry = lowTable[indexOf(a.index_1, enableSlew)][indexOf(a.index_2, dataSlew)];
+                    double highEntry = highTable[indexOf(b.index_1, enableSlew)][indexOf(b.index_2, dataSlew)];
+                    double fromLow =
+                        similarityConstraint(a.index_1, a.index_2, lowTable, enableSlew, dataSlew, gLow / gLow);
+                    double fromHigh =
+                        similarityConstraint(b.index_1, b.index_2, highTable, enableSlew, dataSlew, gHigh / gHigh);
+                    EXPECT_EQ(fromLow, lowEntry) << a.timing_type << " " << enableSlew << " " << dataSlew;
+                    EXPECT_EQ(fromHigh, highEntry) << a.timing_type << " " << enableSlew << " " << dataSlew;
+                    EXPECT_EQ(joinInG(fromLow, highEntry, gLow, gHigh, gLow), lowEntry);
+                    EXPECT_EQ(joinInG(lowEntry, fromHigh, gLow, gHigh, gHigh), highEntry);
+                    ++checked;
+                }
+            }
+        }
+    }
+
+    // The pulse width's intrinsic part the same way
+    double gLow = pulseFactor(models, latch, 125, 0.75), gHigh = pulseFactor(models, latch, 125, 0.85);
+    const PulseTables& a = low.pulses[0];
+    const PulseTables& b = high.pulses[0];
+    for (double slew : enableSlews) {
+        double lowEntry = a.high[indexOf(a.index_1, slew)], highEntry = b.high[indexOf(b.index_1, slew)];
+        double fromLow = similarityWidth(a.index_1, a.high, slew, gLow / gLow);
+        double fromHigh = similarityWidth(b.index_1, b.high, slew, gHigh / gHigh);
+        EXPECT_EQ(fromLow, lowEntry) << slew;
+        EXPECT_EQ(fromHigh, highEntry) << slew;
+        EXPECT_EQ(joinInG(fromLow, highEntry, gLow, gHigh, gLow), lowEntry) << slew;
+        EXPECT_EQ(joinInG(lowEntry, fromHigh, gLow, gHigh, gHigh), highEntry) << slew;
+        ++checked;
+    }
+    std::printf("%d constraint and pulse entries of each anchor returned as they stand\n", checked);
+    EXPECT_EQ(checked, 39);
 }
 
 TEST_F(ScaledLatch, LeakageFollowsTheStoredLevel) {
