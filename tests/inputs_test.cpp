@@ -31,17 +31,19 @@ std::string failure(Call call) {
 TEST(Plan, ReadsTheCiPlan) {
     Plan plan = readPlan(root + "/plans/ci.toml");
     EXPECT_EQ(plan.kit, "sky130A");
-    ASSERT_EQ(plan.corners.size(), 4u);
+    ASSERT_EQ(plan.corners.size(), 5u);
     EXPECT_EQ(plan.corners[0].process, "ss");
     EXPECT_DOUBLE_EQ(plan.corners[0].temperature, -40);
     EXPECT_DOUBLE_EQ(plan.corners[0].voltage, 1.28);
     EXPECT_EQ(plan.corners[0].role, "direct");
 
-    // The scaled corner between its two anchors, checked by direct runs
-    const Corner& scaled = plan.corner("tt_125C_0v80");
-    EXPECT_EQ(scaled.role, "scaled");
-    EXPECT_TRUE(scaled.verify);
-    EXPECT_EQ(scaled.anchors, (std::vector<std::string>{"tt_125C_0v75", "tt_125C_0v85"}));
+    // Two scaled corners between the same two anchors, each checked by direct runs
+    for (const char* name : {"tt_125C_0v80", "tt_125C_0v82"}) {
+        const Corner& scaled = plan.corner(name);
+        EXPECT_EQ(scaled.role, "scaled") << name;
+        EXPECT_TRUE(scaled.verify) << name;
+        EXPECT_EQ(scaled.anchors, (std::vector<std::string>{"tt_125C_0v75", "tt_125C_0v85"})) << name;
+    }
 }
 
 TEST(Plan, GarbledPlanNamesFileAndLine) {
@@ -107,7 +109,7 @@ TEST(Plan, BadDeviceTablesNameFileAndLine) {
 
 TEST(PlanRoles, ScaledCornerTakesTheAnchorsAroundIt) {
     Plan plan = readPlan(root + "/tests/cases/plans/roles_good.toml");
-    ASSERT_EQ(plan.corners.size(), 4u);
+    ASSERT_EQ(plan.corners.size(), 5u);
     EXPECT_EQ(plan.corners[1].role, "anchor");
     EXPECT_FALSE(plan.corners[1].verify);
     EXPECT_TRUE(plan.corners[1].anchors.empty());

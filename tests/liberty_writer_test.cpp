@@ -573,7 +573,7 @@ LibraryCell latchCell() {
     enable.timing_type = "rising_edge";
     tables.arcs = {data, enable};
     tables.constraints = {constraintTables("setup_falling", 0.7), constraintTables("hold_falling", -1.9)};
-    tables.pulses = {{"SLEEP_B", {0.01, 2.5, 5.0}, {0.2571918, 0.4166667, 0.8333333}}};
+    tables.pulses = {{"SLEEP_B", {0.01, 2.5, 5.0}, {0.2571918, 0.4166667, 0.8333333}, {}}};
     entry.area = 13.7632;
     return entry;
 }

@@ -146,7 +146,7 @@ LibraryCell handCell(const std::string& name) {
         figures.fall_constraint = table(0.09);
         tables.constraints.push_back(figures);
     }
-    for (const std::string& pin : cell.pulse_pins) tables.pulses.push_back({pin, {0.01, 0.5, 1.5}, {0.2, 0.3, 0.4}});
+    for (const std::string& pin : cell.pulse_pins) tables.pulses.push_back({pin, {0.01, 0.5, 1.5}, {0.2, 0.3, 0.4}, {}});
     double power = 1e-4;
     for (const std::string& when : cell.leakage_when) tables.leakage.push_back({when, power *= 1.1});
     entry.area = 10;

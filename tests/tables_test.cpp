@@ -98,7 +98,7 @@ CellTables latchSample() {
     hold.rise_constraint = grid(-0.4);
     hold.fall_constraint = grid(-0.7);
     cell.constraints = {setup, hold};
-    cell.pulses = {{"SLEEP_B", {0.01, 2.5, 5.0}, {0.25, 0.375, 0.8125}}};
+    cell.pulses = {{"SLEEP_B", {0.01, 2.5, 5.0}, {0.25, 0.375, 0.8125}, {}}};
     return cell;
 }
 

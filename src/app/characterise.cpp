@@ -764,7 +764,8 @@ AnchorReach anchorReach(const Plan& plan, const std::vector<Corner>& anchors, co
         return std::any_of(anchors.begin(), anchors.end(), [&](const Corner& anchor) { return anchor.name == name; });
     };
     for (const auto& scaled : plan.corners) {
-        if (scaled.role != "scaled" || scaled.anchors.size() != 2 || !inSet(scaled.anchors[0])) continue;
+        if (scaled.role != "scaled" || scaled.anchors.size() != 2) continue;
+        if (!inSet(scaled.anchors[0]) || !inSet(scaled.anchors[1])) continue;
         const Corner& low = plan.corner(scaled.anchors[0]);
         const Corner& high = plan.corner(scaled.anchors[1]);
         reach.lower.insert(low.name);

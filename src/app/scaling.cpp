@@ -393,7 +393,18 @@ bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellD
     auto pending = readPending(options.pending);
     double vLow = anchors.low.voltage, vHigh = anchors.high.voltage, v = scaled.voltage;
     bool passed = true;
-    fs::remove_all(options.build + "/tables/" + scaled.name);
+    std::string folder = options.build + "/tables/" + scaled.name;
+    fs::remove_all(folder);
+
+    // A corner that fails part way keeps no table
+    struct Removal {
+        std::string folder;
+        bool keep = false;
+        ~Removal() {
+            std::error_code ignored;
+            if (!keep) fs::remove_all(folder, ignored);
+        }
+    } removal{folder};
 
     for (const auto& cell : cells) {
         CellTables low = anchorTables(options.build, anchors.low, cell);
@@ -462,8 +473,9 @@ bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellD
                                                  " " + table + " from " + anchor.name + ": " + error.what());
                             }
                         };
-                        out[r][c] = joinInLogG(estimate(lowArc, anchors.low, gLow), estimate(highArc, anchors.high, gHigh),
-                                               gLow, gHigh, gTarget);
+                        double fromLow = estimate(lowArc, anchors.low, gLow);
+                        double fromHigh = estimate(highArc, anchors.high, gHigh);
+                        out[r][c] = joinInLogG(fromLow, fromHigh, gLow, gHigh, gTarget);
                     }
                 }
             }
@@ -531,11 +543,14 @@ bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellD
                                                             related[r], constrained[c], g / gTarget);
                             } catch (const ScaleError& error) {
                                 throw ScaleError(scaled.name + " " + cell.name + " " + own.timing_type + " of " +
-                                                 own.pin + " from " + anchor.name + ": " + error.what());
+                                                 own.pin + " against " + own.related_pin + ", " +
+                                                 (rising ? "rise_constraint" : "fall_constraint") + " from " +
+                                                 anchor.name + ": " + error.what());
                             }
                         };
-                        out[r][c] = joinInG(estimate(a, anchors.low, gLow), estimate(b, anchors.high, gHigh), gLow,
-                                            gHigh, gTarget);
+                        double fromLow = estimate(a, anchors.low, gLow);
+                        double fromHigh = estimate(b, anchors.high, gHigh);
+                        out[r][c] = joinInG(fromLow, fromHigh, gLow, gHigh, gTarget);
                     }
                 }
             }
@@ -563,8 +578,9 @@ bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellD
                                          anchor.name + ": " + error.what());
                     }
                 };
-                double intrinsic = joinInG(estimate(a, anchors.low, gLow), estimate(b, anchors.high, gHigh), gLow, gHigh,
-                                           gTarget);
+                double fromLow = estimate(a, anchors.low, gLow);
+                double fromHigh = estimate(b, anchors.high, gHigh);
+                double intrinsic = joinInG(fromLow, fromHigh, gLow, gHigh, gTarget);
                 scaledPulse.high.push_back(pulseWidthFloor(waveform.duration(slew), intrinsic));
             }
             result.pulses.push_back(scaledPulse);
@@ -574,6 +590,7 @@ bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellD
         progress << scaled.name << ": " << cell.name << " scaled from " << anchors.low.name << " and "
                  << anchors.high.name << ", no simulator run" << std::endl;
     }
+    removal.keep = true;
     return passed;
 }
 
