@@ -2,7 +2,9 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 
 #include "spice/session.h"
 
@@ -21,6 +23,7 @@ mn out in 0 0 nch w=1u l=0.15u
 rtemp vdd sense 1k tc1=0.01
 rsense sense 0 1k
 cload out 0 10f
+vbreak breakpoints 0 dc 0 pwl(0 0 1 0)
 .end
 )";
 
@@ -102,6 +105,119 @@ TEST(Session, MemoryStaysFlatOverOneHundredRuns) {
     long growth = Session::residentKilobytes() - before;
     std::printf("resident growth over 90 runs: %ld kB, one run's vectors: %.0f kB\n", growth, perRun);
     EXPECT_LT(growth, 5 * perRun);
+}
+
+namespace {
+
+// An alter of the breakpoint source: a vertex at 0 V at each time
+std::string breakpoints(const std::vector<double>& times) {
+    std::string line = "alter @vbreak[pwl] = [ 0 0";
+    char vertex[64];
+    for (double time : times) {
+        std::snprintf(vertex, sizeof vertex, " %.9g 0", time);
+        line += vertex;
+    }
+    return line + " ]";
+}
+
+std::vector<double> evenly(double from, double spacing, int intervals) {
+    std::vector<double> times;
+    for (int i = 0; i <= intervals; ++i) times.push_back(from + i * spacing);
+    return times;
+}
+
+// Time points of one run with the given breakpoint line, checked to hold every breakpoint
+std::vector<double> timePoints(const std::string& line, const std::vector<double>& times) {
+    auto commands = corner(25, 0.9);
+    commands.push_back(line);
+    auto time = session().run(commands, {"v(out)"}, "tran 10p 3n 0 10p", 25, {}).vector("time");
+    for (double at : times) {
+        auto nearest = std::lower_bound(time.begin(), time.end(), at - 1e-18);
+        EXPECT_TRUE(nearest != time.end() && std::fabs(*nearest - at) < 1e-18) << "no time point at " << at;
+    }
+    return time;
+}
+
+// Time points in each interval between breakpoints, its end included: least, greatest and mean
+struct Spread {
+    int least = 1 << 30;
+    int greatest = 0;
+    double mean = 0;
+};
+
+Spread pointsBetween(const std::vector<double>& time, const std::vector<double>& times) {
+    Spread spread;
+    for (size_t i = 0; i + 1 < times.size(); ++i) {
+        int count = 0;
+        for (double at : time) count += at > times[i] + 1e-18 && at < times[i + 1] + 1e-18;
+        spread.least = std::min(spread.least, count);
+        spread.greatest = std::max(spread.greatest, count);
+        spread.mean += count / double(times.size() - 1);
+    }
+    return spread;
+}
+
+}  // namespace
+
+// The breakpoint source's vertices become time points, its length changes between runs, and a reset
+// leaves no trace of the breakpoints before it
+TEST(Session, BreakpointSourcePutsATimePointAtEachVertex) {
+    auto reset = timePoints("alter @vbreak[pwl] = [ 0 0 1 0 ]", {});
+    std::printf("no breakpoints: %zu time points\n", reset.size());
+
+    auto fine = evenly(1e-9, 1e-12, 300);
+    auto first = timePoints(breakpoints(fine), fine);
+    Spread spread = pointsBetween(first, fine);
+    std::printf("301 breakpoints 1 ps apart: %zu time points, %d to %d (mean %.2f) an interval\n", first.size(),
+                spread.least, spread.greatest, spread.mean);
+    EXPECT_GE(spread.least, 2);
+    EXPECT_GT(first.size(), reset.size() + 300);
+
+    auto coarse = evenly(2e-9, 2e-12, 100);
+    auto second = timePoints(breakpoints(coarse), coarse);
+    spread = pointsBetween(second, coarse);
+    std::printf("101 breakpoints 2 ps apart: %zu time points, %d to %d (mean %.2f) an interval\n", second.size(),
+                spread.least, spread.greatest, spread.mean);
+    EXPECT_GE(spread.least, 2);
+    EXPECT_LT(second.size(), first.size());
+
+    // Check that the first run's breakpoints do not carry into the second
+    auto within = [](const std::vector<double>& time, double from, double to) {
+        return std::count_if(time.begin(), time.end(), [&](double at) { return at >= from && at <= to; });
+    };
+    std::printf("between 1 and 1.3 ns: %ld time points with no breakpoints, %ld in the second run\n",
+                within(reset, 1e-9, 1.3e-9), within(second, 1e-9, 1.3e-9));
+    EXPECT_EQ(within(second, 1e-9, 1.3e-9), within(reset, 1e-9, 1.3e-9));
+
+    auto after = timePoints("alter @vbreak[pwl] = [ 0 0 1 0 ]", {});
+    std::printf("reset: %zu time points\n", after.size());
+    EXPECT_EQ(after, reset);
+}
+
+// libngspice cuts a command at 1024 bytes, so a longer one must still reach ngspice whole
+TEST(Session, LongCommandsArriveWhole) {
+    std::string line = "alter @vbreak[pwl] = [ 0 0";
+    for (int i = 1; i <= 200; ++i) line += " " + std::to_string(i) + "e-12 0";
+    line += " 3e-09 0.5 ]";
+    std::printf("alter of %zu characters\n", line.size());
+    ASSERT_GT(line.size(), 1024u);
+    auto commands = corner(25, 0.9);
+    commands.push_back(line);
+    auto waves = session().run(commands, {"v(breakpoints)"}, "tran 10p 3n 0 10p", 25, {});
+    EXPECT_NEAR(waves.vector("v(breakpoints)").back(), 0.5, 1e-9);
+
+    // An error inside a long command still fails the run
+    std::string wrong = line;
+    wrong.replace(wrong.find("vbreak"), 6, "vnothing");
+    commands.back() = wrong;
+    try {
+        session().run(commands, {"v(out)"}, "tran 10p 3n 0 10p", 25, {});
+        ADD_FAILURE() << "no SpiceError";
+    } catch (const SpiceError& error) {
+        std::string text = error.what();
+        std::printf("%s\n", text.substr(text.find("\n")).c_str());
+        EXPECT_NE(text.find("vnothing"), std::string::npos);
+    }
 }
 
 TEST(Session, VectorNames) {

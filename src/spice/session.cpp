@@ -10,6 +10,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstring>
+#include <filesystem>
 #include <fstream>
 #include <regex>
 #include <sstream>
@@ -167,7 +168,29 @@ void Session::command(const std::string& line) {
     remember(log_, "> " + line);
     if (file_) *file_ << "> " << line << '\n';
     size_t before = stream.lines.size();
-    int status = ngSpice_Command(const_cast<char*>(line.c_str()));
+
+    // Source a long line from a script: libngspice copies a command into 1024 bytes and drops a longer one
+    // without a word, such as an alter of a few hundred breakpoints
+    std::string sent = line;
+    std::string script;
+    if (line.size() >= 1024) {
+        static int scripts = 0;
+        script = (std::filesystem::temp_directory_path() /
+                  ("spare-command-" + std::to_string(::getpid()) + "-" + std::to_string(++scripts) + ".sp"))
+                     .string();
+        if (script.find_first_of(" \t") != std::string::npos)
+            throw SpiceError("the script of a long command needs a temporary folder without spaces, not " + script);
+        std::ofstream out(script);
+        out << "*ng_script\n.control\n" << line << "\n.endc\n";
+        out.close();
+        if (!out) throw SpiceError("cannot write " + script);
+        sent = "source " + script;
+    }
+    int status = ngSpice_Command(const_cast<char*>(sent.c_str()));
+    if (!script.empty()) {
+        std::error_code ignored;
+        std::filesystem::remove(script, ignored);
+    }
     if (stream.exited)
         throw SpiceError("ngspice exited (status " + std::to_string(stream.exitStatus) + ") at: " + line +
                          tail(stream.lines, 10));
