@@ -2,7 +2,9 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 
 #include "app/cell_file.h"
 #include "app/characterise.h"
@@ -99,6 +101,84 @@ TEST(CacheKey, StateHoldsEveryAlteredValue) {
     EXPECT_TRUE(has("alter @vA[pwl]"));
     EXPECT_TRUE(has("alter @cload[capacitance] = 2.8859e-15"));
     EXPECT_EQ(bench.analysis(basePoint()), "tran 6.4e-13 1.36e-09 0 6.4e-13");
+}
+
+namespace {
+
+// Output X held at from volts until 1.105 ns, then a straight ramp to to volts over 0.5 ns, sampled every 10 ps
+// up to 3.5 ns
+Waveforms rampOutput(double from, double to) {
+    Waveforms waves;
+    for (int i = 0; i <= 350; ++i) {
+        double time = i * 0.01;
+        double share = std::clamp((time - 1.105) / 0.5, 0.0, 1.0);
+        waves.vectors["time"].push_back(time * 1e-9);
+        waves.vectors["x"].push_back(from + (to - from) * share);
+    }
+    return waves;
+}
+
+ArcPoint pilotPoint(bool rising, double window) {
+    ArcPoint pilot = basePoint();
+    pilot.rising = rising;
+    pilot.window = window;
+    pilot.points = 200;
+    return pilot;
+}
+
+}  // namespace
+
+TEST(PilotEdge, PilotTimesItsOutputEdge) {
+    // The window of 3.2 ns puts the edge's start at 0.1 ns; the output leaves 2% of 1.28 V after the sample
+    // at 1.11 ns and comes within it after the one at 1.59 ns
+    ArcBench bench = arcBenchAt("ss_n40C_1v28");
+    for (bool rising : {true, false}) {
+        double start = rising ? 0 : 1.28;
+        auto figures = bench.settling(pilotPoint(rising, 3.2), rampOutput(start, 1.28 - start));
+        std::printf("output %s: %s\n", rising ? "rise" : "fall", figures.dump().c_str());
+        ASSERT_TRUE(figures.at("settled").get<bool>());
+        PilotEdge edge = pilotEdge(figures);
+        EXPECT_NEAR(edge.leave, 1.01, 1e-9);
+        EXPECT_NEAR(edge.transition, 0.3, 1e-9);
+        EXPECT_NEAR(edge.settle, 1.49, 1e-9);
+    }
+
+    // An edge between two samples still leaves no later than it settles
+    Waveforms sudden;
+    sudden.vectors["time"] = {0, 1e-9, 2e-9, 3.5e-9};
+    sudden.vectors["x"] = {0, 0, 1.28, 1.28};
+    PilotEdge jump = pilotEdge(bench.settling(pilotPoint(true, 3.2), sudden));
+    std::printf("edge between samples: leave %.4g ns, settle %.4g ns\n", jump.leave, jump.settle);
+    EXPECT_NEAR(jump.leave, 0.9, 1e-9);
+    EXPECT_NEAR(jump.settle, 0.9, 1e-9);
+
+    // The slew derate stays out of the pilot's transition
+    ArcBench derated = bench;
+    derated.thresholds.slew_derate = 0.5;
+    EXPECT_NEAR(pilotEdge(derated.settling(pilotPoint(true, 3.2), rampOutput(0, 1.28))).transition, 0.3, 1e-9);
+}
+
+TEST(PilotEdge, SettledPilotWithoutATransitionFails) {
+    // The output settles within 2% of the rail but never reaches an upper threshold at the rail
+    ArcBench bench = arcBenchAt("ss_n40C_1v28");
+    bench.thresholds.slew_upper_rise = 1.0;
+    try {
+        bench.settling(pilotPoint(true, 3.2), rampOutput(0, 0.995 * 1.28));
+        ADD_FAILURE() << "no MeasureError";
+    } catch (const MeasureError& error) {
+        std::printf("%s\n", error.what());
+        EXPECT_NE(std::string(error.what()).find("pilot transition of X"), std::string::npos) << error.what();
+    }
+}
+
+TEST(PilotEdge, UnsettledPilotTimesNoEdge) {
+    ArcBench bench = arcBenchAt("ss_n40C_1v28");
+    auto figures = bench.settling(pilotPoint(true, 0.64), rampOutput(0, 1.28));
+    std::printf("unsettled: %s\n", figures.dump().c_str());
+    EXPECT_FALSE(figures.at("settled").get<bool>());
+    EXPECT_TRUE(figures.at("leave").is_null());
+    EXPECT_TRUE(figures.at("transition").is_null());
+    EXPECT_THROW(pilotEdge(figures), MeasureError);
 }
 
 // One deck serves every arc, supply and temperature of a cell at one process, so that a worker loads it once

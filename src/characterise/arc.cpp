@@ -43,6 +43,20 @@ Settling settleTime(const Trace& output, double rail, double band, double from, 
     return result;
 }
 
+// Leaving of one half window: time from its start to the last sample inside the band around rail before
+// the output first passes it in the edge's direction, so that it lies at or before the settling time
+double leaveTime(const Trace& output, double rail, double band, bool rises, double from, double to) {
+    double last = from;
+    for (size_t i = 0; i < output.time.size(); ++i) {
+        double time = output.time[i];
+        if (time < from || time > to) continue;
+        double away = rises ? output.value[i] - rail : rail - output.value[i];
+        if (away > band) return last - from;
+        last = time;
+    }
+    throw MeasureError("output never leaves its starting rail");
+}
+
 void checkStart(const Trace& output, double expected, double band, double at, const std::string& what) {
     double value = valueAt(output, at);
     if (std::fabs(value - expected) > band) {
@@ -129,9 +143,28 @@ nlohmann::json ArcBench::settling(const ArcPoint& point, const Waveforms& waves)
     Trace output = waves.trace("v(" + arc.pin + ")");
     double from = edgeAt(point) * 1e-9;
     double to = from + point.window * 1e-9;
-    checkStart(output, bench.level(!outputRises(point)), band, from, "pilot");
-    Settling settle = settleTime(output, bench.level(outputRises(point)), band, from, to);
-    return {{"settled", settle.settled}, {"time", settle.time}};
+    bool rises = outputRises(point);
+    checkStart(output, bench.level(!rises), band, from, "pilot");
+    Settling settle = settleTime(output, bench.level(rises), band, from, to);
+
+    // An unsettled pilot only doubles its window, so its edge is not timed
+    nlohmann::json figures = {{"settled", settle.settled}, {"time", settle.time}, {"leave", nullptr},
+                              {"transition", nullptr}};
+    if (!settle.settled) return figures;
+
+    // Time the edge: the last sample before it leaves its starting rail's band, and its raw slew
+    Edge edge = rises ? Edge::Rise : Edge::Fall;
+    double lower = rises ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
+    double upper = rises ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+    try {
+        figures["leave"] = leaveTime(output, bench.level(!rises), band, rises, from, to);
+        double first = crossing(output, (rises ? lower : upper) * vdd, edge, from, to);
+        double second = crossing(output, (rises ? upper : lower) * vdd, edge, first, to);
+        figures["transition"] = second - first;
+    } catch (const MeasureError& error) {
+        throw MeasureError("pilot transition of " + arc.pin + " cannot be measured: " + error.what());
+    }
+    return figures;
 }
 
 nlohmann::json ArcBench::measure(const ArcPoint& point, const Waveforms& waves) const {
@@ -212,6 +245,62 @@ double pointWindow(double slew, double load, double lightLoad, double lightSettl
     return powerOfTwoWindow(slew, margin * settle);
 }
 
+PilotEdge pilotEdge(const nlohmann::json& figures) {
+    char text[200];
+    auto figure = [&](const std::string& name) {
+        if (!figures.is_object() || !figures.contains(name)) throw MeasureError("pilot figure " + name + " is missing");
+        const nlohmann::json& value = figures.at(name);
+        if (!value.is_number()) throw MeasureError("pilot figure " + name + " is " + value.dump() + ", not a number");
+        double seconds = value.get<double>();
+        if (!std::isfinite(seconds) || seconds < 0) {
+            std::snprintf(text, sizeof text, "pilot figure %s is %g s, not a finite time of at least 0", name.c_str(),
+                          seconds);
+            throw MeasureError(text);
+        }
+        return seconds * 1e9;
+    };
+    PilotEdge edge;
+    edge.leave = figure("leave");
+    edge.settle = figure("time");
+    edge.transition = figure("transition");
+    if (edge.leave > edge.settle) {
+        std::snprintf(text, sizeof text, "pilot figure leave is %.6g ns, after its settling time of %.6g ns", edge.leave,
+                      edge.settle);
+        throw MeasureError(text);
+    }
+    if (!(edge.transition > 0)) throw MeasureError("pilot figure transition is 0, not positive");
+    return edge;
+}
+
+std::vector<double> edgeBreakpoints(const PilotEdge& light, double lightLoad, const PilotEdge& heavy, double heavyLoad,
+                                    double load, int perTransition, int limit) {
+    if (!std::isfinite(lightLoad) || !std::isfinite(heavyLoad) || !std::isfinite(load) || perTransition < 1 || limit < 2)
+        throw MeasureError("breakpoints need finite loads, at least one a transition and a limit of two or more");
+
+    // Interpolate each figure in load, or take the union of pilots at one load
+    double least = std::min(light.leave, heavy.leave);
+    double greatest = std::max(light.settle, heavy.settle);
+    double smaller = std::min(light.transition, heavy.transition);
+    double start = least, end = greatest, transition = smaller;
+    if (heavyLoad != lightLoad) {
+        double fraction = (load - lightLoad) / (heavyLoad - lightLoad);
+        auto between = [&](double lightValue, double heavyValue) {
+            return lightValue + (heavyValue - lightValue) * fraction;
+        };
+        start = std::clamp(between(light.leave, heavy.leave), least, greatest);
+        end = std::clamp(between(light.settle, heavy.settle), start, greatest);
+        transition = std::max(between(light.transition, heavy.transition), smaller);
+    }
+
+    // Space the breakpoints evenly, both ends included
+    double needed = std::ceil((end - start) / (transition / perTransition));
+    auto intervals = static_cast<size_t>(std::min(needed, limit - 1.0));
+    std::vector<double> times = {start};
+    for (size_t i = 1; i < intervals; ++i) times.push_back(start + (end - start) * i / intervals);
+    if (intervals > 0) times.push_back(end);
+    return times;
+}
+
 namespace {
 
 // Runs of one arc: pilots per slew and edge, then points, each from the cache when it is there. A
@@ -229,10 +318,11 @@ public:
     // Figures of one point; the window comes from the pilots of its slew
     nlohmann::json point(size_t state, bool rising, double slew, double load) {
         ArcPoint point = base(state, rising, slew, load);
-        auto settle = pilots(state, rising, slew);
-        point.window = pointWindow(slew, load, lightLoad_, settle.first, heavyLoad_, settle.second,
-                                   arc_.bench.settings.windowMargin);
-        point.points = arc_.bench.settings.points;
+        const BenchSettings& settings = arc_.bench.settings;
+        auto [light, heavy] = pilots(state, rising, slew);
+        point.window = pointWindow(slew, load, lightLoad_, light.settle, heavyLoad_, heavy.settle,
+                                   settings.windowMargin);
+        point.points = settings.points;
         try {
             return simulate(context_, arc_.state(point, ngspice_), arc_.saves(), arc_.bench.corner.temperature,
                             arc_.expects(point), pointFigures,
@@ -251,7 +341,7 @@ private:
     std::vector<SideState> states_;
     std::string ngspice_;
     double lightLoad_, heavyLoad_;
-    std::map<std::tuple<size_t, bool, double>, std::pair<double, double>> pilots_;
+    std::map<std::tuple<size_t, bool, double>, std::pair<PilotEdge, PilotEdge>> pilots_;
 
     ArcPoint base(size_t state, bool rising, double slew, double load) const {
         ArcPoint point;
@@ -263,26 +353,34 @@ private:
         return point;
     }
 
-    // Settling times at the lightest and heaviest load, each window doubled from four ramps until the
+    // Output edges at the lightest and heaviest load, each window doubled from four ramps until the
     // output settles
-    std::pair<double, double> pilots(size_t state, bool rising, double slew) {
+    std::pair<PilotEdge, PilotEdge> pilots(size_t state, bool rising, double slew) {
         auto key = std::make_tuple(state, rising, slew);
         auto found = pilots_.find(key);
         if (found != pilots_.end()) return found->second;
         const BenchSettings& settings = arc_.bench.settings;
-        double settle[2] = {0, 0};
+        PilotEdge edges[2];
         for (int end = 0; end < 2; ++end) {
             ArcPoint pilot = base(state, rising, slew, end ? heavyLoad_ : lightLoad_);
             pilot.points = settings.pilotPoints;
             pilot.window = powerOfTwoWindow(slew, 4 * arc_.waveform.duration(slew));
             bool done = false;
             for (int attempt = 0; attempt <= settings.pilotDoublings && !done; ++attempt) {
-                auto figures = simulate(context_, arc_.state(pilot, ngspice_), arc_.saves(),
-                                        arc_.bench.corner.temperature, arc_.expects(pilot), pilotFigures,
-                                        [&](const Waveforms& waves) { return arc_.settling(pilot, waves); });
-                done = figures.at("settled").get<bool>();
-                if (done) settle[end] = figures.at("time").get<double>() * 1e9;
-                else pilot.window *= 2;
+                try {
+                    auto figures = simulate(context_, arc_.state(pilot, ngspice_), arc_.saves(),
+                                            arc_.bench.corner.temperature, arc_.expects(pilot), pilotFigures,
+                                            [&](const Waveforms& waves) { return arc_.settling(pilot, waves); });
+                    done = figures.at("settled").get<bool>();
+                    if (done) edges[end] = pilotEdge(figures);
+                    else pilot.window *= 2;
+                } catch (const MeasureError& error) {
+                    char text[200];
+                    std::snprintf(text, sizeof text, " (%s, input %s, pilot at %.4g ns and %.4g pF, window %.4g ns)",
+                                  describe(states_[state].levels).c_str(), rising ? "rise" : "fall", slew, pilot.load,
+                                  pilot.window);
+                    throw MeasureError(error.what() + std::string(text));
+                }
             }
             if (!done) {
                 char text[200];
@@ -291,7 +389,7 @@ private:
                 throw MeasureError(text);
             }
         }
-        return pilots_[key] = {settle[0], settle[1]};
+        return pilots_[key] = {edges[0], edges[1]};
     }
 };
 

@@ -71,6 +71,26 @@ double powerOfTwoWindow(double slew, double atLeast);
 double pointWindow(double slew, double load, double lightLoad, double lightSettle, double heavyLoad,
                    double heavySettle, double margin);
 
+// An output edge as a pilot saw it, in ns from the input edge's start
+struct PilotEdge {
+    double leave = 0;       // last sample before the output leaves the band of its starting rail
+    double settle = 0;      // output last outside the band of its final rail
+    double transition = 0;  // between the slew thresholds, not derated
+};
+
+// A settled pilot's cached figures (s); throws MeasureError naming a figure that is missing, not a finite
+// number, negative, or out of order (leave after settle, transition not positive)
+PilotEdge pilotEdge(const nlohmann::json& figures);
+
+// Breakpoints of a point, in ns from the edge's start: leave, settle and transition interpolated linearly in
+// load between the pilots, and breakpoints from leave to settle no farther apart than the transition over
+// perTransition, both ends included. Outside the pilots' loads the figures are extrapolated, as pointWindow
+// does: the stretch is then clipped to the pilots' union [least leave, greatest settle], and the transition
+// goes no lower than the smaller pilot's. Pilots at one load give their union and the smaller transition. A
+// stretch that needs more than limit breakpoints gets limit of them, spread evenly.
+std::vector<double> edgeBreakpoints(const PilotEdge& light, double lightLoad, const PilotEdge& heavy, double heavyLoad,
+                                    double load, int perTransition, int limit);
+
 // Every side state and input edge of an arc at the job's places
 nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context);
 

@@ -31,7 +31,8 @@ CellBench openBench(const nlohmann::json& job);
 
 inline const std::vector<std::string> pointFigures = {"window",     "input_edge", "output_edge", "delay",
                                                       "transition", "energy",     "charge"};
-inline const std::vector<std::string> pilotFigures = {"settled", "time"};
+// A pilot that did not settle holds null for leave and transition
+inline const std::vector<std::string> pilotFigures = {"settled", "time", "leave", "transition"};
 inline const std::vector<std::string> leakageFigures = {"power", "outputs"};
 
 // Figures of a run from the cache, or from ngspice and then into the cache; the deck is loaded at
