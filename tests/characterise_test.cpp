@@ -100,7 +100,56 @@ TEST(CacheKey, StateHoldsEveryAlteredValue) {
     EXPECT_TRUE(has("alter @vA[dc] = 0"));
     EXPECT_TRUE(has("alter @vA[pwl]"));
     EXPECT_TRUE(has("alter @cload[capacitance] = 2.8859e-15"));
+    EXPECT_TRUE(has("alter @vbreak[pwl] = [ 0 0 1 0 ]"));
     EXPECT_EQ(bench.analysis(basePoint()), "tran 6.4e-13 1.36e-09 0 6.4e-13");
+}
+
+namespace {
+
+// The one command of a run that sets the breakpoint source
+std::string breakpointLine(const std::vector<std::string>& commands) {
+    std::string found;
+    for (const auto& line : commands) {
+        if (line.rfind("alter @vbreak[pwl]", 0) != 0) continue;
+        EXPECT_TRUE(found.empty()) << "second breakpoint line: " << line;
+        found = line;
+    }
+    return found;
+}
+
+}  // namespace
+
+TEST(Breakpoints, TablePointSetsThemAfterItsEdgeStart) {
+    // The window of 1.28 ns puts the edge's start at 0.04 ns
+    ArcBench bench = arcBenchAt("ss_n40C_1v28");
+    ArcPoint point = basePoint();
+    point.breakpoints = {0.1, 0.2, 0.3};
+    std::string line = breakpointLine(bench.commands(point));
+    std::printf("table point: %s\n", line.c_str());
+    EXPECT_EQ(line, "alter @vbreak[pwl] = [ 0 0 1.4e-10 0 2.4e-10 0 3.4e-10 0 ]");
+
+    // The step limit stays the window over its points
+    EXPECT_EQ(bench.analysis(point), "tran 6.4e-13 1.36e-09 0 6.4e-13");
+}
+
+// alter persists within a session, so a run that follows a table point must reset the breakpoints itself
+TEST(Breakpoints, EveryOtherRunResetsThem) {
+    ArcBench bench = arcBenchAt("ss_n40C_1v28");
+    const std::string reset = "alter @vbreak[pwl] = [ 0 0 1 0 ]";
+
+    // A pilot and a capacitance run carry no breakpoints of their own
+    ArcPoint pilot = basePoint();
+    pilot.points = bench.bench.settings.pilotPoints;
+    std::printf("pilot: %s\n", breakpointLine(bench.commands(pilot)).c_str());
+    EXPECT_EQ(breakpointLine(bench.commands(pilot)), reset);
+    ArcPoint capacitance = basePoint();
+    capacitance.window = 0.64;
+    EXPECT_EQ(breakpointLine(bench.commands(capacitance)), reset);
+
+    // Latch benches and leakage operating points start from the bench's state commands
+    std::printf("state commands: %s\n", breakpointLine(bench.bench.stateCommands(1e-15)).c_str());
+    EXPECT_EQ(breakpointLine(bench.bench.stateCommands(1e-15)), reset);
+    EXPECT_EQ(breakpointLine(bench.bench.stateCommands(1e-18)), reset);
 }
 
 namespace {
@@ -181,6 +230,38 @@ TEST(PilotEdge, UnsettledPilotTimesNoEdge) {
     EXPECT_THROW(pilotEdge(figures), MeasureError);
 }
 
+// ngspice drops a pwl alter of more than 498 vertices without a word
+TEST(Breakpoints, MoreThanOneAlterTakesFail) {
+    CellBench bench = benchAt("ss_n40C_1v28");
+    std::vector<double> times;
+    for (int i = 1; i <= 497; ++i) times.push_back(i * 0.01);
+    EXPECT_NO_THROW(bench.stateCommands(1e-15, times));
+    times.push_back(4.98);
+    try {
+        bench.stateCommands(1e-15, times);
+        ADD_FAILURE() << "no MeasureError";
+    } catch (const MeasureError& error) {
+        std::printf("%s\n", error.what());
+    }
+    EXPECT_GE(BenchSettings().breakpointLimit, 2);
+    EXPECT_LE(BenchSettings().breakpointLimit, 497);
+}
+
+TEST(Breakpoints, CacheKeyChangesWithThem) {
+    ArcBench bench = arcBenchAt("ss_n40C_1v28");
+    ArcPoint point = basePoint();
+    point.breakpoints = {0.1, 0.2, 0.3};
+    std::string key = bench.state(point, "ngspice-45").key();
+    EXPECT_EQ(key, bench.state(point, "ngspice-45").key());
+    EXPECT_NE(key, bench.state(basePoint(), "ngspice-45").key());
+    ArcPoint moved = point;
+    moved.breakpoints[1] = 0.25;
+    EXPECT_NE(key, bench.state(moved, "ngspice-45").key());
+    ArcPoint more = point;
+    more.breakpoints.push_back(0.4);
+    EXPECT_NE(key, bench.state(more, "ngspice-45").key());
+}
+
 // One deck serves every arc, supply and temperature of a cell at one process, so that a worker loads it once
 TEST(CacheKey, OneDeckForEveryArcAndCornerOfAProcess) {
     ArcBench base = arcBenchAt("ss_n40C_1v28");
@@ -195,6 +276,7 @@ TEST(CacheKey, OneDeckForEveryArcAndCornerOfAProcess) {
     EXPECT_EQ(other.deck, base.deck);
     EXPECT_NE(base.deck.find("vSLEEP SLEEP 0 dc 0 pwl(0 0 1 0)"), std::string::npos) << base.deck;
     EXPECT_NE(base.deck.find("vA A 0 dc 0 pwl(0 0 1 0)"), std::string::npos) << base.deck;
+    EXPECT_NE(base.deck.find("vbreak breakpoints 0 dc 0 pwl(0 0 1 0)"), std::string::npos) << base.deck;
 }
 
 TEST(Windows, PowerOfTwoOfTheSlew) {

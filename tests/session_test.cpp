@@ -194,6 +194,22 @@ TEST(Session, BreakpointSourcePutsATimePointAtEachVertex) {
     EXPECT_EQ(after, reset);
 }
 
+// The cell bench refuses more than 498 vertices, the most an alter of this ngspice takes
+TEST(Session, BreakpointSourceTakes498Vertices) {
+    auto reset = timePoints("alter @vbreak[pwl] = [ 0 0 1 0 ]", {});
+    auto most = evenly(1e-9, 1e-12, 496);
+    auto taken = timePoints(breakpoints(most), most);
+    std::printf("497 breakpoints and the vertex at 0: %zu time points\n", taken.size());
+    EXPECT_GT(taken.size(), reset.size() + 497);
+
+    // Report what one more vertex does: this ngspice drops the whole alter, and the previous breakpoints stay
+    auto more = evenly(1e-9, 1e-12, 497);
+    auto commands = corner(25, 0.9);
+    commands.push_back(breakpoints(more));
+    auto dropped = session().run(commands, {"v(out)"}, "tran 10p 3n 0 10p", 25, {}).vector("time");
+    std::printf("498 breakpoints next: %zu time points (%zu with none)\n", dropped.size(), reset.size());
+}
+
 // libngspice cuts a command at 1024 bytes, so a longer one must still reach ngspice whole
 TEST(Session, LongCommandsArriveWhole) {
     std::string line = "alter @vbreak[pwl] = [ 0 0";

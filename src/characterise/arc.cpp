@@ -80,7 +80,9 @@ ArcBench makeArcBench(const CellBench& bench, const Arc& arc, const DriverWavefo
 double ArcBench::edgeAt(const ArcPoint& point) const { return point.window / 32; }
 
 std::vector<std::string> ArcBench::commands(const ArcPoint& point) const {
-    std::vector<std::string> lines = bench.stateCommands(bench.settings.gmin);
+    std::vector<double> breakpoints = point.breakpoints;
+    for (double& time : breakpoints) time += edgeAt(point);
+    std::vector<std::string> lines = bench.stateCommands(bench.settings.gmin, breakpoints);
     for (const auto& [input, high] : point.side) {
         auto held = bench.inputCommands(input, high);
         lines.insert(lines.end(), held.begin(), held.end());
@@ -315,7 +317,7 @@ public:
     size_t states() const { return states_.size(); }
     std::string when(size_t state) const { return states_[state].when(); }
 
-    // Figures of one point; the window comes from the pilots of its slew
+    // Figures of one point; the window and breakpoints come from the pilots of its slew
     nlohmann::json point(size_t state, bool rising, double slew, double load) {
         ArcPoint point = base(state, rising, slew, load);
         const BenchSettings& settings = arc_.bench.settings;
@@ -323,6 +325,8 @@ public:
         point.window = pointWindow(slew, load, lightLoad_, light.settle, heavyLoad_, heavy.settle,
                                    settings.windowMargin);
         point.points = settings.points;
+        point.breakpoints = edgeBreakpoints(light, lightLoad_, heavy, heavyLoad_, load, settings.edgeBreakpoints,
+                                            settings.breakpointLimit);
         try {
             return simulate(context_, arc_.state(point, ngspice_), arc_.saves(), arc_.bench.corner.temperature,
                             arc_.expects(point), pointFigures,

@@ -21,6 +21,7 @@ struct ArcPoint {
     double load = 0;                   // pF
     double window = 0;                 // ns from the edge's start
     int points = 0;                    // time points over the window
+    std::vector<double> breakpoints;   // ns from the edge's start, none for a pilot
 };
 
 struct ArcBench {

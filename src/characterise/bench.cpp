@@ -49,12 +49,23 @@ std::string CellBench::supplyLines() const {
     return lines;
 }
 
-std::vector<std::string> CellBench::stateCommands(double gmin) const {
+std::vector<std::string> CellBench::stateCommands(double gmin, const std::vector<double>& breakpoints) const {
     // Name the integration method, because a stored-state run switches to gear in the same session
     std::vector<std::string> commands = {"option temp=" + deckNumber(corner.temperature), "option gmin=" + deckNumber(gmin),
                                          "option method=trap"};
     for (const auto& pg : cell.pg_pins)
         commands.push_back("alter @" + sourceOf(pg.name) + "[dc] = " + deckNumber(pgVoltage(pg.name)));
+
+    // Refuse more than 498 vertices: ngspice drops a longer pwl alter without a word, and the source keeps
+    // the previous run's breakpoints
+    if (breakpoints.size() + 1 > 498)
+        throw MeasureError(std::to_string(breakpoints.size()) + " breakpoints are more than ngspice takes in one alter");
+
+    // Put a vertex at each breakpoint; without any, the only vertex after 0 lies at 1 s, past every run
+    std::vector<std::pair<double, double>> vertices = {{0, 0}};
+    for (double time : breakpoints) vertices.emplace_back(time * 1e-9, 0);
+    if (breakpoints.empty()) vertices.emplace_back(1, 0);
+    commands.push_back("alter @vbreak[pwl] = " + pwlVector(vertices));
     return commands;
 }
 

@@ -28,6 +28,8 @@ struct BenchSettings {
     double gmin = 1e-15;             // leakage floor well under the channel current
     double gminCheck = 1e-18;        // second leakage run
     int points = 1000;               // time points over a window
+    int edgeBreakpoints = 50;        // breakpoints over the output transition of a table point, at least
+    int breakpointLimit = 400;       // breakpoints of a run, at most
     int pilotPoints = 200;           // time points over a pilot's window
     int pilotDoublings = 20;         // window doublings a pilot may take
     double settleBand = 0.02;        // of the supply, for the pilot's settling time
@@ -50,7 +52,10 @@ struct CellBench {
     double pgVoltage(const std::string& pgPin) const;
 
     std::string supplyLines() const;
-    std::vector<std::string> stateCommands(double gmin) const;  // temperature, gmin and every supply
+
+    // Temperature, gmin, every supply and the breakpoint source, its times in ns. alter persists within a
+    // session while the cache key holds only a run's own lines, so a run without breakpoints resets them.
+    std::vector<std::string> stateCommands(double gmin, const std::vector<double>& breakpoints = {}) const;
     std::vector<std::string> inputCommands(const std::string& input, bool high) const;  // held at a level
 
     // The cell's deck, every source at 0 V until altered, so that one deck serves every arc and corner
