@@ -107,32 +107,34 @@ TEST(PilotEdge, MissingOrGarbledFiguresFailNamingThem) {
 TEST(Breakpoints, BetweenUnequalPilots) {
     // Halfway: leave 0.6 ns, settle 2.0 ns, transition 0.6 ns, so at most 12 ps apart
     std::printf("halfway in load\n");
-    auto halfway = edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 1000);
+    auto halfway = edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 1000, 1.0);
     expectSpread(halfway, 0.6, 2.0, 0.012, 0.5, 3.0);
     EXPECT_EQ(halfway.size(), 118u);
 
     // A quarter of the way: leave 0.55 ns, settle 1.5 ns, transition 0.4 ns
     std::printf("a quarter of the way\n");
-    expectSpread(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.026, 50, 1000), 0.55, 1.5, 0.008, 0.5, 3.0);
+    expectSpread(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.026, 50, 1000, 1.0), 0.55, 1.5, 0.008, 0.5, 3.0);
 
     // The count per transition comes from the caller
     std::printf("ten a transition\n");
-    expectSpread(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 10, 1000), 0.6, 2.0, 0.06, 0.5, 3.0);
+    expectSpread(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 10, 1000, 1.0), 0.6, 2.0, 0.06, 0.5, 3.0);
 }
 
 TEST(Breakpoints, AtEachPilotsOwnLoad) {
     std::printf("light pilot\n");
-    expectSpread(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, lightLoad, 50, 1000), 0.5, 1.0, 0.004, 0.5, 3.0);
+    auto atLight = edgeBreakpoints(light, lightLoad, heavy, heavyLoad, lightLoad, 50, 1000, 1.0);
+    expectSpread(atLight, 0.5, 1.0, 0.004, 0.5, 3.0);
     std::printf("heavy pilot\n");
-    expectSpread(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, heavyLoad, 50, 1000), 0.7, 3.0, 0.02, 0.5, 3.0);
+    auto atHeavy = edgeBreakpoints(light, lightLoad, heavy, heavyLoad, heavyLoad, 50, 1000, 1.0);
+    expectSpread(atHeavy, 0.7, 3.0, 0.02, 0.5, 3.0);
 
     // Pilots at one load give their union at the smaller transition
     std::printf("pilots at one load\n");
-    expectSpread(edgeBreakpoints(light, 0.01, heavy, 0.01, 0.01, 50, 1000), 0.5, 3.0, 0.004, 0.5, 3.0);
+    expectSpread(edgeBreakpoints(light, 0.01, heavy, 0.01, 0.01, 50, 1000, 1.0), 0.5, 3.0, 0.004, 0.5, 3.0);
 
     // An edge that leaves as it settles gets one breakpoint
     std::printf("an instant edge\n");
-    auto instant = edgeBreakpoints(edgeOf(1, 1, 0.1), lightLoad, edgeOf(1, 1, 0.1), heavyLoad, 0.05, 50, 1000);
+    auto instant = edgeBreakpoints(edgeOf(1, 1, 0.1), lightLoad, edgeOf(1, 1, 0.1), heavyLoad, 0.05, 50, 1000, 1.0);
     ASSERT_EQ(instant.size(), 1u);
     EXPECT_DOUBLE_EQ(instant[0], 1.0);
 }
@@ -141,34 +143,47 @@ TEST(Breakpoints, OutsideThePilotsTheStretchIsClipped) {
     // Past the heavy pilot the settling time extrapolates to 5 ns and is clipped to 3 ns; the transition
     // extrapolates to 1.8 ns
     std::printf("twice the heavy pilot's step past it\n");
-    auto heavier = edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.201, 50, 1000);
+    auto heavier = edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.201, 50, 1000, 1.0);
     expectSpread(heavier, 0.9, 3.0, 0.036, 0.5, 3.0);
 
     // Below the light pilot the leave extrapolates to 0.48 ns and is clipped to 0.5 ns; the transition
     // extrapolates to 0.12 ns and is held at the light pilot's 0.2 ns
     std::printf("a tenth of the pilots' step under the light pilot\n");
-    auto lighter = edgeBreakpoints(light, 0.011, heavy, 0.111, 0.001, 50, 1000);
+    auto lighter = edgeBreakpoints(light, 0.011, heavy, 0.111, 0.001, 50, 1000, 1.0);
     expectSpread(lighter, 0.5, 0.8, 0.004, 0.5, 3.0);
 
     // Far past the heavy pilot the leave passes the union's end, and the stretch shrinks to it
     std::printf("far past the heavy pilot\n");
-    auto far = edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 100.0, 50, 1000);
+    auto far = edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 100.0, 50, 1000, 1.0);
     ASSERT_EQ(far.size(), 1u);
     EXPECT_DOUBLE_EQ(far[0], 3.0);
 
-    EXPECT_THROW(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, std::nan(""), 50, 1000), MeasureError);
-    EXPECT_THROW(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.05, 0, 1000), MeasureError);
+    EXPECT_THROW(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, std::nan(""), 50, 1000, 1.0), MeasureError);
+    EXPECT_THROW(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.05, 0, 1000, 1.0), MeasureError);
 }
 
 TEST(Breakpoints, LimitSpreadsThemWider) {
     // Halfway the stretch needs 118 breakpoints; under a limit of 100 they lie 1.4 / 99 ns apart
     std::printf("limit of 100\n");
-    auto limited = edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 100);
+    auto limited = edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 100, 1.0);
     EXPECT_EQ(limited.size(), 100u);
     expectSpread(limited, 0.6, 2.0, 1.4 / 99, 0.5, 3.0);
 
     // A limit the stretch does not reach changes nothing
-    EXPECT_EQ(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 118),
-              edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 1000));
-    EXPECT_THROW(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 1), MeasureError);
+    EXPECT_EQ(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 118, 1.0),
+              edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 1000, 1.0));
+    EXPECT_THROW(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 1, 1.0), MeasureError);
+}
+
+TEST(Breakpoints, NoneWhereTheStepLimitIsAsFine) {
+    // Halfway the breakpoints lie 1.4 / 117 ns apart
+    double spacing = 1.4 / 117;
+    std::printf("step limit just over the spacing, then just under it\n");
+    EXPECT_EQ(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 1000, spacing * 1.001).size(), 118u);
+    EXPECT_TRUE(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 1000, spacing * 0.999).empty());
+
+    // Under a limit the wider spacing counts
+    std::printf("a limit of 100 against a step limit between the two spacings\n");
+    EXPECT_TRUE(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 100, 0.013).empty());
+    EXPECT_EQ(edgeBreakpoints(light, lightLoad, heavy, heavyLoad, 0.051, 50, 1000, 0.013).size(), 118u);
 }

@@ -266,8 +266,8 @@ PilotEdge pilotEdge(const nlohmann::json& figures) {
     edge.settle = figure("time");
     edge.transition = figure("transition");
     if (edge.leave > edge.settle) {
-        std::snprintf(text, sizeof text, "pilot figure leave is %.6g ns, after its settling time of %.6g ns", edge.leave,
-                      edge.settle);
+        std::snprintf(text, sizeof text, "pilot figure leave is %.6g ns, after its settling time of %.6g ns",
+                      edge.leave, edge.settle);
         throw MeasureError(text);
     }
     if (!(edge.transition > 0)) throw MeasureError("pilot figure transition is 0, not positive");
@@ -275,8 +275,9 @@ PilotEdge pilotEdge(const nlohmann::json& figures) {
 }
 
 std::vector<double> edgeBreakpoints(const PilotEdge& light, double lightLoad, const PilotEdge& heavy, double heavyLoad,
-                                    double load, int perTransition, int limit) {
-    if (!std::isfinite(lightLoad) || !std::isfinite(heavyLoad) || !std::isfinite(load) || perTransition < 1 || limit < 2)
+                                    double load, int perTransition, int limit, double step) {
+    bool finite = std::isfinite(lightLoad) && std::isfinite(heavyLoad) && std::isfinite(load);
+    if (!finite || perTransition < 1 || limit < 2)
         throw MeasureError("breakpoints need finite loads, at least one a transition and a limit of two or more");
 
     // Interpolate each figure in load, or take the union of pilots at one load
@@ -297,6 +298,7 @@ std::vector<double> edgeBreakpoints(const PilotEdge& light, double lightLoad, co
     // Space the breakpoints evenly, both ends included
     double needed = std::ceil((end - start) / (transition / perTransition));
     auto intervals = static_cast<size_t>(std::min(needed, limit - 1.0));
+    if (intervals > 0 && (end - start) / intervals >= step) return {};
     std::vector<double> times = {start};
     for (size_t i = 1; i < intervals; ++i) times.push_back(start + (end - start) * i / intervals);
     if (intervals > 0) times.push_back(end);
@@ -326,7 +328,7 @@ public:
                                    settings.windowMargin);
         point.points = settings.points;
         point.breakpoints = edgeBreakpoints(light, lightLoad_, heavy, heavyLoad_, load, settings.edgeBreakpoints,
-                                            settings.breakpointLimit);
+                                            settings.breakpointLimit, point.window / point.points);
         try {
             return simulate(context_, arc_.state(point, ngspice_), arc_.saves(), arc_.bench.corner.temperature,
                             arc_.expects(point), pointFigures,

@@ -88,9 +88,10 @@ PilotEdge pilotEdge(const nlohmann::json& figures);
 // perTransition, both ends included. Outside the pilots' loads the figures are extrapolated, as pointWindow
 // does: the stretch is then clipped to the pilots' union [least leave, greatest settle], and the transition
 // goes no lower than the smaller pilot's. Pilots at one load give their union and the smaller transition. A
-// stretch that needs more than limit breakpoints gets limit of them, spread evenly.
+// stretch that needs more than limit breakpoints gets limit of them, spread evenly. Breakpoints no closer
+// together than step (ns), the run's step limit, are left out, since each costs four or five time points.
 std::vector<double> edgeBreakpoints(const PilotEdge& light, double lightLoad, const PilotEdge& heavy, double heavyLoad,
-                                    double load, int perTransition, int limit);
+                                    double load, int perTransition, int limit, double step);
 
 // Every side state and input edge of an arc at the job's places
 nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context);

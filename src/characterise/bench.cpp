@@ -59,7 +59,7 @@ std::vector<std::string> CellBench::stateCommands(double gmin, const std::vector
     // Refuse more than 498 vertices: ngspice drops a longer pwl alter without a word, and the source keeps
     // the previous run's breakpoints
     if (breakpoints.size() + 1 > 498)
-        throw MeasureError(std::to_string(breakpoints.size()) + " breakpoints are more than ngspice takes in one alter");
+        throw MeasureError(std::to_string(breakpoints.size()) + " breakpoints, more than one alter of ngspice takes");
 
     // Put a vertex at each breakpoint; without any, the only vertex after 0 lies at 1 s, past every run
     std::vector<std::pair<double, double>> vertices = {{0, 0}};
