@@ -75,7 +75,7 @@ double pointWindow(double slew, double load, double lightLoad, double lightSettl
 // An output edge as a pilot saw it, in ns from the input edge's start
 struct PilotEdge {
     double leave = 0;       // last sample before the output leaves the band of its starting rail
-    double settle = 0;      // output last outside the band of its final rail
+    double settle = 0;      // last sample outside the band of its final rail
     double transition = 0;  // between the slew thresholds, not derated
 };
 
