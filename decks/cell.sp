@@ -8,8 +8,8 @@
 * inputs, each set by alter before a run: dc for an operating point, pwl for a transient
 {inputs}
 
-* time step breakpoints on a node of their own, a pwl at 0 V set by alter before every run
-vbreak breakpoints 0 dc 0 pwl(0 0 1 0)
+* time step breakpoints on nodes of their own, pwl sources at 0 V set by alter before every run
+{breakpoints}
 
 xcell {ports} {cell}
 cload {pin} 0 0

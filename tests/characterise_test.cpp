@@ -100,22 +100,26 @@ TEST(CacheKey, StateHoldsEveryAlteredValue) {
     EXPECT_TRUE(has("alter @vA[dc] = 0"));
     EXPECT_TRUE(has("alter @vA[pwl]"));
     EXPECT_TRUE(has("alter @cload[capacitance] = 2.8859e-15"));
-    EXPECT_TRUE(has("alter @vbreak[pwl] = [ 0 0 1 0 ]"));
+    EXPECT_TRUE(has("alter @vbreak1[pwl] = [ 0 0 1 0 ]"));
+    EXPECT_TRUE(has("alter @vbreak4[pwl] = [ 0 0 1 0 ]"));
     EXPECT_EQ(bench.analysis(basePoint()), "tran 6.4e-13 1.36e-09 0 6.4e-13");
 }
 
 namespace {
 
-// The one command of a run that sets the breakpoint source
-std::string breakpointLine(const std::vector<std::string>& commands) {
-    std::string found;
+// The commands of a run that set the breakpoint sources, one a source in order
+std::vector<std::string> breakpointLines(const std::vector<std::string>& commands) {
+    std::vector<std::string> found;
     for (const auto& line : commands) {
-        if (line.rfind("alter @vbreak[pwl]", 0) != 0) continue;
-        EXPECT_TRUE(found.empty()) << "second breakpoint line: " << line;
-        found = line;
+        if (line.rfind("alter @vbreak", 0) != 0) continue;
+        EXPECT_EQ(line.rfind("alter @vbreak" + std::to_string(found.size() + 1) + "[pwl] = ", 0), 0u) << line;
+        found.push_back(line);
     }
+    EXPECT_EQ(found.size(), 4u);
     return found;
 }
+
+const std::string resetTail = "[pwl] = [ 0 0 1 0 ]";
 
 }  // namespace
 
@@ -124,32 +128,56 @@ TEST(Breakpoints, TablePointSetsThemAfterItsEdgeStart) {
     ArcBench bench = arcBenchAt("ss_n40C_1v28");
     ArcPoint point = basePoint();
     point.breakpoints = {0.1, 0.2, 0.3};
-    std::string line = breakpointLine(bench.commands(point));
-    std::printf("table point: %s\n", line.c_str());
-    EXPECT_EQ(line, "alter @vbreak[pwl] = [ 0 0 1.4e-10 0 2.4e-10 0 3.4e-10 0 ]");
+    auto lines = breakpointLines(bench.commands(point));
+    std::printf("table point: %s\n", lines[0].c_str());
+    EXPECT_EQ(lines[0], "alter @vbreak1[pwl] = [ 0 0 1.4e-10 0 2.4e-10 0 3.4e-10 0 ]");
+    for (size_t source = 1; source < lines.size(); ++source)
+        EXPECT_EQ(lines[source], "alter @vbreak" + std::to_string(source + 1) + resetTail);
 
-    // The step limit stays the window over its points
+    // The step limit stays the window over its points, unless the point names a finer one
     EXPECT_EQ(bench.analysis(point), "tran 6.4e-13 1.36e-09 0 6.4e-13");
+    point.step = 0.0002;
+    EXPECT_EQ(bench.analysis(point), "tran 2e-13 1.36e-09 0 2e-13");
+}
+
+TEST(Breakpoints, FourHundredASourceAndNoMoreThanTheyHold) {
+    // 401 breakpoints fill the first source and put one in the second; 1600 fill all four; 1601 fail
+    ArcBench bench = arcBenchAt("ss_n40C_1v28");
+    ArcPoint point = basePoint();
+    for (int i = 0; i < 401; ++i) point.breakpoints.push_back(0.1 + 0.001 * i);
+    auto lines = breakpointLines(bench.commands(point));
+    auto vertices = [](const std::string& line) { return std::count(line.begin(), line.end(), ' ') / 2 - 2; };
+    EXPECT_EQ(vertices(lines[0]), 401) << lines[0].substr(0, 80);
+    EXPECT_EQ(lines[1], "alter @vbreak2[pwl] = [ 0 0 5.4e-10 0 ]");
+    EXPECT_EQ(lines[2], "alter @vbreak3" + resetTail);
+    for (int i = 401; i < 1600; ++i) point.breakpoints.push_back(0.1 + 0.001 * i);
+    lines = breakpointLines(bench.commands(point));
+    for (const auto& line : lines) EXPECT_EQ(vertices(line), 401) << line.substr(0, 80);
+    point.breakpoints.push_back(1.8);
+    EXPECT_THROW(bench.commands(point), MeasureError);
 }
 
 // alter persists within a session, so a run that follows a table point must reset the breakpoints itself
 TEST(Breakpoints, EveryOtherRunResetsThem) {
     ArcBench bench = arcBenchAt("ss_n40C_1v28");
-    const std::string reset = "alter @vbreak[pwl] = [ 0 0 1 0 ]";
+    auto allReset = [&](const std::vector<std::string>& commands) {
+        auto lines = breakpointLines(commands);
+        for (size_t source = 0; source < lines.size(); ++source)
+            EXPECT_EQ(lines[source], "alter @vbreak" + std::to_string(source + 1) + resetTail);
+    };
 
     // A pilot and a capacitance run carry no breakpoints of their own
     ArcPoint pilot = basePoint();
     pilot.points = bench.bench.settings.pilotPoints;
-    std::printf("pilot: %s\n", breakpointLine(bench.commands(pilot)).c_str());
-    EXPECT_EQ(breakpointLine(bench.commands(pilot)), reset);
+    std::printf("pilot: %s\n", breakpointLines(bench.commands(pilot))[0].c_str());
+    allReset(bench.commands(pilot));
     ArcPoint capacitance = basePoint();
     capacitance.window = 0.64;
-    EXPECT_EQ(breakpointLine(bench.commands(capacitance)), reset);
+    allReset(bench.commands(capacitance));
 
     // Latch benches and leakage operating points start from the bench's state commands
-    std::printf("state commands: %s\n", breakpointLine(bench.bench.stateCommands(1e-15)).c_str());
-    EXPECT_EQ(breakpointLine(bench.bench.stateCommands(1e-15)), reset);
-    EXPECT_EQ(breakpointLine(bench.bench.stateCommands(1e-18)), reset);
+    allReset(bench.bench.stateCommands(1e-15));
+    allReset(bench.bench.stateCommands(1e-18));
 }
 
 namespace {
@@ -232,19 +260,21 @@ TEST(PilotEdge, UnsettledPilotTimesNoEdge) {
 
 // ngspice drops a pwl alter of more than 498 vertices without a word
 TEST(Breakpoints, MoreThanOneAlterTakesFail) {
+    // ngspice takes at most 498 vertices an alter, so a source may hold no more than 497 breakpoints
     CellBench bench = benchAt("ss_n40C_1v28");
+    EXPECT_GE(bench.settings.sourceBreakpoints, 2);
+    EXPECT_LE(bench.settings.sourceBreakpoints, 497);
+    bench.settings.sourceBreakpoints = 497;
     std::vector<double> times;
     for (int i = 1; i <= 497; ++i) times.push_back(i * 0.01);
     EXPECT_NO_THROW(bench.stateCommands(1e-15, times));
-    times.push_back(4.98);
+    bench.settings.sourceBreakpoints = 498;
     try {
         bench.stateCommands(1e-15, times);
         ADD_FAILURE() << "no MeasureError";
     } catch (const MeasureError& error) {
         std::printf("%s\n", error.what());
     }
-    EXPECT_GE(BenchSettings().breakpointLimit, 2);
-    EXPECT_LE(BenchSettings().breakpointLimit, 497);
 }
 
 TEST(Breakpoints, CacheKeyChangesWithThem) {
@@ -276,7 +306,8 @@ TEST(CacheKey, OneDeckForEveryArcAndCornerOfAProcess) {
     EXPECT_EQ(other.deck, base.deck);
     EXPECT_NE(base.deck.find("vSLEEP SLEEP 0 dc 0 pwl(0 0 1 0)"), std::string::npos) << base.deck;
     EXPECT_NE(base.deck.find("vA A 0 dc 0 pwl(0 0 1 0)"), std::string::npos) << base.deck;
-    EXPECT_NE(base.deck.find("vbreak breakpoints 0 dc 0 pwl(0 0 1 0)"), std::string::npos) << base.deck;
+    EXPECT_NE(base.deck.find("vbreak1 breakpoints1 0 dc 0 pwl(0 0 1 0)"), std::string::npos) << base.deck;
+    EXPECT_NE(base.deck.find("vbreak4 breakpoints4 0 dc 0 pwl(0 0 1 0)"), std::string::npos) << base.deck;
 }
 
 TEST(Windows, PowerOfTwoOfTheSlew) {

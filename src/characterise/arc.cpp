@@ -96,7 +96,7 @@ std::vector<std::string> ArcBench::commands(const ArcPoint& point) const {
 }
 
 std::string ArcBench::analysis(const ArcPoint& point) const {
-    double step = point.window / point.points * 1e-9;
+    double step = (point.step > 0 ? point.step : point.window / point.points) * 1e-9;
 
     // Run a little past the window so that its end lies inside the trace
     double stop = (2 * edgeAt(point) + point.window) * 1e-9;
@@ -274,15 +274,17 @@ PilotEdge pilotEdge(const nlohmann::json& figures) {
     return edge;
 }
 
-std::vector<double> edgeBreakpoints(const PilotEdge& light, double lightLoad, const PilotEdge& heavy, double heavyLoad,
-                                    double load, int perTransition, int limit, double step) {
+EdgeSteps edgeBreakpoints(const PilotEdge& light, double lightLoad, const PilotEdge& heavy, double heavyLoad,
+                          double load, int perTransition, int limit, double step) {
     bool finite = std::isfinite(lightLoad) && std::isfinite(heavyLoad) && std::isfinite(load);
-    if (!finite || perTransition < 1 || limit < 2)
-        throw MeasureError("breakpoints need finite loads, at least one a transition and a limit of two or more");
+    if (!finite || perTransition < 1 || limit < 2 || !(step > 0))
+        throw MeasureError("breakpoints need finite loads, at least one a transition, a limit of two or more and a "
+                           "positive step limit");
 
     // Interpolate each figure in load, or take the union of pilots at one load
+    double lightEnd = light.settle + light.sample, heavyEnd = heavy.settle + heavy.sample;
     double least = std::min(light.leave, heavy.leave);
-    double greatest = std::max(light.settle, heavy.settle);
+    double greatest = std::max(lightEnd, heavyEnd);
     double smaller = std::min(light.transition, heavy.transition);
     double start = least, end = greatest, transition = smaller;
     if (heavyLoad != lightLoad) {
@@ -291,18 +293,19 @@ std::vector<double> edgeBreakpoints(const PilotEdge& light, double lightLoad, co
             return lightValue + (heavyValue - lightValue) * fraction;
         };
         start = std::clamp(between(light.leave, heavy.leave), least, greatest);
-        end = std::clamp(between(light.settle, heavy.settle), start, greatest);
+        end = std::clamp(between(lightEnd, heavyEnd), start, greatest);
         transition = std::max(between(light.transition, heavy.transition), smaller);
     }
 
-    // Space the breakpoints evenly, both ends included
-    double needed = std::ceil((end - start) / (transition / perTransition));
-    auto intervals = static_cast<size_t>(std::min(needed, limit - 1.0));
-    if (intervals > 0 && (end - start) / intervals >= step) return {};
-    std::vector<double> times = {start};
-    for (size_t i = 1; i < intervals; ++i) times.push_back(start + (end - start) * i / intervals);
-    if (intervals > 0) times.push_back(end);
-    return times;
+    // Space the breakpoints evenly, both ends included; past the limit the step limit does their work
+    double spacing = transition / perTransition;
+    auto intervals = static_cast<size_t>(std::ceil((end - start) / spacing));
+    if (intervals > 0 && (end - start) / intervals >= step) return {{}, step};
+    if (intervals + 1 > static_cast<size_t>(limit)) return {{}, std::min(spacing, step)};
+    EdgeSteps steps{{start}, step};
+    for (size_t i = 1; i < intervals; ++i) steps.breakpoints.push_back(start + (end - start) * i / intervals);
+    if (intervals > 0) steps.breakpoints.push_back(end);
+    return steps;
 }
 
 namespace {
@@ -327,8 +330,11 @@ public:
         point.window = pointWindow(slew, load, lightLoad_, light.settle, heavyLoad_, heavy.settle,
                                    settings.windowMargin);
         point.points = settings.points;
-        point.breakpoints = edgeBreakpoints(light, lightLoad_, heavy, heavyLoad_, load, settings.edgeBreakpoints,
-                                            settings.breakpointLimit, point.window / point.points);
+        EdgeSteps steps = edgeBreakpoints(light, lightLoad_, heavy, heavyLoad_, load, settings.edgeBreakpoints,
+                                          settings.breakpointSources * settings.sourceBreakpoints,
+                                          point.window / point.points);
+        point.breakpoints = steps.breakpoints;
+        if (steps.step < point.window / point.points) point.step = steps.step;
         try {
             return simulate(context_, arc_.state(point, ngspice_), arc_.saves(), arc_.bench.corner.temperature,
                             arc_.expects(point), pointFigures,
@@ -378,8 +384,12 @@ private:
                                             arc_.bench.corner.temperature, arc_.expects(pilot), pilotFigures,
                                             [&](const Waveforms& waves) { return arc_.settling(pilot, waves); });
                     done = figures.at("settled").get<bool>();
-                    if (done) edges[end] = pilotEdge(figures);
-                    else pilot.window *= 2;
+                    if (done) {
+                        edges[end] = pilotEdge(figures);
+                        edges[end].sample = pilot.window / pilot.points;
+                    } else {
+                        pilot.window *= 2;
+                    }
                 } catch (const MeasureError& error) {
                     char text[200];
                     std::snprintf(text, sizeof text, " (%s, input %s, pilot at %.4g ns and %.4g pF, window %.4g ns)",

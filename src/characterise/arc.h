@@ -22,6 +22,7 @@ struct ArcPoint {
     double window = 0;                 // ns from the edge's start
     int points = 0;                    // time points over the window
     std::vector<double> breakpoints;   // ns from the edge's start, none for a pilot
+    double step = 0;                   // ns, the step limit where it is finer than the window over points
 };
 
 struct ArcBench {
@@ -77,21 +78,29 @@ struct PilotEdge {
     double leave = 0;       // last sample before the output leaves the band of its starting rail
     double settle = 0;      // last sample outside the band of its final rail
     double transition = 0;  // between the slew thresholds, not derated
+    double sample = 0;      // the pilot's step limit, by which its last sample may fall short of the edge's end
 };
 
 // A settled pilot's cached figures (s); throws MeasureError naming a figure that is missing, not a finite
-// number, negative, or out of order (leave after settle, transition not positive)
+// number, negative, or out of order (leave after settle, transition not positive). sample is left at 0.
 PilotEdge pilotEdge(const nlohmann::json& figures);
 
-// Breakpoints of a point, in ns from the edge's start: leave, settle and transition interpolated linearly in
-// load between the pilots, and breakpoints from leave to settle no farther apart than the transition over
-// perTransition, both ends included. Outside the pilots' loads the figures are extrapolated, as pointWindow
-// does: the stretch is then clipped to the pilots' union [least leave, greatest settle], and the transition
-// goes no lower than the smaller pilot's. Pilots at one load give their union and the smaller transition. A
-// stretch that needs more than limit breakpoints gets limit of them, spread evenly. Breakpoints no closer
-// together than step (ns), the run's step limit, are left out, since each costs four or five time points.
-std::vector<double> edgeBreakpoints(const PilotEdge& light, double lightLoad, const PilotEdge& heavy, double heavyLoad,
-                                    double load, int perTransition, int limit, double step);
+// How a point's run follows its output edge: breakpoints in ns from the edge's start, and the run's step
+// limit in ns
+struct EdgeSteps {
+    std::vector<double> breakpoints;
+    double step = 0;
+};
+
+// Leave, settle plus the pilot's sample step, and transition are interpolated linearly in load between the
+// pilots, and breakpoints run from leave to that end no farther apart than the transition over perTransition,
+// both ends included. Outside the pilots' loads the figures are extrapolated, as pointWindow does: the stretch
+// is then clipped to the pilots' union, and the transition goes no lower than the smaller pilot's. Pilots at
+// one load give their union and the smaller transition. step is the run's own step limit: breakpoints no
+// closer together than it are left out, since each costs four or five time points, and a stretch that needs
+// more than limit breakpoints gets none and a step limit of their spacing over the whole run instead.
+EdgeSteps edgeBreakpoints(const PilotEdge& light, double lightLoad, const PilotEdge& heavy, double heavyLoad,
+                          double load, int perTransition, int limit, double step);
 
 // Every side state and input edge of an arc at the job's places
 nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context);

@@ -40,6 +40,8 @@ void from_json(const nlohmann::json& in, DriverWaveform& value) {
 
 // Bench common to every run of a cell
 
+std::string breakpointSource(int source) { return "vbreak" + std::to_string(source + 1); }
+
 double CellBench::pgVoltage(const std::string& pgPin) const { return cell.isPower(pgPin) ? corner.voltage : 0.0; }
 
 std::string CellBench::supplyLines() const {
@@ -56,16 +58,21 @@ std::vector<std::string> CellBench::stateCommands(double gmin, const std::vector
     for (const auto& pg : cell.pg_pins)
         commands.push_back("alter @" + sourceOf(pg.name) + "[dc] = " + deckNumber(pgVoltage(pg.name)));
 
-    // Refuse more than 498 vertices: ngspice drops a longer pwl alter without a word, and the source keeps
-    // the previous run's breakpoints
-    if (breakpoints.size() + 1 > 498)
-        throw MeasureError(std::to_string(breakpoints.size()) + " breakpoints, more than one alter of ngspice takes");
-
-    // Put a vertex at each breakpoint; without any, the only vertex after 0 lies at 1 s, past every run
-    std::vector<std::pair<double, double>> vertices = {{0, 0}};
-    for (double time : breakpoints) vertices.emplace_back(time * 1e-9, 0);
-    if (breakpoints.empty()) vertices.emplace_back(1, 0);
-    commands.push_back("alter @vbreak[pwl] = " + pwlVector(vertices));
+    // Spread the breakpoints over the sources; ngspice drops a pwl alter of more than 498 vertices without a
+    // word, and the source then keeps the previous run's breakpoints
+    size_t perSource = static_cast<size_t>(settings.sourceBreakpoints);
+    if (perSource + 1 > 498 || breakpoints.size() > perSource * settings.breakpointSources)
+        throw MeasureError(std::to_string(breakpoints.size()) + " breakpoints, more than " +
+                           std::to_string(settings.breakpointSources) + " sources of " + std::to_string(perSource) +
+                           " hold");
+    for (int source = 0; source < settings.breakpointSources; ++source) {
+        // Put a vertex at each breakpoint; without any, the only vertex after 0 lies at 1 s, past every run
+        std::vector<std::pair<double, double>> vertices = {{0, 0}};
+        for (size_t i = source * perSource; i < std::min(breakpoints.size(), (source + 1) * perSource); ++i)
+            vertices.emplace_back(breakpoints[i] * 1e-9, 0);
+        if (vertices.size() == 1) vertices.emplace_back(1, 0);
+        commands.push_back("alter @" + breakpointSource(source) + "[pwl] = " + pwlVector(vertices));
+    }
     return commands;
 }
 
@@ -89,6 +96,11 @@ std::string CellBench::storedDeck(const std::string& pin, const std::string& dec
 std::string CellBench::render(const std::string& pin, const std::string& deckTemplate, const std::string& nodeset) const {
     auto fields = deckFields();
     fields["pin"] = pin;
+    std::string sources;
+    for (int source = 0; source < settings.breakpointSources; ++source)
+        sources += (source ? "\n" : "") + breakpointSource(source) + " breakpoints" + std::to_string(source + 1) +
+                   " 0 dc 0 pwl(0 0 1 0)";
+    fields["breakpoints"] = sources;
     std::string inputs;
     for (const auto& input : cell.inputs()) inputs += sourceOf(input) + " " + input + " 0 dc 0 pwl(0 0 1 0)\n";
     if (!inputs.empty()) inputs.pop_back();

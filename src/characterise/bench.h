@@ -18,6 +18,9 @@ namespace spare {
 
 inline std::string sourceOf(const std::string& node) { return "v" + node; }
 
+// The dummy sources whose pwl vertices force time points: vbreak1, vbreak2, ...
+std::string breakpointSource(int source);
+
 void to_json(nlohmann::json& out, const Thresholds& value);
 void from_json(const nlohmann::json& in, Thresholds& value);
 void to_json(nlohmann::json& out, const DriverWaveform& value);
@@ -29,7 +32,8 @@ struct BenchSettings {
     double gminCheck = 1e-18;        // second leakage run
     int points = 1000;               // time points over a window
     int edgeBreakpoints = 50;        // breakpoints over the output transition of a table point, at least
-    int breakpointLimit = 400;       // breakpoints of a run, at most
+    int breakpointSources = 4;       // sources that hold a run's breakpoints
+    int sourceBreakpoints = 400;     // breakpoints one source holds, at most
     int pilotPoints = 200;           // time points over a pilot's window
     int pilotDoublings = 20;         // window doublings a pilot may take
     double settleBand = 0.02;        // of the supply, for the pilot's settling time
