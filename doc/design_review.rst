@@ -15,8 +15,8 @@ These findings come from the design review of the plan, which worked concrete ca
    * - DR-1
      - lpflow_clkinvkapwr_8 A to Y from 0.9 V to 0.8 V at 25 C: the delay ratio runs from 1.28 to 2.76 across the table, so one ratio per arc leaves 37% on cell_fall and 45% on cell_rise.
      - serious
-     - Each grid point is scaled on its own, ln T linear in ln G(V) between anchors, where G is the compact form at the point's slew and load.
-     - The unseen-points check at tt_125C_0v80 in CI.
+     - Each grid point is scaled on its own. The first rule, ln T linear in ln G(V) of the compact form, missed at slow input ramps (R5-2), and DR-17 replaced it by similarity in the arc's summed device g.
+     - The unseen-points check at tt_125C_0v80 and tt_125C_0v82 in CI.
    * - DR-2
      - ``alterparam`` followed by ``reset`` ran at 27 C with the deck's supply and printed no error.
      - serious
@@ -173,6 +173,11 @@ The scaled corner brought four more findings, from its first runs.
      - moderate
      - ``--emit-jobs`` is to write one wave at a time. Built in a later step.
      - The ``--emit-jobs`` step, a later step.
+   * - DR-17
+     - Similarity lookups read the lower anchor past its last slew and the upper anchor before its first (lpflow_clkinvkapwr_8 cell_rise at tt_125C: g(0.75)/g(0.80) = 1.47 and g(0.85)/g(0.80) = 0.72). If the scaled corner kept a grid extended for them, its new end rows would read outside again, round after round, until the slew limit stopped the run.
+     - serious
+     - The scaled corners and their held-out runs keep the anchor set's grid from before the extension. The anchors alone get extra rows, computed once from the set's greatest and least ratio, counted apart from the appended-slew limit and refined at that anchor alone. A lookup still outside fails the scale stage with the point named.
+     - ``ScaledCorner.AnchorRowsFollowTheHandDevices``, ``ScaledCorner.LookupPastTheAnchorRowsNamesThePoint``, ``MeasureTable.IndicesAboveReachTheScaledEnd``, ``MeasureTable.IndicesBelowReachTheScaledStart``, ``MeasureTable.AddedIndicesPastTheLimitOrOnGarbledAxesFail``, and the CI run's counts of rows added.
    * - R5-1
      - The limit of three appended slews stops the 0.75 V anchor at 125 °C, whose transitions reach 31.2 ns against a shipped axis ending at 1.5 ns with a ratio of 2.3, and a direct tt_025C_0v80 corner, which reaches 172 ns.
      - serious

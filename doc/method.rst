@@ -50,6 +50,8 @@ The thresholds, the slew derate and the driver waveform come from the shipped li
 
 The window of a point comes from pilot runs of the same slew and edge at the lightest and the heaviest load. A pilot doubles its window until the output settles within 2% of its rail, starting from four ramp durations, so that a point's window does not depend on the job it runs in. A point's window is the smallest power-of-two multiple of the slew that holds 1.5 times its settling time, interpolated in load between the two pilots, and the step limit is the window over 1000 points. A point fails unless the output ends within 1% of its rail.
 
+The step limit alone leaves one or two time points on a fast output edge under a slow input ramp, and the measured transition then depends on where the samples fall. So each pilot also records where its output left its starting rail (the last sample inside the 2% band) and its raw 20 to 80% transition. Over the stretch in which the pilots saw the output move, interpolated in load between them and carried one pilot step past their last sample outside the final band, breakpoints force a time point at least every 1/50 of the transition interpolated at the point's load. They are the vertices of four dummy PWL sources at 0 V in decks/cell.sp, at most 400 a source. Where the step limit is already as fine, no breakpoint is placed. A stretch that needs more than 1600 gets none, and the run's step limit is their spacing instead. Note that ngspice cuts its step after every breakpoint, so each costs four or five time points. Every transient on the cell deck sets all four sources, because ``alter`` persists within a session while the cache key holds only a run's own lines, and a run without breakpoints resets them. libngspice drops a command of 1024 characters or more without a word, and an alter of more than 498 PWL vertices, so a long command is sent through a sourced script and a source never holds more than 400.
+
 Index grids
 -----------
 
@@ -90,7 +92,7 @@ lpflow_inputisolatch_1 is transparent while SLEEP_B is high and stores when SLEE
 
 Setup passes when Q settles at the new data and its delay from D's 50% point is at most 110% of its delay through the open latch. Hold passes when Q never crosses its threshold toward the new data and ends at the stored value. Both are judged at least 20 delays through the open latch after the last edge, so that a glitch that recovers is not read as a loss of the stored value. The pulse passes when Q ends at the data. A bisection checks its bracket first (the data edge two open-latch delays and both ramps clear of the enable on either side), halves until the step is under 1 ps, and fails when the bracket does not hold or needs more than 16 steps. A pulse cannot be narrower than one full swing of its ramps, so a latch that already stores at that width is given that width. Constraints are written under ``rise_constraint`` for D rising and ``fall_constraint`` for D falling, and may be negative.
 
-In the CI run the latch is in no library. Its kit median at ss_n40C_1v28 is 30.1%. At the tt_125C anchors its SLEEP_B to Q rise_transition misses the lookup target between points at input ramps past 30 ns after three rounds (8.9% at worst), because the transition measured there is noisy: the step limit of a point, its window over 1000, leaves one or two time points on Q's edge (signoff/pending, row method:step_limit). Its anchor tables are still written, so that the scaled corner's check can measure it. At tt_125C_0v80 its D to Q and SLEEP_B to Q arcs hold the unseen-points bound, and its constraints miss it (23.6 ps at worst, in spare-corner verify plans/ci.toml). Each stands in signoff/pending.
+In the CI run of 2026-12-20 the latch is in the tt_125C_0v85 library and in no other. Its kit median at ss_n40C_1v28 keeps it out of that corner. With the step limit at the output edge its SLEEP_B to Q arc holds the lookup target between points at both anchors in the first round, and its setup, hold and pulse-width tables hold theirs after six, six and three rounds of added points (tt_125C_0v75 is left out as a whole on timed paths). At both scaled corners its D to Q and SLEEP_B to Q arcs hold the unseen-points bound, and its hold constraint misses it, so it stays out of them (signoff/pending).
 
 Anchors and scaled corners
 --------------------------
@@ -103,7 +105,13 @@ A plan names direct corners, anchor corners and scaled corners. Anchors are dire
 
 The stages come from the cell file. Each stage inverts, so the last stage drives the table's output edge and each stage before it drives the other edge, the pfet for a rising output and the nfet for a falling one. A unate arc names one chain for both edges. The latch's SLEEP_B to Q arc is non_unate and only ever sees SLEEP_B rise, so its cell file names a chain per output edge: four stages to a rising Q (a_27_47#, a_193_47#, then the clocked inverter's pull-down of a_476_47#, then the output inverter) and three to a falling Q, where the clocked inverter's pull-up is opened by a_27_47# alone. g(V) = V/(IC·I_s) comes from the device model at the corner's temperature. Only the last stage carries the load. The coefficients are non-negative least squares in the relative error over five points of each anchor's table (the four corners and the centre). The points of one supply fix only one combination of the terms that do not scale with slew or load, so a chain with more than two stages and more stages than anchors takes one coefficient for all the stages before the last, on the sum of their g. The error over the whole anchor tables is reported in build/model/PROCESS_TEMP.json and in the explanation, and is not gated.
 
-``spare-corner scale`` scales each timing entry on its own. Between the anchors, ln T is linear in ln G(V), where G is the compact form at that entry's slew and load. The leakage of each state is linear in ln P against ln of V·I_leak(V) of the output stage's off device. Internal energy and input capacitance, which the compact form does not cover, are linear in V. A latch's setup and hold, which can be negative, are linear in G, where G is the compact form of its D to Q arc with no slew and no load, taken for the output edge that the data edge stores. Its pulse width is linear in the same G of the SLEEP_B to Q arc, summed over both output edges. A cell whose stage devices have an IC at the scaled supply outside the range their EKV fits declare is not written, and the run fails unless signoff/pending leaves the cell out of that corner. The scale stage runs no simulator.
+``spare-corner scale`` scales each timing entry on its own, by similarity in the arc's time constant. g_arc(V) is the sum of g(V) over the arc's stage devices for the table's output edge. Measured in units of g_arc, with the input slew in the same unit, a table keeps nearly the same shape from one supply to the next. So the entry at slew S and load C of the scaled supply V* is taken from each anchor a as T_a(S·r_a, C)/r_a, with r_a = g_arc(V_a)/g_arc(V*), by the bilinear lookup of the anchor's own table, and the two estimates are joined linearly in ln g_arc. Loads are not rescaled, and transitions scale the same way. The rule has no fitted constant. The compact form stays for the explanation.
+
+The lookups read the lower anchor above its slews and the upper anchor below them (at tt_125C, r = 1.47 and 0.72 for lpflow_clkinvkapwr_8's cell_rise at 0.80 V). So the anchors alone get extra rows. They are computed once from the set's greatest ratio over every arc, edge and scaled supply, at its lower anchors, and its least, at its upper ones. Slews are appended above the set's grid at the lower anchor and prepended below it at the upper one, at the axis's own end ratio, and the rows are then refined at that anchor alone like any other part of its grid. They are counted apart from the appended-slew limit, at most 8 at either end. The scaled corners and their held-out runs keep the set's grid as it stood before the extra rows, which the anchors' table files name as ``set_index_1`` and ``set_index_2``. A lookup that still falls outside an anchor's table fails the scale stage with the cell, table, anchor and point named. Nothing is extrapolated.
+
+The latch's setup and hold tables are refined at the anchors like the delay tables, on one grid for every anchor: where the lookup at a cell's centre misses the direct bisection by more than half the unseen-points bound (1 ps or 2.5%), the cell is split. Every shipped index stays. They are scaled by the same similarity, in g_arc of the D to Q arc for the output edge that the data edge stores, with both transitions rescaled, and joined linearly in g_arc, not in its logarithm, because they can be negative. The pulse-width table is refined along its one axis, scaled by similarity in g_arc of the SLEEP_B to Q arc summed over both output edges, and floored by the width that the ramps themselves take (the full ramp of the driver waveform, the slew over 0.6 for 20 to 80% thresholds). The extra rows of a constraint table run along both transitions. At the direct corner ss_n40C_1v28 the constraint and pulse tables stay on the shipped grids.
+
+The leakage of each state is linear in ln P against ln of V·I_leak(V) of the output stage's off device. Internal energy and input capacitance are linear in V. A cell whose stage devices have an IC at the scaled supply outside the range their EKV fits declare is not written, and the run fails unless signoff/pending leaves the cell out of that corner. The scale stage runs no simulator.
 
 ``spare-corner verify`` runs only after every library is written. On every arc of every cell it simulates eight points of the scaled grid at both input edges: the first, middle and last grid point, the centres of the first and the middle grid cell, and the centres of the cells in the last interval of the slew axis, of the load axis and of both. The latch's setup and hold are bisected at the same places of their tables, for both data edges, and its pulse width at the first, middle and last slew and the centres of the first, middle and last intervals. A place that a small axis gives twice is taken once. The bilinear lookup of the scaled table at each point is compared with the direct run in build/verify/CORNER.csv, and the worst point of each class is held to 5% or 2 ps. The classes are cell_rise, cell_fall, rise_transition and fall_transition of the combinational arcs, latch_data_arc and latch_enable_arc for the latch's D to Q and SLEEP_B to Q arcs, and constraint. The report gives the constraint class's errors in ps, because a setup or hold can lie near zero. A cell that misses must be left out of that corner by signoff/pending, or the run fails and the scaled library is removed. Each scaled leakage state is held to a direct operating point within 10% or 1 pA. ``scripts/error_histograms.py build/verify/CORNER.csv`` draws one histogram per class, and ``spare-corner explain`` reports, per arc and supply, the IC of each stage's device, the shares of the input ramp, the cell and the load at the table's centre, and the limiting device.
 

@@ -8,10 +8,12 @@
 #include <sstream>
 
 #include "app/cell_file.h"
+#include "app/characterise.h"
 #include "characterise/bench.h"
 #include "characterise/latch.h"
 #include "jobs/files.h"
 #include "jobs/pool.h"
+#include "liberty/reader.h"
 #include "spice/deck.h"
 #include "support.h"
 
@@ -133,4 +135,72 @@ TEST(LatchPulse, WrittenWidthIsTheWiderOfBothLevels) {
     EXPECT_THROW(widerPulse(low, zero), MeasureError);
     nlohmann::json garbled = {{"data", true}, {"value", std::nan("")}};
     EXPECT_THROW(widerPulse(low, garbled), MeasureError);
+}
+
+namespace {
+
+nlohmann::json setupJob(const std::string& folder, const std::string& tag, const Corner& corner) {
+    ShippedLibrary shipped = ShippedLibrary::read(nearestShippedLiberty(Kit::open("sky130A"), corner), {});
+    return {{"kind", "constraint"},
+            {"name", corner.name + " latch setup " + tag},
+            {"session", "tt " + cell + " Q"},
+            {"kit", "sky130A"},
+            {"library", "sky130_fd_sc_hd"},
+            {"cell_file", root + "/cells/" + cell + ".toml"},
+            {"corner", corner.name},
+            {"cache", folder + "/cache"},
+            {"deck", root + "/decks/cell.sp"},
+            {"related_pin", "SLEEP_B"},
+            {"pin", "D"},
+            {"output_pin", "Q"},
+            {"check", "setup"},
+            {"data_rising", true},
+            {"related_slew", 0.01},
+            {"constrained_slew", 0.01},
+            {"load", 0.0005},
+            {"thresholds", shipped.thresholds()},
+            {"waveform", shipped.driverWaveform()},
+            {"output", folder + "/" + tag + ".json"},
+            {"job_file", folder + "/" + tag + ".job.json"}};
+}
+
+}  // namespace
+
+// A hint narrows the bracket and finds the same boundary within the resolution; a hint whose bracket does not
+// hold falls back to the wide one, and a garbled hint fails the job
+TEST(LatchConstraint, HintNarrowsTheBracketAndFindsTheSameValue) {
+    std::string folder = temporaryFolder("spare-latch-hint");
+    Corner corner = parseCorner("tt_125C_0v85");
+    auto run = [&](const std::string& tag, const nlohmann::json& hint) {
+        auto spec = setupJob(folder, tag, corner);
+        if (!hint.is_null()) spec["hint"] = hint;
+        JobResult result = runOne(folder + "/" + tag, spec);
+        if (result.status != 0) return nlohmann::json();
+        return nlohmann::json::parse(readAll(folder + "/" + tag + ".json"));
+    };
+    std::printf("setup of a rising D at %s, wide bracket\n", corner.name.c_str());
+    auto cold = run("cold", nullptr);
+    ASSERT_FALSE(cold.is_null());
+    double value = cold.at("value").get<double>();
+    std::printf("  %.5f ns after %d steps, bracket %s\n", value, cold.at("steps").get<int>(), cold.at("bracket").dump().c_str());
+
+    // A hint 10 ps off, inside the narrow bracket's 30 ps
+    auto hinted = run("hinted", value + 0.010);
+    ASSERT_FALSE(hinted.is_null());
+    std::printf("  hinted: %.5f ns after %d steps, bracket %s\n", hinted.at("value").get<double>(),
+                hinted.at("steps").get<int>(), hinted.at("bracket").dump().c_str());
+    EXPECT_NEAR(hinted.at("value").get<double>(), value, 1e-3);
+    EXPECT_LT(hinted.at("steps").get<int>(), cold.at("steps").get<int>() - 4);
+    EXPECT_NEAR(hinted.at("bracket")[0].get<double>() - hinted.at("bracket")[1].get<double>(), 0.06, 1e-9);
+
+    // A hint 1 ns off: its bracket does not hold, and the wide bracket gives the cold value exactly
+    auto far = run("far", value + 1.0);
+    ASSERT_FALSE(far.is_null());
+    std::printf("  far hint: %.5f ns after %d steps\n", far.at("value").get<double>(), far.at("steps").get<int>());
+    EXPECT_EQ(far.at("value").get<double>(), value);
+    EXPECT_EQ(far.at("bracket"), cold.at("bracket"));
+
+    // A hint that is no number fails the job
+    EXPECT_TRUE(run("text", "0.1").is_null());
+    fs::remove_all(folder);
 }

@@ -395,3 +395,37 @@ TEST(Refinement, OneAxisTableThatNeverHoldsFails) {
     Figure step = [](double slew, double) { return slew < 0.3333 ? 1.0 : 3.0; };
     EXPECT_THROW(runValueToEnd(refinement, store, step), MeasureError);
 }
+
+TEST(StoredLookup, FromTheNearestCellThatIsIn) {
+    // A table whose corners all differ: 0.1, 0.3 at slew 1 and 0.2, 0.7 at slew 2, loads 1 and 3; slew 4 has 0.5, 1.6
+    PointStore store(1, {true, false});
+    auto put = [&](double slew, double load, double value) {
+        store.put(0, true, slew, load, {{"value", value}});
+        store.put(0, false, slew, load, {{"value", -value}});
+    };
+    put(1, 1, 0.1);
+    put(1, 3, 0.3);
+    put(2, 1, 0.2);
+    put(2, 3, 0.7);
+    put(4, 1, 0.5);
+    put(4, 3, 1.6);
+    std::vector<double> slews = {1, 1.5, 2, 4}, loads = {1, 2, 3};
+
+    // Off the grid in both axes: rows 0.1 + 0.25·0.2 = 0.15 and 0.2 + 0.25·0.5 = 0.325, then 0.15 + 0.4·0.175 = 0.22
+    auto centre = storedLookup(store, 0, true, slews, loads, 1.4, 1.5, "value");
+    ASSERT_TRUE(centre.has_value());
+    EXPECT_NEAR(*centre, 0.22, 1e-12);
+    EXPECT_NEAR(*storedLookup(store, 0, false, slews, loads, 1.4, 1.5, "value"), -0.22, 1e-12);
+
+    // The last interval of both axes: rows 0.2 + 0.75·0.5 = 0.575 and 0.5 + 0.75·1.1 = 1.325, then halfway 0.95
+    EXPECT_NEAR(*storedLookup(store, 0, true, slews, loads, 3, 2.5, "value"), 0.95, 1e-12);
+
+    // An inserted slew that is not in yet is passed over for the ones around it; a point on the grid is its value
+    EXPECT_NEAR(*storedLookup(store, 0, true, slews, loads, 1.5, 3, "value"), 0.5, 1e-12);
+    EXPECT_NEAR(*storedLookup(store, 0, true, slews, loads, 2, 3, "value"), 0.7, 1e-12);
+
+    // Outside the points that are in, or a figure the points lack, gives nothing or fails
+    EXPECT_FALSE(storedLookup(store, 0, true, slews, loads, 0.5, 2, "value").has_value());
+    EXPECT_FALSE(storedLookup(store, 0, true, {1, 2, 4, 8}, loads, 6, 2, "value").has_value());
+    EXPECT_THROW(storedLookup(store, 0, true, slews, loads, 1.4, 1.5, "delay"), std::exception);
+}

@@ -94,7 +94,7 @@ namespace {
 // One table of a cell at one corner: its runs so far and the refinement that asks for more. A timing
 // table is an arc's, its store keyed by side state and input edge; a latch's setup or hold table keeps
 // the bisected value (s) per data edge over the related and constrained transitions; a pulse-width table
-// keeps the width (s) per stored data level over one slew axis.
+// keeps the wider of the two stored levels' widths (s) over one slew axis, as the library writes it.
 struct ArcWork {
     enum class Kind { Timing, Constraint, Pulse };
     Kind kind = Kind::Timing;
@@ -110,6 +110,7 @@ struct ArcWork {
     PointStore store;
     std::unique_ptr<Refinement> refinement;
     std::vector<double> setSlews, setLoads;  // at an anchor, the set's grid before its extra rows
+    std::map<double, double> halfPulses;     // pulse: a slew's first stored level's width (s), until the other's is in
     int outstanding = 0;  // jobs of the current step not yet in
     int jointRound = 0;   // refinement rounds of an anchor set
 
@@ -152,6 +153,9 @@ public:
 
     const std::string& build() const { return build_; }
     const Bound& target() const { return target_; }
+    // Rounds of added points: a latch table takes more, because its shipped grid's first interval runs from 0.01
+    // to 0.5 ns while a setup or hold bends within 0.1 ns of its lowest transition, and each round halves a cell
+    int rounds(const ArcWork& work) const { return work.kind == ArcWork::Kind::Timing ? 3 : 6; }
     int rounds() const { return 3; }
 
     nlohmann::json base(const Corner& corner, const CellDescription& cell, const std::string& kind,
@@ -280,10 +284,15 @@ public:
         std::vector<nlohmann::json> specs;
         for (const auto& place : places) {
             for (bool edge : {true, false}) {
-                if (work.kind == ArcWork::Kind::Constraint)
+                if (work.kind == ArcWork::Kind::Constraint) {
                     specs.push_back(constraint(*work.corner, *work.cell, *work.constraint, edge, place.slew, place.load,
                                                work.outputLoad));
-                else
+
+                    // Hand the bisection the lookup from the points around it, to start from a narrow bracket
+                    if (auto hint = storedLookup(work.store, 0, edge, work.refinement->slews(), work.refinement->loads(),
+                                                 place.slew, place.load, "value"))
+                        specs.back()["hint"] = *hint * 1e9;
+                } else
                     specs.push_back(pulse(*work.corner, *work.cell, work.pulsePin, place.slew, work.outputLoad, edge));
             }
         }
@@ -412,8 +421,15 @@ public:
                            spec.at("constrained_slew").get<double>(), {{"value", value * 1e-9}});
         } else {
             if (!(value > 0)) throw MeasureError("the pulse width is not positive");
-            work.store.put(0, spec.at("data").get<bool>(), spec.at("slew").get<double>(), 0.0,
-                           {{"value", value * 1e-9}});
+            if (output.at("data") != spec.at("data")) throw MeasureError("the pulse width is of the other data level");
+            double slew = spec.at("slew").get<double>();
+            auto other = work.halfPulses.find(slew);
+            if (other == work.halfPulses.end()) {
+                work.halfPulses[slew] = value * 1e-9;
+            } else {
+                work.store.put(0, true, slew, 0.0, {{"value", std::max(other->second, value * 1e-9)}});
+                work.halfPulses.erase(other);
+            }
         }
     }
 
@@ -534,12 +550,10 @@ ConstraintTables constraintTables(const ArcWork& work) {
     return table;
 }
 
-// The wider of the two stored levels' widths
 PulseTables pulseTables(const ArcWork& work) {
     const auto& slews = work.refinement->slews();
     PulseTables table{work.pulsePin, slews, {}, work.setSlews};
-    for (double slew : slews)
-        table.high.push_back(std::max(latchValue(work, false, slew, 0.0), latchValue(work, true, slew, 0.0)));
+    for (double slew : slews) table.high.push_back(latchValue(work, true, slew, 0.0));
     return table;
 }
 
@@ -737,19 +751,20 @@ std::vector<std::unique_ptr<ArcWork>> latchWorks(const ShippedLibrary& shipped, 
             work->outputLoad = load;
             work->shipped = grid;
             work->store = PointStore(1, std::move(edges));
-            work->refinement = std::make_unique<Refinement>(grid.index_1, grid.index_2, jobs.target(), jobs.rounds(),
-                                                            mode, std::set<double>{}, std::set<double>{}, valueFigure);
+            work->refinement = std::make_unique<Refinement>(grid.index_1, grid.index_2, jobs.target(),
+                                                            jobs.rounds(*work), mode, std::set<double>{},
+                                                            std::set<double>{}, valueFigure);
             works.push_back(std::move(work));
             return works.back().get();
         };
 
-        // Setup and hold per data edge, pulse width per stored level
+        // Setup and hold per data edge, and the wider pulse width of the two stored levels
         for (const auto& constraint : cell.constraints) {
             Grid grid = shipped.constraintGrid(cell.name, constraint.pin, constraint.related_pin, constraint.timing_type);
             add(ArcWork::Kind::Constraint, grid, {true, false})->constraint = &constraint;
         }
         for (const auto& pin : cell.pulse_pins)
-            add(ArcWork::Kind::Pulse, Grid{shipped.pulseGrid(cell.name, pin), {0.0}}, {false, true})->pulsePin = pin;
+            add(ArcWork::Kind::Pulse, Grid{shipped.pulseGrid(cell.name, pin), {0.0}}, {true})->pulsePin = pin;
     }
     return works;
 }
@@ -803,7 +818,7 @@ void extendForScaling(ArcWork& work, const AnchorReach& reach, const Jobs& jobs)
     };
     std::vector<double> slews = extend(work.setSlews);
     std::vector<double> loads = work.kind == ArcWork::Kind::Constraint ? extend(work.setLoads) : work.setLoads;
-    work.refinement = std::make_unique<Refinement>(slews, loads, jobs.target(), jobs.rounds(), Refinement::Mode::Refine,
+    work.refinement = std::make_unique<Refinement>(slews, loads, jobs.target(), jobs.rounds(work), Refinement::Mode::Refine,
                                                    std::set<double>{}, std::set<double>{}, figuresOf(work));
 }
 
@@ -1135,10 +1150,11 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
         progress << label << " " << finished.key() << ": refinement round " << set.front()->jointRound
                  << (added ? ", points added" : ", every lookup holds") << std::endl;
         if (!added) return {};
-        if (set.front()->jointRound == jobs.rounds()) {
+        int rounds = jobs.rounds(*set.front());
+        if (set.front()->jointRound == rounds) {
             std::string worst;
             for (ArcWork* work : set) worst += "\n  " + work->label() + ": " + work->refinement->worst().text;
-            throw JointMiss("lookup between points still misses after " + std::to_string(jobs.rounds()) +
+            throw JointMiss("lookup between points still misses after " + std::to_string(rounds) +
                                 " rounds of added points:" + worst,
                             set);
         }
@@ -1148,7 +1164,7 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
         for (double load : newLoads)
             if (!std::binary_search(current.loads().begin(), current.loads().end(), load)) insertedLoads.insert(load);
         for (ArcWork* work : set) {
-            work->refinement = std::make_unique<Refinement>(newSlews, newLoads, jobs.target(), jobs.rounds(),
+            work->refinement = std::make_unique<Refinement>(newSlews, newLoads, jobs.target(), rounds,
                                                             Refinement::Mode::Propose, insertedSlews, insertedLoads,
                                                             figuresOf(*work));
             ++work->jointRound;
@@ -1159,17 +1175,12 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
 
     // Rows past the set's grid for the scaled corners' lookups, once, from the device models
     AnchorReach reach = anchorReach(plan, anchors, cells, options.build);
-    std::vector<ArcWork*> extended;
-    for (ArcWork* work : works) {
-        if (jobs.leftOutOf(*work->corner, *work->cell)) continue;
-        extendForScaling(*work, reach, jobs);
-        extended.push_back(work);
-    }
+    for (ArcWork* work : works) extendForScaling(*work, reach, jobs);
     char text[160];
     std::snprintf(text, sizeof text, "g_arc(anchor)/g_arc(scaled) reaches %.4g above and %.4g below", reach.above,
                   reach.below);
     progress << label << ": " << text << "; rows added past the set's grid" << std::endl;
-    jobs.run(extended, {});
+    jobs.run(works, {});
     for (const ArcWork* work : works) reportGrid(*work, progress);
 
     std::vector<ExtraRuns> extras;

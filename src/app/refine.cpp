@@ -31,6 +31,10 @@ bool PointStore::has(std::size_t state, double slew, double load) const {
     return state < states_ && !edges_.empty();
 }
 
+bool PointStore::has(std::size_t state, bool rising, double slew, double load) const {
+    return figures_.count({state, rising, slew, load}) > 0;
+}
+
 const nlohmann::json& PointStore::at(std::size_t state, bool rising, double slew, double load) const {
     auto found = figures_.find({state, rising, slew, load});
     if (found == figures_.end()) {
@@ -40,6 +44,40 @@ const nlohmann::json& PointStore::at(std::size_t state, bool rising, double slew
         throw MeasureError(text);
     }
     return found->second;
+}
+
+std::optional<double> storedLookup(const PointStore& store, std::size_t state, bool rising,
+                                   const std::vector<double>& slews, const std::vector<double>& loads, double slew,
+                                   double load, const std::string& figure) {
+    // The nearest few axis values on either side, nearest first
+    auto sides = [](const std::vector<double>& axis, double x) {
+        std::vector<double> below, above;
+        for (auto value = axis.rbegin(); value != axis.rend() && below.size() < 3; ++value)
+            if (*value <= x) below.push_back(*value);
+        for (auto value = axis.begin(); value != axis.end() && above.size() < 3; ++value)
+            if (*value >= x) above.push_back(*value);
+        return std::make_pair(below, above);
+    };
+    auto [slewsBelow, slewsAbove] = sides(slews, slew);
+    auto [loadsBelow, loadsAbove] = sides(loads, load);
+    auto value = [&](double s, double l) { return store.at(state, rising, s, l).at(figure).get<double>(); };
+    for (double lowSlew : slewsBelow) {
+        for (double highSlew : slewsAbove) {
+            for (double lowLoad : loadsBelow) {
+                for (double highLoad : loadsAbove) {
+                    bool whole = store.has(state, rising, lowSlew, lowLoad) && store.has(state, rising, lowSlew, highLoad) &&
+                                 store.has(state, rising, highSlew, lowLoad) && store.has(state, rising, highSlew, highLoad);
+                    if (!whole) continue;
+                    double alongSlew = highSlew > lowSlew ? (slew - lowSlew) / (highSlew - lowSlew) : 0;
+                    double alongLoad = highLoad > lowLoad ? (load - lowLoad) / (highLoad - lowLoad) : 0;
+                    double low = value(lowSlew, lowLoad) + alongLoad * (value(lowSlew, highLoad) - value(lowSlew, lowLoad));
+                    double high = value(highSlew, lowLoad) + alongLoad * (value(highSlew, highLoad) - value(highSlew, lowLoad));
+                    return low + alongSlew * (high - low);
+                }
+            }
+        }
+    }
+    return std::nullopt;
 }
 
 void storePoints(PointStore& store, const std::vector<Place>& asked, const nlohmann::json& points,

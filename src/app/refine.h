@@ -28,6 +28,7 @@ public:
     // Every state and edge run of the point is in
     bool has(double slew, double load) const;
     bool has(std::size_t state, double slew, double load) const;  // every edge of one state
+    bool has(std::size_t state, bool rising, double slew, double load) const;
 
     // Throws MeasureError naming the point when it is not in
     const nlohmann::json& at(std::size_t state, bool rising, double slew, double load) const;
@@ -42,6 +43,12 @@ struct Place {
     double slew = 0;  // ns
     double load = 0;  // pF
 };
+
+// The bilinear lookup of a figure (s) of one state and edge at (slew, load) from the nearest points of the axes
+// around it that the store holds, or nothing where no such cell is in
+std::optional<double> storedLookup(const PointStore& store, std::size_t state, bool rising,
+                                   const std::vector<double>& slews, const std::vector<double>& loads, double slew,
+                                   double load, const std::string& figure);
 
 // Puts a job's points (each with slew, load, state, rising and figures) into the store; throws
 // MeasureError when an entry is garbled or an asked place lacks a state or edge, so that a step

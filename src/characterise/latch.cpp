@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <optional>
 
 #include "characterise/arc.h"
 #include "characterise/bisect.h"
@@ -66,6 +67,12 @@ public:
           dataSlew_(job.at("constrained_slew").get<double>()), enableSlew_(job.at("related_slew").get<double>()),
           load_(job.at("load").get<double>()), waveform_(job.at("waveform").get<DriverWaveform>()),
           thresholds_(job.at("thresholds").get<Thresholds>()) {
+        if (job.contains("hint")) {
+            const nlohmann::json& hint = job.at("hint");
+            if (!hint.is_number() || !std::isfinite(hint.get<double>()))
+                throw MeasureError("the bisection's hint is " + hint.dump() + ", not a finite number of ns");
+            hint_ = hint.get<double>();
+        }
         std::string check = job.at("check").get<std::string>();
         if (check != "setup" && check != "hold") throw std::runtime_error("constraint check must be setup or hold, not " + check);
         context.deck = bench_.deck(output_, job.at("deck").get<std::string>());
@@ -101,7 +108,20 @@ public:
         };
         std::string what = std::string(setup_ ? "setup" : "hold") + " of " + data_ + (rising_ ? " rise" : " fall") +
                            " against " + enable_ + " fall";
-        BisectResult result = bisect(passes, safe, unsafe, {}, what);
+
+        // Start from a bracket around the hint where it holds, which saves about half the trials; a bracket that
+        // does not hold falls back to the wide one
+        std::optional<BisectResult> narrow;
+        if (hint_) {
+            double margin = std::max(hintMargin, hintShare * std::fabs(*hint_));
+            double high = std::min(*hint_ + margin, reach), low = std::max(*hint_ - margin, -reach);
+            if (high > low && passes(high) && !passes(low)) {
+                narrow = bisect(passes, high, low, {}, what);
+                safe = high;
+                unsafe = low;
+            }
+        }
+        BisectResult result = narrow ? *narrow : bisect(passes, safe, unsafe, {}, what);
         *context_.progress << context_.name << ": " << what << " " << result.value << " ns after " << result.steps
                            << " steps, early delay " << early_ << " ns" << std::endl;
         return {{"value", result.value}, {"failing", result.failing}, {"steps", result.steps}, {"early_delay", early_},
@@ -118,6 +138,9 @@ private:
     Thresholds thresholds_;
     double dataDuration_ = 0, enableDuration_ = 0, dataMid_ = 0, enableMid_ = 0;
     double early_ = 0, settle_ = 0;
+    std::optional<double> hint_;  // ns, the lookup from the table's points around this one
+    static constexpr double hintMargin = 0.03;  // ns, half the narrow bracket at least
+    static constexpr double hintShare = 0.15;   // of the hint, half the narrow bracket at least
 
     // One transient: the data edge offset ns toward the safe side of the enable's falling edge, or with
     // the latch held open

@@ -2,7 +2,7 @@
 
 spare-corner re-characterises the sky130_fd_sc_hd low-power (lpflow) cells at supplies and temperatures that the kit does not ship. It runs ngspice through libngspice on the kit's own transistor netlists and device models, measures delay, slew, power, leakage and input capacitance, and writes Liberty that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only the index grids, thresholds, units and driver waveform are read from the shipped library of the same process, and no table is copied.
 
-The CI plan characterises the six lpflow cells of the specification (inputiso1p_1, inputiso0n_1, isobufsrc_4, clkbufkapwr_2, clkinvkapwr_8 and the isolation latch inputisolatch_1) at ss_n40C_1v28, the lowest shipped corner, and at the anchors tt_125C_0v75 and tt_125C_0v85. Before that it extracts the parameters of "Design Considerations for Logic Operating in the IC=1 Regime" (section II) for every device flavour and width of the six lpflow cells, at tt and ss and at -40, 25 and 125 °C, and checks the fits and the leakage law. From the anchors and the device model it scales the tables to tt_125C_0v80, a supply it never simulates before the scaled library is written, and then checks them against direct runs there. signoff/pending lists every figure not met and every part that is not built yet.
+The CI plan characterises the six lpflow cells of the specification (inputiso1p_1, inputiso0n_1, isobufsrc_4, clkbufkapwr_2, clkinvkapwr_8 and the isolation latch inputisolatch_1) at ss_n40C_1v28, the lowest shipped corner, and at the anchors tt_125C_0v75 and tt_125C_0v85. Before that it extracts the parameters of "Design Considerations for Logic Operating in the IC=1 Regime" (section II) for every device flavour and width of the six lpflow cells, at tt and ss and at -40, 25 and 125 °C, and checks the fits and the leakage law. From the anchors and the device model it scales the tables to tt_125C_0v80 and tt_125C_0v82, two supplies it never simulates before their scaled libraries are written, and then checks both against direct runs there. signoff/pending lists every figure not met and every part that is not built yet.
 
 ## Getting started
 
@@ -58,7 +58,7 @@ The Debian packages are cmake, g++, pkg-config, libeigen3-dev, nlohmann-json3-de
 | build/runs/wN/ | each worker's run folder, with its log (worker-K.log), its ngspice output, and the deck of a failed job |
 | build/runs/stats.jsonl | one line per corner or anchor set: jobs, runs, model loads, worker starts, busy core-seconds and pool wall time |
 
-A run whose key is in the cache is not simulated again, so a second `scripts/run.sh` takes seconds. A failed run is never cached, and its job fails with the deck, the ngspice message and the run folder named. samples/ss_n40C_1v28/ holds a copy of the CI library, which signoff holds equal to the one just built.
+A run whose key is in the cache is not simulated again, so a second `scripts/run.sh` takes seconds. A failed run is never cached, and its job fails with the deck, the ngspice message and the run folder named. samples/ss_n40C_1v28/ and samples/tt_125C_0v80/ hold copies of the CI libraries of the lowest shipped corner and of the first scaled corner, which signoff holds equal to the ones just built.
 
 ## Sign-off
 
@@ -74,7 +74,7 @@ signoff's fault runs plant the two faults of the specification, a thermal voltag
 |---|---|
 | doc/method.rst | benches, measurements, windows, grids, the device model and the cache |
 | reports/devices.md | device parameters, fit errors and leakage errors of the CI plan |
-| reports/verify_tt_125C_0v80.md | the scaled corner against direct runs, per arc class |
+| reports/verify_tt_125C_0v80.md, reports/verify_tt_125C_0v82.md | each scaled corner against direct runs, per arc class |
 | reports/explain_tt_125C.md | why the CI cells slow down between 0.75 and 0.85 V at 125 °C |
 | reports/paths.md | each chain, edge, load and corner in OpenSTA against ngspice |
 | doc/design_review.rst | the design review's findings, their fixes and the tests and runs that cover them |
