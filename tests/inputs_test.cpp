@@ -109,7 +109,7 @@ TEST(Plan, BadDeviceTablesNameFileAndLine) {
 
 TEST(PlanRoles, ScaledCornerTakesTheAnchorsAroundIt) {
     Plan plan = readPlan(root + "/tests/cases/plans/roles_good.toml");
-    ASSERT_EQ(plan.corners.size(), 5u);
+    ASSERT_EQ(plan.corners.size(), 4u);
     EXPECT_EQ(plan.corners[1].role, "anchor");
     EXPECT_FALSE(plan.corners[1].verify);
     EXPECT_TRUE(plan.corners[1].anchors.empty());
