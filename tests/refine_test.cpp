@@ -121,21 +121,22 @@ std::vector<std::vector<Place>> firstInsertion(Refinement& refinement, PointStor
     return {};
 }
 
-TEST(Refinement, InsertedLoadLandsAtEverySlew) {
-    // The inserted load, rounded to seven digits, is not the edge midpoint run before
+TEST(Refinement, InsertedLoadReusesTheEdgeRunsAtEverySlew) {
+    // Edge midpoints are rounded as the inserted load is, so the runs at them are the new column's points
     PointStore store(2);
     Refinement refinement({1, 2, 4}, {1, 2.2222222}, target, 3, Refinement::Mode::Refine);
-    auto fill = firstInsertion(refinement, store, curvedInLoad);
-
-    // One request over every slew of the grid at the inserted load, no slew inserted
+    auto next = firstInsertion(refinement, store, curvedInLoad);
     EXPECT_EQ(refinement.slews(), (std::vector<double>{1, 2, 4}));
     EXPECT_EQ(refinement.loads(), (std::vector<double>{1, 1.611111, 2.2222222}));
     EXPECT_EQ(refinement.addedLoads(), (std::vector<double>{1.611111}));
-    ASSERT_EQ(fill.size(), 1u);
-    EXPECT_EQ(placesOf(fill[0]), (std::set<std::pair<double, double>>{{1, 1.611111}, {2, 1.611111}, {4, 1.611111}}));
+    for (double slew : refinement.slews()) EXPECT_TRUE(store.has(slew, 1.611111)) << slew << " ns";
 
-    // Every slew holds the load once the refinement ends
-    answerAll(store, fill, curvedInLoad);
+    // So the round starts at the new cells' centres, not with a column
+    for (const auto& request : next)
+        for (const auto& place : request) EXPECT_NE(place.load, 1.611111) << place.slew << " ns";
+
+    // Every slew holds every load once the refinement ends
+    answerAll(store, next, curvedInLoad);
     runToEnd(refinement, store, curvedInLoad);
     for (double slew : refinement.slews())
         for (double load : refinement.loads()) EXPECT_TRUE(store.has(slew, load)) << slew << " ns, " << load << " pF";
@@ -152,14 +153,26 @@ TEST(Refinement, InsertedLoadSkipsPointsAlreadyRun) {
     EXPECT_EQ(placesOf(fill[0]), (std::set<std::pair<double, double>>{{4, 1.5}}));
 }
 
-TEST(Refinement, InsertedSlewIsOneRowOverEveryLoad) {
+TEST(Refinement, InsertedSlewReusesTheEdgeRunsOverEveryLoad) {
     PointStore store(1);
     Refinement refinement({1, 3.3333333}, {1, 2, 3}, target, 3, Refinement::Mode::Refine);
-    auto fill = firstInsertion(refinement, store, curvedInSlew);
+    auto next = firstInsertion(refinement, store, curvedInSlew);
     EXPECT_EQ(refinement.slews(), (std::vector<double>{1, 2.166667, 3.3333333}));
     EXPECT_EQ(refinement.loads(), (std::vector<double>{1, 2, 3}));
+    for (double load : refinement.loads()) EXPECT_TRUE(store.has(2.166667, load)) << load << " pF";
+    for (const auto& request : next)
+        for (const auto& place : request) EXPECT_NE(place.slew, 2.166667) << place.load << " pF";
+}
+
+TEST(Refinement, InsertedSlewIsOneRowOverEveryLoad) {
+    // A centre miss of one cell splits the slews: the new row's points at the other loads are asked for
+    auto firstColumnOnly = [](double slew, double load) { return load + (load < 1.5 ? 4 * slew * slew : slew); };
+    PointStore store(1);
+    Refinement refinement({1, 2}, {1, 2, 3}, target, 3, Refinement::Mode::Refine);
+    auto fill = firstInsertion(refinement, store, firstColumnOnly);
+    EXPECT_EQ(refinement.slews(), (std::vector<double>{1, 1.5, 2}));
     ASSERT_EQ(fill.size(), 1u);
-    EXPECT_EQ(placesOf(fill[0]), (std::set<std::pair<double, double>>{{2.166667, 1}, {2.166667, 2}, {2.166667, 3}}));
+    EXPECT_EQ(placesOf(fill[0]), (std::set<std::pair<double, double>>{{1.5, 3}}));
 }
 
 TEST(Refinement, NextRoundWaitsForTheOneBefore) {

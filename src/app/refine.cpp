@@ -102,6 +102,10 @@ void storePoints(PointStore& store, const std::vector<Place>& asked, const nlohm
     }
 }
 
+// A cell's midpoint rounded as a library prints an index, so that a centre or edge run is the very point that
+// an inserted index asks for, and no point is run twice
+double midpoint(double low, double high) { return indexValue(0.5 * (low + high)); }
+
 void Miss::take(double lookup, double simulated, const Bound& bound, const std::string& what) {
     double value = std::fabs(lookup - simulated) * 1e9 / bound.allowed(simulated * 1e9);
     if (value <= ratio) return;
@@ -183,10 +187,10 @@ std::vector<std::vector<Place>> Refinement::fill(const PointStore& store) const 
 std::vector<std::vector<Place>> Refinement::centres(const PointStore& store) const {
     std::vector<std::vector<Place>> requests;
     for (std::size_t row = 0; row + 1 < slews_.size(); ++row) {
-        double slew = 0.5 * (slews_[row] + slews_[row + 1]);
+        double slew = midpoint(slews_[row], slews_[row + 1]);
         std::vector<Place> places;
         for (std::size_t column = 0; column < loadCells(); ++column) {
-            double load = 0.5 * (loads_[column] + highLoad(column));
+            double load = midpoint(loads_[column], highLoad(column));
             if (!store.has(slew, load)) places.push_back({slew, load});
         }
         if (!places.empty()) requests.push_back(places);
@@ -198,7 +202,7 @@ std::vector<std::vector<Place>> Refinement::edges(const PointStore& store) const
     std::map<double, std::set<double>> bySlew;
     for (const auto& [row, column] : missed_) {
         double lowSlew = slews_[row], highSlew = slews_[row + 1], lowLoad = loads_[column], highLoad = this->highLoad(column);
-        double slew = 0.5 * (lowSlew + highSlew), load = 0.5 * (lowLoad + highLoad);
+        double slew = midpoint(lowSlew, highSlew), load = midpoint(lowLoad, highLoad);
         for (const Place& place : {Place{slew, lowLoad}, Place{slew, highLoad}, Place{lowSlew, load}, Place{highSlew, load}})
             if (!store.has(place.slew, place.load)) bySlew[place.slew].insert(place.load);
     }
@@ -216,7 +220,7 @@ void Refinement::judgeCentres(const PointStore& store) {
     missed_.clear();
     for (std::size_t row = 0; row + 1 < slews_.size(); ++row) {
         for (std::size_t column = 0; column < loadCells(); ++column) {
-            double slew = 0.5 * (slews_[row] + slews_[row + 1]), load = 0.5 * (loads_[column] + highLoad(column));
+            double slew = midpoint(slews_[row], slews_[row + 1]), load = midpoint(loads_[column], highLoad(column));
             Miss centre = lookupMiss(store, slew, load, slews_[row], slews_[row + 1], loads_[column], highLoad(column),
                                      target_, figures_);
             if (centre.ratio > worst_.ratio) worst_ = centre;
@@ -229,7 +233,7 @@ void Refinement::decide(const PointStore& store) {
     std::set<std::size_t> rows, columns;
     for (const auto& [row, column] : missed_) {
         double lowSlew = slews_[row], highSlew = slews_[row + 1], lowLoad = loads_[column], highLoad = this->highLoad(column);
-        double slew = 0.5 * (lowSlew + highSlew), load = 0.5 * (lowLoad + highLoad);
+        double slew = midpoint(lowSlew, highSlew), load = midpoint(lowLoad, highLoad);
         auto miss = [&](double atSlew, double atLoad) {
             return lookupMiss(store, atSlew, atLoad, lowSlew, highSlew, lowLoad, highLoad, target_, figures_).ratio;
         };
@@ -246,8 +250,8 @@ void Refinement::decide(const PointStore& store) {
         if (alongLoad > 0.5 || neither) columns.insert(column);
     }
     std::vector<double> newSlews, newLoads;
-    for (std::size_t row : rows) newSlews.push_back(indexValue(0.5 * (slews_[row] + slews_[row + 1])));
-    for (std::size_t column : columns) newLoads.push_back(indexValue(0.5 * (loads_[column] + loads_[column + 1])));
+    for (std::size_t row : rows) newSlews.push_back(midpoint(slews_[row], slews_[row + 1]));
+    for (std::size_t column : columns) newLoads.push_back(midpoint(loads_[column], loads_[column + 1]));
 
     if (mode_ == Mode::Propose) {
         proposedSlews_ = newSlews;

@@ -64,6 +64,9 @@ struct Miss {
     void take(double lookup, double simulated, const Bound& bound, const std::string& what);
 };
 
+// A cell's midpoint along one axis, rounded as every added index is (indexValue)
+double midpoint(double low, double high);
+
 // The figures a timing table's refinement judges, in s
 inline const std::vector<std::string> timingFigures = {"delay", "transition"};
 
