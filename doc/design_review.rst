@@ -191,8 +191,8 @@ The scaled corner brought four more findings, from its first runs.
    * - R5-2
      - At the slowest input ramps and the lightest load the delay is a small part of the ramp, and ln T bends over 0.75 to 0.85 V. lpflow_clkinvkapwr_8 A to Y cell_rise at 36.35 ns and 1.2 fF measures 3.87, 2.91 and 1.48 ns at 0.75, 0.80 and 0.85 V. ln G(V) of the compact form puts 0.80 V at 0.6 of the way in ln T where the runs put it at 0.3, so the scaled entry is 14.76% low.
      - serious
-     - None yet. Both CI cells are left out of tt_125C_0v80 and listed with their measured errors. The switching threshold computed from the devices' DC currents lies at 0.55 to 0.58 of V_DD, which would make the rising output's slow-ramp delay negative, while the runs show it positive. The output's lag behind the ramp dominates there, so removing the ramp's share needs a model of that lag first. A third anchor with the quadratic is the other candidate.
-     - The unseen-points check at tt_125C_0v80 and the cells' rows in signoff/pending.
+     - Each entry is scaled by similarity in the arc's summed device g (DR-17): the anchors' own tables are read at the slew rescaled by g_arc and joined in ln g_arc. In the CI run of 2026-12-20 the same entry is 4.02% low at tt_125C_0v80, the worst of cell_rise there, and every combinational cell holds at both held-out supplies.
+     - The unseen-points check at tt_125C_0v80 and tt_125C_0v82 (reports/verify_tt_125C_0v80.md, reports/verify_tt_125C_0v82.md).
    * - R5-3
      - With b non-negative the compact form cannot follow a delay that falls as the input slows, as lpflow_clkinvkapwr_8's cell_rise does at 0.85 V and slow ramps, so its fit misses the anchor tables by 44.7% in the median.
      - moderate

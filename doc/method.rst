@@ -58,7 +58,7 @@ Index grids
 Each arc starts from the shipped index grid of its cell. Two rules add points, and both keep every shipped index.
 
 * When an output transition of any cell at the corner passes the last slew of an axis, slews are appended at the axis's own last ratio until the last one reaches it. At most 16 slews are appended, so that a 0.6 V corner at -40 °C fits. One ngspice transient of lpflow_clkinvkapwr_8, with its input falling at the heaviest load of the grid, gave the transition there: 0.31 ms at tt into 1.42 pF, which needs 15 slews from 1.5 ns at the tt_025C_1v80 axis's ratio of 2.31, and 1.31 ms at ss into 0.70 pF, which needs 13 from 5 ns at ss_n40C_1v28's ratio of 2.82. Past that count the run fails with the greatest transition named. Every appended or added index value is rounded to the seven significant digits that the library prints before it is simulated, so each entry is the value at its printed index. Table entries are printed to six significant digits.
-* Where the bilinear lookup at the centre of a table cell misses the simulated delay or transition by more than half the unseen-points bound of spec/accuracy.toml (so 2.5% or 1 ps), the cell is split along the axis whose edge midpoints miss by more than half of that, or along both when neither does. An arc may take three such rounds, and fails if it still misses.
+* Where the bilinear lookup at the centre of a table cell misses the simulated delay or transition by more than half the unseen-points bound of spec/accuracy.toml (so 2.5% or 1 ps), the cell is split along the axis whose edge midpoints miss by more than half of that, or along both when neither does. An arc may take three such rounds, and fails if it still misses. Centres and edge midpoints are rounded to seven digits as every added index is, so the runs at them are the very points that an inserted index asks for, and none is run twice.
 
 The refinement of an arc is decided once every point of its grid is in, and it runs in steps, each of which waits for the one before: the grid's rows, the centre of every cell, the edge midpoints of the cells whose centre misses, and then the decision. An inserted slew is one row job over every load, and an inserted load is one job over every slew, so a table stays a full grid. Every arc of a corner moves through its steps on its own, so the pool stays busy while the longest arc refines. Slews are appended only once the grids of every arc are in, because the greatest transition is taken over the whole corner.
 
@@ -90,7 +90,7 @@ lpflow_inputisolatch_1 is transparent while SLEEP_B is high and stores when SLEE
    * - fall capacitance of SLEEP_B
      - its falling edge run on its own, because no arc runs it
 
-Setup passes when Q settles at the new data and its delay from D's 50% point is at most 110% of its delay through the open latch. Hold passes when Q never crosses its threshold toward the new data and ends at the stored value. Both are judged at least 20 delays through the open latch after the last edge, so that a glitch that recovers is not read as a loss of the stored value. The pulse passes when Q ends at the data. A bisection checks its bracket first (the data edge two open-latch delays and both ramps clear of the enable on either side), halves until the step is under 1 ps, and fails when the bracket does not hold or needs more than 16 steps. A pulse cannot be narrower than one full swing of its ramps, so a latch that already stores at that width is given that width. Constraints are written under ``rise_constraint`` for D rising and ``fall_constraint`` for D falling, and may be negative.
+Setup passes when Q settles at the new data and its delay from D's 50% point is at most 110% of its delay through the open latch. Hold passes when Q never crosses its threshold toward the new data and ends at the stored value. Both are judged at least 20 delays through the open latch after the last edge, so that a glitch that recovers is not read as a loss of the stored value. The pulse passes when Q ends at the data. A bisection checks its bracket first (the data edge two open-latch delays and both ramps clear of the enable on either side), halves until the step is under 1 ps, and fails when the bracket does not hold or needs more than 16 steps. A point that a refinement adds inside a table is handed the lookup of the points around it, and its bisection starts from a bracket of 30 ps or 15% of that value on either side, whichever is wider, where that bracket holds. This saves about a third of the trials, and a narrow bracket that does not hold falls back to the wide one. A pulse cannot be narrower than one full swing of its ramps, so a latch that already stores at that width is given that width. Constraints are written under ``rise_constraint`` for D rising and ``fall_constraint`` for D falling, and may be negative.
 
 In the CI run of 2026-12-20 the latch is in the tt_125C_0v85 library and in no other. Its kit median at ss_n40C_1v28 keeps it out of that corner. With the step limit at the output edge its SLEEP_B to Q arc holds the lookup target between points at both anchors in the first round, and its setup, hold and pulse-width tables hold theirs after six, six and three rounds of added points (tt_125C_0v75 is left out as a whole on timed paths). At both scaled corners its D to Q and SLEEP_B to Q arcs hold the unseen-points bound, and its hold constraint misses it, so it stays out of them (signoff/pending).
 
@@ -200,6 +200,41 @@ Job control
 
 The tables of every corner, and the check file of the scaled corner, are equal bit for bit in the two runs. The 1,249 further runs are pilots. A pilot now starts at four ramp durations in every job, rather than at the settling time of a quicker slew piloted earlier in the same job, so that a point's window does not depend on the job it runs in. At ss_n40C_1v28 the pool is idle while the last rows of the shipped grid and of the appended slews finish, because slews are appended only once every arc's grid is in.
 
+The benchmark also counts the time points of every transient it simulated, by kind, from the cache entries. The two runs below were made on this machine with ``--jobs 6`` on cores 2 to 7 (``taskset -c 2-7``) on 2026-12-20, on the whole CI plan: before the step limit at the output edge (commit da836a2, which added only the count) and after it, with the similarity scaling, the anchors' extra rows, the refined latch tables and the second held-out supply (commit 8c2dc12). Other work ran on cores 0 and 1 during both, so the seconds are a guide and the counts are exact.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - table-point transients, time points a run
+     - 22,039, 1,079
+     - 21,430, 1,232
+   * - pilots, time points a run
+     - 9,318, 230
+     - 10,544, 230
+   * - constraint bisection trials, time points a run
+     - 1,794, 2,027
+     - 36,094, 2,026
+   * - pulse-width trials
+     - 322
+     - 898
+   * - time points of every transient
+     - 30.2 million
+     - 103.8 million
+   * - ngspice runs simulated, model loads
+     - 33,725, 185
+     - 69,252, 157
+   * - busy core-seconds (ss_n40C_1v28, anchors, held-out runs)
+     - 1,860, 5,245, 306
+     - 1,334, 14,780, 741
+   * - whole run, wall
+     - 1,328.5 s
+     - 2,889.6 s
+
+The step limit at the output edge costs 14% more time points a table point (1,232 against 1,079), and the breakpoints are left out wherever the window's own step is already as fine. The cost that grew is the latch's setup and hold: refined at both anchors to 1 ps or 2.5% between points, and extended past the set's grid along both transitions, they take 36,094 bisection trials of about 2,000 time points each, 70% of every time point the run simulates. Of the anchors' 59,760 simulated runs, 9,766 are latch trials and 1,968 arc runs on the rows past the set's grid, and 25,444 are latch trials on the set's grid. A bisection inside a table starts from the lookup of its neighbours: at the point that the test ``LatchConstraint.HintNarrowsTheBracketAndFindsTheSameValue`` runs, it took two bracket trials and 6 steps against 12 steps from the wide bracket.
+
 The same benchmark then repeated a fixed sample of the runs, the first table points by cache key, each as its own ``ngspice -b`` deck. A deck took 4.8 s on average (4 decks, 4.4 to 5.2 s), nearly all of it the model load, against 0.110 busy core-seconds per run in the pool, 44 times less.
 
 Cache
@@ -210,7 +245,7 @@ The measured figures of each run are stored in build/cache under the SHA-256 of 
 Results of the CI plan
 ----------------------
 
-These figures come from ``spare-corner run plans/ci.toml --jobs 8`` of 2026-12-20 and from signoff's reference check. The tables at ss_n40C_1v28 rest on 6,403 distinct ngspice runs, the latch's constraint and pulse bisections among them, with one slew of 14.09 ns appended to the shipped axis. signoff's reference check names the cell furthest from the kit and its median, so each cell's median below was taken on a library that holds that cell alone: write the libraries with ``build/release/spare-corner liberty plans/ci.toml --pending /dev/null`` and run ``signoff run CONFIG --only reference`` on a copy of signoff/spare_corner.toml whose ``cells`` names the one cell.
+These figures come from ``spare-corner run plans/ci.toml --jobs 6`` of 2026-12-20, at the commit that brought the step limit at the output edge, and from signoff's reference check. The tables at ss_n40C_1v28 rest on 6,183 distinct ngspice runs, the latch's constraint and pulse bisections among them, with one slew of 14.09 ns appended to the shipped axis. signoff's reference check names the cell furthest from the kit and its median, so each cell's median below was taken on a library that holds that cell alone: write the libraries with ``build/release/spare-corner liberty plans/ci.toml --pending /dev/null`` and run ``signoff run CONFIG --only reference`` on a copy of signoff/spare_corner.toml whose ``cells`` names the one cell.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +258,7 @@ These figures come from ``spare-corner run plans/ci.toml --jobs 8`` of 2026-12-2
    * - lpflow_clkinvkapwr_8
      - A to Y
      - 17 × 14
-     - 20.2%
+     - 20.3%
      - yes
    * - lpflow_clkbufkapwr_2
      - A to X
@@ -281,64 +316,92 @@ The device stage of the same CI plan ran 60 DC runs (2 processes, 3 temperatures
 
 The planted faults were caught on values in signoff's fault runs. With U_T frozen at 25 °C the weak-inversion law missed at 34 device temperatures by 12.9% to 279%. With σ negated it missed at 42 by 23% to 82%, and the leakage law missed at 8 points at 125 °C by 10.0% to 34.3%.
 
-The scaled corner tt_125C_0v80 of the CI run was made from the anchors tt_125C_0v75 and tt_125C_0v85, which share one grid per arc.
+The scaled corners tt_125C_0v80 and tt_125C_0v82 of the CI run were made from the anchors tt_125C_0v75 and tt_125C_0v85, whose set grids they keep. The lowest anchor's transitions reach 31.2 ns, so four slews were appended to the shipped axis, up to 42.35 ns. The set's greatest ratio g_arc(V_a)/g_arc(V*) is 1.893, at tt_125C_0v75, and its least 0.678, at tt_125C_0v85, so the rows above each timing grid at tt_125C_0v75 reach at least 80.2 ns: two (59.07 and 82.39 ns) where refinement left the axis's last ratio at 1.39, and one (97.61 ns) where it stayed 2.3. One row was added below each at tt_125C_0v85, at 0.004338 ns. The table gives each anchor's grid with the set's grid in brackets.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Grids of the anchors and the scaled corner
+     - Table
+     - tt_125C_0v75
+     - tt_125C_0v85
    * - lpflow_clkinvkapwr_8
-     - A to Y 25 × 17
+     - A to Y
+     - 27 × 17 (25 × 17)
+     - 26 × 17 (25 × 17)
    * - lpflow_inputiso1p_1
-     - A to X 16 × 10, SLEEP to X 14 × 9
+     - A to X, SLEEP to X
+     - 18 × 10 (16 × 10), 16 × 9 (14 × 9)
+     - 17 × 10, 15 × 9
    * - lpflow_inputiso0n_1
-     - A to X 15 × 9, SLEEP_B to X 14 × 9
+     - A to X, SLEEP_B to X
+     - 17 × 10 (15 × 10), 16 × 9 (14 × 9)
+     - 16 × 10, 15 × 9
    * - lpflow_isobufsrc_4
-     - A to X 16 × 11, SLEEP to X 23 × 13
+     - A to X, SLEEP to X
+     - 18 × 11 (16 × 11), 25 × 13 (23 × 13)
+     - 17 × 11, 24 × 13
    * - lpflow_clkbufkapwr_2
-     - A to X 17 × 10
+     - A to X
+     - 19 × 10 (17 × 10)
+     - 18 × 10
+   * - lpflow_inputisolatch_1
+     - D to Q, SLEEP_B to Q
+     - 16 × 10 (14 × 10), 12 × 7 (11 × 7)
+     - 15 × 10, 12 × 7
+   * - lpflow_inputisolatch_1
+     - setup_falling, hold_falling, min_pulse_width
+     - 13 × 11 (10 × 9), 16 × 12 (13 × 10), 10 (6)
+     - 11 × 10, 14 × 11, 7
 
-The lowest anchor's transitions reach 31.2 ns, so four slews were appended, up to 42.35 ns. The anchors' tables rest on 13,130 and 12,634 distinct ngspice runs (the latch's among them, with its constraints, though it is left out of both), and the scaled corner's on none. reports/verify_tt_125C_0v80.md gives the check against the 1,488 distinct direct runs made after the library was written, over 64 points a class for the combinational arcs, 32 for each latch arc and 33 for the constraints (seven places of each 3 × 3 constraint table, at both data edges, and five pulse widths).
+The anchors' tables rest on 33,048 and 26,712 distinct ngspice runs, and the scaled corners' on none. Every shipped 3 × 3 constraint grid grew to 10 × 9 (setup) and 13 × 10 (hold) in five rounds, and the pulse-width axis from 3 to 6 slews in three. reports/verify_tt_125C_0v80.md and reports/verify_tt_125C_0v82.md give the check against the 1,658 and 1,591 distinct direct runs made after each library was written, over 64 points a class for the combinational arcs, 32 for each latch arc and 38 for the constraints (seven places of each constraint table at both data edges, and six pulse widths).
 
 .. list-table::
    :header-rows: 1
 
    * - Class
-     - Points
-     - Worst error
-     - Median error
+     - Worst error at tt_125C_0v80
+     - Median
+     - Worst error at tt_125C_0v82
+     - Median
    * - cell_rise
-     - 64
-     - 14.76%
-     - 0.57%
+     - 4.02%
+     - 0.43%
+     - 4.23%
+     - 0.44%
    * - cell_fall
-     - 64
-     - 6.50%
-     - 0.45%
+     - 2.42%
+     - 0.48%
+     - 2.35%
+     - 0.39%
    * - rise_transition
-     - 64
-     - 5.51%
-     - 0.22%
+     - 2.45%
+     - 0.33%
+     - 2.61%
+     - 0.23%
    * - fall_transition
-     - 64
-     - 6.56%
-     - 0.72%
+     - 2.32%
+     - 0.62%
+     - 2.39%
+     - 0.58%
    * - latch_data_arc
-     - 32
-     - 4.99%
-     - 0.53%
+     - 1.74%
+     - 0.39%
+     - 1.87%
+     - 0.32%
    * - latch_enable_arc
-     - 32
-     - 4.75%
-     - 0.49%
+     - 4.91%
+     - 0.43%
+     - 4.42%
+     - 0.33%
    * - constraint
-     - 33
-     - 23.57 ps
-     - 18.15 ps
+     - 7.77 ps, 1.43 of the bound
+     - 8.24 ps
+     - 5.41 ps, 1.53 of the bound
+     - 5.99 ps
 
-Every point over 5% lies in the last interval of the slew axis (36.35 ns), and every delay among them at the lightest load, where the delay is a small part of the input ramp and ln T bends over 0.75 to 0.85 V in a way that ln G(V) of the compact form does not follow. The two transitions over 5% are those of lpflow_clkinvkapwr_8 at the heaviest load. Each cell misses at tt_125C_0v80 (from 5.70% for lpflow_clkbufkapwr_2 to 14.76% for lpflow_clkinvkapwr_8), so every cell stands in signoff/pending as left out of tt_125C_0v80 with its measured error, and no scaled library is written. Scaled leakage agrees with the direct operating points within 0.09% in every state (0.084% at worst).
+The worst point of every combinational class lies in the last interval of the slew axis (36.35 ns), the scaled entry low, and every combinational cell holds the bound at both supplies. The latch's arcs hold it too. Its hold of a rising D misses at the smallest transitions: it moves from -0.295 ns at 0.75 V to -0.036 ns at 0.85 V, and similarity in g_arc of the D to Q arc, joined linearly in g_arc, puts it 6 to 8 ps above the direct bisection at 0.80 V (-0.1007 ns against -0.1085 ns) and 5.4 ps at 0.82 V. So the latch is left out of both scaled libraries and stands in signoff/pending with that error. Scaled leakage agrees with the direct operating points within 0.09% in every state at both supplies.
 
-The latch's arcs hold the bound at tt_125C_0v80, and its constraints do not. Its setup of a rising D moves from 0.50 ns at 0.75 V to 0.11 ns at 0.85 V at the smallest slews, and its hold from -0.30 to -0.03 ns, and at 0.80 V both lie 9 to 30 ps from the line in G of the D to Q arc, toward the 0.85 V value (hold 23.57 ps at 0.255 ns of both slews, 4.2 times the bound). Setup and hold of a falling D hold the relative bound, within 36 ps of values between 1.9 and 2.8 ns. The pulse width at a 1.5 ns ramp misses by 324 ps, because at 0.85 V the ramps set it (2.5 ns) and a line between the anchors cannot follow that bend. The latch therefore stands in signoff/pending as left out of tt_125C_0v80 with its constraint error.
+Both scaled libraries are written and then left out on timed paths: kapwr_chain at 1 fF with a falling input is 10.43% fast in OpenSTA at tt_125C_0v80 and 10.14% at tt_125C_0v82, the near-threshold error of the straight-ramp tables that also leaves tt_125C_0v75 out (see Timed paths). The paths stage times them as staged under build/paths, and samples/tt_125C_0v80/ holds that library, held equal to the one just built.
 
 The plan tests/cases/plans/tt_025C_0v80.toml holds lpflow_clkinvkapwr_8 at a direct corner below 1 V. ``spare-corner run tests/cases/plans/tt_025C_0v80.toml --jobs 4`` of 2026-12-20 measured a greatest transition of 172.2 ns on the shipped tt_025C_1v80 axis, appended six slews (3.457586, 7.969934, 18.37116, 42.34658, 97.6113 and 224.9997 ns) and refined the grid to 27 × 16 in two rounds. It took 2,408 ngspice runs and 288 s on 4 workers, and OpenSTA and Yosys read the library with no warning.

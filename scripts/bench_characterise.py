@@ -104,17 +104,34 @@ def sample_entries(cache, count):
     for path in sorted(cache.glob("*.json")):
         entry = read_entry(path)
         figures = entry["figures"]
-        if entry["state"]["analysis"].startswith("tran") and isinstance(figures, dict) and "delay" in figures:
+        if entry["state"]["analysis"].startswith("tran") and run_kind(path, figures) == "table point":
             points.append((entry["key"], path, entry["state"]))
     if not points:
         raise BenchError(f"{cache}: holds no transient table point")
     return points[:count], len(points)
 
 
+KINDS = ["table point", "pilot", "constraint trial", "pulse trial", "capacitance"]
+
+
+def run_kind(path, figures):
+    if "settled" in figures:
+        return "pilot"
+    if "transition" in figures:
+        return "table point"
+    if "crossed" in figures:
+        return "constraint trial"
+    if "charge" in figures:
+        return "capacitance"
+    if set(figures) == {"end", "time_points"}:
+        return "pulse trial"
+    raise BenchError(f"{path}: transient entry of no known kind ({', '.join(sorted(figures))})")
+
+
 def time_points(cache):
     if not cache.is_dir():
         raise BenchError(f"{cache}: missing; the run wrote no cache")
-    totals = {"transients": 0, "points": 0, "table_transients": 0, "table_points": 0}
+    totals = {kind: [0, 0] for kind in KINDS}
     for path in sorted(cache.glob("*.json")):
         entry = read_entry(path)
         if not entry["state"]["analysis"].startswith("tran"):
@@ -123,12 +140,10 @@ def time_points(cache):
         count = figures.get("time_points") if isinstance(figures, dict) else None
         if type(count) is not int or count < 2:
             raise BenchError(f"{path}: transient entry holds no count of time points")
-        totals["transients"] += 1
-        totals["points"] += count
-        if "delay" in figures:
-            totals["table_transients"] += 1
-            totals["table_points"] += count
-    if totals["table_transients"] == 0:
+        kind = run_kind(path, figures)
+        totals[kind][0] += 1
+        totals[kind][1] += count
+    if totals["table point"][0] == 0:
         raise BenchError(f"{cache}: holds no transient table point")
     return totals
 
@@ -184,13 +199,15 @@ def main():
         raise BenchError("the run simulated no ngspice run, so the cost per run is undefined")
     kit_cost = total["busy_seconds"] / total["simulated"]
 
-    # Time points of every transient the run simulated
+    # Time points of every transient the run simulated, by kind
     print()
-    points_total = time_points(options.build / "cache")
-    print(f"transients {points_total['transients']}: {points_total['points']} time points, "
-          f"{points_total['points'] / points_total['transients']:.0f} a run")
-    print(f"table points {points_total['table_transients']}: {points_total['table_points']} time points, "
-          f"{points_total['table_points'] / points_total['table_transients']:.0f} a run")
+    kinds = time_points(options.build / "cache")
+    transient_runs = sum(count for count, _ in kinds.values())
+    transient_points = sum(points for _, points in kinds.values())
+    print(f"{'transient':<17}  {'runs':>9}  {'time points':>12}  {'a run':>6}")
+    for kind, (count, points) in list(kinds.items()) + [("all", (transient_runs, transient_points))]:
+        share = f"{points / count:.0f}" if count else "-"
+        print(f"{kind:<17}  {count:>9}  {points:>12}  {share:>6}")
 
     # Plain ngspice on a fixed sample of table points
     print()
@@ -220,8 +237,9 @@ def main():
     print(f"  model loads               {total['model_loads']} in {total['worker_starts']} worker starts")
     print(f"  busy core-seconds         {total['busy_seconds']:.1f} in {total['wall_seconds']:.1f} s of pool time")
     print(f"  worker use                {pool_use:.1f} %")
-    print(f"  transients, time points   {points_total['transients']}, {points_total['points']}")
-    print(f"  table points, time points {points_total['table_transients']}, {points_total['table_points']}")
+    print(f"  transients, time points   {transient_runs}, {transient_points}")
+    table_runs, table_points = kinds["table point"]
+    print(f"  table points, time points {table_runs}, {table_points}")
     print(f"  kit cost per run          {kit_cost:.3f} core-s")
     print(f"  ngspice -b per deck       {plain_cost:.3f} s over {len(seconds)} decks{sample_note}")
     print(f"  ngspice -b / kit          {plain_cost / kit_cost:.1f}")
