@@ -235,6 +235,8 @@ The benchmark also counts the time points of every transient it simulated, by ki
 
 The step limit at the output edge costs 14% more time points a table point (1,232 against 1,079), and the breakpoints are left out wherever the window's own step is already as fine. The cost that grew is the latch's setup and hold: refined at both anchors to 1 ps or 2.5% between points, and extended past the set's grid along both transitions, they take 36,094 bisection trials of about 2,000 time points each, 70% of every time point the run simulates. Of the anchors' 59,760 simulated runs, 9,766 are latch trials and 1,968 arc runs on the rows past the set's grid, and 25,444 are latch trials on the set's grid. A bisection inside a table starts from the lookup of its neighbours: at the point that the test ``LatchConstraint.HintNarrowsTheBracketAndFindsTheSameValue`` runs, it took two bracket trials and 6 steps against 12 steps from the wide bracket.
 
+CI on a clean clone with an empty HOME took 76.5 minutes pinned to 2 cores (``taskset -c 0,1``) at commit f4a2f1c, with other work on the remaining cores: tests 1,273 s, devices 7 s, characterise 2,775 s, paths 82 s, signoff 445 s. At commit 05a57f0 it took 56.3 minutes on all 8 cores: tests 279 s, devices 8 s, characterise 2,527 s, paths 64 s, signoff 486 s. That run was not repeated on 2 cores, and by its busy core-seconds it would take over 2 hours there, past the specification's 60 minutes (signoff/pending, row ci:time).
+
 The same benchmark then repeated a fixed sample of the runs, the first table points by cache key, each as its own ``ngspice -b`` deck. A deck took 4.8 s on average (4 decks, 4.4 to 5.2 s), nearly all of it the model load, against 0.110 busy core-seconds per run in the pool, 44 times less.
 
 Cache
