@@ -58,7 +58,7 @@ Index grids
 Each arc starts from the shipped index grid of its cell. Two rules add points, and both keep every shipped index.
 
 * When an output transition of any cell at the corner passes the last slew of an axis, slews are appended at the axis's own last ratio until the last one reaches it. At most 16 slews are appended, so that a 0.6 V corner at -40 °C fits. One ngspice transient of lpflow_clkinvkapwr_8, with its input falling at the heaviest load of the grid, gave the transition there: 0.31 ms at tt into 1.42 pF, which needs 15 slews from 1.5 ns at the tt_025C_1v80 axis's ratio of 2.31, and 1.31 ms at ss into 0.70 pF, which needs 13 from 5 ns at ss_n40C_1v28's ratio of 2.82. Past that count the run fails with the greatest transition named. Every appended or added index value is rounded to the seven significant digits that the library prints before it is simulated, so each entry is the value at its printed index. Table entries are printed to six significant digits.
-* Where the bilinear lookup at the centre of a table cell misses the simulated delay or transition by more than half the unseen-points bound of spec/accuracy.toml (so 2.5% or 1 ps), the cell is split along the axis whose edge midpoints miss by more than half of that, or along both when neither does. An arc may take three such rounds, and fails if it still misses. Centres and edge midpoints are rounded to seven digits as every added index is, so the runs at them are the very points that an inserted index asks for, and none is run twice.
+* Where the bilinear lookup at the centre of a table cell misses the simulated delay or transition by more than half the unseen-points bound of spec/accuracy.toml (so 2.5% or 1 ps), the cell is split along the axis whose edge midpoints miss by more than half of that, or along both when neither does. An arc may take three such rounds, and fails if it still misses. A latch's setup, hold and pulse-width table may take six, because its shipped grid's first interval runs from 0.01 to 0.5 ns while a setup or hold bends within 0.1 ns of its lowest transition, and each round halves a cell. Centres and edge midpoints are rounded to seven digits as every added index is, so the runs at them are the very points that an inserted index asks for, and none is run twice.
 
 The refinement of an arc is decided once every point of its grid is in, and it runs in steps, each of which waits for the one before: the grid's rows, the centre of every cell, the edge midpoints of the cells whose centre misses, and then the decision. An inserted slew is one row job over every load, and an inserted load is one job over every slew, so a table stays a full grid. Every arc of a corner moves through its steps on its own, so the pool stays busy while the longest arc refines. Slews are appended only once the grids of every arc are in, because the greatest transition is taken over the whole corner.
 
@@ -92,7 +92,7 @@ lpflow_inputisolatch_1 is transparent while SLEEP_B is high and stores when SLEE
 
 Setup passes when Q settles at the new data and its delay from D's 50% point is at most 110% of its delay through the open latch. Hold passes when Q never crosses its threshold toward the new data and ends at the stored value. Both are judged at least 20 delays through the open latch after the last edge, so that a glitch that recovers is not read as a loss of the stored value. The pulse passes when Q ends at the data. A bisection checks its bracket first (the data edge two open-latch delays and both ramps clear of the enable on either side), halves until the step is under 1 ps, and fails when the bracket does not hold or needs more than 16 steps. A point that a refinement adds inside a table is handed the lookup of the points around it, and its bisection starts from a bracket of 30 ps or 15% of that value on either side, whichever is wider, where that bracket holds. This saves about a third of the trials, and a narrow bracket that does not hold falls back to the wide one. A pulse cannot be narrower than one full swing of its ramps, so a latch that already stores at that width is given that width. Constraints are written under ``rise_constraint`` for D rising and ``fall_constraint`` for D falling, and may be negative.
 
-In the CI run of 2026-12-20 the latch is in the tt_125C_0v85 library and in no other. Its kit median at ss_n40C_1v28 keeps it out of that corner. With the step limit at the output edge its SLEEP_B to Q arc holds the lookup target between points at both anchors in the first round, and its setup, hold and pulse-width tables hold theirs after six, six and three rounds of added points (tt_125C_0v75 is left out as a whole on timed paths). At both scaled corners its D to Q and SLEEP_B to Q arcs hold the unseen-points bound, and its hold constraint misses it, so it stays out of them (signoff/pending).
+In the CI run of 2026-12-20 the latch is in the tt_125C_0v85 library and in no other. Its kit median at ss_n40C_1v28 keeps it out of that corner. With the step limit at the output edge its SLEEP_B to Q arc holds the lookup target between points at both anchors in the first round, and its setup, hold and pulse-width tables hold theirs after five, five and three rounds of added points (tt_125C_0v75 is left out as a whole on timed paths). At both scaled corners its D to Q and SLEEP_B to Q arcs hold the unseen-points bound, and its hold constraint misses it, so it stays out of them (signoff/pending).
 
 Anchors and scaled corners
 --------------------------
