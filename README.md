@@ -58,7 +58,7 @@ The Debian packages are cmake, g++, pkg-config, libeigen3-dev, nlohmann-json3-de
 | build/runs/wN/ | each worker's run folder, with its log (worker-K.log), its ngspice output, and the deck of a failed job |
 | build/runs/stats.jsonl | one line per corner or anchor set: jobs, runs, model loads, worker starts, busy core-seconds and pool wall time |
 
-A run whose key is in the cache is not simulated again, so a second `scripts/run.sh` takes seconds. A failed run is never cached, and its job fails with the deck, the ngspice message and the run folder named. samples/ss_n40C_1v28/ and samples/tt_125C_0v80/ hold copies of the CI libraries of the lowest shipped corner and of the first scaled corner, which signoff holds equal to the ones just built.
+A run whose key is in the cache is not simulated again, so a second `scripts/run.sh` takes seconds. A failed run is never cached, and its job fails with the deck, the ngspice message and the run folder named. samples/ss_n40C_1v28/ holds a copy of the CI library of the lowest shipped corner, and samples/tt_125C_0v80/ one of the first scaled corner's library as the paths stage times it under build/paths while that corner is left out on a timed path. signoff holds both equal to the ones just built.
 
 ## Sign-off
 
