@@ -27,7 +27,7 @@ CellBench benchAt(const std::string& corner) {
 
 ArcBench arcBenchAt(const std::string& corner) {
     CellBench bench = benchAt(corner);
-    return makeArcBench(bench, bench.cell.arcs.front(), straightRamp(0.2, 0.8), Thresholds{},
+    return makeArcBench(bench, bench.cell.arcs.front(), sameEdges(straightRamp(0.2, 0.8)), Thresholds{},
                         root + "/decks/cell.sp");
 }
 
@@ -300,7 +300,7 @@ TEST(CacheKey, OneDeckForEveryArcAndCornerOfAProcess) {
     EXPECT_NE(base.deck, arcBenchAt("tt_n40C_1v28").deck);
     CellBench bench = benchAt("ss_n40C_1v28");
     ASSERT_EQ(bench.cell.arcs.size(), 2u);
-    ArcBench other = makeArcBench(bench, bench.cell.arcs.back(), straightRamp(0.2, 0.8), Thresholds{},
+    ArcBench other = makeArcBench(bench, bench.cell.arcs.back(), sameEdges(straightRamp(0.2, 0.8)), Thresholds{},
                                   root + "/decks/cell.sp");
     EXPECT_NE(other.arc.related_pin, base.arc.related_pin);
     EXPECT_EQ(other.deck, base.deck);
@@ -383,21 +383,27 @@ TEST(Windows, AnchorsJoinTheirProposalsIntoOneGrid) {
 }
 
 TEST(Figures, InternalEnergyAndCapacitanceAgainstHandValues) {
-    // 0.1 pJ from the supplies over a 2 ns window, 10 fF load at 1.2 V, 1 nW of leakage after the edge,
-    // 3 fC into the input: internal energy 0.1 - 0.5 * 0.01 * 1.44 - 1e-9 * 2e-9 * 1e12 = 0.092798 pJ,
-    // capacitance 3 fC / 1.2 V = 2.5 fF
-    nlohmann::json figures = {{"window", 2e-9},  {"delay", 1e-10},     {"transition", 2e-10},  {"energy", 1e-13},
-                              {"charge", 3e-15}, {"input_edge", "rise"}, {"output_edge", "fall"}};
+    // 0.1 pJ from the supplies over a 2 ns window, 10 fF load at 1.2 V, 1 nW of leakage after the edge:
+    // internal energy 0.1 - 0.5 * 0.01 * 1.44 - 1e-9 * 2e-9 * 1e12 = 0.092798 pJ; the run's input
+    // capacitance of 2.5 fF is written in pF
+    nlohmann::json figures = {{"window", 2e-9},         {"delay", 1e-10},       {"transition", 2e-10},
+                              {"energy", 1e-13},        {"capacitance", 2.5e-15}, {"input_edge", "rise"},
+                              {"output_edge", "fall"}};
     EdgeEntry entry = edgeEntry(figures, 0.01, 1.2, 1e-9);
     EXPECT_NEAR(entry.delay, 0.1, 1e-12);
     EXPECT_NEAR(entry.transition, 0.2, 1e-12);
     EXPECT_NEAR(entry.energy, 0.092798, 1e-12);
     EXPECT_NEAR(entry.capacitance, 0.0025, 1e-12);
+    EXPECT_NEAR(inputCapacitance(figures), 0.0025, 1e-12);
 
-    // A falling input draws charge out of the pin; the capacitance is its size
-    figures["charge"] = -3e-15;
-    EXPECT_NEAR(edgeEntry(figures, 0.01, 1.2, 1e-9).capacitance, 0.0025, 1e-12);
-    EXPECT_NEAR(inputCapacitance(figures, 1.2), 0.0025, 1e-12);
+    // A negative, missing or garbled capacitance fails
+    figures["capacitance"] = -2.5e-15;
+    EXPECT_THROW(inputCapacitance(figures), MeasureError);
+    figures["capacitance"] = "2.5 fF";
+    EXPECT_THROW(inputCapacitance(figures), MeasureError);
+    figures.erase("capacitance");
+    EXPECT_THROW(inputCapacitance(figures), nlohmann::json::exception);
+    figures["capacitance"] = 2.5e-15;
     figures.erase("energy");
     EXPECT_THROW(edgeEntry(figures, 0.01, 1.2, 1e-9), nlohmann::json::exception);
 }

@@ -239,7 +239,7 @@ TEST(CornerLeftOut, NoLibraryIsPublished) {
     writeText(published, "library (old) { }\n");
     std::vector<PendingRow> pending = {{"spare_corner:liberty:tt_125C_0v75/present", "timed paths 11%", 1}};
     std::ostringstream progress;
-    EXPECT_EQ(writeCornerLibrary(Kit::open("sky130A"), corner, {}, pending, folder, progress), "");
+    EXPECT_EQ(writeCornerLibrary(Kit::open("sky130A"), corner, {}, pending, folder, "", progress), "");
     EXPECT_FALSE(fs::exists(published));
     std::printf("%s", progress.str().c_str());
     EXPECT_TRUE(contains(progress.str(), "the corner is left out, no library written (timed paths 11%)"));

@@ -151,8 +151,8 @@ TEST(SecondSimulation, LeakageAgainstTransientAverage) {
     fs::remove_all(folder);
 }
 
-// At a 5 ns ramp the inverter follows its input, so the charge over the swing is the integral of the
-// small-signal capacitance along the DC path
+// At a 5 ns ramp the inverter follows its input, so the charge between the slew thresholds is the
+// integral of the small-signal capacitance along the DC path from 20% to 80% of the supply
 TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
     std::string folder = temporaryFolder("spare-second");
     CellBench bench = benchFor("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "ss_n40C_1v28");
@@ -168,12 +168,12 @@ TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
     double rise = 0, fall = 0;
     ASSERT_EQ(result.at("points").size(), 2u);
     for (const auto& point : result.at("points")) {
-        double capacitance = inputCapacitance(point.at("figures"), bench.corner.voltage) * 1e3;
+        double capacitance = inputCapacitance(point.at("figures")) * 1e3;
         (point.at("rising").get<bool>() ? rise : fall) = capacitance;
     }
 
-    // One instance of the cell at each of 17 input levels, each with its own load
-    const int steps = 16;
+    // One instance of the cell at each of 21 input levels, each with its own load
+    const int steps = 20;
     double vdd = bench.corner.voltage;
     std::string instances, prints;
     for (int k = 0; k <= steps; ++k) {
@@ -197,12 +197,12 @@ TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
     std::string output =
         runNgspice(folder, DeckTemplate::load(root + "/tests/cases/decks/capacitance_ac.sp").render(fields));
     double integral = 0;
-    for (int k = 0; k < steps; ++k) {
+    for (int k = steps / 5; k < steps * 4 / 5; ++k) {
         double left = printed(output, "c" + std::to_string(k));
         double right = printed(output, "c" + std::to_string(k + 1));
         integral += 0.5 * (left + right) * vdd / steps;
     }
-    double average = integral / vdd * 1e15;
+    double average = integral / (0.6 * vdd) * 1e15;
 
     std::printf("input capacitance of A: rise %.4g fF, fall %.4g fF, small-signal average %.4g fF\n", rise, fall,
                 average);

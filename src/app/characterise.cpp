@@ -15,6 +15,7 @@
 #include "app/pending.h"
 #include "app/refine.h"
 #include "app/scaling.h"
+#include "characterise/driver.h"
 #include "characterise/latch.h"
 #include "characterise/leakage.h"
 #include "jobs/files.h"
@@ -64,6 +65,10 @@ std::vector<double> appendedSlews(const std::vector<double>& axis, double greate
 // Corner orchestration
 
 namespace spare {
+
+std::string driverRecordPath(const std::string& build, const std::string& corner) {
+    return build + "/drivers/" + corner + ".json";
+}
 
 std::string nearestShippedLiberty(const Kit& kit, const Corner& corner) {
     std::string best;
@@ -123,6 +128,11 @@ struct ArcWork {
     std::string key() const { return cell->name + " " + table(); }
     std::string label() const { return corner->name + " " + cell->name + " " + table(); }
 };
+
+// A driver's edge is held within half a percent of its slew, in at most sixteen runs, before it is
+// normalized to the slew exactly
+constexpr double driverTolerance = 0.005;
+constexpr int driverSearchRuns = 16;
 
 // What a latch table's refinement judges
 const std::vector<std::string> valueFigure = {"value"};
@@ -207,7 +217,7 @@ public:
         for (const auto& place : places) spec["places"].push_back({{"slew", place.slew}, {"load", place.load}});
         spec["pilot_loads"] = {loads.front(), loads.back()};
         spec["thresholds"] = thresholds_;
-        spec["waveform"] = waveform_;
+        stimulus(spec, corner);
         return spec;
     }
 
@@ -235,7 +245,7 @@ public:
                          const std::string& name, const std::string& pin) {
         auto spec = base(corner, cell, kind, name, pin);
         spec["thresholds"] = thresholds_;
-        spec["waveform"] = waveform_;
+        stimulus(spec, corner);
         return spec;
     }
 
@@ -443,6 +453,21 @@ public:
         return runs_.count(corner) ? static_cast<int>(runs_.at(corner).size()) : 0;
     }
 
+    // The inputs' edges: the corner's driver record, or the header's ramp where the plan names no driver
+    void stimulus(nlohmann::json& spec, const Corner& corner) const {
+        if (plan_.driver.empty()) {
+            spec["waveform"] = waveform_;
+            return;
+        }
+        auto found = drivers_.find(corner.name);
+        if (found == drivers_.end()) throw std::runtime_error(corner.name + ": no driver record for its jobs");
+        spec["drivers"] = found->second;
+    }
+    void useDrivers(const std::string& corner, const std::string& path) { drivers_[corner] = path; }
+    const nlohmann::json& thresholds() const { return thresholds_; }
+    const nlohmann::json& ramp() const { return waveform_; }
+    const std::string& root() const { return root_; }
+
     // The pool's figures so far, one line in build/runs/stats.jsonl
     void record() {
         progress_ << label_ << ": " << pool_->stats().jobs << " jobs, " << simulated_ << " ngspice runs, " << cached_
@@ -463,6 +488,7 @@ private:
     std::string failures_;
     std::vector<PendingRow> pending_;
     std::set<std::pair<std::string, std::string>> leftOut_;  // corner, cell
+    std::map<std::string, std::string> drivers_;               // corner, its driver record
 
     // A refinement that cannot go on fails the run, unless the list leaves its cell out of the corner
     void miss(const ArcWork& work, const std::string& what) {
@@ -525,9 +551,9 @@ StateTables stateTables(const ArcWork& work, std::size_t state, double voltage, 
     return tables;
 }
 
-// Extra runs of a corner beside its arcs: charge per (cell, pin, rising)
+// Extra runs of a corner beside its arcs: input capacitance per (cell, pin, rising)
 struct ExtraRuns {
-    std::map<std::tuple<std::string, std::string, bool>, double> charge;  // C
+    std::map<std::tuple<std::string, std::string, bool>, double> capacitance;  // F
 };
 
 // A latch table's value in ns at a place, for a data edge or stored level
@@ -560,7 +586,7 @@ PulseTables pulseTables(const ArcWork& work) {
 // Tables of one cell, the slowest side state entry by entry
 CellTables cellTables(const Corner& corner, const CellDescription& cell, const std::vector<ArcWork*>& works,
                       const std::map<std::string, nlohmann::json>& leakage, const ExtraRuns& extra) {
-    const auto& extraCharge = extra.charge;
+    const auto& extraCapacitance = extra.capacitance;
     CellTables result;
     result.cell = cell.name;
     result.corner = corner.name;
@@ -610,7 +636,7 @@ CellTables cellTables(const Corner& corner, const CellDescription& cell, const s
         for (std::size_t state = 0; state < work->store.states(); ++state) {
             for (bool rising : work->store.edges()) {
                 double capacitance =
-                    inputCapacitance(work->store.at(state, rising, slew, arc.index_2.front()), corner.voltage);
+                    inputCapacitance(work->store.at(state, rising, slew, arc.index_2.front()));
                 double& value = rising ? pin.rise_capacitance : pin.fall_capacitance;
                 value = std::max(value, capacitance);
                 measured.insert({arc.related_pin, rising});
@@ -619,11 +645,11 @@ CellTables cellTables(const Corner& corner, const CellDescription& cell, const s
     }
 
     // An edge that no arc runs, such as a latch enable's closing edge, from its own runs
-    for (const auto& [key, charge] : extraCharge) {
+    for (const auto& [key, capacitance] : extraCapacitance) {
         if (std::get<0>(key) != cell.name) continue;
         PinFigures& pin = pins[std::get<1>(key)];
         double& value = std::get<2>(key) ? pin.rise_capacitance : pin.fall_capacitance;
-        value = std::max(value, std::fabs(charge) / corner.voltage * 1e12);
+        value = std::max(value, capacitance * 1e12);
         measured.insert({std::get<1>(key), std::get<2>(key)});
     }
     for (const auto& input : cell.inputs()) {
@@ -891,8 +917,8 @@ ExtraRuns extraRuns(Jobs& jobs, const Corner& corner, const std::vector<CellDesc
                     specs.push_back(spec);
                     std::string name = cell.name;
                     takers.push_back([name, input, rising](const nlohmann::json& output, ExtraRuns& extra) {
-                        double& charge = extra.charge[{name, input, rising}];
-                        charge = std::max(charge, std::fabs(output.at("charge").get<double>()));
+                        double& capacitance = extra.capacitance[{name, input, rising}];
+                        capacitance = std::max(capacitance, output.at("capacitance").get<double>());
                     });
                 }
             }
@@ -903,6 +929,113 @@ ExtraRuns extraRuns(Jobs& jobs, const Corner& corner, const std::vector<CellDesc
     auto outputs = jobs.run({}, specs);
     for (size_t k = 0; k < specs.size(); ++k) takers[k](outputs[k], extra);
     return extra;
+}
+
+// One pin and input edge of a cell recorded from the driver, its cell loaded by the lightest load of the
+// shipped axis of the pin's first arc and its other inputs at that arc's first side state. The cell's
+// Miller charge bends its driver's edge most at a light load, where the delay follows the input edge most.
+nlohmann::json driverSpec(Jobs& jobs, const ShippedLibrary& shipped, const Corner& corner,
+                          const CellDescription& cell, const CellDescription& driver, const std::string& pin,
+                          bool rising, const nlohmann::json& driverInput) {
+    auto arc = std::find_if(cell.arcs.begin(), cell.arcs.end(), [&](const Arc& arc) { return arc.related_pin == pin; });
+    if (arc == cell.arcs.end()) throw std::runtime_error(cell.source + ": " + pin + " has no arc to record its edge under");
+    ArcStates states = arcStates(cell, *arc);
+    std::vector<double> loads = shipped.timingGrid(cell.name, arc->pin, pin).index_2;
+    auto spec = jobs.base(corner, cell, "driver", pin + (rising ? " rise" : " fall") + " from " + driver.name, arc->pin);
+    spec["deck"] = jobs.root() + "/decks/driver.sp";
+    spec["session"] = corner.process + " " + cell.name + " driven " + pin;
+    spec["driven"] = pin;
+    spec["rising"] = rising;
+    spec["output_pin"] = arc->pin;
+    spec["load"] = loads.front();
+    spec["side"] = states.sides.front().levels;
+    spec["when"] = states.sides.front().when();
+    if (states.stored.front()) {
+        spec["stored"] = *states.stored.front();
+        spec["session"] = spec["session"].get<std::string>() + " storing " + (*states.stored.front() ? "1" : "0") +
+                          " " + corner.name;
+    }
+    spec["thresholds"] = jobs.thresholds();
+    spec["driver_input"] = driverInput;
+    spec["driver_cell_file"] = fs::absolute(driver.source).string();
+    spec["slews"] = recordSlews();
+    spec["tolerance"] = driverTolerance;
+    spec["search_runs"] = driverSearchRuns;
+    spec["cell"] = cell.name;
+    return spec;
+}
+
+RecordedEdge recordedEdge(const nlohmann::json& output) {
+    RecordedEdge edge;
+    edge.waveform.voltages = recordLevels();
+    for (const auto& row : output.at("rows")) {
+        edge.waveform.slews.push_back(row.at("slew").get<double>());
+        edge.waveform.times.push_back(row.at("times").get<std::vector<double>>());
+        edge.reached.push_back(row.at("reached").get<bool>());
+        edge.capacitance.push_back(row.at("capacitance").get<double>());
+    }
+    return edge;
+}
+
+// The corner's driver record: the driver's own input recorded from the header's ramp, then every input of
+// the cells, the driver's own again among them, recorded from the driver driven by that first edge
+std::string recordDrivers(Jobs& jobs, const Plan& plan, const ShippedLibrary& shipped, const Corner& corner,
+                          const std::vector<CellDescription>& cells, std::ostream& progress) {
+    if (plan.driver.empty()) return "";
+    auto found = std::find_if(cells.begin(), cells.end(), [&](const CellDescription& cell) { return cell.name == plan.driver; });
+    if (found == cells.end()) throw std::runtime_error(plan.path + ": driver " + plan.driver + " is not among the cells");
+    const CellDescription& driver = *found;
+    if (driver.inputs().size() != 1 || driver.arcs.size() != 1)
+        throw std::runtime_error(driver.source + ": a driver has one input and one arc");
+    bool inverting = driver.arcs.front().timing_sense == "negative_unate";
+    std::string driverPin = driver.inputs().front();
+
+    // Pass one: the driver's input from the ramp
+    std::vector<nlohmann::json> first;
+    for (bool rising : {true, false})
+        first.push_back(driverSpec(jobs, shipped, corner, driver, driver, driverPin, rising, jobs.ramp()));
+    auto firstOutputs = jobs.run({}, first);
+    RecordedEdge driverRise = recordedEdge(firstOutputs[0]), driverFall = recordedEdge(firstOutputs[1]);
+
+    // Pass two: every input from the driver under its own recorded edge
+    std::vector<nlohmann::json> specs;
+    for (const auto& cell : cells) {
+        for (const auto& pin : cell.inputs()) {
+            for (bool rising : {true, false}) {
+                bool inputRises = inverting ? !rising : rising;
+                const DriverWaveform& input = inputRises ? driverRise.waveform : driverFall.waveform;
+                specs.push_back(driverSpec(jobs, shipped, corner, cell, driver, pin, rising, input));
+            }
+        }
+    }
+    auto outputs = jobs.run({}, specs);
+
+    DriverRecord record;
+    record.corner = corner.name;
+    record.driver = driver.name;
+    int unreached = 0, rows = 0;
+    for (size_t k = 0; k < specs.size(); k += 2) {
+        RecordedPin pin;
+        pin.cell = specs[k].at("cell").get<std::string>();
+        pin.pin = specs[k].at("driven").get<std::string>();
+        pin.load = specs[k].at("load").get<double>();
+        pin.when = specs[k].at("when").get<std::string>();
+        pin.rise = recordedEdge(outputs[k]);
+        pin.fall = recordedEdge(outputs[k + 1]);
+        for (const RecordedEdge* edge : {&pin.rise, &pin.fall}) {
+            rows += static_cast<int>(edge->reached.size());
+            unreached += static_cast<int>(std::count(edge->reached.begin(), edge->reached.end(), false));
+        }
+        record.pins.push_back(pin);
+    }
+    std::string path = driverRecordPath(jobs.build(), corner.name);
+    writeDriverRecord(path, record);
+    readDriverRecord(path);
+    jobs.useDrivers(corner.name, path);
+    progress << corner.name << ": driver record of " << record.pins.size() << " pins from " << driver.name << ", "
+             << unreached << " of " << rows << " edges faster than the driver gives and scaled from its fastest; "
+             << path << std::endl;
+    return path;
 }
 
 void reportGrid(const ArcWork& work, std::ostream& progress) {
@@ -919,6 +1052,7 @@ std::vector<CellTables> characteriseCorner(const Plan& plan, const Kit& kit, con
                                            const CharacteriseOptions& options, std::ostream& progress) {
     ShippedLibrary shipped = shippedFor(kit, corner, cells, progress);
     Jobs jobs(plan, shipped, options, corner.name, progress);
+    recordDrivers(jobs, plan, shipped, corner, cells, progress);
 
     // The shipped grids, the latch's tables on theirs, and the leakage states
     auto owned = shippedWorks(shipped, cells, corner, jobs);
@@ -954,6 +1088,13 @@ DirectPoints runDirectPoints(const Plan& plan, const Kit& kit, const Corner& cor
                              const std::vector<PulseRequest>& pulses) {
     ShippedLibrary shipped = shippedFor(kit, corner, cells, progress);
     Jobs jobs(plan, shipped, options, corner.name + " points", progress);
+
+    // A scaled corner's edges are its own record, scaled from the anchors' like its tables
+    if (!plan.driver.empty()) {
+        std::string path = driverRecordPath(jobs.build(), corner.name);
+        readDriverRecord(path);
+        jobs.useDrivers(corner.name, path);
+    }
 
     // One fill of each request's places, pilots at its table's lightest and heaviest loads
     std::vector<std::unique_ptr<ArcWork>> owned;
@@ -1079,6 +1220,7 @@ std::vector<std::vector<CellTables>> characteriseAnchors(const Plan& plan, const
     }
     ShippedLibrary shipped = shippedFor(kit, lowest, cells, progress);
     Jobs jobs(plan, shipped, options, label, progress);
+    for (const auto& anchor : anchors) recordDrivers(jobs, plan, shipped, anchor, cells, progress);
 
     // Shipped grids at the lowest anchor, and the leakage states of every anchor
     std::vector<std::vector<std::unique_ptr<ArcWork>>> owned(anchors.size());

@@ -94,4 +94,7 @@ std::vector<double> appendedSlews(const std::vector<double>& axis, double greate
 // The shipped library of the same process nearest in supply, then in temperature
 std::string nearestShippedLiberty(const Kit& kit, const Corner& corner);
 
+// build/drivers/CORNER.json: the edges that drive the corner's inputs, per cell pin, when the plan names a driver
+std::string driverRecordPath(const std::string& build, const std::string& corner);
+
 }  // namespace spare

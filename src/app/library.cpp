@@ -6,8 +6,10 @@
 
 #include <filesystem>
 #include <fstream>
+#include <optional>
 
 #include "app/characterise.h"
+#include "characterise/driver.h"
 #include "liberty/writer.h"
 
 namespace fs = std::filesystem;
@@ -16,7 +18,7 @@ namespace spare {
 
 std::string writeCornerLibrary(const Kit& kit, const Corner& corner, const std::vector<CellDescription>& cells,
                                const std::vector<PendingRow>& pending, const std::string& build,
-                               std::ostream& progress, const std::string& staging) {
+                               const std::string& driverRecord, std::ostream& progress, const std::string& staging) {
     std::string name = "spare_corner_" + corner.name;
     std::string path = (staging.empty() ? build + "/lib/" + corner.name : staging) + "/" + name + ".lib";
     if (staging.empty()) {
@@ -30,6 +32,9 @@ std::string writeCornerLibrary(const Kit& kit, const Corner& corner, const std::
     std::vector<std::string> names;
     for (const auto& cell : cells) names.push_back(cell.name);
     ShippedLibrary shipped = ShippedLibrary::read(shippedPath, names);
+
+    std::optional<DriverRecord> record;
+    if (!driverRecord.empty()) record = readDriverRecord(driverRecord);
 
     LibraryContents contents;
     contents.name = name;
@@ -45,6 +50,9 @@ std::string writeCornerLibrary(const Kit& kit, const Corner& corner, const std::
         entry.description = cell;
         entry.tables = readCellTables(build + "/tables/" + corner.name + "/" + cell.name + ".json");
         entry.area = kit.area(cell.name);
+        if (!driverRecord.empty()) {
+            for (const auto& input : cell.inputs()) entry.stimuli[input] = record->at(cell.name, input).stimulus();
+        }
         contents.cells.push_back(entry);
     }
     if (contents.cells.empty()) {

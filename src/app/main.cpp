@@ -252,7 +252,8 @@ bool devices(const Loaded& loaded, const Options& options) {
 void liberty(const Loaded& loaded, const Options& options) {
     auto pending = readPending(options.pending);
     for (const auto& corner : loaded.plan.corners)
-        writeCornerLibrary(loaded.kit, corner, loaded.cells, pending, options.build, std::cout);
+        writeCornerLibrary(loaded.kit, corner, loaded.cells, pending, options.build,
+                           loaded.plan.driver.empty() ? "" : driverRecordPath(options.build, corner.name), std::cout);
 }
 
 }  // namespace

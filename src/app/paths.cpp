@@ -200,7 +200,9 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
         std::string library = libraryPath(build, corner);
         const PendingRow* cornerRow = cornerLeftOut(pending, corner.name);
         if (cornerRow) {
-            library = writeCornerLibrary(kit, corner, cells, pending, build, progress, build + "/paths/" + corner.name);
+            std::string record = plan.driver.empty() ? "" : driverRecordPath(build, corner.name);
+            library = writeCornerLibrary(kit, corner, cells, pending, build, record, progress,
+                                         build + "/paths/" + corner.name);
             if (library.empty()) {
                 notes.push_back(corner.name + ": no chain is timed, because the corner and every cell are left out");
                 progress << "paths: " << notes.back() << std::endl;
@@ -222,6 +224,11 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
         }
         std::set<std::string> held = libraryCells(library);
         ShippedLibrary shipped = ShippedLibrary::read(nearestShippedLiberty(kit, corner), {});
+
+        // The chain's input edge: the corner's driver record, as the library carries it, or the header's ramp
+        std::string stimulusKey = plan.driver.empty() ? "waveform" : "drivers";
+        nlohmann::json stimulusValue = plan.driver.empty() ? nlohmann::json(shipped.driverWaveform())
+                                                           : nlohmann::json(driverRecordPath(build, corner.name));
         for (size_t c = 0; c < chains.size(); ++c) {
             const PathChain& entry = config.chains[c];
             std::string missing;
@@ -276,7 +283,7 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
                                        {"transition", config.transition},
                                        {"load", load},
                                        {"thresholds", shipped.thresholds()},
-                                       {"waveform", shipped.driverWaveform()},
+                                       {stimulusKey, stimulusValue},
                                        {"gmin", BenchSettings{}.gmin},
                                        {"window", 10.0},
                                        {"doublings", 6},

@@ -2,6 +2,7 @@
 
 #include "app/plan.h"
 
+#include <algorithm>
 #include <cmath>
 #include <regex>
 #include <set>
@@ -126,7 +127,7 @@ Plan readPlan(const std::string& path) {
 
     Plan plan;
     plan.path = path;
-    onlyKeys(path, root, {"kit", "library", "cells", "corner", "devices"});
+    onlyKeys(path, root, {"kit", "library", "cells", "driver", "corner", "devices"});
     plan.kit = text(path, root, "kit");
     plan.library = text(path, root, "library");
 
@@ -137,6 +138,15 @@ Plan readPlan(const std::string& path) {
         auto name = node.value<std::string>();
         if (!name) throw PlanError(where(path, node.source()) + "a cell must be a string");
         plan.cells.push_back(*name);
+    }
+
+    // Driver of the inputs, one of the plan's cells
+    if (const toml::node* driver = root.get("driver")) {
+        auto name = driver->value<std::string>();
+        if (!name || name->empty()) throw PlanError(where(path, driver->source()) + "'driver' must name a cell");
+        if (std::find(plan.cells.begin(), plan.cells.end(), *name) == plan.cells.end())
+            throw PlanError(where(path, driver->source()) + "driver " + *name + " is not one of the plan's cells");
+        plan.driver = *name;
     }
 
     // Corners

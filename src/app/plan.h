@@ -45,6 +45,7 @@ struct Plan {
     std::string kit;
     std::string library;
     std::vector<std::string> cells;
+    std::string driver;  // the cell whose output drives every characterised input; empty: the header's ramp
     std::vector<Corner> corners;
     DeviceSettings devices;
 

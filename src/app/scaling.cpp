@@ -12,8 +12,10 @@
 #include <sstream>
 
 #include "app/accuracy.h"
+#include "app/characterise.h"
 #include "app/pending.h"
 #include "app/verify.h"
+#include "characterise/driver.h"
 #include "devices/checks.h"
 #include "jobs/files.h"
 #include "liberty/function.h"
@@ -386,6 +388,79 @@ void fitScaledCorner(const Plan& plan, const Corner& scaled, const std::vector<C
     progress << scaled.name << ": compact fits in " << path << std::endl;
 }
 
+// The scaled corner's driver record by the same similarity, in g of the driver's arc to the recorded edge:
+// each anchor's edge at slew·g(anchor)/g(scaled), its times divided by that ratio, joined linearly in ln g.
+// Only the rows that both anchors' records hold are kept. Writes build/drivers/CORNER.json.
+DriverRecord scaleDriverRecord(const Plan& plan, const AnchorPair& anchors, const Corner& scaled,
+                               const std::vector<CellDescription>& cells, DeviceModels& models,
+                               const ScalingOptions& options, std::ostream& progress) {
+    auto found = std::find_if(cells.begin(), cells.end(), [&](const CellDescription& cell) { return cell.name == plan.driver; });
+    if (found == cells.end()) throw std::runtime_error(plan.path + ": driver " + plan.driver + " is not among the cells");
+    const Arc& driverArc = found->arcs.front();
+    DriverRecord low = readDriverRecord(driverRecordPath(options.build, anchors.low.name));
+    DriverRecord high = readDriverRecord(driverRecordPath(options.build, anchors.high.name));
+    double temperature = scaled.temperature;
+
+    DriverRecord record;
+    record.corner = scaled.name;
+    record.driver = plan.driver;
+    for (const auto& cell : cells) {
+        for (const auto& pinName : cell.inputs()) {
+            const RecordedPin& lowPin = low.at(cell.name, pinName);
+            const RecordedPin& highPin = high.at(cell.name, pinName);
+            RecordedPin pin;
+            pin.cell = cell.name;
+            pin.pin = pinName;
+            pin.load = lowPin.load;
+            pin.when = lowPin.when;
+            for (bool rising : {true, false}) {
+                const RecordedEdge& a = rising ? lowPin.rise : lowPin.fall;
+                const RecordedEdge& b = rising ? highPin.rise : highPin.fall;
+                double gLow = arcFactor(models, driverArc, rising, temperature, anchors.low.voltage);
+                double gHigh = arcFactor(models, driverArc, rising, temperature, anchors.high.voltage);
+                double gTarget = arcFactor(models, driverArc, rising, temperature, scaled.voltage);
+                RecordedEdge& edge = rising ? pin.rise : pin.fall;
+                edge.waveform.voltages = recordLevels();
+                for (double slew : a.waveform.slews) {
+                    auto inside = [&](const RecordedEdge& own, double ratio) {
+                        double at = slew * ratio;
+                        return at >= own.waveform.slews.front() && at <= own.waveform.slews.back();
+                    };
+                    double lowRatio = gLow / gTarget, highRatio = gHigh / gTarget;
+                    if (!inside(a, lowRatio) || !inside(b, highRatio)) continue;
+                    std::vector<double> fromLow = similarityEdge(a.waveform, slew, lowRatio);
+                    std::vector<double> fromHigh = similarityEdge(b.waveform, slew, highRatio);
+                    std::vector<double> times;
+                    for (size_t level = 0; level < fromLow.size(); ++level)
+                        times.push_back(joinInLogG(fromLow[level], fromHigh[level], gLow, gHigh, gTarget));
+
+                    // A row stands for the driver where both anchors' rows around it do
+                    auto reachedAt = [](const RecordedEdge& own, double at) {
+                        const auto& slews = own.waveform.slews;
+                        size_t row = 0;
+                        while (row + 2 < slews.size() && slews[row + 1] <= at) ++row;
+                        return own.reached[row] && (at <= slews[row] || own.reached[row + 1]);
+                    };
+                    edge.waveform.slews.push_back(slew);
+                    edge.waveform.times.push_back(times);
+                    edge.reached.push_back(reachedAt(a, slew * lowRatio) && reachedAt(b, slew * highRatio));
+                    edge.capacitance.push_back(0);
+                }
+                if (edge.waveform.slews.size() < 2)
+                    throw ScaleError(scaled.name + " " + cell.name + " " + pinName + ": the anchors' driver records "
+                                     "share fewer than two slews after rescaling");
+            }
+            record.pins.push_back(pin);
+        }
+    }
+    std::string path = driverRecordPath(options.build, scaled.name);
+    writeDriverRecord(path, record);
+    readDriverRecord(path);
+    progress << scaled.name << ": driver record scaled from " << anchors.low.name << " and " << anchors.high.name
+             << " in g of " << plan.driver << ", " << path << std::endl;
+    return record;
+}
+
 bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellDescription>& cells,
                  const DriverWaveform& waveform, const ScalingOptions& options, std::ostream& progress) {
     AnchorPair anchors = anchorsOf(plan, scaled);
@@ -395,6 +470,8 @@ bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellD
     bool passed = true;
     std::string folder = options.build + "/tables/" + scaled.name;
     fs::remove_all(folder);
+    std::optional<DriverRecord> drivers;
+    if (!plan.driver.empty()) drivers = scaleDriverRecord(plan, anchors, scaled, cells, models, options, progress);
 
     // A corner that fails part way keeps no table
     struct Removal {
@@ -557,7 +634,7 @@ bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellD
             result.constraints.push_back(scaledConstraint);
         }
 
-        // Pulse widths the same way in g_arc of the enable arc, never narrower than their own ramps
+        // Pulse widths the same way in g_arc of the enable arc, never narrower than their own edges allow
         for (size_t k = 0; k < low.pulses.size(); ++k) {
             const PulseTables& a = low.pulses[k];
             const PulseTables& b = high.pulses[k];
@@ -581,7 +658,8 @@ bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellD
                 double fromLow = estimate(a, anchors.low, gLow);
                 double fromHigh = estimate(b, anchors.high, gHigh);
                 double intrinsic = joinInG(fromLow, fromHigh, gLow, gHigh, gTarget);
-                scaledPulse.high.push_back(pulseWidthFloor(waveform.duration(slew), intrinsic));
+                Stimulus stimulus = drivers ? drivers->at(cell.name, a.pin).stimulus() : sameEdges(waveform);
+                scaledPulse.high.push_back(pulseWidthFloor(narrowestPulse(stimulus, slew), intrinsic));
             }
             result.pulses.push_back(scaledPulse);
         }

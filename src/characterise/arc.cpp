@@ -8,6 +8,7 @@
 #include <tuple>
 
 #include "app/cell_file.h"
+#include "characterise/driver.h"
 #include "liberty/function.h"
 #include "spice/deck.h"
 
@@ -72,9 +73,9 @@ void checkStart(const Trace& output, double expected, double band, double at, co
 
 // Arc bench
 
-ArcBench makeArcBench(const CellBench& bench, const Arc& arc, const DriverWaveform& waveform,
+ArcBench makeArcBench(const CellBench& bench, const Arc& arc, const Stimulus& stimulus,
                       const Thresholds& thresholds, const std::string& deckTemplate) {
-    return ArcBench{bench, arc, waveform, thresholds, bench.deck(arc.pin, deckTemplate)};
+    return ArcBench{bench, arc, stimulus, thresholds, bench.deck(arc.pin, deckTemplate)};
 }
 
 double ArcBench::edgeAt(const ArcPoint& point) const { return point.window / 32; }
@@ -87,7 +88,7 @@ std::vector<std::string> ArcBench::commands(const ArcPoint& point) const {
         auto held = bench.inputCommands(input, high);
         lines.insert(lines.end(), held.begin(), held.end());
     }
-    auto points = edge(waveform, point.slew, bench.corner.voltage, point.rising, edgeAt(point));
+    auto points = edge(stimulus.of(point.rising), point.slew, bench.corner.voltage, point.rising, edgeAt(point));
     for (auto& [time, volts] : points) time *= 1e-9;
     lines.push_back("alter @" + sourceOf(arc.related_pin) + "[dc] = " + deckNumber(bench.level(!point.rising)));
     lines.push_back("alter @" + sourceOf(arc.related_pin) + "[pwl] = " + pwlVector(points));
@@ -178,7 +179,6 @@ nlohmann::json ArcBench::measure(const ArcPoint& point, const Waveforms& waves) 
     double window = point.window * 1e-9;
     double from = edgeAt(point) * 1e-9;
     double to = from + window;
-    double ramp = waveform.duration(point.slew) * 1e-9;
 
     Edge inputEdge = point.rising ? Edge::Rise : Edge::Fall;
     Edge outputEdge = outputRises(point) ? Edge::Rise : Edge::Fall;
@@ -192,14 +192,15 @@ nlohmann::json ArcBench::measure(const ArcPoint& point, const Waveforms& waves) 
         throw MeasureError(text);
     }
 
-    // Input charge over the swing, supply energy over the window
+    // Input charge between the slew thresholds, supply energy over the window
     return {{"window", window},
             {"input_edge", edgeName(inputEdge)},
             {"output_edge", edgeName(outputEdge)},
             {"delay", timing.delay},
             {"transition", timing.transition},
             {"energy", integrate(power, from, to)},
-            {"charge", -integrate(inputCurrent, from, from + ramp)}};
+            {"capacitance", thresholdCapacitance(input, inputCurrent, vdd, point.rising,
+                                                 slewShares(thresholds, point.rising), from, to)}};
 }
 
 EdgeEntry edgeEntry(const nlohmann::json& figures, double load, double voltage, double settledPower) {
@@ -212,7 +213,7 @@ EdgeEntry edgeEntry(const nlohmann::json& figures, double load, double voltage, 
     // the leakage of the state after the edge
     double loadShare = 0.5 * load * 1e-12 * voltage * voltage;
     entry.energy = (figures.at("energy").get<double>() - loadShare - settledPower * window) * 1e12;
-    entry.capacitance = inputCapacitance(figures, voltage);
+    entry.capacitance = inputCapacitance(figures);
     return entry;
 }
 
@@ -224,8 +225,11 @@ double leakageAt(const nlohmann::json& leakage, const std::map<std::string, bool
     throw MeasureError("no leakage state holds " + whenString(levels));
 }
 
-double inputCapacitance(const nlohmann::json& figures, double voltage) {
-    return std::fabs(figures.at("charge").get<double>()) / voltage * 1e12;
+double inputCapacitance(const nlohmann::json& figures) {
+    const nlohmann::json& value = figures.at("capacitance");
+    if (!value.is_number() || !std::isfinite(value.get<double>()) || value.get<double>() < 0)
+        throw MeasureError("input capacitance " + value.dump() + " is not a number of zero or more");
+    return value.get<double>() * 1e12;
 }
 
 double powerOfTwoWindow(double slew, double atLeast) {
@@ -376,7 +380,7 @@ private:
         for (int end = 0; end < 2; ++end) {
             ArcPoint pilot = base(state, rising, slew, end ? heavyLoad_ : lightLoad_);
             pilot.points = settings.pilotPoints;
-            pilot.window = powerOfTwoWindow(slew, 4 * arc_.waveform.duration(slew));
+            pilot.window = powerOfTwoWindow(slew, 4 * arc_.stimulus.of(rising).duration(slew));
             bool done = false;
             for (int attempt = 0; attempt <= settings.pilotDoublings && !done; ++attempt) {
                 try {
@@ -425,7 +429,7 @@ nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
     const CellBench& bench = context.bench;
     std::string related = job.at("related_pin"), pin = job.at("pin");
     const Arc& arc = findArc(bench, related, pin);
-    ArcBench arcBench = makeArcBench(bench, arc, job.at("waveform").get<DriverWaveform>(),
+    ArcBench arcBench = makeArcBench(bench, arc, jobStimulus(job, bench.cell.name, related),
                                      job.at("thresholds").get<Thresholds>(), job.at("deck").get<std::string>());
     ArcStates states = arcStates(bench.cell, arc);
 
@@ -474,26 +478,31 @@ nlohmann::json runCapacitanceJob(const nlohmann::json& job, JobContext& context)
     arc.pin = job.at("pin").get<std::string>();
     if (bench.cell.pin(arc.related_pin).direction != "input" || bench.cell.pin(arc.pin).direction != "output")
         throw std::runtime_error(bench.cell.source + ": capacitance of " + arc.related_pin + " needs an input and an output");
-    ArcBench arcBench = makeArcBench(bench, arc, job.at("waveform").get<DriverWaveform>(),
+    ArcBench arcBench = makeArcBench(bench, arc, jobStimulus(job, bench.cell.name, arc.related_pin),
                                      job.at("thresholds").get<Thresholds>(), job.at("deck").get<std::string>());
     context.deck = arcBench.deck;
 
-    // A window of eight ramps holds the swing; no output edge is asked for
+    // A window of eight edges holds the swing; no output edge is asked for
     ArcPoint point;
     point.side = job.at("side").get<std::map<std::string, bool>>();
     point.rising = job.at("rising").get<bool>();
     point.slew = job.at("slew").get<double>();
     point.load = job.at("load").get<double>();
-    double ramp = arcBench.waveform.duration(point.slew);
+    double ramp = arcBench.stimulus.of(point.rising).duration(point.slew);
     point.window = powerOfTwoWindow(point.slew, 8 * ramp);
     point.points = bench.settings.points;
     auto figures = simulate(context, arcBench.state(point, context.session->version()), arcBench.saves(),
-                            bench.corner.temperature, arcBench.expects(point), {"charge"}, [&](const Waveforms& waves) {
+                            bench.corner.temperature, arcBench.expects(point), {"capacitance"},
+                            [&](const Waveforms& waves) {
+        Trace input = waves.trace("v(" + arc.related_pin + ")");
         Trace current = waves.trace("i(" + sourceOf(arc.related_pin) + ")");
         double from = arcBench.edgeAt(point) * 1e-9;
-        return nlohmann::json{{"charge", -integrate(current, from, from + ramp * 1e-9)}};
+        double to = from + point.window * 1e-9;
+        return nlohmann::json{{"capacitance", thresholdCapacitance(input, current, bench.corner.voltage, point.rising,
+                                                                   slewShares(arcBench.thresholds, point.rising), from,
+                                                                   to)}};
     });
-    return {{"charge", figures.at("charge")}};
+    return {{"capacitance", figures.at("capacitance")}};
 }
 
 }  // namespace spare

@@ -28,7 +28,7 @@ struct ArcPoint {
 struct ArcBench {
     CellBench bench;
     Arc arc;
-    DriverWaveform waveform;
+    Stimulus stimulus;  // the related pin's edges
     Thresholds thresholds;
     std::string deck;  // rendered decks/cell.sp
 
@@ -45,7 +45,7 @@ struct ArcBench {
     nlohmann::json settling(const ArcPoint& point, const Waveforms& waves) const;
 };
 
-ArcBench makeArcBench(const CellBench& bench, const Arc& arc, const DriverWaveform& waveform,
+ArcBench makeArcBench(const CellBench& bench, const Arc& arc, const Stimulus& stimulus,
                       const Thresholds& thresholds, const std::string& deckTemplate);
 
 // One run's cached figures turned into the table entries of its output edge
@@ -53,14 +53,14 @@ struct EdgeEntry {
     double delay = 0;       // ns
     double transition = 0;  // ns
     double energy = 0;      // pJ, internal
-    double capacitance = 0; // pF, input charge over the swing
+    double capacitance = 0; // pF, input charge between the slew thresholds
 };
 // DC leakage (W) of the input levels given, from a leakage job's output (power in nW per when state);
 // throws MeasureError when no state holds them
 double leakageAt(const nlohmann::json& leakage, const std::map<std::string, bool>& levels);
 
-// Charge into the pin over the input's swing, over the swing, in pF
-double inputCapacitance(const nlohmann::json& figures, double voltage);
+// Input capacitance of a run in pF: its charge between the slew thresholds over their swing
+double inputCapacitance(const nlohmann::json& figures);
 
 // settledPower is the DC leakage (W) of the input state after the edge, from the cell's leakage runs, because
 // the supply current at the end of a transient rings by about a microwatt from step to step
@@ -105,7 +105,7 @@ EdgeSteps edgeBreakpoints(const PilotEdge& light, double lightLoad, const PilotE
 // Every side state and input edge of an arc at the job's places
 nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context);
 
-// Charge into an input over one edge of its, the other inputs held at the job's levels, for an edge that
+// Capacitance of an input over one edge of its, the other inputs held at the job's levels, for an edge that
 // no arc runs
 nlohmann::json runCapacitanceJob(const nlohmann::json& job, JobContext& context);
 

@@ -86,14 +86,24 @@ std::string CellBench::deck(const std::string& pin, const std::string& deckTempl
     return render(pin, deckTemplate, "");
 }
 
-std::string CellBench::storedDeck(const std::string& pin, const std::string& deckTemplate, bool stored) const {
+std::string CellBench::nodesetLines(bool stored) const {
     if (!cell.latch) throw MeasureError(cell.name + " has no latch to set");
-    return render(pin, deckTemplate,
-                  ".nodeset v(xcell." + cell.latch->node + ")=" + deckNumber(level(stored)) + " v(xcell." +
-                      cell.latch->inverted_node + ")=" + deckNumber(level(!stored)));
+    return ".nodeset v(xcell." + cell.latch->node + ")=" + deckNumber(level(stored)) + " v(xcell." +
+           cell.latch->inverted_node + ")=" + deckNumber(level(!stored));
 }
 
-std::string CellBench::render(const std::string& pin, const std::string& deckTemplate, const std::string& nodeset) const {
+std::string CellBench::storedDeck(const std::string& pin, const std::string& deckTemplate, bool stored) const {
+    return render(pin, deckTemplate, nodesetLines(stored));
+}
+
+std::string CellBench::drivenDeck(const std::string& pin, const std::string& driven, const std::string& deckTemplate,
+                                  const std::map<std::string, std::string>& extra, std::optional<bool> stored) const {
+    if (cell.pin(driven).direction != "input") throw MeasureError(cell.name + ": " + driven + " is not an input");
+    return render(pin, deckTemplate, stored ? nodesetLines(*stored) : "", driven, extra);
+}
+
+std::string CellBench::render(const std::string& pin, const std::string& deckTemplate, const std::string& nodeset,
+                              const std::string& driven, const std::map<std::string, std::string>& extra) const {
     auto fields = deckFields();
     fields["pin"] = pin;
     std::string sources;
@@ -102,10 +112,12 @@ std::string CellBench::render(const std::string& pin, const std::string& deckTem
                    " 0 dc 0 pwl(0 0 1 0)";
     fields["breakpoints"] = sources;
     std::string inputs;
-    for (const auto& input : cell.inputs()) inputs += sourceOf(input) + " " + input + " 0 dc 0 pwl(0 0 1 0)\n";
+    for (const auto& input : cell.inputs())
+        if (input != driven) inputs += sourceOf(input) + " " + input + " 0 dc 0 pwl(0 0 1 0)\n";
     if (!inputs.empty()) inputs.pop_back();
     fields["inputs"] = inputs;
     fields["nodeset"] = nodeset;
+    for (const auto& [name, value] : extra) fields[name] = value;
     return DeckTemplate::load(deckTemplate).render(fields);
 }
 

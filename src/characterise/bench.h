@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -69,6 +70,11 @@ struct CellBench {
 
     // The same deck with .nodeset lines that steer the operating point into a latch's stored value
     std::string storedDeck(const std::string& pin, const std::string& deckTemplate, bool stored) const;
+
+    // A deck in which another cell drives one input: that input gets no source, and the template's own
+    // fields (the driver's instance) are filled from extra
+    std::string drivenDeck(const std::string& pin, const std::string& driven, const std::string& deckTemplate,
+                           const std::map<std::string, std::string>& extra, std::optional<bool> stored) const;
     std::vector<std::string> supplySaves() const;               // pg node voltages and currents
     std::vector<Expect> supplyExpects() const;
     Trace supplyPower(const Waveforms& waves) const;  // W drawn from every pg pin
@@ -76,7 +82,9 @@ struct CellBench {
     std::map<std::string, std::string> deckFields() const;
 
 private:
-    std::string render(const std::string& pin, const std::string& deckTemplate, const std::string& nodeset) const;
+    std::string render(const std::string& pin, const std::string& deckTemplate, const std::string& nodeset,
+                       const std::string& driven = "", const std::map<std::string, std::string>& extra = {}) const;
+    std::string nodesetLines(bool stored) const;
 };
 
 }  // namespace spare

@@ -9,23 +9,12 @@
 
 #include "characterise/arc.h"
 #include "characterise/bisect.h"
+#include "characterise/driver.h"
 #include "spice/deck.h"
 
 namespace spare {
 
 namespace {
-
-// Time from an edge's start to its 50% point
-double midTime(const DriverWaveform& waveform, double slew) {
-    auto points = waveform.shape(slew);
-    for (size_t i = 1; i < points.size(); ++i) {
-        if (points[i].second >= 0.5) {
-            double fraction = (0.5 - points[i - 1].second) / (points[i].second - points[i - 1].second);
-            return points[i - 1].first + fraction * (points[i].first - points[i - 1].first);
-        }
-    }
-    throw MeasureError("driver waveform never reaches half the swing");
-}
 
 // One transient of a latch bench over [0, stop] ns: the data, enable and output saved, each read back at
 // its start level before the run
@@ -65,7 +54,9 @@ public:
           enable_(job.at("related_pin").get<std::string>()), output_(job.at("output_pin").get<std::string>()),
           setup_(job.at("check").get<std::string>() == "setup"), rising_(job.at("data_rising").get<bool>()),
           dataSlew_(job.at("constrained_slew").get<double>()), enableSlew_(job.at("related_slew").get<double>()),
-          load_(job.at("load").get<double>()), waveform_(job.at("waveform").get<DriverWaveform>()),
+          load_(job.at("load").get<double>()),
+          dataWave_(jobStimulus(job, context.bench.cell.name, data_).of(rising_)),
+          enableWave_(jobStimulus(job, context.bench.cell.name, enable_).fall),
           thresholds_(job.at("thresholds").get<Thresholds>()) {
         if (job.contains("hint")) {
             const nlohmann::json& hint = job.at("hint");
@@ -76,10 +67,10 @@ public:
         std::string check = job.at("check").get<std::string>();
         if (check != "setup" && check != "hold") throw std::runtime_error("constraint check must be setup or hold, not " + check);
         context.deck = bench_.deck(output_, job.at("deck").get<std::string>());
-        dataDuration_ = waveform_.duration(dataSlew_);
-        enableDuration_ = waveform_.duration(enableSlew_);
-        dataMid_ = midTime(waveform_, dataSlew_);
-        enableMid_ = midTime(waveform_, enableSlew_);
+        dataDuration_ = dataWave_.duration(dataSlew_);
+        enableDuration_ = enableWave_.duration(enableSlew_);
+        dataMid_ = halfTime(dataWave_, dataSlew_);
+        enableMid_ = halfTime(enableWave_, enableSlew_);
     }
 
     nlohmann::json run() {
@@ -134,7 +125,7 @@ private:
     std::string data_, enable_, output_;
     bool setup_, rising_;
     double dataSlew_, enableSlew_, load_;
-    DriverWaveform waveform_;
+    DriverWaveform dataWave_, enableWave_;
     Thresholds thresholds_;
     double dataDuration_ = 0, enableDuration_ = 0, dataMid_ = 0, enableMid_ = 0;
     double early_ = 0, settle_ = 0;
@@ -157,7 +148,7 @@ private:
 
         // Setup moves data to a new value through the open latch; hold changes data after it closed
         bool before = !rising_;
-        auto dataPoints = edge(waveform_, dataSlew_, vdd, rising_, dataMid - dataMid_);
+        auto dataPoints = edge(dataWave_, dataSlew_, vdd, rising_, dataMid - dataMid_);
         std::vector<std::string> commands = bench_.stateCommands(bench_.settings.gmin);
         commands.push_back("alter @" + sourceOf(data_) + "[dc] = " + deckNumber(bench_.level(before)));
         for (auto& [time, volts] : dataPoints) time *= 1e-9;
@@ -167,7 +158,7 @@ private:
             commands.insert(commands.end(), held.begin(), held.end());
         } else {
             commands.push_back("alter @" + sourceOf(enable_) + "[dc] = " + deckNumber(vdd));
-            auto enablePoints = edge(waveform_, enableSlew_, vdd, false, enableMid - enableMid_);
+            auto enablePoints = edge(enableWave_, enableSlew_, vdd, false, enableMid - enableMid_);
             for (auto& [time, volts] : enablePoints) time *= 1e-9;
             commands.push_back("alter @" + sourceOf(enable_) + "[pwl] = " + pwlVector(enablePoints));
         }
@@ -229,12 +220,15 @@ public:
         : context_(context), bench_(context.bench), enable_(job.at("pin").get<std::string>()),
           data_(job.at("data_pin").get<std::string>()), output_(job.at("output_pin").get<std::string>()),
           slew_(job.at("slew").get<double>()), load_(job.at("load").get<double>()),
-          waveform_(job.at("waveform").get<DriverWaveform>()) {
+          stimulus_(jobStimulus(job, context.bench.cell.name, enable_)) {
         // A plain operating point with the enable low may settle at either value, so the stored one is steered
         bool data = job.at("data").get<bool>();
         context.deck = bench_.storedDeck(output_, job.at("deck").get<std::string>(), !data);
-        duration_ = waveform_.duration(slew_);
-        mid_ = midTime(waveform_, slew_);
+        riseDuration_ = stimulus_.rise.duration(slew_);
+        fallDuration_ = stimulus_.fall.duration(slew_);
+        riseMid_ = halfTime(stimulus_.rise, slew_);
+        fallMid_ = halfTime(stimulus_.fall, slew_);
+        duration_ = narrowestPulse(stimulus_, slew_);
     }
 
     // Width for one stored value, and whether the ramps set it
@@ -266,18 +260,19 @@ private:
     const CellBench& bench_;
     std::string enable_, data_, output_;
     double slew_, load_;
-    DriverWaveform waveform_;
-    double duration_ = 0, mid_ = 0, settle_ = 0;
+    Stimulus stimulus_;
+    double riseDuration_ = 0, fallDuration_ = 0, riseMid_ = 0, fallMid_ = 0, settle_ = 0;
+    double duration_ = 0;  // the narrowest width: the falling edge starts where the rising one ends
 
     // The latch holds !data, then the enable pulses high for width ns between its 50% points
     bool stores(bool data, double width) {
         double vdd = bench_.corner.voltage;
-        double rise = 0.05 + duration_;
+        double rise = 0.05 + riseDuration_;
         double fall = rise + width;
-        double stop = fall - mid_ + duration_ + settle_;
+        double stop = fall - fallMid_ + fallDuration_ + settle_;
 
-        auto up = edge(waveform_, slew_, vdd, true, rise - mid_);
-        auto down = edge(waveform_, slew_, vdd, false, fall - mid_);
+        auto up = edge(stimulus_.rise, slew_, vdd, true, rise - riseMid_);
+        auto down = edge(stimulus_.fall, slew_, vdd, false, fall - fallMid_);
         std::vector<std::pair<double, double>> points = up;
         // At the narrowest width the falling ramp starts where the rising one ends
         for (size_t i = 1; i < down.size(); ++i) {

@@ -13,6 +13,7 @@
 #include "app/cell_file.h"
 #include "app/plan.h"
 #include "characterise/bench.h"
+#include "characterise/driver.h"
 #include "characterise/job.h"
 #include "jobs/files.h"
 #include "measure/stimulus.h"
@@ -261,6 +262,29 @@ Chain readChain(const std::string& path) {
     return ChainReader(tokens(readText(path), path), path).read();
 }
 
+namespace {
+
+// The header's ramp, or the driver record of the one cell pin that the timed input drives
+Stimulus inputStimulus(const nlohmann::json& job, const Chain& chain, const std::string& input) {
+    if (job.contains("waveform")) return sameEdges(job.at("waveform").get<DriverWaveform>());
+    const ChainInstance* driven = nullptr;
+    std::string pin;
+    for (const auto& instance : chain.instances) {
+        for (const auto& [name, net] : instance.pins) {
+            if (net != input) continue;
+            if (driven)
+                throw std::runtime_error(chain.path + ": input " + input + " drives more than one cell pin, so no one "
+                                         "recorded edge stands for it");
+            driven = &instance;
+            pin = name;
+        }
+    }
+    if (!driven) throw std::runtime_error(chain.path + ": input " + input + " drives no cell");
+    return jobStimulus(job, driven->cell, pin);
+}
+
+}  // namespace
+
 nlohmann::json runPathJob(const nlohmann::json& job, std::ostream& progress, WorkerSession& session) {
     Kit kit = Kit::open(job.at("kit").get<std::string>(), job.at("library").get<std::string>());
     Corner corner = parseCorner(job.at("corner").get<std::string>());
@@ -273,7 +297,7 @@ nlohmann::json runPathJob(const nlohmann::json& job, std::ostream& progress, Wor
     double transition = job.at("transition").get<double>();
     double load = job.at("load").get<double>();
     Thresholds thresholds = job.at("thresholds").get<Thresholds>();
-    DriverWaveform waveform = job.at("waveform").get<DriverWaveform>();
+    Stimulus stimulus = inputStimulus(job, chain, input);
     double gmin = job.at("gmin").get<double>();
     int doublings = job.at("doublings").get<int>();
     double vdd = corner.voltage;
@@ -308,6 +332,7 @@ nlohmann::json runPathJob(const nlohmann::json& job, std::ostream& progress, Wor
 
     // One input edge after the chain has settled at the other level, in a window doubled until the output settles
     auto edgeRun = [&](bool rising) {
+        const DriverWaveform& waveform = stimulus.of(rising);
         double duration = waveform.duration(transition);
         double lead = 0.05;
         double window = job.at("window").get<double>();

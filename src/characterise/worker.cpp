@@ -9,6 +9,7 @@
 
 #include "app/cell_file.h"
 #include "characterise/arc.h"
+#include "characterise/driver.h"
 #include "characterise/job.h"
 #include "characterise/latch.h"
 #include "characterise/leakage.h"
@@ -46,6 +47,7 @@ nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress, WorkerS
         else if (kind == "constraint") result = runConstraintJob(job, context);
         else if (kind == "pulse") result = runPulseJob(job, context);
         else if (kind == "capacitance") result = runCapacitanceJob(job, context);
+        else if (kind == "driver") result = runDriverJob(job, context);
         else throw std::runtime_error("unknown job kind " + kind);
     } catch (...) {
         // Keep the deck beside the worker's ngspice log

@@ -516,6 +516,12 @@ struct CellWriter {
 
         out << indent(2) << "pin (" << quote(pin.name, label) << ") {\n";
         out << indent(3) << "direction : input;\n";
+        if (entry.stimuli.count(pin.name)) {
+            out << indent(3) << "driver_waveform_rise : " << quote(driverWaveformName(cell.name, pin.name, true), label)
+                << ";\n";
+            out << indent(3) << "driver_waveform_fall : " << quote(driverWaveformName(cell.name, pin.name, false), label)
+                << ";\n";
+        }
         if (cell.latch) out << indent(3) << "clock : " << (pin.name == cell.latch->enable ? "true" : "false") << ";\n";
         writeCapacitance(out, *found, label);
         out << indent(3) << "max_transition : " << indexNumber(limit, label + " max_transition") << ";\n";
@@ -736,10 +742,46 @@ void writeHeader(std::ostream& out, const ShippedLibrary& shipped, const Library
         shipped.driverWaveform();
         for (const LibertyGroup* group : library.children("normalized_driver_waveform")) copyGroup(out, *group, 1, path);
     }
+
+    // Each input edge the cells were characterised with, on the shipped waveform template
+    bool edges = std::any_of(contents.cells.begin(), contents.cells.end(),
+                             [](const LibraryCell& cell) { return !cell.stimuli.empty(); });
+    bool waveformTemplate = std::any_of(library.groups.begin(), library.groups.end(), [](const LibertyGroup& group) {
+        return group.type == "lu_table_template" && group.args.size() == 1 && group.args[0] == "driver_waveform_template";
+    });
+    if (edges && !waveformTemplate)
+        throw LibertyError(path + ": library " + shipped.name() + " has no driver_waveform_template for the input edges");
+    for (const auto& cell : contents.cells) {
+        for (const auto& [pin, stimulus] : cell.stimuli) {
+            for (bool rising : {true, false}) {
+                const DriverWaveform& waveform = stimulus.of(rising);
+                std::string name = driverWaveformName(cell.description.name, pin, rising);
+                for (double slew : waveform.slews) waveform.shape(slew);
+                auto list = [&](const std::vector<double>& values, const std::string& what) {
+                    std::string text;
+                    for (double value : values) text += (text.empty() ? "" : ", ") + indexNumber(value, name + " " + what);
+                    return text;
+                };
+                out << indent(1) << "normalized_driver_waveform (\"driver_waveform_template\") {\n";
+                out << indent(2) << "driver_waveform_name : " << quote(name, "driver waveform") << ";\n";
+                out << indent(2) << "index_1 (\"" << list(waveform.slews, "index_1") << "\");\n";
+                out << indent(2) << "index_2 (\"" << list(waveform.voltages, "index_2") << "\");\n";
+                out << indent(2) << "values (";
+                for (size_t row = 0; row < waveform.times.size(); ++row)
+                    out << (row ? ", \\\n" + indent(3) : "") << "\"" << list(waveform.times[row], "values") << "\"";
+                out << ");\n";
+                out << indent(1) << "}\n";
+            }
+        }
+    }
     if (driverModel) out << indent(1) << "driver_model : " << quote(*driverModel, "driver_model") << ";\n";
 }
 
 }  // namespace
+
+std::string driverWaveformName(const std::string& cell, const std::string& pin, bool rising) {
+    return cell + "_" + pin + (rising ? "_rise" : "_fall");
+}
 
 void writeLiberty(std::ostream& out, const ShippedLibrary& shipped, const LibraryContents& contents) {
     std::ostringstream text;

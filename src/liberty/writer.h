@@ -1,6 +1,7 @@
 // Liberty writer
 #pragma once
 
+#include <map>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -8,6 +9,7 @@
 #include "liberty/cell.h"
 #include "liberty/reader.h"
 #include "liberty/tables.h"
+#include "measure/stimulus.h"
 
 namespace spare {
 
@@ -23,7 +25,11 @@ struct LibraryCell {
     CellDescription description;
     CellTables tables;
     double area = 0;  // um2, from the kit's LEF
+    std::map<std::string, Stimulus> stimuli;  // per input, the edges it was characterised with; none: the header's
 };
+
+// Name of the normalized_driver_waveform group of one input edge
+std::string driverWaveformName(const std::string& cell, const std::string& pin, bool rising);
 
 struct LibraryContents {
     std::string name;  // spare_corner_ss_n40C_1v28
@@ -33,7 +39,7 @@ struct LibraryContents {
 };
 
 // The header's units, thresholds, derate, templates, driver waveform and voltage names come from
-// the shipped library; operating conditions, nominal values and voltages from the corner; every
+// the shipped library, with a normalized_driver_waveform for each input edge a cell carries; operating conditions, nominal values and voltages from the corner; every
 // figure of the cells from their tables
 void writeLiberty(std::ostream& out, const ShippedLibrary& shipped, const LibraryContents& contents);
 

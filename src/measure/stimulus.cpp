@@ -2,9 +2,11 @@
 
 #include "measure/stimulus.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <optional>
 
 #include "spice/deck.h"
 
@@ -84,6 +86,94 @@ DriverWaveform straightRamp(double lower, double upper) {
     waveform.voltages = {0, 1};
     waveform.times = {{0, 1 / (upper - lower)}, {0, 2 / (upper - lower)}};
     return waveform;
+}
+
+Stimulus sameEdges(const DriverWaveform& waveform) { return {waveform, waveform}; }
+
+double halfTime(const DriverWaveform& waveform, double slew) {
+    auto points = waveform.shape(slew);
+    for (size_t i = 1; i < points.size(); ++i) {
+        if (points[i].second >= 0.5) {
+            double fraction = (0.5 - points[i - 1].second) / (points[i].second - points[i - 1].second);
+            return points[i - 1].first + fraction * (points[i].first - points[i - 1].first);
+        }
+    }
+    throw MeasureError("driver waveform never reaches half the swing");
+}
+
+double narrowestPulse(const Stimulus& stimulus, double slew) {
+    return stimulus.rise.duration(slew) - halfTime(stimulus.rise, slew) + halfTime(stimulus.fall, slew);
+}
+
+std::vector<double> recordLevels() {
+    return {0,    0.01, 0.02, 0.05, 0.1,  0.15, 0.2,  0.25, 0.3,  0.35, 0.4,  0.45, 0.5,
+            0.55, 0.6,  0.65, 0.7,  0.75, 0.8,  0.85, 0.9,  0.95, 0.98, 0.99, 1};
+}
+
+std::pair<double, double> slewShares(const Thresholds& thresholds, bool rising) {
+    if (rising) return {thresholds.slew_lower_rise, thresholds.slew_upper_rise};
+    return {1 - thresholds.slew_upper_fall, 1 - thresholds.slew_lower_fall};
+}
+
+std::vector<double> recordedTimes(const Trace& trace, double vdd, bool rising, const std::vector<double>& levels,
+                                  double from, double to) {
+    if (trace.time.size() != trace.value.size() || trace.time.size() < 2)
+        throw MeasureError("a recorded edge needs a trace of two samples or more");
+    if (!(vdd > 0)) throw MeasureError("supply " + deckNumber(vdd) + " V must be positive");
+    if (levels.size() < 2 || levels.front() != 0 || levels.back() != 1 || !increasing(levels))
+        throw MeasureError("recorded levels must increase from 0 to 1");
+    double start = valueAt(trace, from), end = valueAt(trace, to);
+    if (!(rising ? end - start > 0.5 * vdd : start - end > 0.5 * vdd))
+        throw MeasureError("recorded " + std::string(rising ? "rising" : "falling") + " edge swings from " +
+                           deckNumber(start) + " V to " + deckNumber(end) + " V, less than half the supply");
+    auto share = [&](size_t i) { return (trace.value[i] - start) / (end - start); };
+
+    // Take each level where the edge last passes it upward, so that it stays past it from then on
+    std::vector<double> times;
+    for (double level : levels) {
+        double at = std::clamp(level, 0.001, 0.999);
+        std::optional<double> last;
+        bool past = false;
+        for (size_t i = 0; i + 1 < trace.time.size(); ++i) {
+            if (trace.time[i + 1] < from || trace.time[i] > to) continue;
+            double a = share(i), b = share(i + 1);
+            if (a < at && b >= at) last = trace.time[i] + (trace.time[i + 1] - trace.time[i]) * (at - a) / (b - a);
+            past = b >= at;
+        }
+        if (!last || !past)
+            throw MeasureError("recorded " + std::string(rising ? "rising" : "falling") + " edge does not pass " +
+                               deckNumber(100 * at) + "% of its swing for good within the window");
+        times.push_back(*last);
+    }
+    if (!increasing(times)) throw MeasureError("recorded edge times do not increase");
+    return times;
+}
+
+std::vector<double> normalizedTimes(const std::vector<double>& times, const std::vector<double>& levels,
+                                    std::pair<double, double> shares, double slew) {
+    if (times.size() != levels.size() || !increasing(times))
+        throw MeasureError("recorded edge needs one increasing time a level");
+    if (!(slew > 0)) throw MeasureError("slew " + deckNumber(slew) + " must be positive");
+    auto indexOf = [&](double share) {
+        for (size_t i = 0; i < levels.size(); ++i)
+            if (std::fabs(levels[i] - share) < 1e-12) return i;
+        throw MeasureError("slew share " + deckNumber(share) + " is not a recorded level");
+    };
+    double span = times[indexOf(shares.second)] - times[indexOf(shares.first)];
+    std::vector<double> scaled;
+    for (double time : times) scaled.push_back((time - times.front()) * slew / span);
+    return scaled;
+}
+
+double thresholdCapacitance(const Trace& input, const Trace& current, double vdd, bool rising,
+                            std::pair<double, double> shares, double from, double to) {
+    if (!(vdd > 0)) throw MeasureError("supply " + deckNumber(vdd) + " V must be positive");
+    if (!(shares.first < shares.second)) throw MeasureError("slew shares must increase");
+    Edge edge = rising ? Edge::Rise : Edge::Fall;
+    auto level = [&](double share) { return rising ? vdd * share : vdd * (1 - share); };
+    double first = crossing(input, level(shares.first), edge, from, to);
+    double second = crossing(input, level(shares.second), edge, first, to);
+    return std::fabs(integrate(current, first, second)) / ((shares.second - shares.first) * vdd);
 }
 
 std::vector<std::pair<double, double>> edge(const DriverWaveform& waveform, double slew, double vdd, bool rising,

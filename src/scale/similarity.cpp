@@ -105,6 +105,18 @@ double similarityWidth(const std::vector<double>& slews, const std::vector<doubl
     return lookup(slews, {0.0}, column, scaled, 0.0) / ratio;
 }
 
+std::vector<double> similarityEdge(const DriverWaveform& waveform, double slew, double ratio) {
+    checkRatio(ratio);
+    double scaled = rescaled(waveform.slews, "slew", slew, ratio);
+    std::vector<double> times;
+    try {
+        for (const auto& [time, share] : waveform.shape(scaled)) times.push_back(time / ratio);
+    } catch (const MeasureError& error) {
+        throw ScaleError(std::string("recorded edge: ") + error.what());
+    }
+    return times;
+}
+
 double joinInLogG(double estimateA, double estimateB, double gA, double gB, double gTarget) {
     return joined(estimateA, estimateB, gA, gB, gTarget, true);
 }

@@ -4,6 +4,7 @@
 #include <stdexcept>
 #include <vector>
 
+#include "measure/stimulus.h"
 #include "measure/table.h"
 
 namespace spare {
@@ -25,6 +26,11 @@ double similarityConstraint(const std::vector<double>& related, const std::vecto
 
 // The same for a table over one slew axis, such as a pulse width
 double similarityWidth(const std::vector<double>& slews, const std::vector<double>& widths, double slew, double ratio);
+
+// One anchor's estimate of a recorded input edge at the scaled supply: its own edge at slew·ratio, the
+// times divided by ratio, so that the slew thresholds stay slew apart. ratio is g of the driver's arc at
+// the anchor over g at the scaled supply. Throws ScaleError when slew·ratio lies outside the record's slews.
+std::vector<double> similarityEdge(const DriverWaveform& waveform, double slew, double ratio);
 
 // Two anchors' estimates joined linearly in ln g (delays and transitions, which are positive) or in g
 // (constraints, which can be negative). The anchors may come in either order. Throws ScaleError when the
