@@ -293,6 +293,41 @@ TEST(PathBench, OneInverterAgainstAPlainDeck) {
     if (!HasFailure()) fs::remove_all(folder);
 }
 
+TEST(PathBench, NetLoadTakesThePlaceOfTheJobLoad) {
+    std::string folder = temporaryFolder("spare-path-net-load");
+    auto own = pathSpec(folder, cases + "one_inverter.v", "one_inverter", "ss_n40C_1v28", 0.2, 0.001);
+    own["net_loads"] = {{"out", 0.02}};
+    auto common = pathSpec(folder, cases + "one_inverter.v", "one_inverter", "ss_n40C_1v28", 0.2, 0.02);
+    common["name"] = "ss_n40C_1v28 one_inverter at 20 fF";
+    common["output"] = folder + "/common.json";
+    common["job_file"] = folder + "/common.job.json";
+
+    // Run 1 fF with 20 fF on out, then 20 fF alone, which must find the first one's runs in the cache
+    std::ostringstream progress;
+    std::printf("running one_inverter at ss_n40C_1v28 with a net load, then with the same job load\n");
+    std::fflush(stdout);
+    auto first = runJobFiles({own}, program, 1, folder + "/runs", "path test", progress);
+    auto second = runJobFiles({common}, program, 1, folder + "/runs", "path test", progress);
+    std::printf("%s", progress.str().c_str());
+    EXPECT_GE(first[0].at("runs").get<int>(), 2);
+    EXPECT_EQ(second[0].at("runs"), 0);
+    EXPECT_EQ(second[0].at("cached"), first[0].at("runs"));
+    EXPECT_EQ(first[0].at("keys"), second[0].at("keys"));
+    EXPECT_EQ(first[0].at("edges"), second[0].at("edges"));
+    if (!HasFailure()) fs::remove_all(folder);
+}
+
+TEST(PathBench, NetLoadOnAnUndrivenNetFails) {
+    std::string folder = temporaryFolder("spare-path-undriven");
+    auto spec = pathSpec(folder, cases + "one_inverter.v", "one_inverter", "ss_n40C_1v28", 0.2, 0.001);
+    spec["net_loads"] = {{"in", 0.02}};
+    std::string message, log;
+    failedJob(spec, folder, message, log);
+    std::printf("%s\n", log.c_str());
+    EXPECT_TRUE(contains(log, "net_loads names in, which no cell of one_inverter drives")) << log;
+    fs::remove_all(folder);
+}
+
 TEST(PathBench, OutputThatNeverMovesFailsClearly) {
     std::string folder = temporaryFolder("spare-path-stuck");
     auto spec = pathSpec(folder, cases + "stuck_chain.v", "stuck_chain", "ss_n40C_1v28", 0.2, 0.001);

@@ -218,7 +218,6 @@ struct PathNetlist {
 
 PathNetlist netlistOf(const Chain& chain, const Kit& kit, const std::string& cells) {
     PathNetlist out;
-    std::set<std::string> driven;
     for (const auto& entry : chain.instances) {
         std::vector<std::string> ports = kit.ports(entry.cell);
         CellDescription cell = readCellFile(cells + "/" + entry.cell + ".toml");
@@ -244,12 +243,8 @@ PathNetlist netlistOf(const Chain& chain, const Kit& kit, const std::string& cel
                 throw std::runtime_error(where + " names pin " + pin + ", which " + entry.cell + " does not have");
         }
         out.instances += line + " " + entry.cell + "\n";
-
-        auto net = entry.pins.at(cell.output().name);
-        if (net == "1'b0" || net == "1'b1") throw std::runtime_error(where + " drives a constant");
-        if (!driven.insert(net).second) throw std::runtime_error(where + ": net " + net + " has a second driver");
-        out.driven.push_back(net);
     }
+    out.driven = drivenNets(chain, cells);
     for (const auto& net : out.driven) out.loads += "c_" + net + " " + nodeOf(net) + " 0 0\n";
     for (const auto& input : chain.inputs) out.inputs += "v_" + input + " " + nodeOf(input) + " 0 dc 0 pwl(0 0 1 0)\n";
     return out;
@@ -259,6 +254,22 @@ PathNetlist netlistOf(const Chain& chain, const Kit& kit, const std::string& cel
 
 Chain readChain(const std::string& path) {
     return ChainReader(tokens(readText(path), path), path).read();
+}
+
+std::vector<std::string> drivenNets(const Chain& chain, const std::string& cells) {
+    std::vector<std::string> driven;
+    for (const auto& entry : chain.instances) {
+        std::string where = chain.path + ":" + std::to_string(entry.line) + ": instance " + entry.name;
+        std::string pin = readCellFile(cells + "/" + entry.cell + ".toml").output().name;
+        auto found = entry.pins.find(pin);
+        if (found == entry.pins.end()) throw std::runtime_error(where + " leaves " + entry.cell + " pin " + pin + " unconnected");
+        const std::string& net = found->second;
+        if (net == "1'b0" || net == "1'b1") throw std::runtime_error(where + " drives a constant");
+        if (std::count(driven.begin(), driven.end(), net) > 0)
+            throw std::runtime_error(where + ": net " + net + " has a second driver");
+        driven.push_back(net);
+    }
+    return driven;
 }
 
 nlohmann::json runPathJob(const nlohmann::json& job, std::ostream& progress, WorkerSession& session) {
@@ -272,6 +283,7 @@ nlohmann::json runPathJob(const nlohmann::json& job, std::ostream& progress, Wor
     std::map<std::string, int> held = job.value("case", std::map<std::string, int>{});
     double transition = job.at("transition").get<double>();
     double load = job.at("load").get<double>();
+    std::map<std::string, double> netLoads = job.value("net_loads", std::map<std::string, double>{});
     Thresholds thresholds = job.at("thresholds").get<Thresholds>();
     DriverWaveform waveform = job.at("waveform").get<DriverWaveform>();
     double gmin = job.at("gmin").get<double>();
@@ -292,6 +304,12 @@ nlohmann::json runPathJob(const nlohmann::json& job, std::ostream& progress, Wor
     PathNetlist netlist = netlistOf(chain, kit, job.at("cells").get<std::string>());
     if (std::count(netlist.driven.begin(), netlist.driven.end(), output) == 0)
         throw std::runtime_error(name + ": no cell drives " + output);
+    for (const auto& [net, value] : netLoads) {
+        if (std::count(netlist.driven.begin(), netlist.driven.end(), net) == 0)
+            throw std::runtime_error(name + ": net_loads names " + net + ", which no cell of " + chain.top + " drives");
+        if (!(std::isfinite(value) && value > 0))
+            throw std::runtime_error(name + ": net_loads of " + net + " is " + deckNumber(value) + " pF, not a positive load");
+    }
     std::string deck = DeckTemplate::load(job.at("deck").get<std::string>())
                            .render({{"top", chain.top},
                                     {"models", kit.models},
@@ -332,8 +350,10 @@ nlohmann::json runPathJob(const nlohmann::json& job, std::ostream& progress, Wor
                 state.commands.push_back("alter @v_" + port + "[pwl] = [ 0 " + deckNumber(volts) + " 1 " + deckNumber(volts) + " ]");
             }
             for (const auto& net : netlist.driven) {
-                state.commands.push_back("alter @c_" + net + "[capacitance] = " + deckNumber(load * 1e-12));
-                expects.push_back({"@c_" + net + "[capacitance]", load * 1e-12});
+                auto own = netLoads.find(net);
+                double farads = (own == netLoads.end() ? load : own->second) * 1e-12;
+                state.commands.push_back("alter @c_" + net + "[capacitance] = " + deckNumber(farads));
+                expects.push_back({"@c_" + net + "[capacitance]", farads});
             }
             double step = stop / 4000;
             state.analysis = "tran " + deckNumber(step * 1e-9) + " " + deckNumber(stop * 1e-9) + " 0 " + deckNumber(step * 1e-9);

@@ -33,9 +33,15 @@ struct Chain {
 // an undeclared net or a pin named twice throws, naming the file and line.
 Chain readChain(const std::string& path);
 
+// The nets that cell outputs drive, in instance order, each cell's output pin taken from its description
+// file under cells. An output left open or tied to a constant, or a net with two drivers, throws naming
+// the file and line.
+std::vector<std::string> drivenNets(const Chain& chain, const std::string& cells);
+
 // The ngspice arrival of a chain's output after each edge of its input: one transient per input edge
 // from the kit's netlists, the input driven by the library's waveform at the job's transition, the job's
-// load on every net a cell drives, the case inputs held, the rest tied as the Verilog ties them
+// load on every net a cell drives unless its net_loads names the net, the case inputs held, the rest tied
+// as the Verilog ties them
 nlohmann::json runPathJob(const nlohmann::json& job, std::ostream& progress, WorkerSession& session);
 
 }  // namespace spare
