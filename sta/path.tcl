@@ -50,7 +50,7 @@ create_clock -name spare_virtual -period 1000
 set_input_delay 0 -clock spare_virtual $input
 set_output_delay 0 -clock spare_virtual $output
 
-# Drive the input and load every net a cell output drives
+# Drive the input and find every net a cell output drives
 set_input_transition $env(SPARE_TRANSITION) $input
 set driven {}
 foreach pin [get_pins -hierarchical *] {
@@ -63,7 +63,39 @@ foreach pin [get_pins -hierarchical *] {
 if {[dict size $driven] == 0} {
     error "path.tcl: no cell output drives a net"
 }
-set_load $env(SPARE_LOAD) [dict values $driven]
+
+# Take the nets' own loads, each on a net that a cell output drives
+set net_loads {}
+if {[info exists env(SPARE_NET_LOADS)]} {
+    foreach item $env(SPARE_NET_LOADS) {
+        if {![regexp {^([^=]+)=([0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?)$} $item -> name value] || !($value > 0)} {
+            error "path.tcl: net load '$item' is not net=pF with a load above zero"
+        }
+        if {[llength [get_nets -quiet $name]] != 1} {
+            error "path.tcl: the chain has no net $name"
+        }
+        if {![dict exists $driven $name]} {
+            error "path.tcl: no cell output drives net $name"
+        }
+        if {[dict exists $net_loads $name]} {
+            error "path.tcl: net $name is given two loads"
+        }
+        dict set net_loads $name $value
+    }
+}
+
+# Load each driven net with its own load or the common one
+set common {}
+dict for {name net} $driven {
+    if {[dict exists $net_loads $name]} {
+        set_load [dict get $net_loads $name] $net
+    } else {
+        lappend common $net
+    }
+}
+if {[llength $common] > 0} {
+    set_load $env(SPARE_LOAD) $common
+}
 
 # Pick one timing arc of an edge by its edges
 proc edge_arc {edge from_edge to_edge} {

@@ -68,6 +68,28 @@ StaRequest kapwrRequest() {
     return request;
 }
 
+StaRequest twoInvertersRequest() {
+    StaRequest request = kapwrRequest();
+    request.verilog = root + "/tests/cases/path/two_inverters.v";
+    request.top = "two_inverters";
+    return request;
+}
+
+// sta/path.tcl run on two_inverters from a shell, with SPARE_NET_LOADS set as given; its output and status
+std::string pathScriptWith(const std::string& netLoads, int& status) {
+    std::string command = "cd /tmp && env -u SPARE_CASE -u SPARE_SDF SPARE_LIBERTY='" + sample +
+                          "' SPARE_VERILOG='" + root + "/tests/cases/path/two_inverters.v' SPARE_TOP=two_inverters "
+                          "SPARE_INPUT=in SPARE_OUTPUT=out SPARE_TRANSITION=0.2 SPARE_LOAD=0.02 SPARE_NET_LOADS='" +
+                          netLoads + "' sta -no_init -no_splash -exit '" + root + "/sta/path.tcl' < /dev/null 2>&1";
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe) throw std::runtime_error("cannot start sta");
+    std::string output;
+    char buffer[4096];
+    while (size_t count = fread(buffer, 1, sizeof buffer, pipe)) output.append(buffer, count);
+    status = pclose(pipe);
+    return output;
+}
+
 void show(const StaPath& path) {
     for (const auto& arrival : path.arrivals)
         std::printf("arrival %s %s %.10g\n", arrival.inputRising ? "rise" : "fall", arrival.outputRising ? "rise" : "fall",
@@ -327,6 +349,68 @@ TEST(StaPathRun, CallerVariablesStayOut) {
     EXPECT_EQ(message, "");
     EXPECT_EQ(path.arrivals.size(), 2u);
     EXPECT_FALSE(std::filesystem::exists(stray));
+}
+
+TEST(StaPathRun, NetLoadTakesThePlaceOfTheCommonLoad) {
+    std::printf("timing two_inverters on the ss sample with 20 fF on every net, then with 4 fF on n1\n");
+    StaRequest request = twoInvertersRequest();
+    StaPath common = runStaPath(request, root);
+    show(common);
+    request.netLoads = {{"n1", 0.004}};
+    StaPath own = runStaPath(request, root);
+    show(own);
+
+    // The load that report_dcalc gives u1 drops by the 16 fF taken off n1, and u2's on out stays the common load
+    ASSERT_EQ(own.stages.size(), 4u);
+    ASSERT_EQ(common.stages.size(), 4u);
+    for (std::size_t i = 0; i < own.stages.size(); ++i) {
+        const StaStage& stage = own.stages[i];
+        if (stage.instance == "u1") {
+            EXPECT_NEAR(stage.load, common.stages[i].load - 0.016, 1e-8);
+            EXPECT_GT(stage.load, 0.004);
+        } else {
+            EXPECT_EQ(stage.instance, "u2");
+            EXPECT_NEAR(stage.load, 0.02, 1e-8);
+            EXPECT_NEAR(stage.load, common.stages[i].load, 1e-8);
+        }
+    }
+}
+
+TEST(StaPathRun, NetLoadOnAnUnknownOrUndrivenNetFails) {
+    StaRequest request = twoInvertersRequest();
+    request.netLoads = {{"n9", 0.004}};
+    EXPECT_TRUE(contains(failure([&] { runStaPath(request, root); }), "path.tcl: the chain has no net n9"));
+    request.netLoads = {{"in", 0.004}};
+    EXPECT_TRUE(contains(failure([&] { runStaPath(request, root); }), "path.tcl: no cell output drives net in"));
+
+    // Refused before OpenSTA runs
+    request.netLoads = {{"n1", 0.0}};
+    EXPECT_TRUE(contains(failure([&] { runStaPath(request, root); }), "load 0 pF on net n1 is not usable"));
+    request.netLoads = {{"n1", -0.004}};
+    EXPECT_TRUE(contains(failure([&] { runStaPath(request, root); }), "on net n1 is not usable"));
+    request.netLoads = {{"n1=2", 0.004}};
+    EXPECT_TRUE(contains(failure([&] { runStaPath(request, root); }), "net 'n1=2' is not a plain net name"));
+}
+
+TEST(StaPathRun, GarbledNetLoadItemFails) {
+    int status = 0;
+    std::printf("running path.tcl with a good SPARE_NET_LOADS\n");
+    std::string output = pathScriptWith("n1=0.004 out=1.2e-2", status);
+    EXPECT_EQ(status, 0) << output;
+    EXPECT_TRUE(contains(output, "stage u1 A Y rise")) << output;
+
+    for (const std::string item : {"n1:0.004", "n1=", "=0.004", "n1=abc", "n1=0", "n1=-0.004", "n1=0.004=1", "n1=inf"}) {
+        std::printf("running path.tcl with SPARE_NET_LOADS item '%s'\n", item.c_str());
+        output = pathScriptWith("out=0.012 " + item, status);
+        EXPECT_NE(status, 0) << item;
+        EXPECT_TRUE(contains(output, "path.tcl: net load '" + item + "' is not net=pF with a load above zero")) << output;
+        EXPECT_FALSE(contains(output, "arrival")) << output;
+    }
+
+    // The same net twice
+    output = pathScriptWith("n1=0.004 n1=0.008", status);
+    EXPECT_NE(status, 0);
+    EXPECT_TRUE(contains(output, "path.tcl: net n1 is given two loads")) << output;
 }
 
 TEST(StaSdf, IopathMatchesHandLookup) {

@@ -299,6 +299,15 @@ StaPath runStaPath(const StaRequest& request, const std::string& root) {
         cases += (cases.empty() ? "" : " ") + port + "=" + std::to_string(value);
     }
     if (!cases.empty()) variables.emplace_back("SPARE_CASE", cases);
+    std::string netLoads;
+    for (const auto& [net, load] : request.netLoads) {
+        if (net.empty() || net.find_first_of(" \t=") != std::string::npos)
+            throw std::runtime_error(what + ": net '" + net + "' is not a plain net name");
+        if (!(std::isfinite(load) && load > 0))
+            throw std::runtime_error(what + ": load " + number(load) + " pF on net " + net + " is not usable");
+        netLoads += (netLoads.empty() ? "" : " ") + net + "=" + number(load);
+    }
+    if (!netLoads.empty()) variables.emplace_back("SPARE_NET_LOADS", netLoads);
 
     // Remove an old SDF file, so that one left from an earlier run is never taken for this one
     if (!request.sdf.empty()) {

@@ -10,10 +10,11 @@ namespace spare {
 // One chain to time in OpenSTA with one library
 struct StaRequest {
     std::string liberty, verilog, top, input, output;
-    std::map<std::string, int> caseValues;  // port -> 0 or 1
-    double transition = 0;                  // ns at the input port
-    double load = 0;                        // pF on every net a cell output drives
-    std::string sdf;                        // SDF file to write, or none when empty
+    std::map<std::string, int> caseValues;   // port -> 0 or 1
+    double transition = 0;                   // ns at the input port
+    double load = 0;                         // pF on every net a cell output drives
+    std::map<std::string, double> netLoads;  // pF on the named nets, in place of load
+    std::string sdf;                         // SDF file to write, or none when empty
 };
 
 // Arrival at the output port of the worst path from one input edge, ns
