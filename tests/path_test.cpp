@@ -30,6 +30,7 @@ namespace {
 const std::string root = SPARE_SOURCE_DIR;
 const std::string program = SPARE_PROGRAM;
 const std::string cases = root + "/tests/cases/path/";
+const std::string cells = root + "/cells";
 
 std::string failureOf(const std::function<void()>& action) {
     try {
@@ -131,22 +132,38 @@ TEST(ChainReader, RefusesWhatItCannotReadNamingFileAndLine) {
 // Paths file
 
 TEST(PathsConfig, ReadsTheCaseFile) {
-    PathsConfig config = readPathsConfig(cases + "paths.toml");
+    PathsConfig config = readPathsConfig(cases + "paths.toml", cells);
     EXPECT_DOUBLE_EQ(config.transition, 0.2);
     EXPECT_EQ(config.loads, (std::vector<double>{0.001, 0.02}));
     ASSERT_EQ(config.chains.size(), 3u);
     EXPECT_EQ(config.chains[0].verilog, cases + "kapwr_chain.v");
     EXPECT_EQ(config.chains[2].caseValues, (std::map<std::string, int>{{"sleep_b", 1}}));
+    for (const auto& chain : config.chains) EXPECT_TRUE(chain.netLoads.empty()) << chain.top;
+}
+
+TEST(PathsConfig, RefusesBadNetLoadsNamingFileAndLine) {
+    struct Case {
+        std::string file, message;
+    };
+    for (const Case& entry : {Case{"net_load_undeclared.toml", ":10: net_loads names n9, which two_inverters.v does not declare"},
+                              Case{"net_load_undriven.toml", ":10: net_loads names in, which no cell output drives in two_inverters.v"},
+                              Case{"net_load_zero.toml", ":10: net_loads of n1 must be a positive number"},
+                              Case{"net_load_negative.toml", ":10: net_loads of n1 must be a positive number"},
+                              Case{"net_load_string.toml", ":10: net_loads of n1 is not a number"}}) {
+        std::string message = failureOf([&] { readPathsConfig(cases + entry.file, cells); });
+        std::printf("%s\n", message.c_str());
+        EXPECT_TRUE(contains(message, cases + entry.file + entry.message)) << message;
+    }
 }
 
 TEST(PathsConfig, RefusesBadValuesNamingTheLine) {
-    std::string message = failureOf([&] { readPathsConfig(cases + "bad_loads.toml"); });
+    std::string message = failureOf([&] { readPathsConfig(cases + "bad_loads.toml", cells); });
     std::printf("%s\n", message.c_str());
     EXPECT_TRUE(contains(message, "bad_loads.toml:3: a load must be a positive number")) << message;
-    message = failureOf([&] { readPathsConfig(cases + "bad_case.toml"); });
+    message = failureOf([&] { readPathsConfig(cases + "bad_case.toml", cells); });
     std::printf("%s\n", message.c_str());
     EXPECT_TRUE(contains(message, "bad_case.toml:10: case of sleep_b must be 0 or 1")) << message;
-    message = failureOf([&] { readPathsConfig(cases + "absent.toml"); });
+    message = failureOf([&] { readPathsConfig(cases + "absent.toml", cells); });
     EXPECT_TRUE(contains(message, "absent.toml")) << message;
 }
 

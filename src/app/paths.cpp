@@ -58,6 +58,33 @@ void onlyKeys(const std::string& path, const toml::table& table, const std::set<
             throw std::runtime_error(lineOf(path, node) + ": unknown key " + std::string(key.str()));
 }
 
+// The load of each net that net_loads names, checked against the chain's Verilog
+std::map<std::string, double> netLoadsOf(const std::string& path, const toml::node& node, const std::string& verilog,
+                                         const std::string& cells) {
+    const toml::table* values = node.as_table();
+    if (!values || values->empty())
+        throw std::runtime_error(lineOf(path, node) + ": net_loads must be a table of nets and loads in pF");
+    Chain chain = readChain(verilog);
+    std::vector<std::string> driven = drivenNets(chain, cells);
+    std::string file = fs::path(verilog).filename().string();
+    auto holds = [](const std::vector<std::string>& names, const std::string& name) {
+        return std::find(names.begin(), names.end(), name) != names.end();
+    };
+
+    std::map<std::string, double> loads;
+    for (const auto& [key, value] : *values) {
+        std::string net(key.str());
+        std::string where = lineOf(path, value) + ": net_loads";
+        if (!holds(chain.inputs, net) && !holds(chain.outputs, net) && !holds(chain.wires, net))
+            throw std::runtime_error(where + " names " + net + ", which " + file + " does not declare");
+        if (!holds(driven, net))
+            throw std::runtime_error(where + " names " + net + ", which no cell output drives in " + file);
+        if (!value.is_number()) throw std::runtime_error(where + " of " + net + " is not a number");
+        loads[net] = positiveNumber(path, value, "net_loads of " + net);
+    }
+    return loads;
+}
+
 // The cells a chain instantiates
 std::set<std::string> cellsOf(const Chain& chain) {
     std::set<std::string> names;
@@ -82,9 +109,19 @@ std::set<std::string> libraryCells(const std::string& path) {
 
 std::string loadText(double load) { return format("%g", load * 1e3) + " fF"; }
 
+// A chain's own net loads, as net=pF for the check file or as net and fF for the report
+std::string netLoadList(const std::map<std::string, double>& loads, bool report) {
+    std::string out;
+    for (const auto& [net, load] : loads) {
+        if (!out.empty()) out += report ? ", " : " ";
+        out += report ? net + " " + loadText(load) : net + "=" + format("%.6g", load);
+    }
+    return out;
+}
+
 }  // namespace
 
-PathsConfig readPathsConfig(const std::string& path) {
+PathsConfig readPathsConfig(const std::string& path, const std::string& cells) {
     toml::table root;
     try {
         root = toml::parse_file(path);
@@ -108,7 +145,7 @@ PathsConfig readPathsConfig(const std::string& path) {
     for (const auto& node : *chains) {
         const toml::table* table = node.as_table();
         if (!table) throw std::runtime_error(lineOf(path, node) + ": a chain must be a table");
-        onlyKeys(path, *table, {"verilog", "top", "input", "output", "case"});
+        onlyKeys(path, *table, {"verilog", "top", "input", "output", "case", "net_loads"});
         PathChain chain;
         chain.verilog = (fs::path(folder) / text(path, *table, "verilog")).string();
         chain.top = text(path, *table, "top");
@@ -124,6 +161,8 @@ PathsConfig readPathsConfig(const std::string& path) {
                 chain.caseValues[std::string(port.str())] = static_cast<int>(*level);
             }
         }
+        if (const toml::node* given = table->get("net_loads"))
+            chain.netLoads = netLoadsOf(path, *given, chain.verilog, cells);
         for (const auto& other : config.chains)
             if (other.top == chain.top) throw std::runtime_error(lineOf(path, node) + ": chain " + chain.top + " is listed twice");
         config.chains.push_back(chain);
@@ -177,7 +216,7 @@ void checkUntimedRows(const std::vector<PendingRow>& pending, const std::string&
 
 bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescription>& cells, const PathsOptions& options,
               std::ostream& progress) {
-    PathsConfig config = readPathsConfig(options.config);
+    PathsConfig config = readPathsConfig(options.config, options.root + "/cells");
     Bound bound = readAccuracy(options.root + "/spec/accuracy.toml").timedPaths;
     auto pending = readPending(options.pending);
     std::string build = fs::absolute(options.build).string();
@@ -250,6 +289,7 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
                 request.caseValues = entry.caseValues;
                 request.transition = config.transition;
                 request.load = load;
+                request.netLoads = entry.netLoads;
                 request.sdf = build + "/paths/" + corner.name + "/" + tag + ".sdf";
                 fs::create_directories(fs::path(request.sdf).parent_path());
                 StaPath timed = runStaPath(request, root);
@@ -275,6 +315,7 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
                                        {"case", entry.caseValues},
                                        {"transition", config.transition},
                                        {"load", load},
+                                       {"net_loads", entry.netLoads},
                                        {"thresholds", shipped.thresholds()},
                                        {"waveform", shipped.driverWaveform()},
                                        {"gmin", BenchSettings{}.gmin},
@@ -325,13 +366,19 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
     std::string stem = fs::path(config.path).stem().string();
     std::string configText = fs::relative(fs::absolute(config.path), root).string();
     std::string command = "spare-corner paths " + plan.path + " --paths " + configText;
+    std::map<std::string, std::map<std::string, double>> netLoads;
+    for (const auto& entry : config.chains)
+        if (!entry.netLoads.empty()) netLoads[entry.top] = entry.netLoads;
     std::ostringstream csv;
     csv << "# " << command << ": OpenSTA arrival against ngspice on the chains of " << configText << "\n";
-    csv << "corner,chain,load_pf,input_edge,output_edge,sta_ns,ngspice_ns,error_pct\n";
-    for (const auto& row : rows)
+    csv << "corner,chain,load_pf,input_edge,output_edge,sta_ns,ngspice_ns,error_pct,net_loads_pf\n";
+    for (const auto& row : rows) {
+        auto own = netLoads.find(row.chain);
         csv << row.corner << "," << row.chain << "," << format("%.6g", row.load) << "," << row.inputEdge << ","
             << row.outputEdge << "," << format("%.6g", row.sta) << "," << format("%.6g", row.spice) << ","
-            << format("%.3f", 100 * pathError(row)) << "\n";
+            << format("%.3f", 100 * pathError(row)) << ","
+            << (own == netLoads.end() ? "" : netLoadList(own->second, false)) << "\n";
+    }
     writeText(build + "/paths/" + stem + ".csv", csv.str());
 
     std::ostringstream out;
@@ -340,7 +387,8 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
         << "copy build/reports/" << stem << ".md here.\n\n";
     out << "Each chain of " << configText << " was timed in OpenSTA (sta/path.tcl) with the "
         << "corner's written library, and run in ngspice from the kit's transistor netlists at the same corner, with an "
-        << "input transition of " << format("%g", config.transition) << " ns, the same load on every net a cell drives, "
+        << "input transition of " << format("%g", config.transition) << " ns, the same load on every net a cell drives"
+        << (netLoads.empty() ? "" : " except the nets listed below with loads of their own") << ", "
         << "and the same inputs held. The arrival is taken from the input's to the output's threshold crossing. The bound "
         << "is " << format("%g", 100 * bound.relative) << "% of the ngspice arrival. OpenSTA wrote SDF of each chain, "
         << "corner and load, " << sdfFiles << " files in all, and read each back with no error or warning.\n\n";
@@ -352,6 +400,11 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
             << row.outputEdge << " | " << format("%.4f", row.sta) << " | " << format("%.4f", row.spice) << " | "
             << format("%.2f%%", 100 * error) << " | "
             << (error <= bound.relative ? "holds" : row.listed ? "misses, corner left out" : "misses") << " |\n";
+    }
+    if (!netLoads.empty()) {
+        out << "\nThese chains carry loads of their own on the nets named, in place of the row's load, which every "
+            << "other net they drive takes:\n\n";
+        for (const auto& [chain, loads] : netLoads) out << "- " << chain << ": " << netLoadList(loads, true) << "\n";
     }
     out << "\n| corner | worst path | error |\n|---|---|---|\n";
     for (const auto& corner : plan.corners) {

@@ -18,7 +18,8 @@ namespace spare {
 struct PathChain {
     std::string verilog;  // path
     std::string top, input, output;
-    std::map<std::string, int> caseValues;  // inputs held at 0 or 1
+    std::map<std::string, int> caseValues;   // inputs held at 0 or 1
+    std::map<std::string, double> netLoads;  // pF on the named nets, in place of the file's load
 };
 struct PathsConfig {
     std::string path;
@@ -27,8 +28,9 @@ struct PathsConfig {
     std::vector<PathChain> chains;
 };
 
-// Errors name the file and line; Verilog paths are taken relative to the file's folder
-PathsConfig readPathsConfig(const std::string& path);
+// Errors name the file and line; Verilog paths are taken relative to the file's folder. A chain's
+// net_loads may name only nets that a cell output drives, as the description files under cells say.
+PathsConfig readPathsConfig(const std::string& path, const std::string& cells);
 
 // One chain, load and input edge at one corner
 struct PathRow {
