@@ -120,7 +120,7 @@ Timed paths, SDF and mapping
 
 ``spare-corner paths PLAN`` times each chain of tests/cases/path/paths.toml at every corner of the plan. A chain is flat structural Verilog of the kit's cells with named connections, and pins tied to 1'b0 or 1'b1. OpenSTA (sta/path.tcl) reads the corner's library and the chain, holds the case inputs, sets the input transition and puts the same load on every net that a cell drives, and reports the arrival at the output for each input edge. Because OpenSTA finds no unclocked path through the latch even while its enable is held, every chain is timed from a virtual clock with zero input and output delay. The same chain runs in ngspice from the kit's netlists (decks/path.sp), every power and well pin at the corner supply, the input shaped by the library's driver waveform at the same transition, and the same load on every driven net. Each input edge is one transient from the DC operating point, in a window that doubles until the output settles at the other rail, at most six times. The arrival runs from the input's to the output's threshold crossing, and it must lie within 10% of the ngspice arrival. A miss fails the run unless signoff/pending leaves the corner out, in which case the chain is timed on a library staged under build/paths/CORNER and never published, so that the error stays measured. A chain whose cells a library leaves out is not timed there, and the report says so. It must then stand in signoff/pending as ``paths:CHAIN/CORNER``, or ``paths:CHAIN`` for every corner, and such a row fails the run once the chain is timed there. The report and the check file take the paths file's name (build/reports/paths.md, build/paths/paths.csv).
 
-You can give a chain loads of its own on some of its nets with ``net_loads``, a table of nets and loads in pF (for example ``net_loads = { n2 = 0.004, out = 0.012 }``). Each named net then takes its own load in OpenSTA and in ngspice, and every other net that a cell drives keeps the row's load from ``loads``. A named net must be declared in the chain's Verilog and driven by a cell output, and its load must be a positive number. Otherwise the paths file is refused with its line named. The load column of the report and the check file stays the row's load. The report lists the nets and loads of each chain that carries its own, and the check file gives them in its last column.
+You can give a chain loads of its own on some of its nets with ``net_loads``, a table of nets and loads in pF (for example ``net_loads = { n2 = 0.004, out = 0.012 }``). Each named net then takes its own load in OpenSTA and in ngspice, and every other net that a cell drives keeps the row's load from ``loads``. A named net must be declared in the chain's Verilog and driven by a cell output, and its load must be a positive number. Otherwise the paths file is refused with its line named. The load column of the report and the check file stays the row's load. The report lists the nets and loads of each chain that carries its own, and the check file gives them in its last column. The chain of tests/cases/path/held_out.toml carries a different load on each of its six nets. It takes no part in the choice of the characterisation stimulus and is kept apart to judge it, so you time it on its own with ``spare-corner paths PLAN --paths tests/cases/path/held_out.toml``.
 
 OpenSTA writes SDF of every chain, corner and load, and reads it back onto the chain. Any warning or error fails the run. ``StaSdf.*`` compares one IOPATH of the written SDF with the bilinear lookup of the cell's own table at the slew and load that OpenSTA reports for that stage.
 

@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -139,6 +140,48 @@ TEST(PathsConfig, ReadsTheCaseFile) {
     EXPECT_EQ(config.chains[0].verilog, cases + "kapwr_chain.v");
     EXPECT_EQ(config.chains[2].caseValues, (std::map<std::string, int>{{"sleep_b", 1}}));
     for (const auto& chain : config.chains) EXPECT_TRUE(chain.netLoads.empty()) << chain.top;
+}
+
+TEST(PathsConfig, ReadsTheHeldOutChainAndItsNetLoads) {
+    PathsConfig config = readPathsConfig(cases + "held_out.toml", cells);
+    EXPECT_DOUBLE_EQ(config.transition, 0.2);
+    EXPECT_EQ(config.loads, (std::vector<double>{0.002}));
+    ASSERT_EQ(config.chains.size(), 1u);
+    const PathChain& entry = config.chains[0];
+    EXPECT_EQ(entry.top, "held_out");
+
+    // Every stage's output net, in stage order, with its own load
+    Chain chain = readChain(entry.verilog);
+    EXPECT_EQ(chain.top, entry.top);
+    std::vector<std::string> driven = drivenNets(chain, cells);
+    EXPECT_EQ(driven, (std::vector<std::string>{"n1", "n2", "n3", "n4", "n5", "out"}));
+    std::vector<double> loads;
+    for (const auto& net : driven) loads.push_back(entry.netLoads.at(net));
+    EXPECT_EQ(loads, (std::vector<double>{0.002, 0.010, 0.0005, 0.030, 0.004, 0.008}));
+    EXPECT_EQ(entry.netLoads.size(), driven.size());
+
+    // Only the three cells, the isolating buffer once through A and once through SLEEP
+    std::vector<std::string> order;
+    for (const auto& instance : chain.instances) order.push_back(instance.cell.substr(instance.cell.rfind("__") + 2));
+    EXPECT_EQ(order, (std::vector<std::string>{"lpflow_isobufsrc_4", "lpflow_clkinvkapwr_8", "lpflow_clkbufkapwr_2",
+                                               "lpflow_isobufsrc_4", "lpflow_clkbufkapwr_2", "lpflow_clkinvkapwr_8"}));
+    EXPECT_EQ(chain.instances[0].pins.at("SLEEP"), "1'b0");
+    EXPECT_EQ(chain.instances[3].pins.at("A"), "1'b1");
+    EXPECT_EQ(chain.instances[3].pins.at("SLEEP"), "n3");
+
+    // The chain's cells are the kit's, pin for pin
+    Kit kit = Kit::open("sky130A");
+    for (const auto& instance : chain.instances) {
+        std::vector<std::string> ports = kit.ports(instance.cell);
+        for (const auto& [pin, net] : instance.pins)
+            EXPECT_TRUE(std::count(ports.begin(), ports.end(), pin)) << instance.name << " pin " << pin;
+    }
+
+    // The file says first why it stands apart
+    std::string first = readText(cases + "held_out.toml");
+    first = first.substr(0, first.find('\n'));
+    std::printf("%s\n", first.c_str());
+    EXPECT_TRUE(contains(first, "takes no part in the choice of the characterisation stimulus")) << first;
 }
 
 TEST(PathsConfig, RefusesBadNetLoadsNamingFileAndLine) {

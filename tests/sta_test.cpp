@@ -13,6 +13,7 @@
 
 #include <gtest/gtest.h>
 
+#include "app/paths.h"
 #include "app/sta.h"
 #include "liberty/reader.h"
 #include "measure/table.h"
@@ -411,6 +412,45 @@ TEST(StaPathRun, GarbledNetLoadItemFails) {
     output = pathScriptWith("n1=0.004 n1=0.008", status);
     EXPECT_NE(status, 0);
     EXPECT_TRUE(contains(output, "path.tcl: net n1 is given two loads")) << output;
+}
+
+TEST(StaPathRun, HeldOutChainLinksWithItsNetLoads) {
+    PathsConfig config = readPathsConfig(root + "/tests/cases/path/held_out.toml", root + "/cells");
+    const PathChain& entry = config.chains.at(0);
+    StaRequest request;
+    request.liberty = sample;
+    request.verilog = entry.verilog;
+    request.top = entry.top;
+    request.input = entry.input;
+    request.output = entry.output;
+    request.transition = config.transition;
+    request.load = config.loads.at(0);
+    request.netLoads = entry.netLoads;
+    std::printf("timing held_out on the ss sample with its own load on every net\n");
+    StaPath path = runStaPath(request, root);
+    show(path);
+
+    // Each stage's load is its net's own load and the next stage's input pin, at the edge that pin sees
+    LibertyGroup library = parseLiberty(sample);
+    std::vector<Placed> cells = placedCells(entry.verilog, library);
+    ASSERT_EQ(cells.size(), 6u);
+    std::vector<std::string> nets = {"n1", "n2", "n3", "n4", "n5", "out"};
+    ASSERT_EQ(path.stages.size(), 12u);
+    for (std::size_t i = 0; i < path.stages.size(); ++i) {
+        const StaStage& stage = path.stages[i];
+        std::size_t place = i % cells.size();
+        ASSERT_EQ(stage.instance, cells[place].instance);
+        double expected = entry.netLoads.at(nets[place]);
+        if (place + 1 < cells.size()) {
+            const StaStage& next = path.stages[i + 1];
+            const LibertyGroup* pin = library.child("cell", cells[place + 1].cell)->child("pin", next.from);
+            expected += std::stod(*pin->attribute(next.inputRising ? "rise_capacitance" : "fall_capacitance"));
+        }
+        std::printf("%s drives %s: load %.10g pF, expected %.10g pF\n", stage.instance.c_str(), nets[place].c_str(),
+                    stage.load, expected);
+        EXPECT_NEAR(stage.load, expected, 1e-8) << stage.instance;
+    }
+    for (const auto& arrival : path.arrivals) EXPECT_NE(arrival.inputRising, arrival.outputRising) << "held_out inverts";
 }
 
 TEST(StaSdf, IopathMatchesHandLookup) {
