@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -30,6 +31,7 @@ namespace {
 const std::string root = SPARE_SOURCE_DIR;
 const std::string program = SPARE_PROGRAM;
 const std::string cases = root + "/tests/cases/path/";
+const std::string cells = root + "/cells";
 
 std::string failureOf(const std::function<void()>& action) {
     try {
@@ -131,22 +133,80 @@ TEST(ChainReader, RefusesWhatItCannotReadNamingFileAndLine) {
 // Paths file
 
 TEST(PathsConfig, ReadsTheCaseFile) {
-    PathsConfig config = readPathsConfig(cases + "paths.toml");
+    PathsConfig config = readPathsConfig(cases + "paths.toml", cells);
     EXPECT_DOUBLE_EQ(config.transition, 0.2);
     EXPECT_EQ(config.loads, (std::vector<double>{0.001, 0.02}));
     ASSERT_EQ(config.chains.size(), 3u);
     EXPECT_EQ(config.chains[0].verilog, cases + "kapwr_chain.v");
     EXPECT_EQ(config.chains[2].caseValues, (std::map<std::string, int>{{"sleep_b", 1}}));
+    for (const auto& chain : config.chains) EXPECT_TRUE(chain.netLoads.empty()) << chain.top;
+}
+
+TEST(PathsConfig, ReadsTheHeldOutChainAndItsNetLoads) {
+    PathsConfig config = readPathsConfig(cases + "held_out.toml", cells);
+    EXPECT_DOUBLE_EQ(config.transition, 0.2);
+    EXPECT_EQ(config.loads, (std::vector<double>{0.002}));
+    ASSERT_EQ(config.chains.size(), 1u);
+    const PathChain& entry = config.chains[0];
+    EXPECT_EQ(entry.top, "held_out");
+
+    // Every stage's output net, in stage order, with its own load
+    Chain chain = readChain(entry.verilog);
+    EXPECT_EQ(chain.top, entry.top);
+    std::vector<std::string> driven = drivenNets(chain, cells);
+    EXPECT_EQ(driven, (std::vector<std::string>{"n1", "n2", "n3", "n4", "n5", "out"}));
+    std::vector<double> loads;
+    for (const auto& net : driven) loads.push_back(entry.netLoads.at(net));
+    EXPECT_EQ(loads, (std::vector<double>{0.002, 0.010, 0.0005, 0.030, 0.004, 0.008}));
+    EXPECT_EQ(entry.netLoads.size(), driven.size());
+
+    // Only the three cells, the isolating buffer once through A and once through SLEEP
+    std::vector<std::string> order;
+    for (const auto& instance : chain.instances) order.push_back(instance.cell.substr(instance.cell.rfind("__") + 2));
+    EXPECT_EQ(order, (std::vector<std::string>{"lpflow_isobufsrc_4", "lpflow_clkinvkapwr_8", "lpflow_clkbufkapwr_2",
+                                               "lpflow_isobufsrc_4", "lpflow_clkbufkapwr_2", "lpflow_clkinvkapwr_8"}));
+    EXPECT_EQ(chain.instances[0].pins.at("SLEEP"), "1'b0");
+    EXPECT_EQ(chain.instances[3].pins.at("A"), "1'b1");
+    EXPECT_EQ(chain.instances[3].pins.at("SLEEP"), "n3");
+
+    // The chain's cells are the kit's, pin for pin
+    Kit kit = Kit::open("sky130A");
+    for (const auto& instance : chain.instances) {
+        std::vector<std::string> ports = kit.ports(instance.cell);
+        for (const auto& [pin, net] : instance.pins)
+            EXPECT_TRUE(std::count(ports.begin(), ports.end(), pin)) << instance.name << " pin " << pin;
+    }
+
+    // The file says first why it stands apart
+    std::string first = readText(cases + "held_out.toml");
+    first = first.substr(0, first.find('\n'));
+    std::printf("%s\n", first.c_str());
+    EXPECT_TRUE(contains(first, "takes no part in the choice of the characterisation stimulus")) << first;
+}
+
+TEST(PathsConfig, RefusesBadNetLoadsNamingFileAndLine) {
+    struct Case {
+        std::string file, message;
+    };
+    for (const Case& entry : {Case{"net_load_undeclared.toml", ":10: net_loads names n9, which two_inverters.v does not declare"},
+                              Case{"net_load_undriven.toml", ":10: net_loads names in, which no cell output drives in two_inverters.v"},
+                              Case{"net_load_zero.toml", ":10: net_loads of n1 must be a positive number"},
+                              Case{"net_load_negative.toml", ":10: net_loads of n1 must be a positive number"},
+                              Case{"net_load_string.toml", ":10: net_loads of n1 is not a number"}}) {
+        std::string message = failureOf([&] { readPathsConfig(cases + entry.file, cells); });
+        std::printf("%s\n", message.c_str());
+        EXPECT_TRUE(contains(message, cases + entry.file + entry.message)) << message;
+    }
 }
 
 TEST(PathsConfig, RefusesBadValuesNamingTheLine) {
-    std::string message = failureOf([&] { readPathsConfig(cases + "bad_loads.toml"); });
+    std::string message = failureOf([&] { readPathsConfig(cases + "bad_loads.toml", cells); });
     std::printf("%s\n", message.c_str());
     EXPECT_TRUE(contains(message, "bad_loads.toml:3: a load must be a positive number")) << message;
-    message = failureOf([&] { readPathsConfig(cases + "bad_case.toml"); });
+    message = failureOf([&] { readPathsConfig(cases + "bad_case.toml", cells); });
     std::printf("%s\n", message.c_str());
     EXPECT_TRUE(contains(message, "bad_case.toml:10: case of sleep_b must be 0 or 1")) << message;
-    message = failureOf([&] { readPathsConfig(cases + "absent.toml"); });
+    message = failureOf([&] { readPathsConfig(cases + "absent.toml", cells); });
     EXPECT_TRUE(contains(message, "absent.toml")) << message;
 }
 
@@ -291,6 +351,41 @@ TEST(PathBench, OneInverterAgainstAPlainDeck) {
         EXPECT_NEAR(bench, plain, 0.005 * plain);
     }
     if (!HasFailure()) fs::remove_all(folder);
+}
+
+TEST(PathBench, NetLoadTakesThePlaceOfTheJobLoad) {
+    std::string folder = temporaryFolder("spare-path-net-load");
+    auto own = pathSpec(folder, cases + "one_inverter.v", "one_inverter", "ss_n40C_1v28", 0.2, 0.001);
+    own["net_loads"] = {{"out", 0.02}};
+    auto common = pathSpec(folder, cases + "one_inverter.v", "one_inverter", "ss_n40C_1v28", 0.2, 0.02);
+    common["name"] = "ss_n40C_1v28 one_inverter at 20 fF";
+    common["output"] = folder + "/common.json";
+    common["job_file"] = folder + "/common.job.json";
+
+    // Run 1 fF with 20 fF on out, then 20 fF alone, which must find the first one's runs in the cache
+    std::ostringstream progress;
+    std::printf("running one_inverter at ss_n40C_1v28 with a net load, then with the same job load\n");
+    std::fflush(stdout);
+    auto first = runJobFiles({own}, program, 1, folder + "/runs", "path test", progress);
+    auto second = runJobFiles({common}, program, 1, folder + "/runs", "path test", progress);
+    std::printf("%s", progress.str().c_str());
+    EXPECT_GE(first[0].at("runs").get<int>(), 2);
+    EXPECT_EQ(second[0].at("runs"), 0);
+    EXPECT_EQ(second[0].at("cached"), first[0].at("runs"));
+    EXPECT_EQ(first[0].at("keys"), second[0].at("keys"));
+    EXPECT_EQ(first[0].at("edges"), second[0].at("edges"));
+    if (!HasFailure()) fs::remove_all(folder);
+}
+
+TEST(PathBench, NetLoadOnAnUndrivenNetFails) {
+    std::string folder = temporaryFolder("spare-path-undriven");
+    auto spec = pathSpec(folder, cases + "one_inverter.v", "one_inverter", "ss_n40C_1v28", 0.2, 0.001);
+    spec["net_loads"] = {{"in", 0.02}};
+    std::string message, log;
+    failedJob(spec, folder, message, log);
+    std::printf("%s\n", log.c_str());
+    EXPECT_TRUE(contains(log, "net_loads names in, which no cell of one_inverter drives")) << log;
+    fs::remove_all(folder);
 }
 
 TEST(PathBench, OutputThatNeverMovesFailsClearly) {
