@@ -198,3 +198,45 @@ The scaled corner brought four more findings, from its first runs.
      - moderate
      - None needed for the scaled tables, which use only the form's dependence on V at each point and are anchored to the runs at both supplies. The error is reported in the explanation and not gated.
      - reports/explain_tt_125C.md.
+
+The input edges recorded from a driver cell brought six more findings, from their first runs at tt_125C_0v75, ss_n40C_1v28 and the anchors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - The driver driven by its own recorded edge (a fixed point of the chain) made the stage pairs worse than the driver driven by a straight ramp: buf_inv at tt_125C_0v75 missed by 11.14% against 9.58%, because the driver's slower input tail sharpens the end of its output.
+     - moderate
+     - The driver's input is the header's straight ramp of the row's slew, one pass.
+     - The choice of the stimulus in the Characterisation method, section Input edges.
+   * - R6-2
+     - A recorded edge takes 3 to 6 slews to come within 0.1% of its rail, so the latch bisection's bracket, sized from whole edges, reached 81 ns at 5 ns slews and needed more than 16 steps of 1 ps. Six setup and hold points at ss_n40C_1v28 failed.
+     - serious
+     - The bracket counts each edge to 95% of its swing. The edges still run whole in every trial.
+     - ``RecordedEdge.TimeToAShare`` and the CI run's constraint tables.
+   * - R6-3
+     - The charge over a whole recorded edge of 42.35 ns outlasted the output's window of 84.7 ns at tt_125C_0v75, and the run failed reading the current past the trace's end.
+     - moderate
+     - The whole-edge charge stops at the window's end.
+     - The CI run's tables at tt_125C_0v75.
+   * - R6-4
+     - ngspice ignores ``m=`` on a subcircuit instance (the driver's edge into 20 fF is the same at m = 1 and 0.1), so the driver cannot be sized by a multiplier.
+     - moderate
+     - A capacitor beside the pin sets the slew. It dilutes the pin's Miller charge against a weak driver with no other load, which leaves buf_inv the worst stage pair.
+     - The stage pairs in reports/stage_pairs.md.
+   * - R6-5
+     - Leakage held a falling edge a little off its rail, so the last recorded share (within 0.1% of the rail) was never passed and the record failed.
+     - moderate
+     - The swing runs from the pin's value before the edge to its value at the window's end, and the window doubles until the pin has settled within 1% of its rail.
+     - ``RecordedEdge.BadTracesFail`` and ``SecondSimulation.DriverRecordAtItsEndSlews``.
+   * - R6-6
+     - The anchors' extra rows of the latch's setup, hold and pulse-width tables reach 1.4 ps and 0.2 ps at tt_125C_0v85, because they follow each axis's own end ratio (50 for the pulse width). A ramp table extrapolates there without a word, and a recorded edge would have been extrapolated the same way.
+     - moderate
+     - The record runs from 0.156 ps, doubling to 163.84 ns, and a recorded edge holds no slew outside its rows: a run that asks for one fails with the slew named.
+     - ``DriverRecordFile.RoundTrip``, which asks just past either end.

@@ -26,13 +26,16 @@ The decks in decks/ are plain ngspice with a title line and ``{name}`` fields. E
    * - decks/cell.sp
      - pg pins, a source with a DC value and a piecewise-linear vector on every input, ``cload`` on the output, all at 0 until altered
      - delay, slew, internal power and input capacitance (the switching input's vector holds the edge, the side inputs' vectors hold their level), and leakage per ``when`` state (the DC values)
+   * - decks/driver.sp
+     - the same, but the recorded input has no source: the plan's driver cell drives it, its own input a piecewise-linear source ``vdrive``, with the capacitor ``cdrive`` beside the pin
+     - the recorded input edges (see Input edges)
 
 Power pins (primary_power, backup_power and nwell, so KAPWR too) sit at the corner supply, and ground pins at 0 V. Between runs, the session changes the temperature with ``option temp``, the sources and the load with ``alter`` only, and it never uses ``alterparam``. A run fails on any error line from ngspice, when ngspice reports another temperature than the corner's, when a supply node or an input does not read back its level, or when the load capacitor does not hold its value. Only the vectors a measurement needs are saved, and ``destroy all`` follows every run.
 
 Timing and power
 ----------------
 
-The thresholds, the slew derate and the driver waveform come from the shipped library of the same process, nearest in supply and then in temperature. Each run holds one input edge, shaped by the driver waveform, and starts from the DC operating point. Both input edges are run at every table point under every side state that sensitises the arc, and each table entry holds the slowest side state.
+The thresholds, the slew derate and the templates come from the shipped library of the same process, nearest in supply and then in temperature. Each run holds one input edge, the pin's recorded edge at the run's slew (see Input edges), and starts from the DC operating point. A plan that names no driver takes the header's driver waveform, a straight ramp, for every pin. Both input edges are run at every table point under every side state that sensitises the arc, and each table entry holds the slowest side state.
 
 .. list-table::
    :header-rows: 1
@@ -46,11 +49,47 @@ The thresholds, the slew derate and the driver waveform come from the shipped li
    * - internal power
      - energy from every pg pin over the window, less half the load's C·V² (the header's ``switching_power_split_model``) and less the window times the DC leakage of the input state after the edge, taken from the cell's leakage runs. The supply current at the end of a transient rings by about a microwatt from one time step to the next, so it is not used as the leakage
    * - input capacitance
-     - charge into the pin during the input's swing over the supply, at the middle slew of the shipped axis and the lightest load, the greatest over side states and arcs; ``capacitance`` is the mean of rise and fall
+     - charge into the pin while its edge passes between the lower and the upper slew threshold, over the swing between them, at the middle slew of the shipped axis and the lightest load, the greatest over side states and arcs; ``capacitance`` is the mean of rise and fall
 
-The window of a point comes from pilot runs of the same slew and edge at the lightest and the heaviest load. A pilot doubles its window until the output settles within 2% of its rail, starting from four ramp durations, so that a point's window does not depend on the job it runs in. A point's window is the smallest power-of-two multiple of the slew that holds 1.5 times its settling time, interpolated in load between the two pilots, and the step limit is the window over 1000 points. A point fails unless the output ends within 1% of its rail.
+The window of a point comes from pilot runs of the same slew and edge at the lightest and the heaviest load. A pilot doubles its window until the output settles within 2% of its rail, starting from four durations of the input edge, so that a point's window does not depend on the job it runs in. A point's window is the smallest power-of-two multiple of the slew that holds 1.5 times its settling time, interpolated in load between the two pilots, and the step limit is the window over 1000 points. A point fails unless the output ends within 1% of its rail.
 
 The step limit alone leaves one or two time points on a fast output edge under a slow input ramp, and the measured transition then depends on where the samples fall. So each pilot also records where its output left its starting rail (the last sample inside the 2% band) and its raw 20 to 80% transition. Over the stretch in which the pilots saw the output move, interpolated in load between them and carried one pilot step past their last sample outside the final band, breakpoints force a time point at least every 1/50 of the transition interpolated at the point's load. They are the vertices of four dummy PWL sources at 0 V in decks/cell.sp, at most 400 a source. Where the step limit is already as fine, no breakpoint is placed. A stretch that needs more than 1600 gets none, and the run's step limit is their spacing instead. Note that ngspice cuts its step after every breakpoint, so each costs four or five time points. Every transient on the cell deck sets all four sources, because ``alter`` persists within a session while the cache key holds only a run's own lines, and a run without breakpoints resets them. libngspice drops a command of 1024 characters or more without a word, and an alter of more than 498 PWL vertices, so a long command is sent through a sourced script and a source never holds more than 400.
+
+Input edges
+-----------
+
+Near threshold a cell driven by another cell's output switches later than under a straight ramp of the same 20 to 80% time, because the real edge approaches its rail slowly and the drive current follows the gate voltage exponentially. The cell's own Miller charge also bends the edge of its driver while it switches. So every input of a plan with a ``driver`` is characterised with edges that a cell of the library gives it. In the CI plan the driver is lpflow_clkinvkapwr_8.
+
+At each direct and anchor corner the driver record (build/drivers/CORNER.json) holds, for every input pin of every cell and both edges, one edge per slew of a fixed axis, from 0.156 ps doubling to 163.84 ns (21 rows), so that the anchors' extra rows lie inside it (the pulse-width axis's end ratio of 50 takes them down to 0.2 ps). A slew outside the record fails the run. Each edge comes from decks/driver.sp. The driver's input is the header's straight ramp of the row's slew, its output drives the pin, the cell's other inputs sit at the first side state of the pin's first arc, and its output carries the lightest load of that arc's shipped axis, where the cell's Miller charge bends the edge most. The capacitor ``cdrive`` beside the pin is searched, by secant and then false position, until the pin's 20 to 80% time lies within 0.5% of the row's slew, in at most 16 runs. The edge is then read at 25 shares of its swing (the slew thresholds among them), from where it last passes each share for good, so that a kick past its starting rail and any ringing leave the times increasing, and scaled to put the thresholds exactly one slew apart. The swing runs from the pin's value before the edge to its value at the window's end, and the last share is taken within 0.1% of that end. Where the driver with no capacitor is already slower than the row's slew, its own edge stands in, scaled to the slew, and the record marks the row as not reached. In the CI run of 2026-12-21 that holds for the rows up to 0.01 to 0.08 ns at ss_n40C_1v28, depending on the pin, and up to 0.08 to 0.16 ns at tt_125C_0v75.
+
+A run takes the pin's edge at its slew by linear interpolation between the record's rows, as a lookup of the library's own waveform does. The library carries every edge it was characterised with: one ``normalized_driver_waveform`` group per pin and edge (named CELL_PIN_rise and CELL_PIN_fall) and ``driver_waveform_rise`` and ``driver_waveform_fall`` on each input. signoff's arcs check takes these per pin and slew (its decks show the recorded shape), so its ``[models] waveform``, which holds one shape for every corner, is left unset. Its capacitance check takes the charge over the whole swing, which lpflow_clkinvkapwr_8's falling A exceeds by a factor of 1.39 at ss_n40C_1v28 (14.6 fF against 10.5 fF), so signoff/spare_corner.toml declares the definition under ``[models] differs``. The hand calculation ``ThresholdCapacitance.HandCalculation`` and the plain transient deck of ``SecondSimulation.InputCapacitanceAgainstAcSweep`` stand for it.
+
+Input capacitance is the charge between the slew thresholds over the swing between them. OpenSTA takes a pin's capacitance as a linear load on its driver, whose own tables give the delay and the transition between those thresholds, so the charge that the pin draws while its driver's output crosses them is what sets those figures. The charge over the whole edge counts the Miller charge that a slow tail lets in after the upper threshold, which does not delay the driver's crossing (lpflow_clkinvkapwr_8 at tt_125C_0v75 reads 10.9 fF between the thresholds and 14.3 to 14.6 fF over the whole edge). The plan key ``pin_capacitance = "swing"`` takes the whole edge instead, and both are measured in every run.
+
+Each scaled corner's record is made by the same similarity as its tables, in g of the driver's arc to the recorded edge: each anchor's edge at slew·g(V_a)/g(V*), its times divided by that ratio, the two joined linearly in ln g. Only rows that both anchors' records hold are kept.
+
+The stimulus was chosen on tests/cases/path/stage_pairs.toml at tt_125C_0v75, on a plan of lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2 and lpflow_isobufsrc_4 at that corner alone, and then judged at the other corners, on the CI chains and on the held-out chain. The table gives the worst error of OpenSTA against ngspice over the stage pairs' eight rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stimulus
+     - Worst row of the stage pairs
+     - two_inverters, rise and fall
+   * - the header's straight ramp, charge over the swing (CI run of 2026-12-20)
+     - 14.3% (two_inverters)
+     - 14.3% fast
+   * - driver record, the driver itself driven by its own recorded edge, charge between the thresholds (commit 0a94922)
+     - 11.14% (buf_inv, input rise)
+     - 0.70%, 2.70%
+   * - driver record, the driver driven by the straight ramp, charge between the thresholds (the chosen one)
+     - 9.58% (buf_inv, input rise, OpenSTA fast)
+     - 1.51%, 0.04%
+   * - the same record, charge over the whole edge
+     - 9.85% (two_inverters, input rise, OpenSTA slow)
+     - 9.85%, 8.56%
+
+The plan of the three cells above served only this choice. On the whole CI plan of 2026-12-21 (reports/stage_pairs.md) the chosen stimulus gives a worst stage pair of 4.02% at ss_n40C_1v28 (two_inverters), 9.40% at tt_125C_0v75, 7.94% at tt_125C_0v85, 9.35% at tt_125C_0v80 and 8.94% at tt_125C_0v82, each time buf_inv with its input rising and OpenSTA fast. The weakest pair is buf_inv. Its lpflow_clkbufkapwr_2 drives the large input of lpflow_clkinvkapwr_8 with no other load, and that pin's Miller charge stretches the buffer's edge to 1.35 ns in ngspice, where OpenSTA, with the pin as a linear 10.8 fF, gives 1.19 ns. The record's edge for that pin comes from a strong driver with a capacitor beside the pin, which dilutes the Miller charge, so the inverter switches earlier under it than under the buffer's own edge.
 
 Index grids
 -----------
@@ -109,7 +148,7 @@ The stages come from the cell file. Each stage inverts, so the last stage drives
 
 The lookups read the lower anchor above its slews and the upper anchor below them (at tt_125C, r = 1.47 and 0.72 for lpflow_clkinvkapwr_8's cell_rise at 0.80 V). So the anchors alone get extra rows. They are computed once from the set's greatest ratio over every arc, edge and scaled supply, at its lower anchors, and its least, at its upper ones. Slews are appended above the set's grid at the lower anchor and prepended below it at the upper one, at the axis's own end ratio, and the rows are then refined at that anchor alone like any other part of its grid. They are counted apart from the appended-slew limit, at most 8 at either end. The scaled corners and their held-out runs keep the set's grid as it stood before the extra rows, which the anchors' table files name as ``set_index_1`` and ``set_index_2``. A lookup that still falls outside an anchor's table fails the scale stage with the cell, table, anchor and point named. Nothing is extrapolated.
 
-The latch's setup and hold tables are refined at the anchors like the delay tables, on one grid for every anchor: where the lookup at a cell's centre misses the direct bisection by more than half the unseen-points bound (1 ps or 2.5%), the cell is split. Every shipped index stays. They are scaled by the same similarity, in g_arc of the D to Q arc for the output edge that the data edge stores, with both transitions rescaled, and joined linearly in g_arc, not in its logarithm, because they can be negative. The pulse-width table is refined along its one axis, scaled by similarity in g_arc of the SLEEP_B to Q arc summed over both output edges, and floored by the width that the ramps themselves take (the full ramp of the driver waveform, the slew over 0.6 for 20 to 80% thresholds). The extra rows of a constraint table run along both transitions. At the direct corner ss_n40C_1v28 the constraint and pulse tables stay on the shipped grids.
+The latch's setup and hold tables are refined at the anchors like the delay tables, on one grid for every anchor: where the lookup at a cell's centre misses the direct bisection by more than half the unseen-points bound (1 ps or 2.5%), the cell is split. Every shipped index stays. They are scaled by the same similarity, in g_arc of the D to Q arc for the output edge that the data edge stores, with both transitions rescaled, and joined linearly in g_arc, not in its logarithm, because they can be negative. The pulse-width table is refined along its one axis, scaled by similarity in g_arc of the SLEEP_B to Q arc summed over both output edges, and floored by the width that the pin's own edges take: the rising edge whole, then the falling edge to its 50% point (for a straight ramp, the slew over 0.6 for 20 to 80% thresholds). The extra rows of a constraint table run along both transitions. At the direct corner ss_n40C_1v28 the constraint and pulse tables stay on the shipped grids.
 
 The leakage of each state is linear in ln P against ln of V·I_leak(V) of the output stage's off device. Internal energy and input capacitance are linear in V. A cell whose stage devices have an IC at the scaled supply outside the range their EKV fits declare is not written, and the run fails unless signoff/pending leaves the cell out of that corner. The scale stage runs no simulator.
 
@@ -118,15 +157,15 @@ The leakage of each state is linear in ln P against ln of V·I_leak(V) of the ou
 Timed paths, SDF and mapping
 ----------------------------
 
-``spare-corner paths PLAN`` times each chain of tests/cases/path/paths.toml at every corner of the plan. A chain is flat structural Verilog of the kit's cells with named connections, and pins tied to 1'b0 or 1'b1. OpenSTA (sta/path.tcl) reads the corner's library and the chain, holds the case inputs, sets the input transition and puts the same load on every net that a cell drives, and reports the arrival at the output for each input edge. Because OpenSTA finds no unclocked path through the latch even while its enable is held, every chain is timed from a virtual clock with zero input and output delay. The same chain runs in ngspice from the kit's netlists (decks/path.sp), every power and well pin at the corner supply, the input shaped by the library's driver waveform at the same transition, and the same load on every driven net. Each input edge is one transient from the DC operating point, in a window that doubles until the output settles at the other rail, at most six times. The arrival runs from the input's to the output's threshold crossing, and it must lie within 10% of the ngspice arrival. A miss fails the run unless signoff/pending leaves the corner out, in which case the chain is timed on a library staged under build/paths/CORNER and never published, so that the error stays measured. A chain whose cells a library leaves out is not timed there, and the report says so. It must then stand in signoff/pending as ``paths:CHAIN/CORNER``, or ``paths:CHAIN`` for every corner, and such a row fails the run once the chain is timed there. The report and the check file take the paths file's name (build/reports/paths.md, build/paths/paths.csv).
+``spare-corner paths PLAN`` times each chain of tests/cases/path/paths.toml at every corner of the plan. A chain is flat structural Verilog of the kit's cells with named connections, and pins tied to 1'b0 or 1'b1. OpenSTA (sta/path.tcl) reads the corner's library and the chain, holds the case inputs, sets the input transition and puts the same load on every net that a cell drives, and reports the arrival at the output for each input edge. Because OpenSTA finds no unclocked path through the latch even while its enable is held, every chain is timed from a virtual clock with zero input and output delay. The same chain runs in ngspice from the kit's netlists (decks/path.sp), every power and well pin at the corner supply, the input shaped by the library's waveform of the one pin it drives at the same transition, and the same load on every driven net. Each input edge is one transient from the DC operating point, in a window that doubles until the output settles at the other rail, at most six times. The arrival runs from the input's to the output's threshold crossing, and it must lie within 10% of the ngspice arrival. A miss fails the run unless signoff/pending leaves the corner out, in which case the chain is timed on a library staged under build/paths/CORNER and never published, so that the error stays measured. A chain whose cells a library leaves out is not timed there, and the report says so. It must then stand in signoff/pending as ``paths:CHAIN/CORNER``, or ``paths:CHAIN`` for every corner, and such a row fails the run once the chain is timed there. The report and the check file take the paths file's name (build/reports/paths.md, build/paths/paths.csv).
 
-You can give a chain loads of its own on some of its nets with ``net_loads``, a table of nets and loads in pF (for example ``net_loads = { n2 = 0.004, out = 0.012 }``). Each named net then takes its own load in OpenSTA and in ngspice, and every other net that a cell drives keeps the row's load from ``loads``. A named net must be declared in the chain's Verilog and driven by a cell output, and its load must be a positive number. Otherwise the paths file is refused with its line named. The load column of the report and the check file stays the row's load. The report lists the nets and loads of each chain that carries its own, and the check file gives them in its last column. The chain of tests/cases/path/held_out.toml carries a different load on each of its six nets. It takes no part in the choice of the characterisation stimulus and is kept apart to judge it, so you time it on its own with ``spare-corner paths PLAN --paths tests/cases/path/held_out.toml``.
+You can give a chain loads of its own on some of its nets with ``net_loads``, a table of nets and loads in pF (for example ``net_loads = { n2 = 0.004, out = 0.012 }``). Each named net then takes its own load in OpenSTA and in ngspice, and every other net that a cell drives keeps the row's load from ``loads``. A named net must be declared in the chain's Verilog and driven by a cell output, and its load must be a positive number. Otherwise the paths file is refused with its line named. The load column of the report and the check file stays the row's load. The report lists the nets and loads of each chain that carries its own, and the check file gives them in its last column. A chain may also take rows of its own with ``loads``, in place of the file's. The chain held_out carries a different load on each of its six nets and one row of its own. It took no part in the choice of the characterisation stimulus and is kept to judge it. It is timed with the CI chains of tests/cases/path/paths.toml, and tests/cases/path/held_out.toml holds it alone.
 
 OpenSTA writes SDF of every chain, corner and load, and reads it back onto the chain. Any warning or error fails the run. ``StaSdf.*`` compares one IOPATH of the written SDF with the bilinear lookup of the cell's own table at the slew and load that OpenSTA reports for that stage.
 
 ``scripts/map_check.sh LIB...`` maps the designs of tests/cases/map/ with each library: ``synth``, ``dfflibmap -liberty`` and ``abc -liberty``. The mapped netlist must hold only that library's cells, and Yosys's equivalence check proves it equal to the design, with each latch turned into a register by ``async2sync`` on both sides. A library that lacks a cell a design needs, such as the latch, is reported on a line of its own, and any other failure fails the run.
 
-Near threshold a chain is slower in ngspice than in OpenSTA. ``spare-corner paths plans/ci.toml --paths tests/cases/path/stage_pairs.toml`` of 2026-12-20 times single cells and pairs of them with 1 fF on each stage (reports/stage_pairs.md). A cell alone, driven by the straight ramp of its own tables, agrees within 0.3% at every corner. Two lpflow_clkinvkapwr_8 in series agree within 2.5% at ss_n40C_1v28, but are 9.7% slower in ngspice at tt_125C_0v85 and 14.3% at tt_125C_0v75. The second inverter is driven by the first one's output, which approaches the rail slowly, and near threshold the drive current follows the gate voltage exponentially, so the stage switches later than the ramp of the tables assumes. In the CI chains (reports/paths.md) the error is 0.5 to 3% at ss_n40C_1v28 and up to 9.6% at tt_125C_0v85, and at tt_125C_0v75 kapwr_chain misses by 10.97%, so that corner's library is left out.
+Near threshold the straight ramp of the header left every chain fast in OpenSTA: in the CI run of 2026-12-20, kapwr_chain missed by 10.97% at tt_125C_0v75, 10.43% at tt_125C_0v80 and 10.14% at tt_125C_0v82, and two lpflow_clkinvkapwr_8 in series were 14.3% fast at tt_125C_0v75, although each cell alone agreed within 0.3%. With the input edges of the driver record (see Input edges), ``spare-corner paths plans/ci.toml`` of 2026-12-21 times every chain within 5.06% at every CI corner. The worst is kapwr_chain with 1 fF on each stage and its input rising, 4.96% at tt_125C_0v75, 4.19% at tt_125C_0v85, 5.06% at tt_125C_0v80 and 4.83% at tt_125C_0v82, and 1.85% at ss_n40C_1v28. The held-out chain, which took no part in the choice, is within 4.16% at every corner. signoff's arcs check then leaves lpflow_clkinvkapwr_8 out of tt_125C_0v80 (see Results of the CI plan), so reports/paths.md, written after that, times no chain there but the ones without it.
 
 Device model
 ------------
@@ -249,48 +288,41 @@ The measured figures of each run are stored in build/cache under the SHA-256 of 
 Results of the CI plan
 ----------------------
 
-These figures come from ``spare-corner run plans/ci.toml --jobs 6`` of 2026-12-20, at the commit that brought the step limit at the output edge, and from signoff's reference check. The tables at ss_n40C_1v28 rest on 6,183 distinct ngspice runs, the latch's constraint and pulse bisections among them, with one slew of 14.09 ns appended to the shipped axis. signoff's reference check names the cell furthest from the kit and its median, so each cell's median below was taken on a library that holds that cell alone: write the libraries with ``build/release/spare-corner liberty plans/ci.toml --pending /dev/null`` and run ``signoff run CONFIG --only reference`` on a copy of signoff/spare_corner.toml whose ``cells`` names the one cell.
+These figures come from ``spare-corner run plans/ci.toml`` of 2026-12-21, the first run with the input edges of the driver record, and from signoff's reference check. The tables at ss_n40C_1v28 rest on 7,003 distinct ngspice runs, the driver record and the latch's constraint and pulse bisections among them. signoff's reference check names the cell furthest from the kit and its median, so each cell's median below was taken on a library that holds that cell alone: write the library with ``build/release/spare-corner liberty PLAN --pending /dev/null`` from a plan of that cell at ss_n40C_1v28, and run ``signoff run CONFIG --only reference`` on a configuration whose ``cells`` names the one cell. The medians under the straight ramp come from the CI run of 2026-12-20.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell at ss_n40C_1v28
-     - Arc
-     - Grid
-     - Kit median (signoff)
+     - Kit median, straight ramp
+     - Kit median, driver record
      - In the library
    * - lpflow_clkinvkapwr_8
-     - A to Y
-     - 17 × 14
      - 20.3%
+     - 16.9%
      - yes
    * - lpflow_clkbufkapwr_2
-     - A to X
-     - 12 × 8
      - 17.7%
+     - 13.4%
      - yes
    * - lpflow_isobufsrc_4
-     - A to X, SLEEP to X
-     - 11 × 7, 13 × 10
      - 20.1%
+     - 18.0%
      - yes
    * - lpflow_inputiso1p_1
-     - A to X, SLEEP to X
-     - 9 × 7 each
      - 28.8%
+     - 25.7%
      - no, over the specification's 25%
    * - lpflow_inputiso0n_1
-     - A to X, SLEEP_B to X
-     - 11 × 7, 10 × 7
      - 26.4%
-     - no, over the specification's 25%
+     - 21.6%
+     - yes
    * - lpflow_inputisolatch_1
-     - D to Q, SLEEP_B to Q
-     - 10 × 7, 8 × 7
      - 30.1%
+     - 29.3%
      - no, over the specification's 25%
 
-The three cells that miss run fast on the falling output: their cell_fall and fall_transition are 35 to 40% under the kit's at the median, while their median cell_rise and rise_transition lie within 18% of the kit's (27% for the latch's SLEEP_B to Q cell_rise). signoff reports the latch's constraints 28.7% from the kit's at the median and does not judge them. The plain netlists hold no wiring capacitance, and the extracted netlists of a later step may close the gap.
+Nothing in the stimulus was chosen toward the kit's tables. The two cells that miss run fast on the falling output, as under the ramp, and signoff reports the latch's constraints 26% from the kit's at the median and does not judge them. The plain netlists hold no wiring capacitance, and the extracted netlists of a later step may close the gap.
 
 The device stage of the same CI plan ran 60 DC runs (2 processes, 3 temperatures, two sweeps and three leakage points at two gmin values) in one worker per process. reports/devices.md holds every parameter. Its worst figures over the 7 devices and both processes are these, against the bound of 10% for the fits and 10% or 1 pA for the leakage law.
 
@@ -320,45 +352,9 @@ The device stage of the same CI plan ran 60 DC runs (2 processes, 3 temperatures
 
 The planted faults were caught on values in signoff's fault runs. With U_T frozen at 25 °C the weak-inversion law missed at 34 device temperatures by 12.9% to 279%. With σ negated it missed at 42 by 23% to 82%, and the leakage law missed at 8 points at 125 °C by 10.0% to 34.3%.
 
-The scaled corners tt_125C_0v80 and tt_125C_0v82 of the CI run were made from the anchors tt_125C_0v75 and tt_125C_0v85, whose set grids they keep. The lowest anchor's transitions reach 31.2 ns, so four slews were appended to the shipped axis, up to 42.35 ns. The set's greatest ratio g_arc(V_a)/g_arc(V*) is 1.893, at tt_125C_0v75, and its least 0.678, at tt_125C_0v85, so the rows above each timing grid at tt_125C_0v75 reach at least 80.2 ns: two (59.07 and 82.39 ns) where refinement left the axis's last ratio at 1.39, and one (97.61 ns) where it stayed 2.3. One row was added below each at tt_125C_0v85, at 0.004338 ns. The table gives each anchor's grid with the set's grid in brackets.
+The scaled corners tt_125C_0v80 and tt_125C_0v82 of the CI run were made from the anchors tt_125C_0v75 and tt_125C_0v85, whose set grids they keep. The set's greatest ratio g_arc(V_a)/g_arc(V*) is 1.893, at tt_125C_0v75, and its least 0.678, at tt_125C_0v85. The CI log prints each table's grid at every anchor.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Table
-     - tt_125C_0v75
-     - tt_125C_0v85
-   * - lpflow_clkinvkapwr_8
-     - A to Y
-     - 27 × 17 (25 × 17)
-     - 26 × 17 (25 × 17)
-   * - lpflow_inputiso1p_1
-     - A to X, SLEEP to X
-     - 18 × 10 (16 × 10), 16 × 9 (14 × 9)
-     - 17 × 10, 15 × 9
-   * - lpflow_inputiso0n_1
-     - A to X, SLEEP_B to X
-     - 17 × 10 (15 × 10), 16 × 9 (14 × 9)
-     - 16 × 10, 15 × 9
-   * - lpflow_isobufsrc_4
-     - A to X, SLEEP to X
-     - 18 × 11 (16 × 11), 25 × 13 (23 × 13)
-     - 17 × 11, 24 × 13
-   * - lpflow_clkbufkapwr_2
-     - A to X
-     - 19 × 10 (17 × 10)
-     - 18 × 10
-   * - lpflow_inputisolatch_1
-     - D to Q, SLEEP_B to Q
-     - 16 × 10 (14 × 10), 12 × 7 (11 × 7)
-     - 15 × 10, 12 × 7
-   * - lpflow_inputisolatch_1
-     - setup_falling, hold_falling, min_pulse_width
-     - 13 × 11 (10 × 9), 16 × 12 (13 × 10), 10 (6)
-     - 11 × 10, 14 × 11, 7
-
-The anchors' tables rest on 33,048 and 26,712 distinct ngspice runs, and the scaled corners' on none. Every shipped 3 × 3 constraint grid grew to 10 × 9 (setup) and 13 × 10 (hold) in five rounds, and the pulse-width axis from 3 to 6 slews in three. reports/verify_tt_125C_0v80.md and reports/verify_tt_125C_0v82.md give the check against the 1,658 and 1,591 distinct direct runs made after each library was written, over 64 points a class for the combinational arcs, 32 for each latch arc and 38 for the constraints (seven places of each constraint table at both data edges, and six pulse widths).
+The anchors' tables rest on 40,866 and 31,897 distinct ngspice runs, and the scaled corners' on none. With the recorded edges the latch's setup table no longer meets its refinement target at the anchors within six rounds (1.88 ps against 1.78 ps at tt_125C_0v85, while each bisection stops at a step under 1 ps), so the latch is left out of both anchors' libraries and listed. reports/verify_tt_125C_0v80.md and reports/verify_tt_125C_0v82.md give the check against the 1,505 and about as many distinct direct runs made after each library was written.
 
 .. list-table::
    :header-rows: 1
@@ -369,43 +365,43 @@ The anchors' tables rest on 33,048 and 26,712 distinct ngspice runs, and the sca
      - Worst error at tt_125C_0v82
      - Median
    * - cell_rise
-     - 4.02%
-     - 0.43%
-     - 4.23%
-     - 0.44%
+     - 3.90%
+     - 0.89%
+     - 4.08%
+     - 0.83%
    * - cell_fall
-     - 2.42%
-     - 0.48%
-     - 2.35%
-     - 0.39%
-   * - rise_transition
      - 2.45%
-     - 0.33%
-     - 2.61%
-     - 0.23%
+     - 0.66%
+     - 2.36%
+     - 0.66%
+   * - rise_transition
+     - 1.27%
+     - 0.30%
+     - 1.27%
+     - 0.22%
    * - fall_transition
-     - 2.32%
-     - 0.62%
-     - 2.39%
-     - 0.58%
+     - 1.57%
+     - 0.65%
+     - 1.60%
+     - 0.65%
    * - latch_data_arc
-     - 1.74%
-     - 0.39%
-     - 1.87%
-     - 0.32%
+     - 1.82%
+     - 0.60%
+     - 1.92%
+     - 0.48%
    * - latch_enable_arc
-     - 4.91%
-     - 0.43%
-     - 4.42%
-     - 0.33%
+     - 4.96%
+     - 0.52%
+     - 4.43%
+     - 0.42%
    * - constraint
-     - 7.77 ps, 1.43 of the bound
-     - 8.24 ps
-     - 5.41 ps, 1.53 of the bound
-     - 5.99 ps
+     - 12.36 ps (misses)
+     - 8.64 ps
+     - 10.71 ps (misses)
+     - 7.22 ps
 
-The worst point of every combinational class lies in the last interval of the slew axis (36.35 ns), the scaled entry low, and every combinational cell holds the bound at both supplies. The latch's arcs hold it too. Its hold of a rising D misses at the smallest transitions: it moves from -0.295 ns at 0.75 V to -0.036 ns at 0.85 V, and similarity in g_arc of the D to Q arc, joined linearly in g_arc, puts it 6 to 8 ps above the direct bisection at 0.80 V (-0.1007 ns against -0.1085 ns) and 5.4 ps at 0.82 V. So the latch is left out of both scaled libraries and stands in signoff/pending with that error. Scaled leakage agrees with the direct operating points within 0.09% in every state at both supplies.
+The worst point of every combinational class lies in the last interval of the slew axis (36.35 ns), the scaled entry low, and every combinational cell holds the bound at both supplies. The latch's arcs hold it too. Its hold of a rising D misses: similarity in g_arc of the D to Q arc, joined linearly in g_arc, puts it 12.4 ps above the direct bisection at 0.80 V (-0.1398 ns against -0.1522 ns at 1.375 ns and 1.25 ns) and 10.7 ps at 0.82 V. So the latch is left out of both scaled libraries and stands in signoff/pending with that error.
 
-Both scaled libraries are written and then left out on timed paths: kapwr_chain at 1 fF with a falling input is 10.43% fast in OpenSTA at tt_125C_0v80 and 10.14% at tt_125C_0v82, the near-threshold error of the straight-ramp tables that also leaves tt_125C_0v75 out (see Timed paths). The paths stage times them as staged under build/paths, and samples/tt_125C_0v80/ holds that library, held equal to the one just built.
+With every timed path within the bound, tt_125C_0v75, tt_125C_0v80 and tt_125C_0v82 are written, each without the latch. signoff's arcs check of 2026-12-21 found the scaled fall_transition of lpflow_clkinvkapwr_8 5.2% above ngspice at a point between the grid's points at tt_125C_0v80 (191.8 ps against 182.4 ps at 242.4 ps and 9.155 fF), a place the unseen-points check does not run, so that cell is left out of tt_125C_0v80 too and listed. samples/tt_125C_0v80/ holds the library of tt_125C_0v80, held equal to the one just built.
 
 The plan tests/cases/plans/tt_025C_0v80.toml holds lpflow_clkinvkapwr_8 at a direct corner below 1 V. ``spare-corner run tests/cases/plans/tt_025C_0v80.toml --jobs 4`` of 2026-12-20 measured a greatest transition of 172.2 ns on the shipped tt_025C_1v80 axis, appended six slews (3.457586, 7.969934, 18.37116, 42.34658, 97.6113 and 224.9997 ns) and refined the grid to 27 × 16 in two rounds. It took 2,408 ngspice runs and 288 s on 4 workers, and OpenSTA and Yosys read the library with no warning.

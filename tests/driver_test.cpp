@@ -94,6 +94,19 @@ TEST(RecordedEdge, BadTracesFail) {
 
 // A 10 fF pin: its current is C dv/dt of a shaped rising edge, plus a Miller pulse of 2 fC after the
 // edge has passed 80%, which the capacitance between the thresholds leaves out
+TEST(RecordedEdge, TimeToAShare) {
+    std::printf("time to a share of the swing on a ramp and on rows of unlike shape\n");
+    DriverWaveform ramp = straightRamp(0.2, 0.8);
+    EXPECT_NEAR(timeTo(ramp, 0.6, 0.95), 0.95, 1e-12);
+    EXPECT_NEAR(halfTime(ramp, 0.6), 0.5, 1e-12);
+    EXPECT_THROW(timeTo(ramp, 0.6, 0), MeasureError);
+    EXPECT_THROW(timeTo(ramp, 0.6, 1.01), MeasureError);
+
+    // A pulse of recorded edges is never narrower than the rise to its end and the fall to its middle
+    Stimulus edges{ramp, ramp};
+    EXPECT_NEAR(narrowestPulse(edges, 0.6), 1.0, 1e-12);
+}
+
 TEST(ThresholdCapacitance, HandCalculation) {
     std::printf("input capacitance between the slew thresholds against C dv/dt by hand\n");
     double vdd = 0.8, capacitance = 10e-15;
@@ -197,6 +210,11 @@ TEST(DriverRecordFile, RoundTrip) {
     EXPECT_EQ(pin.fall.reached, (std::vector<bool>{false, true, true}));
     EXPECT_NEAR(pin.stimulus().of(true).duration(0.1), 0.1 / 0.6, 1e-12);
     EXPECT_THROW(read.at("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "B"), MeasureError);
+
+    // No slew outside the record's rows, just past either end
+    EXPECT_NO_THROW(pin.rise.waveform.shape(1.0));
+    EXPECT_THROW(pin.rise.waveform.shape(0.0099), MeasureError);
+    EXPECT_THROW(pin.fall.waveform.shape(1.001), MeasureError);
 }
 
 void expectFails(const std::string& path, const std::string& text, const std::string& named) {

@@ -46,6 +46,20 @@ TEST(Plan, ReadsTheCiPlan) {
     }
 }
 
+TEST(Plan, DriverAndPinCapacitance) {
+    Plan plan = readPlan(root + "/plans/ci.toml");
+    EXPECT_EQ(plan.driver, "sky130_fd_sc_hd__lpflow_clkinvkapwr_8");
+    EXPECT_EQ(plan.pinCapacitance, "thresholds");
+    EXPECT_EQ(readPlan(root + "/tests/cases/plans/roles_good.toml").driver, "");
+
+    std::string path = root + "/tests/cases/plans/driver_not_a_cell.toml";
+    std::string message = failure<PlanError>([&] { readPlan(path); });
+    EXPECT_NE(message.find(path + ":5"), std::string::npos) << message;
+    path = root + "/tests/cases/plans/pin_capacitance_unknown.toml";
+    message = failure<PlanError>([&] { readPlan(path); });
+    EXPECT_NE(message.find(path + ":6"), std::string::npos) << message;
+}
+
 TEST(Plan, GarbledPlanNamesFileAndLine) {
     std::string path = root + "/tests/cases/plans/garbled.toml";
     std::string message = failure<PlanError>([&] { readPlan(path); });

@@ -84,6 +84,9 @@ TEST(SharedJobs, TablesEqualThoseOfOneJobPerArc) {
     Corner corner = parseCorner("ss_n40C_1v28");
     CharacteriseOptions options{root, folder + "/build", program, 2, false, ""};
 
+    // Take the header's ramp: the jobs' split is the point here, and a driver record would need its cell
+    plan.driver.clear();
+
     std::ostringstream rowsProgress;
     auto rows = characteriseCorner(plan, kit, corner, cells, options, rowsProgress);
     std::string rowsTables = readAll(folder + "/build/tables/ss_n40C_1v28/" + cellName + ".json");

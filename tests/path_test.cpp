@@ -136,10 +136,18 @@ TEST(PathsConfig, ReadsTheCaseFile) {
     PathsConfig config = readPathsConfig(cases + "paths.toml", cells);
     EXPECT_DOUBLE_EQ(config.transition, 0.2);
     EXPECT_EQ(config.loads, (std::vector<double>{0.001, 0.02}));
-    ASSERT_EQ(config.chains.size(), 3u);
+    ASSERT_EQ(config.chains.size(), 4u);
     EXPECT_EQ(config.chains[0].verilog, cases + "kapwr_chain.v");
     EXPECT_EQ(config.chains[2].caseValues, (std::map<std::string, int>{{"sleep_b", 1}}));
-    for (const auto& chain : config.chains) EXPECT_TRUE(chain.netLoads.empty()) << chain.top;
+    for (size_t c = 0; c < 3; ++c) {
+        EXPECT_TRUE(config.chains[c].netLoads.empty()) << config.chains[c].top;
+        EXPECT_TRUE(config.chains[c].loads.empty()) << config.chains[c].top;
+    }
+
+    // The held-out chain, with its own row and a load on every net
+    EXPECT_EQ(config.chains[3].top, "held_out");
+    EXPECT_EQ(config.chains[3].loads, (std::vector<double>{0.002}));
+    EXPECT_EQ(config.chains[3].netLoads.size(), 6u);
 }
 
 TEST(PathsConfig, ReadsTheHeldOutChainAndItsNetLoads) {
@@ -203,6 +211,8 @@ TEST(PathsConfig, RefusesBadValuesNamingTheLine) {
     std::string message = failureOf([&] { readPathsConfig(cases + "bad_loads.toml", cells); });
     std::printf("%s\n", message.c_str());
     EXPECT_TRUE(contains(message, "bad_loads.toml:3: a load must be a positive number")) << message;
+    message = failureOf([&] { readPathsConfig(cases + "bad_chain_loads.toml", cells); });
+    EXPECT_TRUE(contains(message, "bad_chain_loads.toml:10: a load must be a positive number")) << message;
     message = failureOf([&] { readPathsConfig(cases + "bad_case.toml", cells); });
     std::printf("%s\n", message.c_str());
     EXPECT_TRUE(contains(message, "bad_case.toml:10: case of sleep_b must be 0 or 1")) << message;

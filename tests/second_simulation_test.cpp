@@ -2,16 +2,20 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <regex>
 #include <sstream>
 
 #include "app/cell_file.h"
 #include "app/characterise.h"
+#include "app/pending.h"
+#include "characterise/driver.h"
 #include "spice/deck.h"
 #include "support.h"
 
@@ -151,8 +155,10 @@ TEST(SecondSimulation, LeakageAgainstTransientAverage) {
     fs::remove_all(folder);
 }
 
-// At a 5 ns ramp the inverter follows its input, so the charge between the slew thresholds is the
-// integral of the small-signal capacitance along the DC path from 20% to 80% of the supply
+// At a 5 ns ramp the inverter follows its input, so its charge over the whole swing is the integral of the
+// small-signal capacitance along the DC path. The charge between the slew thresholds is compared with the
+// same integral from 20% to 80% of the supply, and with a plain transient deck that integrates the
+// source's current between the input's own threshold crossings.
 TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
     std::string folder = temporaryFolder("spare-second");
     CellBench bench = benchFor("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "ss_n40C_1v28");
@@ -165,11 +171,12 @@ TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
     job["waveform"] = straightRamp(0.2, 0.8);
     job["deck"] = root + "/decks/cell.sp";
     auto result = runWorker(folder, job);
-    double rise = 0, fall = 0;
+    std::map<bool, double> between, swing;
     ASSERT_EQ(result.at("points").size(), 2u);
     for (const auto& point : result.at("points")) {
-        double capacitance = inputCapacitance(point.at("figures")) * 1e3;
-        (point.at("rising").get<bool>() ? rise : fall) = capacitance;
+        bool rising = point.at("rising").get<bool>();
+        between[rising] = inputCapacitance(point.at("figures")) * 1e3;
+        swing[rising] = inputCapacitance(point.at("figures"), "swing_capacitance") * 1e3;
     }
 
     // One instance of the cell at each of 21 input levels, each with its own load
@@ -196,17 +203,139 @@ TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
     fields["prints"] = prints;
     std::string output =
         runNgspice(folder, DeckTemplate::load(root + "/tests/cases/decks/capacitance_ac.sp").render(fields));
-    double integral = 0;
-    for (int k = steps / 5; k < steps * 4 / 5; ++k) {
-        double left = printed(output, "c" + std::to_string(k));
-        double right = printed(output, "c" + std::to_string(k + 1));
-        integral += 0.5 * (left + right) * vdd / steps;
-    }
-    double average = integral / (0.6 * vdd) * 1e15;
+    auto average = [&](int from, int to) {
+        double integral = 0;
+        for (int k = from; k < to; ++k) {
+            double left = printed(output, "c" + std::to_string(k));
+            double right = printed(output, "c" + std::to_string(k + 1));
+            integral += 0.5 * (left + right) * vdd / steps;
+        }
+        return integral / (vdd * (to - from) / steps) * 1e15;
+    };
+    double whole = average(0, steps), inner = average(steps / 5, steps * 4 / 5);
+    std::printf("input capacitance of A over the swing: rise %.4g fF, fall %.4g fF, small-signal %.4g fF\n",
+                swing[true], swing[false], whole);
+    EXPECT_NEAR(swing[true], whole, 0.15 * whole);
+    EXPECT_NEAR(swing[false], whole, 0.15 * whole);
 
-    std::printf("input capacitance of A: rise %.4g fF, fall %.4g fF, small-signal average %.4g fF\n", rise, fall,
-                average);
-    EXPECT_NEAR(rise, average, 0.15 * average);
-    EXPECT_NEAR(fall, average, 0.15 * average);
+    // Between the thresholds the rising input runs 20% over the small-signal integral under this ramp, a
+    // figure the pending list holds; a row that stands while the case holds fails
+    auto pending = readPending(root + "/signoff/pending");
+    for (bool rising : {true, false}) {
+        std::string key = std::string("tests:capacitance_between_thresholds/") + (rising ? "rise" : "fall");
+        bool listed = std::any_of(pending.begin(), pending.end(), [&](const PendingRow& row) { return row.key == key; });
+        bool holds = std::fabs(between[rising] - inner) <= 0.15 * inner;
+        std::printf("between the thresholds, %s: %.4g fF against %.4g fF small-signal, %s%s\n", rising ? "rise" : "fall",
+                    between[rising], inner, holds ? "holds" : "misses", listed ? ", listed" : "");
+        EXPECT_EQ(holds, !listed) << key;
+    }
+
+    // A plain transient of the same ramp, its charge between the input's own threshold crossings
+    for (bool rising : {true, false}) {
+        double full = 5.0 / 0.6;
+        std::string connections;
+        for (const auto& port : bench.ports) connections += " " + port;
+        auto deck = bench.deckFields();
+        deck.erase("ports");
+        deck["supplies"] = poweredSupplies(bench);
+        deck["gmin"] = "1e-15";
+        deck["temperature"] = "-40";
+        deck["instances"] = "xcell" + connections + " " + bench.cell.name + "\ncload Y 0 0.5f\n";
+        deck["start"] = deckNumber(rising ? 0 : vdd);
+        deck["end"] = deckNumber(rising ? vdd : 0);
+        deck["ramp_start"] = "1e-09";
+        deck["ramp_end"] = deckNumber((1 + full) * 1e-9);
+        deck["stop"] = deckNumber((2 + full) * 1e-9);
+        deck["step"] = "1e-12";
+        deck["low"] = deckNumber((rising ? 0.2 : 0.8) * vdd);
+        deck["high"] = deckNumber((rising ? 0.8 : 0.2) * vdd);
+        deck["direction"] = rising ? "rise" : "fall";
+        std::string text = runNgspice(folder, DeckTemplate::load(root + "/tests/cases/decks/input_charge.sp").render(deck));
+        double plain = std::fabs(printed(text, "charge")) / (0.6 * vdd) * 1e15;
+        std::printf("between the thresholds, %s: %.4g fF measured, %.4g fF from the plain deck\n",
+                    rising ? "rise" : "fall", between[rising], plain);
+        EXPECT_NEAR(between[rising], plain, 0.01 * plain);
+    }
+    fs::remove_all(folder);
+}
+
+// The driver record's lowest and highest slew on the inverter driving its own kind: a reached row holds
+// the pin's transition within the search's half percent, and a plain deck with the capacitor that the
+// search found, driven by the same ramp, gives the same transition and 50% point
+TEST(SecondSimulation, DriverRecordAtItsEndSlews) {
+    std::string folder = temporaryFolder("spare-second");
+    CellBench bench = benchFor("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "ss_n40C_1v28");
+    auto job = baseJob(bench, "driver");
+    job["deck"] = root + "/decks/driver.sp";
+    job["driven"] = "A";
+    job["rising"] = true;
+    job["output_pin"] = "Y";
+    job["load"] = 0.0005;
+    job["side"] = nlohmann::json::object();
+    job["thresholds"] = Thresholds{};
+    job["driver_input"] = straightRamp(0.2, 0.8);
+    job["driver_cell_file"] = bench.cell.source;
+    job["slews"] = {recordSlews().front(), recordSlews().back()};
+    job["tolerance"] = 0.005;
+    job["search_runs"] = 16;
+    auto rows = runWorker(folder, job).at("rows");
+    ASSERT_EQ(rows.size(), 2u);
+
+    // The lowest slew is faster than the bare driver gives: its own edge stands in, scaled to the slew
+    const auto& lowest = rows[0];
+    std::printf("lowest row: %.4g ns asked, reached %d, bare edge %.4g ns\n", lowest.at("slew").get<double>(),
+                lowest.at("reached").get<bool>(), lowest.at("transition").get<double>());
+    EXPECT_FALSE(lowest.at("reached").get<bool>());
+    EXPECT_EQ(lowest.at("capacitance").get<double>(), 0);
+    EXPECT_GT(lowest.at("transition").get<double>(), recordSlews().front());
+
+    // The highest is reached within half a percent
+    const auto& highest = rows[1];
+    double slew = recordSlews().back(), capacitance = highest.at("capacitance").get<double>();
+    std::printf("highest row: %.4g ns asked, %.6g ns found with %.6g pF\n", slew,
+                highest.at("transition").get<double>(), capacitance);
+    ASSERT_TRUE(highest.at("reached").get<bool>());
+    EXPECT_NEAR(highest.at("transition").get<double>(), slew, 0.005 * slew);
+
+    // Every row's normalized edge puts the slew thresholds exactly a slew apart
+    std::vector<double> levels = recordLevels();
+    for (const auto& row : rows) {
+        auto times = row.at("times").get<std::vector<double>>();
+        EXPECT_NEAR(times[18] - times[6], row.at("slew").get<double>(), 1e-9 * row.at("slew").get<double>());
+    }
+
+    // A plain deck of the same circuit
+    double vdd = bench.corner.voltage, full = slew / 0.6;
+    std::string connections;
+    for (const auto& port : bench.ports) connections += " " + (port == "A" ? std::string("drive") : port == "Y" ? "A" : port);
+    std::string instances = "xdriver" + connections + " " + bench.cell.name + "\n";
+    connections.clear();
+    for (const auto& port : bench.ports) connections += " " + (port == "Y" ? std::string("Y") : port);
+    instances += "xcell" + connections + " " + bench.cell.name + "\n";
+    instances += "cdrive A 0 " + deckNumber(capacitance * 1e-12) + "\ncload Y 0 0.5f\n";
+    auto fields = bench.deckFields();
+    fields.erase("ports");
+    fields["driver"] = bench.cell.name;
+    fields["supplies"] = poweredSupplies(bench);
+    fields["gmin"] = "1e-15";
+    fields["temperature"] = "-40";
+    fields["instances"] = instances;
+    fields["start"] = deckNumber(vdd);
+    fields["end"] = "0";
+    fields["ramp_start"] = deckNumber(1e-9);
+    fields["ramp_end"] = deckNumber(1e-9 + full * 1e-9);
+    fields["step"] = deckNumber(4 * slew * 1e-9 / 4000);
+    fields["stop"] = deckNumber(1e-9 + 5 * slew * 1e-9);
+    fields["low"] = deckNumber(0.2 * vdd);
+    fields["half"] = deckNumber(0.5 * vdd);
+    fields["high"] = deckNumber(0.8 * vdd);
+    fields["direction"] = "rise";
+    std::string output = runNgspice(folder, DeckTemplate::load(root + "/tests/cases/decks/driver_edge.sp").render(fields));
+    double transition = printed(output, "transition") * 1e9, mid = printed(output, "mid") * 1e9;
+    auto times = highest.at("times").get<std::vector<double>>();
+    double recordedMid = (times[12] - times[6]) * highest.at("transition").get<double>() / slew;
+    std::printf("plain deck: transition %.6g ns, 20%% to 50%% %.6g ns; record %.6g ns\n", transition, mid, recordedMid);
+    EXPECT_NEAR(transition, highest.at("transition").get<double>(), 0.01 * slew);
+    EXPECT_NEAR(mid, recordedMid, 0.01 * mid);
     fs::remove_all(folder);
 }

@@ -466,6 +466,10 @@ public:
     void useDrivers(const std::string& corner, const std::string& path) { drivers_[corner] = path; }
     const nlohmann::json& thresholds() const { return thresholds_; }
     const nlohmann::json& ramp() const { return waveform_; }
+    // The run figure that the library's pin capacitance takes
+    std::string capacitanceFigure() const {
+        return plan_.pinCapacitance == "swing" ? "swing_capacitance" : "capacitance";
+    }
     const std::string& root() const { return root_; }
 
     // The pool's figures so far, one line in build/runs/stats.jsonl
@@ -553,7 +557,7 @@ StateTables stateTables(const ArcWork& work, std::size_t state, double voltage, 
 
 // Extra runs of a corner beside its arcs: input capacitance per (cell, pin, rising)
 struct ExtraRuns {
-    std::map<std::tuple<std::string, std::string, bool>, double> capacitance;  // F
+    std::map<std::tuple<std::string, std::string, bool>, std::map<std::string, double>> capacitance;  // F by figure
 };
 
 // A latch table's value in ns at a place, for a data edge or stored level
@@ -585,7 +589,8 @@ PulseTables pulseTables(const ArcWork& work) {
 
 // Tables of one cell, the slowest side state entry by entry
 CellTables cellTables(const Corner& corner, const CellDescription& cell, const std::vector<ArcWork*>& works,
-                      const std::map<std::string, nlohmann::json>& leakage, const ExtraRuns& extra) {
+                      const std::map<std::string, nlohmann::json>& leakage, const ExtraRuns& extra,
+                      const std::string& capacitanceFigure) {
     const auto& extraCapacitance = extra.capacitance;
     CellTables result;
     result.cell = cell.name;
@@ -636,7 +641,7 @@ CellTables cellTables(const Corner& corner, const CellDescription& cell, const s
         for (std::size_t state = 0; state < work->store.states(); ++state) {
             for (bool rising : work->store.edges()) {
                 double capacitance =
-                    inputCapacitance(work->store.at(state, rising, slew, arc.index_2.front()));
+                    inputCapacitance(work->store.at(state, rising, slew, arc.index_2.front()), capacitanceFigure);
                 double& value = rising ? pin.rise_capacitance : pin.fall_capacitance;
                 value = std::max(value, capacitance);
                 measured.insert({arc.related_pin, rising});
@@ -645,7 +650,8 @@ CellTables cellTables(const Corner& corner, const CellDescription& cell, const s
     }
 
     // An edge that no arc runs, such as a latch enable's closing edge, from its own runs
-    for (const auto& [key, capacitance] : extraCapacitance) {
+    for (const auto& [key, figures] : extraCapacitance) {
+        double capacitance = figures.at(capacitanceFigure);
         if (std::get<0>(key) != cell.name) continue;
         PinFigures& pin = pins[std::get<1>(key)];
         double& value = std::get<2>(key) ? pin.rise_capacitance : pin.fall_capacitance;
@@ -678,7 +684,7 @@ std::vector<CellTables> writeTables(const Corner& corner, const std::vector<Cell
         std::string path = build + "/tables/" + corner.name + "/" + cell.name + ".json";
         fs::remove(path);
         try {
-            CellTables result = cellTables(corner, cell, works, leakage, extra);
+            CellTables result = cellTables(corner, cell, works, leakage, extra, jobs.capacitanceFigure());
             writeCellTables(path, result);
             tables.push_back(result);
         } catch (const std::exception& error) {
@@ -917,8 +923,10 @@ ExtraRuns extraRuns(Jobs& jobs, const Corner& corner, const std::vector<CellDesc
                     specs.push_back(spec);
                     std::string name = cell.name;
                     takers.push_back([name, input, rising](const nlohmann::json& output, ExtraRuns& extra) {
-                        double& capacitance = extra.capacitance[{name, input, rising}];
-                        capacitance = std::max(capacitance, output.at("capacitance").get<double>());
+                        for (const char* figure : {"capacitance", "swing_capacitance"}) {
+                            double& capacitance = extra.capacitance[{name, input, rising}][figure];
+                            capacitance = std::max(capacitance, output.at(figure).get<double>());
+                        }
                     });
                 }
             }
@@ -977,8 +985,8 @@ RecordedEdge recordedEdge(const nlohmann::json& output) {
     return edge;
 }
 
-// The corner's driver record: the driver's own input recorded from the header's ramp, then every input of
-// the cells, the driver's own again among them, recorded from the driver driven by that first edge
+// The corner's driver record: every input of the cells recorded from the driver, itself driven by the
+// header's ramp of the row's slew
 std::string recordDrivers(Jobs& jobs, const Plan& plan, const ShippedLibrary& shipped, const Corner& corner,
                           const std::vector<CellDescription>& cells, std::ostream& progress) {
     if (plan.driver.empty()) return "";
@@ -987,25 +995,12 @@ std::string recordDrivers(Jobs& jobs, const Plan& plan, const ShippedLibrary& sh
     const CellDescription& driver = *found;
     if (driver.inputs().size() != 1 || driver.arcs.size() != 1)
         throw std::runtime_error(driver.source + ": a driver has one input and one arc");
-    bool inverting = driver.arcs.front().timing_sense == "negative_unate";
-    std::string driverPin = driver.inputs().front();
 
-    // Pass one: the driver's input from the ramp
-    std::vector<nlohmann::json> first;
-    for (bool rising : {true, false})
-        first.push_back(driverSpec(jobs, shipped, corner, driver, driver, driverPin, rising, jobs.ramp()));
-    auto firstOutputs = jobs.run({}, first);
-    RecordedEdge driverRise = recordedEdge(firstOutputs[0]), driverFall = recordedEdge(firstOutputs[1]);
-
-    // Pass two: every input from the driver under its own recorded edge
     std::vector<nlohmann::json> specs;
     for (const auto& cell : cells) {
         for (const auto& pin : cell.inputs()) {
-            for (bool rising : {true, false}) {
-                bool inputRises = inverting ? !rising : rising;
-                const DriverWaveform& input = inputRises ? driverRise.waveform : driverFall.waveform;
-                specs.push_back(driverSpec(jobs, shipped, corner, cell, driver, pin, rising, input));
-            }
+            for (bool rising : {true, false})
+                specs.push_back(driverSpec(jobs, shipped, corner, cell, driver, pin, rising, jobs.ramp()));
         }
     }
     auto outputs = jobs.run({}, specs);

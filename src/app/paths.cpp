@@ -145,7 +145,7 @@ PathsConfig readPathsConfig(const std::string& path, const std::string& cells) {
     for (const auto& node : *chains) {
         const toml::table* table = node.as_table();
         if (!table) throw std::runtime_error(lineOf(path, node) + ": a chain must be a table");
-        onlyKeys(path, *table, {"verilog", "top", "input", "output", "case", "net_loads"});
+        onlyKeys(path, *table, {"verilog", "top", "input", "output", "case", "net_loads", "loads"});
         PathChain chain;
         chain.verilog = (fs::path(folder) / text(path, *table, "verilog")).string();
         chain.top = text(path, *table, "top");
@@ -163,6 +163,11 @@ PathsConfig readPathsConfig(const std::string& path, const std::string& cells) {
         }
         if (const toml::node* given = table->get("net_loads"))
             chain.netLoads = netLoadsOf(path, *given, chain.verilog, cells);
+        if (const toml::node* own = table->get("loads")) {
+            const toml::array* list = own->as_array();
+            if (!list || list->empty()) throw std::runtime_error(lineOf(path, *own) + ": loads must be a list of loads in pF");
+            for (const auto& load : *list) chain.loads.push_back(positiveNumber(path, load, "a load"));
+        }
         for (const auto& other : config.chains)
             if (other.top == chain.top) throw std::runtime_error(lineOf(path, node) + ": chain " + chain.top + " is listed twice");
         config.chains.push_back(chain);
@@ -285,7 +290,7 @@ bool runPaths(const Plan& plan, const Kit& kit, const std::vector<CellDescriptio
                 continue;
             }
             timed.push_back({entry.top, corner.name});
-            for (double load : config.loads) {
+            for (double load : entry.loads.empty() ? config.loads : entry.loads) {
                 std::string tag = entry.top + "_" + format("%g", load * 1e3) + "fF";
                 StaRequest request;
                 request.liberty = library;

@@ -20,6 +20,7 @@ struct PathChain {
     std::string top, input, output;
     std::map<std::string, int> caseValues;   // inputs held at 0 or 1
     std::map<std::string, double> netLoads;  // pF on the named nets, in place of the file's load
+    std::vector<double> loads;               // pF, the chain's own rows in place of the file's loads
 };
 struct PathsConfig {
     std::string path;

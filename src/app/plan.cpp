@@ -127,7 +127,7 @@ Plan readPlan(const std::string& path) {
 
     Plan plan;
     plan.path = path;
-    onlyKeys(path, root, {"kit", "library", "cells", "driver", "corner", "devices"});
+    onlyKeys(path, root, {"kit", "library", "cells", "driver", "pin_capacitance", "corner", "devices"});
     plan.kit = text(path, root, "kit");
     plan.library = text(path, root, "library");
 
@@ -147,6 +147,12 @@ Plan readPlan(const std::string& path) {
         if (std::find(plan.cells.begin(), plan.cells.end(), *name) == plan.cells.end())
             throw PlanError(where(path, driver->source()) + "driver " + *name + " is not one of the plan's cells");
         plan.driver = *name;
+    }
+    if (const toml::node* capacitance = root.get("pin_capacitance")) {
+        auto value = capacitance->value<std::string>();
+        if (!value || (*value != "thresholds" && *value != "swing"))
+            throw PlanError(where(path, capacitance->source()) + "'pin_capacitance' must be \"thresholds\" or \"swing\"");
+        plan.pinCapacitance = *value;
     }
 
     // Corners

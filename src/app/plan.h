@@ -46,6 +46,7 @@ struct Plan {
     std::string library;
     std::vector<std::string> cells;
     std::string driver;  // the cell whose output drives every characterised input; empty: the header's ramp
+    std::string pinCapacitance = "thresholds";  // charge between the slew thresholds, or over the whole swing
     std::vector<Corner> corners;
     DeviceSettings devices;
 

@@ -180,6 +180,8 @@ nlohmann::json ArcBench::measure(const ArcPoint& point, const Waveforms& waves) 
     double from = edgeAt(point) * 1e-9;
     double to = from + window;
 
+    // A recorded edge's last share of a percent can outlast the output's window
+    double edgeTime = stimulus.of(point.rising).duration(point.slew) * 1e-9;
     Edge inputEdge = point.rising ? Edge::Rise : Edge::Fall;
     Edge outputEdge = outputRises(point) ? Edge::Rise : Edge::Fall;
     double band = bench.settings.settledBand * vdd;
@@ -200,7 +202,8 @@ nlohmann::json ArcBench::measure(const ArcPoint& point, const Waveforms& waves) 
             {"transition", timing.transition},
             {"energy", integrate(power, from, to)},
             {"capacitance", thresholdCapacitance(input, inputCurrent, vdd, point.rising,
-                                                 slewShares(thresholds, point.rising), from, to)}};
+                                                 slewShares(thresholds, point.rising), from, to)},
+            {"swing_capacitance", swingCapacitance(inputCurrent, vdd, from, std::min(from + edgeTime, to))}};
 }
 
 EdgeEntry edgeEntry(const nlohmann::json& figures, double load, double voltage, double settledPower) {
@@ -225,8 +228,10 @@ double leakageAt(const nlohmann::json& leakage, const std::map<std::string, bool
     throw MeasureError("no leakage state holds " + whenString(levels));
 }
 
-double inputCapacitance(const nlohmann::json& figures) {
-    const nlohmann::json& value = figures.at("capacitance");
+double inputCapacitance(const nlohmann::json& figures, const std::string& figure) {
+    if (figure != "capacitance" && figure != "swing_capacitance")
+        throw MeasureError("no input capacitance figure " + figure);
+    const nlohmann::json& value = figures.at(figure);
     if (!value.is_number() || !std::isfinite(value.get<double>()) || value.get<double>() < 0)
         throw MeasureError("input capacitance " + value.dump() + " is not a number of zero or more");
     return value.get<double>() * 1e12;
@@ -492,7 +497,7 @@ nlohmann::json runCapacitanceJob(const nlohmann::json& job, JobContext& context)
     point.window = powerOfTwoWindow(point.slew, 8 * ramp);
     point.points = bench.settings.points;
     auto figures = simulate(context, arcBench.state(point, context.session->version()), arcBench.saves(),
-                            bench.corner.temperature, arcBench.expects(point), {"capacitance"},
+                            bench.corner.temperature, arcBench.expects(point), {"capacitance", "swing_capacitance"},
                             [&](const Waveforms& waves) {
         Trace input = waves.trace("v(" + arc.related_pin + ")");
         Trace current = waves.trace("i(" + sourceOf(arc.related_pin) + ")");
@@ -500,9 +505,11 @@ nlohmann::json runCapacitanceJob(const nlohmann::json& job, JobContext& context)
         double to = from + point.window * 1e-9;
         return nlohmann::json{{"capacitance", thresholdCapacitance(input, current, bench.corner.voltage, point.rising,
                                                                    slewShares(arcBench.thresholds, point.rising), from,
-                                                                   to)}};
+                                                                   to)},
+                              {"swing_capacitance",
+                               swingCapacitance(current, bench.corner.voltage, from, from + ramp * 1e-9)}};
     });
-    return {{"capacitance", figures.at("capacitance")}};
+    return {{"capacitance", figures.at("capacitance")}, {"swing_capacitance", figures.at("swing_capacitance")}};
 }
 
 }  // namespace spare

@@ -59,8 +59,9 @@ struct EdgeEntry {
 // throws MeasureError when no state holds them
 double leakageAt(const nlohmann::json& leakage, const std::map<std::string, bool>& levels);
 
-// Input capacitance of a run in pF: its charge between the slew thresholds over their swing
-double inputCapacitance(const nlohmann::json& figures);
+// Input capacitance of a run in pF: capacitance is its charge between the slew thresholds over their
+// swing, swing_capacitance its charge over the whole recorded edge over the supply
+double inputCapacitance(const nlohmann::json& figures, const std::string& figure = "capacitance");
 
 // settledPower is the DC leakage (W) of the input state after the edge, from the cell's leakage runs, because
 // the supply current at the end of a transient rings by about a microwatt from step to step

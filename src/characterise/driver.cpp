@@ -85,7 +85,7 @@ CapacitorSearch searchCapacitor(const std::function<double(double)>& transitionA
 
 std::vector<double> recordSlews() {
     std::vector<double> slews;
-    for (int row = 0; row < 16; ++row) slews.push_back(0.005 * std::ldexp(1.0, row));
+    for (int row = 0; row < 21; ++row) slews.push_back(0.00015625 * std::ldexp(1.0, row));
     return slews;
 }
 
@@ -110,6 +110,7 @@ nlohmann::json edgeJson(const RecordedEdge& edge) {
 RecordedEdge edgeOf(const nlohmann::json& in, const std::vector<double>& levels) {
     RecordedEdge edge;
     edge.waveform.voltages = levels;
+    edge.waveform.bounded = true;
     in.at("slews").get_to(edge.waveform.slews);
     in.at("times").get_to(edge.waveform.times);
     for (int reached : in.at("reached").get<std::vector<int>>()) edge.reached.push_back(reached != 0);

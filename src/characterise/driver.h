@@ -51,7 +51,8 @@ struct DriverRecord {
 void writeDriverRecord(const std::string& path, const DriverRecord& record);
 DriverRecord readDriverRecord(const std::string& path);
 
-// The record's slews: from 5 ps up, doubling, sixteen in all, so that the anchors' extra rows lie inside
+// The record's slews: from 0.156 ps up, doubling, 21 in all to 163.84 ns, so that the anchors' extra rows,
+// which the pulse-width axis's end ratio of 50 takes down to 0.2 ps, lie inside
 std::vector<double> recordSlews();
 
 // The stimulus of one pin as a job names it: the header's ramp ("waveform") or a pin of the corner's

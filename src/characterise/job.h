@@ -30,7 +30,7 @@ struct JobContext {
 CellBench openBench(const nlohmann::json& job);
 
 inline const std::vector<std::string> pointFigures = {"window",     "input_edge", "output_edge", "delay",
-                                                      "transition", "energy",     "capacitance"};
+                                                      "transition", "energy",     "capacitance", "swing_capacitance"};
 // A pilot that did not settle holds null for leave and transition
 inline const std::vector<std::string> pilotFigures = {"settled", "time", "leave", "transition"};
 inline const std::vector<std::string> leakageFigures = {"power", "outputs"};

@@ -90,8 +90,10 @@ public:
         // Judge each trial long after its last edge, so that a glitch that recovers is not read as a loss
         settle_ = std::max(2 * settle, 20 * early_);
 
-        // Bracket: the data edge well clear of the enable edge on either side
-        double reach = 2 * early_ + dataDuration_ + enableDuration_;
+        // Bracket: the data edge well clear of the enable edge on either side. A recorded edge's last few
+        // percent can take longer than the rest of it, which would widen the bracket past 16 steps of 1 ps, so
+        // each edge counts to 95% of its swing here.
+        double reach = 2 * early_ + timeTo(dataWave_, dataSlew_, 0.95) + timeTo(enableWave_, enableSlew_, 0.95);
         double safe = reach, unsafe = -reach;
         auto passes = [&](double offset) {
             Trial result = trial(offset, settle_, false);

@@ -49,6 +49,9 @@ void checkTable(const DriverWaveform& waveform) {
 std::vector<std::pair<double, double>> DriverWaveform::shape(double slew) const {
     checkTable(*this);
     if (!std::isfinite(slew) || slew <= 0) throw MeasureError("input slew " + deckNumber(slew) + " must be positive");
+    if (bounded && (slew < slews.front() * (1 - 1e-9) || slew > slews.back() * (1 + 1e-9)))
+        throw MeasureError("input slew " + deckNumber(slew) + " ns lies outside the recorded edges, " +
+                           deckNumber(slews.front()) + " to " + deckNumber(slews.back()) + " ns");
 
     // Pick the bracketing rows, or the end pair outside the table
     size_t last = slews.size() - 1;
@@ -90,16 +93,19 @@ DriverWaveform straightRamp(double lower, double upper) {
 
 Stimulus sameEdges(const DriverWaveform& waveform) { return {waveform, waveform}; }
 
-double halfTime(const DriverWaveform& waveform, double slew) {
+double timeTo(const DriverWaveform& waveform, double slew, double share) {
+    if (!(share > 0 && share <= 1)) throw MeasureError("share " + deckNumber(share) + " of the swing lies outside (0, 1]");
     auto points = waveform.shape(slew);
     for (size_t i = 1; i < points.size(); ++i) {
-        if (points[i].second >= 0.5) {
-            double fraction = (0.5 - points[i - 1].second) / (points[i].second - points[i - 1].second);
+        if (points[i].second >= share) {
+            double fraction = (share - points[i - 1].second) / (points[i].second - points[i - 1].second);
             return points[i - 1].first + fraction * (points[i].first - points[i - 1].first);
         }
     }
-    throw MeasureError("driver waveform never reaches half the swing");
+    throw MeasureError("driver waveform never reaches " + deckNumber(100 * share) + "% of the swing");
 }
+
+double halfTime(const DriverWaveform& waveform, double slew) { return timeTo(waveform, slew, 0.5); }
 
 double narrowestPulse(const Stimulus& stimulus, double slew) {
     return stimulus.rise.duration(slew) - halfTime(stimulus.rise, slew) + halfTime(stimulus.fall, slew);
@@ -163,6 +169,11 @@ std::vector<double> normalizedTimes(const std::vector<double>& times, const std:
     std::vector<double> scaled;
     for (double time : times) scaled.push_back((time - times.front()) * slew / span);
     return scaled;
+}
+
+double swingCapacitance(const Trace& current, double vdd, double from, double to) {
+    if (!(vdd > 0)) throw MeasureError("supply " + deckNumber(vdd) + " V must be positive");
+    return std::fabs(integrate(current, from, to)) / vdd;
 }
 
 double thresholdCapacitance(const Trace& input, const Trace& current, double vdd, bool rising,

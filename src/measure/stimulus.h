@@ -14,9 +14,11 @@ struct DriverWaveform {
     std::vector<double> slews;
     std::vector<double> voltages;
     std::vector<std::vector<double>> times;
+    bool bounded = false;  // a recorded edge, which holds no slew outside its rows
 
     // A ramp of the given slew as (time offset, normalized voltage) pairs, starting at 0.
-    // Times are linear in slew between rows and extrapolated linearly past either end.
+    // Times are linear in slew between rows and extrapolated linearly past either end, but for a bounded
+    // table, which throws there.
     // Times share the table's unit. Throws MeasureError on a malformed table or a ramp that does not advance.
     std::vector<std::pair<double, double>> shape(double slew) const;
 
@@ -37,7 +39,8 @@ struct Stimulus {
 // Both edges as one waveform, such as the header's ramp
 Stimulus sameEdges(const DriverWaveform& waveform);
 
-// Time (ns) from an edge's start to its 50% point
+// Time (ns) from an edge's start to the given share of its swing, and to its 50% point
+double timeTo(const DriverWaveform& waveform, double slew, double share);
 double halfTime(const DriverWaveform& waveform, double slew);
 
 // The narrowest high pulse of a pin (ns between its 50% points): the falling edge starts where the rising one ends
@@ -69,6 +72,9 @@ std::vector<double> normalizedTimes(const std::vector<double>& times, const std:
 // source's branch current, which flows out of the pin, so its sign is turned.
 double thresholdCapacitance(const Trace& input, const Trace& current, double vdd, bool rising,
                             std::pair<double, double> shares, double from, double to);
+
+// Charge (C) into a pin over its whole edge, [from, to], over the supply (F)
+double swingCapacitance(const Trace& current, double vdd, double from, double to);
 
 // Piecewise-linear points (time, volts) of an input held at one rail from time 0 until one edge,
 // shaped by shape(slew), starts at at; the last point holds the other rail

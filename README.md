@@ -1,6 +1,6 @@
 # spare-corner
 
-spare-corner re-characterises the sky130_fd_sc_hd low-power (lpflow) cells at supplies and temperatures that the kit does not ship. It runs ngspice through libngspice on the kit's own transistor netlists and device models, measures delay, slew, power, leakage and input capacitance, and writes Liberty that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only the index grids, thresholds, units and driver waveform are read from the shipped library of the same process, and no table is copied.
+spare-corner re-characterises the sky130_fd_sc_hd low-power (lpflow) cells at supplies and temperatures that the kit does not ship. It runs ngspice through libngspice on the kit's own transistor netlists and device models, measures delay, slew, power, leakage and input capacitance, and writes Liberty that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs, the input edges too, which a cell of the library gives each input. Only the index grids, thresholds, units and templates are read from the shipped library of the same process, and no table is copied.
 
 The CI plan characterises the six lpflow cells of the specification (inputiso1p_1, inputiso0n_1, isobufsrc_4, clkbufkapwr_2, clkinvkapwr_8 and the isolation latch inputisolatch_1) at ss_n40C_1v28, the lowest shipped corner, and at the anchors tt_125C_0v75 and tt_125C_0v85. Before that it extracts the parameters of "Design Considerations for Logic Operating in the IC=1 Regime" (section II) for every device flavour and width of the six lpflow cells, at tt and ss and at -40, 25 and 125 °C, and checks the fits and the leakage law. From the anchors and the device model it scales the tables to tt_125C_0v80 and tt_125C_0v82, two supplies it never simulates before their scaled libraries are written, and then checks both against direct runs there. signoff/pending lists every figure not met and every part that is not built yet.
 
