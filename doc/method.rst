@@ -77,8 +77,8 @@ The stimulus was chosen on tests/cases/path/stage_pairs.toml at tt_125C_0v75, on
      - Worst row of the stage pairs
      - two_inverters, rise and fall
    * - the header's straight ramp, charge over the swing (CI run of 2026-12-20)
-     - 14.3% (two_inverters)
-     - 14.3% fast
+     - 14.26% (two_inverters, input fall, OpenSTA fast)
+     - 8.44%, 14.26%
    * - driver record, the driver itself driven by its own recorded edge, charge between the thresholds (commit 0a94922)
      - 11.14% (buf_inv, input rise)
      - 0.70%, 2.70%
