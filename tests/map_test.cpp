@@ -30,6 +30,7 @@ const std::string designs = root + "/tests/cases/map";
 const std::string inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8";
 const std::string buffer = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2";
 const std::string isolatingBuffer = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
+const std::string isolationCell = "sky130_fd_sc_hd__lpflow_inputiso0n_1";
 const std::string isolateHigh = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
 const std::string isolateLow = "sky130_fd_sc_hd__lpflow_inputiso0n_1";
 const std::string latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
@@ -217,7 +218,7 @@ TEST(MapCheck, SampleMapsIsoWrapper) {
     std::string line = resultLine(run.output, sample, "iso_wrapper");
     EXPECT_NE(line.find(" maps iso_wrapper with "), std::string::npos) << line;
     EXPECT_NE(line.find(", equivalent by equiv_simple"), std::string::npos) << line;
-    EXPECT_GT(cellCount(line, {inverter, isolatingBuffer, buffer}), 0);
+    EXPECT_GT(cellCount(line, {inverter, isolatingBuffer, buffer, isolationCell}), 0);
 }
 
 TEST(MapCheck, SampleLacksTheLatch) {
