@@ -163,7 +163,7 @@ You can give a chain loads of its own on some of its nets with ``net_loads``, a 
 
 OpenSTA writes SDF of every chain, corner and load, and reads it back onto the chain. Any warning or error fails the run. ``StaSdf.*`` compares one IOPATH of the written SDF with the bilinear lookup of the cell's own table at the slew and load that OpenSTA reports for that stage.
 
-``scripts/map_check.sh LIB...`` maps the designs of tests/cases/map/ with each library: ``synth``, ``dfflibmap -liberty`` and ``abc -liberty``. The mapped netlist must hold only that library's cells, and Yosys's equivalence check proves it equal to the design, with each latch turned into a register by ``async2sync`` on both sides. A library that lacks a cell a design needs, such as the latch, is reported on a line of its own, and any other failure fails the run.
+``scripts/map_check.sh LIB...`` maps the designs of tests/cases/map/ with each library: ``synth``, ``dfflibmap -liberty`` and ``abc -liberty``. The mapped netlist must hold only that library's cells, and Yosys's equivalence check proves it equal to the design, with each latch turned into a register by ``async2sync`` on both sides. A library that lacks a cell a design needs, such as the latch, or that holds no inverter, on which ABC's mapper stops (tt_125C_0v80 without lpflow_clkinvkapwr_8), is reported on a line of its own, and any other failure fails the run.
 
 Near threshold the straight ramp of the header left every chain fast in OpenSTA: in the CI run of 2026-12-20, kapwr_chain missed by 10.97% at tt_125C_0v75, 10.43% at tt_125C_0v80 and 10.14% at tt_125C_0v82, and two lpflow_clkinvkapwr_8 in series were 14.3% fast at tt_125C_0v75, although each cell alone agreed within 0.3%. With the input edges of the driver record (see Input edges), ``spare-corner paths plans/ci.toml`` of 2026-12-21 times every chain within 5.06% at every CI corner. The worst is kapwr_chain with 1 fF on each stage and its input rising, 4.96% at tt_125C_0v75, 4.19% at tt_125C_0v85, 5.06% at tt_125C_0v80 and 4.83% at tt_125C_0v82, and 1.85% at ss_n40C_1v28. The held-out chain, which took no part in the choice, is within 4.16% at every corner. signoff's arcs check then leaves lpflow_clkinvkapwr_8 out of tt_125C_0v80 (see Results of the CI plan), so reports/paths.md, written after that, times no chain there but the ones without it.
 

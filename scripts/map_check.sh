@@ -150,6 +150,10 @@ elif mode == "gates":
         if count < 3:
             print(f"a third gate function, as it holds {count} and ABC maps with no fewer than three")
 
+        # ABC's mapper stops with status B (a crash) on a library that holds no inverter
+        elif not any(entry["inputs"] == 1 and entry["table"] == [1, 0] for entry in functions):
+            print("an inverter, without which ABC's mapper stops")
+
 # Cells of the mapped netlist, every one a cell of the library
 elif mode == "census":
     facts = json.load(open(sys.argv[2]))

@@ -221,6 +221,23 @@ TEST(MapCheck, SampleMapsIsoWrapper) {
     EXPECT_GT(cellCount(line, {inverter, isolatingBuffer, buffer, isolationCell}), 0);
 }
 
+// The scaled sample leaves out lpflow_clkinvkapwr_8, its one inverter, and ABC's mapper stops without one
+TEST(MapCheck, ScaledSampleLacksAnInverter) {
+    TempFolder folder("spare-map", true);
+    std::string scaled = std::string(SPARE_SOURCE_DIR) + "/samples/tt_125C_0v80/spare_corner_tt_125C_0v80.lib";
+    std::string pending = pendingList(folder, {"iso_latch", "iso_wrapper"});
+    ScriptRun run = mapCheck("--pending " + pending + " " + scaled, folder);
+    EXPECT_EQ(run.status, 0) << run.error;
+    EXPECT_EQ(resultLine(run.output, scaled, "iso_wrapper"),
+              listedLack(scaled, "iso_wrapper", "an inverter, without which ABC's mapper stops", pending));
+
+    // Without the design's row the lack fails the run
+    std::string unlisted = pendingList(folder, {"iso_latch"});
+    ScriptRun failed = mapCheck("--pending " + unlisted + " " + scaled, folder);
+    EXPECT_NE(failed.status, 0);
+    EXPECT_NE(failed.error.find("lists no map:iso_wrapper row"), std::string::npos) << failed.error;
+}
+
 TEST(MapCheck, SampleLacksTheLatch) {
     TempFolder folder("spare-map", true);
     std::string pending = pendingList(folder, {"iso_latch"});
