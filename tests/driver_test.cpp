@@ -108,7 +108,7 @@ TEST(RecordedEdge, TimeToAShare) {
 }
 
 TEST(ThresholdCapacitance, HandCalculation) {
-    std::printf("input capacitance between the slew thresholds against C dv/dt by hand\n");
+    std::printf("input capacitance between the slew thresholds against a known 10 fF pin\n");
     double vdd = 0.8, capacitance = 10e-15;
     Trace input, current;
     for (int i = 0; i <= 4000; ++i) {
@@ -276,7 +276,7 @@ TEST(SimilarityEdge, OffTheGridAndJoinedInLogG) {
     DriverWaveform waveform = unlikeRows();
     size_t top = waveform.voltages.size() - 1;
 
-    // 0.55 ns at a ratio of 1.6 reads 0.88 ns, in the last interval: by hand, then divided by the ratio
+    // 0.55 ns at a ratio of 1.6 reads 0.88 ns, in the last interval: the rows interpolated here, then divided by the ratio
     double at = 0.55 * 1.6, fraction = (at - 0.1) / (1.0 - 0.1);
     double byHand = (waveform.times[1][top] + fraction * (waveform.times[2][top] - waveform.times[1][top])) / 1.6;
     auto fromFast = similarityEdge(waveform, 0.55, 1.6);

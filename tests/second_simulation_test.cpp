@@ -88,6 +88,18 @@ std::string poweredSupplies(const CellBench& bench) {
     return lines;
 }
 
+// Fields of a second deck: the cell's own, every supply powered, its instances written by the test
+std::map<std::string, std::string> secondDeckFields(const CellBench& bench, const std::string& temperature,
+                                                    const std::string& instances) {
+    auto fields = bench.deckFields();
+    fields.erase("ports");
+    fields["supplies"] = poweredSupplies(bench);
+    fields["gmin"] = "1e-15";
+    fields["temperature"] = temperature;
+    fields["instances"] = instances;
+    return fields;
+}
+
 nlohmann::json baseJob(const CellBench& bench, const std::string& kind) {
     return {{"kind", kind},
             {"name", bench.cell.name + " " + bench.corner.name + " " + kind},
@@ -194,12 +206,7 @@ TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
         std::snprintf(lines, sizeof lines, "let c%d = -imag(i(vA%d)) / (2 * pi * 1e6)\necho c%d = $&c%d\n", k, k, k, k);
         prints += lines;
     }
-    auto fields = bench.deckFields();
-    fields.erase("ports");
-    fields["supplies"] = poweredSupplies(bench);
-    fields["gmin"] = "1e-15";
-    fields["temperature"] = "-40";
-    fields["instances"] = instances;
+    auto fields = secondDeckFields(bench, "-40", instances);
     fields["prints"] = prints;
     std::string output =
         runNgspice(folder, DeckTemplate::load(root + "/tests/cases/decks/capacitance_ac.sp").render(fields));
@@ -235,12 +242,7 @@ TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
         double full = 5.0 / 0.6;
         std::string connections;
         for (const auto& port : bench.ports) connections += " " + port;
-        auto deck = bench.deckFields();
-        deck.erase("ports");
-        deck["supplies"] = poweredSupplies(bench);
-        deck["gmin"] = "1e-15";
-        deck["temperature"] = "-40";
-        deck["instances"] = "xcell" + connections + " " + bench.cell.name + "\ncload Y 0 0.5f\n";
+        auto deck = secondDeckFields(bench, "-40", "xcell" + connections + " " + bench.cell.name + "\ncload Y 0 0.5f\n");
         deck["start"] = deckNumber(rising ? 0 : vdd);
         deck["end"] = deckNumber(rising ? vdd : 0);
         deck["ramp_start"] = "1e-09";
@@ -313,13 +315,8 @@ TEST(SecondSimulation, DriverRecordAtItsEndSlews) {
     for (const auto& port : bench.ports) connections += " " + (port == "Y" ? std::string("Y") : port);
     instances += "xcell" + connections + " " + bench.cell.name + "\n";
     instances += "cdrive A 0 " + deckNumber(capacitance * 1e-12) + "\ncload Y 0 0.5f\n";
-    auto fields = bench.deckFields();
-    fields.erase("ports");
+    auto fields = secondDeckFields(bench, "-40", instances);
     fields["driver"] = bench.cell.name;
-    fields["supplies"] = poweredSupplies(bench);
-    fields["gmin"] = "1e-15";
-    fields["temperature"] = "-40";
-    fields["instances"] = instances;
     fields["start"] = deckNumber(vdd);
     fields["end"] = "0";
     fields["ramp_start"] = deckNumber(1e-9);

@@ -455,10 +455,12 @@ DriverRecord scaleDriverRecord(const Plan& plan, const AnchorPair& anchors, cons
     }
     std::string path = driverRecordPath(options.build, scaled.name);
     writeDriverRecord(path, record);
-    readDriverRecord(path);
+    DriverRecord written = readDriverRecord(path);
     progress << scaled.name << ": driver record scaled from " << anchors.low.name << " and " << anchors.high.name
              << " in g of " << plan.driver << ", " << path << std::endl;
-    return record;
+
+    // Hand back the record as read, whose edges hold no slew outside their rows, as every run's do
+    return written;
 }
 
 bool scaleCorner(const Plan& plan, const Corner& scaled, const std::vector<CellDescription>& cells,

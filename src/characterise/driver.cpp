@@ -350,12 +350,7 @@ private:
         std::vector<double> times = recordedTimes(pin, vdd, rising_, levels, from, to);
         for (double& time : times) time -= from;
         auto shares = slewShares(thresholds_, rising_);
-        auto indexOf = [&](double share) {
-            for (size_t i = 0; i < levels.size(); ++i)
-                if (std::fabs(levels[i] - share) < 1e-12) return i;
-            throw MeasureError("slew threshold " + deckNumber(share) + " is not a recorded level");
-        };
-        double transition = times[indexOf(shares.second)] - times[indexOf(shares.first)];
+        double transition = times[levelIndex(levels, shares.second)] - times[levelIndex(levels, shares.first)];
         return {{"settled", true}, {"transition", transition}, {"times", times}};
     }
 };

@@ -155,17 +155,18 @@ std::vector<double> recordedTimes(const Trace& trace, double vdd, bool rising, c
     return times;
 }
 
+size_t levelIndex(const std::vector<double>& levels, double share) {
+    for (size_t i = 0; i < levels.size(); ++i)
+        if (std::fabs(levels[i] - share) < 1e-12) return i;
+    throw MeasureError("slew share " + deckNumber(share) + " is not a recorded level");
+}
+
 std::vector<double> normalizedTimes(const std::vector<double>& times, const std::vector<double>& levels,
                                     std::pair<double, double> shares, double slew) {
     if (times.size() != levels.size() || !increasing(times))
         throw MeasureError("recorded edge needs one increasing time a level");
     if (!(slew > 0)) throw MeasureError("slew " + deckNumber(slew) + " must be positive");
-    auto indexOf = [&](double share) {
-        for (size_t i = 0; i < levels.size(); ++i)
-            if (std::fabs(levels[i] - share) < 1e-12) return i;
-        throw MeasureError("slew share " + deckNumber(share) + " is not a recorded level");
-    };
-    double span = times[indexOf(shares.second)] - times[indexOf(shares.first)];
+    double span = times[levelIndex(levels, shares.second)] - times[levelIndex(levels, shares.first)];
     std::vector<double> scaled;
     for (double time : times) scaled.push_back((time - times.front()) * slew / span);
     return scaled;

@@ -62,6 +62,9 @@ std::pair<double, double> slewShares(const Thresholds& thresholds, bool rising);
 std::vector<double> recordedTimes(const Trace& trace, double vdd, bool rising, const std::vector<double>& levels,
                                   double from, double to);
 
+// Index of a share among the recorded levels; throws when it is not one of them
+size_t levelIndex(const std::vector<double>& levels, double share);
+
 // Recorded times shifted to start at 0 and scaled so that the slew shares lie slew apart; throws when
 // the shares are not among levels or the times do not increase
 std::vector<double> normalizedTimes(const std::vector<double>& times, const std::vector<double>& levels,
