@@ -6,9 +6,9 @@
 #include <cmath>
 #include <cstdio>
 
-#include "app/cell_file.h"
-#include "app/characterise.h"
+#include "characterise/corner.h"
 #include "liberty/function.h"
+#include "plan/cell_file.h"
 
 using namespace spare;
 

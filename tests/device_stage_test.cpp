@@ -15,9 +15,9 @@
 
 #include <nlohmann/json.hpp>
 
-#include "app/plan.h"
 #include "devices/stage.h"
 #include "model/model.h"
+#include "plan/plan.h"
 #include "spice/kit.h"
 #include "support.h"
 

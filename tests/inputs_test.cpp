@@ -4,10 +4,10 @@
 
 #include <gtest/gtest.h>
 
-#include "app/accuracy.h"
-#include "app/cell_file.h"
-#include "app/pending.h"
-#include "app/plan.h"
+#include "plan/accuracy.h"
+#include "plan/cell_file.h"
+#include "plan/pending.h"
+#include "plan/plan.h"
 #include "spice/kit.h"
 
 using namespace spare;

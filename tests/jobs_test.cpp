@@ -9,11 +9,11 @@
 #include <iostream>
 #include <sstream>
 
-#include "app/cell_file.h"
-#include "app/characterise.h"
+#include "characterise/corner.h"
 #include "jobs/files.h"
 #include "jobs/pool.h"
 #include "liberty/reader.h"
+#include "plan/cell_file.h"
 #include "support.h"
 
 namespace fs = std::filesystem;

@@ -15,11 +15,11 @@
 #include <regex>
 #include <sstream>
 
-#include "app/cell_file.h"
-#include "app/characterise.h"
+#include "characterise/corner.h"
 #include "jobs/files.h"
 #include "jobs/pool.h"
 #include "liberty/reader.h"
+#include "plan/cell_file.h"
 #include "spice/deck.h"
 #include "spice/kit.h"
 #include "support.h"

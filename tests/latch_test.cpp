@@ -7,13 +7,13 @@
 #include <regex>
 #include <sstream>
 
-#include "app/cell_file.h"
-#include "app/characterise.h"
 #include "characterise/bench.h"
+#include "characterise/corner.h"
 #include "characterise/latch.h"
 #include "jobs/files.h"
 #include "jobs/pool.h"
 #include "liberty/reader.h"
+#include "plan/cell_file.h"
 #include "spice/deck.h"
 #include "support.h"
 

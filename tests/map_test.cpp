@@ -13,8 +13,8 @@
 #include <utility>
 #include <vector>
 
-#include "app/cell_file.h"
 #include "liberty/writer.h"
+#include "plan/cell_file.h"
 #include "spice/kit.h"
 #include "support.h"
 

@@ -11,14 +11,14 @@
 #include <regex>
 #include <sstream>
 
-#include "app/characterise.h"
-#include "app/library.h"
-#include "app/paths.h"
-#include "app/plan.h"
+#include "characterise/corner.h"
+#include "characterise/library.h"
 #include "characterise/path.h"
 #include "jobs/files.h"
 #include "jobs/pool.h"
 #include "liberty/reader.h"
+#include "paths/paths.h"
+#include "plan/plan.h"
 #include "spice/deck.h"
 #include "spice/kit.h"
 #include "support.h"

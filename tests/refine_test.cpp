@@ -6,7 +6,7 @@
 #include <functional>
 #include <set>
 
-#include "app/refine.h"
+#include "characterise/refine.h"
 #include "measure/waveform.h"
 
 using namespace spare;

@@ -16,16 +16,17 @@
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
-#include "app/cell_file.h"
-#include "app/characterise.h"
-#include "app/plan.h"
-#include "app/scaling.h"
 #include "characterise/bench.h"
+#include "characterise/corner.h"
 #include "jobs/files.h"
 #include "liberty/tables.h"
 #include "measure/stimulus.h"
 #include "measure/table.h"
+#include "model/arc_factor.h"
 #include "model/model.h"
+#include "plan/cell_file.h"
+#include "plan/plan.h"
+#include "scale/scaling.h"
 #include "scale/similarity.h"
 #include "support.h"
 

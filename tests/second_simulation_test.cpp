@@ -12,10 +12,10 @@
 #include <regex>
 #include <sstream>
 
-#include "app/cell_file.h"
-#include "app/characterise.h"
-#include "app/pending.h"
+#include "characterise/corner.h"
 #include "characterise/driver.h"
+#include "plan/cell_file.h"
+#include "plan/pending.h"
 #include "spice/deck.h"
 #include "support.h"
 

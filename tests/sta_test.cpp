@@ -13,10 +13,10 @@
 
 #include <gtest/gtest.h>
 
-#include "app/paths.h"
-#include "app/sta.h"
 #include "liberty/reader.h"
 #include "measure/table.h"
+#include "paths/paths.h"
+#include "paths/sta.h"
 #include "support.h"
 
 namespace spare {

@@ -9,7 +9,7 @@
 
 #include <gtest/gtest.h>
 
-#include "app/verify.h"
+#include "scale/verify.h"
 #include "support.h"
 
 namespace spare {

@@ -10,16 +10,16 @@
 #include <string>
 #include <vector>
 
-#include "app/cell_file.h"
-#include "app/characterise.h"
-#include "app/library.h"
-#include "app/paths.h"
-#include "app/pending.h"
-#include "app/plan.h"
-#include "app/scaling.h"
+#include "characterise/corner.h"
+#include "characterise/library.h"
 #include "devices/stage.h"
 #include "jobs/pool.h"
 #include "liberty/reader.h"
+#include "paths/paths.h"
+#include "plan/cell_file.h"
+#include "plan/pending.h"
+#include "plan/plan.h"
+#include "scale/scaling.h"
 #include "spice/deck.h"
 #include "spice/kit.h"
 

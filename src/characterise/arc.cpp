@@ -7,9 +7,9 @@
 #include <cstdio>
 #include <tuple>
 
-#include "app/cell_file.h"
 #include "characterise/driver.h"
 #include "liberty/function.h"
+#include "plan/cell_file.h"
 #include "spice/deck.h"
 
 namespace spare {

@@ -8,10 +8,10 @@
 
 #include <nlohmann/json.hpp>
 
-#include "app/plan.h"
 #include "liberty/cell.h"
 #include "measure/stimulus.h"
 #include "measure/waveform.h"
+#include "plan/plan.h"
 #include "spice/kit.h"
 #include "spice/session.h"
 

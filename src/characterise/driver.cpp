@@ -9,9 +9,9 @@
 #include <mutex>
 #include <optional>
 
-#include "app/cell_file.h"
 #include "characterise/arc.h"
 #include "jobs/files.h"
+#include "plan/cell_file.h"
 #include "spice/deck.h"
 
 namespace fs = std::filesystem;

@@ -10,14 +10,14 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "app/cell_file.h"
-#include "app/plan.h"
 #include "characterise/bench.h"
 #include "characterise/driver.h"
 #include "characterise/job.h"
 #include "jobs/files.h"
 #include "measure/stimulus.h"
 #include "measure/waveform.h"
+#include "plan/cell_file.h"
+#include "plan/plan.h"
 #include "spice/cache.h"
 #include "spice/deck.h"
 #include "spice/kit.h"

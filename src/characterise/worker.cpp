@@ -7,7 +7,6 @@
 #include <filesystem>
 #include <iostream>
 
-#include "app/cell_file.h"
 #include "characterise/arc.h"
 #include "characterise/driver.h"
 #include "characterise/job.h"
@@ -16,6 +15,7 @@
 #include "characterise/path.h"
 #include "devices/stage.h"
 #include "jobs/files.h"
+#include "plan/cell_file.h"
 
 namespace fs = std::filesystem;
 

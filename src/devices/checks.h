@@ -4,9 +4,9 @@
 #include <string>
 #include <vector>
 
-#include "app/accuracy.h"
-#include "app/pending.h"
 #include "devices/fit.h"
+#include "plan/accuracy.h"
+#include "plan/pending.h"
 
 namespace spare {
 

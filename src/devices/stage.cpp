@@ -11,11 +11,11 @@
 #include <sstream>
 #include <tuple>
 
-#include "app/accuracy.h"
-#include "app/pending.h"
 #include "devices/checks.h"
 #include "jobs/files.h"
 #include "jobs/pool.h"
+#include "plan/accuracy.h"
+#include "plan/pending.h"
 #include "spice/cache.h"
 #include "spice/deck.h"
 #include "spice/session.h"

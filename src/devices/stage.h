@@ -9,8 +9,8 @@
 
 #include "spice/worker_session.h"
 
-#include "app/plan.h"
 #include "devices/fit.h"
+#include "plan/plan.h"
 #include "spice/kit.h"
 
 namespace spare {

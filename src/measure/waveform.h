@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "spice/waveforms.h"
+
 namespace spare {
 
 class MeasureError : public std::runtime_error {
@@ -16,12 +18,6 @@ enum class Edge { Rise, Fall };
 
 Edge opposite(Edge edge);
 const char* edgeName(Edge edge);
-
-// One saved vector against the simulator's time points
-struct Trace {
-    std::vector<double> time;
-    std::vector<double> value;
-};
 
 // Thresholds as fractions of the supply, as the Liberty header gives them in percent
 struct Thresholds {

@@ -2,13 +2,12 @@
 #pragma once
 
 #include <fstream>
-#include <map>
 #include <memory>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
-#include "measure/waveform.h"
+#include "spice/waveforms.h"
 
 namespace spare {
 
@@ -22,16 +21,6 @@ public:
 struct Expect {
     std::string vector;  // v(node), i(source) or @device[parameter]
     double value = 0;
-};
-
-// The vectors of one analysis, as the data callback streamed them
-struct Waveforms {
-    std::map<std::string, std::vector<double>> vectors;  // lower-case names, "time" for transients
-    double temperature = 0;                              // as ngspice reported it
-    std::vector<std::string> log;                        // output lines of this run
-
-    const std::vector<double>& vector(const std::string& name) const;  // v(x), i(x) or x
-    Trace trace(const std::string& name) const;                        // against time
 };
 
 // One libngspice instance; libngspice keeps global state, so a process holds one session

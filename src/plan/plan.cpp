@@ -1,6 +1,6 @@
 // Run plans and corners
 
-#include "app/plan.h"
+#include "plan/plan.h"
 
 #include <algorithm>
 #include <cmath>

@@ -1,6 +1,6 @@
 // Accuracy bounds
 
-#include "app/accuracy.h"
+#include "plan/accuracy.h"
 
 #include <cmath>
 #include <stdexcept>

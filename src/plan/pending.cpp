@@ -1,6 +1,6 @@
 // The list of unmet figures
 
-#include "app/pending.h"
+#include "plan/pending.h"
 
 #include <algorithm>
 #include <fstream>

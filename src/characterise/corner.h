@@ -9,12 +9,12 @@
 
 #include <nlohmann/json.hpp>
 
-#include "app/plan.h"
 #include "characterise/arc.h"
 #include "characterise/bench.h"
 #include "characterise/worker.h"
 #include "liberty/cell.h"
 #include "liberty/tables.h"
+#include "plan/plan.h"
 #include "spice/kit.h"
 
 namespace spare {

@@ -5,9 +5,9 @@
 #include <string>
 #include <vector>
 
-#include "app/pending.h"
-#include "app/plan.h"
 #include "liberty/cell.h"
+#include "plan/pending.h"
+#include "plan/plan.h"
 #include "spice/kit.h"
 
 namespace spare {

@@ -1,6 +1,6 @@
 // Liberty stage
 
-#include "app/library.h"
+#include "characterise/library.h"
 
 #include <unistd.h>
 
@@ -8,7 +8,7 @@
 #include <fstream>
 #include <optional>
 
-#include "app/characterise.h"
+#include "characterise/corner.h"
 #include "characterise/driver.h"
 #include "liberty/writer.h"
 

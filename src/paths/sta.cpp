@@ -1,5 +1,5 @@
 // OpenSTA path timing
-#include "app/sta.h"
+#include "paths/sta.h"
 
 #include <algorithm>
 #include <cctype>

@@ -1,5 +1,5 @@
 // Grid refinement of one arc
-#include "app/refine.h"
+#include "characterise/refine.h"
 
 #include <algorithm>
 #include <cmath>

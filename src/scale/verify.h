@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "app/accuracy.h"
+#include "plan/accuracy.h"
 
 namespace spare {
 

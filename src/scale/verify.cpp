@@ -1,6 +1,6 @@
 // Checks of scaled tables against direct runs
 
-#include "app/verify.h"
+#include "scale/verify.h"
 
 #include <algorithm>
 #include <cmath>

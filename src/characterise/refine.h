@@ -11,7 +11,7 @@
 
 #include <nlohmann/json.hpp>
 
-#include "app/accuracy.h"
+#include "plan/accuracy.h"
 
 namespace spare {
 

@@ -1,6 +1,6 @@
 // Cell description files
 
-#include "app/cell_file.h"
+#include "plan/cell_file.h"
 
 #include <algorithm>
 #include <set>

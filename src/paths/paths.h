@@ -6,10 +6,10 @@
 #include <string>
 #include <vector>
 
-#include "app/accuracy.h"
-#include "app/pending.h"
-#include "app/plan.h"
 #include "liberty/cell.h"
+#include "plan/accuracy.h"
+#include "plan/pending.h"
+#include "plan/plan.h"
 #include "spice/kit.h"
 
 namespace spare {
