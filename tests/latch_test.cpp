@@ -2,6 +2,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <regex>
@@ -203,4 +204,48 @@ TEST(LatchConstraint, HintNarrowsTheBracketAndFindsTheSameValue) {
     // A hint that is no number fails the job
     EXPECT_TRUE(run("text", "0.1").is_null());
     fs::remove_all(folder);
+}
+
+// The race keeps the fine step limit through breakpoints and the tail runs coarser, unless the race fills
+// the window or needs more breakpoints than the sources hold
+TEST(LatchSteps, RaceFineTailCoarse) {
+    BenchSettings settings;
+    LatchSteps steps = latchSteps(settings, 100, 25);
+    double gap = settings.latchBreakpointSteps * 100.0 / (2 * settings.points);
+    std::printf("window 100 ns, race to 25 ns: %zu breakpoints %.3g ns apart, limit %.3g ns\n", steps.breakpoints.size(),
+                gap, steps.limit);
+    ASSERT_EQ(steps.breakpoints.size(), 125u);
+    EXPECT_DOUBLE_EQ(steps.breakpoints.front(), gap);
+    EXPECT_NEAR(steps.breakpoints.back(), 25, 1e-9);
+    EXPECT_DOUBLE_EQ(steps.limit, 100.0 / settings.latchTailPoints);
+
+    // A race to the window's end, or just past it, keeps the fine limit everywhere
+    for (double until : {100.0, 100.5}) {
+        LatchSteps whole = latchSteps(settings, 100, until);
+        EXPECT_TRUE(whole.breakpoints.empty());
+        EXPECT_DOUBLE_EQ(whole.limit, 100.0 / (2 * settings.points));
+    }
+}
+
+TEST(LatchSteps, MoreBreakpointsThanTheSourcesHoldKeepTheFineLimit) {
+    BenchSettings settings;
+    settings.breakpointSources = 1;
+    settings.sourceBreakpoints = 10;
+    double gap = settings.latchBreakpointSteps * 100.0 / (2 * settings.points);
+
+    // Ten gaps fit, the eleventh does not
+    LatchSteps fits = latchSteps(settings, 100, 9.99 * gap);
+    EXPECT_EQ(fits.breakpoints.size(), 10u);
+    EXPECT_DOUBLE_EQ(fits.limit, 100.0 / settings.latchTailPoints);
+    LatchSteps over = latchSteps(settings, 100, 10.01 * gap);
+    EXPECT_TRUE(over.breakpoints.empty());
+    EXPECT_DOUBLE_EQ(over.limit, 100.0 / (2 * settings.points));
+}
+
+TEST(LatchSteps, GarbledWindowFails) {
+    BenchSettings settings;
+    EXPECT_THROW(latchSteps(settings, 0, 1), MeasureError);
+    EXPECT_THROW(latchSteps(settings, -5, 1), MeasureError);
+    EXPECT_THROW(latchSteps(settings, std::nan(""), 1), MeasureError);
+    EXPECT_THROW(latchSteps(settings, 10, std::nan("")), MeasureError);
 }

@@ -36,6 +36,8 @@ struct BenchSettings {
     int breakpointSources = 4;       // sources that hold a run's breakpoints
     int sourceBreakpoints = 400;     // breakpoints one source holds, at most
     int pilotPoints = 200;           // time points over a pilot's window
+    int latchBreakpointSteps = 4;    // fine steps between a latch race's breakpoints
+    int latchTailPoints = 200;       // steps over a latch run's window past its race
     int pilotDoublings = 20;         // window doublings a pilot may take
     double settleBand = 0.02;        // of the supply, for the pilot's settling time
     double settledBand = 0.01;       // of the supply, at the end of a measured half window

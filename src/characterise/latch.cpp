@@ -14,17 +14,34 @@
 
 namespace spare {
 
+LatchSteps latchSteps(const BenchSettings& settings, double stop, double fineUntil) {
+    if (!(stop > 0) || !std::isfinite(stop) || !std::isfinite(fineUntil))
+        throw MeasureError("a latch run needs a positive window and a finite end of its race");
+    double fine = stop / (2 * settings.points);
+    LatchSteps steps{fine, {}};
+    if (fineUntil >= stop) return steps;
+
+    // ngspice restarts at a tenth of the gap after each breakpoint, so a gap of a few fine steps gives
+    // about one time point a fine step; past the sources' room the whole run keeps the fine limit
+    double gap = settings.latchBreakpointSteps * fine;
+    auto count = static_cast<std::size_t>(std::ceil(std::max(fineUntil, gap) / gap));
+    if (count > static_cast<std::size_t>(settings.breakpointSources * settings.sourceBreakpoints)) return steps;
+    for (std::size_t i = 1; i <= count; ++i) steps.breakpoints.push_back(gap * static_cast<double>(i));
+    steps.limit = stop / settings.latchTailPoints;
+    return steps;
+}
+
 namespace {
 
 // One transient of a latch bench over [0, stop] ns: the data, enable and output saved, each read back at
-// its start level before the run
+// its start level before the run. commands start with the bench's state lines.
 template <typename Measure>
-nlohmann::json latchTransient(JobContext& context, std::vector<std::string> commands, double stop,
+nlohmann::json latchTransient(JobContext& context, std::vector<std::string> commands, double stop, double step,
                               const std::vector<std::pair<std::string, double>>& starts, double load,
                               const std::vector<std::string>& figures, Measure measure) {
     const CellBench& bench = context.bench;
     commands.push_back("alter @cload[capacitance] = " + deckNumber(load * 1e-12));
-    double step = stop / (2 * bench.settings.points) * 1e-9;
+    step *= 1e-9;
     RunState state;
     state.deck = context.deck;
     state.process = bench.corner.process;
@@ -148,10 +165,13 @@ private:
         double last = std::max(enableMid - enableMid_ + enableDuration_, dataMid - dataMid_ + dataDuration_);
         double stop = last + settle;
 
+        // Hold the race fine until Q has had three early delays after the last edge
+        LatchSteps steps = latchSteps(bench_.settings, stop, open ? stop : last + 3 * early_);
+
         // Setup moves data to a new value through the open latch; hold changes data after it closed
         bool before = !rising_;
         auto dataPoints = edge(dataWave_, dataSlew_, vdd, rising_, dataMid - dataMid_);
-        std::vector<std::string> commands = bench_.stateCommands(bench_.settings.gmin);
+        std::vector<std::string> commands = bench_.stateCommands(bench_.settings.gmin, steps.breakpoints);
         commands.push_back("alter @" + sourceOf(data_) + "[dc] = " + deckNumber(bench_.level(before)));
         for (auto& [time, volts] : dataPoints) time *= 1e-9;
         commands.push_back("alter @" + sourceOf(data_) + "[pwl] = " + pwlVector(dataPoints));
@@ -168,7 +188,7 @@ private:
         bool holds = !setup_ && !open;
         std::vector<std::pair<std::string, double>> starts = {
             {data_, bench_.level(before)}, {enable_, vdd}, {output_, bench_.level(before)}};
-        auto figures = latchTransient(context_, commands, stop, starts, load_, {"crossed", "delay", "end"},
+        auto figures = latchTransient(context_, commands, stop, steps.limit, starts, load_, {"crossed", "delay", "end"},
                                       [&](const Waveforms& waves) {
             Trace data = waves.trace("v(" + data_ + ")");
             Trace output = waves.trace("v(" + output_ + ")");
@@ -292,7 +312,8 @@ private:
         commands.push_back("alter @" + sourceOf(enable_) + "[pwl] = " + pwlVector(points));
         std::vector<std::pair<std::string, double>> starts = {
             {data_, bench_.level(data)}, {enable_, 0.0}, {output_, bench_.level(!data)}};
-        auto figures = latchTransient(context_, commands, stop, starts, load_, {"end"}, [&](const Waveforms& waves) {
+        auto figures = latchTransient(context_, commands, stop, latchSteps(bench_.settings, stop, stop).limit, starts,
+                                      load_, {"end"}, [&](const Waveforms& waves) {
             return nlohmann::json{{"end", waves.trace("v(" + output_ + ")").value.back()}};
         });
         return std::fabs(figures.at("end").get<double>() - bench_.level(data)) <= bench_.settings.settledBand * vdd;

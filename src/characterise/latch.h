@@ -1,11 +1,24 @@
 // Latch constraint bench
 #pragma once
 
+#include <vector>
+
 #include <nlohmann/json.hpp>
 
+#include "characterise/bench.h"
 #include "characterise/job.h"
 
 namespace spare {
+
+// Time steps of a latch run over [0, stop] ns. The race up to fineUntil keeps the step limit of the window
+// over twice settings.points, held there by breakpoints a few such steps apart, while the settling tail
+// past it runs at the window over settings.latchTailPoints. A race that reaches the end of the window, or
+// needs more breakpoints than the sources hold, keeps the fine limit over the whole run.
+struct LatchSteps {
+    double limit = 0;  // ns
+    std::vector<double> breakpoints;
+};
+LatchSteps latchSteps(const BenchSettings& settings, double stop, double fineUntil);
 
 // The setup or hold of the job's data edge against the enable's falling edge, by bisection of the data
 // edge's offset (ns, positive toward the safe side). Setup passes when Q settles at the new data within
