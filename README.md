@@ -13,7 +13,7 @@ Two commands do all of the set-up on a fresh machine of this kind. Each installs
 | `scripts/run.sh` | builds and runs the main job on the default plan, plans/ci.toml |
 | `scripts/test.sh` | builds and runs the GoogleTest suite, one test a process and as many at once as there are cores (the command that `.ci/run` calls) |
 
-`scripts/run.sh PLAN --jobs N` runs another plan with N worker processes (default: the number of cores). The build goes to build/release, and everything the job writes goes under build/. The main job runs these stages in order, and each can be run alone as `build/release/spare-corner STAGE PLAN`:
+`scripts/run.sh PLAN --jobs N` runs another plan with N worker processes (default: the number of cores). The build goes to build/release through ccache, whose cache is kept in build/ccache, and everything the job writes goes under build/. The main job runs these stages in order, and each can be run alone as `build/release/spare-corner STAGE PLAN`:
 
 | stage | what it does |
 |---|---|
@@ -38,7 +38,7 @@ The project needs these tools where the machine has them:
 | `signoff` | the project's sign-off; read `signoff help` |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty, timed paths and SDF, and mapping |
 
-The Debian packages are cmake, g++, pkg-config, libeigen3-dev, nlohmann-json3-dev, libtomlplusplus-dev (for plan and cell files), libssl-dev (SHA-256 of the cache keys), libgtest-dev and python3-matplotlib (for scripts/error_histograms.py). Every package that the specification names is served.
+The Debian packages are cmake, g++, ccache, pkg-config, libeigen3-dev, nlohmann-json3-dev, libtomlplusplus-dev (for plan and cell files), libssl-dev (SHA-256 of the cache keys), libgtest-dev and python3-matplotlib (for scripts/error_histograms.py). Every package that the specification names is served.
 
 ## What the main job writes
 
@@ -66,7 +66,7 @@ A run whose key is in the cache is not simulated again, so a second `scripts/run
 
 A cell whose model misses at a corner is left out of that corner's library while a row `spare_corner:liberty:CELL/CORNER/present` names it, with its measured figure, and a whole corner while a row `spare_corner:liberty:CORNER/present` does. A device fit that misses, or an EKV fit that cannot tell V_T and I_s apart, is not used while a row `device:ekv:PROCESS/NAME/TEMP` (or `device:weak:...`) names it. The leakage law is an accuracy gate and can never be listed. `build/release/spare-corner pending` prints the list and fails if an accuracy gate stands on it.
 
-signoff's fault runs plant the two faults of the specification, a thermal voltage frozen at 25 °C and a negated σ, as patches under tests/faults/. Each copy rebuilds the program into build/fault and reruns the device stage from the cached DC runs, and must fail on values.
+signoff's fault runs plant the two faults of the specification, a thermal voltage frozen at 25 °C and a negated σ, as patches under tests/faults/. Each copy rebuilds the program into build/fault and reruns the device stage from the cached DC runs, and must fail on values. The copy's build/ccache holds the objects of the original build, so only the patched file compiles and the rest are cache hits, which the command prints as ccache's statistics.
 
 ## Further reading
 
