@@ -193,6 +193,21 @@ TEST(LatchConstraint, HintNarrowsTheBracketAndFindsTheSameValue) {
     EXPECT_LT(hinted.at("steps").get<int>(), cold.at("steps").get<int>() - 4);
     EXPECT_NEAR(hinted.at("bracket")[0].get<double>() - hinted.at("bracket")[1].get<double>(), 0.06, 1e-9);
 
+    // The bisection tries the narrow bracket's ends again and takes them from the job's memory, so that each
+    // key is asked of the cache once; a second job from the cache gives the same value
+    EXPECT_EQ(cold.at("from_memory").get<int>(), 0);
+    EXPECT_EQ(hinted.at("from_memory").get<int>(), 2);
+    EXPECT_NO_THROW(checkJobKeys(hinted, "hinted.json"));
+    auto again = run("again", value + 0.010);
+    ASSERT_FALSE(again.is_null());
+    std::printf("  hinted from the cache: %d cached, %d from memory\n", again.at("cached").get<int>(),
+                again.at("from_memory").get<int>());
+    EXPECT_EQ(again.at("runs").get<int>(), 0);
+    EXPECT_EQ(again.at("cached").get<size_t>(), again.at("keys").size());
+    EXPECT_EQ(again.at("from_memory").get<int>(), 2);
+    EXPECT_EQ(again.at("value"), hinted.at("value"));
+    EXPECT_EQ(again.at("steps"), hinted.at("steps"));
+
     // A hint 1 ns off: its bracket does not hold, and the wide bracket gives the cold value exactly
     auto far = run("far", value + 1.0);
     ASSERT_FALSE(far.is_null());

@@ -380,7 +380,7 @@ public:
             nlohmann::json output;
             try {
                 output = readJson(spec.at("output").get<std::string>());
-                count(spec, output);
+                count(spec, output, result);
             } catch (const std::exception& error) {
                 failed += "\n  " + result.name + ": " + error.what();
                 return {};
@@ -474,9 +474,10 @@ public:
 
     // The pool's figures so far, one line in build/runs/stats.jsonl
     void record() {
-        progress_ << label_ << ": " << pool_->stats().jobs << " jobs, " << simulated_ << " ngspice runs, " << cached_
-                  << " taken from the cache, " << loads_ << " model loads" << std::endl;
-        appendStats(build_ + "/runs/stats.jsonl", label_, pool_->stats(), loads_, simulated_, cached_);
+        progress_ << label_ << ": " << pool_->stats().jobs << " jobs, " << tally_.simulated << " ngspice runs, "
+                  << tally_.cached << " taken from the cache, " << tally_.fromMemory << " from the jobs' memory, "
+                  << tally_.loads << " model loads" << std::endl;
+        appendStats(build_ + "/runs/stats.jsonl", label_, pool_->stats(), tally_);
     }
 
 private:
@@ -487,7 +488,8 @@ private:
     nlohmann::json thresholds_, waveform_;
     Bound target_;
     std::unique_ptr<Pool> pool_;
-    int count_ = 0, simulated_ = 0, cached_ = 0, loads_ = 0;
+    int count_ = 0;
+    JobTally tally_;
     std::map<std::string, ArcWork*> owners_;
     std::string failures_;
     std::vector<PendingRow> pending_;
@@ -506,10 +508,11 @@ private:
     }
     std::map<std::string, std::set<std::string>> runs_;
 
-    void count(const nlohmann::json& spec, const nlohmann::json& output) {
-        simulated_ += output.at("runs").get<int>();
-        cached_ += output.at("cached").get<int>();
-        loads_ += output.at("loads").get<int>();
+    // A job that asked the cache twice for one key fails
+    void count(const nlohmann::json& spec, const nlohmann::json& output, const JobResult& result) {
+        std::string where = spec.at("output").get<std::string>();
+        checkJobKeys(output, where);
+        tally_.add(output, result, where);
         for (const auto& key : output.at("keys")) runs_[spec.at("corner").get<std::string>()].insert(key.get<std::string>());
     }
 };

@@ -471,8 +471,9 @@ nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
                                   {"figures", runner.point(state, rising, slew, load)}});
         }
     }
-    *context.progress << context.name << ": " << job.at("places").size() << " points, " << context.runs
-                      << " simulated, " << context.cached << " cached" << std::endl;
+    *context.progress << context.name << ": " << job.at("places").size() << " points, " << context.count.runs
+                      << " simulated, " << context.count.cached << " cached, " << context.count.memory << " from memory"
+                      << std::endl;
     return {{"related_pin", related}, {"pin", pin}, {"points", points}};
 }
 

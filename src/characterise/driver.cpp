@@ -392,8 +392,8 @@ nlohmann::json runDriverJob(const nlohmann::json& job, JobContext& context) {
                         {"transition", search.transition},
                         {"times", normalizedTimes(times, levels, shares, slew)}});
     }
-    *context.progress << context.name << ": " << rows.size() << " slews, " << context.runs << " simulated, "
-                      << context.cached << " cached" << std::endl;
+    *context.progress << context.name << ": " << rows.size() << " slews, " << context.count.runs << " simulated, "
+                      << context.count.cached << " cached" << std::endl;
     return {{"rows", rows}};
 }
 

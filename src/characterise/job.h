@@ -20,8 +20,8 @@ struct JobContext {
     Cache cache;
     WorkerSession* session = nullptr;
     std::string deck;
-    int runs = 0;
-    int cached = 0;
+    RunCount count;
+    RunMemory memory;
     std::set<std::string> keys;  // every run the job's figures rest on
     std::ostream* progress = nullptr;
 };
@@ -29,21 +29,23 @@ struct JobContext {
 // The bench a job names: kit, cell file and corner, checked against the netlist
 CellBench openBench(const nlohmann::json& job);
 
+// A job's counts for its output: runs, cached, from_memory, handed and keys, each key once
+nlohmann::json jobCounts(const JobContext& context);
+
 inline const std::vector<std::string> pointFigures = {"window",     "input_edge", "output_edge", "delay",
                                                       "transition", "energy",     "capacitance", "swing_capacitance"};
 // A pilot that did not settle holds null for leave and transition
 inline const std::vector<std::string> pilotFigures = {"settled", "time", "leave", "transition"};
 inline const std::vector<std::string> leakageFigures = {"power", "outputs"};
 
-// Figures of a run from the cache, or from ngspice and then into the cache; the deck is loaded at
-// the first run that needs ngspice
+// Figures of a run from the job's memory, the cache, or ngspice and then into the cache; the deck is
+// loaded at the first run that needs ngspice
 template <typename Measure>
 nlohmann::json simulate(JobContext& context, const RunState& state, const std::vector<std::string>& saves,
                         double temperature, const std::vector<Expect>& expects, const std::vector<std::string>& figures,
                         Measure measure) {
     context.keys.insert(state.key());
-    RunCount count{context.runs, context.cached};
-    nlohmann::json result = cachedFigures(context.cache, state, figures, [&] {
+    return rememberedFigures(context.cache, context.memory, state, figures, [&] {
         Waveforms waves =
             context.session->with(context.deck).run(state.commands, saves, state.analysis, temperature, expects);
         nlohmann::json measured = measure(waves);
@@ -52,10 +54,7 @@ nlohmann::json simulate(JobContext& context, const RunState& state, const std::v
         if (waves.vectors.count("time") && measured.is_object())
             measured["time_points"] = waves.vector("time").size();
         return measured;
-    }, count);
-    context.runs = count.runs;
-    context.cached = count.cached;
-    return result;
+    }, context.count);
 }
 
 }  // namespace spare

@@ -32,13 +32,15 @@ CellBench openBench(const nlohmann::json& job) {
     return bench;
 }
 
-nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress, WorkerSession& session) {
-    if (job.at("kind") == "devices") return runDeviceJob(job, progress, session);
-    if (job.at("kind") == "path") return runPathJob(job, progress, session);
+namespace {
+
+nlohmann::json runCellJob(const nlohmann::json& job, std::ostream& progress, WorkerSession& session) {
     std::string folder = job.value("folder", "");
     std::string name = job.at("name").get<std::string>();
     int loadsBefore = session.loads();
-    JobContext context{openBench(job), name, Cache(job.at("cache").get<std::string>()), &session, {}, 0, 0, {}, &progress};
+    JobContext context{openBench(job), name, Cache(job.at("cache").get<std::string>()), &session, {}, {}, {}, {},
+                       &progress};
+    if (job.contains("memory")) context.memory.hand(job.at("memory"), "memory");
     nlohmann::json result;
     std::string kind = job.at("kind");
     try {
@@ -54,10 +56,30 @@ nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress, WorkerS
         if (!folder.empty() && !context.deck.empty()) writeText(folder + "/" + safe(name) + ".sp", context.deck);
         throw;
     }
-    result["runs"] = context.runs;
-    result["keys"] = context.keys;
-    result["cached"] = context.cached;
+    result.update(jobCounts(context));
     result["loads"] = session.loads() - loadsBefore;
+    return result;
+}
+
+}  // namespace
+
+nlohmann::json jobCounts(const JobContext& context) {
+    return {{"runs", context.count.runs},
+            {"cached", context.count.cached},
+            {"from_memory", context.count.memory},
+            {"handed", context.count.handed},
+            {"keys", context.keys}};
+}
+
+nlohmann::json runJob(const nlohmann::json& job, std::ostream& progress, WorkerSession& session) {
+    nlohmann::json result;
+    if (job.at("kind") == "devices") result = runDeviceJob(job, progress, session);
+    else if (job.at("kind") == "path") result = runPathJob(job, progress, session);
+    else result = runCellJob(job, progress, session);
+
+    // Name the process whose models the job's loads were of
+    result["process"] = job.contains("process") ? job.at("process").get<std::string>()
+                                                : parseCorner(job.at("corner").get<std::string>()).process;
     return result;
 }
 

@@ -4,9 +4,12 @@
 
 #include <unistd.h>
 
+#include <algorithm>
 #include <cctype>
 #include <filesystem>
 #include <fstream>
+#include <limits>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -75,13 +78,85 @@ Job writeJob(const nlohmann::json& spec) {
     return {spec.at("name").get<std::string>(), file, spec.at("session").get<std::string>()};
 }
 
-void appendStats(const std::string& file, const std::string& label, const PoolStats& stats, int loads, int simulated,
-                 int cached) {
-    nlohmann::json line = {{"label", label},           {"workers", stats.workers},
-                           {"worker_starts", stats.starts}, {"jobs", stats.jobs},
-                           {"busy_seconds", stats.busySeconds}, {"wall_seconds", stats.wallSeconds},
-                           {"model_loads", loads},      {"simulated", simulated},
-                           {"cached", cached}};
+namespace {
+
+// A count field of a job output; absent is allowed only where given a default
+int countOf(const nlohmann::json& output, const std::string& field, const std::string& where, bool optional = false) {
+    auto found = output.find(field);
+    if (found == output.end() && optional) return 0;
+    if (found == output.end() || !found->is_number_integer() || found->get<long long>() < 0 ||
+        found->get<long long>() > std::numeric_limits<int>::max())
+        throw std::runtime_error(where + ": " + field + " is missing or not a count");
+    return found->get<int>();
+}
+
+}  // namespace
+
+void JobTally::add(const nlohmann::json& output, const JobResult& result, const std::string& where) {
+    if (!output.is_object()) throw std::runtime_error(where + ": the job output is not an object");
+    int jobLoads = countOf(output, "loads", where);
+    simulated += countOf(output, "runs", where);
+    cached += countOf(output, "cached", where);
+    fromMemory += countOf(output, "from_memory", where, true);
+    handed += countOf(output, "handed", where, true);
+    loads += jobLoads;
+    if (jobLoads == 0) return;
+
+    // Loads by process and by worker slot
+    auto process = output.find("process");
+    if (process == output.end() || !process->is_string() || process->get<std::string>().empty())
+        throw std::runtime_error(where + ": process is missing, so its model loads cannot be counted");
+    loadsByProcess[process->get<std::string>()] += jobLoads;
+    if (loadsByWorker.size() <= result.worker) loadsByWorker.resize(result.worker + 1, 0);
+    loadsByWorker[result.worker] += jobLoads;
+}
+
+void checkJobKeys(const nlohmann::json& output, const std::string& where) {
+    if (!output.is_object()) throw std::runtime_error(where + ": the job output is not an object");
+    int runs = countOf(output, "runs", where), cached = countOf(output, "cached", where);
+    int memory = countOf(output, "from_memory", where), handed = countOf(output, "handed", where);
+    auto keys = output.find("keys");
+    if (keys == output.end() || !keys->is_array()) throw std::runtime_error(where + ": keys is missing or not a list");
+    std::set<std::string> distinct;
+    for (const auto& key : *keys) {
+        if (!key.is_string()) throw std::runtime_error(where + ": keys holds " + key.dump() + ", not a cache key");
+        if (!distinct.insert(key.get<std::string>()).second)
+            throw std::runtime_error(where + ": keys names " + key.get<std::string>() + " twice");
+    }
+    if (handed > memory)
+        throw std::runtime_error(where + ": " + std::to_string(handed) + " handed-over runs taken, but only " +
+                                 std::to_string(memory) + " answers from memory");
+
+    // Each key not handed over is asked of the cache once
+    long long asked = static_cast<long long>(runs) + cached;
+    long long named = static_cast<long long>(distinct.size()) - handed;
+    if (asked > named)
+        throw std::runtime_error(where + ": the cache was asked " + std::to_string(asked) + " times for " +
+                                 std::to_string(named) + " keys that were not handed over, so a key was asked twice "
+                                 "within the job");
+    if (asked < named)
+        throw std::runtime_error(where + ": " + std::to_string(distinct.size()) + " keys, but only " +
+                                 std::to_string(asked) + " asks of the cache and " + std::to_string(handed) +
+                                 " handed-over runs");
+}
+
+void appendStats(const std::string& file, const std::string& label, const PoolStats& stats, const JobTally& tally) {
+    std::vector<int> loadsByWorker = tally.loadsByWorker;
+    loadsByWorker.resize(std::max(loadsByWorker.size(), stats.startsByWorker.size()), 0);
+    nlohmann::json line = {{"label", label},
+                           {"workers", stats.workers},
+                           {"worker_starts", stats.starts},
+                           {"worker_starts_by_worker", stats.startsByWorker},
+                           {"jobs", stats.jobs},
+                           {"busy_seconds", stats.busySeconds},
+                           {"wall_seconds", stats.wallSeconds},
+                           {"model_loads", tally.loads},
+                           {"model_loads_by_process", tally.loadsByProcess},
+                           {"model_loads_by_worker", loadsByWorker},
+                           {"simulated", tally.simulated},
+                           {"cached", tally.cached},
+                           {"from_memory", tally.fromMemory},
+                           {"handed", tally.handed}};
     fs::path parent = fs::path(file).parent_path();
     if (!parent.empty()) fs::create_directories(parent);
     std::ofstream out(file, std::ios::app);
@@ -102,14 +177,13 @@ std::vector<nlohmann::json> runJobFiles(const std::vector<nlohmann::json>& specs
     }
     if (!failed.empty()) throw std::runtime_error(label + ": jobs failed; finished runs stay cached:" + failed);
     std::vector<nlohmann::json> outputs;
-    int loads = 0, simulated = 0, cached = 0;
-    for (const auto& spec : specs) {
-        outputs.push_back(readJson(spec.at("output").get<std::string>()));
-        loads += outputs.back().value("loads", 0);
-        simulated += outputs.back().value("runs", 0);
-        cached += outputs.back().value("cached", 0);
+    JobTally tally;
+    for (std::size_t i = 0; i < specs.size(); ++i) {
+        std::string path = specs[i].at("output").get<std::string>();
+        outputs.push_back(readJson(path));
+        tally.add(outputs.back(), results[i], path);
     }
-    appendStats(root + "/stats.jsonl", label, pool.stats(), loads, simulated, cached);
+    appendStats(root + "/stats.jsonl", label, pool.stats(), tally);
     return outputs;
 }
 

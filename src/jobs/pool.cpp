@@ -119,6 +119,7 @@ Pool::Pool(std::vector<std::string> command, int workers, std::string root, std:
     while (root_.size() > 1 && root_.back() == '/') root_.pop_back();
     workers_.resize(static_cast<std::size_t>(workers));
     stats_.workers = workers;
+    stats_.startsByWorker.assign(static_cast<std::size_t>(workers), 0);
 }
 
 Pool::~Pool() { endAll(); }
@@ -198,6 +199,7 @@ void Pool::start(std::size_t slot) {
     worker.input = input[1];
     worker.status = status[0];
     ++stats_.starts;
+    ++stats_.startsByWorker[slot];
 }
 
 // Close its stdin so that it ends after its job, or stop it, and wait for it
@@ -256,6 +258,7 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs, const Follow& fol
         result.seconds = now() - worker.started;
         result.folder = worker.folder;
         result.log = worker.log;
+        result.worker = slot;
         worker.job.reset();
         stats_.busySeconds += result.seconds;
         ++stats_.jobs;

@@ -41,11 +41,13 @@ struct JobResult {
     double seconds = 0;
     std::string folder;
     std::string log;  // the worker's output file
+    std::size_t worker = 0;  // the worker's slot, as in its folder root/wN
 };
 
 struct PoolStats {
     int workers = 0;
     int starts = 0;  // worker processes started
+    std::vector<int> startsByWorker;  // by slot
     int jobs = 0;
     double busySeconds = 0;  // summed over jobs
     double wallSeconds = 0;  // summed over run calls

@@ -216,4 +216,49 @@ nlohmann::json cachedFigures(const Cache& cache, const RunState& state, const st
     return measured;
 }
 
+void RunMemory::hand(const nlohmann::json& entries, const std::string& name) {
+    if (!entries.is_array()) throw CacheError(name + " is not a list of runs");
+    for (std::size_t i = 0; i < entries.size(); ++i) {
+        std::string field = name + "[" + std::to_string(i) + "]";
+        const nlohmann::json& entry = entries[i];
+        if (!entry.is_object()) throw CacheError(field + " is not an object");
+        auto key = entry.find("key");
+        if (key == entry.end() || !key->is_string() || !validKey(key->get<std::string>()))
+            throw CacheError(field + ".key is missing or not a cache key");
+        auto figures = entry.find("figures");
+        if (figures == entry.end() || !figures->is_object())
+            throw CacheError(field + ".figures is missing or not an object");
+
+        // The same run may come twice, but never with other figures
+        auto [held, added] = held_.try_emplace(key->get<std::string>(), Held{*figures, true, false});
+        if (!added && held->second.figures != *figures)
+            throw CacheError(field + ".figures differ from an earlier entry of key " + key->get<std::string>());
+    }
+}
+
+RunMemory::Held* RunMemory::find(const std::string& key) {
+    auto found = held_.find(key);
+    return found == held_.end() ? nullptr : &found->second;
+}
+
+void RunMemory::keep(const std::string& key, const nlohmann::json& figures) { held_[key] = Held{figures, false, false}; }
+
+nlohmann::json rememberedFigures(const Cache& cache, RunMemory& memory, const RunState& state,
+                                 const std::vector<std::string>& required,
+                                 const std::function<nlohmann::json()>& simulate, RunCount& count) {
+    std::string key = state.key();
+    if (RunMemory::Held* held = memory.find(key)) {
+        checkFigures(held->figures, required, (held->handed ? "handed run " : "run ") + key);
+        ++count.memory;
+        if (held->handed && !held->taken) ++count.handed;
+        held->taken = true;
+        return held->figures;
+    }
+    nlohmann::json figures = cachedFigures(cache, state, required, simulate, count);
+
+    // Keep what the cache entry now holds: a figure that is not finite reads back as null
+    memory.keep(key, nlohmann::json::parse(figures.dump()));
+    return figures;
+}
+
 }  // namespace spare

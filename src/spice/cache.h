@@ -2,6 +2,7 @@
 #pragma once
 
 #include <functional>
+#include <map>
 #include <optional>
 #include <ostream>
 #include <stdexcept>
@@ -60,6 +61,29 @@ private:
 struct RunCount {
     int runs = 0;    // simulated
     int cached = 0;  // taken from the cache
+    int memory = 0;  // taken from the job's memory: asked before in the job, or handed over in its spec
+    int handed = 0;  // distinct handed-over runs taken
+};
+
+// The runs a job holds without asking the cache: each run it asked before, as the cache gives it back, and
+// the runs its spec hands over
+class RunMemory {
+public:
+    // entries is a list of {"key": KEY, "figures": {...}}; a garbled entry throws CacheError naming its field
+    // under name, such as memory[2].key
+    void hand(const nlohmann::json& entries, const std::string& name);
+
+    struct Held {
+        nlohmann::json figures;
+        bool handed = false;
+        bool taken = false;
+    };
+    Held* find(const std::string& key);
+    void keep(const std::string& key, const nlohmann::json& figures);
+    std::size_t size() const { return held_.size(); }
+
+private:
+    std::map<std::string, Held> held_;
 };
 
 // Figures of a run from the cache, or from simulate() and then into the cache. A cached entry that
@@ -67,5 +91,12 @@ struct RunCount {
 // CacheError with its file named; simulate()'s figures are checked the same way before they are stored.
 nlohmann::json cachedFigures(const Cache& cache, const RunState& state, const std::vector<std::string>& required,
                              const std::function<nlohmann::json()>& simulate, RunCount& count);
+
+// Figures of a run from the job's memory, or else as cachedFigures gives them. The answer is kept in memory as
+// the cache entry holds it, so that a second ask within the job gets what the cache would give and the cache
+// is asked at most once a key. A held run lacking a required figure throws CacheError naming its key.
+nlohmann::json rememberedFigures(const Cache& cache, RunMemory& memory, const RunState& state,
+                                 const std::vector<std::string>& required,
+                                 const std::function<nlohmann::json()>& simulate, RunCount& count);
 
 }  // namespace spare
