@@ -147,3 +147,77 @@ TEST(SharedJobs, OnlySensitisingSideStatesAreRun) {
     }
     fs::remove_all(folder);
 }
+
+namespace {
+
+nlohmann::json arcJob(const std::string& folder, const std::string& tag, double load) {
+    const std::string cell = cellName;
+    ShippedLibrary shipped = ShippedLibrary::read(nearestShippedLiberty(Kit::open("sky130A"), parseCorner("ss_n40C_1v28")), {cell});
+    return {{"kind", "arc"},
+            {"name", "ss_n40C_1v28 inputiso1p A-X " + tag},
+            {"session", "ss " + cell + " X"},
+            {"kit", "sky130A"},
+            {"library", "sky130_fd_sc_hd"},
+            {"cell_file", root + "/cells/" + cell + ".toml"},
+            {"corner", "ss_n40C_1v28"},
+            {"cache", folder + "/cache"},
+            {"deck", root + "/decks/cell.sp"},
+            {"related_pin", "A"},
+            {"pin", "X"},
+            {"places", {{{"slew", 0.1}, {"load", load}}}},
+            {"pilot_loads", {0.0005, 0.05}},
+            {"thresholds", shipped.thresholds()},
+            {"waveform", shipped.driverWaveform()},
+            {"output", folder + "/" + tag + ".json"},
+            {"job_file", folder + "/" + tag + ".job.json"}};
+}
+
+}  // namespace
+
+// A job handed the pilot runs of its slew asks none of them again and gives the figures that the cache gives
+// a job without them; a garbled hand-over fails the job, naming the field
+TEST(HandedPilots, SameFiguresWithoutAskingTheCache) {
+    std::string folder = temporaryFolder("spare-handed");
+    std::ostringstream progress;
+    Pool pool(workerCommand(program), 1, folder + "/runs", progress);
+    auto runOne = [&](const nlohmann::json& spec) {
+        auto result = pool.run({writeJob(spec)}).front();
+        EXPECT_EQ(result.status, 0) << readAll(result.log);
+        return nlohmann::json::parse(readAll(spec.at("output").get<std::string>()));
+    };
+
+    // Pilots and one point, then a point of the same slew handed those pilots
+    auto first = runOne(arcJob(folder, "first", 0.01));
+    nlohmann::json memory = nlohmann::json::array();
+    for (const auto& pilot : first.at("pilots"))
+        for (const auto& run : pilot.at("runs")) memory.push_back(run);
+    ASSERT_GE(memory.size(), 4u) << first.at("pilots").dump();
+    auto spec = arcJob(folder, "handed", 0.02);
+    spec["memory"] = memory;
+    auto handed = runOne(spec);
+    std::printf("first: %d runs; handed: %d runs, %d cached, %d from memory, %d handed\n", first.at("runs").get<int>(),
+                handed.at("runs").get<int>(), handed.at("cached").get<int>(), handed.at("from_memory").get<int>(),
+                handed.at("handed").get<int>());
+    EXPECT_EQ(handed.at("handed").get<size_t>(), memory.size());
+    EXPECT_EQ(handed.at("from_memory").get<size_t>(), memory.size());
+    EXPECT_EQ(handed.at("cached").get<int>(), 0);
+    EXPECT_EQ(handed.at("runs").get<int>(), 2);
+    EXPECT_NO_THROW(checkJobKeys(handed, "handed.json"));
+
+    // The same point asked of the cache alone
+    auto plain = runOne(arcJob(folder, "plain", 0.02));
+    EXPECT_EQ(plain.at("runs").get<int>(), 0);
+    EXPECT_EQ(plain.at("cached").get<size_t>(), memory.size() + 2);
+    EXPECT_EQ(plain.at("points"), handed.at("points"));
+    EXPECT_EQ(plain.at("keys"), handed.at("keys"));
+
+    // A hand-over whose key is not a cache key fails the job
+    spec = arcJob(folder, "garbled", 0.02);
+    spec["memory"] = memory;
+    spec["memory"][1]["key"] = "../" + memory[1].at("key").get<std::string>();
+    auto result = pool.run({writeJob(spec)}).front();
+    EXPECT_NE(result.status, 0);
+    std::string log = readAll(result.log);
+    EXPECT_NE(log.find("memory[1].key is missing or not a cache key"), std::string::npos) << log;
+    fs::remove_all(folder);
+}

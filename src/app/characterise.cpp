@@ -116,6 +116,7 @@ struct ArcWork {
     std::unique_ptr<Refinement> refinement;
     std::vector<double> setSlews, setLoads;  // at an anchor, the set's grid before its extra rows
     std::map<double, double> halfPulses;     // pulse: a slew's first stored level's width (s), until the other's is in
+    std::map<std::tuple<std::size_t, bool, double>, nlohmann::json> pilots;  // timing: pilot runs by state, edge, slew
     int outstanding = 0;  // jobs of the current step not yet in
     int jointRound = 0;   // refinement rounds of an anchor set
 
@@ -237,7 +238,23 @@ public:
                 spec["session"] = spec["session"].get<std::string>() + " storing " + (*work.stored[state] ? "1" : "0") +
                                   " " + work.corner->name;
         }
+        for (auto& spec : specs) handPilots(work, spec);
         return specs;
+    }
+
+    // Hand a job the pilot runs that earlier jobs of its arc made at its slews and pilot loads, so that
+    // it takes them from its memory and does not ask the cache again
+    static void handPilots(const ArcWork& work, nlohmann::json& spec) {
+        std::set<double> slews;
+        for (const auto& place : spec.at("places")) slews.insert(place.at("slew").get<double>());
+        nlohmann::json memory = nlohmann::json::array();
+        for (const auto& [at, pilot] : work.pilots) {
+            auto [state, rising, slew] = at;
+            if (!slews.count(slew) || pilot.at("pilot_loads") != spec.at("pilot_loads")) continue;
+            if (spec.contains("state") && spec.at("state").get<std::size_t>() != state) continue;
+            for (const auto& run : pilot.at("runs")) memory.push_back(run);
+        }
+        if (!memory.empty()) spec["memory"] = memory;
     }
 
     // A job of the cell's deck that is not an arc's, such as a constraint or a pulse
@@ -422,6 +439,10 @@ public:
             std::optional<std::size_t> onlyState;
             if (spec.contains("state")) onlyState = spec.at("state").get<std::size_t>();
             storePoints(work.store, asked, output.at("points"), onlyState);
+            for (const auto& pilot : output.at("pilots"))
+                work.pilots[{pilot.at("state").get<std::size_t>(), pilot.at("rising").get<bool>(),
+                             pilot.at("slew").get<double>()}] = {{"pilot_loads", spec.at("pilot_loads")},
+                                                                 {"runs", pilot.at("runs")}};
             return;
         }
         double value = output.at("value").get<double>();

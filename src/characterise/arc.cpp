@@ -331,6 +331,10 @@ public:
     size_t states() const { return states_.size(); }
     std::string when(size_t state) const { return states_[state].when(); }
 
+    // The pilot runs this job asked, by side state, input edge and slew, each with its key and figures, so
+    // that later jobs of the arc can be handed them
+    const nlohmann::json& pilotRuns() const { return pilotRuns_; }
+
     // Figures of one point; the window and breakpoints come from the pilots of its slew
     nlohmann::json point(size_t state, bool rising, double slew, double load) {
         ArcPoint point = base(state, rising, slew, load);
@@ -363,6 +367,7 @@ private:
     std::string ngspice_;
     double lightLoad_, heavyLoad_;
     std::map<std::tuple<size_t, bool, double>, std::pair<PilotEdge, PilotEdge>> pilots_;
+    nlohmann::json pilotRuns_ = nlohmann::json::array();
 
     ArcPoint base(size_t state, bool rising, double slew, double load) const {
         ArcPoint point;
@@ -382,6 +387,7 @@ private:
         if (found != pilots_.end()) return found->second;
         const BenchSettings& settings = arc_.bench.settings;
         PilotEdge edges[2];
+        nlohmann::json runs = nlohmann::json::array();
         for (int end = 0; end < 2; ++end) {
             ArcPoint pilot = base(state, rising, slew, end ? heavyLoad_ : lightLoad_);
             pilot.points = settings.pilotPoints;
@@ -389,9 +395,11 @@ private:
             bool done = false;
             for (int attempt = 0; attempt <= settings.pilotDoublings && !done; ++attempt) {
                 try {
-                    auto figures = simulate(context_, arc_.state(pilot, ngspice_), arc_.saves(),
-                                            arc_.bench.corner.temperature, arc_.expects(pilot), pilotFigures,
+                    RunState state = arc_.state(pilot, ngspice_);
+                    auto figures = simulate(context_, state, arc_.saves(), arc_.bench.corner.temperature,
+                                            arc_.expects(pilot), pilotFigures,
                                             [&](const Waveforms& waves) { return arc_.settling(pilot, waves); });
+                    runs.push_back({{"key", state.key()}, {"figures", figures}});
                     done = figures.at("settled").get<bool>();
                     if (done) {
                         edges[end] = pilotEdge(figures);
@@ -414,6 +422,7 @@ private:
                 throw MeasureError(text);
             }
         }
+        pilotRuns_.push_back({{"state", state}, {"rising", rising}, {"slew", slew}, {"runs", runs}});
         return pilots_[key] = {edges[0], edges[1]};
     }
 };
@@ -474,7 +483,7 @@ nlohmann::json runArcJob(const nlohmann::json& job, JobContext& context) {
     *context.progress << context.name << ": " << job.at("places").size() << " points, " << context.count.runs
                       << " simulated, " << context.count.cached << " cached, " << context.count.memory << " from memory"
                       << std::endl;
-    return {{"related_pin", related}, {"pin", pin}, {"points", points}};
+    return {{"related_pin", related}, {"pin", pin}, {"points", points}, {"pilots", runner.pilotRuns()}};
 }
 
 nlohmann::json runCapacitanceJob(const nlohmann::json& job, JobContext& context) {
