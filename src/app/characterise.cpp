@@ -194,9 +194,11 @@ public:
             std::string name = stored ? std::string("leakage storing ") + (*stored ? "1" : "0") : "leakage";
             auto spec = base(corner, cell, "leakage", name, pin);
             spec["pin"] = pin;
+            // A stored value's deck is the one its arcs' stored states run on, so a worker of theirs takes it
             if (stored) {
                 spec["stored"] = *stored;
-                spec["session"] = spec["session"].get<std::string>() + " " + name + " " + corner.name;
+                spec["session"] = spec["session"].get<std::string>() + " storing " + (*stored ? "1" : "0") + " " +
+                                  corner.name;
             }
             spec["leakage_of"] = corner.name + " " + cell.name;
             specs.push_back(spec);
