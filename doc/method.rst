@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-spare-corner characterises each cell of a plan at each direct corner with ngspice, driven through libngspice. A pool of worker processes runs the work as jobs, each a share of one arc's points at one corner (a slew row, an inserted load over every slew, or the test points of one refinement step) or one cell's leakage states. Each worker holds one ngspice session with ``OMP_NUM_THREADS=1`` and ``set num_threads=1`` and works in its own run folder (build/runs/wN). It loads ``libs.tech/combined/sky130.lib.spice`` with the cell's deck at its first run that needs ngspice and keeps that session for every further job of the same deck, which is one per cell and process, whatever the arc, supply or temperature. A worker that must take another deck is ended and a new one started, because libngspice takes longer for each further circuit of a session. In one libngspice process on this machine (2026-12-20), the tt deck of lpflow_clkinvkapwr_8 loaded in 6.0 s, and then the tt deck of lpflow_inputiso1p_1 in 15.4 s, again in 23.2 s and, after ``remcirc``, in 30.4 s. An idle worker changes its deck only for a deck with more jobs waiting than workers holding it, because a load takes longer than most jobs. A failed job ends its worker, so a session is never reused after an error.
+spare-corner characterises each cell of a plan at each direct corner with ngspice, driven through libngspice. A pool of worker processes runs the work as jobs, each a share of one arc's points at one corner (a slew row, an inserted load over every slew, or the test points of one refinement step) or one cell's leakage states. Each worker holds one ngspice session with ``OMP_NUM_THREADS=1`` and ``set num_threads=1`` and works in its own run folder (build/runs/wN). It loads ``libs.tech/combined/sky130.lib.spice`` with the cell's deck at its first run that needs ngspice and keeps that session for every further job of the same deck, which is one per cell and process, whatever the arc, supply or temperature. A latch's leakage at a stored value runs on the deck of the arcs' stored states, so it takes the same session key. A worker that must take another deck is ended and a new one started, because libngspice takes longer for each further circuit of a session. In one libngspice process on this machine (2026-12-20), the tt deck of lpflow_clkinvkapwr_8 loaded in 6.0 s, and then the tt deck of lpflow_inputiso1p_1 in 15.4 s, again in 23.2 s and, after ``remcirc``, in 30.4 s. An idle worker changes its deck only for a deck with more jobs waiting than workers holding it, because a load takes longer than most jobs. A failed job ends its worker, so a session is never reused after an error.
 
 SIGINT, SIGTERM or SIGHUP to the run ends every worker and the run, with the status 128 plus the signal, and a worker ends with its parent (PR_SET_PDEATHSIG). Every finished run stays in the cache, whose entries are written whole or not at all, so a rerun resumes where the run stopped. Each cache entry also holds the run's state (deck, alter and option lines, and the analysis), so that a run can be repeated in ``ngspice -b`` outside the kit (``scripts/bench_characterise.sh`` does so for a sample).
 
@@ -278,12 +278,71 @@ The step limit at the output edge costs 14% more time points a table point (1,23
 
 CI on a clean clone with an empty HOME took 76.5 minutes pinned to 2 cores (``taskset -c 0,1``) at commit f4a2f1c, with other work on the remaining cores: tests 1,273 s, devices 7 s, characterise 2,775 s, paths 82 s, signoff 445 s. At commit 05a57f0 it took 56.3 minutes on all 8 cores: tests 279 s, devices 8 s, characterise 2,527 s, paths 64 s, signoff 486 s. That run was not repeated on 2 cores, and by its busy core-seconds it would take over 2 hours there, past the specification's 60 minutes (signoff/pending, row ci:time).
 
+In the CI run of commit 87ce687 every worker process loaded one deck and kept it to its end, 243 model loads in 243 worker starts, and each session key stood for one deck. ss_n40C_1v28 paid 72 loads for 20 session keys and the tt 125 °C anchors 122 for 25. By the circuit titles and the start and end times of the ngspice logs, which do not tell a latch's stored-value decks from its plain deck, most loads past the first of a deck were taken while another worker still held that deck (50 at ss_n40C_1v28, 87 at the anchors), for a deck with more jobs waiting than workers holding it. The rest (6 and 19) loaded a deck again after its last worker had been ended for another deck with more jobs waiting. Six of the loads, and two at each held-out supply, were the latch's leakage at a stored value, one job of four runs on its own session key, which now shares the key of the arcs' stored states. The pool's figures in build/runs/stats.jsonl count the loads by process and by worker slot, and ``scripts/bench_characterise.sh`` prints them with the loads a worker start.
+
 The same benchmark then repeated a fixed sample of the runs, the first table points by cache key, each as its own ``ngspice -b`` deck. A deck took 4.8 s on average (4 decks, 4.4 to 5.2 s), nearly all of it the model load, against 0.110 busy core-seconds per run in the pool, 44 times less.
 
 Cache
 -----
 
 The measured figures of each run are stored in build/cache under the SHA-256 of the run's whole state as text: the rendered deck, the model section, every ``alter`` and ``option`` line in order, the analysis line, the ngspice version and the kit's cell library and device commits. An entry is written under a temporary name and renamed. A run whose key is stored is not simulated again, and a garbled entry fails the job with the file named.
+
+A job asks the cache at most once for each key. Every run it asked is kept in the job's memory as its cache entry holds it, so a run asked again within the job is answered from there with the same figures. The ends of a hinted bisection's narrow bracket, which the bisection then tries again, and the narrowest pulse of a pulse-width search are such runs. The pilots of a slew are handed on to the later jobs of the same arc: an arc job's output carries the key and figures of every pilot run it asked, and the parent puts those of a job's slews, side states and pilot loads into its spec under ``memory``, a list of ``{"key": ..., "figures": ...}`` entries. An inserted load over every slew, and a row at a slew that a centre or edge step already ran, then take their pilots from memory. A garbled entry fails the job with its field named (for example ``memory[2].key``), and a handed run that lacks a figure the bench needs fails with its key named.
+
+Each job output counts its answers as ``runs`` (simulated), ``cached``, ``from_memory`` and ``handed`` (distinct handed runs taken), and names each key once in ``keys``. The parent fails a job whose runs and cache answers are more than its keys not handed over, because that job asked the cache twice for one key, and also one whose counts fall short of its keys.
+
+In the CI run of commit 87ce687, from an empty cache, 19,489 of the 102,285 runs that jobs asked for were answered from the cache, each one that the same job or an earlier job of the run had asked for. A table point was never asked twice, because a refinement step asks only for points that its table does not hold yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run asked again
+     - Answers
+     - Now
+   * - pilots, by an inserted load over every slew
+     - 6,413
+     - handed on
+   * - pilots, by a later step's row or point at a slew that a centre or edge step ran
+     - 3,107
+     - handed on
+   * - a hinted bisection's bracket ends, tried again by the bisection
+     - 6,944
+     - job memory
+   * - the narrowest pulse, tried again by the pulse-width bisection
+     - 36
+     - job memory
+   * - the open-latch trial, by the setup and the hold job of one point
+     - 1,858
+     - cache
+   * - a latch trial at mirrored offsets (setup at x is the transient of hold at −x)
+     - 1,131
+     - cache
+
+The last two are asked by jobs of two tables that run side by side, so neither holds the other's runs when its spec is written, and they are still answered from the cache. The CI plan was run twice more on 2026-12-21 with ``--jobs 3`` on cores 2 to 7, each into its own build folder holding a copy of the same full cache, once at commit ecb0f25 and once with the job memory. Every figure came from the cache in both runs, so the counts below are the asks, and the tables, libraries, reports and check files of the two runs are equal byte for byte.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pool run
+     - Distinct runs
+     - Cache asks before
+     - Cache asks after
+     - From memory after (handed on)
+   * - ss_n40C_1v28
+     - 7,003
+     - 8,047
+     - 7,199
+     - 848 (846)
+   * - tt 125 °C anchors
+     - 72,763
+     - 91,104
+     - 75,462
+     - 15,642 (8,674)
+   * - tt_125C_0v80 and tt_125C_0v82 direct points
+     - 2,967
+     - 3,071
+     - 3,061
+     - 10 (0)
 
 Results of the CI plan
 ----------------------

@@ -10,8 +10,9 @@ import sys
 import time
 from pathlib import Path
 
-COUNTS = ["workers", "worker_starts", "jobs", "model_loads", "simulated", "cached"]
+COUNTS = ["workers", "worker_starts", "jobs", "model_loads", "simulated", "cached", "from_memory", "handed"]
 SECONDS = ["busy_seconds", "wall_seconds"]
+BY_WORKER = {"model_loads_by_worker": "model_loads", "worker_starts_by_worker": "worker_starts"}
 ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
 
 
@@ -45,6 +46,26 @@ def read_stats(path):
             value = record.get(field)
             if type(value) not in (int, float) or not math.isfinite(value) or value < 0:
                 raise BenchError(f"{where}: {field} is missing or not a number of seconds")
+        if record["handed"] > record["from_memory"]:
+            raise BenchError(f"{where}: handed is {record['handed']}, more than from_memory {record['from_memory']}")
+
+        # Model loads by process and by worker slot, and worker starts by slot, each adding up to its total
+        by_process = record.get("model_loads_by_process")
+        if not isinstance(by_process, dict) or not all(
+                isinstance(name, str) and name and type(value) is int and value >= 0
+                for name, value in by_process.items()):
+            raise BenchError(f"{where}: model_loads_by_process is missing or not counts by process")
+        if sum(by_process.values()) != record["model_loads"]:
+            raise BenchError(f"{where}: model_loads_by_process adds up to {sum(by_process.values())}, "
+                             f"not model_loads {record['model_loads']}")
+        for field, total in BY_WORKER.items():
+            values = record.get(field)
+            if not isinstance(values, list) or not all(type(value) is int and value >= 0 for value in values):
+                raise BenchError(f"{where}: {field} is missing or not a list of counts")
+            if len(values) != record["workers"]:
+                raise BenchError(f"{where}: {field} holds {len(values)} workers, not {record['workers']}")
+            if sum(values) != record[total]:
+                raise BenchError(f"{where}: {field} adds up to {sum(values)}, not {total} {record[total]}")
         records.append(record)
     if not records:
         raise BenchError(f"{path}: holds no pool run")
@@ -64,16 +85,38 @@ def print_stats(records):
 
     # Table of pool runs
     width = max(len("total"), *(len(record["label"]) for record in records))
-    header = ["jobs", "simulated", "cached", "loads", "starts", "busy s", "wall s", "use %"]
+    header = ["jobs", "simulated", "cached", "memory", "loads", "starts", "busy s", "wall s", "use %"]
     print(f"{'pool run':<{width}}  " + "  ".join(f"{name:>9}" for name in header))
     rows = [(record["label"], record, use(record["busy_seconds"], record["wall_seconds"], record["workers"]))
             for record in records]
     rows.append(("total", total, f"{100 * total['busy_seconds'] / capacity:.1f}"))
     for label, figures, share in rows:
-        cells = [figures["jobs"], figures["simulated"], figures["cached"], figures["model_loads"],
-                 figures["worker_starts"], f"{figures['busy_seconds']:.1f}", f"{figures['wall_seconds']:.1f}", share]
+        cells = [figures["jobs"], figures["simulated"], figures["cached"], figures["from_memory"],
+                 figures["model_loads"], figures["worker_starts"], f"{figures['busy_seconds']:.1f}",
+                 f"{figures['wall_seconds']:.1f}", share]
         print(f"{label:<{width}}  " + "  ".join(f"{cell:>9}" for cell in cells))
+
+    # Model loads by process and by worker slot, as loads over starts
+    by_process = {}
+    for record in records:
+        for name, value in record["model_loads_by_process"].items():
+            by_process[name] = by_process.get(name, 0) + value
+    total["model_loads_by_process"] = by_process
+    print()
+    print(f"{'pool run':<{width}}  {'loads by process':<20}  loads/starts by worker")
+    for record in records:
+        processes = ", ".join(f"{name} {value}" for name, value in sorted(record["model_loads_by_process"].items()))
+        workers = " ".join(f"{loads}/{starts}" for loads, starts in
+                           zip(record["model_loads_by_worker"], record["worker_starts_by_worker"]))
+        print(f"{record['label']:<{width}}  {processes or '-':<20}  {workers}")
     return total, 100 * total["busy_seconds"] / capacity, len(records)
+
+
+def loads_text(total):
+    processes = ", ".join(f"{name} {value}" for name, value in sorted(total["model_loads_by_process"].items()))
+    per_start = total["model_loads"] / total["worker_starts"] if total["worker_starts"] else 0
+    return (f"{total['model_loads']} in {total['worker_starts']} worker starts ({processes or 'none'}), "
+            f"{per_start:.2f} a worker start")
 
 
 def read_entry(path):
@@ -185,15 +228,24 @@ def run_decks(points, folder):
 def main():
     parser = argparse.ArgumentParser(description="Pool figures and plain ngspice runs of a benchmark build")
     parser.add_argument("--build", required=True, type=Path)
-    parser.add_argument("--sample", required=True, type=int)
-    parser.add_argument("--jobs", required=True, type=int)
-    parser.add_argument("--plan", required=True)
-    parser.add_argument("--seconds", required=True, type=float, help="wall time of the whole run command")
+    parser.add_argument("--pool-only", action="store_true", help="print the pool figures of the build and stop")
+    parser.add_argument("--sample", type=int)
+    parser.add_argument("--jobs", type=int)
+    parser.add_argument("--plan")
+    parser.add_argument("--seconds", type=float, help="wall time of the whole run command")
     options = parser.parse_args()
+    if not options.pool_only:
+        for name in ["sample", "jobs", "plan", "seconds"]:
+            if getattr(options, name) is None:
+                parser.error(f"--{name} is needed unless --pool-only is given")
 
     # Pool figures
     print()
     total, pool_use, pool_runs = print_stats(read_stats(options.build / "runs" / "stats.jsonl"))
+    if options.pool_only:
+        print(f"answers from the jobs' memory {total['from_memory']} ({total['handed']} handed over in job specs)")
+        print(f"model loads {loads_text(total)}")
+        return
     print(f"run command wall time {options.seconds:.1f} s, worker use over the pool time {pool_use:.1f} %")
     if total["simulated"] == 0:
         raise BenchError("the run simulated no ngspice run, so the cost per run is undefined")
@@ -234,7 +286,8 @@ def main():
     print(f"  pool runs                 {pool_runs}")
     print(f"  jobs                      {total['jobs']}")
     print(f"  ngspice runs simulated    {total['simulated']} ({total['cached']} cached)")
-    print(f"  model loads               {total['model_loads']} in {total['worker_starts']} worker starts")
+    print(f"  answers from memory       {total['from_memory']} ({total['handed']} handed over in job specs)")
+    print(f"  model loads               {loads_text(total)}")
     print(f"  busy core-seconds         {total['busy_seconds']:.1f} in {total['wall_seconds']:.1f} s of pool time")
     print(f"  worker use                {pool_use:.1f} %")
     print(f"  transients, time points   {transient_runs}, {transient_points}")

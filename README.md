@@ -27,7 +27,7 @@ Two commands do all of the set-up on a fresh machine of this kind. Each installs
 
 `scripts/error_histograms.py build/verify/CORNER.csv` then draws one histogram per arc class. After the main job, `build/release/spare-corner paths PLAN` times the chains of tests/cases/path in OpenSTA against ngspice at every corner, with SDF written and read back, and `scripts/map_check.sh build/lib/*/*.lib` maps the designs of tests/cases/map with every library. CI runs both.
 
-Each worker keeps one ngspice session and is given the jobs of one cell at one process, so that the device models are loaded once per worker and deck. A job is a slew row of one arc, an inserted load over every slew, or the test points of one refinement step, so the longest arc does not hold up its corner. `scripts/bench_characterise.sh` runs the CI plan from an empty cache and prints the runs, model loads, core-seconds and worker use, and then the cost of one run against one `ngspice -b` deck of the same point. It is a benchmark and asserts nothing.
+Each worker keeps one ngspice session and is given the jobs of one cell at one process, so that the device models are loaded once per worker and deck. A job is a slew row of one arc, an inserted load over every slew, or the test points of one refinement step, so the longest arc does not hold up its corner. `scripts/bench_characterise.sh` runs the CI plan from an empty cache and prints the runs, the answers from the jobs' memory, the model loads by process and by worker, core-seconds and worker use, and then the cost of one run against one `ngspice -b` deck of the same point. It is a benchmark and asserts nothing of speed, but a job that asks the cache twice for one key fails the run and with it the benchmark. `scripts/bench_characterise.py --build DIR --pool-only` prints the pool figures of a build folder that has already run.
 
 The project needs these tools where the machine has them:
 
@@ -56,7 +56,7 @@ The Debian packages are cmake, g++, pkg-config, libeigen3-dev, nlohmann-json3-de
 | build/cache/HASH.json | measured figures of each ngspice run, under the SHA-256 of the run's whole state, with that state |
 | build/jobs/CORNER/CELL/ | job files and their results |
 | build/runs/wN/ | each worker's run folder, with its log (worker-K.log), its ngspice output, and the deck of a failed job |
-| build/runs/stats.jsonl | one line per corner or anchor set: jobs, runs, model loads, worker starts, busy core-seconds and pool wall time |
+| build/runs/stats.jsonl | one line per corner or anchor set: jobs, runs, answers from the cache and from the jobs' memory, model loads by process and by worker slot, worker starts by slot, busy core-seconds and pool wall time |
 
 A run whose key is in the cache is not simulated again, so a second `scripts/run.sh` takes seconds. A failed run is never cached, and its job fails with the deck, the ngspice message and the run folder named. samples/ss_n40C_1v28/ holds a copy of the CI library of the lowest shipped corner, and samples/tt_125C_0v80/ one of the first scaled corner's library as the paths stage times it under build/paths while that corner is left out on a timed path. signoff holds both equal to the ones just built.
 
