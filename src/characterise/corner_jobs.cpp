@@ -55,7 +55,8 @@ std::vector<nlohmann::json> Jobs::leakage(const Corner& corner, const CellDescri
         spec["pin"] = pin;
         if (stored) {
             spec["stored"] = *stored;
-            spec["session"] = spec["session"].get<std::string>() + " " + name + " " + corner.name;
+            spec["session"] = spec["session"].get<std::string>() + " storing " + (*stored ? "1" : "0") + " " +
+                              corner.name;
         }
         spec["leakage_of"] = corner.name + " " + cell.name;
         specs.push_back(spec);
@@ -95,7 +96,23 @@ std::vector<nlohmann::json> Jobs::arcSpecs(const ArcWork& work, const std::vecto
             spec["session"] = spec["session"].get<std::string>() + " storing " + (*work.stored[state] ? "1" : "0") +
                               " " + work.corner->name;
     }
+    for (auto& spec : specs) handPilots(work, spec);
     return specs;
+}
+
+// Hand a job the pilot runs that earlier jobs of its arc made at its slews and pilot loads, so that it takes
+// them from its memory and does not ask the cache again
+void Jobs::handPilots(const ArcWork& work, nlohmann::json& spec) {
+    std::set<double> slews;
+    for (const auto& place : spec.at("places")) slews.insert(place.at("slew").get<double>());
+    nlohmann::json memory = nlohmann::json::array();
+    for (const auto& [at, pilot] : work.pilots) {
+        auto [state, rising, slew] = at;
+        if (!slews.count(slew) || pilot.at("pilot_loads") != spec.at("pilot_loads")) continue;
+        if (spec.contains("state") && spec.at("state").get<std::size_t>() != state) continue;
+        for (const auto& run : pilot.at("runs")) memory.push_back(run);
+    }
+    if (!memory.empty()) spec["memory"] = memory;
 }
 
 nlohmann::json Jobs::extra(const Corner& corner, const CellDescription& cell, const std::string& kind,
@@ -228,7 +245,7 @@ std::vector<nlohmann::json> Jobs::run(const std::vector<ArcWork*>& works, const 
         nlohmann::json output;
         try {
             output = readJson(spec.at("output").get<std::string>());
-            count(spec, output);
+            count(spec, output, result);
         } catch (const std::exception& error) {
             failed += "\n  " + result.name + ": " + error.what();
             return {};
@@ -269,6 +286,10 @@ void Jobs::storeOutput(ArcWork& work, const nlohmann::json& spec, const nlohmann
         std::optional<std::size_t> onlyState;
         if (spec.contains("state")) onlyState = spec.at("state").get<std::size_t>();
         storePoints(work.store, asked, output.at("points"), onlyState);
+        for (const auto& pilot : output.at("pilots"))
+            work.pilots[{pilot.at("state").get<std::size_t>(), pilot.at("rising").get<bool>(),
+                         pilot.at("slew").get<double>()}] = {{"pilot_loads", spec.at("pilot_loads")},
+                                                             {"runs", pilot.at("runs")}};
         return;
     }
     double value = output.at("value").get<double>();
@@ -313,9 +334,10 @@ std::string Jobs::capacitanceFigure() const {
 }
 
 void Jobs::record() {
-    progress_ << label_ << ": " << pool_->stats().jobs << " jobs, " << simulated_ << " ngspice runs, " << cached_
-              << " taken from the cache, " << loads_ << " model loads" << std::endl;
-    appendStats(build_ + "/runs/stats.jsonl", label_, pool_->stats(), loads_, simulated_, cached_);
+    progress_ << label_ << ": " << pool_->stats().jobs << " jobs, " << tally_.simulated << " ngspice runs, "
+              << tally_.cached << " taken from the cache, " << tally_.fromMemory << " from the jobs' memory, "
+              << tally_.loads << " model loads" << std::endl;
+    appendStats(build_ + "/runs/stats.jsonl", label_, pool_->stats(), tally_);
 }
 
 void Jobs::miss(const ArcWork& work, const std::string& what) {
@@ -328,10 +350,10 @@ void Jobs::miss(const ArcWork& work, const std::string& what) {
     failures_ += "\n  " + work.label() + ": " + what;
 }
 
-void Jobs::count(const nlohmann::json& spec, const nlohmann::json& output) {
-    simulated_ += output.at("runs").get<int>();
-    cached_ += output.at("cached").get<int>();
-    loads_ += output.at("loads").get<int>();
+void Jobs::count(const nlohmann::json& spec, const nlohmann::json& output, const JobResult& result) {
+    std::string where = spec.at("output").get<std::string>();
+    checkJobKeys(output, where);
+    tally_.add(output, result, where);
     for (const auto& key : output.at("keys")) runs_[spec.at("corner").get<std::string>()].insert(key.get<std::string>());
 }
 

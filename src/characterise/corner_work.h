@@ -16,6 +16,7 @@
 
 #include "characterise/corner.h"
 #include "characterise/refine.h"
+#include "jobs/files.h"
 #include "jobs/pool.h"
 #include "liberty/function.h"
 #include "liberty/reader.h"
@@ -44,6 +45,7 @@ struct ArcWork {
     std::unique_ptr<Refinement> refinement;
     std::vector<double> setSlews, setLoads;  // at an anchor, the set's grid before its extra rows
     std::map<double, double> halfPulses;     // pulse: a slew's first stored level's width (s), until the other's is in
+    std::map<std::tuple<std::size_t, bool, double>, nlohmann::json> pilots;  // timing: pilot runs by state, edge, slew
     int outstanding = 0;  // jobs of the current step not yet in
     int jointRound = 0;   // refinement rounds of an anchor set
 
@@ -89,6 +91,7 @@ public:
     // such a state runs on a deck of its own
     std::vector<nlohmann::json> arcSpecs(const ArcWork& work, const std::vector<Place>& places,
                                          const std::vector<double>& loads);
+    static void handPilots(const ArcWork& work, nlohmann::json& spec);
 
     // A job of the cell's deck that is not an arc's, such as a constraint or a pulse
     nlohmann::json extra(const Corner& corner, const CellDescription& cell, const std::string& kind,
@@ -145,7 +148,8 @@ private:
     nlohmann::json thresholds_, waveform_;
     Bound target_;
     std::unique_ptr<Pool> pool_;
-    int count_ = 0, simulated_ = 0, cached_ = 0, loads_ = 0;
+    int count_ = 0;
+    JobTally tally_;
     std::map<std::string, ArcWork*> owners_;
     std::string failures_;
     std::vector<PendingRow> pending_;
@@ -156,7 +160,8 @@ private:
     void miss(const ArcWork& work, const std::string& what);
     std::map<std::string, std::set<std::string>> runs_;
 
-    void count(const nlohmann::json& spec, const nlohmann::json& output);
+    // A job that asked the cache twice for one key fails
+    void count(const nlohmann::json& spec, const nlohmann::json& output, const JobResult& result);
 };
 
 // Extra runs of a corner beside its arcs: input capacitance per (cell, pin, rising)
