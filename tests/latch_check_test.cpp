@@ -189,12 +189,11 @@ const Kit& kit() {
 double level(bool high, double vdd) { return high ? vdd : 0.0; }
 
 // Fields that every bench deck takes
-std::map<std::string, std::string> benchFields(const std::string& title, const std::string& process,
+std::map<std::string, std::string> benchFields(const std::string& title, const std::string& section,
                                                double temperature, double vdd, double load, double stop) {
     return {{"cell", cellName},
             {"case", title},
-            {"models", kit().models},
-            {"process", process},
+            {"section", section},
             {"netlist", kit().netlist},
             {"temperature", number("%.9g", temperature)},
             {"vdd", number("%.9g", vdd)},
@@ -203,8 +202,14 @@ std::map<std::string, std::string> benchFields(const std::string& title, const s
             {"stop", number("%.9gn", stop)}};
 }
 
+// The process section beside the deck at path
+std::string sectionBeside(const std::string& process, const std::string& path) {
+    return modelSection(kit().models, process, fs::path(path).parent_path().string());
+}
+
 // Render the deck for one run: the data edge offset ns toward the safe side, or the latch held open
-std::string renderDeck(const Check& check, double offset, bool open, const std::string& title) {
+std::string renderDeck(const Check& check, double offset, bool open, const std::string& title,
+                       const std::string& section) {
     double dataSwing = check.dataSlew / (upperSlew - lowerSlew);
     double enableSwing = check.enableSlew / (upperSlew - lowerSlew);
 
@@ -213,7 +218,7 @@ std::string renderDeck(const Check& check, double offset, bool open, const std::
     double dataMid = check.setup ? enableMid - offset : enableMid + offset;
     double stop = std::max(dataMid + dataSwing / 2, enableMid + enableSwing / 2) + window;
 
-    auto fields = benchFields(title, check.process, check.temperature, check.vdd, check.load, stop);
+    auto fields = benchFields(title, section, check.temperature, check.vdd, check.load, stop);
     fields["data_from"] = number("%.9g", level(!check.rising, check.vdd));
     fields["data_to"] = number("%.9g", level(check.rising, check.vdd));
     fields["data_start"] = number("%.9gn", dataMid - dataSwing / 2);
@@ -225,10 +230,9 @@ std::string renderDeck(const Check& check, double offset, bool open, const std::
     return DeckTemplate::load(deckTemplate).render(fields);
 }
 
-// Run a deck in ngspice's batch mode and return what it printed; a rejected deck throws naming it
 // Render, run and read one deck
 Figures runCheck(const Check& check, double offset, bool open, const std::string& path, const std::string& title) {
-    std::ofstream(path) << renderDeck(check, offset, open, title);
+    std::ofstream(path) << renderDeck(check, offset, open, title, sectionBeside(check.process, path));
     return readFigures(runNgspiceBatch(path), path, check.vdd, check.rising);
 }
 
@@ -282,7 +286,7 @@ Verdict judgePulse(const PulseFigures& figures, double vdd, bool data) {
 
 // Render the pulse deck: the latch stores !data, D moves to data, then SLEEP_B is high for width ns between
 // its 50% points
-std::string renderPulseDeck(const Pulse& pulse, double width, const std::string& title) {
+std::string renderPulseDeck(const Pulse& pulse, double width, const std::string& title, const std::string& section) {
     double swing = narrowestPulse(pulse.slew);
     double closeMid = lead + swing / 2;
     double dataMid = closeMid + spacing;
@@ -290,7 +294,7 @@ std::string renderPulseDeck(const Pulse& pulse, double width, const std::string&
     double fallMid = riseMid + width;
     double stop = fallMid + swing / 2 + window;
 
-    auto fields = benchFields(title, pulse.process, pulse.temperature, pulse.vdd, pulse.load, stop);
+    auto fields = benchFields(title, section, pulse.temperature, pulse.vdd, pulse.load, stop);
     fields["data_from"] = number("%.9g", level(!pulse.data, pulse.vdd));
     fields["data_to"] = number("%.9g", level(pulse.data, pulse.vdd));
     fields["data_start"] = number("%.9gn", dataMid - swing / 2);
@@ -307,7 +311,7 @@ std::string renderPulseDeck(const Pulse& pulse, double width, const std::string&
 
 // Render, run, read and check one pulse deck
 PulseFigures runPulse(const Pulse& pulse, double width, const std::string& path, const std::string& title) {
-    std::ofstream(path) << renderPulseDeck(pulse, width, title);
+    std::ofstream(path) << renderPulseDeck(pulse, width, title, sectionBeside(pulse.process, path));
     PulseFigures figures = readPulseFigures(runNgspiceBatch(path), path);
     checkPulseRun(figures, pulse, width, path);
     return figures;
@@ -605,14 +609,18 @@ TEST(LatchCheck, WrittenSetupAndHoldBracket) {
                               corner.temperature, corner.process});
         }
     }
+    // Run every job in one worker, so that the models are loaded once
     std::vector<Job> jobs;
     for (const auto& spec : specs) jobs.push_back(writeJob(spec));
     std::ostringstream progress;
-    Pool pool(workerCommand(program), 2, folder + "/runs", progress);
+    Pool pool(workerCommand(program), 1, folder + "/runs", progress);
     std::printf("measuring setup and hold of %s at %s in the worker\n", cellName.c_str(), cornerName.c_str());
     std::fflush(stdout);
     auto results = pool.run(jobs);
 
+    // Share the open latch's run between setup and hold of one data edge, because its deck leaves the data
+    // edge at the enable whatever the check
+    std::map<bool, Figures> openRuns;
     for (size_t i = 0; i < specs.size(); ++i) {
         std::string name = specs[i].at("name").get<std::string>();
         ASSERT_EQ(results[i].status, 0) << readAll(results[i].log);
@@ -624,13 +632,18 @@ TEST(LatchCheck, WrittenSetupAndHoldBracket) {
                     value, slack, output.at("failing").get<double>(), output.at("early_delay").get<double>());
         std::fflush(stdout);
 
-        // Run the open latch, then the data edge with more and with less slack, one deck at a time
+        // Take the open latch, then run the data edge with more and with less slack, one deck at a time
         std::string stem = folder + "/" + (check.setup ? "setup" : "hold") + (check.rising ? "-rise" : "-fall");
         try {
-            std::string openDeck = stem + "-open.sp";
-            Figures open = runCheck(check, 0.0, true, openDeck, name + " latch open");
+            std::string edge = check.rising ? "rise" : "fall";
+            std::string openDeck = folder + "/open-" + edge + ".sp";
+            bool shared = openRuns.count(check.rising) > 0;
+            if (!shared)
+                openRuns[check.rising] = runCheck(check, 0.0, true, openDeck, cornerName + " latch open, D " + edge);
+            const Figures& open = openRuns.at(check.rising);
             double early = earlyDelay(open, check, openDeck);
-            std::printf("  open latch: %s, early delay %.4f ns\n", describe(open).c_str(), early);
+            std::printf("  open latch%s: %s, early delay %.4f ns\n", shared ? " (the run of this data edge above)" : "",
+                        describe(open).c_str(), early);
             std::fflush(stdout);
 
             Figures more = runCheck(check, value + slack, false, stem + "-more.sp", name + " at v + m");

@@ -83,6 +83,7 @@ TEST(LatchLeakage, StoredStateAgainstTransientAverage) {
     fields["vdd"] = "0.8";
     fields["data"] = "0.8";
     fields["stored"] = "Q high";
+    includeSection(fields, folder);
     std::string deck = DeckTemplate::load(root + "/tests/cases/decks/latch_stored_transient.sp").render(fields);
     std::string path = folder + "/transient.sp";
     writeText(path, deck);
@@ -171,10 +172,14 @@ nlohmann::json setupJob(const std::string& folder, const std::string& tag, const
 TEST(LatchConstraint, HintNarrowsTheBracketAndFindsTheSameValue) {
     std::string folder = temporaryFolder("spare-latch-hint");
     Corner corner = parseCorner("tt_125C_0v85");
+
+    // Run every job in one worker, so that the models are loaded once
+    std::ostringstream progress;
+    Pool pool(workerCommand(program), 1, folder + "/runs", progress);
     auto run = [&](const std::string& tag, const nlohmann::json& hint) {
         auto spec = setupJob(folder, tag, corner);
         if (!hint.is_null()) spec["hint"] = hint;
-        JobResult result = runOne(folder + "/" + tag, spec);
+        JobResult result = pool.run({writeJob(spec)}).front();
         if (result.status != 0) return nlohmann::json();
         return nlohmann::json::parse(readAll(folder + "/" + tag + ".json"));
     };

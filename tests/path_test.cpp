@@ -338,8 +338,7 @@ TEST(PathBench, OneInverterAgainstAPlainDeck) {
         double full = transition / 0.6;
         std::map<std::string, std::string> fields = {
             {"case", rising ? "input rise" : "input fall"},
-            {"models", kit.models},
-            {"process", corner.process},
+            {"section", modelSection(kit.models, corner.process, folder)},
             {"netlist", kit.netlist},
             {"temperature", deckNumber(corner.temperature)},
             {"vdd", deckNumber(corner.voltage)},

@@ -88,10 +88,11 @@ std::string poweredSupplies(const CellBench& bench) {
     return lines;
 }
 
-// Fields of a second deck: the cell's own, every supply powered, its instances written by the test
-std::map<std::string, std::string> secondDeckFields(const CellBench& bench, const std::string& temperature,
-                                                    const std::string& instances) {
+// Fields of a second deck in folder: the cell's own, every supply powered, its instances written by the test
+std::map<std::string, std::string> secondDeckFields(const CellBench& bench, const std::string& folder,
+                                                    const std::string& temperature, const std::string& instances) {
     auto fields = bench.deckFields();
+    includeSection(fields, folder);
     fields.erase("ports");
     fields["supplies"] = poweredSupplies(bench);
     fields["gmin"] = "1e-15";
@@ -138,6 +139,7 @@ TEST(SecondSimulation, LeakageAgainstTransientAverage) {
     fields["temperature"] = "125";
     fields["inputs"] = "vA A 0 dc 0.8";
     fields["power"] = power;
+    includeSection(fields, folder);
     std::string deck = DeckTemplate::load(root + "/tests/cases/decks/leakage_transient.sp").render(fields);
     double average = printed(runNgspice(folder, deck), "average") * 1e9;
 
@@ -206,7 +208,7 @@ TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
         std::snprintf(lines, sizeof lines, "let c%d = -imag(i(vA%d)) / (2 * pi * 1e6)\necho c%d = $&c%d\n", k, k, k, k);
         prints += lines;
     }
-    auto fields = secondDeckFields(bench, "-40", instances);
+    auto fields = secondDeckFields(bench, folder, "-40", instances);
     fields["prints"] = prints;
     std::string output =
         runNgspice(folder, DeckTemplate::load(root + "/tests/cases/decks/capacitance_ac.sp").render(fields));
@@ -242,7 +244,8 @@ TEST(SecondSimulation, InputCapacitanceAgainstAcSweep) {
         double full = 5.0 / 0.6;
         std::string connections;
         for (const auto& port : bench.ports) connections += " " + port;
-        auto deck = secondDeckFields(bench, "-40", "xcell" + connections + " " + bench.cell.name + "\ncload Y 0 0.5f\n");
+        auto deck =
+            secondDeckFields(bench, folder, "-40", "xcell" + connections + " " + bench.cell.name + "\ncload Y 0 0.5f\n");
         deck["start"] = deckNumber(rising ? 0 : vdd);
         deck["end"] = deckNumber(rising ? vdd : 0);
         deck["ramp_start"] = "1e-09";
@@ -315,7 +318,7 @@ TEST(SecondSimulation, DriverRecordAtItsEndSlews) {
     for (const auto& port : bench.ports) connections += " " + (port == "Y" ? std::string("Y") : port);
     instances += "xcell" + connections + " " + bench.cell.name + "\n";
     instances += "cdrive A 0 " + deckNumber(capacitance * 1e-12) + "\ncload Y 0 0.5f\n";
-    auto fields = secondDeckFields(bench, "-40", instances);
+    auto fields = secondDeckFields(bench, folder, "-40", instances);
     fields["driver"] = bench.cell.name;
     fields["start"] = deckNumber(vdd);
     fields["end"] = "0";

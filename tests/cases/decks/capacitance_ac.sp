@@ -1,5 +1,5 @@
 * second simulation: small-signal input capacitance of {cell} over the input's swing
-.lib "{models}" {process}
+.include "{section}"
 .include "{netlist}"
 .option gmin={gmin}
 .temp {temperature}

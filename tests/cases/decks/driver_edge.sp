@@ -1,5 +1,5 @@
 * second simulation: {driver} driving {cell} pin A through a capacitor, from a straight ramp
-.lib "{models}" {process}
+.include "{section}"
 .include "{netlist}"
 .option gmin={gmin} method=gear reltol=1e-4
 .temp {temperature}

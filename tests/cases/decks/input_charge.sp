@@ -1,5 +1,5 @@
 * second simulation: charge into pin A of {cell} between the input's slew threshold crossings
-.lib "{models}" {process}
+.include "{section}"
 .include "{netlist}"
 .option gmin={gmin} method=gear reltol=1e-4
 .temp {temperature}

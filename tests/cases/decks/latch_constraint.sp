@@ -1,5 +1,5 @@
 * latch check: {cell} {case}
-.lib "{models}" {process}
+.include "{section}"
 .include "{netlist}"
 .option gmin=1e-15
 .temp {temperature}

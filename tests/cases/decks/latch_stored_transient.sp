@@ -1,5 +1,5 @@
 * latch stored state by transient: {cell} holding {stored} with D at {data}
-.lib "{models}" {process}
+.include "{section}"
 .include "{netlist}"
 .option gmin=1e-15 method=gear
 .temp {temperature}

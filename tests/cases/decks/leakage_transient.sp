@@ -1,5 +1,5 @@
 * second simulation: average supply power of {cell} held at one state
-.lib "{models}" {process}
+.include "{section}"
 .include "{netlist}"
 .option gmin={gmin}
 .temp {temperature}

@@ -1,0 +1,2 @@
+* Parameters of section one
+.param one_length=0.15
