@@ -240,3 +240,30 @@ The input edges recorded from a driver cell brought six more findings, from thei
      - moderate
      - The record runs from 0.156 ps, doubling to 163.84 ns, and a recorded edge holds no slew outside its rows: a run that asks for one fails with the slew named.
      - ``DriverRecordFile.RoundTrip``, which asks just past either end.
+
+The CI budget brought one finding of the design review and two more from the CI run of commit 87ce687 and probes of its latch trials.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-19
+     - Refinement runs every cell centre and the pilots add two runs a row, so a 25 × 17 grid costs about 2.0 runs a table transient with no waste, and six cells at the anchors and two held-out supplies come to at least 23,000 runs, about 30 minutes of 2 cores for characterisation alone. On top of that floor the run paid model loads, keys asked again within the run, and two fault copies that rebuilt the whole program.
+     - serious
+     - The budget is 50 minutes on 2 cores, with 60 as the hard limit. The step limit follows the output edge by breakpoints where the pilots saw it. A job asks the cache at most once a key and takes the rest from its memory, and the pilots of a slew are handed to the later jobs of the arc. The latch's stored-value leakage shares the session key of its stored-state arcs. The fault copies rebuild through ccache, so only the patched file compiles. Test decks load the model section alone. The CI sample keeps six cells at every corner.
+     - The clean-clone CI runs pinned to 2 cores before and after, with their stage times in the Characterisation method, section CI budget, and ``JobKeys.*``, ``Memory.*`` and ``HandedPilots.SameFiguresWithoutAskingTheCache``.
+   * - R7-1
+     - A latch trial ran its whole window at a step limit of the window over 2,000, and the settling tail, 20 early delays long so that a glitch that recovers is not read as a loss, took most of its 2,200 time points. The constraint trials were 70% of every time point the CI run simulated.
+     - serious
+     - The race, up to three early delays after the last edge, keeps that step limit through breakpoints four such steps apart, and the tail past it runs at the window over 200. A race that fills the window, or needs more breakpoints than the sources hold, keeps the fine limit throughout. The open-latch trial and the pulse-width trials are unchanged. At the five points of the setup table's worst cell at tt_125C_0v85 (rising D, enable transitions 0.07125 and 0.1019 ns, data transitions 0.0253 and 0.0406 ns), a trial took 818 to 873 time points against 2,208 to 2,240, four of the five bisected values are equal to the bit, and the centre moved from 71.09 to 72.03 ps, less than one bisection step. The race's steps are not the same as before, though: between breakpoints ngspice may step past the old limit, up to about two and a half of its steps. In the clean-clone CI runs before and after the change, the 3 × 3 setup and hold tables at ss_n40C_1v28, whose transitions reach 5 ns, moved by up to 16 ps (0.7%, setup of a rising D at an enable transition of 0.01 ns and a data transition of 5 ns) and by 10 ps where the setup is near 0.25 ns (4%, enable 2.5 ns, data 5 ns). No run with a finer step has shown which of the two lies nearer the converged value, so the change is listed (signoff/pending, row method:latch_trial_steps). The latch is in no library of the CI plan.
+     - ``LatchSteps.*``, ``LatchCheck.WrittenSetupAndHoldBracket``, which the ss_n40C_1v28 values pass, and the constraint tables of the CI run.
+   * - R7-2
+     - The latch's leakage at a stored value ran on a session key of its own, one job of four runs that cost a model load of about 7 s at each corner.
+     - minor
+     - It takes the session key of the arcs' stored states, whose deck is the same.
+     - The model loads by process and worker in build/runs/stats.jsonl, printed by ``scripts/bench_characterise.sh``.

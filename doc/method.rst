@@ -282,6 +282,72 @@ In the CI run of commit 87ce687 every worker process loaded one deck and kept it
 
 The same benchmark then repeated a fixed sample of the runs, the first table points by cache key, each as its own ``ngspice -b`` deck. A deck took 4.8 s on average (4 decks, 4.4 to 5.2 s), nearly all of it the model load, against 0.110 busy core-seconds per run in the pool, 44 times less.
 
+CI budget
+---------
+
+CI must end within 60 minutes on a machine of 2 cores, and the plan aims at 50. Two clean clones with an empty HOME ran ``CI=true bash .ci/run`` pinned to 2 cores on 2026-12-21, while other work used the remaining cores: commit ecb0f25 on cores 0 and 1 before the changes below, and commit afe7d7b on cores 2 and 3 after them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - ecb0f25
+     - afe7d7b
+   * - tests (build, then ctest)
+     - 1,171 s (ctest 778 s)
+     - 1,560 s (ctest 1,151 s)
+   * - devices
+     - 11 s
+     - 8 s
+   * - characterise, ss_n40C_1v28
+     - 922 s
+     - 769 s
+   * - characterise, tt 125 °C anchors
+     - 9,038 s
+     - AFTER_ANCHORS
+   * - characterise, held-out supplies
+     - 336 s
+     - AFTER_HELD
+   * - paths and mapping
+     - 157 s
+     - AFTER_PATHS
+   * - signoff (fault copies)
+     - 647 s (616 s)
+     - AFTER_SIGNOFF
+   * - whole run
+     - 12,343 s (205.7 min)
+     - AFTER_WHOLE
+
+The pool figures of the two runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ecb0f25
+     - afe7d7b
+   * - busy core-seconds (ss_n40C_1v28, anchors, held-out supplies)
+     - 1,766, 17,913, 658
+     - AFTER_BUSY
+   * - model loads (ss_n40C_1v28, anchors, held-out supplies)
+     - 38, 90, 26
+     - AFTER_LOADS
+   * - ngspice runs at the anchors, and runs a table transient
+     - 72,763, 5.5
+     - 81,091, 6.1
+   * - answers from the cache, from the jobs' memory
+     - 19,489, 0
+     - AFTER_ASKS
+   * - latch constraint trials at the anchors, time points a trial
+     - 49,092, 2,187
+     - 57,420, 1,094
+
+A table transient is a table point's run: 13,320 at the anchors in both runs. Every table of the five cells other than the latch, the driver records and the compact model file are equal byte for byte between the two runs at every corner. The latch's constraint tables differ, because its trials took a coarser tail (design review R7-1), and its anchor grids grew by two related transitions and up to two constrained ones, which is why the anchors took more runs. The latch is in no library of the CI plan.
+
+The tests stage grew because ctest's longest test, ``LatchCheck.WrittenSetupAndHoldBracket``, now runs its four bisections in one worker and took 933 s of the 1,151, while ctest's CPU time fell. The fault copies compile one file each through ccache.
+
+What is left is listed (signoff/pending, row ci:time). A model load reads every file of sky130.lib.spice once for each of its 19 sections, about 5.5 s of CPU, where the section's own lines take 0.2 s, and a deck of the tests that includes only those lines gives the same figures to 15 digits (``ModelSection.SameFiguresAsTheLibraryLine``). The latch's refined setup and hold and the driver record, about 2,100 runs a corner in 20 jobs of about 45 s each, are the other large costs.
+
 Cache
 -----
 
