@@ -255,7 +255,7 @@ The CI budget brought one finding of the design review and two more from the CI 
    * - DR-19
      - Refinement runs every cell centre and the pilots add two runs a row, so a 25 × 17 grid costs about 2.0 runs a table transient with no waste, and six cells at the anchors and two held-out supplies come to at least 23,000 runs, about 30 minutes of 2 cores for characterisation alone. On top of that floor the run paid model loads, keys asked again within the run, and two fault copies that rebuilt the whole program.
      - serious
-     - The budget is 50 minutes on 2 cores, with 60 as the hard limit. The step limit follows the output edge by breakpoints where the pilots saw it. A job asks the cache at most once a key and takes the rest from its memory, and the pilots of a slew are handed to the later jobs of the arc. The latch's stored-value leakage shares the session key of its stored-state arcs. The fault copies rebuild through ccache, so only the patched file compiles. Test decks load the model section alone. The CI sample keeps six cells at every corner.
+     - The budget is 50 minutes on 2 cores, with 60 as the hard limit. The step limit follows the output edge by breakpoints where the pilots saw it. A job asks the cache at most once a key and takes the rest from its memory, and the pilots of a slew are handed to the later jobs of the arc. The latch's stored-value leakage shares the session key of its stored-state arcs. The fault copies rebuild through ccache, so that only the patched file compiles, as it does in a worktree; in the clean-clone CI run of afe7d7b every compile in the copies missed, most likely because ccache hashes the locale, which CI's build under ``env -i`` lacks (signoff/pending, row ci:time). Test decks load the model section alone. The CI sample keeps six cells at every corner. The budget is not met yet (signoff/pending, row ci:time).
      - The clean-clone CI runs pinned to 2 cores before and after, with their stage times in the Characterisation method, section CI budget, and ``JobKeys.*``, ``Memory.*`` and ``HandedPilots.SameFiguresWithoutAskingTheCache``.
    * - R7-1
      - A latch trial ran its whole window at a step limit of the window over 2,000, and the settling tail, 20 early delays long so that a glitch that recovers is not read as a loss, took most of its 2,200 time points. The constraint trials were 70% of every time point the CI run simulated.

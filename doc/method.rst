@@ -285,7 +285,7 @@ The same benchmark then repeated a fixed sample of the runs, the first table poi
 CI budget
 ---------
 
-CI must end within 60 minutes on a machine of 2 cores, and the plan aims at 50. Two clean clones with an empty HOME ran ``CI=true bash .ci/run`` pinned to 2 cores on 2026-12-21, while other work used the remaining cores: commit ecb0f25 on cores 0 and 1 before the changes below, and commit afe7d7b on cores 2 and 3 after them.
+CI must end within 60 minutes on a machine of 2 cores, and the plan aims at 50. Two clean clones with an empty HOME ran ``CI=true bash .ci/run`` pinned to 2 cores on 2026-12-21, while other work used the remaining cores: commit ecb0f25 on cores 0 and 1 before the changes below, and commit afe7d7b on cores 2 and 3 after them. The second run was stopped in the anchors' fourth latch refinement round, after 4,150 s of that stage, to free its cores for the CI run of the final commit, so its later stages were not measured. A third clean clone of afe7d7b ran pinned to 4 cores at the same time, and its pool figures stand in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -304,19 +304,19 @@ CI must end within 60 minutes on a machine of 2 cores, and the plan aims at 50. 
      - 769 s
    * - characterise, tt 125 °C anchors
      - 9,038 s
-     - AFTER_ANCHORS
+     - stopped after 4,150 s, in round 4 of 6 (4 cores: 3,449 s)
    * - characterise, held-out supplies
      - 336 s
-     - AFTER_HELD
+     - not reached (4 cores: 140 s)
    * - paths and mapping
      - 157 s
-     - AFTER_PATHS
+     - not reached (4 cores: 83 s)
    * - signoff (fault copies)
      - 647 s (616 s)
-     - AFTER_SIGNOFF
+     - not reached (4 cores: 958 s, 941 s)
    * - whole run
      - 12,343 s (205.7 min)
-     - AFTER_WHOLE
+     - not measured (4 cores: 5,980 s)
 
 The pool figures of the two runs:
 
@@ -324,27 +324,29 @@ The pool figures of the two runs:
    :header-rows: 1
 
    * - Figure
-     - ecb0f25
-     - afe7d7b
+     - ecb0f25, 2 cores
+     - afe7d7b, 4 cores
    * - busy core-seconds (ss_n40C_1v28, anchors, held-out supplies)
      - 1,766, 17,913, 658
-     - AFTER_BUSY
+     - 3,302, 13,379, 548
    * - model loads (ss_n40C_1v28, anchors, held-out supplies)
      - 38, 90, 26
-     - AFTER_LOADS
+     - 43, 94, 27
    * - ngspice runs at the anchors, and runs a table transient
      - 72,763, 5.5
      - 81,091, 6.1
    * - answers from the cache, from the jobs' memory
      - 19,489, 0
-     - AFTER_ASKS
+     - 4,761, 17,876
    * - latch constraint trials at the anchors, time points a trial
      - 49,092, 2,187
      - 57,420, 1,094
 
 A table transient is a table point's run: 13,320 at the anchors in both runs. Every table of the five cells other than the latch, the driver records and the compact model file are equal byte for byte between the two runs at every corner. The latch's constraint tables differ, because its trials took a coarser tail (design review R7-1), and its anchor grids grew by two related transitions and up to two constrained ones, which is why the anchors took more runs. The latch is in no library of the CI plan.
 
-The tests stage grew because ctest's longest test, ``LatchCheck.WrittenSetupAndHoldBracket``, now runs its four bisections in one worker and took 933 s of the 1,151, while ctest's CPU time fell. The fault copies compile one file each through ccache.
+Busy core-seconds are not comparable between the two runs: on this machine a process's CPU time grows by up to several times when all cores are busy, and the 4-core run shared the machine with both 2-core runs, so its 1,766 against 3,302 core-seconds at ss_n40C_1v28 come from the same 7,003 and 7,006 runs. The counts of runs, time points and loads are exact.
+
+The tests stage grew because ctest's longest test, ``LatchCheck.WrittenSetupAndHoldBracket``, now runs its four bisections in one worker and took 933 s of the 1,151, while ctest's CPU time fell. The fault copies were meant to compile only the patched file through ccache, and in a worktree they did (40 of 41 translation units were cache hits in each copy). In the clean-clone CI run of afe7d7b on 4 cores every compile in the copies missed (0 of 51 in the clean copy), so the fault stage took 941 s. ccache hashes the locale variables (LANG and the LC_ ones), and CI's own build under ``env -i`` has none: a build of the same tree into a new folder, through the cache that CI's build had filled, missed 11 of 11 with LANG=C.UTF-8 set and hit 50 of 50 with LANG and LC_ALL unset. The fault runs most likely see a set locale, which was not checked. The build and the fault commands must run with the same locale, which is not done yet.
 
 What is left is listed (signoff/pending, row ci:time). A model load reads every file of sky130.lib.spice once for each of its 19 sections, about 5.5 s of CPU, where the section's own lines take 0.2 s, and a deck of the tests that includes only those lines gives the same figures to 15 digits (``ModelSection.SameFiguresAsTheLibraryLine``). The latch's refined setup and hold and the driver record, about 2,100 runs a corner in 20 jobs of about 45 s each, are the other large costs.
 
