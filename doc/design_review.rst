@@ -267,3 +267,20 @@ The CI budget brought one finding of the design review and two more from the CI 
      - minor
      - It takes the session key of the arcs' stored states, whose deck is the same.
      - The model loads by process and worker in build/runs/stats.jsonl, printed by ``scripts/bench_characterise.sh``.
+
+A reading of the documents as a new user would read them brought one more finding, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8-1
+     - The README did not say the libraries describe the plain netlists, and took samples/tt_125C_0v80/ for a staged library.
+     - moderate
+     - The README's first paragraph says so; the sample is a copy of the library.
+     - Nothing; documents only.

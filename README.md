@@ -1,6 +1,6 @@
 # spare-corner
 
-spare-corner re-characterises the sky130_fd_sc_hd low-power (lpflow) cells at supplies and temperatures that the kit does not ship. It runs ngspice through libngspice on the kit's own transistor netlists and device models, measures delay, slew, power, leakage and input capacitance, and writes Liberty that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs, the input edges too, which a cell of the library gives each input. Only the index grids, thresholds, units and templates are read from the shipped library of the same process, and no table is copied.
+spare-corner re-characterises the sky130_fd_sc_hd low-power (lpflow) cells at supplies and temperatures that the kit does not ship. It runs ngspice through libngspice on the kit's own transistor netlists and device models, measures delay, slew, power, leakage and input capacitance, and writes Liberty that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs, the input edges too, which a cell of the library gives each input. Only the index grids, thresholds, units and templates are read from the shipped library of the same process, and no table is copied. The libraries describe the kit's plain netlists, which hold no junction areas or wiring capacitance, and not the laid-out cells: a design timed with them is timed without the cells' junction and wiring capacitance and without their junction leakage. Libraries of extracted netlists are not built yet (signoff/pending, row build:extracted_netlists).
 
 The CI plan characterises the six lpflow cells of the specification (inputiso1p_1, inputiso0n_1, isobufsrc_4, clkbufkapwr_2, clkinvkapwr_8 and the isolation latch inputisolatch_1) at ss_n40C_1v28, the lowest shipped corner, and at the anchors tt_125C_0v75 and tt_125C_0v85. Before that it extracts the parameters of "Design Considerations for Logic Operating in the IC=1 Regime" (section II) for every device flavour and width of the six lpflow cells, at tt and ss and at -40, 25 and 125 °C, and checks the fits and the leakage law. From the anchors and the device model it scales the tables to tt_125C_0v80 and tt_125C_0v82, two supplies it never simulates before their scaled libraries are written, and then checks both against direct runs there. signoff/pending lists every figure not met and every part that is not built yet.
 
@@ -58,7 +58,7 @@ The Debian packages are cmake, g++, ccache, pkg-config, libeigen3-dev, nlohmann-
 | build/runs/wN/ | each worker's run folder, with its log (worker-K.log), its ngspice output, and the deck of a failed job |
 | build/runs/stats.jsonl | one line per corner or anchor set: jobs, runs, answers from the cache and from the jobs' memory, model loads by process and by worker slot, worker starts by slot, busy core-seconds and pool wall time |
 
-A run whose key is in the cache is not simulated again, so a second `scripts/run.sh` takes seconds. A failed run is never cached, and its job fails with the deck, the ngspice message and the run folder named. samples/ss_n40C_1v28/ holds a copy of the CI library of the lowest shipped corner, and samples/tt_125C_0v80/ one of the first scaled corner's library as the paths stage times it under build/paths while that corner is left out on a timed path. signoff holds both equal to the ones just built.
+A run whose key is in the cache is not simulated again, so a second `scripts/run.sh` takes seconds. A failed run is never cached, and its job fails with the deck, the ngspice message and the run folder named. samples/ss_n40C_1v28/ holds a copy of the CI library of the lowest shipped corner, and samples/tt_125C_0v80/ a copy of the first scaled corner's library. signoff holds both equal to the ones just built.
 
 ## Sign-off
 
@@ -66,7 +66,7 @@ A run whose key is in the cache is not simulated again, so a second `scripts/run
 
 A cell whose model misses at a corner is left out of that corner's library while a row `spare_corner:liberty:CELL/CORNER/present` names it, with its measured figure, and a whole corner while a row `spare_corner:liberty:CORNER/present` does. A device fit that misses, or an EKV fit that cannot tell V_T and I_s apart, is not used while a row `device:ekv:PROCESS/NAME/TEMP` (or `device:weak:...`) names it. The leakage law is an accuracy gate and can never be listed. `build/release/spare-corner pending` prints the list and fails if an accuracy gate stands on it.
 
-signoff's fault runs plant the two faults of the specification, a thermal voltage frozen at 25 °C and a negated σ, as patches under tests/faults/. Each copy rebuilds the program into build/fault and reruns the device stage from the cached DC runs, and must fail on values. The copy's build/ccache holds the objects of the original build, so only the patched file compiles and the rest are cache hits, which the command prints as ccache's statistics.
+signoff's fault runs plant the two faults of the specification, a thermal voltage frozen at 25 °C and a negated σ, as patches under tests/faults/. Each copy rebuilds the program into build/fault and reruns the device stage from the cached DC runs, and must fail on values. The copy's build/ccache holds the objects of the original build, and the command prints ccache's statistics. In the clean-clone CI runs of commits afe7d7b and 4e76772 every compile in the copies missed that cache, so each copy rebuilt the whole program (signoff/pending, row ci:time).
 
 ## Further reading
 
