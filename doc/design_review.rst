@@ -268,7 +268,7 @@ The CI budget brought one finding of the design review and two more from the CI 
      - It takes the session key of the arcs' stored states, whose deck is the same.
      - The model loads by process and worker in build/runs/stats.jsonl, printed by ``scripts/bench_characterise.sh``.
 
-A reading of the documents as a new user would read them brought one more finding, without simulation.
+One more finding concerns the documents alone.
 
 .. list-table::
    :header-rows: 1

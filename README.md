@@ -66,7 +66,7 @@ A run whose key is in the cache is not simulated again, so a second `scripts/run
 
 A cell whose model misses at a corner is left out of that corner's library while a row `spare_corner:liberty:CELL/CORNER/present` names it, with its measured figure, and a whole corner while a row `spare_corner:liberty:CORNER/present` does. A device fit that misses, or an EKV fit that cannot tell V_T and I_s apart, is not used while a row `device:ekv:PROCESS/NAME/TEMP` (or `device:weak:...`) names it. The leakage law is an accuracy gate and can never be listed. `build/release/spare-corner pending` prints the list and fails if an accuracy gate stands on it.
 
-signoff's fault runs plant the two faults of the specification, a thermal voltage frozen at 25 °C and a negated σ, as patches under tests/faults/. Each copy rebuilds the program into build/fault and reruns the device stage from the cached DC runs, and must fail on values. The copy's build/ccache holds the objects of the original build, and the command prints ccache's statistics. In the clean-clone CI runs of commits afe7d7b and 4e76772 every compile in the copies missed that cache, so each copy rebuilt the whole program (signoff/pending, row ci:time).
+signoff's fault runs plant the two faults of the specification, a thermal voltage frozen at 25 °C and a negated σ, as patches under tests/faults/. Each copy rebuilds the program into build/fault and reruns the device stage from the cached DC runs, and must fail on values. The copy's build/ccache holds the objects of the original build, and the command prints ccache's statistics. In the clean-clone CI runs of commits afe7d7b, 4e76772 and f0b7e44 every compile in the copies missed that cache, so each copy rebuilt the whole program (signoff/pending, row ci:time).
 
 ## Further reading
 
